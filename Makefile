@@ -1,0 +1,54 @@
+# liftring: the jobs. Every figure comes from `signoff` (the project's sign-off command) or
+# from a bench it runs; only SIGNOFF PASS is signed off.
+SIGNOFF ?= signoff
+CONFIG  := signoff/liftring.toml
+CORNER  ?= tt
+PY      ?= python3
+
+.PHONY: all build sim vco loop test pending plots loop-full check-tools
+
+all: build
+
+# Nothing is compiled for the analog blocks: the netlists are the sources. The logic and
+# the model (later issues) will be built here.
+build: check-tools
+
+check-tools:
+	@command -v ngspice >/dev/null || { echo "missing tool: ngspice"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "missing tool: signoff (the project's sign-off command)"; exit 1; }
+	@$(PY) -c "import numpy" || { echo "missing Python package: numpy"; exit 1; }
+
+# The main job: the closed loop at the typical corner, its figures printed.
+sim: build
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# One bench at one corner while designing: make bench B=vco CORNER=ss_hot
+vco: build
+	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
+loop: sim
+bench: build
+	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(CORNER)
+
+# What CI runs: the pending list, then the whole sign-off, whose verdict is the last line
+# printed; the exit code is signoff's.
+test: build
+	@echo "== signoff/pending: rows not met and parts not built yet (each still run and printed) =="
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+	@echo
+	$(SIGNOFF) run $(CONFIG)
+
+pending: rows not met and parts not built yet =="; \
+	grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'; \
+	exit $$status
+
+pending:
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+
+# Plots committed under docs/img (generated; each PNG names its generator)
+plots:
+	$(PY) tools/plot_tuning.py
+	$(PY) tools/plot_lock.py
+
+# The whole transistor loop at one corner (too long for CI): result recorded in docs/loop-full.md
+loop-full: build
+	LIFTRING_FULL=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)

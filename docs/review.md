@@ -1,0 +1,31 @@
+# liftring review table
+
+Each finding of the design review of the plan ("liftring design review of the plan") and of
+the second review of the plan (issue "Cases from a second review of the plan") with the test
+or run that answers it, and its state now. "Open" means the answering test is not built yet;
+each such part is also a row of signoff/pending, which CI prints.
+
+## Design review of the plan
+
+| finding | answered by | state now |
+|---|---|---|
+| DR-1 band coverage budgeted additively | vco bench (`benches/vco.py`): rows vco_range_low, vco_range_high, vco_band_overlap, vco_band_order at tt, ss_hot, ff_cold, each at −40 °C and 125 °C; switched MOS capacitors in `netlist/capbank.sp` | see README results; doubled-wire view open (pending: doubled_wires) |
+| DR-2 divider sized for 2.5 GHz | vco bench: row divider_margin (d2s, TSPC and counter at M = 7 and 10, against f_hi at the same conditions) | see README results; the flow's fb clock open (pending: flow) |
+| DR-3 band search misses the target band; false cal_fail at end codes | vco bench row vco_band_order; preset at 0.4·VDD in `netlist/vpreset.sp`; model cold starts and the logic case of a failed calibration | vco part answered; model and logic open (pending: model, logic) |
+| DR-4 pump window row against the pump's tracking | pump designed with a replica-held reference leg (`netlist/cp.sp`); row pump_window with ibias held | open (pending: pfdcp_bench) |
+| DR-5 lock detector locks onto a slipping loop | lockdet of 128 cycles, logic-bench slip and pinned-control cases | open (pending: logic) |
+| DR-6 sticky loss-of-lock with auto-recalibration | lockdet off during hold and after writes; logic-bench cases | open (pending: logic) |
+| DR-7 counting across clock domains | vco bench: the counter's recovery from every unused state and a mid-count ratio change (`benches/divider.py`); Gray counter in the logic | divider part answered by the vco bench; logic open |
+| DR-8 preset not settled; switch leakage | `netlist/vpreset.sp` held from reset release, source resistance ≤ R/10, leakage at ss_hot 125 °C measured in its development deck; model cold start; pfdcp at ss_hot with the preset present | block answered (figures in docs/datasheet.md); model and pfdcp open |
+| DR-9 CI time | cost of the whole transistor loop measured at tt; two-run form in CI; whole run a make target (`make loop-full`) recorded in docs/loop-full.md | see docs/loop-full.md and README |
+| DR-10 thin phase margin at the edges | filter zero at f_c/6 and pole at 6 f_c in `netlist/lpf.sp`; rows phase_margin and loop_bandwidth over corners and N | filter answered; rows open (pending: model) |
+
+## Second review of the plan (cases found by reading; nothing was simulated by the reviewer)
+
+| case | answered by | state now |
+|---|---|---|
+| 1 the V-to-I and replica-bias pole is missing from the margin | vco bench prints vi_pole_mhz and vi_lag_deg (lag at 12 MHz), a project row holds it at ≤ 3° at every corner | bench row in place; the pole's entry into the model and behavioural VCO open (pending: vco_pole_in_model) |
+| 2 sequencer acts on a normal acquisition pulse of vctrl | rule written for the sequencer: vmon synchronised to ref, acted on only after 32 consecutive cycles at a window end; cold starts over several starting phases | open (pending: seq_persistence) |
+| 3 window monitor trips at the window ends under offset | `netlist/vmon.sp` thresholds moved to 0.2·VDD and 0.8·VDD, outside the control window by more than three sigma of the comparators' offset; the pump still pumps there | thresholds answered; the mismatch run over 16 seeds open (pending: vmon_offset) |
+| 4 bias and ring start-up never simulated | vco bench start-up run from en rising at every corner and temperature end, project row startup_ns; vco_vi's en is driven by the top's rst_n | bench row in place; the model's and sequencer's use of it open (pending: startup_in_model) |
+| 5 VCO outruns the divider above the window | vco bench: frequency of code 15 with vctrl at VDD and the divider's highest count, project row div_margin_vdd_pct ≥ 0 | bench row in place |
