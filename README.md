@@ -1,0 +1,60 @@
+# liftring
+
+A 4 GHz integer-N charge-pump ring PLL for the network-on-chip clock of a switch ASIC, on
+ASAP7 0.7 V FinFETs: a 250 MHz reference multiplied by N = 14..20 (even) to 3.5–5.0 GHz.
+It is carried from a published firm-IP charge-pump ring PLL (the thesis "Analog/Mixed-Signal
+IP Design Flow for SoC Applications", 2003): a differential ring with symmetric loads and
+replica bias, a tristate PFD and a switch-in-source pump. What 0.7 V forces is new: control
+through a V-to-I converter with the pump copying the ring's current (bandwidth by ratio), a
+4-bit MOS capacitor bank with band search, and a TSPC and static counter divider.
+Pre-layout design on predictive models, as hand-written ngspice netlists.
+
+```
+ ref 250 MHz ──►┌─────┐ up/dn ┌────┐ icp ┌──────────┐ vctrl ┌─────────────────────────┐ ckp/ckn ┌─────┐ ┌──────┐ clk_out
+                │ PFD │──────►│ CP │────►│ LPF R C1 │──┬───►│ VCO: V-to-I ─► 4 stages │────────►│ D2S ├►│ OBUF ├──► 4 GHz
+   fb ─────────►│     │       └────┘     │      ∥C2 │  │    │ symmetric loads, replica│         └─────┘ └──────┘
+    ▲           └─────┘         ▲        └──────────┘  │    │ bias, 4-bit MOS bank    │
+    │                           └ ibias: copy of the ring's tail current ◄──────────────┤
+    │                                       VPRESET (hold: 0.4 VDD) ─┤    VMON (0.2 / 0.8 VDD)
+    │      ┌──────────────┐  ck2   ┌──────────────┐  ck   ┌─────┐
+    └──────┤ counter ÷M   │◄───────┤ TSPC ÷2      │◄──────┤ D2S │◄── ckp/ckn        N = 2M, M = 7..10
+           └──────────────┘        └──────────────┘       └─────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project's sign-off is `signoff`, a tool this project needs (installed on the machine
+kind; it is not part of this repository): `signoff run signoff/liftring.toml` runs every
+bench at the typical, slow and fast corners and holds each figure to the specification's
+limits (signoff/liftring.limits.toml, an equal copy of the locked limits). Only a last line
+of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed stands in
+signoff/pending, the list of rows not met and parts not built yet, which `make test` prints.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make test` | what CI runs (`bash .ci/run` installs what it needs, then calls it): prints signoff/pending, then `signoff run signoff/liftring.toml` |
+| `make sim` | the main job: the closed loop at the typical corner, its figures printed |
+| `make vco CORNER=ss_hot` | the VCO and divider bench at one corner |
+| `make bench B=loop CORNER=ff_cold` | any bench at one corner |
+| `make loop-full` | the whole loop on transistors at one corner (too long for CI; recorded in docs/loop-full.md) |
+| `make plots` | the PNGs in docs/img from their generators in tools/ |
+
+Tools needed: ngspice (45), `signoff`, Python 3 with numpy (matplotlib for `make plots`),
+the ASAP7 kit under `$PDK_ROOT`.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| netlist/ | one subcircuit a file: the leaf blocks (pfd, cp, lpf, vpreset, vmon, vco_vi, vco_bias, vco_stage, capbank, d2s, div2, cnt, obuf) and the levels above them (vco, liftring) |
+| benches/ | the command benches (`vco.py`, `measure.py`), the shared runner `sim.py`, `window.inc` |
+| signoff/ | the configuration, the locked limits' copy, the pending list |
+| docs/ | datasheet, review table, failures, interfaces, attempts, plots |
+| tools/ | plot generators |
+| tests/ | cases (written here) and fixtures (from elsewhere); faults (later) |
