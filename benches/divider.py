@@ -1,0 +1,369 @@
+"""The divider chain's checks (d2s -> div2 -> cnt), called by the vco bench.
+
+    fmax(c, m, folder, vhigh, vlow) -> Hz   highest input frequency counted correctly at M = m
+    recovery(c, folder) -> int              unused counter states that failed to return to the count
+    ratio_change(c, folder) -> int          1 if a mid-count change of M (7->10, 10->7) counts right
+
+c is sim.corner(). Every deck includes the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+(sim.header_lines()) and runs through sim.run() with one thread; a failed simulation, an
+unreadable waveform or a state that the deck did not set raises sim.SimError. No figure is
+ever made up: a frequency that is not shown to count is not reported as counted.
+
+The ring is stood in for by a differential sine between the ring's high and low levels
+(vhigh, vlow) through RSRC = 600 ohm on each side: the ring stage's large-signal output
+resistance, its swing over its tail current (0.33 V / 0.6 mA at tt, netlist/vco_stage.sp).
+The sine has the ring's own edges (near-sinusoidal at these frequencies). It feeds both
+d2s instances as in the ring: the divider's (into div2 and cnt) and the output buffer's
+(into obuf and the 20 fF clock root). fb is loaded by a PFD-like input (an inverter of
+2/2 fins, a flop's clock pin) and 1 fF of route to the logic's fb counter. Ratio pins and
+rstb come from logic through 1 kohm with 20 ps edges.
+
+Run: python3 benches/divider.py (through signoff: needs SIGNOFF_HEADER and SIGNOFF_NETLIST
+with d2s, div2, cnt and obuf) prints the stand-alone figures at the corner.
+"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim  # noqa: E402
+
+RSRC = 600.0          # ring stage output resistance, ohm (see above)
+RLOGIC = 1000.0       # source resistance of logic-driven pins, ohm
+TEDGE = 20e-12        # edges of logic-driven pins and of the counter's bench clock
+# fmax search: log-bisection between F_LO and F_HI, a fixed number of steps
+F_LO = 3.0e9
+F_HI = 40.0e9
+N_BISECT = 6          # resolution (F_HI/F_LO)^(1/64): 4.1 %
+PTS_PER_CYCLE = 20    # time steps per input cycle (trap): max step T/20 ...
+TMAX = 2e-12          # ... and at most 2 ps: at 5 ps the chain's Newton iteration fails
+                      # ("timestep too small", node inp) on these models
+SETTLE_CYCLES = 3     # input cycles before rstb rises (d2s and div2 settle)
+N_PERIODS = 3         # fb periods checked after the settle period (brief: at least 3)
+# recovery: counter alone, clocked by a bench source through RLOGIC
+F_CNT = 3.0e9         # counter clock in the recovery and ratio-change runs
+CNT_TMAX = 5e-12      # max step for the counter-alone runs
+REC_EDGES = 5         # clock edges observed from each unused state
+
+
+def _vdd(c):
+    return c["vdd"]
+
+
+def _fb_load():
+    return ("* fb's load: a PFD-like input (a flop's clock pin, inverter 2/2 fins) and 1 fF of route\n"
+            "Nfbp fbl fb vdd vdd pmos_lvt l=21n nfin=2\n"
+            "Nfbn fbl fb 0 0 nmos_lvt l=21n nfin=2\n"
+            "Cfbr fb 0 1f\nCfbl fbl 0 {cwire}\n")
+
+
+def _edges(t, v, vdd):
+    """Rising edges with hysteresis (below 0.3 VDD, then above 0.7 VDD), timed at 0.5 VDD."""
+    lo, hi, mid = 0.3 * vdd, 0.7 * vdd, 0.5 * vdd
+    out, armed = [], False
+    for i in range(1, len(t)):
+        if v[i] < lo:
+            armed = True
+        elif armed and v[i] > hi:
+            # the 0.5 VDD crossing just before this point
+            j = i
+            while j > 0 and v[j - 1] >= mid:
+                j -= 1
+            if j == 0:
+                continue
+            t0, t1, v0, v1 = t[j - 1], t[j], v[j - 1], v[j]
+            out.append(t0 + (mid - v0) * (t1 - t0) / (v1 - v0))
+            armed = False
+    return np.array(out)
+
+
+def _load_wr(path, ncols):
+    p = Path(path)
+    if not p.exists():
+        raise sim.SimError(f"waveform file {p} was not written")
+    try:
+        d = np.loadtxt(p, skiprows=1)
+    except Exception as e:  # an unparsed line fails loudly
+        raise sim.SimError(f"cannot read {p}: {e}")
+    if d.ndim != 2 or d.shape[1] != ncols or len(d) < 10:
+        raise sim.SimError(f"{p}: expected {ncols} columns of data, got shape {d.shape}")
+    return d
+
+
+# ---------------------------------------------------------------------------------------
+# the chain: d2s -> div2 -> cnt, with the second d2s into obuf
+
+def _chain_deck(c, fin, m, vhigh, vlow, tstop, tmax, mwave=None, meas_from=None):
+    vdd = _vdd(c)
+    vcm, va = (vhigh + vlow) / 2, (vhigh - vlow) / 2
+    trel = SETTLE_CYCLES / fin
+    m1, m0 = (m - 7) >> 1, (m - 7) & 1
+    d = [f"* divider chain at M = {m}, {fin/1e9:.4g} GHz input", sim.header_lines()]
+    d.append("* supplies per block group (power per block)\n"
+             "Vdd vdd 0 {vdd}\nVd2s vdd_d2s 0 {vdd}\nVdv2 vdd_dv2 0 {vdd}\n"
+             "Vcnt vdd_cnt 0 {vdd}\nVobf vdd_obf 0 {vdd}\n")
+    d.append(f"* the ring stand-in: differential sine {vlow:.4g}..{vhigh:.4g} V through {RSRC:g} ohm\n"
+             f"Vinp sp 0 SIN({vcm:.6g} {va:.6g} {fin:.8g} 0 0 0)\n"
+             f"Vinn sn 0 SIN({vcm:.6g} {va:.6g} {fin:.8g} 0 0 180)\n"
+             f"Rinp sp inp {RSRC:g}\nRinn sn inn {RSRC:g}\n"
+             "Cwinp inp 0 {cwire}\nCwinn inn 0 {cwire}\n")
+    d.append(f"* logic-driven pins through {RLOGIC:g} ohm, {TEDGE*1e12:g} ps edges; rstb rises after "
+             f"{SETTLE_CYCLES} input cycles\n"
+             f"Vrst rs 0 PWL(0 0 {trel:.6g} 0 {trel+TEDGE:.6g} {vdd:.6g})\nRrst rs rstb {RLOGIC:g}\n")
+    if mwave is None:
+        d.append(f"Vm1 m1s 0 {m1*vdd:.6g}\nVm0 m0s 0 {m0*vdd:.6g}\n")
+    else:
+        d.append(mwave)
+    d.append(f"Rm1 m1s m1 {RLOGIC:g}\nRm0 m0s m0 {RLOGIC:g}\n")
+    d.append("* the chain\n"
+             "Xd2a inp inn ck vdd_d2s 0 d2s\n"
+             "Xdv2 ck rstb q qb vdd_dv2 0 div2\n"
+             "Xcnt q m1 m0 rstb fb vdd_cnt 0 cnt\n"
+             "* the output path, as in the ring: second d2s, obuf, 20 fF clock root\n"
+             "Xd2b inp inn ob vdd_d2s 0 d2s\n"
+             "Xobf ob clk_out vdd_obf 0 obuf\n"
+             "Cclk clk_out 0 20f\n")
+    d.append(_fb_load())
+    d.append(f".tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}\n")
+    mf = meas_from if meas_from is not None else trel
+    d.append(".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+             "wrdata fb.txt v(fb) v(q) v(m1) v(m0)\n"
+             f"meas tran i_d2s avg i(vd2s) from={mf:.6g} to={tstop:.6g}\n"
+             f"meas tran i_dv2 avg i(vdv2) from={mf:.6g} to={tstop:.6g}\n"
+             f"meas tran i_cnt avg i(vcnt) from={mf:.6g} to={tstop:.6g}\n"
+             f"meas tran i_obf avg i(vobf) from={mf:.6g} to={tstop:.6g}\n"
+             ".endc\n.end\n")
+    return "\n".join(d)
+
+
+def _counts(c, fin, m, folder, vhigh, vlow, tag):
+    """One run of the chain at fin: True if every fb period after the settle is 2m input periods."""
+    T = 1.0 / fin
+    P = 2 * m * T
+    trel = SETTLE_CYCLES * T
+    tstop = trel + (N_PERIODS + 0.6) * P
+    name = f"fmax_m{m}_{tag}"
+    sim.run(_chain_deck(c, fin, m, vhigh, vlow, tstop, min(T / PTS_PER_CYCLE, TMAX)), name, folder,
+            need=("i_d2s", "i_dv2", "i_cnt", "i_obf"))
+    d = _load_wr(Path(folder) / name / "fb.txt", 5)
+    e = _edges(d[:, 0], d[:, 1], _vdd(c))
+    # rstb held the counter (fb low) through the settle; after its release fb rises at
+    # the first edge of q and then every P: N_PERIODS + 1 edges expected
+    e = e[e > trel]
+    if len(e) != N_PERIODS + 1:
+        return False
+    per = np.diff(e)
+    return bool(np.all(np.abs(per - P) < 0.4 * T))
+
+
+def fmax(c, m, folder, vhigh, vlow):
+    """Highest input frequency (Hz) at which d2s+div2+cnt counts correctly at M = m.
+
+    A log-bisection of N_BISECT steps between F_LO and F_HI; F_LO itself must count (else
+    SimError: the divider does not work at all). Returns the last frequency that passed.
+    """
+    if m not in (7, 8, 9, 10):
+        raise ValueError(f"M = {m} is not a ratio of the counter")
+    folder = Path(folder)
+    if not _counts(c, F_LO, m, folder, vhigh, vlow, "lo"):
+        raise sim.SimError(f"divider does not count at M = {m} even at {F_LO/1e9:g} GHz "
+                           f"({folder}/fmax_m{m}_lo)")
+    lo, hi = math.log(F_LO), math.log(F_HI)
+    for k in range(N_BISECT):
+        mid = (lo + hi) / 2
+        if _counts(c, math.exp(mid), m, folder, vhigh, vlow, f"b{k}"):
+            lo = mid
+        else:
+            hi = mid
+    return math.exp(lo)
+
+
+# ---------------------------------------------------------------------------------------
+# the counter alone: unused states and ratio changes
+
+# flop instance -> (true output, complement output or None); state bits s3..s0, t, fb flop
+_FLOPS = {"fs0": ("s0", "s0b"), "fs1": ("s1", "s1b"), "fs2": ("s2", "s2b"),
+          "fs3": ("s3", "s3b"), "ft": ("t", "tb"), "ff": ("fq", None)}
+
+
+def _ic_lines(inst, s, t, vdd):
+    """.ic for counter instance inst in state (s, t), fb flop at 0: master = slave = Q."""
+    q = {"fs0": s & 1, "fs1": (s >> 1) & 1, "fs2": (s >> 2) & 1, "fs3": (s >> 3) & 1,
+         "ft": t, "ff": 0}
+    out = []
+    for f, (qn, qbn) in _FLOPS.items():
+        v = q[f] * vdd
+        nv = vdd - v
+        out.append(f"v({inst}.{f}_m)={v:.4g} v({inst}.{f}_mb)={nv:.4g} v({inst}.{f}_s)={nv:.4g} "
+                   f"v({inst}.{qn})={v:.4g}" + (f" v({inst}.{qbn})={nv:.4g}" if qbn else ""))
+    return ".ic " + " ".join(out)
+
+
+def _used(m):
+    """The count's states (s, t) in order: M-1, M-2, ..., 0 (t = 1 at s = 0)."""
+    return [(k, 1 if k == 0 else 0) for k in range(m - 1, -1, -1)]
+
+
+def _succ(m, s, t):
+    return (m - 1, 0) if t else ((s - 1) % 16, 1 if s == 1 else 0)
+
+
+def _cnt_clock(c, tfirst):
+    vdd, T = _vdd(c), 1.0 / F_CNT
+    return (f"* the counter's clock (div2's q in the chain): {F_CNT/1e9:g} GHz, {TEDGE*1e12:g} ps edges, "
+            f"through {RLOGIC:g} ohm to each instance\n"
+            f"Vck cks 0 PULSE(0 {vdd:.6g} {tfirst:.6g} {TEDGE:.4g} {TEDGE:.4g} {T/2-TEDGE:.6g} {T:.6g})\n")
+
+
+def recovery(c, folder):
+    """Start the counter (.ic) in every unused state at M = 7 and M = 10; count failures.
+
+    Unused: every (s, t) outside the count (s3..s0 any of 16, t either), 25 at M = 7 and
+    22 at M = 10. All states of one M run side by side in one deck, each its own counter.
+    The state is read from the flops' outputs half a clock period after each rising edge.
+    A state passes when within REC_EDGES edges it is in the count, before a second
+    terminal count, and follows the count (and fb = s >= 4) from there to the end.
+    The count itself (fb every M cycles) is checked by fmax's runs at the same M.
+    """
+    folder = Path(folder)
+    vdd, T = _vdd(c), 1.0 / F_CNT
+    tfirst = 0.6 * T
+    fails = 0
+    for m in (7, 10):
+        used = _used(m)
+        unused = [(s, t) for t in (0, 1) for s in range(16) if (s, t) not in used]
+        m1, m0 = (m - 7) >> 1, (m - 7) & 1
+        d = [f"* counter from every unused state at M = {m}", sim.header_lines(),
+             "Vdd vdd 0 {vdd}\n", _cnt_clock(c, tfirst),
+             f"Vm1 m1s 0 {m1*vdd:.6g}\nVm0 m0s 0 {m0*vdd:.6g}\nVrs rss 0 {vdd:.6g}\n"
+             f"Rm1 m1s m1 {RLOGIC:g}\nRm0 m0s m0 {RLOGIC:g}\nRrs rss rstb {RLOGIC:g}\n"]
+        probes = []
+        for i, (s, t) in enumerate(unused):
+            d.append(f"Rck{i} cks ck{i} {RLOGIC:g}\nXc{i} ck{i} m1 m0 rstb fb{i} vdd 0 cnt\n"
+                     f"Cfb{i} fb{i} 0 2f\n" + _ic_lines(f"xc{i}", s, t, vdd) + "\n")
+            probes += [f"v(xc{i}.s3)", f"v(xc{i}.s2)", f"v(xc{i}.s1)", f"v(xc{i}.s0)",
+                       f"v(xc{i}.t)", f"v(fb{i})"]
+        tstop = tfirst + (REC_EDGES + 0.5) * T
+        d.append(f".tran {CNT_TMAX:.4g} {tstop:.6g} 0 {CNT_TMAX:.4g}\n")
+        d.append(".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+                 f"wrdata state.txt {' '.join(probes)}\n.endc\n.end\n")
+        name = f"recovery_m{m}"
+        sim.run("\n".join(d), name, folder)
+        w = _load_wr(folder / name / "state.txt", 1 + len(probes))
+        tt = w[:, 0]
+        # sample before the first edge (the .ic) and half a period after each edge
+        ts = [tfirst - 0.1 * T] + [tfirst + TEDGE / 2 + (k + 0.5) * T for k in range(REC_EDGES)]
+        idx = [int(np.searchsorted(tt, x)) for x in ts]
+        for i, (s, t) in enumerate(unused):
+            col = 1 + 6 * i
+            bits = (w[idx, col:col + 6] > vdd / 2).astype(int)
+            mid = np.abs(w[idx, col:col + 6] - vdd / 2) < 0.3 * vdd
+            if mid.any():
+                fails += 1          # a state bit between levels is not a state
+                continue
+            seq = [(int(b[0]) * 8 + int(b[1]) * 4 + int(b[2]) * 2 + int(b[3]), int(b[4])) for b in bits]
+            fbv = [int(b[5]) for b in bits]
+            if seq[0] != (s, t):
+                raise sim.SimError(f"{name}: instance {i} did not start in state {(s, t)} "
+                                   f"but {seq[0]} (.ic not taken)")
+            ok = False
+            tcs = 0
+            for k in range(1, len(seq)):
+                if seq[k - 1][1]:
+                    tcs += 1
+                if seq[k] in used:
+                    tail = seq[k:]
+                    ok = (tcs < 2 and len(tail) >= 2
+                          and all(tail[j + 1] == _succ(m, *tail[j]) for j in range(len(tail) - 1))
+                          and all(fbv[k + 1 + j] == (1 if tail[j + 1][0] >= 4 else 0)
+                                  for j in range(len(tail) - 1)))
+                    break
+            if not ok:
+                fails += 1
+                print(f"# recovery: M = {m}, start (s, t) = {(s, t)}: not back in the count: {seq}",
+                      file=sys.stderr)
+    return fails
+
+
+def ratio_change(c, folder):
+    """1 if a mid-count change 7->10 and 10->7 gives at most one transitional fb period,
+    then the new ratio, with fb never stopped; else 0. Counter alone, clocked as in recovery,
+    two instances side by side; rstb released at the start, m changed mid-count after two
+    periods at the old ratio."""
+    folder = Path(folder)
+    vdd, T = _vdd(c), 1.0 / F_CNT
+    tfirst = 2.6 * T
+    trel = 1.0 * T
+    # old ratio for 2.5 periods of 10 cycles, then the change, then 3.5 periods of 10 after it
+    tchg = tfirst + 25.5 * T
+    tstop = tchg + 36 * T
+    d = ["* counter ratio change mid-count: 7 -> 10 (instance a) and 10 -> 7 (instance b)",
+         sim.header_lines(), "Vdd vdd 0 {vdd}\n", _cnt_clock(c, tfirst),
+         f"Vrs rs 0 PWL(0 0 {trel:.6g} 0 {trel+TEDGE:.6g} {vdd:.6g})\nRrs rs rstb {RLOGIC:g}\n",
+         "* M 7 -> 10: m1 m0 from 00 to 11; M 10 -> 7: from 11 to 00\n"
+         f"Vup mu 0 PWL(0 0 {tchg:.6g} 0 {tchg+TEDGE:.6g} {vdd:.6g})\n"
+         f"Vdn md 0 PWL(0 {vdd:.6g} {tchg:.6g} {vdd:.6g} {tchg+TEDGE:.6g} 0)\n"
+         f"Ra1 mu ma1 {RLOGIC:g}\nRa0 mu ma0 {RLOGIC:g}\nRb1 md mb1 {RLOGIC:g}\nRb0 md mb0 {RLOGIC:g}\n"
+         f"Rcka cks cka {RLOGIC:g}\nRckb cks ckb {RLOGIC:g}\n"
+         "Xca cka ma1 ma0 rstb fba vdd 0 cnt\nXcb ckb mb1 mb0 rstb fbb vdd 0 cnt\n"
+         "Cfba fba 0 2f\nCfbb fbb 0 2f\n",
+         f".tran {CNT_TMAX:.4g} {tstop:.6g} 0 {CNT_TMAX:.4g}\n",
+         ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata fb.txt v(fba) v(fbb)\n.endc\n.end\n"]
+    name = "ratio_change"
+    sim.run("\n".join(d), name, folder)
+    w = _load_wr(folder / name / "fb.txt", 3)
+    ok = 1
+    for col, (old, new) in ((1, (7, 10)), (2, (10, 7))):
+        e = _edges(w[:, 0], w[:, col], vdd)
+        per = np.round(np.diff(e) / T).astype(int)
+        before = [p for x, p in zip(e[1:], per) if x < tchg]
+        after = [p for x, p in zip(e[:-1], per) if x > tchg]   # periods that start after the change
+        # the period in progress at the change is the transitional one; then the new ratio
+        good = (len(before) >= 1 and all(p == old for p in before)
+                and len(after) >= 2 and all(p == new for p in after)
+                and len(per) >= 1 and per.max() <= 16 + new)
+        if not good:
+            ok = 0
+            print(f"# ratio change {old} -> {new}: periods (clock cycles) {per.tolist()}, change at "
+                  f"{tchg*1e9:.3f} ns, edges {np.round(e*1e9, 3).tolist()}", file=sys.stderr)
+    return ok
+
+
+# ---------------------------------------------------------------------------------------
+
+def _main():
+    c = sim.need_signoff_env()
+    folder = c["dir"] / "divider"
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = c["vdd"]
+    # the ring's levels at this corner: high about 40 mV below VDD, 0.33 V of swing (VCO status)
+    vhigh, vlow = vdd - 0.04, vdd - 0.04 - 0.33
+    print(f"# corner {c['name']}, {c['temp']:g} C, VDD {vdd:g} V; ring stand-in {vlow:.3f}..{vhigh:.3f} V")
+    # power: the chain at 4 GHz, M = 8 (N = 16), over the counted periods
+    fin, m = 4.0e9, 8
+    T = 1 / fin
+    P = 2 * m * T
+    trel = SETTLE_CYCLES * T
+    tstop = trel + 5 * P
+    v = sim.run(_chain_deck(c, fin, m, vhigh, vlow, tstop, T / PTS_PER_CYCLE, meas_from=trel + P),
+                "power_4g", folder, need=("i_d2s", "i_dv2", "i_cnt", "i_obf"))
+    sim.emit("power_d2s_each_mw", -v["i_d2s"] * vdd / 2 * 1e3)
+    sim.emit("power_div2_mw", -v["i_dv2"] * vdd * 1e3)
+    sim.emit("power_cnt_mw", -v["i_cnt"] * vdd * 1e3)
+    sim.emit("power_obuf_mw", -v["i_obf"] * vdd * 1e3)
+    f7 = fmax(c, 7, folder, vhigh, vlow)
+    sim.emit("div_fmax_m7_ghz", f7 / 1e9)
+    f10 = fmax(c, 10, folder, vhigh, vlow)
+    sim.emit("div_fmax_m10_ghz", f10 / 1e9)
+    sim.emit("div_unused_fail", recovery(c, folder), "{:d}")
+    sim.emit("div_ratio_change_ok", ratio_change(c, folder), "{:d}")
+
+
+if __name__ == "__main__":
+    try:
+        _main()
+    except sim.SimError as e:
+        print(f"divider: {e}", file=sys.stderr)
+        sys.exit(1)

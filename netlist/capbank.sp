@@ -1,0 +1,49 @@
+* capbank: 4-bit binary bank of switched MOS capacitors on one stage's outputs
+* status: first cut ready
+* Each capacitor is an slvt NMOS with its gate on the ring output and source and
+* drain on a control node ck<k>, driven by two local inverters from band<k>:
+* band = 0 -> ck = 0 V: the channel is inverted over the whole swing (low level
+* about 0.3-0.4 V > VT), full gate capacitance; band = 1 -> ck = VDD: VGS <= 0,
+* only overlap and fringe remain (about 1/8 at L = 84 nm). Rising code: faster.
+* Gate capacitance moves with the process corner, not with cscale (DR-1).
+* The local drivers keep the caps' charge currents off the band lines; outp's and
+* outn's currents into a ck node are in antiphase and mostly cancel.
+.subckt capbank outp outn band3 band2 band1 band0 vdd vss
+* drivers: band<k> -> bb<k> -> ck<k>
+Ni3p bb3 band3 vdd vdd pmos_lvt nfin=1 l=21n $ first inverter, light load on the band line
+Ni3n bb3 band3 vss vss nmos_lvt nfin=1 l=21n $ first inverter
+No3p ck3 bb3 vdd vdd pmos_lvt nfin=2 l=21n $ driver of ck3
+No3n ck3 bb3 vss vss nmos_lvt nfin=4 l=21n $ driver of ck3: low impedance when the caps are on
+Ni2p bb2 band2 vdd vdd pmos_lvt nfin=1 l=21n $ as Ni3p
+Ni2n bb2 band2 vss vss nmos_lvt nfin=1 l=21n $ as Ni3n
+No2p ck2 bb2 vdd vdd pmos_lvt nfin=2 l=21n $ as No3p
+No2n ck2 bb2 vss vss nmos_lvt nfin=4 l=21n $ as No3n
+Ni1p bb1 band1 vdd vdd pmos_lvt nfin=1 l=21n $ as Ni3p
+Ni1n bb1 band1 vss vss nmos_lvt nfin=1 l=21n $ as Ni3n
+No1p ck1 bb1 vdd vdd pmos_lvt nfin=2 l=21n $ as No3p
+No1n ck1 bb1 vss vss nmos_lvt nfin=4 l=21n $ as No3n
+Ni0p bb0 band0 vdd vdd pmos_lvt nfin=1 l=21n $ as Ni3p
+Ni0n bb0 band0 vss vss nmos_lvt nfin=1 l=21n $ as Ni3n
+No0p ck0 bb0 vdd vdd pmos_lvt nfin=2 l=21n $ as No3p
+No0n ck0 bb0 vss vss nmos_lvt nfin=4 l=21n $ as No3n
+* binary capacitors, unit U fins at L = 84 nm (long L: more capacitance per fin, better on/off)
+Nc3p ck3 outp ck3 vss nmos_slvt nfin=128 l=84n $ bit 3: 8 units, about 20 fF switched
+Nc3n ck3 outn ck3 vss nmos_slvt nfin=128 l=84n $ bit 3: 8 units, about 20 fF switched
+Nc2p ck2 outp ck2 vss nmos_slvt nfin=64 l=84n $ bit 2: 4 units
+Nc2n ck2 outn ck2 vss nmos_slvt nfin=64 l=84n $ bit 2: 4 units
+Nc1p ck1 outp ck1 vss nmos_slvt nfin=32 l=84n $ bit 1: 2 units
+Nc1n ck1 outn ck1 vss nmos_slvt nfin=32 l=84n $ bit 1: 2 units
+Nc0p ck0 outp ck0 vss nmos_slvt nfin=16 l=84n $ bit 0: 1 unit of 16 fins: about 2.9 fF on, 0.36 fF off
+Nc0n ck0 outn ck0 vss nmos_slvt nfin=16 l=84n $ bit 0: 1 unit of 16 fins: about 2.9 fF on, 0.36 fF off
+* fixed part: always-on MOS capacitance that sets the fastest band
+Nfp vss outp vss vss nmos_slvt nfin=100 l=84n $ fixed load, about 18 fF: sets f_hi (7.5 GHz at tt) and the steps 3-9 %
+Nfn vss outn vss vss nmos_slvt nfin=100 l=84n $ fixed load, about 18 fF: sets f_hi (7.5 GHz at tt) and the steps 3-9 %
+Cw1 bb3 vss {cwire}
+Cw2 bb2 vss {cwire}
+Cw3 bb1 vss {cwire}
+Cw4 bb0 vss {cwire}
+Cw5 ck3 vss {cwire}
+Cw6 ck2 vss {cwire}
+Cw7 ck1 vss {cwire}
+Cw8 ck0 vss {cwire}
+.ends capbank

@@ -1,0 +1,39 @@
+* div2: true single-phase-clock divide-by-2 (Yuan-Svensson), positive edge
+* status: first cut ready
+* Three stages clocked by ck alone, fed back from c (the inverted state) to the first
+* stage's data: at each rising edge of ck, c toggles. q = ~c, qb = c, buffered.
+* rstb = 0 forces stage 1's node a high and cuts its pull-down: with ck running, c is
+* then held at 1 (q = 0, qb = 1); with ck stopped the state holds dynamically.
+* Counts to 28 GHz at tt, 16 GHz at ss_hot, 30 GHz at ff_cold in scratch runs from d2s
+* (/tmp/div/dv), against 11.5 GHz needed at ff_cold: sizes are kept small for power.
+.subckt div2 ck rstb q qb vdd vss
+* stage 1: a = ~c while ck is low (precharge-free p-latch)
+Np1  a1 c    vdd vdd pmos_lvt l=21n nfin=2   $ data pull-up, 2-stack with the clock device
+Np2  a  ck   a1  vdd pmos_lvt l=21n nfin=2   $ clock pull-up: a rises only while ck low
+Nn1  a  c    a2  vss nmos_lvt l=21n nfin=2   $ data pull-down
+Nnr  a2 rstb vss vss nmos_lvt l=21n nfin=2   $ reset cut-off in series, as wide as Nn1: no speed loss
+Npr  a  rstb vdd vdd pmos_lvt l=21n nfin=1   $ reset pull-up, minimum: idle while rstb = 1
+* stage 2: b precharged while ck low, evaluates ~a while ck high
+Np3  b  ck   vdd vdd pmos_lvt l=21n nfin=2   $ precharge
+Nn2  b  a    b1  vss nmos_lvt l=21n nfin=3   $ evaluate, 3 fins: the 2-stack must discharge b in a half period
+Nn3  b1 ck   vss vss nmos_lvt l=21n nfin=3   $ clocked foot, as Nn2
+* stage 3: c = ~b while ck high, held while ck low
+Np4  c  b    vdd vdd pmos_lvt l=21n nfin=2   $ output pull-up
+Nn4  c  ck   c1  vss nmos_lvt l=21n nfin=3   $ clocked pull-down, 3 fins for the 2-stack
+Nn5  c1 b    vss vss nmos_lvt l=21n nfin=3   $ data pull-down, as Nn4
+* outputs: q drives the counter's clock buffer, qb balances c's load
+Nq1p q  c    vdd vdd pmos_lvt l=21n nfin=2   $ q buffer: light load on c, drives cnt's 3-fin clock inverter
+Nq1n q  c    vss vss nmos_lvt l=21n nfin=2   $ q buffer pull-down
+Nq2p qb q    vdd vdd pmos_lvt l=21n nfin=2   $ qb from q: c sees one inverter only
+Nq2n qb q    vss vss nmos_lvt l=21n nfin=2   $ qb pull-down
+* wire load on every local net and on the driven ports
+Ca   a   vss {cwire}
+Ca1  a1  vss {cwire}
+Ca2  a2  vss {cwire}
+Cb   b   vss {cwire}
+Cb1  b1  vss {cwire}
+Cc   c   vss {cwire}
+Cc1  c1  vss {cwire}
+Cq   q   vss {cwire}
+Cqb  qb  vss {cwire}
+.ends div2

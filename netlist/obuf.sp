@@ -1,0 +1,20 @@
+* obuf: tapered inverter chain from a d2s output into the clock root (20 fF, in benches)
+* status: first cut ready
+* Four inverters, a taper of about 2.7 a stage from d2s's 4/3-fin output inverter to
+* 44/38 fins into 20 fF: 12 ps 10-90% rise, 49% duty at 4 GHz, tt (scratch /tmp/div/ob).
+* Non-inverting (an even number of stages).
+.subckt obuf in clk_out vdd vss
+Np1 a  in vdd vdd pmos_lvt l=21n nfin=2    $ first stage: small load on d2s's output
+Nn1 a  in vss vss nmos_lvt l=21n nfin=2    $ first stage pull-down
+Np2 b  a  vdd vdd pmos_lvt l=21n nfin=6    $ taper x2.7
+Nn2 b  a  vss vss nmos_lvt l=21n nfin=5    $ taper x2.7, P/N for equal edges
+Np3 c  b  vdd vdd pmos_lvt l=21n nfin=16   $ taper x2.7
+Nn3 c  b  vss vss nmos_lvt l=21n nfin=14   $ taper x2.7
+Np4 clk_out c vdd vdd pmos_lvt l=21n nfin=44  $ root driver: 12 ps edges into 20 fF
+Nn4 clk_out c vss vss nmos_lvt l=21n nfin=38  $ root driver pull-down, P/N for 50% duty
+* wire load on every local net and on the driven port
+Ca  a  vss {cwire}
+Cb  b  vss {cwire}
+Cc  c  vss {cwire}
+Cout clk_out vss {cwire}
+.ends obuf

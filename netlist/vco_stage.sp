@@ -1,0 +1,23 @@
+* vco_stage: one delay cell of the four-stage differential ring
+* status: first cut ready
+* Differential pair with symmetric loads (Maneatis): each output's load is a
+* diode-connected PMOS in parallel with an equal PMOS biased at vbp. The replica
+* (vco_bias) puts vbp at the output's low level, so the swing is VDD - vbp and the
+* load's I-V is symmetric about the middle of the swing (supply noise rejection).
+* Tail current set by vbn from vco_bias: 12x the vco_bias diode, about 0.6 mA at
+* 4 GHz (tt, mid-window). inp high pulls outn low: outp follows inp.
+.subckt vco_stage inp inn outp outn vbp vbn vdd vss
+* tail: 2x minimum L for flicker and output resistance; VDS about 0.2 V at 0.665 V
+Ntail tail vbn vss vss nmos_lvt nfin=96 l=42n $ 12x the bias diode (8 fins), 0.6 mA
+* pair: slvt so that VGS fits above the tail at 0.665 V; L = 2x min (flicker)
+Nin1 outn inp tail vss nmos_slvt nfin=32 l=42n $ full tail current at VGS about 0.45 V
+Nin2 outp inn tail vss nmos_slvt nfin=32 l=42n $ matched to Nin1
+* symmetric loads: diode and biased PMOS of equal size, half the tail each at the low level
+Nd1 outn outn vdd vdd pmos_slvt nfin=40 l=42n $ diode half of the load, swing about 0.35-0.4 V
+Nb1 outn vbp vdd vdd pmos_slvt nfin=40 l=42n $ biased half, equal to the diode (symmetric I-V)
+Nd2 outp outp vdd vdd pmos_slvt nfin=40 l=42n $ as Nd1
+Nb2 outp vbp vdd vdd pmos_slvt nfin=40 l=42n $ as Nb1
+Cw1 outp vss {cwire}
+Cw2 outn vss {cwire}
+Cw3 tail vss {cwire}
+.ends vco_stage

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Plot a liftring lock transient: phase error at the PFD inputs and vctrl versus time.
+
+    python3 tools/plot_lock.py RUN_DIR [OUT.png] [TITLE]
+
+RUN_DIR is a run folder of benches/measure.py (loop_settle, loop_tr or loop_full under
+$SIGNOFF_DIR): its lock.csv holds the phase error at each reference edge (fb's rising
+edge minus ref's, positive while ref leads) and its w.dat the saved waveforms, of which
+the second column pair is taken as vctrl when the file has the settling run's layout.
+Default output: docs/img/lock_tt.png. A missing or empty file is an error.
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def main(argv):
+    if len(argv) < 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    run = Path(argv[1])
+    out = Path(argv[2]) if len(argv) > 2 else Path(__file__).resolve().parent.parent / "docs/img/lock_tt.png"
+    title = argv[3] if len(argv) > 3 else f"liftring lock transient ({run.name})"
+    lock = np.loadtxt(run / "lock.csv", delimiter=",", skiprows=1, ndmin=2)
+    if len(lock) < 2:
+        raise SystemExit(f"{run}/lock.csv: no phase-error samples")
+    te, pe, vc = lock[:, 0], lock[:, 1], lock[:, 2]
+    # the continuous vctrl if the run saved it (v(ref) v(fb) v(vctrl) ...: columns 1, 3, 5)
+    tv, vv = te, vc
+    wd = run / "w.dat"
+    if wd.exists():
+        d = np.loadtxt(wd, usecols=(0, 5))
+        step = max(1, len(d) // 20000)
+        tv, vv = d[::step, 0], d[::step, 1]
+    fig, (a1, a2) = plt.subplots(2, 1, sharex=True, figsize=(8, 6))
+    a1.plot(te * 1e9, pe * 1e12, ".-", ms=3, lw=0.8)
+    a1.axhline(0, color="k", lw=0.5)
+    mean = pe[-16:].mean()
+    a1.axhspan((mean - 10e-12) * 1e12, (mean + 10e-12) * 1e12, color="g", alpha=0.15,
+               label="final mean +-10 ps")
+    a1.set_ylabel("phase error fb - ref (ps)")
+    a1.legend(loc="upper right")
+    a1.set_title(title)
+    a1.grid(alpha=0.3)
+    a2.plot(tv * 1e9, vv, lw=0.6)
+    a2.set_ylabel("vctrl (V)")
+    a2.set_xlabel("time (ns)")
+    a2.grid(alpha=0.3)
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=120)
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

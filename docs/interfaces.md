@@ -40,7 +40,7 @@ plan) is in the project's architecture document; this page fixes what it leaves 
 | cnt | ck m1 m0 rstb fb vdd vss | ÷M, M = 7 + m (7, 8, 9, 10); a new M loaded only at terminal count; self-starting from any state; fb rises once per M input cycles |
 | obuf | in clk_out vdd vss | tapered chain into the clock root (20 fF, modelled in benches) |
 | vco (level) | vctrl en band3 band2 band1 band0 ckp ckn itail_cp vdd vss | vco_vi, vco_bias, four vco_stage, four capbank |
-| liftring (level) | ref rst_n band3 band2 band1 band0 trim3 trim2 trim1 trim0 m1 m0 hold pump_en lo hi fb vctrl clk_out vdd vss | the analog top; the logic's outputs (band, trim, m, hold, pump_en) and inputs (lo, hi, fb) are ports until the logic lands |
+| liftring (level) | ref rst_n band3 band2 band1 band0 trim3 trim2 trim1 trim0 m1 m0 hold pump_en lo hi fb vctrl clk_out vdd_vco vdd_cp vdd_div vdd_obuf vss | the analog top; the logic's outputs (band, trim, m, hold, pump_en) and inputs (lo, hi, fb) are ports until the logic lands. Four supply domains, as a PLL keeps its quiet analog apart from its switching logic: vdd_vco (the ring), vdd_cp (pfd, cp, vpreset, vmon), vdd_div (the divider's d2s, div2, cnt), vdd_obuf (the output d2s and obuf); benches tie them to one supply value and read each group's power from its own source |
 
 ## Shared bench parameters
 
