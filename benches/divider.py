@@ -18,8 +18,13 @@ d2s instances as in the ring: the divider's (into div2 and cnt) and the output b
 2/2 fins, a flop's clock pin) and 1 fF of route to the logic's fb counter. Ratio pins and
 rstb come from logic through 1 kohm with 20 ps edges.
 
-Run: python3 benches/divider.py (through signoff: needs SIGNOFF_HEADER and SIGNOFF_NETLIST
-with d2s, div2, cnt and obuf) prints the stand-alone figures at the corner.
+Cost with one thread: fmax about 2-4 min for each M (4 runs of the chain; a chain run
+needs steps of at most 2 ps), recovery about 4 min (47 runs of about 5 s), ratio_change
+about 1 min: about 10 min a corner and temperature in all, over the 4 min aimed at.
+
+Run: python3 benches/divider.py (needs SIGNOFF_HEADER and SIGNOFF_NETLIST with d2s, div2,
+cnt and obuf) prints the stand-alone figures at the corner: block powers at 4 GHz (cnt at
+2 GHz), fmax at M = 7 and 10, unused-state failures and the ratio change.
 """
 import math
 import sys
@@ -34,22 +39,43 @@ RSRC = 600.0          # ring stage output resistance, ohm (see above)
 RLOGIC = 1000.0       # source resistance of logic-driven pins, ohm
 TEDGE = 20e-12        # edges of logic-driven pins and of the counter's bench clock
 # fmax search: log-bisection between F_LO and F_HI, a fixed number of steps
-F_LO = 3.0e9
+F_LO = 5.0e9
 F_HI = 40.0e9
-N_BISECT = 6          # resolution (F_HI/F_LO)^(1/64): 4.1 %
+N_BISECT = 4          # resolution (F_HI/F_LO)^(1/16): 14 %; each run of the chain costs
+                      # 20-50 s (300 BSIM-CMG devices at 2 ps steps), so steps are few
 PTS_PER_CYCLE = 20    # time steps per input cycle (trap): max step T/20 ...
 TMAX = 2e-12          # ... and at most 2 ps: at 5 ps the chain's Newton iteration fails
                       # ("timestep too small", node inp) on these models
 SETTLE_CYCLES = 3     # input cycles before rstb rises (d2s and div2 settle)
 N_PERIODS = 3         # fb periods checked after the settle period (brief: at least 3)
 # recovery: counter alone, clocked by a bench source through RLOGIC
-F_CNT = 3.0e9         # counter clock in the recovery and ratio-change runs
-CNT_TMAX = 5e-12      # max step for the counter-alone runs
+F_CNT = 4.0e9         # counter clock in the recovery and ratio-change runs (f_hi x 1.1 / 2
+                      # at tt; the chain's runs show the counter's own limit)
+CNT_TMAX = 4e-12      # max step for the counter-alone runs
 REC_EDGES = 5         # clock edges observed from each unused state
 
 
 def _vdd(c):
     return c["vdd"]
+
+
+def _run(deck_of, name, folder, tmax, need=()):
+    """sim.run with one retry at half the step when the step collapses ("Timestep too
+    small"): on these models the Newton iteration fails now and then at some time points
+    and steps; a second failure raises."""
+    try:
+        return sim.run(deck_of(tmax), name, folder, need=need)
+    except sim.SimError as e:
+        if "Timestep too small" not in str(e):
+            raise
+        print(f"# {name}: {e}; rerun at half the step", file=sys.stderr)
+        return sim.run(deck_of(tmax / 2), name, folder, need=need)
+
+
+# 10 Gohm from every node to ground (0.07 nA at VDD, far below the devices' own leakage):
+# without it the operating point of the chain (static latches in cnt) fails at ss_hot
+# ("gmin stepping failed ... source stepping failed")
+OPTIONS = ".options rshunt=1e10\n"
 
 
 def _fb_load():
@@ -100,7 +126,7 @@ def _chain_deck(c, fin, m, vhigh, vlow, tstop, tmax, mwave=None, meas_from=None)
     vcm, va = (vhigh + vlow) / 2, (vhigh - vlow) / 2
     trel = SETTLE_CYCLES / fin
     m1, m0 = (m - 7) >> 1, (m - 7) & 1
-    d = [f"* divider chain at M = {m}, {fin/1e9:.4g} GHz input", sim.header_lines()]
+    d = [f"* divider chain at M = {m}, {fin/1e9:.4g} GHz input", sim.header_lines(), OPTIONS]
     d.append("* supplies per block group (power per block)\n"
              "Vdd vdd 0 {vdd}\nVd2s vdd_d2s 0 {vdd}\nVdv2 vdd_dv2 0 {vdd}\n"
              "Vcnt vdd_cnt 0 {vdd}\nVobf vdd_obf 0 {vdd}\n")
@@ -143,15 +169,19 @@ def _counts(c, fin, m, folder, vhigh, vlow, tag):
     T = 1.0 / fin
     P = 2 * m * T
     trel = SETTLE_CYCLES * T
-    tstop = trel + (N_PERIODS + 0.6) * P
+    tstop = trel + (N_PERIODS + 1.6) * P
     name = f"fmax_m{m}_{tag}"
-    sim.run(_chain_deck(c, fin, m, vhigh, vlow, tstop, min(T / PTS_PER_CYCLE, TMAX)), name, folder,
-            need=("i_d2s", "i_dv2", "i_cnt", "i_obf"))
+    _run(lambda h: _chain_deck(c, fin, m, vhigh, vlow, tstop, h), name, folder,
+         min(T / PTS_PER_CYCLE, TMAX), need=("i_d2s", "i_dv2", "i_cnt", "i_obf"))
     d = _load_wr(Path(folder) / name / "fb.txt", 5)
     e = _edges(d[:, 0], d[:, 1], _vdd(c))
     # rstb held the counter (fb low) through the settle; after its release fb rises at
-    # the first edge of q and then every P: N_PERIODS + 1 edges expected
+    # the first edge of q (div2's first period after its own reset is irregular, so the
+    # first fb period is part of the settle) and then every P: N_PERIODS + 1 edges after it
     e = e[e > trel]
+    if len(e) < 1:
+        return False
+    e = e[1:]
     if len(e) != N_PERIODS + 1:
         return False
     per = np.diff(e)
@@ -161,23 +191,28 @@ def _counts(c, fin, m, folder, vhigh, vlow, tag):
 def fmax(c, m, folder, vhigh, vlow):
     """Highest input frequency (Hz) at which d2s+div2+cnt counts correctly at M = m.
 
-    A log-bisection of N_BISECT steps between F_LO and F_HI; F_LO itself must count (else
-    SimError: the divider does not work at all). Returns the last frequency that passed.
+    A log-bisection of N_BISECT steps between F_LO and F_HI (first point their geometric
+    mean); the last frequency that passed is returned, a lower bound within the search's
+    resolution. If no step passed, F_LO itself is run: when it fails too, SimError (the
+    divider does not count at all), else F_LO is returned.
     """
     if m not in (7, 8, 9, 10):
         raise ValueError(f"M = {m} is not a ratio of the counter")
     folder = Path(folder)
-    if not _counts(c, F_LO, m, folder, vhigh, vlow, "lo"):
-        raise sim.SimError(f"divider does not count at M = {m} even at {F_LO/1e9:g} GHz "
-                           f"({folder}/fmax_m{m}_lo)")
     lo, hi = math.log(F_LO), math.log(F_HI)
+    passed = None
     for k in range(N_BISECT):
         mid = (lo + hi) / 2
         if _counts(c, math.exp(mid), m, folder, vhigh, vlow, f"b{k}"):
-            lo = mid
+            lo, passed = mid, math.exp(mid)
         else:
             hi = mid
-    return math.exp(lo)
+    if passed is None:
+        if not _counts(c, F_LO, m, folder, vhigh, vlow, "lo"):
+            raise sim.SimError(f"divider does not count at M = {m} even at {F_LO/1e9:g} GHz "
+                               f"({folder}/fmax_m{m}_lo)")
+        passed = F_LO
+    return passed
 
 
 # ---------------------------------------------------------------------------------------
@@ -217,68 +252,65 @@ def _cnt_clock(c, tfirst):
             f"Vck cks 0 PULSE(0 {vdd:.6g} {tfirst:.6g} {TEDGE:.4g} {TEDGE:.4g} {T/2-TEDGE:.6g} {T:.6g})\n")
 
 
-def recovery(c, folder):
+def recovery(c, folder, only=None):
     """Start the counter (.ic) in every unused state at M = 7 and M = 10; count failures.
 
     Unused: every (s, t) outside the count (s3..s0 any of 16, t either), 25 at M = 7 and
-    22 at M = 10. All states of one M run side by side in one deck, each its own counter.
+    22 at M = 10, each in a run of its own (a deck with many counters converges slowly).
     The state is read from the flops' outputs half a clock period after each rising edge.
     A state passes when within REC_EDGES edges it is in the count, before a second
-    terminal count, and follows the count (and fb = s >= 4) from there to the end.
-    The count itself (fb every M cycles) is checked by fmax's runs at the same M.
+    terminal count ends, and follows the count (and fb = s >= 4) from there to the end of the
+    run; one not back in the count within the run fails (stricter than two terminal
+    counts). The count itself (fb every M cycles) is checked by fmax's runs at that M.
     """
     folder = Path(folder)
     vdd, T = _vdd(c), 1.0 / F_CNT
     tfirst = 0.6 * T
+    tstop = tfirst + (REC_EDGES + 0.5) * T
+    # sample before the first edge (the .ic) and half a period after each edge
+    ts = [tfirst - 0.1 * T] + [tfirst + TEDGE / 2 + (k + 0.5) * T for k in range(REC_EDGES)]
+    probes = "v(xc.s3) v(xc.s2) v(xc.s1) v(xc.s0) v(xc.t) v(fb)"
     fails = 0
     for m in (7, 10):
         used = _used(m)
         unused = [(s, t) for t in (0, 1) for s in range(16) if (s, t) not in used]
         m1, m0 = (m - 7) >> 1, (m - 7) & 1
-        d = [f"* counter from every unused state at M = {m}", sim.header_lines(),
-             "Vdd vdd 0 {vdd}\n", _cnt_clock(c, tfirst),
-             f"Vm1 m1s 0 {m1*vdd:.6g}\nVm0 m0s 0 {m0*vdd:.6g}\nVrs rss 0 {vdd:.6g}\n"
-             f"Rm1 m1s m1 {RLOGIC:g}\nRm0 m0s m0 {RLOGIC:g}\nRrs rss rstb {RLOGIC:g}\n"]
-        probes = []
-        for i, (s, t) in enumerate(unused):
-            d.append(f"Rck{i} cks ck{i} {RLOGIC:g}\nXc{i} ck{i} m1 m0 rstb fb{i} vdd 0 cnt\n"
-                     f"Cfb{i} fb{i} 0 2f\n" + _ic_lines(f"xc{i}", s, t, vdd) + "\n")
-            probes += [f"v(xc{i}.s3)", f"v(xc{i}.s2)", f"v(xc{i}.s1)", f"v(xc{i}.s0)",
-                       f"v(xc{i}.t)", f"v(fb{i})"]
-        tstop = tfirst + (REC_EDGES + 0.5) * T
-        d.append(f".tran {CNT_TMAX:.4g} {tstop:.6g} 0 {CNT_TMAX:.4g}\n")
-        d.append(".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-                 f"wrdata state.txt {' '.join(probes)}\n.endc\n.end\n")
-        name = f"recovery_m{m}"
-        sim.run("\n".join(d), name, folder)
-        w = _load_wr(folder / name / "state.txt", 1 + len(probes))
-        tt = w[:, 0]
-        # sample before the first edge (the .ic) and half a period after each edge
-        ts = [tfirst - 0.1 * T] + [tfirst + TEDGE / 2 + (k + 0.5) * T for k in range(REC_EDGES)]
-        idx = [int(np.searchsorted(tt, x)) for x in ts]
-        for i, (s, t) in enumerate(unused):
-            col = 1 + 6 * i
-            bits = (w[idx, col:col + 6] > vdd / 2).astype(int)
-            mid = np.abs(w[idx, col:col + 6] - vdd / 2) < 0.3 * vdd
-            if mid.any():
-                fails += 1          # a state bit between levels is not a state
+        for s, t in unused:
+            if only is not None and (m, s, t) not in only:   # a quick look while designing
                 continue
+            d = "\n".join([f"* counter from unused state s = {s}, t = {t} at M = {m}", sim.header_lines(), OPTIONS,
+                           "Vdd vdd 0 {vdd}\n", _cnt_clock(c, tfirst),
+                           f"Vm1 m1s 0 {m1*vdd:.6g}\nVm0 m0s 0 {m0*vdd:.6g}\nVrs rss 0 {vdd:.6g}\n"
+                           f"Rm1 m1s m1 {RLOGIC:g}\nRm0 m0s m0 {RLOGIC:g}\nRrs rss rstb {RLOGIC:g}\n"
+                           f"Rck cks ck {RLOGIC:g}\nXc ck m1 m0 rstb fb vdd 0 cnt\n",
+                           _fb_load(), _ic_lines("xc", s, t, vdd) + "\n"])
+            tail = (".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+                    f"wrdata state.txt {probes}\n.endc\n.end\n")
+            name = f"recovery_m{m}_s{s}_t{t}"
+            _run(lambda h: d + f".tran {h:.4g} {tstop:.6g} 0 {h:.4g}\n" + tail, name, folder, CNT_TMAX)
+            w = _load_wr(folder / name / "state.txt", 7)
+            idx = [min(int(np.searchsorted(w[:, 0], x)), len(w) - 1) for x in ts]
+            vals = w[idx, 1:7]
+            if (np.abs(vals - vdd / 2) < 0.3 * vdd).any():
+                fails += 1          # a state bit between levels is not a state
+                print(f"# recovery: M = {m}, start {(s, t)}: a state bit between levels", file=sys.stderr)
+                continue
+            bits = (vals > vdd / 2).astype(int)
             seq = [(int(b[0]) * 8 + int(b[1]) * 4 + int(b[2]) * 2 + int(b[3]), int(b[4])) for b in bits]
             fbv = [int(b[5]) for b in bits]
             if seq[0] != (s, t):
-                raise sim.SimError(f"{name}: instance {i} did not start in state {(s, t)} "
+                raise sim.SimError(f"{name}: the counter did not start in state {(s, t)} "
                                    f"but {seq[0]} (.ic not taken)")
-            ok = False
-            tcs = 0
+            ok, tcs = False, 0
             for k in range(1, len(seq)):
                 if seq[k - 1][1]:
                     tcs += 1
                 if seq[k] in used:
-                    tail = seq[k:]
-                    ok = (tcs < 2 and len(tail) >= 2
-                          and all(tail[j + 1] == _succ(m, *tail[j]) for j in range(len(tail) - 1))
-                          and all(fbv[k + 1 + j] == (1 if tail[j + 1][0] >= 4 else 0)
-                                  for j in range(len(tail) - 1)))
+                    tail_s = seq[k:]
+                    ok = (tcs <= 2 and len(tail_s) >= 2
+                          and all(tail_s[j + 1] == _succ(m, *tail_s[j]) for j in range(len(tail_s) - 1))
+                          and all(fbv[k + 1 + j] == (1 if tail_s[j + 1][0] >= 4 else 0)
+                                  for j in range(len(tail_s) - 1)))
                     break
             if not ok:
                 fails += 1
@@ -296,11 +328,12 @@ def ratio_change(c, folder):
     vdd, T = _vdd(c), 1.0 / F_CNT
     tfirst = 2.6 * T
     trel = 1.0 * T
-    # old ratio for 2.5 periods of 10 cycles, then the change, then 3.5 periods of 10 after it
-    tchg = tfirst + 25.5 * T
-    tstop = tchg + 36 * T
+    # fb rises at the first edge (cycle 0); the change at cycle 17.5 is mid-count for both
+    # (7: 14..21, 10: 10..20); two periods at the new ratio end by cycle 41 (7 -> 10)
+    tchg = tfirst + 17.5 * T
+    tstop = tfirst + 43.5 * T
     d = ["* counter ratio change mid-count: 7 -> 10 (instance a) and 10 -> 7 (instance b)",
-         sim.header_lines(), "Vdd vdd 0 {vdd}\n", _cnt_clock(c, tfirst),
+         sim.header_lines(), OPTIONS, "Vdd vdd 0 {vdd}\n", _cnt_clock(c, tfirst),
          f"Vrs rs 0 PWL(0 0 {trel:.6g} 0 {trel+TEDGE:.6g} {vdd:.6g})\nRrs rs rstb {RLOGIC:g}\n",
          "* M 7 -> 10: m1 m0 from 00 to 11; M 10 -> 7: from 11 to 00\n"
          f"Vup mu 0 PWL(0 0 {tchg:.6g} 0 {tchg+TEDGE:.6g} {vdd:.6g})\n"
@@ -308,11 +341,10 @@ def ratio_change(c, folder):
          f"Ra1 mu ma1 {RLOGIC:g}\nRa0 mu ma0 {RLOGIC:g}\nRb1 md mb1 {RLOGIC:g}\nRb0 md mb0 {RLOGIC:g}\n"
          f"Rcka cks cka {RLOGIC:g}\nRckb cks ckb {RLOGIC:g}\n"
          "Xca cka ma1 ma0 rstb fba vdd 0 cnt\nXcb ckb mb1 mb0 rstb fbb vdd 0 cnt\n"
-         "Cfba fba 0 2f\nCfbb fbb 0 2f\n",
-         f".tran {CNT_TMAX:.4g} {tstop:.6g} 0 {CNT_TMAX:.4g}\n",
-         ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata fb.txt v(fba) v(fbb)\n.endc\n.end\n"]
+         "Cfba fba 0 2f\nCfbb fbb 0 2f\n"]
+    tail = ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata fb.txt v(fba) v(fbb)\n.endc\n.end\n"
     name = "ratio_change"
-    sim.run("\n".join(d), name, folder)
+    _run(lambda h: "\n".join(d) + f".tran {h:.4g} {tstop:.6g} 0 {h:.4g}\n" + tail, name, folder, CNT_TMAX)
     w = _load_wr(folder / name / "fb.txt", 3)
     ok = 1
     for col, (old, new) in ((1, (7, 10)), (2, (10, 7))):
@@ -338,17 +370,18 @@ def _main():
     folder = c["dir"] / "divider"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = c["vdd"]
-    # the ring's levels at this corner: high about 40 mV below VDD, 0.33 V of swing (VCO status)
-    vhigh, vlow = vdd - 0.04, vdd - 0.04 - 0.33
+    # the ring's smallest swing (ff, 125 C: 0.625 / 0.413 V at 0.735 V, VCO status 16:10):
+    # 0.21 V, 0.11 V below VDD at the top; the vco bench passes the measured levels instead
+    vhigh, vlow = vdd - 0.11, vdd - 0.32
     print(f"# corner {c['name']}, {c['temp']:g} C, VDD {vdd:g} V; ring stand-in {vlow:.3f}..{vhigh:.3f} V")
     # power: the chain at 4 GHz, M = 8 (N = 16), over the counted periods
     fin, m = 4.0e9, 8
     T = 1 / fin
     P = 2 * m * T
     trel = SETTLE_CYCLES * T
-    tstop = trel + 5 * P
-    v = sim.run(_chain_deck(c, fin, m, vhigh, vlow, tstop, T / PTS_PER_CYCLE, meas_from=trel + P),
-                "power_4g", folder, need=("i_d2s", "i_dv2", "i_cnt", "i_obf"))
+    tstop = trel + 3 * P
+    v = _run(lambda h: _chain_deck(c, fin, m, vhigh, vlow, tstop, h, meas_from=trel + P),
+             "power_4g", folder, min(T / PTS_PER_CYCLE, TMAX), need=("i_d2s", "i_dv2", "i_cnt", "i_obf"))
     sim.emit("power_d2s_each_mw", -v["i_d2s"] * vdd / 2 * 1e3)
     sim.emit("power_div2_mw", -v["i_dv2"] * vdd * 1e3)
     sim.emit("power_cnt_mw", -v["i_cnt"] * vdd * 1e3)

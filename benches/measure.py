@@ -27,15 +27,17 @@ specification allows when the whole transistor loop costs over 30 minutes a corn
      over its last 16 reference cycles.
 
 `locked` = 1 only when (i) locks by the specification's definition and (ii) shows the
-right count and sign. `loop-full` runs the whole transistor loop from the same start as
-(i) (make loop-full; its result is recorded in docs/, not in CI).
+right count and sign. `loop-full` (or `loop` with LIFTRING_LOOP=full in the environment, so
+that it runs through signoff: make loop-full) runs the whole transistor loop from the same
+start as (i): every block on transistors, the reference 0.4 ns ahead; its result is
+recorded in docs/, not judged in CI.
 
 Every figure is printed as "name = number"; the comment line before each group names
 the run (folder under $SIGNOFF_DIR) that made it. Any failed simulation or measure
 raises and the script exits non-zero; nothing is printed for what did not run.
 """
 import math
-import re
+import os
 import sys
 from pathlib import Path
 
@@ -61,13 +63,15 @@ C_LOGIC_IN = 1e-15          # a logic input (lo, hi, fb into the logic)
 # limits by count: simulated lengths, never wall-clock
 T_VCO_SETTLE = 6e-9         # from rst_n: ring start-up and V-to-I settle before counting
 T_VCO_COUNT = 4e-9          # frequency window (16 ring cycles at 4 GHz)
-T_PRE_FB = 40e-9            # the v4 run: long enough for fb edges to settle for run (ii)
-T_SETTLE_RUN = 700e-9       # run (i) length (behavioural settle about 190 ns at tt)
-CYCLES_II = 24              # run (ii) reference cycles with the pump on
+T_PRE_FB = 10.6e-9          # the v4 run: three fb edges, the third placing the reference for run (ii)
+T_SETTLE_RUN = 400e-9       # run (i) length (settle about 250 ns at tt, then the last 16 cycles)
+CYCLES_II = 20              # run (ii) reference cycles with the pump on
 T_FULL = 400e-9             # loop-full: the whole transistor loop (settle plus 16 cycles, with margin)
 LAST = 16                   # the definition's window: last 16 reference cycles
-TMAX_TR = 1e-12             # max step with every block on transistors (ASAP7, edges moving)
-TMAX_BEHAV = 2e-12          # max step in run (i) (transistor PFD and pump, no ring)
+TMAX_TR = 2.5e-12           # max step with the ring on transistors (100 steps a 4 GHz cycle;
+                            # at 5 ps the PFD stops the run: timestep too small at fb's edge)
+TMAX_BEHAV = 5e-12          # max step in run (i) (transistor PFD and pump, no ring): the same
+                            # phase error as at 2 ps within 0.3 ps; at 10 ps the run stops
 
 
 def fail(msg):
@@ -150,6 +154,13 @@ def lock_figures(tref, tfb):
 
 # ---------------------------------------------------------------- decks
 
+def check_start(name, v_t0, v_ic):
+    """The run started from the preset control voltage: a failed operating point can fall
+    back to a pseudo-transient that ignores .ic (seen with vpreset and vmon together)."""
+    if abs(v_t0 - v_ic) > 1e-3:
+        raise sim.SimError(f"{name}: vctrl starts at {v_t0:.4f} V, not at its .ic {v_ic:.4f} V")
+
+
 def level(name):
     """A level above the leaves (vco, liftring), .include-d by path."""
     return sim.ROOT / "netlist" / f"{name}.sp"
@@ -229,7 +240,7 @@ def liftring_deck(c, code, v0, hold, tstop, ref_delay, pump_on=None, saves=(), o
     d += f".ic v(vctrl)={v0:.6f} v(xl.xlpf.{inner})={v0:.6f}\n"
     vecs = " ".join(saves)
     d += f".save {vecs}\n"
-    d += ".options method=trap\n"
+    d += ".options method=trap itl1=500\n"
     d += f".tran 0.1p {tstop:.6e} 0 {TMAX_TR:.1e}\n"
     d += (".control\nset filetype=ascii\nrun\n"
           f"wrdata {out} {vecs}\n"
@@ -257,7 +268,7 @@ def vco_deck(c, code, v0, tstop):
           f"Croot clk_out 0 {{{C_CLKROOT}*cscale}}\n")
     d += ("Cw1 ckp 0 {cwire}\nCw2 ckn 0 {cwire}\nCw3 ckd 0 {cwire}\nCw4 ck2 0 {cwire}\n"
           "Cw5 ck2b 0 {cwire}\nCw6 cko 0 {cwire}\nCw7 icpb 0 {cwire}\n")
-    d += ".save v(ckp) v(ckn) v(vctrl)\n.options method=trap\n"
+    d += ".save v(ckp) v(ckn) v(vctrl)\n.options method=trap itl1=500\n"
     d += f".tran 0.1p {tstop:.6e} 0 {TMAX_TR:.1e}\n"
     d += ".control\nset filetype=ascii\nrun\nwrdata w.dat v(ckp) v(ckn) v(vctrl)\n.endc\n.end\n"
     return d
@@ -270,6 +281,7 @@ def vco_run(c, code, v0, name, tstop, full=False):
         deck = liftring_deck(c, code, v0, 0, tstop, ref_delay=2e-9, saves=VCO_VECS)
         sim.run(deck, name, minutes=30)
         w = load_wrdata(c["dir"] / name / "w.dat", ["ref", "fb", "ckp", "ckn", "vctrl"])
+        check_start(name, w["vctrl"][0], v0)
     else:
         sim.run(vco_deck(c, code, v0, tstop), name, minutes=30)
         w = load_wrdata(c["dir"] / name / "w.dat", ["ckp", "ckn", "vctrl"])
@@ -338,8 +350,8 @@ def step_a(c):
     half = vdd / 2
     tck = crossings(t, w["ckp"] - w["ckn"], 0.0, True)
     tfb = crossings(t, w["fb"], half, True)
-    tfb = tfb[tfb > T_RST + T_VCO_SETTLE]
-    if len(tfb) < 4:
+    tfb = tfb[tfb > T_RST]
+    if len(tfb) < 3:
         raise sim.SimError(f"vco_v4: only {len(tfb)} fb edges: the divider did not count")
     counts = [int(np.sum((tck > a) & (tck <= b))) for a, b in zip(tfb[:-1], tfb[1:])]
     if any(k != N for k in counts[1:]):
@@ -393,7 +405,9 @@ def settle_deck(c, a, tstop):
     d += f'.include "{sim.ROOT}/benches/behav/vco_ph.sp"\n.include "{sim.ROOT}/benches/behav/div_ph.sp"\n'
     d += supplies(c)
     d += ref_source(ref_delay)
-    d += stepped("rst_n", T_RST)
+    # out of reset from the start: the V-to-I, the pump's bias and the monitor settle in the
+    # operating point, as they have by the end of the sequencer's 32-cycle bias settle
+    d += static("rst_n", "vdd")
     d += trim_controls() + static("hold", "0") + static("pump_en", "vdd")
     d += "* on transistors: phase detector, pump, filter, preset, monitor, V-to-I and replica bias\n"
     d += "Xpfd ref fb up upb dn dnb vdd_cp 0 pfd\n"
@@ -411,7 +425,7 @@ def settle_deck(c, a, tstop):
     d += (f"Xv vctrl ph 0 vco_ph f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} v0={v0:.6f} n={N} fref={F_REF:.6e}\n"
           f"Xd ph fb vdd_log 0 div_ph td={a['td']:.6e} fref={F_REF:.6e}\n")
     d += f".ic v(vctrl)={v0:.6f} v(xlpf.{inner})={v0:.6f} v(ph)={ph0:.6f}\n"
-    d += f".save {' '.join(SETTLE_VECS)} v(ph)\n.options method=trap\n"
+    d += f".save {' '.join(SETTLE_VECS)} v(ph)\n.options method=trap itl1=500\n"
     d += f".tran 0.1p {tstop:.6e} 0 {TMAX_BEHAV:.1e}\n"
     d += (".control\nset filetype=ascii\nrun\n"
           f"wrdata w.dat {' '.join(SETTLE_VECS)} v(ph)\n"
@@ -423,6 +437,7 @@ def run_i(c, a):
     name = "loop_settle"
     sim.run(settle_deck(c, a, T_SETTLE_RUN), name, minutes=60)
     w = load_wrdata(c["dir"] / name / "w.dat", ["ref", "fb", "vctrl", "ph"])
+    check_start(name, w["vctrl"][0], a["v4"])
     half = c["vdd"] / 2
     tref = crossings(w["t"], w["ref"], half, True)
     tfb = crossings(w["t"], w["fb"], half, True)
@@ -460,7 +475,11 @@ def run_tr(c, a, v_start, lead, cycles, name):
     ok = np.where(np.abs(per / T_REF - 1) < 5e-3)[0]
     if len(ok) < 2:
         raise sim.SimError("vco_v4: no settled fb period to align the reference to")
-    t_align = tfb[ok[1]]
+    cand = [tfb[i] for i in range(1, len(tfb))
+            if abs(per[i - 1] / T_REF - 1) < 5e-3 and tfb[i] >= T_RST + 7e-9]
+    if not cand:
+        raise sim.SimError("vco_v4: no settled fb edge 7 ns after reset to align the reference to")
+    t_align = cand[0]
     # ref's mid-edge at the PFD input lags its source's mid-edge by the 200 Ohm RC: take it from the v4 run
     w = a["w"]
     tref_v4 = crossings(w["t"], w["ref"], vdd / 2, True)
@@ -474,6 +493,7 @@ def run_tr(c, a, v_start, lead, cycles, name):
     deck = liftring_deck(c, a["code"], v_start, 0, tstop, ref_delay, pump_on=t_pump, saves=vecs)
     sim.run(deck, name, minutes=60 if cycles <= CYCLES_II else 24 * 60)
     w = load_wrdata(c["dir"] / name / "w.dat", ["ref", "fb", "ckp", "ckn", "vctrl", "c1", "ivco", "icp", "idiv", "iobuf"])
+    check_start(name, w["vctrl"][0], v_start)
     t = w["t"]
     tref = crossings(t, w["ref"], vdd / 2, True)
     tfb = crossings(t, w["fb"], vdd / 2, True)
@@ -559,7 +579,9 @@ def main(argv):
         print("usage: measure.py loop | model | loop-full", file=sys.stderr)
         return 2
     try:
-        if argv[1] == "loop":
+        if argv[1] == "loop" and os.environ.get("LIFTRING_LOOP") == "full":
+            loop_full()      # make loop-full: the same bench through signoff, whole loop
+        elif argv[1] == "loop":
             loop()
         elif argv[1] == "loop-full":
             loop_full()

@@ -9,10 +9,11 @@ and netlist/vco.sp (the level above them) by path. Every input of the VCO (en, v
 band3..band0) is driven through a source resistance with 20 ps edges; ckp/ckn are
 loaded by two d2s instances (their real next stage, one for the divider and one for the
 output buffer), itail_cp by an NMOS diode like the pump's input diode. One ngspice
-process per band code runs one transient: start from en = 0 -> 1 with vctrl at the
-preset, then vctrl steps to the window's low end, its middle, its high end (and VDD for
-code 15); each frequency comes from the last three or more whole periods of a level,
-after a settle, at 50 time steps a cycle (trap).
+process per group of four band codes runs one transient: start from en = 0 -> 1 with
+vctrl at the preset (codes 0 and 15 start their groups: the start-up time), then for each
+code vctrl steps to the window's low end, its middle and its high end (and VDD for code
+15), and the band bits switch to the next code; each frequency comes from the last three
+or more whole periods of a level, after a settle, at 50 or more time steps a cycle (trap).
 
 Prints "name = number" figures:
   f_lo_ghz, f_hi_ghz, overlap_min_pct, step_min_pct   band coverage (specification's rows)
@@ -68,6 +69,9 @@ F_LAG = 12e6                # loop bandwidth at which the control path's lag is 
 LEVELS = [("pre", sim.VPRESET), ("lo", sim.VWIN_LO), ("mid", 0.5 * (sim.VWIN_LO + sim.VWIN_HI)),
           ("hi", sim.VWIN_HI)]
 LEVEL_VDD = ("vdd", 1.0)    # code 15 only
+# one transient for each group of codes; the first code of a group starts from en = 0 -> 1,
+# so codes 0 and 15 (the slowest and fastest) give the start-up time
+GROUPS = [(0, 1, 2, 3), (4, 5, 6, 7), (8, 9, 10, 11), (15, 14, 13, 12)]
 
 
 def fail(msg):
@@ -104,16 +108,17 @@ def loads(c):
             "Cdp ckp 0 {1f*cscale}\nCdn ckn 0 {1f*cscale}\n")
 
 
-def common(c, code, vctrl_pwl):
-    b = bits(code)
-    s = [f"* liftring vco bench, code {code}", sim.header_lines(), f'.include "{VCO_SP}"',
+def common(c, title, vctrl_pwl, band_pwl):
+    """The deck's fixed part: supplies, driven inputs (through R_SRC), the VCO and its loads.
+    vctrl_pwl and band_pwl[bit 3..0] are PWL point lists in volts."""
+    s = [f"* liftring vco bench, {title}", sim.header_lines(), f'.include "{VCO_SP}"',
          "vdd vdd 0 {vdd}",
          f"ven enx 0 pwl(0 0 {T_EN:.4g} 0 {T_EN + T_EN_EDGE:.4g} {{vdd}})",
          f"Ren enx en {R_SRC:.4g}",
          f"vvc vcx 0 pwl({vctrl_pwl})",
          f"Rvc vcx vctrl {R_SRC:.4g}"]
-    for name, v in zip(("band3", "band2", "band1", "band0"), b):
-        s.append(f"v{name} {name}x 0 {{{v}*vdd}}")
+    for name, pwl in zip(("band3", "band2", "band1", "band0"), band_pwl):
+        s.append(f"v{name} {name}x 0 pwl({pwl})")
         s.append(f"R{name} {name}x {name} {R_SRC:.4g}")
     s += ["* itail_cp into an NMOS diode like the pump's input diode (16 x 2 fins, l = 42 nm)",
           "vicp itail_cp icpd 0",
@@ -125,6 +130,10 @@ def common(c, code, vctrl_pwl):
           "* bank nodes are held only by leakage, converges at ff and -40 C; gmin likewise",
           ".options method=trap rshunt=1e10 gmin=1e-10"]
     return "\n".join(s) + "\n"
+
+
+def pwl_text(points):
+    return " ".join(f"{a:.6g} {b:.6g}" for a, b in points)
 
 
 def tran_control(tstop, tmax, raw):
@@ -164,78 +173,89 @@ def window_freq(tc, t0, t1, what):
     return f, len(per)
 
 
-def band_run(c, code, f_low, f_high, folder, start_settle=START_SETTLE):
-    """One transient for one code: returns {level: f}, levels, power data, start-up."""
-    levels = list(LEVELS) + ([LEVEL_VDD] if code == 15 else [])
+def group_run(c, codes, f_low, f_high, folder, start_settle=START_SETTLE):
+    """One transient for a group of band codes: start from en = 0 -> 1 at the first code with
+    vctrl at the preset, then every level of each code in turn (the band bits switch through
+    R_SRC with 20 ps edges). Returns {code: {level: {f, vctrl, idd, icp, vhigh, vlow}}}, and
+    the first code's start-up time under "startup_ns"."""
     tmax = 1.0 / (STEPS_PER_CYCLE * f_high)
     t_per = 1.0 / f_low
     vdd = c["vdd"]
     seg0 = start_settle + (N_PERIODS + 1.3) * t_per
     seg = SETTLE + (N_PERIODS + 1.3) * t_per
-    pts = []
+    sched = []                      # (code, level, share, t0, t1, settle)
+    vpts = []
+    bpts = [[], [], [], []]
     t = 0.0
-    bounds = []
-    for k, (name, share) in enumerate(levels):
-        v = share * vdd
-        if k == 0:
-            pts.append((0.0, v))
-            t_end = seg0
-            bounds.append((name, 0.0, t_end))
-        else:
-            pts.append((t, pts[-1][1]))
-            pts.append((t + T_EDGE, v))
-            t_end = t + seg
-            bounds.append((name, t, t_end))
-        t = t_end
-    pwl = " ".join(f"{a:.6g} {b:.6g}" for a, b in pts)
-    name = f"band{code:02d}"
-    deck = common(c, code, pwl) + tran_control(t, tmax, "wave.raw")
+    for i, code in enumerate(codes):
+        levels = list(LEVELS) + ([LEVEL_VDD] if code == 15 else [])
+        for j, (lev, share) in enumerate(levels):
+            v = share * vdd
+            if i == 0 and j == 0:
+                vpts.append((0.0, v))
+                for k, bit in enumerate(bits(code)):
+                    bpts[k].append((0.0, bit * vdd))
+                sched.append((code, lev, share, 0.0, seg0, start_settle + T_EN))
+                t = seg0
+                continue
+            vpts += [(t, vpts[-1][1]), (t + T_EDGE, v)]
+            if j == 0:
+                for k, bit in enumerate(bits(code)):
+                    bpts[k] += [(t, bpts[k][-1][1]), (t + T_EDGE, bit * vdd)]
+            sched.append((code, lev, share, t, t + seg, SETTLE + T_EDGE))
+            t += seg
+    name = "band" + "_".join(f"{k:02d}" for k in codes)
+    deck = common(c, f"codes {codes}", pwl_text(vpts), [pwl_text(p) for p in bpts]) + \
+        tran_control(t, tmax, "wave.raw")
     sim.run(deck, name, folder)
     tw, vp, vn, iv, icp = read_wave(Path(folder) / name / "wave.raw")
     tc = crossings(tw, vp - vn)
-    out = {}
-    for (lev, t0, t1), (_, share) in zip(bounds, levels):
-        settle = start_settle if lev == "pre" else SETTLE
-        f, n = window_freq(tc, t0 + settle + (T_EN if lev == "pre" else T_EDGE), t1,
-                           f"code {code} at {lev}")
+    out = {code: {} for code in codes}
+    for code, lev, share, t0, t1, settle in sched:
+        f, n = window_freq(tc, t0 + settle, t1, f"code {code} at {lev}")
         if f * tmax * STEPS_PER_CYCLE > 1.0 + 1e-9:
             raise sim.SimError(f"code {code} at {lev}: {f / 1e9:.3f} GHz is above the step's "
                                f"{1 / (tmax * STEPS_PER_CYCLE) / 1e9:.3f} GHz (50 steps a cycle)")
         m = (tw >= t0 + settle) & (tw <= t1)
         i_avg = -_trapz(iv[m], tw[m]) / (tw[m][-1] - tw[m][0])
         i_cp = _trapz(icp[m], tw[m]) / (tw[m][-1] - tw[m][0])
-        out[lev] = {"f": f, "vctrl": share * vdd, "idd": i_avg, "icp": i_cp,
-                    "vhigh": float(vp[m].max()), "vlow": float(vp[m].min())}
-    # start-up: en's 50 % point to the last period outside 1 % of the settled frequency
-    f_final = out["pre"]["f"]
+        out[code][lev] = {"f": f, "vctrl": share * vdd, "idd": i_avg, "icp": i_cp,
+                          "vhigh": float(vp[m].max()), "vlow": float(vp[m].min())}
+    # start-up of the first code: en's 50 % point to the end of the last period outside 1 %
+    # of the settled frequency at the preset
+    first = codes[0]
+    f_final = out[first]["pre"]["f"]
     t_en = T_EN + T_EN_EDGE / 2
-    c0 = tc[tc <= bounds[0][2]]
+    c0 = tc[tc <= seg0]
+    if len(c0) < 2:
+        raise sim.SimError(f"code {first}: the ring did not start in the first {seg0 * 1e9:.1f} ns")
     per_f = 1.0 / np.diff(c0)
     bad = np.where(np.abs(per_f / f_final - 1) > 0.01)[0]
     t_ok = c0[bad[-1] + 1] if len(bad) else c0[0]
-    if len(c0) < 2 or t_ok > bounds[0][2] - N_PERIODS / f_final:
-        raise sim.SimError(f"code {code}: the ring had not settled by the end of the start-up "
-                           f"segment ({bounds[0][2] * 1e9:.2f} ns)")
+    if t_ok > seg0 - N_PERIODS / f_final:
+        raise sim.SimError(f"code {first}: the ring had not settled by the end of the start-up "
+                           f"segment ({seg0 * 1e9:.2f} ns)")
     out["startup_ns"] = (t_ok - t_en) * 1e9
     return out
 
 
-def band_run_checked(c, code, f_low, f_high, folder):
+def group_run_checked(c, codes, f_low, f_high, folder):
     """Rerun with a finer step if a level ran faster than the step allows, and with a longer
     first level (up to START_MAX) if the ring was still starting; a count of tries, not a time."""
     start = START_SETTLE
     for _ in range(4):
         try:
-            return band_run(c, code, f_low, f_high, folder, start)
+            return group_run(c, codes, f_low, f_high, folder, start)
         except sim.SimError as e:
             msg = str(e)
             if "50 steps a cycle" in msg:
-                f_high *= 2.0
-            elif ("at pre" in msg or "start-up segment" in msg) and 3 * start <= START_MAX:
+                f_high *= 1.5
+            elif (f"code {codes[0]} at pre" in msg or "start-up segment" in msg
+                  or "did not start" in msg) and 3 * start <= START_MAX:
                 start *= 3
             else:
                 raise
-    raise sim.SimError(f"code {code}: no clean run in four tries")
+    raise sim.SimError(f"codes {codes}: no clean run in four tries")
 
 
 def vi_step(c, code, f_mid, t_started, folder):
@@ -247,7 +267,9 @@ def vi_step(c, code, f_mid, t_started, folder):
     f_guess = 1.1 * f_mid
     pwl = f"0 {v0:.6g} {t_step:.6g} {v0:.6g} {t_step + 10e-12:.6g} {v0 + VI_STEP:.6g}"
     tmax = 1.0 / (STEPS_PER_CYCLE_STEP * f_guess)
-    deck = common(c, code, pwl) + tran_control(t_stop, tmax, "wave.raw")
+    band = [f"0 {bit * vdd:.6g}" for bit in bits(code)]
+    deck = common(c, f"control-path step, code {code}", pwl, band) + \
+        tran_control(t_stop, tmax, "wave.raw")
     sim.run(deck, "vistep", folder)
     tw, vp, vn, _, _ = read_wave(Path(folder) / "vistep" / "wave.raw")
     tc = crossings(tw, vp - vn)
@@ -286,16 +308,25 @@ def main():
     except sim.SimError as e:
         fail(str(e))
     folder = c["dir"]
-    table = []
+    res = {}
+    startup = {}
     f_low, f_high = F_GUESS_LOW, F_GUESS_HIGH
     try:
-        for code in range(16):
-            r = band_run_checked(c, code, f_low, f_high, folder)
-            table.append((code, r))
-            f_low = min(r[k]["f"] for k in ("pre", "lo", "mid", "hi"))
-            f_high = 1.15 * max(r[k]["f"] for k in r if k != "startup_ns")
+        for codes in GROUPS:
+            r = group_run_checked(c, codes, f_low, f_high, folder)
+            startup[codes[0]] = r.pop("startup_ns")
+            res.update(r)
+            # the next group: its slowest level is above this group's fastest code's slowest,
+            # its fastest below this group's top times the per-code growth to the power of its size
+            lows = {k: min(v["f"] for v in r[k].values()) for k in codes}
+            highs = {k: max(v["f"] for v in r[k].values()) for k in codes}
+            ks = sorted(codes)
+            growth = (highs[ks[-1]] / highs[ks[0]]) ** (1.0 / (len(ks) - 1))
+            f_low = lows[ks[-1]]
+            f_high = 1.05 * highs[ks[-1]] * growth ** 4 * 1.10
     except sim.SimError as e:
         fail(str(e))
+    table = [(code, dict(res[code], startup_ns=startup.get(code))) for code in range(16)]
 
     lo = [r["lo"]["f"] for _, r in table]
     hi = [r["hi"]["f"] for _, r in table]
@@ -306,7 +337,7 @@ def main():
     step = [100.0 * (mid[k + 1] / mid[k] - 1) for k in range(15)]
     r15 = table[15][1]
     f_vdd = r15["vdd"]["f"]
-    startup = max(table[0][1]["startup_ns"], table[15][1]["startup_ns"])
+    startup_ns = max(startup[0], startup[15])
 
     # the code whose mid-window frequency is nearest 4 GHz: power and the pump's copy there
     k4 = int(np.argmin([abs(m - F_TARGET) for m in mid]))
@@ -336,14 +367,14 @@ def main():
     sim.emit("step_min_pct", min(step))
     sim.emit("step_max_pct", max(step))
     sim.emit("f_vdd_ghz", f_vdd / 1e9)
-    sim.emit("startup_ns", startup)
+    sim.emit("startup_ns", startup_ns)
     sim.emit("power_mw", power_mw)
     sim.emit("itail_cp_ua", r4["mid"]["icp"] * 1e6)
     sim.emit("ring_vhigh_v", r15["hi"]["vhigh"])
     sim.emit("ring_vlow_v", r15["hi"]["vlow"])
 
     try:
-        fp, lag, td, df = vi_step(c, k4, mid[k4], r4["startup_ns"] * 1e-9 + T_EN, folder)
+        fp, lag, td, df = vi_step(c, k4, mid[k4], max(startup.values()) * 1e-9 + T_EN, folder)
     except sim.SimError as e:
         fail(str(e))
     sim.emit("vi_pole_mhz", fp / 1e6)

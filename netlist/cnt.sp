@@ -6,8 +6,9 @@
 * (DR-7): every state outside the count (s >= M, or t inconsistent with s) is back in
 * the count within three clock cycles, before the first terminal count ends.
 * fb is the registered (s >= 4): it rises once per M cycles, at the load; duty 3/7 to 6/10.
-* rstb = 0 (asynchronous) sets t = 1 and clears s0 and fb: the first clock edge after the
-* release loads M-1 and raises fb; the count is exact from there.
+* rstb = 0 (asynchronous) sets t = 1 and clears s3, s0 and fb (so s is neither 1 nor
+* >= 10): the first clock edge after the release loads M-1 and raises fb, and the first
+* period is exact.
 * Flops: static master-slave, transmission gates and clocked keepers on ci/cb (buffered
 * from ck here); every gate is static CMOS, four levels at most from a flop to a flop,
 * against periods of 170 ps (ff_cold, f_hi x 1.1) and more.
@@ -208,74 +209,78 @@ N183 fs2_s cb fs2_s_kn vss nmos_lvt l=21n nfin=1 $ slave keeper clocked, on whil
 N184 fs2_s_kn s2 vss vss nmos_lvt l=21n nfin=1 $ slave keeper, minimum
 N185 s2b s2 vdd vdd pmos_lvt l=21n nfin=1 $ complement output
 N186 s2b s2 vss vss nmos_lvt l=21n nfin=1 $ complement output
-* flop fs3: D=d3 Q=s3 QB=s3b
+* flop fs3: D=d3 Q=s3 QB=s3b, async reset (rstb=0 -> Q=0)
 N187 fs3_m cb d3 vss nmos_lvt l=21n nfin=1 $ master input gate, open while ck low
 N188 fs3_m ci d3 vdd pmos_lvt l=21n nfin=1 $ master input gate, open while ck low
-N189 fs3_mb fs3_m vdd vdd pmos_lvt l=21n nfin=1 $ master inverter
-N190 fs3_mb fs3_m vss vss nmos_lvt l=21n nfin=1 $ master inverter
-N191 fs3_m_kp fs3_mb vdd vdd pmos_lvt l=21n nfin=1 $ master keeper, minimum: weaker than the input gate
-N192 fs3_m cb fs3_m_kp vdd pmos_lvt l=21n nfin=1 $ master keeper clocked, on while ck high
-N193 fs3_m ci fs3_m_kn vss nmos_lvt l=21n nfin=1 $ master keeper clocked, on while ck high
-N194 fs3_m_kn fs3_mb vss vss nmos_lvt l=21n nfin=1 $ master keeper, minimum
-N195 fs3_s ci fs3_mb vss nmos_lvt l=21n nfin=1 $ slave input gate, open while ck high
-N196 fs3_s cb fs3_mb vdd pmos_lvt l=21n nfin=1 $ slave input gate, open while ck high
-N197 s3 fs3_s vdd vdd pmos_lvt l=21n nfin=2 $ slave output inverter, drives the next-state logic
-N198 s3 fs3_s vss vss nmos_lvt l=21n nfin=2 $ slave output inverter, drives the next-state logic
-N199 fs3_s_kp s3 vdd vdd pmos_lvt l=21n nfin=1 $ slave keeper, minimum
-N200 fs3_s ci fs3_s_kp vdd pmos_lvt l=21n nfin=1 $ slave keeper clocked, on while ck low
-N201 fs3_s cb fs3_s_kn vss nmos_lvt l=21n nfin=1 $ slave keeper clocked, on while ck low
-N202 fs3_s_kn s3 vss vss nmos_lvt l=21n nfin=1 $ slave keeper, minimum
-N203 s3b s3 vdd vdd pmos_lvt l=21n nfin=1 $ complement output
-N204 s3b s3 vss vss nmos_lvt l=21n nfin=1 $ complement output
+N189 fs3_mb fs3_m vdd vdd pmos_lvt l=21n nfin=1 $ master inverter with reset: parallel pull-up
+N190 fs3_mb rstb vdd vdd pmos_lvt l=21n nfin=1 $ master inverter with reset: parallel pull-up
+N191 fs3_mb fs3_m fs3_mb_x vss nmos_lvt l=21n nfin=1 $ master inverter with reset: 2-stack, minimum (off the counting path)
+N192 fs3_mb_x rstb vss vss nmos_lvt l=21n nfin=1 $ master inverter with reset: 2-stack, minimum (off the counting path)
+N193 fs3_m_kp fs3_mb vdd vdd pmos_lvt l=21n nfin=1 $ master keeper, minimum: weaker than the input gate
+N194 fs3_m cb fs3_m_kp vdd pmos_lvt l=21n nfin=1 $ master keeper clocked, on while ck high
+N195 fs3_m ci fs3_m_kn vss nmos_lvt l=21n nfin=1 $ master keeper clocked, on while ck high
+N196 fs3_m_kn fs3_mb vss vss nmos_lvt l=21n nfin=1 $ master keeper, minimum
+N197 fs3_s ci fs3_mb vss nmos_lvt l=21n nfin=1 $ slave input gate, open while ck high
+N198 fs3_s cb fs3_mb vdd pmos_lvt l=21n nfin=1 $ slave input gate, open while ck high
+N199 s3_x fs3_s vdd vdd pmos_lvt l=21n nfin=2 $ slave inverter with reset: 2-stack, doubled
+N200 s3 rst s3_x vdd pmos_lvt l=21n nfin=2 $ slave inverter with reset: 2-stack, doubled
+N201 s3 fs3_s vss vss nmos_lvt l=21n nfin=1 $ slave inverter with reset: parallel pull-down
+N202 s3 rst vss vss nmos_lvt l=21n nfin=1 $ slave inverter with reset: parallel pull-down
+N203 fs3_s_kp s3 vdd vdd pmos_lvt l=21n nfin=1 $ slave keeper, minimum
+N204 fs3_s ci fs3_s_kp vdd pmos_lvt l=21n nfin=1 $ slave keeper clocked, on while ck low
+N205 fs3_s cb fs3_s_kn vss nmos_lvt l=21n nfin=1 $ slave keeper clocked, on while ck low
+N206 fs3_s_kn s3 vss vss nmos_lvt l=21n nfin=1 $ slave keeper, minimum
+N207 s3b s3 vdd vdd pmos_lvt l=21n nfin=1 $ complement output
+N208 s3b s3 vss vss nmos_lvt l=21n nfin=1 $ complement output
 * flop ft: D=dt Q=t QB=tb, async set (rstb=0 -> Q=1)
-N205 ft_m cb dt vss nmos_lvt l=21n nfin=1 $ master input gate, open while ck low
-N206 ft_m ci dt vdd pmos_lvt l=21n nfin=1 $ master input gate, open while ck low
-N207 ft_mb_x ft_m vdd vdd pmos_lvt l=21n nfin=2 $ master inverter with set: 2-stack, doubled
-N208 ft_mb rst ft_mb_x vdd pmos_lvt l=21n nfin=2 $ master inverter with set: 2-stack, doubled
-N209 ft_mb ft_m vss vss nmos_lvt l=21n nfin=1 $ master inverter with set: parallel pull-down
-N210 ft_mb rst vss vss nmos_lvt l=21n nfin=1 $ master inverter with set: parallel pull-down
-N211 ft_m_kp ft_mb vdd vdd pmos_lvt l=21n nfin=1 $ master keeper, minimum: weaker than the input gate
-N212 ft_m cb ft_m_kp vdd pmos_lvt l=21n nfin=1 $ master keeper clocked, on while ck high
-N213 ft_m ci ft_m_kn vss nmos_lvt l=21n nfin=1 $ master keeper clocked, on while ck high
-N214 ft_m_kn ft_mb vss vss nmos_lvt l=21n nfin=1 $ master keeper, minimum
-N215 ft_s ci ft_mb vss nmos_lvt l=21n nfin=1 $ slave input gate, open while ck high
-N216 ft_s cb ft_mb vdd pmos_lvt l=21n nfin=1 $ slave input gate, open while ck high
-N217 t ft_s vdd vdd pmos_lvt l=21n nfin=1 $ slave inverter with set: parallel pull-up
-N218 t rstb vdd vdd pmos_lvt l=21n nfin=1 $ slave inverter with set: parallel pull-up
-N219 t ft_s t_x vss nmos_lvt l=21n nfin=2 $ slave inverter with set: 2-stack, doubled
-N220 t_x rstb vss vss nmos_lvt l=21n nfin=2 $ slave inverter with set: 2-stack, doubled
-N221 ft_s_kp t vdd vdd pmos_lvt l=21n nfin=1 $ slave keeper, minimum
-N222 ft_s ci ft_s_kp vdd pmos_lvt l=21n nfin=1 $ slave keeper clocked, on while ck low
-N223 ft_s cb ft_s_kn vss nmos_lvt l=21n nfin=1 $ slave keeper clocked, on while ck low
-N224 ft_s_kn t vss vss nmos_lvt l=21n nfin=1 $ slave keeper, minimum
-N225 tb t vdd vdd pmos_lvt l=21n nfin=1 $ complement output
-N226 tb t vss vss nmos_lvt l=21n nfin=1 $ complement output
+N209 ft_m cb dt vss nmos_lvt l=21n nfin=1 $ master input gate, open while ck low
+N210 ft_m ci dt vdd pmos_lvt l=21n nfin=1 $ master input gate, open while ck low
+N211 ft_mb_x ft_m vdd vdd pmos_lvt l=21n nfin=2 $ master inverter with set: 2-stack, doubled
+N212 ft_mb rst ft_mb_x vdd pmos_lvt l=21n nfin=2 $ master inverter with set: 2-stack, doubled
+N213 ft_mb ft_m vss vss nmos_lvt l=21n nfin=1 $ master inverter with set: parallel pull-down
+N214 ft_mb rst vss vss nmos_lvt l=21n nfin=1 $ master inverter with set: parallel pull-down
+N215 ft_m_kp ft_mb vdd vdd pmos_lvt l=21n nfin=1 $ master keeper, minimum: weaker than the input gate
+N216 ft_m cb ft_m_kp vdd pmos_lvt l=21n nfin=1 $ master keeper clocked, on while ck high
+N217 ft_m ci ft_m_kn vss nmos_lvt l=21n nfin=1 $ master keeper clocked, on while ck high
+N218 ft_m_kn ft_mb vss vss nmos_lvt l=21n nfin=1 $ master keeper, minimum
+N219 ft_s ci ft_mb vss nmos_lvt l=21n nfin=1 $ slave input gate, open while ck high
+N220 ft_s cb ft_mb vdd pmos_lvt l=21n nfin=1 $ slave input gate, open while ck high
+N221 t ft_s vdd vdd pmos_lvt l=21n nfin=1 $ slave inverter with set: parallel pull-up
+N222 t rstb vdd vdd pmos_lvt l=21n nfin=1 $ slave inverter with set: parallel pull-up
+N223 t ft_s t_x vss nmos_lvt l=21n nfin=2 $ slave inverter with set: 2-stack, doubled
+N224 t_x rstb vss vss nmos_lvt l=21n nfin=2 $ slave inverter with set: 2-stack, doubled
+N225 ft_s_kp t vdd vdd pmos_lvt l=21n nfin=1 $ slave keeper, minimum
+N226 ft_s ci ft_s_kp vdd pmos_lvt l=21n nfin=1 $ slave keeper clocked, on while ck low
+N227 ft_s cb ft_s_kn vss nmos_lvt l=21n nfin=1 $ slave keeper clocked, on while ck low
+N228 ft_s_kn t vss vss nmos_lvt l=21n nfin=1 $ slave keeper, minimum
+N229 tb t vdd vdd pmos_lvt l=21n nfin=1 $ complement output
+N230 tb t vss vss nmos_lvt l=21n nfin=1 $ complement output
 * flop ff: D=df Q=fq QB=None, async reset (rstb=0 -> Q=0)
-N227 ff_m cb df vss nmos_lvt l=21n nfin=1 $ master input gate, open while ck low
-N228 ff_m ci df vdd pmos_lvt l=21n nfin=1 $ master input gate, open while ck low
-N229 ff_mb ff_m vdd vdd pmos_lvt l=21n nfin=1 $ master inverter with reset: parallel pull-up
-N230 ff_mb rstb vdd vdd pmos_lvt l=21n nfin=1 $ master inverter with reset: parallel pull-up
-N231 ff_mb ff_m ff_mb_x vss nmos_lvt l=21n nfin=1 $ master inverter with reset: 2-stack, minimum (off the counting path)
-N232 ff_mb_x rstb vss vss nmos_lvt l=21n nfin=1 $ master inverter with reset: 2-stack, minimum (off the counting path)
-N233 ff_m_kp ff_mb vdd vdd pmos_lvt l=21n nfin=1 $ master keeper, minimum: weaker than the input gate
-N234 ff_m cb ff_m_kp vdd pmos_lvt l=21n nfin=1 $ master keeper clocked, on while ck high
-N235 ff_m ci ff_m_kn vss nmos_lvt l=21n nfin=1 $ master keeper clocked, on while ck high
-N236 ff_m_kn ff_mb vss vss nmos_lvt l=21n nfin=1 $ master keeper, minimum
-N237 ff_s ci ff_mb vss nmos_lvt l=21n nfin=1 $ slave input gate, open while ck high
-N238 ff_s cb ff_mb vdd pmos_lvt l=21n nfin=1 $ slave input gate, open while ck high
-N239 fq_x ff_s vdd vdd pmos_lvt l=21n nfin=2 $ slave inverter with reset: 2-stack, doubled
-N240 fq rst fq_x vdd pmos_lvt l=21n nfin=2 $ slave inverter with reset: 2-stack, doubled
-N241 fq ff_s vss vss nmos_lvt l=21n nfin=1 $ slave inverter with reset: parallel pull-down
-N242 fq rst vss vss nmos_lvt l=21n nfin=1 $ slave inverter with reset: parallel pull-down
-N243 ff_s_kp fq vdd vdd pmos_lvt l=21n nfin=1 $ slave keeper, minimum
-N244 ff_s ci ff_s_kp vdd pmos_lvt l=21n nfin=1 $ slave keeper clocked, on while ck low
-N245 ff_s cb ff_s_kn vss nmos_lvt l=21n nfin=1 $ slave keeper clocked, on while ck low
-N246 ff_s_kn fq vss vss nmos_lvt l=21n nfin=1 $ slave keeper, minimum
+N231 ff_m cb df vss nmos_lvt l=21n nfin=1 $ master input gate, open while ck low
+N232 ff_m ci df vdd pmos_lvt l=21n nfin=1 $ master input gate, open while ck low
+N233 ff_mb ff_m vdd vdd pmos_lvt l=21n nfin=1 $ master inverter with reset: parallel pull-up
+N234 ff_mb rstb vdd vdd pmos_lvt l=21n nfin=1 $ master inverter with reset: parallel pull-up
+N235 ff_mb ff_m ff_mb_x vss nmos_lvt l=21n nfin=1 $ master inverter with reset: 2-stack, minimum (off the counting path)
+N236 ff_mb_x rstb vss vss nmos_lvt l=21n nfin=1 $ master inverter with reset: 2-stack, minimum (off the counting path)
+N237 ff_m_kp ff_mb vdd vdd pmos_lvt l=21n nfin=1 $ master keeper, minimum: weaker than the input gate
+N238 ff_m cb ff_m_kp vdd pmos_lvt l=21n nfin=1 $ master keeper clocked, on while ck high
+N239 ff_m ci ff_m_kn vss nmos_lvt l=21n nfin=1 $ master keeper clocked, on while ck high
+N240 ff_m_kn ff_mb vss vss nmos_lvt l=21n nfin=1 $ master keeper, minimum
+N241 ff_s ci ff_mb vss nmos_lvt l=21n nfin=1 $ slave input gate, open while ck high
+N242 ff_s cb ff_mb vdd pmos_lvt l=21n nfin=1 $ slave input gate, open while ck high
+N243 fq_x ff_s vdd vdd pmos_lvt l=21n nfin=2 $ slave inverter with reset: 2-stack, doubled
+N244 fq rst fq_x vdd pmos_lvt l=21n nfin=2 $ slave inverter with reset: 2-stack, doubled
+N245 fq ff_s vss vss nmos_lvt l=21n nfin=1 $ slave inverter with reset: parallel pull-down
+N246 fq rst vss vss nmos_lvt l=21n nfin=1 $ slave inverter with reset: parallel pull-down
+N247 ff_s_kp fq vdd vdd pmos_lvt l=21n nfin=1 $ slave keeper, minimum
+N248 ff_s ci ff_s_kp vdd pmos_lvt l=21n nfin=1 $ slave keeper clocked, on while ck low
+N249 ff_s cb ff_s_kn vss nmos_lvt l=21n nfin=1 $ slave keeper clocked, on while ck low
+N250 ff_s_kn fq vss vss nmos_lvt l=21n nfin=1 $ slave keeper, minimum
 * fb output buffer: the PFD's fb input and the logic's fb counter
-N247 fbb fq vdd vdd pmos_lvt l=21n nfin=2 $ fb buffer, first stage
-N248 fbb fq vss vss nmos_lvt l=21n nfin=2 $ fb buffer, first stage
-N249 fb fbb vdd vdd pmos_lvt l=21n nfin=4 $ fb buffer: PFD input and logic clock pin, plus wire
-N250 fb fbb vss vss nmos_lvt l=21n nfin=4 $ fb buffer: PFD input and logic clock pin, plus wire
+N251 fbb fq vdd vdd pmos_lvt l=21n nfin=2 $ fb buffer, first stage
+N252 fbb fq vss vss nmos_lvt l=21n nfin=2 $ fb buffer, first stage
+N253 fb fbb vdd vdd pmos_lvt l=21n nfin=4 $ fb buffer: PFD input and logic clock pin, plus wire
+N254 fb fbb vss vss nmos_lvt l=21n nfin=4 $ fb buffer: PFD input and logic clock pin, plus wire
 * wire load on every local net and on the driven port fb
 Cw1 cb vss {cwire}
 Cw2 ci vss {cwire}
@@ -329,77 +334,79 @@ Cw49 fs3_m vss {cwire}
 Cw50 fs3_m_kn vss {cwire}
 Cw51 fs3_m_kp vss {cwire}
 Cw52 fs3_mb vss {cwire}
-Cw53 fs3_s vss {cwire}
-Cw54 fs3_s_kn vss {cwire}
-Cw55 fs3_s_kp vss {cwire}
-Cw56 ft_m vss {cwire}
-Cw57 ft_m_kn vss {cwire}
-Cw58 ft_m_kp vss {cwire}
-Cw59 ft_mb vss {cwire}
-Cw60 ft_mb_x vss {cwire}
-Cw61 ft_s vss {cwire}
-Cw62 ft_s_kn vss {cwire}
-Cw63 ft_s_kp vss {cwire}
-Cw64 g vss {cwire}
-Cw65 g_n vss {cwire}
-Cw66 g_p vss {cwire}
-Cw67 h vss {cwire}
-Cw68 h_n vss {cwire}
-Cw69 h_p vss {cwire}
-Cw70 m0b vss {cwire}
-Cw71 m0i vss {cwire}
-Cw72 m1b vss {cwire}
-Cw73 m1i vss {cwire}
-Cw74 n0 vss {cwire}
-Cw75 n0_x vss {cwire}
-Cw76 n1 vss {cwire}
-Cw77 n1_x vss {cwire}
-Cw78 n3 vss {cwire}
-Cw79 n3_x vss {cwire}
-Cw80 p0 vss {cwire}
-Cw81 p0_x vss {cwire}
-Cw82 p1 vss {cwire}
-Cw83 p1_x vss {cwire}
-Cw84 p2 vss {cwire}
-Cw85 p2_x vss {cwire}
-Cw86 p3 vss {cwire}
-Cw87 p3_x vss {cwire}
-Cw88 rst vss {cwire}
-Cw89 s0 vss {cwire}
-Cw90 s0_x vss {cwire}
-Cw91 s0b vss {cwire}
-Cw92 s1 vss {cwire}
-Cw93 s1b vss {cwire}
-Cw94 s2 vss {cwire}
-Cw95 s2b vss {cwire}
-Cw96 s3 vss {cwire}
-Cw97 s3b vss {cwire}
-Cw98 t vss {cwire}
-Cw99 t_x vss {cwire}
-Cw100 tb vss {cwire}
-Cw101 x1 vss {cwire}
-Cw102 x1_a vss {cwire}
-Cw103 x1_c vss {cwire}
-Cw104 x1_p vss {cwire}
-Cw105 x2 vss {cwire}
-Cw106 x2_a vss {cwire}
-Cw107 x2_c vss {cwire}
-Cw108 x2_p vss {cwire}
-Cw109 x3 vss {cwire}
-Cw110 x3_a vss {cwire}
-Cw111 x3_c vss {cwire}
-Cw112 x3_p vss {cwire}
-Cw113 yt vss {cwire}
-Cw114 yt_x vss {cwire}
-Cw115 z10 vss {cwire}
-Cw116 z10_x vss {cwire}
-Cw117 z10b vss {cwire}
-Cw118 z210 vss {cwire}
-Cw119 z210_x vss {cwire}
-Cw120 z210_z vss {cwire}
-Cw121 z210b vss {cwire}
-Cw122 z321 vss {cwire}
-Cw123 z321_x vss {cwire}
-Cw124 z321_z vss {cwire}
-Cw125 fb vss {cwire}
+Cw53 fs3_mb_x vss {cwire}
+Cw54 fs3_s vss {cwire}
+Cw55 fs3_s_kn vss {cwire}
+Cw56 fs3_s_kp vss {cwire}
+Cw57 ft_m vss {cwire}
+Cw58 ft_m_kn vss {cwire}
+Cw59 ft_m_kp vss {cwire}
+Cw60 ft_mb vss {cwire}
+Cw61 ft_mb_x vss {cwire}
+Cw62 ft_s vss {cwire}
+Cw63 ft_s_kn vss {cwire}
+Cw64 ft_s_kp vss {cwire}
+Cw65 g vss {cwire}
+Cw66 g_n vss {cwire}
+Cw67 g_p vss {cwire}
+Cw68 h vss {cwire}
+Cw69 h_n vss {cwire}
+Cw70 h_p vss {cwire}
+Cw71 m0b vss {cwire}
+Cw72 m0i vss {cwire}
+Cw73 m1b vss {cwire}
+Cw74 m1i vss {cwire}
+Cw75 n0 vss {cwire}
+Cw76 n0_x vss {cwire}
+Cw77 n1 vss {cwire}
+Cw78 n1_x vss {cwire}
+Cw79 n3 vss {cwire}
+Cw80 n3_x vss {cwire}
+Cw81 p0 vss {cwire}
+Cw82 p0_x vss {cwire}
+Cw83 p1 vss {cwire}
+Cw84 p1_x vss {cwire}
+Cw85 p2 vss {cwire}
+Cw86 p2_x vss {cwire}
+Cw87 p3 vss {cwire}
+Cw88 p3_x vss {cwire}
+Cw89 rst vss {cwire}
+Cw90 s0 vss {cwire}
+Cw91 s0_x vss {cwire}
+Cw92 s0b vss {cwire}
+Cw93 s1 vss {cwire}
+Cw94 s1b vss {cwire}
+Cw95 s2 vss {cwire}
+Cw96 s2b vss {cwire}
+Cw97 s3 vss {cwire}
+Cw98 s3_x vss {cwire}
+Cw99 s3b vss {cwire}
+Cw100 t vss {cwire}
+Cw101 t_x vss {cwire}
+Cw102 tb vss {cwire}
+Cw103 x1 vss {cwire}
+Cw104 x1_a vss {cwire}
+Cw105 x1_c vss {cwire}
+Cw106 x1_p vss {cwire}
+Cw107 x2 vss {cwire}
+Cw108 x2_a vss {cwire}
+Cw109 x2_c vss {cwire}
+Cw110 x2_p vss {cwire}
+Cw111 x3 vss {cwire}
+Cw112 x3_a vss {cwire}
+Cw113 x3_c vss {cwire}
+Cw114 x3_p vss {cwire}
+Cw115 yt vss {cwire}
+Cw116 yt_x vss {cwire}
+Cw117 z10 vss {cwire}
+Cw118 z10_x vss {cwire}
+Cw119 z10b vss {cwire}
+Cw120 z210 vss {cwire}
+Cw121 z210_x vss {cwire}
+Cw122 z210_z vss {cwire}
+Cw123 z210b vss {cwire}
+Cw124 z321 vss {cwire}
+Cw125 z321_x vss {cwire}
+Cw126 z321_z vss {cwire}
+Cw127 fb vss {cwire}
 .ends cnt

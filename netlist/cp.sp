@@ -1,4 +1,5 @@
 * cp: switch-in-source charge pump with a replica leg held at vctrl (robust pump).
+* status: first cut ready
 * ports: up upb dn dnb ibias trim3 trim2 trim1 trim0 en vctrl vdd vss
 * ibias: current INTO the pump from vco_vi, into an NMOS diode of 16 unit fingers.
 * I_CP = I(ibias)*(8 + trim)/16: a base leg of 8 units, binary legs of 8, 4, 2, 1 units.

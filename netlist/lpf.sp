@@ -1,4 +1,5 @@
 * lpf: second-order passive loop filter with a ripple pole.
+* status: first cut ready
 * ports: vctrl vss
 * R in series with C1 sets the zero near f_c/6 (1.68 MHz for f_c = 10 MHz), C2 across sets
 * the ripple pole near 6 f_c (60.6 MHz; C1/C2 = 35, DR-10). Ideal parts scaled by the corner.

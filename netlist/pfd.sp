@@ -1,4 +1,5 @@
 * pfd: tristate phase-frequency detector, two static resettable flip-flops (D = 1),
+* status: first cut ready
 * NAND reset through a buffered delay, complementary outputs of matched delay.
 * ports: ref fb up upb dn dnb vdd vss
 *   up  = 1 from ref's rising edge until reset; dn = 1 from fb's rising edge until reset
@@ -11,8 +12,95 @@
 * and short enough for ref above 1 GHz.
 * Static throughout: no dynamic node has to hold across the 4 ns reference period at 125 C.
 .subckt pfd ref fb up upb dn dnb vdd vss
-xffu ref rb qu vdd vss pfd_dff
-xffd fb  rb qd vdd vss pfd_dff
+* ---- flip-flop on ref (q = qu): master latch armed while ref = 0, slave set on its rise ----
+* clkb = not clk
+Nuip uckb ref vdd vdd pmos_lvt nfin=1 l=21n $ local inverter, one gate load
+Nuin uckb ref vss vss nmos_lvt nfin=1 l=21n $ local inverter
+* sb = NAND(clkb, rb): arms the master while clk = 0 and no reset
+Nuap1 usb uckb vdd vdd pmos_lvt nfin=1 l=21n $ NAND2 pull-up
+Nuap2 usb rb vdd vdd pmos_lvt nfin=1 l=21n $ NAND2 pull-up
+Nuan1 usb uckb usa1 vss nmos_lvt nfin=1 l=21n $ NAND2 pull-down
+Nuan2 usa1 rb vss vss nmos_lvt nfin=1 l=21n $ NAND2 pull-down
+* master latch: m = NAND(sb, mb), mb = NAND(m, rb)
+Nump1 um usb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
+Nump2 um umb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
+Numn1 um usb uma1 vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
+Numn2 uma1 umb vss vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
+Nubp1 umb um vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
+Nubp2 umb rb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up, reset forces mb = 1
+Nubn1 umb um umb1 vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
+Nubn2 umb1 rb vss vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
+* ssb = NAND3(clk, m, rb): the slave's set, on the timing path (wider)
+Nusp1 ussb ref vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
+Nusp2 ussb um vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
+Nusp3 ussb rb vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
+Nusn1 ussb ref uss1 vss nmos_lvt nfin=3 l=21n $ NAND3 stack, clk on top (last to arrive, fastest)
+Nusn2 uss1 um uss2 vss nmos_lvt nfin=3 l=21n $ NAND3 stack, three high for one-inverter drive
+Nusn3 uss2 rb vss vss nmos_lvt nfin=3 l=21n $ NAND3 stack
+* slave latch: q = NAND(ssb, qb), qb = NAND(q, rb)
+Nuqp1 qu ussb vdd vdd pmos_lvt nfin=2 l=21n $ set path: q rises through this device (timing path)
+Nuqp2 qu uqb vdd vdd pmos_lvt nfin=1 l=21n $ latch pull-up
+Nuqn1 qu ussb uqa1 vss nmos_lvt nfin=2 l=21n $ latch pull-down
+Nuqn2 uqa1 uqb vss vss nmos_lvt nfin=2 l=21n $ latch pull-down, the reset path pulls q low here
+Nuwp1 uqb qu vdd vdd pmos_lvt nfin=2 l=21n $ reset path: qb rises when rb falls
+Nuwp2 uqb rb vdd vdd pmos_lvt nfin=2 l=21n $ reset path: rb = 0 forces qb = 1
+Nuwn1 uqb qu uqw1 vss nmos_lvt nfin=1 l=21n $ latch pull-down
+Nuwn2 uqw1 rb vss vss nmos_lvt nfin=1 l=21n $ latch pull-down
+Cwu1 uckb vss {cwire}
+Cwu2 usb vss {cwire}
+Cwu3 usa1 vss {cwire}
+Cwu4 um vss {cwire}
+Cwu5 uma1 vss {cwire}
+Cwu6 umb vss {cwire}
+Cwu7 umb1 vss {cwire}
+Cwu8 ussb vss {cwire}
+Cwu9 uss1 vss {cwire}
+Cwu10 uss2 vss {cwire}
+Cwu11 uqa1 vss {cwire}
+Cwu12 uqb vss {cwire}
+Cwu13 uqw1 vss {cwire}
+* ---- flip-flop on fb (q = qd) ----
+Ndip dckb fb vdd vdd pmos_lvt nfin=1 l=21n $ local inverter, one gate load
+Ndin dckb fb vss vss nmos_lvt nfin=1 l=21n $ local inverter
+Ndap1 dsb dckb vdd vdd pmos_lvt nfin=1 l=21n $ NAND2 pull-up
+Ndap2 dsb rb vdd vdd pmos_lvt nfin=1 l=21n $ NAND2 pull-up
+Ndan1 dsb dckb dsa1 vss nmos_lvt nfin=1 l=21n $ NAND2 pull-down
+Ndan2 dsa1 rb vss vss nmos_lvt nfin=1 l=21n $ NAND2 pull-down
+Ndmp1 dm dsb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
+Ndmp2 dm dmb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
+Ndmn1 dm dsb dma1 vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
+Ndmn2 dma1 dmb vss vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
+Ndbp1 dmb dm vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
+Ndbp2 dmb rb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up, reset forces mb = 1
+Ndbn1 dmb dm dmb1 vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
+Ndbn2 dmb1 rb vss vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
+Ndsp1 dssb fb vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
+Ndsp2 dssb dm vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
+Ndsp3 dssb rb vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
+Ndsn1 dssb fb dss1 vss nmos_lvt nfin=3 l=21n $ NAND3 stack, clk on top (last to arrive, fastest)
+Ndsn2 dss1 dm dss2 vss nmos_lvt nfin=3 l=21n $ NAND3 stack, three high for one-inverter drive
+Ndsn3 dss2 rb vss vss nmos_lvt nfin=3 l=21n $ NAND3 stack
+Ndqp1 qd dssb vdd vdd pmos_lvt nfin=2 l=21n $ set path: q rises through this device (timing path)
+Ndqp2 qd dqb vdd vdd pmos_lvt nfin=1 l=21n $ latch pull-up
+Ndqn1 qd dssb dqa1 vss nmos_lvt nfin=2 l=21n $ latch pull-down
+Ndqn2 dqa1 dqb vss vss nmos_lvt nfin=2 l=21n $ latch pull-down, the reset path pulls q low here
+Ndwp1 dqb qd vdd vdd pmos_lvt nfin=2 l=21n $ reset path: qb rises when rb falls
+Ndwp2 dqb rb vdd vdd pmos_lvt nfin=2 l=21n $ reset path: rb = 0 forces qb = 1
+Ndwn1 dqb qd dqw1 vss nmos_lvt nfin=1 l=21n $ latch pull-down
+Ndwn2 dqw1 rb vss vss nmos_lvt nfin=1 l=21n $ latch pull-down
+Cwd1 dckb vss {cwire}
+Cwd2 dsb vss {cwire}
+Cwd3 dsa1 vss {cwire}
+Cwd4 dm vss {cwire}
+Cwd5 dma1 vss {cwire}
+Cwd6 dmb vss {cwire}
+Cwd7 dmb1 vss {cwire}
+Cwd8 dssb vss {cwire}
+Cwd9 dss1 vss {cwire}
+Cwd10 dss2 vss {cwire}
+Cwd11 dqa1 vss {cwire}
+Cwd12 dqb vss {cwire}
+Cwd13 dqw1 vss {cwire}
 * reset NAND: both flip-flops set
 Nrp1 rst qu vdd vdd pmos_lvt nfin=2 l=21n $ NAND2 pull-up, as strong as the pull-down pair
 Nrp2 rst qd vdd vdd pmos_lvt nfin=2 l=21n $ NAND2 pull-up
@@ -28,8 +116,28 @@ Ndn3 rd3 rd2 vss vss nmos_lvt nfin=1 l=42n $ delay inverter
 Ndp4 rb rd3 vdd vdd pmos_lvt nfin=3 l=21n $ drives both flip-flops' reset inputs (10 gates)
 Ndn4 rb rd3 vss vss nmos_lvt nfin=2 l=21n $ drives the reset fan-out
 * output drivers: q -> two inverters -> up; q -> always-on transmission gate -> inverter -> upb
-xbu qu up upb vdd vss pfd_obuf
-xbd qd dn dnb vdd vss pfd_obuf
+* ---- up/upb driver: two inverters to up; an always-on transmission gate and one inverter to upb ----
+Nouop1 ouo1 qu vdd vdd pmos_lvt nfin=2 l=21n $ first stage, light load on q
+Nouon1 ouo1 qu vss vss nmos_lvt nfin=1 l=21n $ first stage
+Nouop2 up ouo1 vdd vdd pmos_lvt nfin=4 l=21n $ drives the pump's switch gates and dummies
+Nouon2 up ouo1 vss vss nmos_lvt nfin=3 l=21n $ drives the pump's switch gates and dummies
+Noutn ouo2 vdd qu vss nmos_lvt nfin=1 l=21n $ always-on gate, delay equal to the first inverter
+Noutp ouo2 vss qu vdd pmos_lvt nfin=1 l=21n $ always-on gate, passes the high level
+Nouop3 upb ouo2 vdd vdd pmos_lvt nfin=4 l=21n $ drives the pump's switch gates and dummies
+Nouon3 upb ouo2 vss vss nmos_lvt nfin=3 l=21n $ drives the pump's switch gates and dummies
+Cwou1 ouo1 vss {cwire}
+Cwou2 ouo2 vss {cwire}
+* ---- dn/dnb driver ----
+Nodop1 odo1 qd vdd vdd pmos_lvt nfin=2 l=21n $ first stage, light load on q
+Nodon1 odo1 qd vss vss nmos_lvt nfin=1 l=21n $ first stage
+Nodop2 dn odo1 vdd vdd pmos_lvt nfin=4 l=21n $ drives the pump's switch gates and dummies
+Nodon2 dn odo1 vss vss nmos_lvt nfin=3 l=21n $ drives the pump's switch gates and dummies
+Nodtn odo2 vdd qd vss nmos_lvt nfin=1 l=21n $ always-on gate, delay equal to the first inverter
+Nodtp odo2 vss qd vdd pmos_lvt nfin=1 l=21n $ always-on gate, passes the high level
+Nodop3 dnb odo2 vdd vdd pmos_lvt nfin=4 l=21n $ drives the pump's switch gates and dummies
+Nodon3 dnb odo2 vss vss nmos_lvt nfin=3 l=21n $ drives the pump's switch gates and dummies
+Cwod1 odo1 vss {cwire}
+Cwod2 odo2 vss {cwire}
 Cw1 rst vss {cwire}
 Cw2 rs1 vss {cwire}
 Cw3 rd1 vss {cwire}
@@ -43,68 +151,3 @@ Cw10 upb vss {cwire}
 Cw11 dn  vss {cwire}
 Cw12 dnb vss {cwire}
 .ends pfd
-
-* one D = 1 flip-flop with active-low reset rb, output q (rising-edge set)
-.subckt pfd_dff clk rb q vdd vss
-* clkb = not clk
-Nip ckb clk vdd vdd pmos_lvt nfin=1 l=21n $ local inverter, one gate load
-Nin ckb clk vss vss nmos_lvt nfin=1 l=21n $ local inverter
-* sb = NAND(clkb, rb): arms the master while clk = 0 and no reset
-Nap1 sb ckb vdd vdd pmos_lvt nfin=1 l=21n $ NAND2 pull-up
-Nap2 sb rb  vdd vdd pmos_lvt nfin=1 l=21n $ NAND2 pull-up
-Nan1 sb ckb sa1 vss nmos_lvt nfin=1 l=21n $ NAND2 pull-down
-Nan2 sa1 rb vss vss nmos_lvt nfin=1 l=21n $ NAND2 pull-down
-* master latch: m = NAND(sb, mb), mb = NAND(m, rb)
-Nmp1 m sb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
-Nmp2 m mb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
-Nmn1 m sb ma1 vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
-Nmn2 ma1 mb vss vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
-Nbp1 mb m  vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
-Nbp2 mb rb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up, reset forces mb = 1
-Nbn1 mb m  mb1 vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
-Nbn2 mb1 rb vss vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
-* ssb = NAND3(clk, m, rb): the slave's set, on the timing path (wider)
-Nsp1 ssb clk vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
-Nsp2 ssb m   vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
-Nsp3 ssb rb  vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
-Nsn1 ssb clk ss1 vss nmos_lvt nfin=3 l=21n $ NAND3 stack, clk on top (last to arrive, fastest)
-Nsn2 ss1 m   ss2 vss nmos_lvt nfin=3 l=21n $ NAND3 stack, three high for one-inverter drive
-Nsn3 ss2 rb  vss vss nmos_lvt nfin=3 l=21n $ NAND3 stack
-* slave latch: q = NAND(ssb, qb), qb = NAND(q, rb)
-Nqp1 q ssb vdd vdd pmos_lvt nfin=2 l=21n $ set path: q rises through this device (timing path)
-Nqp2 q qb  vdd vdd pmos_lvt nfin=1 l=21n $ latch pull-up
-Nqn1 q ssb qa1 vss nmos_lvt nfin=2 l=21n $ latch pull-down
-Nqn2 qa1 qb vss vss nmos_lvt nfin=2 l=21n $ latch pull-down, the reset path pulls q low here
-Nwp1 qb q  vdd vdd pmos_lvt nfin=2 l=21n $ reset path: qb rises when rb falls
-Nwp2 qb rb vdd vdd pmos_lvt nfin=2 l=21n $ reset path: rb = 0 forces qb = 1
-Nwn1 qb q  qw1 vss nmos_lvt nfin=1 l=21n $ latch pull-down
-Nwn2 qw1 rb vss vss nmos_lvt nfin=1 l=21n $ latch pull-down
-Cw1 ckb vss {cwire}
-Cw2 sb  vss {cwire}
-Cw3 sa1 vss {cwire}
-Cw4 m   vss {cwire}
-Cw5 ma1 vss {cwire}
-Cw6 mb  vss {cwire}
-Cw7 mb1 vss {cwire}
-Cw8 ssb vss {cwire}
-Cw9 ss1 vss {cwire}
-Cw10 ss2 vss {cwire}
-Cw11 qa1 vss {cwire}
-Cw12 qb  vss {cwire}
-Cw13 qw1 vss {cwire}
-.ends pfd_dff
-
-* output driver: out = q after two inverters; outb = not q after an always-on
-* transmission gate and one inverter, the gate standing in for the first inverter's delay
-.subckt pfd_obuf q out outb vdd vss
-Nop1 o1 q vdd vdd pmos_lvt nfin=2 l=21n $ first stage, light load on q
-Non1 o1 q vss vss nmos_lvt nfin=1 l=21n $ first stage
-Nop2 out o1 vdd vdd pmos_lvt nfin=4 l=21n $ drives the pump's switch gates and dummies
-Non2 out o1 vss vss nmos_lvt nfin=3 l=21n $ drives the pump's switch gates and dummies
-Ntn o2 vdd q vss nmos_lvt nfin=1 l=21n $ always-on gate, delay equal to the first inverter
-Ntp o2 vss q vdd pmos_lvt nfin=1 l=21n $ always-on gate, passes the high level
-Nop3 outb o2 vdd vdd pmos_lvt nfin=4 l=21n $ drives the pump's switch gates and dummies
-Non3 outb o2 vss vss nmos_lvt nfin=3 l=21n $ drives the pump's switch gates and dummies
-Cw1 o1 vss {cwire}
-Cw2 o2 vss {cwire}
-.ends pfd_obuf

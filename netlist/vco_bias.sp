@@ -1,12 +1,14 @@
 * vco_bias: replica bias of the ring's symmetric loads
 * status: first cut ready
-* itail (from vco_vi, which loads that net; 50 uA at 4 GHz) sets vbn through an NMOS diode; the stages'
-* tails copy it 12x. A quarter-scale replica half-stage carries a quarter of a stage's
-* tail current through one symmetric load whose biased PMOS takes its gate from the
-* replica's own output: the fixed point of "output low level = load bias" is then held
-* by the connection itself (the replica's amplifier at unity loop gain), so vbp is the
-* low level of a stage at the present current, with no amplifier offset and no added
-* pole. A zero-current state cannot persist: itail is forced by vco_vi.
+* itail (from vco_vi, which loads that net; 50 uA at 4 GHz, tt) sets vbn through an
+* NMOS diode; the stages' tails copy it 12x. A quarter-scale replica half-stage carries
+* a quarter of a stage's tail current through one symmetric load whose biased PMOS takes
+* its gate from the replica's own output: the fixed point "output low level = load
+* bias", which an amplifier would servo, is held exactly by the connection itself, so
+* vbp is the low level of a stage at the present current, with no amplifier offset, no
+* added pole and no input pair to fit (vbp is 0.28-0.41 V over the corners: too low for
+* an NMOS pair and too high for a PMOS pair at 0.665 V). No zero-current state can
+* persist: the current is forced by vco_vi, which starts from its own resistor bias.
 .subckt vco_bias itail vbp vbn vdd vss
 Ndio itail vbn vss vss nmos_lvt nfin=8 l=42n $ reference diode (via Rf), 1/12 of a stage tail, VGS about 0.38 V
 * Rf: the diode's gate connection; with the tails' gate capacitance a low-pass well

@@ -13,7 +13,7 @@ Ntail tail vbn vss vss nmos_lvt nfin=96 l=42n $ 12x the bias diode (8 fins), 0.6
 Nin1 outn inp tail vss nmos_slvt nfin=32 l=42n $ full tail current at VGS about 0.45 V
 Nin2 outp inn tail vss nmos_slvt nfin=32 l=42n $ matched to Nin1
 * symmetric loads: diode and biased PMOS of equal size, half the tail each at the low level
-Nd1 outn outn vdd vdd pmos_slvt nfin=40 l=42n $ diode half of the load, swing about 0.35-0.4 V
+Nd1 outn outn vdd vdd pmos_slvt nfin=40 l=42n $ diode half of the load: swing 0.33 V at tt (0.21-0.37 V over corners)
 Nb1 outn vbp vdd vdd pmos_slvt nfin=40 l=42n $ biased half, equal to the diode (symmetric I-V)
 Nd2 outp outp vdd vdd pmos_slvt nfin=40 l=42n $ as Nd1
 Nb2 outp vbp vdd vdd pmos_slvt nfin=40 l=42n $ as Nb1
