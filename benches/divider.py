@@ -16,7 +16,7 @@ The sine has the ring's own edges (near-sinusoidal at these frequencies). It fee
 d2s instances as in the ring: the divider's (into div2 and cnt) and the output buffer's
 (into obuf and the 20 fF clock root). fb is loaded by a PFD-like input (an inverter of
 2/2 fins, a flop's clock pin) and 1 fF of route to the logic's fb counter. Ratio pins and
-rstb come from logic through 1 kohm with 20 ps edges.
+rstb come from logic output stages (inverters of 2/2 fins) with 20 ps edges at their inputs.
 
 Cost with one thread: fmax about 2-4 min for each M (4 runs of the chain; a chain run
 needs steps of at most 2 ps), recovery about 4 min (47 runs of about 5 s), ratio_change
@@ -36,7 +36,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
 RSRC = 600.0          # ring stage output resistance, ohm (see above)
-RLOGIC = 1000.0       # source resistance of logic-driven pins, ohm
 TEDGE = 20e-12        # edges of logic-driven pins and of the counter's bench clock
 # fmax search: log-bisection between F_LO and F_HI, a fixed number of steps
 F_LO = 5.0e9
@@ -48,7 +47,7 @@ TMAX = 2e-12          # ... and at most 2 ps: at 5 ps the chain's Newton iterati
                       # ("timestep too small", node inp) on these models
 SETTLE_CYCLES = 3     # input cycles before rstb rises (d2s and div2 settle)
 N_PERIODS = 3         # fb periods checked after the settle period (brief: at least 3)
-# recovery: counter alone, clocked by a bench source through RLOGIC
+# recovery: counter alone, clocked by a bench source through an output stage
 F_CNT = 4.0e9         # counter clock in the recovery and ratio-change runs (f_hi x 1.1 / 2
                       # at tt; the chain's runs show the counter's own limit)
 CNT_TMAX = 4e-12      # max step for the counter-alone runs
@@ -60,22 +59,36 @@ def _vdd(c):
 
 
 def _run(deck_of, name, folder, tmax, need=()):
-    """sim.run with one retry at half the step when the step collapses ("Timestep too
-    small"): on these models the Newton iteration fails now and then at some time points
-    and steps; a second failure raises."""
-    try:
-        return sim.run(deck_of(tmax), name, folder, need=need)
-    except sim.SimError as e:
-        if "Timestep too small" not in str(e):
-            raise
-        print(f"# {name}: {e}; rerun at half the step", file=sys.stderr)
-        return sim.run(deck_of(tmax / 2), name, folder, need=need)
+    """sim.run, rerun at half and then a quarter of the step when the step collapses
+    ("Timestep too small" in the log): on these models the Newton iteration fails now and
+    then at a gate node driven through a resistor (inp, m1), at some time points and
+    steps. A third failure raises."""
+    for k in range(3):
+        try:
+            return sim.run(deck_of(tmax / 2 ** k), name, folder, need=need)
+        except sim.SimError as e:
+            log = Path(folder) / name / "run.log"
+            if k == 2 or not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
+                raise
+            print(f"# {name}: timestep too small at a max step of {tmax / 2 ** k:.3g} s; "
+                  f"rerun at half of it", file=sys.stderr)
 
 
 # 10 Gohm from every node to ground (0.07 nA at VDD, far below the devices' own leakage):
 # without it the operating point of the chain (static latches in cnt) fails at ss_hot
 # ("gmin stepping failed ... source stepping failed")
 OPTIONS = ".options rshunt=1e10\n"
+
+
+def _logic_pin(name, src_value_or_wave):
+    """A logic-driven pin: an ideal edge into the logic's output stage, an inverter of 2/2
+    fins lvt (about 1 kohm of output resistance), which drives the pin. The source is the
+    complement of the pin. A pin driven through a plain resistor made the Newton iteration
+    fail at that gate node (operating point and transient) on these models."""
+    return (f"V{name}_s {name}_s 0 {src_value_or_wave}\n"
+            f"N{name}_p {name} {name}_s vdd vdd pmos_lvt l=21n nfin=2\n"
+            f"N{name}_n {name} {name}_s 0 0 nmos_lvt l=21n nfin=2\n"
+            f"C{name}_w {name} 0 {{cwire}}\n")
 
 
 def _fb_load():
@@ -135,14 +148,10 @@ def _chain_deck(c, fin, m, vhigh, vlow, tstop, tmax, mwave=None, meas_from=None)
              f"Vinn sn 0 SIN({vcm:.6g} {va:.6g} {fin:.8g} 0 0 180)\n"
              f"Rinp sp inp {RSRC:g}\nRinn sn inn {RSRC:g}\n"
              "Cwinp inp 0 {cwire}\nCwinn inn 0 {cwire}\n")
-    d.append(f"* logic-driven pins through {RLOGIC:g} ohm, {TEDGE*1e12:g} ps edges; rstb rises after "
+    d.append(f"* logic-driven pins through logic output stages, {TEDGE*1e12:g} ps edges; rstb rises after "
              f"{SETTLE_CYCLES} input cycles\n"
-             f"Vrst rs 0 PWL(0 0 {trel:.6g} 0 {trel+TEDGE:.6g} {vdd:.6g})\nRrst rs rstb {RLOGIC:g}\n")
-    if mwave is None:
-        d.append(f"Vm1 m1s 0 {m1*vdd:.6g}\nVm0 m0s 0 {m0*vdd:.6g}\n")
-    else:
-        d.append(mwave)
-    d.append(f"Rm1 m1s m1 {RLOGIC:g}\nRm0 m0s m0 {RLOGIC:g}\n")
+             + _logic_pin("rstb", f"PWL(0 {vdd:.6g} {trel:.6g} {vdd:.6g} {trel+TEDGE:.6g} 0)")
+             + _logic_pin("m1", f"{(1-m1)*vdd:.6g}") + _logic_pin("m0", f"{(1-m0)*vdd:.6g}"))
     d.append("* the chain\n"
              "Xd2a inp inn ck vdd_d2s 0 d2s\n"
              "Xdv2 ck rstb q qb vdd_dv2 0 div2\n"
@@ -248,8 +257,8 @@ def _succ(m, s, t):
 def _cnt_clock(c, tfirst):
     vdd, T = _vdd(c), 1.0 / F_CNT
     return (f"* the counter's clock (div2's q in the chain): {F_CNT/1e9:g} GHz, {TEDGE*1e12:g} ps edges, "
-            f"through {RLOGIC:g} ohm to each instance\n"
-            f"Vck cks 0 PULSE(0 {vdd:.6g} {tfirst:.6g} {TEDGE:.4g} {TEDGE:.4g} {T/2-TEDGE:.6g} {T:.6g})\n")
+            f"through an output stage as div2's\n"
+            + _logic_pin("ck", f"PULSE({vdd:.6g} 0 {tfirst:.6g} {TEDGE:.4g} {TEDGE:.4g} {T/2-TEDGE:.6g} {T:.6g})"))
 
 
 def recovery(c, folder, only=None):
@@ -280,9 +289,9 @@ def recovery(c, folder, only=None):
                 continue
             d = "\n".join([f"* counter from unused state s = {s}, t = {t} at M = {m}", sim.header_lines(), OPTIONS,
                            "Vdd vdd 0 {vdd}\n", _cnt_clock(c, tfirst),
-                           f"Vm1 m1s 0 {m1*vdd:.6g}\nVm0 m0s 0 {m0*vdd:.6g}\nVrs rss 0 {vdd:.6g}\n"
-                           f"Rm1 m1s m1 {RLOGIC:g}\nRm0 m0s m0 {RLOGIC:g}\nRrs rss rstb {RLOGIC:g}\n"
-                           f"Rck cks ck {RLOGIC:g}\nXc ck m1 m0 rstb fb vdd 0 cnt\n",
+                           _logic_pin("m1", f"{(1-m1)*vdd:.6g}") + _logic_pin("m0", f"{(1-m0)*vdd:.6g}")
+                           + _logic_pin("rstb", "0"),
+                           "Xc ck m1 m0 rstb fb vdd 0 cnt\n",
                            _fb_load(), _ic_lines("xc", s, t, vdd) + "\n"])
             tail = (".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
                     f"wrdata state.txt {probes}\n.endc\n.end\n")
@@ -334,13 +343,11 @@ def ratio_change(c, folder):
     tstop = tfirst + 43.5 * T
     d = ["* counter ratio change mid-count: 7 -> 10 (instance a) and 10 -> 7 (instance b)",
          sim.header_lines(), OPTIONS, "Vdd vdd 0 {vdd}\n", _cnt_clock(c, tfirst),
-         f"Vrs rs 0 PWL(0 0 {trel:.6g} 0 {trel+TEDGE:.6g} {vdd:.6g})\nRrs rs rstb {RLOGIC:g}\n",
-         "* M 7 -> 10: m1 m0 from 00 to 11; M 10 -> 7: from 11 to 00\n"
-         f"Vup mu 0 PWL(0 0 {tchg:.6g} 0 {tchg+TEDGE:.6g} {vdd:.6g})\n"
-         f"Vdn md 0 PWL(0 {vdd:.6g} {tchg:.6g} {vdd:.6g} {tchg+TEDGE:.6g} 0)\n"
-         f"Ra1 mu ma1 {RLOGIC:g}\nRa0 mu ma0 {RLOGIC:g}\nRb1 md mb1 {RLOGIC:g}\nRb0 md mb0 {RLOGIC:g}\n"
-         f"Rcka cks cka {RLOGIC:g}\nRckb cks ckb {RLOGIC:g}\n"
-         "Xca cka ma1 ma0 rstb fba vdd 0 cnt\nXcb ckb mb1 mb0 rstb fbb vdd 0 cnt\n"
+         _logic_pin("rstb", f"PWL(0 {vdd:.6g} {trel:.6g} {vdd:.6g} {trel+TEDGE:.6g} 0)"),
+         "* M 7 -> 10: m1 m0 from 00 to 11 (instance a); M 10 -> 7: from 11 to 00 (instance b)\n",
+         _logic_pin("mu", f"PWL(0 {vdd:.6g} {tchg:.6g} {vdd:.6g} {tchg+TEDGE:.6g} 0)"),
+         _logic_pin("md", f"PWL(0 0 {tchg:.6g} 0 {tchg+TEDGE:.6g} {vdd:.6g})"),
+         "Xca ck mu mu rstb fba vdd 0 cnt\nXcb ck md md rstb fbb vdd 0 cnt\n",
          "Cfba fba 0 2f\nCfbb fbb 0 2f\n"]
     tail = ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata fb.txt v(fba) v(fbb)\n.endc\n.end\n"
     name = "ratio_change"

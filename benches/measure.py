@@ -598,6 +598,7 @@ def loop_full():
     """The whole loop on transistors from the same start as run (i) (make loop-full):
     step (a), then every block on transistors with the reference LEAD0 ahead, T_FULL long."""
     c = sim.need_signoff_env()
+    note("loop-full: the whole loop on transistors (a recorded make target, not the CI form)")
     note(f"corner {c['name']}: {c['process']} models, {c['vdd']} V, {c['temp']} C, R x{c['rscale']}, C x{c['cscale']}")
     a = step_a(c)
     cycles = int(round(T_FULL / T_REF))

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Command bench `vco`: the ring VCO's bands, start-up, control path and the divider's margin.
 
-Run through signoff (cell = vco_vi vco_bias vco_stage capbank d2s div2 cnt):
+Run through signoff (cell = vco_vi vco_bias vco_stage capbank d2s div2 cnt obuf):
     cd /work/main && signoff sim signoff/liftring.toml vco --corner tt
 
 Each deck includes the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the leaf cells)
 and netlist/vco.sp (the level above them) by path. Every input of the VCO (en, vctrl,
-band3..band0) is driven through a source resistance with 20 ps edges; ckp/ckn are
+band3..band0) is driven through a source resistance, vctrl and the band bits with 20 ps
+edges, en (the top's rst_n) with a 100 ps edge; ckp/ckn are
 loaded by two d2s instances (their real next stage, one for the divider and one for the
 output buffer), itail_cp by an NMOS diode like the pump's input diode. One ngspice
 process per group of four band codes runs one transient: start from en = 0 -> 1 with
@@ -17,6 +18,7 @@ or more whole periods of a level, after a settle, at 50 or more time steps a cyc
 
 Prints "name = number" figures:
   f_lo_ghz, f_hi_ghz, overlap_min_pct, step_min_pct   band coverage (specification's rows)
+  step_max_pct                                         largest mid-window step between codes
   f_vdd_ghz                                            code 15 with vctrl = VDD
   startup_ns                                           en rising -> frequency within 1 % of final,
                                                        worst of codes 0 and 15 (vctrl = 0.4 VDD)
@@ -262,7 +264,7 @@ def vi_step(c, code, f_mid, t_started, folder):
     """10 mV vctrl step at mid-window; instantaneous frequency fitted to one pole plus a delay."""
     vdd = c["vdd"]
     v0 = 0.5 * (sim.VWIN_LO + sim.VWIN_HI) * vdd
-    t_step = max(2.0e-9, t_started + 1.5e-9)
+    t_step = max(2.5e-9, t_started + 2.5e-9)
     t_stop = t_step + 2.0e-9
     f_guess = 1.1 * f_mid
     pwl = f"0 {v0:.6g} {t_step:.6g} {v0:.6g} {t_step + 10e-12:.6g} {v0 + VI_STEP:.6g}"
@@ -275,10 +277,13 @@ def vi_step(c, code, f_mid, t_started, folder):
     tc = crossings(tw, vp - vn)
     a, b = tc[:-1], tc[1:]
     f = 1.0 / (b - a)
-    sel = a > t_step - 1.0e-9
+    sel = a > t_step - 1.5e-9
     a, b, f = a[sel], b[sel], f[sel]
-    if len(f) < 8 or np.sum(b < t_step) < 3:
+    pre = f[b < t_step]
+    if len(f) < 8 or len(pre) < 3:
         raise sim.SimError("vi step: too few periods around the step")
+    if (pre.max() - pre.min()) / pre.mean() > 0.002:
+        raise sim.SimError("vi step: the ring had not settled before the step")
     best = None
     for td in np.linspace(0.0, 100e-12, 21):
         for tau in np.logspace(-12, -8.5, 351):

@@ -10,7 +10,7 @@
 * >= 10): the first clock edge after the release loads M-1 and raises fb, and the first
 * period is exact.
 * Flops: static master-slave, transmission gates and clocked keepers on ci/cb (buffered
-* from ck here); every gate is static CMOS, four levels at most from a flop to a flop,
+* from ck here); every gate is static CMOS, five levels at most from a flop to a flop,
 * against periods of 170 ps (ff_cold, f_hi x 1.1) and more.
 * Every device nmos_lvt/pmos_lvt at l = 21 nm: speed; nfin 1 for keepers and off-path
 * gates, 2 for stacks, 3 for the clock buffers.

@@ -15,6 +15,8 @@
 * input range covers vctrl from 0.15 to 0.6 V at 0.665-0.735 V supplies.
 * Trim and enable switch the legs' GATES (transmission gate to the bias, pull to off), never
 * the drain path: no headroom lost. en = 0 turns every leg off; vctrl sees only off drains.
+* up and dnb are not used (the switches take upb and dn); they are ports for the contract.
+* Supply current at tt: replica 10 uA + amplifier and bias 7.5 uA (0.016 mW with pulses).
 .subckt cp up upb dn dnb ibias trim3 trim2 trim1 trim0 en vctrl vdd vss
 
 * ---- input diode: 16 units, sources through a replica of the DN switch ----

@@ -1,10 +1,11 @@
 * d2s: the ring's differential swing to a CMOS clock (one of two: divider and obuf)
 * status: first cut ready
-* The ring's outputs swing from near VDD down to the symmetric loads' bias (0.3-0.4 V
-* below VDD), so the input common mode sits 0.15-0.2 V below VDD: an NMOS pair with a
-* PMOS mirror takes it to a single-ended swing, and two inverters restore full CMOS levels.
-* Output duty 48-51% over 0.3-0.4 V of input swing at every corner (scratch runs
-* /tmp/div/d2s, tt 8 GHz, ss_hot 7 GHz, ff_cold 14 GHz); about 0.05 mW at 4 GHz, tt.
+* The ring's outputs swing from 0-0.11 V below VDD down to the symmetric loads' bias,
+* 0.21-0.37 V lower, so the input common mode sits 0.15-0.25 V below VDD: an NMOS pair
+* with a PMOS mirror takes it to a single-ended swing, and two inverters restore full
+* CMOS levels.
+* Output duty 48-52% over 0.21-0.37 V of input swing (the ring's levels at every corner
+* and both temperature ends) up to 18 GHz; about 0.05 mW at 4 GHz, tt.
 .subckt d2s inp inn out vdd vss
 * tail: gate at VDD, a triode resistor that needs no bias net; the pair's common
 * mode (0.5 V) leaves it 0.25 V of drain

@@ -4,8 +4,8 @@
 * stage's data: at each rising edge of ck, c toggles. q = ~c, qb = c, buffered.
 * rstb = 0 forces stage 1's node a high and cuts its pull-down: with ck running, c is
 * then held at 1 (q = 0, qb = 1); with ck stopped the state holds dynamically.
-* Counts to 28 GHz at tt, 16 GHz at ss_hot, 30 GHz at ff_cold in scratch runs from d2s
-* (/tmp/div/dv), against 11.5 GHz needed at ff_cold: sizes are kept small for power.
+* With d2s and cnt the chain counts to about 24 GHz at tt, 18 GHz at ss_hot and 31 GHz
+* at ff_cold (benches/divider.py), against 11.5 GHz needed: sizes are kept small.
 .subckt div2 ck rstb q qb vdd vss
 * stage 1: a = ~c while ck is low (precharge-free p-latch)
 Np1  a1 c    vdd vdd pmos_lvt l=21n nfin=2   $ data pull-up, 2-stack with the clock device

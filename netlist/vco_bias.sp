@@ -13,7 +13,7 @@
 Ndio itail vbn vss vss nmos_lvt nfin=8 l=42n $ reference diode (via Rf), 1/12 of a stage tail, VGS about 0.38 V
 * Rf: the diode's gate connection; with the tails' gate capacitance a low-pass well
 * above the loop (pole above 5 GHz) that keeps the ring's kickback off the diode
-Rf itail vbn {1k*rscale}
+Rf itail vbn {1k*rscale} $ gate feed of the tails: no DC drop, pole above 5 GHz
 * replica half-stage, one quarter of a stage (tail 24 of 96 fins, 150 uA at 4 GHz)
 Nrt rt vbn vss vss nmos_lvt nfin=24 l=42n $ quarter of Ntail
 Nr1 vbp vdd rt vss nmos_slvt nfin=8 l=42n $ quarter of Nin1, gate high: carries the whole tail

@@ -20,14 +20,14 @@
 Nenp enb en vdd vdd pmos_lvt nfin=1 l=21n $ logic inverter, static
 Nenn enb en vss vss nmos_lvt nfin=1 l=21n $ logic inverter, static
 * OTA bias: about 4 uA from a resistor into an NMOS diode
-Rb vdd rb {100k*rscale}
+Rb vdd rb {100k*rscale} $ OTA bias: (VDD - VGS)/100 k, about 4 uA
 Nbsw rb en bd vss nmos_lvt nfin=2 l=21n $ switch, small drop at 4 uA
 Nbd bd bd vss vss nmos_lvt nfin=2 l=84n $ bias diode, long L for matching to the OTA tails
 Nboff bd enb vss vss nmos_lvt nfin=1 l=21n $ holds the tails off when en = 0
 * references (1.75 uA): vlim = 0.80 VDD for the clamp, dh = VDD/2 for the offset path
-Rd1 vdd vlim {80k*rscale}
-Rd2 vlim dh {120k*rscale}
-Rd3 dh dl {200k*rscale}
+Rd1 vdd vlim {80k*rscale} $ divider, 1.75 uA in all: vlim = 0.8 VDD
+Rd2 vlim dh {120k*rscale} $ divider: dh = 0.5 VDD
+Rd3 dh dl {200k*rscale} $ divider, lower half
 Ndsw dl en vss vss nmos_lvt nfin=2 l=21n $ divider off when en = 0; Ron << 200 k
 * ---- gain path: OTA forces s1 = vctrl (out g1 = A (s1 - vctrl)) ----
 Nt1 t1 bd vss vss nmos_lvt nfin=4 l=84n $ OTA tail, 2x the bias diode, about 8 uA
@@ -36,7 +36,7 @@ Nb1 g1 vctrl t1 vss nmos_slvt nfin=4 l=42n $ matched to Na1
 Nla1 x1 x1 vdd vdd pmos_lvt nfin=2 l=42n $ mirror load, diode side
 Nlb1 g1 x1 vdd vdd pmos_lvt nfin=2 l=42n $ mirror load, output side
 Np1 s1 g1 vdd vdd pmos_slvt nfin=16 l=84n $ pass device, wide so the OTA's output floor never binds up to vctrl = VDD
-R1 s1 vss {29.5k*rscale}
+R1 s1 vss {29.5k*rscale} $ R_VI: 11.9 uA of the 20 uA at mid-window, I*R_VI = 0.59 V
 * clamp pair: once s1 > vlim its tail current is mirrored up into g1
 Nqt tq bd vss vss nmos_lvt nfin=6 l=84n $ clamp tail = 1.5x OTA tail: outweighs the OTA's sink with vctrl at VDD
 Nq1 yq s1 tq vss nmos_slvt nfin=4 l=42n $ clamp input, off below vlim - 0.1 V
@@ -51,7 +51,7 @@ Nb0 g0 dh t0 vss nmos_slvt nfin=4 l=42n $ as Nb1
 Nla0 x0 x0 vdd vdd pmos_lvt nfin=2 l=42n $ as Nla1
 Nlb0 g0 x0 vdd vdd pmos_lvt nfin=2 l=42n $ as Nlb1
 Np0 s0 g0 vdd vdd pmos_slvt nfin=16 l=84n $ as Np1, same current density for the mirror ratio
-R0 s0 vss {43k*rscale}
+R0 s0 vss {43k*rscale} $ R_0: I_0 = 0.5 VDD/43 k = 8.1 uA = 0.24 V/R_VI
 Noff0 g0 en vdd vdd pmos_lvt nfin=1 l=21n $ pass gate to VDD when en = 0
 * ---- outputs: copies of both pass devices ----
 Nc1a itail g1 vdd vdd pmos_slvt nfin=40 l=84n $ 2.5x Np1: ring reference

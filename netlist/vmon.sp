@@ -38,11 +38,11 @@ Nh20 ho vctrl th vss nmos_lvt nfin=1 l=42n $ input finger (vctrl side)
 Nh21 ho vctrl th vss nmos_lvt nfin=1 l=42n $ input finger
 Nh22 ho vctrl th vss nmos_lvt nfin=1 l=42n $ input finger
 Nh23 ho vctrl th vss nmos_lvt nfin=1 l=42n $ input finger
-Nhl10 h1 h1 vdd vdd pmos_lvt nfin=1 l=84n $ mirror load finger, long: low gm against the pair
-Nhl11 h1 h1 vdd vdd pmos_lvt nfin=1 l=84n $ mirror load finger
-Nhl20 ho h1 vdd vdd pmos_lvt nfin=1 l=84n $ mirror load finger
-Nhl21 ho h1 vdd vdd pmos_lvt nfin=1 l=84n $ mirror load finger
-Nhs h2 ho vdd vdd pmos_lvt nfin=2 l=84n $ second stage: twice a load finger, 2 uA at balance
+Nhl10 h1 h1 vdd vdd pmos_slvt nfin=1 l=84n $ mirror load finger, long: low gm against the pair; slvt: h1 high, so the pair keeps its Vds at 0.8 VDD
+Nhl11 h1 h1 vdd vdd pmos_slvt nfin=1 l=84n $ mirror load finger
+Nhl20 ho h1 vdd vdd pmos_slvt nfin=1 l=84n $ mirror load finger
+Nhl21 ho h1 vdd vdd pmos_slvt nfin=1 l=84n $ mirror load finger
+Nhs h2 ho vdd vdd pmos_slvt nfin=2 l=84n $ second stage: twice a load finger (same type), 2 uA at balance
 Nhk h2 nb vss vss nmos_lvt nfin=1 l=84n $ second-stage load, 2 uA
 Nho h2 enb vss vss nmos_lvt nfin=1 l=21n $ holds h2 low when en = 0: no floating gate in the output logic
 Nhoff ho enl vdd vdd pmos_lvt nfin=1 l=21n $ holds ho high when en = 0: the second stage stays off
@@ -61,11 +61,11 @@ Nl20 lo1 vctrl tl vdd pmos_lvt nfin=1 l=42n $ input finger (vctrl side)
 Nl21 lo1 vctrl tl vdd pmos_lvt nfin=1 l=42n $ input finger
 Nl22 lo1 vctrl tl vdd pmos_lvt nfin=1 l=42n $ input finger
 Nl23 lo1 vctrl tl vdd pmos_lvt nfin=1 l=42n $ input finger
-Nll10 l1 l1 vss vss nmos_lvt nfin=1 l=84n $ mirror load finger, long
-Nll11 l1 l1 vss vss nmos_lvt nfin=1 l=84n $ mirror load finger
-Nll20 lo1 l1 vss vss nmos_lvt nfin=1 l=84n $ mirror load finger
-Nll21 lo1 l1 vss vss nmos_lvt nfin=1 l=84n $ mirror load finger
-Nls l2 lo1 vss vss nmos_lvt nfin=2 l=84n $ second stage: twice a load finger, 2 uA at balance
+Nll10 l1 l1 vss vss nmos_slvt nfin=1 l=84n $ mirror load finger, long; slvt: l1 low, so the PMOS pair keeps its Vsd at 0.2 VDD
+Nll11 l1 l1 vss vss nmos_slvt nfin=1 l=84n $ mirror load finger
+Nll20 lo1 l1 vss vss nmos_slvt nfin=1 l=84n $ mirror load finger
+Nll21 lo1 l1 vss vss nmos_slvt nfin=1 l=84n $ mirror load finger
+Nls l2 lo1 vss vss nmos_slvt nfin=2 l=84n $ second stage: twice a load finger (same type), 2 uA at balance
 Nlk l2 pb vdd vdd pmos_lvt nfin=1 l=84n $ second-stage load, 2 uA
 Nlo l2 enl vdd vdd pmos_lvt nfin=1 l=21n $ holds l2 high when en = 0: no floating gate in the output logic
 Nloff lo1 enb vss vss nmos_lvt nfin=1 l=21n $ holds lo1 low when en = 0: the second stage stays off
