@@ -161,6 +161,9 @@ def _chain_deck(c, fin, m, vhigh, vlow, tstop, tmax, mwave=None, meas_from=None)
              "Xobf ob clk_out vdd_obf 0 obuf\n"
              "Cclk clk_out 0 20f\n")
     d.append(_fb_load())
+    d.append("* operating point guide: counter and div2 as their reset holds them\n"
+             + _reset_nodeset("xcnt", vdd)
+             + f".nodeset v(xdv2.a)={vdd:.4g} v(xdv2.c)={vdd:.4g} v(xdv2.q)=0 v(xdv2.qb)={vdd:.4g}\n")
     d.append(f".tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}\n")
     mf = meas_from if meas_from is not None else trel
     d.append(".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
@@ -243,6 +246,13 @@ def _ic_lines(inst, s, t, vdd):
         out.append(f"v({inst}.{f}_m)={v:.4g} v({inst}.{f}_mb)={nv:.4g} v({inst}.{f}_s)={nv:.4g} "
                    f"v({inst}.{qn})={v:.4g}" + (f" v({inst}.{qbn})={nv:.4g}" if qbn else ""))
     return ".ic " + " ".join(out)
+
+
+def _reset_nodeset(inst, vdd):
+    """.nodeset of a counter held in reset (t = 1, s = 0, fb flop 0): guides the operating
+    point through the static latches (without it the operating point failed at ss_hot
+    -40 C, node rstb)."""
+    return _ic_lines(inst, 0, 1, vdd).replace(".ic ", ".nodeset ", 1) + "\n"
 
 
 def _used(m):
@@ -348,7 +358,8 @@ def ratio_change(c, folder):
          _logic_pin("mu", f"PWL(0 {vdd:.6g} {tchg:.6g} {vdd:.6g} {tchg+TEDGE:.6g} 0)"),
          _logic_pin("md", f"PWL(0 0 {tchg:.6g} 0 {tchg+TEDGE:.6g} {vdd:.6g})"),
          "Xca ck mu mu rstb fba vdd 0 cnt\nXcb ck md md rstb fbb vdd 0 cnt\n",
-         "Cfba fba 0 2f\nCfbb fbb 0 2f\n"]
+         "Cfba fba 0 2f\nCfbb fbb 0 2f\n",
+         _reset_nodeset("xca", vdd) + _reset_nodeset("xcb", vdd)]
     tail = ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata fb.txt v(fba) v(fbb)\n.endc\n.end\n"
     name = "ratio_change"
     _run(lambda h: "\n".join(d) + f".tran {h:.4g} {tstop:.6g} 0 {h:.4g}\n" + tail, name, folder, CNT_TMAX)

@@ -19,12 +19,14 @@ specification allows when the whole transistor loop costs over 30 minutes a corn
      oscillator and the dividers behavioural (benches/behav/) and fitted to (a); from
      the picked band and the control voltage for lock, with the reference 0.4 ns ahead
      of its locked phase, run until the phase error has settled;
- (ii) every block on transistors (netlist/liftring.sp) for 24 reference cycles,
-     started in lock: vctrl at the settled value, the divider released with the ring
-     and the reference placed so that its edges lead fb's by a small known offset;
-     it must show N ring cycles per fb period and a correction of the right sign
-     (net UP charge, vctrl rising, the phase error shrinking); power per block group
-     over its last 16 reference cycles.
+ (ii) every block on transistors (netlist/liftring.sp) for 20 reference cycles,
+     started in lock: vctrl at the settled value, out of reset with the V-to-I and the
+     pump's bias settled in the operating point, the ring kicked from its outputs, the
+     divider counting from its operating-point state, and the reference placed (from
+     the v4 run, the same deck with the pump off) so that its edges lead fb's by a small
+     known offset; it must show N ring cycles per fb period and a correction of the
+     right sign (net UP charge and vctrl rising over the first comparisons, the phase
+     error shrinking); power per block group over its last 16 reference cycles.
 
 `locked` = 1 only when (i) locks by the specification's definition and (ii) shows the
 right count and sign. `loop-full` (or `loop` with LIFTRING_LOOP=full in the environment, so
@@ -53,7 +55,8 @@ T_REF = 1.0 / F_REF
 F_TARGET = N * F_REF
 LEAD0 = 0.4e-9              # the phase step: reference ahead of its locked phase
 LEAD_II = 40e-12            # run (ii): reference ahead of fb by this known offset
-T_RST = 0.2e-9              # rst_n rises here (20 ps edge through 1 kOhm)
+KICK = (0.95, 0.5)          # the ring's start: ckp and ckn held at these shares of VDD in the
+                            # operating point and released at t = 0 (4 GHz from the first cycle)
 R_SRC_REF = 200             # reference source resistance
 R_SRC_STATIC = 1000         # static controls' source resistance
 EDGE = 20e-12               # every driven edge
@@ -61,10 +64,12 @@ C_CLKROOT = 20e-15          # clk_out's load: the clock root
 C_LOGIC_IN = 1e-15          # a logic input (lo, hi, fb into the logic)
 
 # limits by count: simulated lengths, never wall-clock
-T_VCO_SETTLE = 6e-9         # from rst_n: ring start-up and V-to-I settle before counting
+T_VCO_SETTLE = 1e-9         # from the kick: the ring's first cycles before counting
 T_VCO_COUNT = 4e-9          # frequency window (16 ring cycles at 4 GHz)
-T_PRE_FB = 10.6e-9          # the v4 run: three fb edges, the third placing the reference for run (ii)
-T_SETTLE_RUN = 400e-9       # run (i) length (settle about 250 ns at tt, then the last 16 cycles)
+T_PRE_FB = 8.6e-9           # the v4 run: two fb edges whatever the divider's starting state, the second
+                            # placing the reference for run (ii)
+T_ALIGN_MIN = 3.5e-9        # the aligned fb edge comes after this (the pump is enabled 2 ns before it)
+T_SETTLE_RUN = 320e-9       # run (i) length (settles in 190 ns at tt, then the last 16 cycles)
 CYCLES_II = 20              # run (ii) reference cycles with the pump on
 T_FULL = 400e-9             # loop-full: the whole transistor loop (settle plus 16 cycles, with margin)
 LAST = 16                   # the definition's window: last 16 reference cycles
@@ -229,7 +234,11 @@ def liftring_deck(c, code, v0, hold, tstop, ref_delay, pump_on=None, saves=(), o
     d += f'.include "{level("vco")}"\n.include "{level("liftring")}"\n'
     d += supplies(c)
     d += ref_source(ref_delay)
-    d += stepped("rst_n", T_RST)
+    # out of reset from the start: the V-to-I and the pump's bias settle in the operating point
+    # (as by the end of the sequencer's bias settle; a V-to-I started at t = 0 leaves the pump
+    # DN-heavy for about 20 ns), the ring kicked from its outputs, the divider counting from its
+    # operating-point state (self-starting, DR-7)
+    d += static("rst_n", "vdd")
     d += band_controls(code) + trim_controls() + m_controls()
     d += static("hold", "vdd" if hold else "0")
     d += stepped("pump_en", pump_on) if pump_on is not None else static("pump_en", "0")
@@ -237,7 +246,8 @@ def liftring_deck(c, code, v0, hold, tstop, ref_delay, pump_on=None, saves=(), o
           "+ vdd_vco vdd_cp vdd_div vdd_obuf 0 liftring\n")
     d += (f"* the logic's inputs and the clock root\nClo lo 0 {{{C_LOGIC_IN}*cscale}}\nChi hi 0 {{{C_LOGIC_IN}*cscale}}\n"
           f"Cfbl fb 0 {{{C_LOGIC_IN}*cscale}}\nCroot clk_out 0 {{{C_CLKROOT}*cscale}}\n")
-    d += f".ic v(vctrl)={v0:.6f} v(xl.xlpf.{inner})={v0:.6f}\n"
+    d += (f".ic v(vctrl)={v0:.6f} v(xl.xlpf.{inner})={v0:.6f} "
+          f"v(xl.ckp)={{{KICK[0]}*vdd}} v(xl.ckn)={{{KICK[1]}*vdd}}\n")
     vecs = " ".join(saves)
     d += f".save {vecs}\n"
     d += ".options method=trap itl1=500\n"
@@ -259,7 +269,7 @@ def vco_deck(c, code, v0, tstop):
     d = "* the VCO at a static control voltage\n" + sim.header_lines()
     d += f'.include "{level("vco")}"\n'
     d += supplies(c)
-    d += stepped("en", T_RST) + band_controls(code) + static("vctrl", f"{v0:.6f}")
+    d += static("en", "vdd") + band_controls(code) + static("vctrl", f"{v0:.6f}")
     d += "Xvco vctrl en band3 band2 band1 band0 ckp ckn icpb vdd_vco 0 vco\n"
     d += "* the pump's input diode (cp: 16 units of 2 fins at 42 nm) sinks itail_cp\n"
     d += "Ndcp icpb icpb 0 0 nmos_lvt nfin=32 l=42n\n"
@@ -268,6 +278,7 @@ def vco_deck(c, code, v0, tstop):
           f"Croot clk_out 0 {{{C_CLKROOT}*cscale}}\n")
     d += ("Cw1 ckp 0 {cwire}\nCw2 ckn 0 {cwire}\nCw3 ckd 0 {cwire}\nCw4 ck2 0 {cwire}\n"
           "Cw5 ck2b 0 {cwire}\nCw6 cko 0 {cwire}\nCw7 icpb 0 {cwire}\n")
+    d += f".ic v(ckp)={{{KICK[0]}*vdd}} v(ckn)={{{KICK[1]}*vdd}}\n"
     d += ".save v(ckp) v(ckn) v(vctrl)\n.options method=trap itl1=500\n"
     d += f".tran 0.1p {tstop:.6e} 0 {TMAX_TR:.1e}\n"
     d += ".control\nset filetype=ascii\nrun\nwrdata w.dat v(ckp) v(ckn) v(vctrl)\n.endc\n.end\n"
@@ -288,7 +299,7 @@ def vco_run(c, code, v0, name, tstop, full=False):
     t = w["t"]
     dif = w["ckp"] - w["ckn"]
     tc = crossings(t, dif, 0.0, True)
-    t0 = T_RST + T_VCO_SETTLE
+    t0 = T_VCO_SETTLE
     tc = tc[tc >= t0]
     if len(tc) < 8:
         raise sim.SimError(f"{name}: the ring gave {len(tc)} cycles after {t0 * 1e9:.1f} ns: no oscillation")
@@ -305,7 +316,7 @@ def vco_run(c, code, v0, name, tstop, full=False):
 def step_a(c):
     vdd = c["vdd"]
     vpre = sim.VPRESET * vdd
-    t_a = T_RST + T_VCO_SETTLE + T_VCO_COUNT
+    t_a = T_VCO_SETTLE + T_VCO_COUNT
     note(f"step (a): the ring with its loads at a static control, runs vco_b<code> (band search at "
          f"the preset) and vco_v<mV>, then the liftring deck with the pump off at the control "
          f"for {F_TARGET / 1e9:.1f} GHz, run vco_v4, under {c['dir']}")
@@ -350,11 +361,10 @@ def step_a(c):
     half = vdd / 2
     tck = crossings(t, w["ckp"] - w["ckn"], 0.0, True)
     tfb = crossings(t, w["fb"], half, True)
-    tfb = tfb[tfb > T_RST]
-    if len(tfb) < 3:
+    if len(tfb) < 2:
         raise sim.SimError(f"vco_v4: only {len(tfb)} fb edges: the divider did not count")
     counts = [int(np.sum((tck > a) & (tck <= b))) for a, b in zip(tfb[:-1], tfb[1:])]
-    if any(k != N for k in counts[1:]):
+    if any(k != N for k in counts):
         raise sim.SimError(f"vco_v4: ring cycles per fb period {counts}, not {N}")
     # delay from the ring's last rising crossing before each fb edge (modulo a ring period)
     lags = []
@@ -472,13 +482,10 @@ def run_tr(c, a, v_start, lead, cycles, name):
     # reference placed LEAD_II ahead of one of them, the pump on half a period before it
     tfb = a["tfb"]
     per = np.diff(tfb)
-    ok = np.where(np.abs(per / T_REF - 1) < 5e-3)[0]
-    if len(ok) < 2:
-        raise sim.SimError("vco_v4: no settled fb period to align the reference to")
     cand = [tfb[i] for i in range(1, len(tfb))
-            if abs(per[i - 1] / T_REF - 1) < 5e-3 and tfb[i] >= T_RST + 7e-9]
+            if abs(per[i - 1] / T_REF - 1) < 5e-3 and tfb[i] >= T_ALIGN_MIN]
     if not cand:
-        raise sim.SimError("vco_v4: no settled fb edge 7 ns after reset to align the reference to")
+        raise sim.SimError("vco_v4: no settled fb edge to align the reference to")
     t_align = cand[0]
     # ref's mid-edge at the PFD input lags its source's mid-edge by the 200 Ohm RC: take it from the v4 run
     w = a["w"]
@@ -518,12 +525,9 @@ def run_tr(c, a, v_start, lead, cycles, name):
     shrink = abs(pe[-4:].mean()) < 0.5 * abs(pe[0])
     sign_ok = int(pe[0] > 0 and all(x > 0 for x in pe[:4]) and q > 0 and dv > 0 and shrink)
     # power over the last 16 reference cycles
-    t_p0 = te[-1] - (LAST - 1) * T_REF
-    t_p1 = te[-1] + T_REF
+    t_p1 = t[-1]
+    t_p0 = t_p1 - LAST * T_REF
     sel = (t >= t_p0) & (t <= t_p1)
-    if t[-1] < t_p1 - 1e-12:
-        t_p1 = t[-1]
-        sel = (t >= t_p0) & (t <= t_p1)
     pw = {}
     for k in ("ivco", "icp", "idiv", "iobuf"):
         pw[k] = -vdd * np.trapezoid(w[k][sel], t[sel]) / (t[sel][-1] - t[sel][0])

@@ -7,8 +7,9 @@
 * Thresholds are ratios of VDD from a resistor string (ratio holds over rscale). lo's comparator
 * has a PMOS pair (its input near 0.13-0.15 V), hi's an NMOS pair (near 0.53-0.59 V). Each input
 * device is four fingers and each load two long ones, so the 15 mV per-device threshold offset
-* averages down (about 11 mV sigma at the input). Bias: about 2 uA from a resistor into an NMOS
-* diode; total about 15 uA (0.01 mW at 0.7 V).
+* averages down (measured 13-15 mV sigma of the threshold over 16 seeds). Mirror loads are slvt so
+* the pairs keep their drain headroom at 0.2/0.8 VDD. Bias: about 2 uA from a resistor into an
+* NMOS diode; total about 9 uA at tt (0.0065 mW).
 .subckt vmon vctrl en lo hi vdd vss
 Nep enb en vdd vdd pmos_lvt nfin=1 l=21n $ enable inverter, minimum
 Nen enb en vss vss nmos_lvt nfin=1 l=21n $ enable inverter, minimum

@@ -5,8 +5,8 @@
 
 RUN_DIR is a run folder of benches/measure.py (loop_settle, loop_tr or loop_full under
 $SIGNOFF_DIR): its lock.csv holds the phase error at each reference edge (fb's rising
-edge minus ref's, positive while ref leads) and its w.dat the saved waveforms, of which
-the second column pair is taken as vctrl when the file has the settling run's layout.
+edge minus ref's, positive while ref leads) and its w.dat the saved waveforms (vctrl
+from the column that the run's layout gives it).
 Default output: docs/img/lock_tt.png. A missing or empty file is an error.
 """
 import sys
@@ -29,11 +29,18 @@ def main(argv):
     if len(lock) < 2:
         raise SystemExit(f"{run}/lock.csv: no phase-error samples")
     te, pe, vc = lock[:, 0], lock[:, 1], lock[:, 2]
-    # the continuous vctrl if the run saved it (v(ref) v(fb) v(vctrl) ...: columns 1, 3, 5)
+    # the continuous vctrl from the saved waveforms: the settling run saves v(ref) v(fb)
+    # v(vctrl) v(ph) (vctrl in column 5), the transistor runs v(ref) v(fb) v(xl.ckp) v(xl.ckn)
+    # v(vctrl) ... (column 9); wrdata writes a time column before each vector
     tv, vv = te, vc
     wd = run / "w.dat"
     if wd.exists():
-        d = np.loadtxt(wd, usecols=(0, 5))
+        with open(wd) as f:
+            ncol = len(f.readline().split())
+        col = {8: 5, 20: 9}.get(ncol)
+        if col is None:
+            raise SystemExit(f"{wd}: {ncol} columns, not a layout of benches/measure.py")
+        d = np.loadtxt(wd, usecols=(0, col))
         step = max(1, len(d) // 20000)
         tv, vv = d[::step, 0], d[::step, 1]
     fig, (a1, a2) = plt.subplots(2, 1, sharex=True, figsize=(8, 6))
