@@ -66,7 +66,8 @@ C_LOGIC_IN = 1e-15          # a logic input (lo, hi, fb into the logic)
 # limits by count: simulated lengths, never wall-clock
 T_VCO_SETTLE = 1e-9         # from the kick: the ring's first cycles before counting
 T_VCO_COUNT = 4e-9          # frequency window (16 ring cycles at 4 GHz)
-T_PRE_FB = 8.6e-9           # the v4 run: two fb edges whatever the divider's starting state, the second
+T_PRE_FB = 10.6e-9          # the v4 run: two fb edges whatever the divider's starting state (its first
+                            # rising edge came at 4.7 ns from one operating point), the second
                             # placing the reference for run (ii)
 T_ALIGN_MIN = 3.5e-9        # the aligned fb edge comes after this (the pump is enabled 2 ns before it)
 T_SETTLE_RUN = 320e-9       # run (i) length (settles in 190 ns at tt, then the last 16 cycles)

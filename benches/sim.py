@@ -94,9 +94,10 @@ def run(deck, name, folder=None, need=(), minutes=30, may_fail=()):
         raise SimError(f"{name}: ngspice timed out after {minutes} min ({run_dir})")
     log = proc.stdout
     (run_dir / "run.log").write_text(log)
-    if proc.returncode != 0:
-        raise SimError(f"{name}: ngspice exited {proc.returncode} ({run_dir}/run.log)")
     bad = _ERR.search(log)
+    if proc.returncode != 0:
+        why = log[bad.start():].splitlines()[0].strip() if bad else "no error line in the log"
+        raise SimError(f"{name}: ngspice exited {proc.returncode}: {why} ({run_dir}/run.log)")
     if bad:
         line = log[bad.start():].splitlines()[0]
         raise SimError(f"{name}: {line.strip()} ({run_dir}/run.log)")
