@@ -44,9 +44,12 @@ pending: rows not met and parts not built yet =="; \
 pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-# Plots committed under docs/img (generated; each PNG names its generator)
-plots:
-	$(PY) tools/plot_tuning.py
+# Plots committed under docs/img (generated; each PNG names its generator and its run).
+# The tuning curves come from the vco bench at tt, 25 C (signoff runs the vco rows at the
+# temperature ends only, so this target asks for 25 C by --at).
+plots: build
+	$(SIGNOFF) sim $(CONFIG) vco --corner tt --at temp=25
+	$(PY) tools/plot_tuning.py build/signoff/liftring.sim.vco/spec/vco/tt_temp_25.0/vco_table.csv docs/img/tuning_tt.png
 	$(PY) tools/plot_lock.py
 
 # The whole transistor loop at one corner (too long for CI): result recorded in docs/loop-full.md

@@ -349,6 +349,7 @@ def step_a(c):
         raise sim.SimError(f"control voltage for {F_TARGET / 1e9} GHz is {v4:.4f} V, outside the window")
     # the run at v4: the frequency there, the divider's delay and the fb edges for run (ii)
     f4, w = vco_run(c, code, v4, "vco_v4", T_PRE_FB, full=True)
+    v_pre = v4
     pts.append((v4, f4))
     v4 = solve_v(pts, F_TARGET)
     for v, f in pts:
@@ -375,7 +376,7 @@ def step_a(c):
             lags.append(e - prev[-1])
     td = float(np.median(lags))
     sim.emit("div_delay_ps", td * 1e12, "{:.2f}")
-    return dict(code=code, v4=v4, fit=fit, td=td, f4=f4, tfb=tfb, w=w, fpre=fpre)
+    return dict(code=code, v4=v4, v_pre=v_pre, fit=fit, td=td, f4=f4, tfb=tfb, w=w, fpre=fpre)
 
 
 def solve_v(pts, f_t):
@@ -558,7 +559,10 @@ def loop():
     sim.emit("settle_ns", r1["settle"] * 1e9, "{:.2f}")
     sim.emit("vctrl_lock_v", r1["vctrl_end"], "{:.5f}")
 
-    r2 = run_ii(c, a, a["v4"])
+    # run (ii) starts from the v4 run's own control voltage, to the last digit: the same deck
+    # then has the same operating point (the ring's and divider's state, so the same fb edges);
+    # it differs from the settled value of run (i) by well under a millivolt (printed above)
+    r2 = run_ii(c, a, a["v_pre"])
     note(f"run (ii) loop_tr under {c['dir']}: every block on transistors (netlist/liftring.sp), "
          f"{CYCLES_II} reference cycles from lock with the reference {LEAD_II * 1e12:.0f} ps ahead of fb")
     print("# ring cycles per fb period: " + " ".join(str(k) for k in r2["counts"]))
@@ -607,7 +611,7 @@ def loop_full():
     note(f"corner {c['name']}: {c['process']} models, {c['vdd']} V, {c['temp']} C, R x{c['rscale']}, C x{c['cscale']}")
     a = step_a(c)
     cycles = int(round(T_FULL / T_REF))
-    r = run_tr(c, a, a["v4"], LEAD0, cycles, "loop_full")
+    r = run_tr(c, a, a["v_pre"], LEAD0, cycles, "loop_full")
     lf = lock_figures(r["tref"], r["tfb"])
     note(f"loop_full under {c['dir']}: every block on transistors, {cycles} reference cycles from a "
          f"{LEAD0 * 1e12:.0f} ps reference lead, band {a['code']}, N {N}")

@@ -43,7 +43,7 @@ def main():
     ax.axvspan(sim.VWIN_LO, sim.VWIN_HI, color="0.93", zorder=0)
     ax.set_xlabel("vctrl / VDD")
     ax.set_ylabel("f (GHz)")
-    ax.set_title(f"VCO tuning, every band code ({table.parent.name})")
+    ax.set_title(f"VCO tuning, every band code (vco bench, run {table.parent.name})")
     ax.legend(title="code", ncol=1, fontsize=7, title_fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     ax.grid(True, lw=0.3)
     out.parent.mkdir(parents=True, exist_ok=True)
