@@ -5,7 +5,7 @@ CONFIG  := signoff/liftring.toml
 CORNER  ?= tt
 PY      ?= python3
 
-.PHONY: all build sim vco loop test pending plots loop-full check-tools
+.PHONY: all build sim vco loop bench test pending plots tuning-plot lock-plot loop-full check-tools
 
 all: build
 
@@ -37,21 +37,25 @@ test: build
 	@echo
 	$(SIGNOFF) run $(CONFIG)
 
-pending: rows not met and parts not built yet =="; \
-	grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'; \
-	exit $$status
-
 pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # Plots committed under docs/img (generated; each PNG names its generator and its run).
 # The tuning curves come from the vco bench at tt, 25 C (signoff runs the vco rows at the
-# temperature ends only, so this target asks for 25 C by --at).
-plots: build
+# temperature ends only, so this target asks for 25 C by --at); the lock transient from
+# the whole transistor loop (make loop-full first).
+plots: tuning-plot lock-plot
+
+tuning-plot: build
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt --at temp=25
 	$(PY) tools/plot_tuning.py build/signoff/liftring.sim.vco/spec/vco/tt_temp_25.0/vco_table.csv docs/img/tuning_tt.png
-	$(PY) tools/plot_lock.py
 
-# The whole transistor loop at one corner (too long for CI): result recorded in docs/loop-full.md
+lock-plot:
+	$(PY) tools/plot_lock.py build/signoff/liftring.sim.loop/spec/loop/$(CORNER)/loop_full docs/img/lock_$(CORNER).png \
+	  "liftring lock at $(CORNER), every block on transistors (make loop-full, N = 16, 0.4 ns reference lead)"
+
+# The whole transistor loop at one corner (about 75 min at tt: too long for CI, which runs the
+# two-run form). Its result is recorded in docs/loop-full.md, failures too.
 loop-full: build
-	LIFTRING_FULL=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	mkdir -p build
+	LIFTRING_LOOP=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop-full-$(CORNER).log

@@ -30,3 +30,16 @@ Newest last. Figures name the run that showed them.
 2. **Pump DC sweeps at −40 °C** aborted on the floating switch-source nodes with both switches off. Fix (bench, numerical): `.option itl1=1000 itl2=2000`.
 3. **vpreset first sizing** (1.4 kΩ divider, 16/8-fin switches, 24-fin gate) held 0.52·VDD with 1.28 kΩ source resistance: ASAP7 pass devices are 7–14 kΩ a fin near 0.3 V. Fix: 48/48-fin switches, a 64-fin slvt gate, a 750 Ω divider (0.7 mA during hold only).
 4. **vmon with lvt long-gate mirror loads:** the input pairs ran near triode (65 mV of Vds at 0.8·VDD); lo drifted to 0.174·VDD at ss_hot 125 °C, hi was only 3.5σ from the window at tt, and ngspice aborted at the switching instant when en was driven through a resistor. Fix: slvt loads and second stages, pull-downs in place of NOR gating.
+
+## Closing the loop (netlist/liftring.sp, benches/measure.py)
+
+The loop was closed on behavioural blocks first (a B-source phase-integrator ring, a phase divider, a behavioural PFD and pump: locked at tt, 0.4 ns lead settled to ±10 ps in about 190 ns), then each block was swapped for its transistors.
+
+1. **PFD swapped in, starting with fb high and ref low:** the starting DC solution did not converge. Fix: the settling run starts with both inputs low.
+2. **Steps above 5 ps** (10 ps in the settling run; 5 ps with the ring on transistors) stopped ngspice with "timestep too small … trouble with node ref" when fb's edge flipped the PFD; damping, gear, more capacitance on ref and reltol did not help. Fix: 2.5 ps with the ring on transistors, 5 ps in the settling run.
+3. **vpreset and vmon swapped in together:** the whole deck's starting solution failed, and ngspice's fallback ignored `.ic` (vctrl came up at 0.18 V). Fix: `.options itl1=500` and a check that vctrl starts at its `.ic` value.
+4. **The first CI-form run gave locked = 0** (signoff sim loop --corner tt, 16:22–16:56): with the V-to-I enabled at 0.2 ns and the pump at 7.5 ns, a 48 ps reference lead gave net DN charge (−7.3 fC, vctrl −3.2 mV) over the first four comparisons. Cause: the pump's bias takes about 20–25 ns after the V-to-I's enable to balance. Fix (bench): start out of reset with the bias settled in the starting solution and the ring kicked by `.ic` on its outputs. The product's sequencer waits 32 reference cycles (128 ns) for the bias.
+5. **The divider's starting state varies:** its first fb edge came as late as 4.7 ns, so a 7 ns pre-run held only one edge. Fix: a 10.6 ns pre-run.
+6. **A fragile starting solution** converged only when the transistor run used the pre-run's vctrl to the last digit. Fix: reuse it exactly.
+7. **ngspice kept every node** (1.2 GB). Fix: `.save` only the vectors each run reads.
+8. **ss_hot, whole deck:** the starting DC solution does not converge with the ring kicked and out of reset (rshunt, gmin, itl1 = 1000 tried). Open (signoff/pending: lock_transistors_every_corner).
