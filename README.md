@@ -23,7 +23,38 @@ Pre-layout design on predictive models, as hand-written ngspice netlists.
 
 ## Results
 
-RESULTS_TABLE
+Pre-layout (schematic) figures on the kit's predictive models. Each figure names its run;
+"signoff sim" runs are `signoff sim signoff/liftring.toml BENCH --corner C` of the commit
+that the CI line below names, "CI" is that commit's `bash .ci/run` on a clean clone.
+
+**The closed loop at tt** (N = 16, 4.0 GHz, from the preset band with the reference 0.4 ns
+ahead; bench `loop`, `benches/measure.py`):
+
+| row | limit | figure | run |
+|---|---|---|---|
+| lock_transistors_typical | locked = 1 | **1** (met) | CI form, two runs: (i) settling run, PFD, pump, filter, preset, monitor, V-to-I and bias on transistors, ring and dividers behavioural, fitted at tt: settled in 181 ns, last 16 cycles mean −3.8 ps, 2.7 ps p-p, −46 ppm; (ii) every block on transistors, 20 reference cycles started in lock 40 ps off: 16 ring cycles in every fb period, net UP charge +4.5 fC and vctrl +1.9 mV for a leading reference (right sign) |
+| power | ≤ 20 mW | **1.82 mW** (met) | run (ii), every block on transistors, last 16 reference cycles: VCO 1.63, output buffer 0.11, divider 0.06, PFD + pump + preset + monitor 0.02 |
+| (whole loop on transistors) | — | locked, settled in 221 ns, 1.821 mW | `make loop-full` at tt, 411 ns, 74.5 min (docs/loop-full.md); plot docs/img/lock_tt.png |
+| lock_transistors_every_corner | locked = 1 | open | ss_hot: the whole deck's starting DC solution does not converge; ff_cold not run to the end (signoff/pending) |
+
+**The VCO and divider** (bench `vco`, `benches/vco.py`: ring, bank, d2s loads, TSPC and
+counter on transistors), every corner at both temperature ends (and tt at 25 °C):
+
+| corner, temp | f_lo GHz (≤ 3.5) | f_hi GHz (≥ 5.0) | least overlap % (≥ 3) | least step % (≥ 1) | divider margin % (≥ 10) | divider at rail % (≥ 0)* | start-up ns (≤ 64)* | control lag ° at 12 MHz (≤ 3)* |
+|---|---|---|---|---|---|---|---|---|
+VCO_ROWS
+
+\* the project's own rows from the second review of the plan (cases 5, 4 and 1); not locked
+limits. Every unused counter state recovers and a mid-count ratio change counts right at
+every corner and temperature end. Tuning curves at tt: docs/img/tuning_tt.png.
+
+**Not built yet** (each a row of signoff/pending, printed by CI): the loop model and its rows
+(bandwidth, phase margin, lock time, assertions, agreement), the jitter budget (random
+jitter, figure of merit), the pfdcp bench (spur, static phase error, pump window), the logic
+and its flow, the doubled-wire view, the four faults.
+
+CI_LINE
+
 
 ## Sign-off
 
