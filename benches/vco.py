@@ -2,7 +2,7 @@
 """Command bench `vco`: the ring VCO's bands, start-up, control path and the divider's margin.
 
 Run through signoff (cell = vco_vi vco_bias vco_stage capbank d2s div2 cnt obuf):
-    cd /work/main && signoff sim signoff/liftring.toml vco --corner tt
+    signoff sim signoff/liftring.toml vco --corner tt
 
 Each deck includes the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the leaf cells)
 and netlist/vco.sp (the level above them) by path. Every input of the VCO (en, vctrl,

@@ -1,7 +1,7 @@
 * obuf: tapered inverter chain from a d2s output into the clock root (20 fF, in benches)
 * status: first cut ready
 * Four inverters, a taper of about 2.7 a stage from d2s's 4/3-fin output inverter to
-* 44/38 fins into 20 fF: 12 ps 10-90% rise, 49% duty at 4 GHz, tt (scratch /tmp/div/ob).
+* 44/38 fins into 20 fF: 12 ps 10-90% rise, 49% duty at 4 GHz, tt (development deck).
 * Non-inverting (an even number of stages).
 .subckt obuf in clk_out vdd vss
 Np1 a  in vdd vdd pmos_lvt l=21n nfin=2    $ first stage: small load on d2s's output
