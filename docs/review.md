@@ -9,23 +9,23 @@ each such part is also a row of signoff/pending, which CI prints.
 
 | finding | answered by | state now |
 |---|---|---|
-| DR-1 band coverage budgeted additively | vco bench (`benches/vco.py`): rows vco_range_low, vco_range_high, vco_band_overlap, vco_band_order at tt, ss_hot, ff_cold, each at −40 °C and 125 °C; switched MOS capacitors in `netlist/capbank.sp` | see README results; doubled-wire view open (pending: doubled_wires) |
-| DR-2 divider sized for 2.5 GHz | vco bench: row divider_margin (d2s, TSPC and counter at M = 7 and 10, against f_hi at the same conditions) | see README results; the flow's fb clock open (pending: flow) |
+| DR-1 band coverage budgeted additively | vco bench (`benches/vco.py`): rows vco_range_low, vco_range_high, vco_band_overlap, vco_band_order at tt, ss_hot, ff_cold, each at −40 °C and 125 °C; switched MOS capacitors in `netlist/capbank.sp` | met at every corner and temperature end (README results: f_lo ≤ 2.74 GHz, f_hi ≥ 6.92 GHz, overlap ≥ 7.96%, step ≥ 3.73%); doubled-wire view open (pending: doubled_wires) |
+| DR-2 divider sized for 2.5 GHz | vco bench: row divider_margin (d2s, TSPC and counter at M = 7 and 10, against f_hi at the same conditions) | met: the chain counts to 18.3 GHz or more (a lower bound) against f_hi ≤ 7.93 GHz, margin ≥ 165%; the flow's fb clock open (pending: flow) |
 | DR-3 band search misses the target band; false cal_fail at end codes | vco bench row vco_band_order; preset at 0.4·VDD in `netlist/vpreset.sp`; model cold starts and the logic case of a failed calibration | vco part answered; model and logic open (pending: model, logic) |
 | DR-4 pump window row against the pump's tracking | pump designed with a replica-held reference leg (`netlist/cp.sp`); row pump_window with ibias held | open (pending: pfdcp_bench) |
 | DR-5 lock detector locks onto a slipping loop | lockdet of 128 cycles, logic-bench slip and pinned-control cases | open (pending: logic) |
 | DR-6 sticky loss-of-lock with auto-recalibration | lockdet off during hold and after writes; logic-bench cases | open (pending: logic) |
-| DR-7 counting across clock domains | vco bench: the counter's recovery from every unused state and a mid-count ratio change (`benches/divider.py`); Gray counter in the logic | divider part answered by the vco bench; logic open |
+| DR-7 counting across clock domains | vco bench: the counter's recovery from every unused state and a mid-count ratio change (`benches/divider.py`); Gray counter in the logic | divider part met: 0 of 47 unused states fail to recover, a mid-count 7↔10 change counts right, at every corner and temperature end (vco bench); logic open |
 | DR-8 preset not settled; switch leakage | `netlist/vpreset.sp` held from reset release, source resistance ≤ R/10, leakage at ss_hot 125 °C measured in its development deck; model cold start; pfdcp at ss_hot with the preset present | block answered (figures in docs/datasheet.md); model and pfdcp open |
-| DR-9 CI time | cost of the whole transistor loop measured at tt; two-run form in CI; whole run a make target (`make loop-full`) recorded in docs/loop-full.md | see docs/loop-full.md and README |
+| DR-9 CI time | cost of the whole transistor loop measured at tt; two-run form in CI; whole run a make target (`make loop-full`) recorded in docs/loop-full.md | whole transistor loop at tt: 74.5 min for 411 ns (docs/loop-full.md), so CI runs the two-run form (29 min at tt on one thread); CI's measured time in the README |
 | DR-10 thin phase margin at the edges | filter zero at f_c/6 and pole at 6 f_c in `netlist/lpf.sp`; rows phase_margin and loop_bandwidth over corners and N | filter answered; rows open (pending: model) |
 
 ## Second review of the plan (cases found by reading; nothing was simulated by the reviewer)
 
 | case | answered by | state now |
 |---|---|---|
-| 1 the V-to-I and replica-bias pole is missing from the margin | vco bench prints vi_pole_mhz and vi_lag_deg (lag at 12 MHz), a project row holds it at ≤ 3° at every corner | bench row in place; the pole's entry into the model and behavioural VCO open (pending: vco_pole_in_model) |
+| 1 the V-to-I and replica-bias pole is missing from the margin | vco bench prints vi_pole_mhz and vi_lag_deg (lag at 12 MHz), a project row holds it at ≤ 3° at every corner | the control path's pole is 1.56–2.58 GHz plus about 30 ps: 0.33–0.55° at 12 MHz, every corner and temperature end (vco bench, row vco_control_lag); its entry into the model and behavioural VCO open (pending: vco_pole_in_model) |
 | 2 sequencer acts on a normal acquisition pulse of vctrl | rule written for the sequencer: vmon synchronised to ref, acted on only after 32 consecutive cycles at a window end; cold starts over several starting phases | open (pending: seq_persistence) |
-| 3 window monitor trips at the window ends under offset | `netlist/vmon.sp` thresholds moved to 0.2·VDD and 0.8·VDD, outside the control window by more than three sigma of the comparators' offset; the pump still pumps there | thresholds answered; the mismatch run over 16 seeds open (pending: vmon_offset) |
-| 4 bias and ring start-up never simulated | vco bench start-up run from en rising at every corner and temperature end, project row startup_ns; vco_vi's en is driven by the top's rst_n | bench row in place; the model's and sequencer's use of it open (pending: startup_in_model) |
-| 5 VCO outruns the divider above the window | vco bench: frequency of code 15 with vctrl at VDD and the divider's highest count, project row div_margin_vdd_pct ≥ 0 | bench row in place |
+| 3 window monitor trips at the window ends under offset | `netlist/vmon.sp` thresholds moved to 0.2·VDD and 0.8·VDD, outside the control window by more than three sigma of the comparators' offset; the pump still pumps there | thresholds at 0.199–0.204 and 0.794–0.796·VDD over corners; a development deck over 16 seeds gave σ 13–15 mV, worst seeds 0.227 and 0.765·VDD, still outside the window; the pump keeps ≥ 0.76 of its current there. The signed mismatch run is open (pending: vmon_offset) |
+| 4 bias and ring start-up never simulated | vco bench start-up run from en rising at every corner and temperature end, project row startup_ns; vco_vi's en is driven by the top's rst_n | start-up 1.3–4.3 ns at every corner and temperature end (vco bench, row vco_startup ≤ 64 ns; noiseless, from a numerical seed). The loop bench found the pump's bias needs 20–25 ns after the enable to balance (docs/failures.md), inside the 128 ns settle. The model's and sequencer's use open (pending: startup_in_model) |
+| 5 VCO outruns the divider above the window | vco bench: frequency of code 15 with vctrl at VDD and the divider's highest count, project row divider_at_rail ≥ 0 | met: code 15 at VDD is 7.17–8.48 GHz (a current limit in the V-to-I), the divider counts to ≥ 18.3 GHz: margin ≥ 156% |
