@@ -42,7 +42,13 @@ counter on transistors), every corner at both temperature ends (and tt at 25 °C
 
 | corner, temp | f_lo GHz (≤ 3.5) | f_hi GHz (≥ 5.0) | least overlap % (≥ 3) | least step % (≥ 1) | divider margin % (≥ 10) | divider at rail % (≥ 0)* | start-up ns (≤ 64)* | control lag ° at 12 MHz (≤ 3)* |
 |---|---|---|---|---|---|---|---|---|
-VCO_ROWS
+| tt, −40 °C | 2.44 | 7.63 | 20.3 | 3.98 | 212 | 193 | 1.52 | 0.35 |
+| tt, 25 °C (`make tuning-plot`: signoff sim --at temp=25, not in CI) | 2.56 | 7.55 | 15.2 | 3.93 | 215 | 200 | 1.98 | 0.42 |
+| tt, 125 °C | 2.74 | 7.48 | 9.0 | 3.88 | 218 | 206 | 3.61 | 0.52 |
+| ss_hot, −40 °C | 2.42 | 7.05 | 18.2 | 3.82 | 196 | 181 | 1.49 | 0.39 |
+| ss_hot, 125 °C | 2.70 | 6.92 | 8.0 | 3.73 | 165 | 156 | 3.39 | 0.55 |
+| ff_cold, −40 °C | 2.37 | 7.93 | 20.7 | 4.14 | 289 | 264 | 1.30 | 0.33 |
+| ff_cold, 125 °C | 2.66 | 7.75 | 9.2 | 4.06 | 249 | 235 | 4.34 | 0.53 |
 
 \* the project's own rows from the second review of the plan (cases 5, 4 and 1); not locked
 limits. Every unused counter state recovers and a mid-count ratio change counts right at
@@ -53,7 +59,11 @@ every corner and temperature end. Tuning curves at tt: docs/img/tuning_tt.png.
 jitter, figure of merit), the pfdcp bench (spur, static phase error, pump window), the logic
 and its flow, the doubled-wire view, the four faults.
 
-CI_LINE
+**CI** (`bash .ci/run` on a clean clone of commit ea8319d, 2026-12-20, 8 cores, empty HOME):
+`signoff run` ended **SIGNOFF OPEN** in 31 minutes (spec check 1,842 s): lock, and 10 of 29
+spec items passed (the five vco rows, the three second-review rows, lock_transistors_typical
+and power); every other item stands in signoff/pending. The loop and vco figures above are
+that run's, but for the tt 25 °C row.
 
 
 ## Sign-off
