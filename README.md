@@ -94,7 +94,7 @@ the ASAP7 kit under `$PDK_ROOT`.
 | path | what |
 |---|---|
 | netlist/ | one subcircuit a file: the leaf blocks (pfd, cp, lpf, vpreset, vmon, vco_vi, vco_bias, vco_stage, capbank, d2s, div2, cnt, obuf) and the levels above them (vco, liftring) |
-| benches/ | the command benches (`vco.py`, `measure.py`), the shared runner `sim.py`, `window.inc` |
+| benches/ | the command benches (`vco.py` with `divider.py`; `measure.py`), the shared runner `sim.py`, `window.inc`; behav/: the behavioural ring and divider of the loop's settling run, fitted at each corner |
 | signoff/ | the configuration, the locked limits' copy, the pending list |
 | docs/ | datasheet, review table, failures, interfaces, attempts, plots |
 | tools/ | plot generators |
