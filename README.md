@@ -59,7 +59,7 @@ every corner and temperature end. Tuning curves at tt: docs/img/tuning_tt.png.
 jitter, figure of merit), the pfdcp bench (spur, static phase error, pump window), the logic
 and its flow, the doubled-wire view, the four faults.
 
-**CI** (`bash .ci/run` on a clean clone of commit ea8319d, 2026-12-20, 8 cores, empty HOME):
+**CI** (`bash .ci/run` on a clean clone of commit ea8319d, and again of 1e9e50e with the same figures, 2026-12-20, 8 cores, empty HOME):
 `signoff run` ended **SIGNOFF OPEN** in 31 minutes (spec check 1,842 s): lock, and 10 of 29
 spec items passed (the five vco rows, the three second-review rows, lock_transistors_typical
 and power); every other item stands in signoff/pending. The loop and vco figures above are
