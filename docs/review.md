@@ -29,3 +29,19 @@ each such part is also a row of signoff/pending, which CI prints.
 | 3 window monitor trips at the window ends under offset | `netlist/vmon.sp` thresholds moved to 0.2·VDD and 0.8·VDD, outside the control window by more than three sigma of the comparators' offset; the pump still pumps there | thresholds at 0.199–0.204 and 0.794–0.796·VDD over corners; a development deck over 16 seeds gave σ 13–15 mV, worst seeds 0.227 and 0.765·VDD, still outside the window; the pump keeps ≥ 0.76 of its current there. The signed mismatch run is open (pending: vmon_offset) |
 | 4 bias and ring start-up never simulated | vco bench start-up run from en rising at every corner and temperature end, project row startup_ns; vco_vi's en is driven by the top's rst_n | start-up 1.3–4.3 ns at every corner and temperature end (vco bench, row vco_startup ≤ 64 ns; noiseless, from a numerical seed). The loop bench found the pump's bias needs 20–25 ns after the enable to balance (docs/failures.md), inside the 128 ns settle. The model's and sequencer's use open (pending: startup_in_model) |
 | 5 VCO outruns the divider above the window | vco bench: frequency of code 15 with vctrl at VDD and the divider's highest count, project row divider_at_rail ≥ 0 | met: code 15 at VDD is 7.17–8.48 GHz (a current limit in the V-to-I), the divider counts to ≥ 18.3 GHz: margin ≥ 156% |
+
+## The lead's read of the first loop's change
+
+Read once more before the stop: every leaf netlist and both levels (netlist/*.sp),
+benches/measure.py (the decks, the lock test, run (ii)'s count, sign and power),
+benches/behav/*.sp, the fmax search of benches/divider.py, the band figures of
+benches/vco.py, and the lock transient docs/img/lock_tt.png. Not mended in this change
+(each would need a new CI run); open for the next session:
+
+| finding | where | state |
+|---|---|---|
+| run (ii)'s sign check takes C1 and C2 as 13 pF and 0.37 pF (×cscale) written again in the bench, not read from netlist/lpf.sp: a refitted filter must change both | benches/measure.py, run_tr | open |
+| the divider's highest count is a 4-step log-bisection between 5 and 40 GHz: it assumes the chain fails monotonically with frequency, and its top (about 33 GHz) caps the figure; every figure so far is far above the row | benches/divider.py, fmax | open; a lower bound, said so in the datasheet |
+| benches/behav/pfdcp_dig.sp (XSPICE PFD, ideal pump) was a step of closing the loop and is used by no bench | benches/behav | open: remove or keep as the model's reference |
+| the architecture document still gives vmon at 0.3 and 0.7·VDD; the design follows the second review's case 3 (0.2 and 0.8·VDD) | the architecture document (not the project's to edit) | listed in signoff/pending (arch_vmon_thresholds) |
+| the lock transient: the error first grows from 408 to 430 ps (the pump's bias settling after the V-to-I's enable), then falls with one undershoot of about −50 ps and settles in 221 ns, as the linear loop with the design's R, C1, C2, 40 µA and 3.5 GHz/V predicts (about 200–250 ns to ±10 ps); vctrl stays within 0.33–0.38 V, inside the window, no cycle slip (16 ring cycles in each of 100 fb periods) | docs/img/lock_tt.png, docs/loop-full.md | read; no fault |
