@@ -5,7 +5,7 @@ CONFIG  := signoff/liftring.toml
 CORNER  ?= tt
 PY      ?= python3
 
-.PHONY: all build sim vco loop bench test pending plots tuning-plot lock-plot loop-full check-tools
+.PHONY: all build sim vco loop bench test unit pending plots tuning-plot lock-plot loop-full check-tools
 
 all: build
 
@@ -31,7 +31,11 @@ bench: build
 
 # What CI runs: the pending list, then the whole sign-off, whose verdict is the last line
 # printed; the exit code is signoff's.
-test: build
+# Tests of the project's own measuring functions (tests/test_*.py), before the sign-off
+unit:
+	$(PY) -m pytest -q tests
+
+test: build unit
 	@echo "== signoff/pending: rows not met and parts not built yet (each still run and printed) =="
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 	@echo
@@ -40,7 +44,7 @@ test: build
 pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-# Plots committed under docs/img (generated; each PNG names its generator and its run).
+# Plots committed under doc/img (generated; each PNG names its generator and its run).
 # The tuning curves come from the vco bench at tt, 25 C (signoff runs the vco rows at the
 # temperature ends only, so this target asks for 25 C by --at); the lock transient from
 # the whole transistor loop (make loop-full first).
@@ -48,14 +52,14 @@ plots: tuning-plot lock-plot
 
 tuning-plot: build
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt --at temp=25
-	$(PY) tools/plot_tuning.py build/signoff/liftring.sim.vco/spec/vco/tt_temp_25.0/vco_table.csv docs/img/tuning_tt.png
+	$(PY) tools/plot_tuning.py build/signoff/liftring.sim.vco/spec/vco/tt_temp_25.0/vco_table.csv doc/img/tuning_tt.png
 
 lock-plot:
-	$(PY) tools/plot_lock.py build/signoff/liftring.sim.loop/spec/loop/$(CORNER)/loop_full docs/img/lock_$(CORNER).png \
+	$(PY) tools/plot_lock.py build/signoff/liftring.sim.loop/spec/loop/$(CORNER)/loop_full doc/img/lock_$(CORNER).png \
 	  "liftring lock at $(CORNER), every block on transistors (make loop-full, N = 16, 0.4 ns reference lead)"
 
 # The whole transistor loop at one corner (about 75 min at tt: too long for CI, which runs the
-# two-run form). Its result is recorded in docs/loop-full.md, failures too.
+# two-run form). Its result is recorded in doc/loop-full.md, failures too.
 loop-full: build
 	mkdir -p build
 	LIFTRING_LOOP=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop-full-$(CORNER).log

@@ -4,7 +4,7 @@
 *  ref -> pfd -> cp -> vctrl (lpf, vpreset, vmon) -> vco -> ckp/ckn -> d2s -> div2 -> cnt -> fb
 *                                                              \-> d2s -> obuf -> clk_out
 *
-* Ports as docs/interfaces.md, except the supply: four supply domains in place of one vdd,
+* Ports as doc/interfaces.md, except the supply: four supply domains in place of one vdd,
 * as a PLL keeps its quiet analog (ring, pump) apart from its switching logic (divider,
 * output buffer); a bench ties them to one supply value and reads each block's power from
 * its own source.

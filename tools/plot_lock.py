@@ -7,7 +7,7 @@ RUN_DIR is a run folder of benches/measure.py (loop_settle, loop_tr or loop_full
 $SIGNOFF_DIR): its lock.csv holds the phase error at each reference edge (fb's rising
 edge minus ref's, positive while ref leads) and its w.dat the saved waveforms (vctrl
 from the column that the run's layout gives it).
-Default output: docs/img/lock_tt.png. A missing or empty file is an error.
+Default output: doc/img/lock_tt.png. A missing or empty file is an error.
 """
 import sys
 from pathlib import Path
@@ -23,7 +23,7 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     run = Path(argv[1])
-    out = Path(argv[2]) if len(argv) > 2 else Path(__file__).resolve().parent.parent / "docs/img/lock_tt.png"
+    out = Path(argv[2]) if len(argv) > 2 else Path(__file__).resolve().parent.parent / "doc/img/lock_tt.png"
     title = argv[3] if len(argv) > 3 else f"liftring lock transient ({run.name})"
     lock = np.loadtxt(run / "lock.csv", delimiter=",", skiprows=1, ndmin=2)
     if len(lock) < 2:

@@ -5,7 +5,7 @@
 
 TABLE.csv is the vco_table.csv that benches/vco.py writes in its run folder
 (code, f at vwin_lo, vpre, mid-window, vwin_hi, in GHz); OUT.png defaults to
-docs/img/tuning_tt.png. The control voltages are the project's window shares
+doc/img/tuning_tt.png. The control voltages are the project's window shares
 (benches/sim.py), drawn in units of VDD so that one plot serves every corner.
 """
 import csv
@@ -27,7 +27,7 @@ def main():
     if len(sys.argv) < 2:
         sys.exit(__doc__)
     table = Path(sys.argv[1])
-    out = Path(sys.argv[2]) if len(sys.argv) > 2 else sim.ROOT / "docs" / "img" / "tuning_tt.png"
+    out = Path(sys.argv[2]) if len(sys.argv) > 2 else sim.ROOT / "doc" / "img" / "tuning_tt.png"
     rows = list(csv.DictReader(table.open()))
     if len(rows) != 16:
         sys.exit(f"plot_tuning: {table} has {len(rows)} codes, not 16")

@@ -34,7 +34,7 @@ ahead; bench `loop`, `benches/measure.py`):
 |---|---|---|---|
 | lock_transistors_typical | locked = 1 | **1** (met) | CI form, two runs: (i) settling run, PFD, pump, filter, preset, monitor, V-to-I and bias on transistors, ring and dividers behavioural, fitted at tt: settled in 181 ns, last 16 cycles mean −3.8 ps, 2.7 ps p-p, −46 ppm; (ii) every block on transistors, 20 reference cycles started in lock 40 ps off: 16 ring cycles in every fb period, net UP charge +4.5 fC and vctrl +1.9 mV for a leading reference (right sign) |
 | power | ≤ 20 mW | **1.82 mW** (met) | run (ii), every block on transistors, last 16 reference cycles: VCO 1.63, output buffer 0.11, divider 0.06, PFD + pump + preset + monitor 0.02 |
-| (whole loop on transistors) | — | locked, settled in 221 ns, 1.821 mW | `make loop-full` at tt, 411 ns, 74.5 min (docs/loop-full.md); plot docs/img/lock_tt.png |
+| (whole loop on transistors) | — | locked, settled in 221 ns, 1.821 mW | `make loop-full` at tt, 411 ns, 74.5 min (doc/loop-full.md); plot doc/img/lock_tt.png |
 | lock_transistors_every_corner | locked = 1 | open | ss_hot: the whole deck's starting DC solution does not converge; ff_cold not run to the end (signoff/pending) |
 
 **The VCO and divider** (bench `vco`, `benches/vco.py`: ring, bank, d2s loads, TSPC and
@@ -52,7 +52,7 @@ counter on transistors), every corner at both temperature ends (and tt at 25 °C
 
 \* the project's own rows from the second review of the plan (cases 5, 4 and 1); not locked
 limits. Every unused counter state recovers and a mid-count ratio change counts right at
-every corner and temperature end. Tuning curves at tt: docs/img/tuning_tt.png.
+every corner and temperature end. Tuning curves at tt: doc/img/tuning_tt.png.
 
 **Not built yet** (each a row of signoff/pending, printed by CI): the loop model and its rows
 (bandwidth, phase margin, lock time, assertions, agreement), the jitter budget (random
@@ -83,8 +83,8 @@ signoff/pending, the list of rows not met and parts not built yet, which `make t
 | `make sim` | the main job: the closed loop at the typical corner, its figures printed |
 | `make vco CORNER=ss_hot` | the VCO and divider bench at one corner |
 | `make bench B=loop CORNER=ff_cold` | any bench at one corner |
-| `make loop-full` | the whole loop on transistors at one corner (too long for CI; recorded in docs/loop-full.md) |
-| `make plots` | the PNGs in docs/img from their generators in tools/ |
+| `make loop-full` | the whole loop on transistors at one corner (too long for CI; recorded in doc/loop-full.md) |
+| `make plots` | the PNGs in doc/img from their generators in tools/ |
 
 Tools needed: ngspice (45), `signoff`, Python 3 with numpy (matplotlib for `make plots`),
 the ASAP7 kit under `$PDK_ROOT`.
@@ -96,6 +96,6 @@ the ASAP7 kit under `$PDK_ROOT`.
 | netlist/ | one subcircuit a file: the leaf blocks (pfd, cp, lpf, vpreset, vmon, vco_vi, vco_bias, vco_stage, capbank, d2s, div2, cnt, obuf) and the levels above them (vco, liftring) |
 | benches/ | the command benches (`vco.py` with `divider.py`; `measure.py`), the shared runner `sim.py`, `window.inc`; behav/: the behavioural ring and divider of the loop's settling run, fitted at each corner |
 | signoff/ | the configuration, the locked limits' copy, the pending list |
-| docs/ | datasheet, review table, failures, interfaces, attempts, plots |
+| doc/ | datasheet, review table, failures, interfaces, attempts, plots |
 | tools/ | plot generators |
 | tests/ | cases (written here) and fixtures (from elsewhere); faults (later) |

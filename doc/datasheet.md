@@ -50,7 +50,7 @@ from device-noise estimates come with the model (not built yet).
 
 | figure | value | source |
 |---|---|---|
-| lock from the preset band with a 0.4 ns reference lead | locked; settled to ±10 ps of the final mean in 181 ns (settling run) / 221 ns (whole transistor run) | loop (two-run form at tt; `make loop-full` at tt, docs/loop-full.md) |
+| lock from the preset band with a 0.4 ns reference lead | locked; settled to ±10 ps of the final mean in 181 ns (settling run) / 221 ns (whole transistor run) | loop (two-run form at tt; `make loop-full` at tt, doc/loop-full.md) |
 | phase error in lock, last 16 reference cycles | mean −3.8 ps, 2.7 ps p-p (settling run); mean −0.85 ps, 1.05 ps p-p (whole run) | loop; a noiseless run: this is not random jitter |
 | power, every transistor block, locked at 4 GHz | 1.82 mW: VCO 1.63, output buffer 0.11, divider 0.06, PFD + pump + preset + monitor 0.02 | loop (run (ii), every block on transistors) |
 | band picked by the search at 0.4·VDD; control voltage at lock | band 7; 0.335 V (0.48·VDD) | loop (step (a)) |
