@@ -1,0 +1,222 @@
+=====================
+liftring design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit was drawn, and the first closed loop was reviewed
+again once it had landed. Each finding below is given with the case that fails, its
+severity, the fix (or the reason for none) and the bench, row or run that covers it. A
+cover marked "pending" names a part that is not built yet; it is listed in signoff/pending
+and printed by CI.
+
+Severity is high where the part would miss a row of the specification or fail in use, and
+medium where a row is met only by chance or a check can pass a wrong design.
+
+1.1 Review of the plan
+----------------------
+
+The first table holds the findings of the review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Band coverage budgeted by a flat share a corner. Frequency moves with 1/(R C), ×1.56 at
+       ff_cold, so a 2.8 GHz slowest band at tt sits above 3.5 GHz there, and the fastest band
+       falls below 5.0 GHz at ss_hot with doubled wires.
+     - high
+     - Budget by the product of the factors. Switched MOS capacitors in the bank (capbank).
+       tt covers 2.5–7.4 GHz, each band about 25% over the window.
+     - vco bench, rows vco_range_low, vco_range_high, vco_band_overlap, vco_band_order at
+       every corner and both temperature ends. Doubled-wire view pending.
+   * - DR-2
+     - Divider sized for the locked 2.5 GHz. During band search the fast codes reach about
+       10 GHz at ff_cold and the counter miscounts.
+     - high
+     - The TSPC and counter count to f_hi × 1.1 at every condition.
+     - vco bench, row divider_margin. The flow's fb clock is pending.
+   * - DR-3
+     - The band search keeps a band whose top is below the target, and code 0 is never
+       counted, so a correct band 0 raises cal_fail.
+     - high
+     - Search at 0.4 VDD, steps at most 9% against a 25% span, vmon read after the loop
+       closes, cal_fail only at code 0 with lo or code 15 with hi, or on the time-out.
+     - Model cold start at every N and corner (row lock_time); logic bench case of a
+       calibration that cannot succeed; row vco_band_order.
+   * - DR-4
+     - The pump follows vctrl by design (±10–15% across the window), so a faithful bench
+       fails pump_window.
+     - medium
+     - pump_window is judged with the pump's bias held at its mid-window copy. The reference
+       leg holds its drain at vctrl.
+     - pfdcp bench, window run (pending). Tracking judged by the bandwidth rows.
+   * - DR-5
+     - A 32-cycle lock count locks onto a loop that slips once in 200 cycles, and the
+       sequencer has no time-out.
+     - high
+     - Lock after 128 consecutive cycles with one fb edge each and vctrl inside the window.
+       Loss of lock on any other count or 32 cycles at a window end. Sequencer time-out.
+     - Logic bench cases of a slow slip and a pinned control; the model's lock assertion.
+   * - DR-6
+     - A sticky loss-of-lock flag with auto-recalibration loops forever or misses the next
+       loss, and fires on the error left at the hold's release.
+     - high
+     - lockdet off during hold and after an accepted change of N or an enabled override.
+       A one-cycle lol event from locked only, with a write-1-to-clear status bit.
+     - Logic bench cases of an N change with auto-recalibration, of a cold start without lol
+       and of a second loss after a recovery.
+   * - DR-7
+     - An unretimed ratio change can stop fb. A ref-started fb-domain counter then reads a
+       frozen count, and a ref-edge synchroniser dithers by one count in lock.
+     - high
+     - The counter loads a new M at terminal count and starts itself from any state. A
+       free-running Gray counter in the fb domain is sampled on ref's falling edge and counts
+       by differences.
+     - vco bench (recovery from all unused counter states, a mid-count ratio change); logic
+       bench cases of a stopped fb and of fb on ref's sampling edge.
+   * - DR-8
+     - The first count began before the preset had settled, and the preset switch's leakage
+       adds 40 ps or more of static phase error.
+     - high
+     - hold from reset release, preset source resistance at most R/10, divider off when
+       released, leakage at most 0.25% of I_CP at 125 °C.
+     - Model cold start with the measured preset; pfdcp bench at ss_hot with the preset
+       present (pending).
+   * - DR-9
+     - A whole transistor loop costs 40–80 min a corner and CI would near its limit.
+     - high
+     - The loop's cost is measured. Over 30 minutes a corner, CI runs the two-run form and the
+       whole run is a recorded make target.
+     - doc/loop-full.md (whole loop at tt); CI's time and CPU-minutes in the README.
+   * - DR-10
+     - With the zero at f_c/5 and the pole at 5 f_c, 12 MHz at ss_hot leaves 55.6° of margin.
+     - medium
+     - Zero at f_c/6, pole at 6 f_c (C1/C2 = 35).
+     - Rows phase_margin, loop_bandwidth_min and loop_bandwidth_max at every corner and N
+       (model bench).
+
+1.2 Second review of the plan
+-----------------------------
+
+The second table holds the cases found by a second reading of the plan, by arithmetic only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The V-to-I and replica-bias pole is missing from the phase margin.
+     - medium
+     - The pole and delay are measured (1.56–2.58 GHz plus about 30 ps, 0.33–0.55° at 12 MHz)
+       and enter the model's VCO.
+     - Project row vco_control_lag (vco bench, at most 3°); the model bench's parameters.
+   * - 2
+     - The sequencer moves the band on a normal acquisition pulse of vctrl past a window end.
+     - high
+     - vmon is synchronised to ref and acted on only after 32 consecutive cycles at a window
+       end.
+     - Logic bench case of an acquisition pulse (band kept); cold starts over several phases.
+   * - 3
+     - The window monitor trips inside the window under offset.
+     - medium
+     - Thresholds at 0.2 and 0.8 VDD, more than three sigma of the offset outside the window.
+     - vmon thresholds over 16 mismatch seeds in the pfdcp bench (pending: vmon_offset).
+   * - 4
+     - The bias and ring start-up were never simulated.
+     - medium
+     - Start-up measured from en (1.3–4.3 ns for the ring). The pump's bias needs 20–25 ns,
+       inside the sequencer's 32-cycle settle.
+     - Project row vco_startup (at most 64 ns); start-up in the model's parameters.
+   * - 5
+     - With vctrl at the rail the VCO outruns the divider.
+     - high
+     - A current limit in the V-to-I bounds code 15 at VDD (7.2–8.5 GHz).
+     - Project row divider_at_rail (vco bench).
+
+1.3 Review of the first loop
+----------------------------
+
+The third table holds the findings of the review of the landed netlists and benches of the
+first closed loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RL-1
+     - Run (i) writes its own instance lines and run (ii) checks only the sign of the
+       correction, so a trim bus reversed on the pump (code 8 read as code 1, f_c about
+       5.8 MHz) still gives locked = 1.
+     - high
+     - Both runs take every transistor block from the same netlist text. Run (ii) judges the
+       charge against I_CP times the summed error, with the free-running drift taken out.
+     - Loop bench at every corner; the reversed-trim run, recorded in doc/loop-full.md.
+   * - RL-2
+     - The whole deck has no operating point at ss_hot and ff_cold (singular matrix inside
+       capbank's MOS capacitors).
+     - high
+     - The deck starts as the chip starts, with reset released in the transient.
+     - Loop bench, row lock_transistors_every_corner.
+   * - RL-3
+     - No device gives junction areas, so the cards add no junction capacitance and every
+       frequency is optimistic.
+     - medium
+     - Areas and perimeters for every device from its fin count by one rule
+       (doc/junction-areas.md).
+     - vco bench and loop bench remeasured with the areas.
+   * - RL-4
+     - With every bench and fault the run would pass CI's 120 minutes on a two-core machine.
+     - high
+     - At most 200 CPU-minutes in all (150 after the logic, model and corners). .ci/run prints
+       the figure.
+     - CI's CPU-minutes in the README.
+   * - RL-5
+     - e = d ln f / d ln I runs from 0.26 (ss_hot, 125 °C) to 0.64 (ff_cold, −40 °C), so a
+       trim table fitted at tt gives f_c of about 6 to 12 MHz.
+     - high
+     - The sequencer measures the picked band's gain with the preset at 0.40 and 0.70 VDD and
+       sets the trim from it.
+     - Rows loop_bandwidth_min and loop_bandwidth_max at every corner and N (model bench,
+       with the logic's own trim); logic bench case of the trim at each corner.
+   * - RL-6
+     - A trim of 0.5–1.44× cannot reach about 10 MHz at ss_hot N = 18 or ff_cold N = 14.
+     - high
+     - Five trim bits, 0.5–2.44× of the base current.
+     - Bandwidth rows; the pump window and the ripple against vmon at the top code (pfdcp
+       bench, pending).
+   * - RL-7
+     - A gain interpolated from four table points errs by +11% and −18% at ss_hot, where the
+       tuning curve bends at the lock point.
+     - medium
+     - The model bench measures the gain at each lock point with a small control step.
+     - Model bench at ss_hot and ff_cold; row model_agreement.
+   * - RL-8
+     - A rejected write of N re-runs calibration and drops lock for about 2 µs.
+     - high
+     - Only an accepted write that changes N, or an enabled override, re-runs calibration.
+     - Logic bench cases of a rejected and a same-value write while locked.
+   * - RL-9
+     - The recorded whole-loop run is not what ``make loop-full`` gives, and the PFD drove DN
+       for 2 ns after the pump's enable, so the step was 606 ps, not 400 ps.
+     - medium
+     - Every transistor run that judges a phase step starts from a known PFD state, and the
+       record is the make target's own run.
+     - doc/loop-full.md.
