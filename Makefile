@@ -1,5 +1,6 @@
-# liftring: the jobs. Every figure comes from `signoff` (the project's sign-off command) or
-# from a bench it runs; only SIGNOFF PASS is signed off.
+# ============================================================================
+#  Makefile : liftring builds, benches and sign-off
+# ============================================================================
 SIGNOFF ?= signoff
 CONFIG  := signoff/liftring.toml
 CORNER  ?= tt

@@ -1,14 +1,9 @@
 #!/usr/bin/env python3
-"""Plot a liftring lock transient: phase error at the PFD inputs and vctrl versus time.
-
-    python3 tools/plot_lock.py RUN_DIR [OUT.png] [TITLE]
-
-RUN_DIR is a run folder of benches/measure.py (loop_settle, loop_tr or loop_full under
-$SIGNOFF_DIR): its lock.csv holds the phase error at each reference edge (fb's rising
-edge minus ref's, positive while ref leads) and its w.dat the saved waveforms (vctrl
-from the column that the run's layout gives it).
-Default output: doc/img/lock_tt.png. A missing or empty file is an error.
-"""
+# ============================================================================
+#  plot_lock.py : lock transient plot, phase error and vctrl
+# ============================================================================
+# usage: python3 tools/plot_lock.py RUN_DIR [OUT.png] [TITLE]
+# RUN_DIR holds lock.csv (phase error at each reference edge, positive while ref leads).
 import sys
 from pathlib import Path
 

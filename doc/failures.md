@@ -1,9 +1,9 @@
 # liftring design failures
 
-Each design failure met while building liftring: what failed, its cause, and the fix.
-Newest last. Figures name the run that showed them.
+Each design failure met while building liftring is kept here with its cause and its fix,
+newest last within each block. A figure names the run that showed it.
 
-## VCO (vco_vi, vco_bias, vco_stage, capbank)
+## 1. VCO (vco_vi, vco_bias, vco_stage, capbank)
 
 1. **Current limit inside the V-to-I loop.** A PMOS from the forced node into the pass device's gate added its current to the copied current: +42% at vctrl = VDD. Fix: a separate clamp pair whose tail current is mirrored into the gate.
 2. **Clamp current into the OTA's diode node.** It overloaded the OTA's 2-fin mirror; the node fell to the tail and the current ran away (134 µA against 58 µA). Fix: the clamp has its own PMOS mirror with a tail 1.5× the OTA's.
@@ -15,7 +15,7 @@ Newest last. Figures name the run that showed them.
 8. **Slow start of a noiseless ring at ss_hot 125 °C** (3.4 ns from a numerical seed) was cut off by a 3 ns first segment. Fix: a 5 ns segment with a fixed number of longer retries.
 9. **Too short a window before the control-path step at ff_cold 125 °C** (two whole periods). Fix: the step comes 2.5 ns after start-up, with a 1.5 ns window and a check that the ring had settled.
 
-## Divider and buffers (d2s, div2, cnt, obuf)
+## 2. Divider and buffers (d2s, div2, cnt, obuf)
 
 1. **Chain runs fail at 5 ps steps** ("timestep too small" at d2s's input, at random times); R, C, the integration method and the tolerances did not help. Cause not found (a solver trait with these models, not the circuit). Fix: the chain runs at a 2 ps maximum step, the counter alone at 4 ps, and a run that still fails is redone at half and a quarter of the step (a fixed number of tries).
 2. **The chain's operating point failed at ss_hot 125 °C** (the counter's static latches). Fix: `.options rshunt=1e10`.
@@ -24,14 +24,14 @@ Newest last. Figures name the run that showed them.
 5. **The first fb period after reset was M+1** when reset left the count at 10 or more. Fix: reset also clears bit s3 asynchronously.
 6. **Bench bug:** the recovery check failed states that needed two terminal counts, which the criterion allows. Fixed.
 
-## PFD, pump, preset, window monitor
+## 3. PFD, pump, preset, window monitor
 
 1. **Pump dummy switches** (half-size, drain tied to source) gave a singular matrix inside the BSIM-CMG model; DC failed at ss −40 °C. Fix: removed; the ports up and dnb are kept for the interface but unused inside.
 2. **Pump DC sweeps at −40 °C** aborted on the floating switch-source nodes with both switches off. Fix (bench, numerical): `.option itl1=1000 itl2=2000`.
 3. **vpreset first sizing** (1.4 kΩ divider, 16/8-fin switches, 24-fin gate) held 0.52·VDD with 1.28 kΩ source resistance: ASAP7 pass devices are 7–14 kΩ a fin near 0.3 V. Fix: 48/48-fin switches, a 64-fin slvt gate, a 750 Ω divider (0.7 mA during hold only).
 4. **vmon with lvt long-gate mirror loads:** the input pairs ran near triode (65 mV of Vds at 0.8·VDD); lo drifted to 0.174·VDD at ss_hot 125 °C, hi was only 3.5σ from the window at tt, and ngspice aborted at the switching instant when en was driven through a resistor. Fix: slvt loads and second stages, pull-downs in place of NOR gating.
 
-## Closing the loop (netlist/liftring.sp, benches/measure.py)
+## 4. Closing the loop (netlist/liftring.sp, benches/measure.py)
 
 The loop was closed on behavioural blocks first (a B-source phase-integrator ring, a phase divider, a behavioural PFD and pump: locked at tt, 0.4 ns lead settled to ±10 ps in about 190 ns), then each block was swapped for its transistors.
 
