@@ -1,26 +1,46 @@
-* vpreset: holds vctrl at 0.4*VDD while hold = 1 (band search and bias settle, DR-8).
-* status: first cut ready
-* ports: hold vctrl vdd vss
-* A resistive divider (R_top : R_bot = 3 : 2, switched at both rails) feeds vp; a transmission
-* gate joins vp to vctrl. Source resistance (divider Thevenin + switches + gate) <= R/10 of the
-* filter (730 ohm), so vctrl follows within a few ns and C1 charges through the filter's R.
-* ASAP7 pass devices give 7-14 kohm a fin near 0.3 V, so the switches and the gate are wide and
-* the divider is low: about 0.7 mA flows while hold = 1 (start-up only), none when hold = 0.
-* hold = 0: both divider switches off (no current), the gate off, and vp pulled to vdd so that
-* the gate's wide NMOS half sits at Vgs = -vctrl (deep cut-off: picoamps at 125 C); only the
-* one-fin high-threshold PMOS half leaks (about 1 nA at ss, 125 C) against the 0.1 uA budget.
-.subckt vpreset hold vctrl vdd vss
-Nip holdb hold vdd vdd pmos_lvt nfin=2 l=21n $ hold inverter: drives the top switch and the gate's PMOS
-Nin holdb hold vss vss nmos_lvt nfin=2 l=21n $ hold inverter
-Nst t1 holdb vdd vdd pmos_lvt nfin=48 l=21n $ top switch: about 160 ohm, in the ratio with R_top (3 : 2 with the bottom)
-Rtop t1 vp {450*rscale} $ divider top: with its switch 0.6 of the string
-Rbot vp b1 {296*rscale} $ divider bottom: with its switch 0.4 of the string; Thevenin about 250 ohm
-Nsb b1 hold vss vss nmos_lvt nfin=48 l=21n $ bottom switch: about 110 ohm, in the ratio with R_bot
-Ntn vctrl hold vp vss nmos_slvt nfin=64 l=21n $ gate NMOS half: about 130 ohm at 0.28 V; deep off (Vgs = -vctrl) when hold = 0
-Ntp vctrl holdb vp vdd pmos_rvt nfin=1 l=21n $ gate PMOS half: one high-threshold fin, the only off leakage
-Npu vp hold vdd vdd pmos_rvt nfin=1 l=21n $ pulls vp to vdd when hold = 0 (keeps the NMOS half in deep cut-off)
-Cw1 holdb vss {cwire}
-Cw2 t1 vss {cwire}
-Cw3 vp vss {cwire}
-Cw4 b1 vss {cwire}
+* ============================================================================
+*  vpreset.sp : control-voltage preset, two hold levels
+* ============================================================================
+.subckt vpreset hold hsel vctrl vdd vss
+
+* ---- select logic ----
+Nhip   holdb  hold   vdd   vdd  pmos_lvt   nfin=2   l=21n
+Nhin   holdb  hold   vss   vss  nmos_lvt   nfin=2   l=21n
+* lo = NOR(holdb, hsel): 0.40 VDD level on
+Nlp1   lp     holdb  vdd   vdd  pmos_lvt   nfin=4   l=21n  $ series pair, wide: 256 fins of gate load
+Nlp2   lo     hsel   lp    vdd  pmos_lvt   nfin=4   l=21n
+Nln1   lo     holdb  vss   vss  nmos_lvt   nfin=2   l=21n
+Nln2   lo     hsel   vss   vss  nmos_lvt   nfin=2   l=21n
+* hib = NAND(hold, hsel): 0.70 VDD level on when low
+Nhp1   hib    hold   vdd   vdd  pmos_lvt   nfin=2   l=21n
+Nhp2   hib    hsel   vdd   vdd  pmos_lvt   nfin=2   l=21n
+Nhn1   hib    hold   hn    vss  nmos_lvt   nfin=4   l=21n  $ series pair, wide: 256 fins of gate load
+Nhn2   hn     hsel   vss   vss  nmos_lvt   nfin=4   l=21n
+
+* ---- 0.40 VDD level ----
+* The string hangs from vdd with its switch at the bottom, so while it is off it sits at
+* vdd with no current and the pass device sees Vgs = -vctrl (deep cut-off at 125 C).
+Rlt    vdd    vpl    {600*rscale}                     $ 0.6 of the string
+Rlb    vpl    bl     {370*rscale}                     $ 0.4 with its switch, Thevenin about 240 ohm
+Nlsw   bl     lo     vss   vss  nmos_rvt   nfin=192 l=21n  $ rvt for off leakage; its 30 ohm counts in the 0.4
+Nlps   vctrl  lo     vpl   vss  nmos_lvt   nfin=64  l=21n  $ pass at Vgs = 0.42 V; lvt for leakage
+
+* ---- 0.70 VDD level ----
+* Mirror image: switch at the top, so while off the string sits at vss and the PMOS pass
+* sees Vsg = vctrl - vdd.
+Nhsw   th     hib    vdd   vdd  pmos_rvt   nfin=192 l=21n  $ rvt for off leakage; its 45 ohm counts in the 0.3
+Rht    th     vph    {255*rscale}                     $ 0.3 with its switch
+Rhb    vph    vss    {700*rscale}                     $ 0.7 of the string, Thevenin about 210 ohm
+Nhps   vctrl  hib    vph   vdd  pmos_lvt   nfin=64  l=21n  $ pass at Vsg = 0.49 V; lvt for leakage
+
+* ---- wire loads ----
+Cw1    holdb  vss  {cwire}
+Cw2    lp     vss  {cwire}
+Cw3    lo     vss  {cwire}
+Cw4    hib    vss  {cwire}
+Cw5    hn     vss  {cwire}
+Cw6    vpl    vss  {cwire}
+Cw7    bl     vss  {cwire}
+Cw8    th     vss  {cwire}
+Cw9    vph    vss  {cwire}
 .ends vpreset
