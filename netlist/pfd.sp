@@ -14,140 +14,140 @@
 .subckt pfd ref fb up upb dn dnb vdd vss
 * ---- flip-flop on ref (q = qu): master latch armed while ref = 0, slave set on its rise ----
 * clkb = not clk
-Nuip uckb ref vdd vdd pmos_lvt nfin=1 l=21n $ local inverter, one gate load
-Nuin uckb ref vss vss nmos_lvt nfin=1 l=21n $ local inverter
+Nuip  uckb  ref  vdd  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ local inverter, one gate load
+Nuin  uckb  ref  vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ local inverter
 * sb = NAND(clkb, rb): arms the master while clk = 0 and no reset
-Nuap1 usb uckb vdd vdd pmos_lvt nfin=1 l=21n $ NAND2 pull-up
-Nuap2 usb rb vdd vdd pmos_lvt nfin=1 l=21n $ NAND2 pull-up
-Nuan1 usb uckb usa1 vss nmos_lvt nfin=1 l=21n $ NAND2 pull-down
-Nuan2 usa1 rb vss vss nmos_lvt nfin=1 l=21n $ NAND2 pull-down
+Nuap1  usb   uckb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ NAND2 pull-up
+Nuap2  usb   rb    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ NAND2 pull-up
+Nuan1  usb   uckb  usa1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08  $ NAND2 pull-down
+Nuan2  usa1  rb    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08  $ NAND2 pull-down
 * master latch: m = NAND(sb, mb), mb = NAND(m, rb)
-Nump1 um usb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
-Nump2 um umb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
-Numn1 um usb uma1 vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
-Numn2 uma1 umb vss vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
-Nubp1 umb um vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
-Nubp2 umb rb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up, reset forces mb = 1
-Nubn1 umb um umb1 vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
-Nubn2 umb1 rb vss vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
+Nump1  um    usb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ latch NAND pull-up
+Nump2  um    umb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ latch NAND pull-up
+Numn1  um    usb  uma1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08  $ latch NAND pull-down
+Numn2  uma1  umb  vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08  $ latch NAND pull-down
+Nubp1  umb   um   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ latch NAND pull-up
+Nubp2  umb   rb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ latch NAND pull-up, reset forces mb = 1
+Nubn1  umb   um   umb1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08  $ latch NAND pull-down
+Nubn2  umb1  rb   vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08  $ latch NAND pull-down
 * ssb = NAND3(clk, m, rb): the slave's set, on the timing path (wider)
-Nusp1 ussb ref vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
-Nusp2 ussb um vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
-Nusp3 ussb rb vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
-Nusn1 ussb ref uss1 vss nmos_lvt nfin=3 l=21n $ NAND3 stack, clk on top (last to arrive, fastest)
-Nusn2 uss1 um uss2 vss nmos_lvt nfin=3 l=21n $ NAND3 stack, three high for one-inverter drive
-Nusn3 uss2 rb vss vss nmos_lvt nfin=3 l=21n $ NAND3 stack
+Nusp1  ussb  ref  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ NAND3 pull-up
+Nusp2  ussb  um   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ NAND3 pull-up
+Nusp3  ussb  rb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ NAND3 pull-up
+Nusn1  ussb  ref  uss1  vss  nmos_lvt  nfin=3  l=21n  asej=1.377e-15  adej=2.754e-15  psej=3.4e-08   pdej=1.49e-07  $ NAND3 stack, clk on top (last to arrive, fastest)
+Nusn2  uss1  um   uss2  vss  nmos_lvt  nfin=3  l=21n  asej=1.377e-15  adej=1.377e-15  psej=3.4e-08   pdej=3.4e-08   $ NAND3 stack, three high for one-inverter drive
+Nusn3  uss2  rb   vss   vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=1.377e-15  psej=1.49e-07  pdej=3.4e-08   $ NAND3 stack
 * slave latch: q = NAND(ssb, qb), qb = NAND(q, rb)
-Nuqp1 qu ussb vdd vdd pmos_lvt nfin=2 l=21n $ set path: q rises through this device (timing path)
-Nuqp2 qu uqb vdd vdd pmos_lvt nfin=1 l=21n $ latch pull-up
-Nuqn1 qu ussb uqa1 vss nmos_lvt nfin=2 l=21n $ latch pull-down
-Nuqn2 uqa1 uqb vss vss nmos_lvt nfin=2 l=21n $ latch pull-down, the reset path pulls q low here
-Nuwp1 uqb qu vdd vdd pmos_lvt nfin=2 l=21n $ reset path: qb rises when rb falls
-Nuwp2 uqb rb vdd vdd pmos_lvt nfin=2 l=21n $ reset path: rb = 0 forces qb = 1
-Nuwn1 uqb qu uqw1 vss nmos_lvt nfin=1 l=21n $ latch pull-down
-Nuwn2 uqw1 rb vss vss nmos_lvt nfin=1 l=21n $ latch pull-down
-Cwu1 uckb vss {cwire}
-Cwu2 usb vss {cwire}
-Cwu3 usa1 vss {cwire}
-Cwu4 um vss {cwire}
-Cwu5 uma1 vss {cwire}
-Cwu6 umb vss {cwire}
-Cwu7 umb1 vss {cwire}
-Cwu8 ussb vss {cwire}
-Cwu9 uss1 vss {cwire}
-Cwu10 uss2 vss {cwire}
-Cwu11 uqa1 vss {cwire}
-Cwu12 uqb vss {cwire}
-Cwu13 uqw1 vss {cwire}
+Nuqp1  qu    ussb  vdd   vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ set path: q rises through this device (timing path)
+Nuqp2  qu    uqb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ latch pull-up
+Nuqn1  qu    ussb  uqa1  vss  nmos_lvt  nfin=2  l=21n  asej=9.18e-16   adej=1.836e-15  psej=3.4e-08   pdej=1.22e-07  $ latch pull-down
+Nuqn2  uqa1  uqb   vss   vss  nmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=9.18e-16   psej=1.22e-07  pdej=3.4e-08   $ latch pull-down, the reset path pulls q low here
+Nuwp1  uqb   qu    vdd   vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ reset path: qb rises when rb falls
+Nuwp2  uqb   rb    vdd   vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ reset path: rb = 0 forces qb = 1
+Nuwn1  uqb   qu    uqw1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16   adej=9.18e-16   psej=3.4e-08   pdej=9.5e-08   $ latch pull-down
+Nuwn2  uqw1  rb    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=4.59e-16   psej=9.5e-08   pdej=3.4e-08   $ latch pull-down
+Cwu1   uckb  vss  {cwire}
+Cwu2   usb   vss  {cwire}
+Cwu3   usa1  vss  {cwire}
+Cwu4   um    vss  {cwire}
+Cwu5   uma1  vss  {cwire}
+Cwu6   umb   vss  {cwire}
+Cwu7   umb1  vss  {cwire}
+Cwu8   ussb  vss  {cwire}
+Cwu9   uss1  vss  {cwire}
+Cwu10  uss2  vss  {cwire}
+Cwu11  uqa1  vss  {cwire}
+Cwu12  uqb   vss  {cwire}
+Cwu13  uqw1  vss  {cwire}
 * ---- flip-flop on fb (q = qd) ----
-Ndip dckb fb vdd vdd pmos_lvt nfin=1 l=21n $ local inverter, one gate load
-Ndin dckb fb vss vss nmos_lvt nfin=1 l=21n $ local inverter
-Ndap1 dsb dckb vdd vdd pmos_lvt nfin=1 l=21n $ NAND2 pull-up
-Ndap2 dsb rb vdd vdd pmos_lvt nfin=1 l=21n $ NAND2 pull-up
-Ndan1 dsb dckb dsa1 vss nmos_lvt nfin=1 l=21n $ NAND2 pull-down
-Ndan2 dsa1 rb vss vss nmos_lvt nfin=1 l=21n $ NAND2 pull-down
-Ndmp1 dm dsb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
-Ndmp2 dm dmb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
-Ndmn1 dm dsb dma1 vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
-Ndmn2 dma1 dmb vss vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
-Ndbp1 dmb dm vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up
-Ndbp2 dmb rb vdd vdd pmos_lvt nfin=1 l=21n $ latch NAND pull-up, reset forces mb = 1
-Ndbn1 dmb dm dmb1 vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
-Ndbn2 dmb1 rb vss vss nmos_lvt nfin=1 l=21n $ latch NAND pull-down
-Ndsp1 dssb fb vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
-Ndsp2 dssb dm vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
-Ndsp3 dssb rb vdd vdd pmos_lvt nfin=1 l=21n $ NAND3 pull-up
-Ndsn1 dssb fb dss1 vss nmos_lvt nfin=3 l=21n $ NAND3 stack, clk on top (last to arrive, fastest)
-Ndsn2 dss1 dm dss2 vss nmos_lvt nfin=3 l=21n $ NAND3 stack, three high for one-inverter drive
-Ndsn3 dss2 rb vss vss nmos_lvt nfin=3 l=21n $ NAND3 stack
-Ndqp1 qd dssb vdd vdd pmos_lvt nfin=2 l=21n $ set path: q rises through this device (timing path)
-Ndqp2 qd dqb vdd vdd pmos_lvt nfin=1 l=21n $ latch pull-up
-Ndqn1 qd dssb dqa1 vss nmos_lvt nfin=2 l=21n $ latch pull-down
-Ndqn2 dqa1 dqb vss vss nmos_lvt nfin=2 l=21n $ latch pull-down, the reset path pulls q low here
-Ndwp1 dqb qd vdd vdd pmos_lvt nfin=2 l=21n $ reset path: qb rises when rb falls
-Ndwp2 dqb rb vdd vdd pmos_lvt nfin=2 l=21n $ reset path: rb = 0 forces qb = 1
-Ndwn1 dqb qd dqw1 vss nmos_lvt nfin=1 l=21n $ latch pull-down
-Ndwn2 dqw1 rb vss vss nmos_lvt nfin=1 l=21n $ latch pull-down
-Cwd1 dckb vss {cwire}
-Cwd2 dsb vss {cwire}
-Cwd3 dsa1 vss {cwire}
-Cwd4 dm vss {cwire}
-Cwd5 dma1 vss {cwire}
-Cwd6 dmb vss {cwire}
-Cwd7 dmb1 vss {cwire}
-Cwd8 dssb vss {cwire}
-Cwd9 dss1 vss {cwire}
-Cwd10 dss2 vss {cwire}
-Cwd11 dqa1 vss {cwire}
-Cwd12 dqb vss {cwire}
-Cwd13 dqw1 vss {cwire}
+Ndip   dckb  fb    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ local inverter, one gate load
+Ndin   dckb  fb    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ local inverter
+Ndap1  dsb   dckb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ NAND2 pull-up
+Ndap2  dsb   rb    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ NAND2 pull-up
+Ndan1  dsb   dckb  dsa1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16   adej=9.18e-16   psej=3.4e-08   pdej=9.5e-08   $ NAND2 pull-down
+Ndan2  dsa1  rb    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=4.59e-16   psej=9.5e-08   pdej=3.4e-08   $ NAND2 pull-down
+Ndmp1  dm    dsb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ latch NAND pull-up
+Ndmp2  dm    dmb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ latch NAND pull-up
+Ndmn1  dm    dsb   dma1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16   adej=9.18e-16   psej=3.4e-08   pdej=9.5e-08   $ latch NAND pull-down
+Ndmn2  dma1  dmb   vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=4.59e-16   psej=9.5e-08   pdej=3.4e-08   $ latch NAND pull-down
+Ndbp1  dmb   dm    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ latch NAND pull-up
+Ndbp2  dmb   rb    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ latch NAND pull-up, reset forces mb = 1
+Ndbn1  dmb   dm    dmb1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16   adej=9.18e-16   psej=3.4e-08   pdej=9.5e-08   $ latch NAND pull-down
+Ndbn2  dmb1  rb    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=4.59e-16   psej=9.5e-08   pdej=3.4e-08   $ latch NAND pull-down
+Ndsp1  dssb  fb    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ NAND3 pull-up
+Ndsp2  dssb  dm    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ NAND3 pull-up
+Ndsp3  dssb  rb    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ NAND3 pull-up
+Ndsn1  dssb  fb    dss1  vss  nmos_lvt  nfin=3  l=21n  asej=1.377e-15  adej=2.754e-15  psej=3.4e-08   pdej=1.49e-07  $ NAND3 stack, clk on top (last to arrive, fastest)
+Ndsn2  dss1  dm    dss2  vss  nmos_lvt  nfin=3  l=21n  asej=1.377e-15  adej=1.377e-15  psej=3.4e-08   pdej=3.4e-08   $ NAND3 stack, three high for one-inverter drive
+Ndsn3  dss2  rb    vss   vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=1.377e-15  psej=1.49e-07  pdej=3.4e-08   $ NAND3 stack
+Ndqp1  qd    dssb  vdd   vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ set path: q rises through this device (timing path)
+Ndqp2  qd    dqb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ latch pull-up
+Ndqn1  qd    dssb  dqa1  vss  nmos_lvt  nfin=2  l=21n  asej=9.18e-16   adej=1.836e-15  psej=3.4e-08   pdej=1.22e-07  $ latch pull-down
+Ndqn2  dqa1  dqb   vss   vss  nmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=9.18e-16   psej=1.22e-07  pdej=3.4e-08   $ latch pull-down, the reset path pulls q low here
+Ndwp1  dqb   qd    vdd   vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ reset path: qb rises when rb falls
+Ndwp2  dqb   rb    vdd   vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ reset path: rb = 0 forces qb = 1
+Ndwn1  dqb   qd    dqw1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16   adej=9.18e-16   psej=3.4e-08   pdej=9.5e-08   $ latch pull-down
+Ndwn2  dqw1  rb    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=4.59e-16   psej=9.5e-08   pdej=3.4e-08   $ latch pull-down
+Cwd1   dckb  vss  {cwire}
+Cwd2   dsb   vss  {cwire}
+Cwd3   dsa1  vss  {cwire}
+Cwd4   dm    vss  {cwire}
+Cwd5   dma1  vss  {cwire}
+Cwd6   dmb   vss  {cwire}
+Cwd7   dmb1  vss  {cwire}
+Cwd8   dssb  vss  {cwire}
+Cwd9   dss1  vss  {cwire}
+Cwd10  dss2  vss  {cwire}
+Cwd11  dqa1  vss  {cwire}
+Cwd12  dqb   vss  {cwire}
+Cwd13  dqw1  vss  {cwire}
 * reset NAND: both flip-flops set
-Nrp1 rst qu vdd vdd pmos_lvt nfin=2 l=21n $ NAND2 pull-up, as strong as the pull-down pair
-Nrp2 rst qd vdd vdd pmos_lvt nfin=2 l=21n $ NAND2 pull-up
-Nrn1 rst qu rs1 vss nmos_lvt nfin=2 l=21n $ NAND2 series pull-down, the q_up input
-Nrn2 rs1 qd vss vss nmos_lvt nfin=2 l=21n $ NAND2 series pull-down, the q_dn input
+Nrp1  rst  qu  vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ NAND2 pull-up, as strong as the pull-down pair
+Nrp2  rst  qd  vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ NAND2 pull-up
+Nrn1  rst  qu  rs1  vss  nmos_lvt  nfin=2  l=21n  asej=9.18e-16   adej=1.836e-15  psej=3.4e-08   pdej=1.22e-07  $ NAND2 series pull-down, the q_up input
+Nrn2  rs1  qd  vss  vss  nmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=9.18e-16   psej=1.22e-07  pdej=3.4e-08   $ NAND2 series pull-down, the q_dn input
 * reset delay: four minimum inverters at 2x length; sets the overlap of up and dn
-Ndp1 rd1 rst vdd vdd pmos_lvt nfin=1 l=42n $ delay inverter, long gate for delay per stage
-Ndn1 rd1 rst vss vss nmos_lvt nfin=1 l=42n $ delay inverter
-Ndp2 rd2 rd1 vdd vdd pmos_lvt nfin=1 l=42n $ delay inverter
-Ndn2 rd2 rd1 vss vss nmos_lvt nfin=1 l=42n $ delay inverter
-Ndp3 rd3 rd2 vdd vdd pmos_lvt nfin=1 l=42n $ delay inverter
-Ndn3 rd3 rd2 vss vss nmos_lvt nfin=1 l=42n $ delay inverter
-Ndp4 rb rd3 vdd vdd pmos_lvt nfin=3 l=21n $ drives both flip-flops' reset inputs (10 gates)
-Ndn4 rb rd3 vss vss nmos_lvt nfin=2 l=21n $ drives the reset fan-out
+Ndp1  rd1  rst  vdd  vdd  pmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter, long gate for delay per stage
+Ndn1  rd1  rst  vss  vss  nmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
+Ndp2  rd2  rd1  vdd  vdd  pmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
+Ndn2  rd2  rd1  vss  vss  nmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
+Ndp3  rd3  rd2  vdd  vdd  pmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
+Ndn3  rd3  rd2  vss  vss  nmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
+Ndp4  rb   rd3  vdd  vdd  pmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives both flip-flops' reset inputs (10 gates)
+Ndn4  rb   rd3  vss  vss  nmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ drives the reset fan-out
 * output drivers: q -> two inverters -> up; q -> always-on transmission gate -> inverter -> upb
 * ---- up/upb driver: two inverters to up; an always-on transmission gate and one inverter to upb ----
-Nouop1 ouo1 qu vdd vdd pmos_lvt nfin=2 l=21n $ first stage, light load on q
-Nouon1 ouo1 qu vss vss nmos_lvt nfin=1 l=21n $ first stage
-Nouop2 up ouo1 vdd vdd pmos_lvt nfin=4 l=21n $ drives the pump's switch gates and dummies
-Nouon2 up ouo1 vss vss nmos_lvt nfin=3 l=21n $ drives the pump's switch gates and dummies
-Noutn ouo2 vdd qu vss nmos_lvt nfin=1 l=21n $ always-on gate, delay equal to the first inverter
-Noutp ouo2 vss qu vdd pmos_lvt nfin=1 l=21n $ always-on gate, passes the high level
-Nouop3 upb ouo2 vdd vdd pmos_lvt nfin=4 l=21n $ drives the pump's switch gates and dummies
-Nouon3 upb ouo2 vss vss nmos_lvt nfin=3 l=21n $ drives the pump's switch gates and dummies
-Cwou1 ouo1 vss {cwire}
-Cwou2 ouo2 vss {cwire}
+Nouop1  ouo1  qu    vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ first stage, light load on q
+Nouon1  ouo1  qu    vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ first stage
+Nouop2  up    ouo1  vdd  vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
+Nouon2  up    ouo1  vss  vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
+Noutn   ouo2  vdd   qu   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ always-on gate, delay equal to the first inverter
+Noutp   ouo2  vss   qu   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ always-on gate, passes the high level
+Nouop3  upb   ouo2  vdd  vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
+Nouon3  upb   ouo2  vss  vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
+Cwou1  ouo1  vss  {cwire}
+Cwou2  ouo2  vss  {cwire}
 * ---- dn/dnb driver ----
-Nodop1 odo1 qd vdd vdd pmos_lvt nfin=2 l=21n $ first stage, light load on q
-Nodon1 odo1 qd vss vss nmos_lvt nfin=1 l=21n $ first stage
-Nodop2 dn odo1 vdd vdd pmos_lvt nfin=4 l=21n $ drives the pump's switch gates and dummies
-Nodon2 dn odo1 vss vss nmos_lvt nfin=3 l=21n $ drives the pump's switch gates and dummies
-Nodtn odo2 vdd qd vss nmos_lvt nfin=1 l=21n $ always-on gate, delay equal to the first inverter
-Nodtp odo2 vss qd vdd pmos_lvt nfin=1 l=21n $ always-on gate, passes the high level
-Nodop3 dnb odo2 vdd vdd pmos_lvt nfin=4 l=21n $ drives the pump's switch gates and dummies
-Nodon3 dnb odo2 vss vss nmos_lvt nfin=3 l=21n $ drives the pump's switch gates and dummies
-Cwod1 odo1 vss {cwire}
-Cwod2 odo2 vss {cwire}
-Cw1 rst vss {cwire}
-Cw2 rs1 vss {cwire}
-Cw3 rd1 vss {cwire}
-Cw4 rd2 vss {cwire}
-Cw5 rd3 vss {cwire}
-Cw6 rb  vss {cwire}
-Cw7 qu  vss {cwire}
-Cw8 qd  vss {cwire}
-Cw9 up  vss {cwire}
-Cw10 upb vss {cwire}
-Cw11 dn  vss {cwire}
-Cw12 dnb vss {cwire}
+Nodop1  odo1  qd    vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ first stage, light load on q
+Nodon1  odo1  qd    vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ first stage
+Nodop2  dn    odo1  vdd  vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
+Nodon2  dn    odo1  vss  vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
+Nodtn   odo2  vdd   qd   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ always-on gate, delay equal to the first inverter
+Nodtp   odo2  vss   qd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ always-on gate, passes the high level
+Nodop3  dnb   odo2  vdd  vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
+Nodon3  dnb   odo2  vss  vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
+Cwod1  odo1  vss  {cwire}
+Cwod2  odo2  vss  {cwire}
+Cw1    rst   vss  {cwire}
+Cw2    rs1   vss  {cwire}
+Cw3    rd1   vss  {cwire}
+Cw4    rd2   vss  {cwire}
+Cw5    rd3   vss  {cwire}
+Cw6    rb    vss  {cwire}
+Cw7    qu    vss  {cwire}
+Cw8    qd    vss  {cwire}
+Cw9    up    vss  {cwire}
+Cw10   upb   vss  {cwire}
+Cw11   dn    vss  {cwire}
+Cw12   dnb   vss  {cwire}
 .ends pfd
