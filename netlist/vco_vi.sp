@@ -54,10 +54,10 @@ Np0   s0  g0  vdd  vdd  pmos_slvt  nfin=16  l=84n  asej=1.469e-14  adej=1.469e-1
 R0  s0  vss  {43k*rscale}  $ R_0: I_0 = 0.5 VDD/43 k = 8.1 uA = 0.24 V/R_VI
 Noff0  g0  en  vdd  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ pass gate to VDD when en = 0
 * ---- outputs: copies of both pass devices ----
-Nc1a  itail     g1  vdd  vdd  pmos_slvt  nfin=40  l=84n  asej=3.672e-14  adej=1.836e-14  psej=1.148e-06  pdej=3.4e-08  $ 2.5x Np1: ring reference
-Nc0a  itail     g0  vdd  vdd  pmos_slvt  nfin=40  l=84n  asej=3.672e-14  adej=1.836e-14  psej=1.148e-06  pdej=3.4e-08  $ 2.5x Np0
-Nc1b  itail_cp  g1  vdd  vdd  pmos_slvt  nfin=32  l=84n  asej=2.938e-14  adej=1.469e-14  psej=9.32e-07   pdej=3.4e-08  $ 2x Np1: pump reference
-Nc0b  itail_cp  g0  vdd  vdd  pmos_slvt  nfin=32  l=84n  asej=2.938e-14  adej=1.469e-14  psej=9.32e-07   pdej=3.4e-08  $ 2x Np0
+Nc1a  itail     g1  vdd  vdd  pmos_slvt  nfin=40  l=84n  asej=3.672e-14  adej=3.672e-14  psej=1.148e-06  pdej=1.148e-06  $ 2.5x Np1: ring reference
+Nc0a  itail     g0  vdd  vdd  pmos_slvt  nfin=40  l=84n  asej=3.672e-14  adej=3.672e-14  psej=1.148e-06  pdej=1.148e-06  $ 2.5x Np0
+Nc1b  itail_cp  g1  vdd  vdd  pmos_slvt  nfin=32  l=84n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ 2x Np1: pump reference
+Nc0b  itail_cp  g0  vdd  vdd  pmos_slvt  nfin=32  l=84n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ 2x Np0
 Cw1   enb       vss  {cwire}
 Cw2   rb        vss  {cwire}
 Cw3   bd        vss  {cwire}

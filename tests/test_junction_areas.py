@@ -61,6 +61,13 @@ def test_two_types_on_one_net_are_not_shared():
     assert params(out, "Nn")["adej"] == pytest.approx(end, rel=1e-3)
 
 
+def test_port_is_never_shared():
+    mirror = ".subckt mirror i o vss\nNd i i vss vss nmos_lvt nfin=2 l=42n\nNo o i vss vss nmos_lvt nfin=4 l=42n\n.ends\n"
+    out = ja.rewrite(mirror)
+    assert params(out, "Nd")["asej"] == pytest.approx(ja.region(2, False)[0], rel=1e-3)
+    assert params(out, "No")["psej"] == pytest.approx(ja.region(4, False)[1], rel=1e-3)
+
+
 def test_rewrite_is_stable_and_keeps_comments():
     once = ja.rewrite(NAND2)
     assert ja.rewrite(once) == once

@@ -77,9 +77,10 @@ def parse_device(line, lineno):
             "comment": comment}
 
 
-def shared_nets(devices):
-    """Nets that join the source or drain of exactly two devices of one type, and nothing
-    else's source or drain: one diffusion region between two gates of a stack."""
+def shared_nets(devices, ports):
+    """Inner nets that join the source or drain of exactly two devices of one type, and
+    nothing else's source or drain: one diffusion region between two gates of a stack.
+    A port is never shared (it leaves the block)."""
     users = {}
     for index, device in enumerate(devices):
         drain, _, source, _ = device["nodes"]
@@ -87,6 +88,8 @@ def shared_nets(devices):
             users.setdefault(net, []).append(index)
     shared = set()
     for net, who in users.items():
+        if net in ports:
+            continue
         if len(who) == 2 and who[0] != who[1] and devices[who[0]]["kind"] == devices[who[1]]["kind"]:
             shared.add(net)
     return shared
@@ -125,7 +128,7 @@ def align(rows):
 def rewrite(text):
     """Returns the netlist text with junction areas on every transistor, in columns."""
     lines = text.splitlines()
-    devices, where = [], {}
+    devices, where, block = [], {}, []
     inside = False
     for lineno, line in enumerate(lines, 1):
         low = line.strip().lower()
@@ -133,6 +136,10 @@ def rewrite(text):
             if inside:
                 raise NetlistError(f"line {lineno}: nested .subckt")
             inside = True
+            fields = line.split()
+            if len(fields) < 2:
+                raise NetlistError(f"line {lineno}: .subckt without a name")
+            block.append({"ports": set(fields[2:]), "devices": []})
         elif low.startswith(".ends"):
             inside = False
         elif line.startswith("+"):
@@ -142,9 +149,13 @@ def rewrite(text):
                 raise NetlistError(f"line {lineno}: transistor outside a .subckt")
             where[lineno - 1] = len(devices)
             devices.append(parse_device(line, lineno))
+            block[-1]["devices"].append(devices[-1])
     if not devices:
         return text if text.endswith("\n") or not text else text + "\n"
-    shared = shared_nets(devices)
+    for sub in block:
+        shared = shared_nets(sub["devices"], sub["ports"])
+        for device in sub["devices"]:
+            device["shared"] = shared
 
     out, run = [], []
 
@@ -157,7 +168,8 @@ def rewrite(text):
     for i, line in enumerate(lines):
         if i in where:
             kind = "N"
-            row = (device_fields(devices[where[i]], shared), devices[where[i]]["comment"])
+            device = devices[where[i]]
+            row = (device_fields(device, device["shared"]), device["comment"])
         elif ELEMENT.match(line):
             kind = "RC"
             fields, comment = split_comment(line)

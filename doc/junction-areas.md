@@ -20,7 +20,7 @@ A source or drain region of an nfin device is W = nfin x 27 nm wide and L_sd = 3
 | end region (gate on one side, diffusion break on the other) | W x L_sd | W + 2 L_sd |
 | shared region (between two gates of a stack) | W x L_sd / 2 | L_sd |
 
-A net is one shared region when it joins the source or drain of exactly two transistors of the same type and no other source or drain, as the inner node of a NAND or NOR stack does. Every other net is an end region for each device on it. The gate edge is never counted in the perimeter. Parallel units (the pump's legs, the bank's fingers) are not merged, so their diffusion is counted in full. Long-gate devices (l = 42 nm and 84 nm) use the same L_sd, because the diffusion between two gates does not grow with the gate.
+A net is one shared region when it is an inner net of the subcircuit (not a port) and joins the source or drain of exactly two transistors of the same type and no other source or drain, as the inner node of a NAND or NOR stack does. Every other net is an end region for each device on it. The gate edge is never counted in the perimeter. Parallel units (the pump's legs, the bank's fingers) are not merged, so their diffusion is counted in full. Long-gate devices (l = 42 nm and 84 nm) use the same L_sd, because the diffusion between two gates does not grow with the gate.
 
 ## 2 Capacitance
 
