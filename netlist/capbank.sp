@@ -1,15 +1,11 @@
-* capbank: 4-bit binary bank of switched MOS capacitors on one stage's outputs
-* status: first cut ready
-* Each capacitor is an slvt NMOS with its gate on the ring output and source and
-* drain on a control node ck<k>, driven by two local inverters from band<k>:
-* band = 0 -> ck = 0 V: the channel is inverted over the whole swing (low level
-* about 0.3-0.4 V > VT), full gate capacitance; band = 1 -> ck = VDD: VGS <= 0,
-* only overlap and fringe remain (about 1/8 at L = 84 nm). Rising code: faster.
-* Gate capacitance moves with the process corner, not with cscale (DR-1).
-* The local drivers keep the caps' charge currents off the band lines; outp's and
-* outn's currents into a ck node are in antiphase and mostly cancel.
+* ============================================================================
+*  capbank.sp : 4-bit switched MOS capacitor bank
+* ============================================================================
 .subckt capbank outp outn band3 band2 band1 band0 vdd vss
-* drivers: band<k> -> bb<k> -> ck<k>
+* A capacitor's channel is inverted while its ck is low (band = 0) and off with ck
+* at VDD, so a rising code is faster. The process corner moves the capacitance,
+* cscale does not.
+* band drivers
 Ni3p  bb3  band3  vdd  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ first inverter, light load on the band line
 Ni3n  bb3  band3  vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ first inverter
 No3p  ck3  bb3    vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ driver of ck3
@@ -26,7 +22,7 @@ Ni0p  bb0  band0  vdd  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-
 Ni0n  bb0  band0  vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ as Ni3n
 No0p  ck0  bb0    vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ as No3p
 No0n  ck0  bb0    vss  vss  nmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ as No3n
-* binary capacitors, unit U fins at L = 84 nm (long L: more capacitance per fin, better on/off)
+* binary capacitors
 Nc3p  ck3  outp  ck3  vss  nmos_slvt  nfin=128  l=84n  asej=1.175e-13  adej=1.175e-13  psej=3.524e-06  pdej=3.524e-06  $ bit 3: 8 units, about 20 fF switched
 Nc3n  ck3  outn  ck3  vss  nmos_slvt  nfin=128  l=84n  asej=1.175e-13  adej=1.175e-13  psej=3.524e-06  pdej=3.524e-06  $ bit 3: 8 units, about 20 fF switched
 Nc2p  ck2  outp  ck2  vss  nmos_slvt  nfin=64   l=84n  asej=5.875e-14  adej=5.875e-14  psej=1.796e-06  pdej=1.796e-06  $ bit 2: 4 units
@@ -35,7 +31,7 @@ Nc1p  ck1  outp  ck1  vss  nmos_slvt  nfin=32   l=84n  asej=2.938e-14  adej=2.93
 Nc1n  ck1  outn  ck1  vss  nmos_slvt  nfin=32   l=84n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ bit 1: 2 units
 Nc0p  ck0  outp  ck0  vss  nmos_slvt  nfin=16   l=84n  asej=1.469e-14  adej=1.469e-14  psej=5e-07      pdej=5e-07      $ bit 0: 1 unit of 16 fins: about 2.9 fF on, 0.36 fF off
 Nc0n  ck0  outn  ck0  vss  nmos_slvt  nfin=16   l=84n  asej=1.469e-14  adej=1.469e-14  psej=5e-07      pdej=5e-07      $ bit 0: 1 unit of 16 fins: about 2.9 fF on, 0.36 fF off
-* fixed part: always-on MOS capacitance that sets the fastest band
+* fixed load
 Nfp  vss  outp  vss  vss  nmos_slvt  nfin=100  l=84n  asej=9.18e-14  adej=9.18e-14  psej=2.768e-06  pdej=2.768e-06  $ fixed load, about 18 fF: sets f_hi (7.5 GHz at tt) and the steps 3-9 %
 Nfn  vss  outn  vss  vss  nmos_slvt  nfin=100  l=84n  asej=9.18e-14  adej=9.18e-14  psej=2.768e-06  pdej=2.768e-06  $ fixed load, about 18 fF: sets f_hi (7.5 GHz at tt) and the steps 3-9 %
 Cw1  bb3  vss  {cwire}

@@ -1,21 +1,11 @@
-* cnt: static counter, divide by M = 7 + 2*m1 + m0 (7, 8, 9, 10), clocked by div2's q
-* status: first cut ready
-* A 4-bit binary down-counter s3..s0 with a terminal-count flop t: s' = t ? M-1 : s-1,
-* so the ratio pins are read only at the terminal count (M-1 = {m1, ~m1, ~m1, m0}).
-* t' = (s == 1) | (s >= 10): in the count t = 1 exactly while s = 0. Self-starting
-* (DR-7): every state outside the count (s >= M, or t inconsistent with s) is back in
-* the count within three clock cycles, before the first terminal count ends.
-* fb is the registered (s >= 4): it rises once per M cycles, at the load; duty 3/7 to 6/10.
-* rstb = 0 (asynchronous) sets t = 1 and clears s3, s0 and fb (so s is neither 1 nor
-* >= 10): the first clock edge after the release loads M-1 and raises fb, and the first
-* period is exact.
-* Flops: static master-slave, transmission gates and clocked keepers on ci/cb (buffered
-* from ck here); every gate is static CMOS, five levels at most from a flop to a flop,
-* against periods of 170 ps (ff_cold, f_hi x 1.1) and more.
-* Every device nmos_lvt/pmos_lvt at l = 21 nm: speed; nfin 1 for keepers and off-path
-* gates, 2 for stacks, 3 for the clock buffers.
+* ============================================================================
+*  cnt.sp : static counter, divide by 7 to 10
+* ============================================================================
 .subckt cnt ck m1 m0 rstb fb vdd vss
-* clock and control buffers
+* The ratio pins are read only at the terminal count, so a new M takes effect there.
+* rstb = 0 sets t and clears s3, s0 and fb, so the first period after release is exact.
+
+* ---- clock and control buffers ----
 N1   cb   ck    vdd  vdd  pmos_lvt  l=21n  nfin=3  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ clock complement: drives 6 flops' cb gates
 N2   cb   ck    vss  vss  nmos_lvt  l=21n  nfin=3  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ clock complement: drives 6 flops' cb gates
 N3   ci   cb    vdd  vdd  pmos_lvt  l=21n  nfin=3  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ clock true: drives 6 flops' ci gates
@@ -30,7 +20,8 @@ N11  m0b  m0    vdd  vdd  pmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9.18e-16
 N12  m0b  m0    vss  vss  nmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ ratio pin buffer
 N13  m0i  m0b   vdd  vdd  pmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ ratio pin buffer
 N14  m0i  m0b   vss  vss  nmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ ratio pin buffer
-* next state: s' = t ? L : s-1, with L = M-1 = {m1, ~m1, ~m1, m0}
+
+* ---- next state, s' = t ? M-1 : s-1 ----
 N15  n0      t      vdd     vdd  pmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ load term of bit 0: parallel pull-up
 N16  n0      m0i    vdd     vdd  pmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ load term of bit 0: parallel pull-up
 N17  n0      t      n0_x    vss  nmos_lvt  l=21n  nfin=2  asej=9.18e-16   adej=1.836e-15  psej=3.4e-08   pdej=1.22e-07  $ load term of bit 0: 2-stack, doubled
@@ -113,8 +104,9 @@ N93  d3      n3     vdd     vdd  pmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9
 N94  d3      p3     vdd     vdd  pmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ bit 3 select: parallel pull-up
 N95  d3      n3     d3_x    vss  nmos_lvt  l=21n  nfin=2  asej=9.18e-16   adej=1.836e-15  psej=3.4e-08   pdej=1.22e-07  $ bit 3 select: 2-stack, doubled
 N96  d3_x    p3     vss     vss  nmos_lvt  l=21n  nfin=2  asej=1.836e-15  adej=9.18e-16   psej=1.22e-07  pdej=3.4e-08   $ bit 3 select: 2-stack, doubled
-* terminal count: t' = (s == 1) | (s >= 10): t = 1 exactly while s = 0 in the count;
-* an unused state s >= 10 (reachable only at power-up) loads within two cycles
+
+* ---- terminal count, t' = (s == 1) | (s >= 10) ----
+* An unused state s >= 10 (power-up only) loads within two cycles.
 N97   z321_x  s3    vdd     vdd  pmos_lvt  l=21n  nfin=3  asej=2.754e-15  adej=1.377e-15  psej=1.49e-07  pdej=3.4e-08   $ upper bits all zero: 3-stack, tripled
 N98   z321_z  s2    z321_x  vdd  pmos_lvt  l=21n  nfin=3  asej=1.377e-15  adej=1.377e-15  psej=3.4e-08   pdej=3.4e-08   $ upper bits all zero: 3-stack, tripled
 N99   z321    s1    z321_z  vdd  pmos_lvt  l=21n  nfin=3  asej=1.377e-15  adej=2.754e-15  psej=3.4e-08   pdej=1.49e-07  $ upper bits all zero: 3-stack, tripled
@@ -135,7 +127,8 @@ N113  dt      yt    vdd     vdd  pmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9
 N114  dt      h     vdd     vdd  pmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ t next: parallel pull-up
 N115  dt      yt    dt_x    vss  nmos_lvt  l=21n  nfin=2  asej=9.18e-16   adej=1.836e-15  psej=3.4e-08   pdej=1.22e-07  $ t next: 2-stack, doubled
 N116  dt_x    h     vss     vss  nmos_lvt  l=21n  nfin=2  asej=1.836e-15  adej=9.18e-16   psej=1.22e-07  pdej=3.4e-08   $ t next: 2-stack, doubled
-* fb next: (s' >= 4) = t | s3 | s2&(s1|s0)
+
+* ---- fb next, s' >= 4 ----
 N117  g_p   s1   vdd   vdd  pmos_lvt  l=21n  nfin=2  asej=1.836e-15  adej=9.18e-16   psej=1.22e-07  pdej=3.4e-08   $ g = ~(s2&(s1|s0)): 2-stack pull-up, doubled
 N118  g     s0   g_p   vdd  pmos_lvt  l=21n  nfin=2  asej=9.18e-16   adej=1.836e-15  psej=3.4e-08   pdej=1.22e-07  $ g = ~(s2&(s1|s0)): 2-stack pull-up, doubled
 N119  g     s2   vdd   vdd  pmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ g = ~(s2&(s1|s0)): single pull-up
@@ -255,7 +248,7 @@ N227  ft_s     cb     ft_s_kn  vss  nmos_lvt  l=21n  nfin=1  asej=4.59e-16   ade
 N228  ft_s_kn  t      vss      vss  nmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=4.59e-16   psej=9.5e-08   pdej=3.4e-08   $ slave keeper, minimum
 N229  tb       t      vdd      vdd  pmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ complement output
 N230  tb       t      vss      vss  nmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ complement output
-* flop ff: D=df Q=fq QB=None, async reset (rstb=0 -> Q=0)
+* flop ff: D=df Q=fq, async reset (rstb=0 -> Q=0)
 N231  ff_m     cb     df       vss  nmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ master input gate, open while ck low
 N232  ff_m     ci     df       vdd  pmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ master input gate, open while ck low
 N233  ff_mb    ff_m   vdd      vdd  pmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ master inverter with reset: parallel pull-up
@@ -276,12 +269,14 @@ N247  ff_s_kp  fq     vdd      vdd  pmos_lvt  l=21n  nfin=1  asej=9.18e-16   ade
 N248  ff_s     ci     ff_s_kp  vdd  pmos_lvt  l=21n  nfin=1  asej=4.59e-16   adej=9.18e-16   psej=3.4e-08   pdej=9.5e-08   $ slave keeper clocked, on while ck low
 N249  ff_s     cb     ff_s_kn  vss  nmos_lvt  l=21n  nfin=1  asej=4.59e-16   adej=9.18e-16   psej=3.4e-08   pdej=9.5e-08   $ slave keeper clocked, on while ck low
 N250  ff_s_kn  fq     vss      vss  nmos_lvt  l=21n  nfin=1  asej=9.18e-16   adej=4.59e-16   psej=9.5e-08   pdej=3.4e-08   $ slave keeper, minimum
-* fb output buffer: the PFD's fb input and the logic's fb counter
+
+* ---- fb output buffer ----
 N251  fbb  fq   vdd  vdd  pmos_lvt  l=21n  nfin=2  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ fb buffer, first stage
 N252  fbb  fq   vss  vss  nmos_lvt  l=21n  nfin=2  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ fb buffer, first stage
 N253  fb   fbb  vdd  vdd  pmos_lvt  l=21n  nfin=4  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ fb buffer: PFD input and logic clock pin, plus wire
 N254  fb   fbb  vss  vss  nmos_lvt  l=21n  nfin=4  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ fb buffer: PFD input and logic clock pin, plus wire
-* wire load on every local net and on the driven port fb
+
+* ---- wire loads ----
 Cw1    cb        vss  {cwire}
 Cw2    ci        vss  {cwire}
 Cw3    d0        vss  {cwire}

@@ -1,12 +1,8 @@
-* div2: true single-phase-clock divide-by-2 (Yuan-Svensson), positive edge
-* status: first cut ready
-* Three stages clocked by ck alone, fed back from c (the inverted state) to the first
-* stage's data: at each rising edge of ck, c toggles. q = ~c, qb = c, buffered.
-* rstb = 0 forces stage 1's node a high and cuts its pull-down: with ck running, c is
-* then held at 1 (q = 0, qb = 1); with ck stopped the state holds dynamically.
-* With d2s and cnt the chain counts to about 24 GHz at tt, 18 GHz at ss_hot and 31 GHz
-* at ff_cold (benches/divider.py), against 11.5 GHz needed: sizes are kept small.
+* ============================================================================
+*  div2.sp : TSPC divide-by-2
+* ============================================================================
 .subckt div2 ck rstb q qb vdd vss
+* rstb = 0 holds c at 1 while ck runs. With ck stopped the state is dynamic.
 * stage 1: a = ~c while ck is low (precharge-free p-latch)
 Np1  a1  c     vdd  vdd  pmos_lvt  l=21n  nfin=2  asej=1.836e-15  adej=9.18e-16   psej=1.22e-07  pdej=3.4e-08   $ data pull-up, 2-stack with the clock device
 Np2  a   ck    a1   vdd  pmos_lvt  l=21n  nfin=2  asej=9.18e-16   adej=1.836e-15  psej=3.4e-08   pdej=1.22e-07  $ clock pull-up: a rises only while ck low
@@ -26,7 +22,7 @@ Nq1p  q   c  vdd  vdd  pmos_lvt  l=21n  nfin=2  asej=1.836e-15  adej=1.836e-15  
 Nq1n  q   c  vss  vss  nmos_lvt  l=21n  nfin=2  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ q buffer pull-down
 Nq2p  qb  q  vdd  vdd  pmos_lvt  l=21n  nfin=2  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ qb from q: c sees one inverter only
 Nq2n  qb  q  vss  vss  nmos_lvt  l=21n  nfin=2  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ qb pull-down
-* wire load on every local net and on the driven ports
+* wire loads
 Ca   a   vss  {cwire}
 Ca1  a1  vss  {cwire}
 Ca2  a2  vss  {cwire}

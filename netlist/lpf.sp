@@ -1,11 +1,9 @@
-* lpf: second-order passive loop filter with a ripple pole.
-* status: first cut ready
-* ports: vctrl vss
-* R in series with C1 sets the zero near f_c/6 (1.68 MHz for f_c = 10 MHz), C2 across sets
-* the ripple pole near 6 f_c (60.6 MHz; C1/C2 = 35, DR-10). Ideal parts scaled by the corner.
+* ============================================================================
+*  lpf.sp : second-order passive loop filter
+* ============================================================================
 .subckt lpf vctrl vss
-R1 vctrl n1 {7.3k*rscale} $ zero 1/(2 pi R C1) = 1.68 MHz; sized with C1 for f_c = 10 MHz at I_CP 40 uA
-C1 n1 vss {13p*cscale} $ integrating capacitor, 35 x C2
-C2 vctrl vss {0.37p*cscale} $ ripple pole (C1+C2)/(2 pi R C1 C2) = 60.6 MHz: smooths the reset-pulse ripple
-Cw1 n1 vss {cwire}
+R1   vctrl  n1   {7.3k*rscale}   $ zero 1/(2 pi R C1) = 1.68 MHz; sized with C1 for f_c = 10 MHz at I_CP 40 uA
+C1   n1     vss  {13p*cscale}    $ integrating capacitor, 35 x C2
+C2   vctrl  vss  {0.37p*cscale}  $ ripple pole (C1+C2)/(2 pi R C1 C2) = 60.6 MHz: smooths the reset-pulse ripple
+Cw1  n1     vss  {cwire}
 .ends lpf

@@ -1,27 +1,21 @@
-* pfd: tristate phase-frequency detector, two static resettable flip-flops (D = 1),
-* status: first cut ready
-* NAND reset through a buffered delay, complementary outputs of matched delay.
-* ports: ref fb up upb dn dnb vdd vss
-*   up  = 1 from ref's rising edge until reset; dn = 1 from fb's rising edge until reset
-*   upb, dnb: their complements, edge-aligned (the pump's PMOS switch takes upb, its NMOS switch dn)
-* Each flip-flop is a master-slave pair of NAND latches: the master (m) is armed while
-* clk = 0, the slave (q) sets on clk's rising edge when armed; rb = 0 clears both, and
-* reset dominates, so a reset while clk = 1 leaves q = 0 until clk falls and rises again.
-* Reset: rst = NAND(q_up, q_dn), four inverters of delay (rb). The delay keeps both
-* outputs high long enough for the pump's sources to reach full current (no dead zone)
-* and short enough for ref above 1 GHz.
-* Static throughout: no dynamic node has to hold across the 4 ns reference period at 125 C.
+* ============================================================================
+*  pfd.sp : tristate phase-frequency detector, NAND reset
+* ============================================================================
 .subckt pfd ref fb up upb dn dnb vdd vss
-* ---- flip-flop on ref (q = qu): master latch armed while ref = 0, slave set on its rise ----
-* clkb = not clk
+* Static logic throughout, so no node has to hold across a 4 ns reference period
+* at 125 C.
+
+* ---- ref flip-flop (qu) ----
+* Reset dominates, so a reset while clk = 1 leaves q = 0 until clk falls and rises again.
+* clock inverter
 Nuip  uckb  ref  vdd  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ local inverter, one gate load
 Nuin  uckb  ref  vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ local inverter
-* sb = NAND(clkb, rb): arms the master while clk = 0 and no reset
+* master arm, sb = NAND(clkb, rb)
 Nuap1  usb   uckb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ NAND2 pull-up
 Nuap2  usb   rb    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ NAND2 pull-up
 Nuan1  usb   uckb  usa1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08  $ NAND2 pull-down
 Nuan2  usa1  rb    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08  $ NAND2 pull-down
-* master latch: m = NAND(sb, mb), mb = NAND(m, rb)
+* master latch
 Nump1  um    usb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ latch NAND pull-up
 Nump2  um    umb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ latch NAND pull-up
 Numn1  um    usb  uma1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08  $ latch NAND pull-down
@@ -30,14 +24,14 @@ Nubp1  umb   um   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-
 Nubp2  umb   rb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ latch NAND pull-up, reset forces mb = 1
 Nubn1  umb   um   umb1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08  $ latch NAND pull-down
 Nubn2  umb1  rb   vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08  $ latch NAND pull-down
-* ssb = NAND3(clk, m, rb): the slave's set, on the timing path (wider)
+* slave set, ssb = NAND3(clk, m, rb)
 Nusp1  ussb  ref  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ NAND3 pull-up
 Nusp2  ussb  um   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ NAND3 pull-up
 Nusp3  ussb  rb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ NAND3 pull-up
 Nusn1  ussb  ref  uss1  vss  nmos_lvt  nfin=3  l=21n  asej=1.377e-15  adej=2.754e-15  psej=3.4e-08   pdej=1.49e-07  $ NAND3 stack, clk on top (last to arrive, fastest)
 Nusn2  uss1  um   uss2  vss  nmos_lvt  nfin=3  l=21n  asej=1.377e-15  adej=1.377e-15  psej=3.4e-08   pdej=3.4e-08   $ NAND3 stack, three high for one-inverter drive
 Nusn3  uss2  rb   vss   vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=1.377e-15  psej=1.49e-07  pdej=3.4e-08   $ NAND3 stack
-* slave latch: q = NAND(ssb, qb), qb = NAND(q, rb)
+* slave latch
 Nuqp1  qu    ussb  vdd   vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ set path: q rises through this device (timing path)
 Nuqp2  qu    uqb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ latch pull-up
 Nuqn1  qu    ussb  uqa1  vss  nmos_lvt  nfin=2  l=21n  asej=9.18e-16   adej=1.836e-15  psej=3.4e-08   pdej=1.22e-07  $ latch pull-down
@@ -59,7 +53,8 @@ Cwu10  uss2  vss  {cwire}
 Cwu11  uqa1  vss  {cwire}
 Cwu12  uqb   vss  {cwire}
 Cwu13  uqw1  vss  {cwire}
-* ---- flip-flop on fb (q = qd) ----
+
+* ---- fb flip-flop (qd) ----
 Ndip   dckb  fb    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ local inverter, one gate load
 Ndin   dckb  fb    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ local inverter
 Ndap1  dsb   dckb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ NAND2 pull-up
@@ -101,12 +96,13 @@ Cwd10  dss2  vss  {cwire}
 Cwd11  dqa1  vss  {cwire}
 Cwd12  dqb   vss  {cwire}
 Cwd13  dqw1  vss  {cwire}
-* reset NAND: both flip-flops set
+
+* ---- reset ----
 Nrp1  rst  qu  vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ NAND2 pull-up, as strong as the pull-down pair
 Nrp2  rst  qd  vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ NAND2 pull-up
 Nrn1  rst  qu  rs1  vss  nmos_lvt  nfin=2  l=21n  asej=9.18e-16   adej=1.836e-15  psej=3.4e-08   pdej=1.22e-07  $ NAND2 series pull-down, the q_up input
 Nrn2  rs1  qd  vss  vss  nmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=9.18e-16   psej=1.22e-07  pdej=3.4e-08   $ NAND2 series pull-down, the q_dn input
-* reset delay: four minimum inverters at 2x length; sets the overlap of up and dn
+* The delay keeps up and dn on long enough for the pump to reach full current.
 Ndp1  rd1  rst  vdd  vdd  pmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter, long gate for delay per stage
 Ndn1  rd1  rst  vss  vss  nmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
 Ndp2  rd2  rd1  vdd  vdd  pmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
@@ -115,8 +111,10 @@ Ndp3  rd3  rd2  vdd  vdd  pmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16
 Ndn3  rd3  rd2  vss  vss  nmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
 Ndp4  rb   rd3  vdd  vdd  pmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives both flip-flops' reset inputs (10 gates)
 Ndn4  rb   rd3  vss  vss  nmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ drives the reset fan-out
-* output drivers: q -> two inverters -> up; q -> always-on transmission gate -> inverter -> upb
-* ---- up/upb driver: two inverters to up; an always-on transmission gate and one inverter to upb ----
+
+* ---- up and upb drivers ----
+* upb passes an always-on transmission gate and one inverter, so its edges line up
+* with those of up's two inverters.
 Nouop1  ouo1  qu    vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ first stage, light load on q
 Nouon1  ouo1  qu    vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ first stage
 Nouop2  up    ouo1  vdd  vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
@@ -127,7 +125,8 @@ Nouop3  upb   ouo2  vdd  vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.67
 Nouon3  upb   ouo2  vss  vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
 Cwou1  ouo1  vss  {cwire}
 Cwou2  ouo2  vss  {cwire}
-* ---- dn/dnb driver ----
+
+* ---- dn and dnb drivers ----
 Nodop1  odo1  qd    vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ first stage, light load on q
 Nodon1  odo1  qd    vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ first stage
 Nodop2  dn    odo1  vdd  vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies

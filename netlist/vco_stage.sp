@@ -1,18 +1,13 @@
-* vco_stage: one delay cell of the four-stage differential ring
-* status: first cut ready
-* Differential pair with symmetric loads (Maneatis): each output's load is a
-* diode-connected PMOS in parallel with an equal PMOS biased at vbp. The replica
-* (vco_bias) puts vbp at the output's low level, so the swing is VDD - vbp and the
-* load's I-V is symmetric about the middle of the swing (supply noise rejection).
-* Tail current set by vbn from vco_bias: 12x the vco_bias diode, about 0.6 mA at
-* 4 GHz (tt, mid-window). inp high pulls outn low: outp follows inp.
+* ============================================================================
+*  vco_stage.sp : differential delay cell, symmetric loads
+* ============================================================================
 .subckt vco_stage inp inn outp outn vbp vbn vdd vss
-* tail: 2x minimum L for flicker and output resistance; VDS about 0.2 V at 0.665 V
+* tail
 Ntail  tail  vbn  vss  vss  nmos_lvt  nfin=96  l=42n  asej=8.813e-14  adej=8.813e-14  psej=2.66e-06  pdej=2.66e-06  $ 12x the bias diode (8 fins), 0.6 mA
-* pair: slvt so that VGS fits above the tail at 0.665 V; L = 2x min (flicker)
+* input pair, slvt for headroom at 0.665 V
 Nin1  outn  inp  tail  vss  nmos_slvt  nfin=32  l=42n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07  pdej=9.32e-07  $ full tail current at VGS about 0.45 V
 Nin2  outp  inn  tail  vss  nmos_slvt  nfin=32  l=42n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07  pdej=9.32e-07  $ matched to Nin1
-* symmetric loads: diode and biased PMOS of equal size, half the tail each at the low level
+* symmetric loads
 Nd1  outn  outn  vdd  vdd  pmos_slvt  nfin=40  l=42n  asej=3.672e-14  adej=3.672e-14  psej=1.148e-06  pdej=1.148e-06  $ diode half of the load: swing 0.33 V at tt (0.21-0.37 V over corners)
 Nb1  outn  vbp   vdd  vdd  pmos_slvt  nfin=40  l=42n  asej=3.672e-14  adej=3.672e-14  psej=1.148e-06  pdej=1.148e-06  $ biased half, equal to the diode (symmetric I-V)
 Nd2  outp  outp  vdd  vdd  pmos_slvt  nfin=40  l=42n  asej=3.672e-14  adej=3.672e-14  psej=1.148e-06  pdej=1.148e-06  $ as Nd1

@@ -150,8 +150,6 @@ def rewrite(text):
             where[lineno - 1] = len(devices)
             devices.append(parse_device(line, lineno))
             block[-1]["devices"].append(devices[-1])
-    if not devices:
-        return text if text.endswith("\n") or not text else text + "\n"
     for sub in block:
         shared = shared_nets(sub["devices"], sub["ports"])
         for device in sub["devices"]:
