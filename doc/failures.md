@@ -31,6 +31,9 @@ newest last within each block. A figure names the run that showed it.
 3. **vpreset first sizing** (1.4 kΩ divider, 16/8-fin switches, 24-fin gate) held 0.52·VDD with 1.28 kΩ source resistance: ASAP7 pass devices are 7–14 kΩ a fin near 0.3 V. Fix: 48/48-fin switches, a 64-fin slvt gate, a 750 Ω divider (0.7 mA during hold only).
 4. **vmon with lvt long-gate mirror loads:** the input pairs ran near triode (65 mV of Vds at 0.8·VDD); lo drifted to 0.174·VDD at ss_hot 125 °C, hi was only 3.5σ from the window at tt, and ngspice aborted at the switching instant when en was driven through a resistor. Fix: slvt loads and second stages, pull-downs in place of NOR gating.
 
+5. **Five-bit trim on one shared switch each side.** With the 16-unit trim4 legs added and the UP and DN switches widened to 24 fins, code 31 gave 81 µA, not 99 µA, at tt (−18%, development deck). Cause: the shared switch's drop grows with the code while the input diode's copy of it carries a fixed current, and at moderate inversion 9 mV of source difference costs about 17% of the current. Fix: every leg has its own switch, one fin a unit, and the diode's and the replica's copies use the same one fin a unit, so the ratio holds at every code (3.6–4.6% from mid-window across the window at codes 0, 8 and 31, every corner). The PFD now drives 39 fins on dn and upb.
+6. **Pump DC operating point at ff_cold, code 0, DN only,** converged only with `rshunt=1e10 gmin=1e-10` in the development deck, as in the vco bench (numerical).
+
 ## 4. Closing the loop (netlist/liftring.sp, benches/measure.py)
 
 The loop was closed on behavioural blocks first (a B-source phase-integrator ring, a phase divider, a behavioural PFD and pump: locked at tt, 0.4 ns lead settled to ±10 ps in about 190 ns), then each block was swapped for its transistors.
