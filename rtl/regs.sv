@@ -54,6 +54,15 @@ module regs (
 
   logic [4:0] ratio;
   logic       error_flag;
+  logic       write_band_override, write_trim_override;
+  logic [3:0] write_band;
+  logic [4:0] write_trim, write_ratio;
+
+  assign write_band_override = pwdata[1];
+  assign write_trim_override = pwdata[2];
+  assign write_band          = pwdata[3:0];
+  assign write_trim          = pwdata[4:0];
+  assign write_ratio         = pwdata[4:0];
 
   logic       write, read;
   logic       n_valid, write_ok;
@@ -94,13 +103,13 @@ module regs (
     new_band_value    = band_value;
     new_trim_value    = trim_value;
     if (write && paddr == ADDR_CTRL) begin
-      new_band_override = pwdata[1];
-      new_trim_override = pwdata[2];
+      new_band_override = write_band_override;
+      new_trim_override = write_trim_override;
     end
-    if (write && paddr == ADDR_BAND_OVR) new_band_value = pwdata[3:0];
-    if (write && paddr == ADDR_TRIM_OVR) new_trim_value = pwdata[4:0];
+    if (write && paddr == ADDR_BAND_OVR) new_band_value = write_band;
+    if (write && paddr == ADDR_TRIM_OVR) new_trim_value = write_trim;
 
-    changes_loop = (write && paddr == ADDR_N && n_valid && pwdata[4:0] != ratio)
+    changes_loop = (write && paddr == ADDR_N && n_valid && write_ratio != ratio)
                 || new_band_override != band_override
                 || new_trim_override != trim_override
                 || (new_band_override && new_band_value != band_value)
@@ -126,7 +135,7 @@ module regs (
       trim_value    <= new_trim_value;
 
       if (write && paddr == ADDR_N && n_valid)
-        ratio <= pwdata[4:0];
+        ratio <= write_ratio;
       if (write && paddr == ADDR_CTRL)
         auto_recal <= pwdata[0];
 
