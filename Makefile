@@ -29,6 +29,11 @@ loop: sim
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(CORNER)
 
+# The control logic's bench: Verilator cases around the model, Icarus reset test
+.PHONY: logic
+logic: build
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
 # What CI runs: the pending list, then the whole sign-off, whose verdict is the last line
 # printed; the exit code is signoff's.
 # Tests of the project's own measuring functions (tests/test_*.py), before the sign-off

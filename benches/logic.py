@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+# ============================================================================
+#  logic.py : logic bench, Verilator cases and Icarus reset test
+# ============================================================================
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+MODEL = [str(ROOT / "model" / "liftring_model.sv"), str(ROOT / "model" / "liftring_pll.sv")]
+TB_LOOP = str(ROOT / "benches" / "logic" / "tb_logic.sv")
+TB_RESET = str(ROOT / "benches" / "logic" / "tb_reset.sv")
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+VERDICT = re.compile(r"^verdict (\S+) (pass|FAIL)\b")
+FIGURE = re.compile(r"^(\w+) = (-?\d+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Log parsing
+# ---------------------------------------------------------------------------
+def parse_cases(text, end_marker):
+    """Verdicts of one run, in order: [(name, passed)]. A run that did not reach its end
+    marker, or a verdict line that does not read, raises."""
+    cases = []
+    for line in text.splitlines():
+        if line.startswith("verdict"):
+            match = VERDICT.match(line)
+            if not match:
+                raise BenchError(f"unreadable verdict line: {line!r}")
+            cases.append((match.group(1), match.group(2) == "pass"))
+    if end_marker not in text.splitlines():
+        raise BenchError(f"run ended before '{end_marker}'")
+    return cases
+
+
+def parse_figure(text, name):
+    """The one integer printed as 'name = N'; none, or two, raises."""
+    values = [int(m.group(2)) for m in map(FIGURE.match, text.splitlines())
+              if m and m.group(1) == name]
+    if len(values) != 1:
+        raise BenchError(f"expected one '{name} = N' line, found {len(values)}")
+    return values[0]
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+def run(command, log, cwd):
+    result = subprocess.run(command, cwd=cwd, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    Path(log).write_text(result.stdout)
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.splitlines()[-15:])
+        raise BenchError(f"{' '.join(command[:2])} exited {result.returncode} (log {log}):\n{tail}")
+    return result.stdout
+
+
+def rtl_checks(work):
+    """Lint of the RTL with every warning, and Yosys synthesis with no latch."""
+    cases = []
+    lint = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "liftring_ctrl"]
+                          + RTL, cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True)
+    (work / "lint.log").write_text(lint.stdout)
+    cases.append(("rtl_lint", lint.returncode == 0 and "%Warning" not in lint.stdout))
+
+    script = f"read_slang {' '.join(RTL)}; synth -top liftring_ctrl; select -assert-none t:$*latch*"
+    synth = subprocess.run(["yosys", "-q", "-l", "synth.log", "-p", script], cwd=work,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = (work / "synth.log").read_text() if (work / "synth.log").exists() else ""
+    # ABC's note that a mapped piece is combinational is the one warning expected
+    warnings = [line for line in log.splitlines()
+                if "warning:" in line.lower() and "network is combinational" not in line]
+    cases.append(("rtl_synth_no_latch", synth.returncode == 0 and not warnings))
+    return cases
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    cases = []
+
+    # RTL lint and synthesis
+    for name, passed in rtl_checks(work):
+        print(f"verdict {name} {'pass' if passed else 'FAIL'}")
+        cases.append((name, passed))
+
+    # Verilator cases around the model
+    run(["verilator", "--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
+         "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "tb_logic",
+         "-Mdir", str(work / "obj")] + RTL + MODEL + [TB_LOOP],
+        work / "build.log", ROOT)
+    binary = str(work / "obj" / "Vtb_logic")
+    groups = [(corner, "cold") for corner in CORNERS] + [("tt", "special")]
+    for corner, group in groups:
+        params = ROOT / "tests" / "cases" / f"model_{corner}.params"
+        if not params.exists():
+            raise BenchError(f"missing parameter set {params}")
+        log = work / f"{group}_{corner}.log"
+        text = run([binary, f"+model_params={params}", f"+corner={corner}", f"+group={group}"],
+                   log, ROOT)
+        print(f"# {group} cases at the {corner} parameters ({log.name})")
+        for line in text.splitlines():
+            if line.startswith(("case ", "verdict ", "  ")):
+                print(line)
+        cases += parse_cases(text, "end of bench")
+
+    # Icarus reset test, four-state
+    run(["iverilog", "-g2012", "-o", str(work / "reset.vvp")] + RTL + [TB_RESET],
+        work / "reset_build.log", ROOT)
+    text = run(["vvp", "-n", str(work / "reset.vvp")], work / "reset.log", ROOT)
+    if "end of reset test" not in text.splitlines():
+        raise BenchError("reset test ended early")
+    unknown = parse_figure(text, "unknown_outputs")
+
+    missed = [name for name, passed in cases if not passed]
+    for name in missed:
+        print(f"# missed: {name}")
+    print(f"failures = {len(missed)}")
+    print(f"cases = {len(cases)}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,153 @@
+# liftring control logic and registers
+
+The control logic (rtl/, top liftring_ctrl) runs on the 250 MHz reference. It starts the
+loop, picks the band, sets the pump trim from the gain it measures, watches lock and the
+control window, and holds the registers. Only fb's edge counters run in the fb domain.
+
+## 1. Ports
+
+The logic's ports are listed below. The analog controls are driven from flops.
+
+| port | dir | width | function |
+|---|---|---|---|
+| ref_clk | in | 1 | 250 MHz reference, the clock of every register |
+| rst_n | in | 1 | reset, asserted low, asynchronous; released on ref_clk through two flops |
+| fb_clk | in | 1 | divided VCO clock, counted on both edges |
+| vmon_lo, vmon_hi | in | 1, 1 | window monitor: vctrl below 0.2 VDD, above 0.8 VDD (asynchronous) |
+| psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 4, 8 | APB requester side |
+| prdata, pready, pslverr | out | 8, 1, 1 | APB completer side, no wait states |
+| band | out | 4 | capacitor bank code, 0 slowest |
+| trim | out | 5 | pump current (8 + trim)/16 of the nominal copy |
+| m_sel | out | 2 | counter ratio M = 7 + m_sel, N = 2M |
+| hold, hsel | out | 1, 1 | preset: hold = 1 holds vctrl at 0.40 VDD (hsel = 0) or 0.70 VDD (hsel = 1) |
+| pump_en | out | 1 | charge pump enable |
+| lock | out | 1 | lock detector state |
+| lol_irq | out | 1 | loss-of-lock flag, cleared by writing 1 to STATUS bit 1 |
+| cal_done, cal_fail | out | 1, 1 | calibration finished and loop closed; calibration failed |
+
+## 2. Register map
+
+Every register is eight bits wide. Addresses 0xA to 0xF read as zero.
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x0 | N | RW | 16 | [4:0] divide ratio: 14, 16, 18 or 20 |
+| 0x1 | CTRL | RW | 0x00 | [0] auto_recal, [1] band_override, [2] trim_override |
+| 0x2 | BAND_OVR | RW | 8 | [3:0] band used while band_override = 1 |
+| 0x3 | TRIM_OVR | RW | 8 | [4:0] trim used while trim_override = 1 |
+| 0x4 | STATUS | R, W1C | 0x00 | [0] lock, [1] lol (W1C), [2] cal_done, [3] cal_fail, [4] error (W1C), [5] busy |
+| 0x5 | BAND | RO | 8 | [3:0] band in use |
+| 0x6 | TRIM | RO | 8 | [4:0] trim in use |
+| 0x7 | GAIN | RO | 0 | [5:0] 8 + trim given by the gain rule, before clamping to 0..31; 0 after a failed measurement |
+| 0x8 | COUNT_LO | RO | 0 | fb rising edges in the 128-cycle window at 0.40 VDD |
+| 0x9 | COUNT_HI | RO | 0 | fb rising edges in the 128-cycle window at 0.70 VDD |
+
+A write of any other value to N, or a write to a read-only or unused address, is
+rejected. The register keeps its value, pslverr is asserted in the access phase and
+STATUS.error is set. STATUS.lol and STATUS.error are sticky, and a new event in the same
+cycle wins over the clear.
+
+A new calibration is started only by a write that changes what the loop runs with: an
+accepted write of a different N, a change of either override enable, or a new value for an
+override that is enabled. A rejected write, or a write of the value already held, changes
+nothing. With auto_recal = 1, a loss of lock also starts a new calibration.
+
+## 3. Calibration sequence
+
+The sequence below runs from the release of reset and after every request for a new
+calibration. Cycles are reference periods of 4 ns.
+
+| step | hold | hsel | pump_en | cycles | what is done |
+|---|---|---|---|---|---|
+| reset release | 1 | 0 | 0 | 2 | reset synchroniser |
+| bias settle | 1 | 0 | 0 | 32 | ring and pump bias start (1.3–4.3 ns and 20–25 ns measured); band 8 |
+| band search | 1 | 0 | 0 | 4 × 38 | per bit: trial code, 6 cycles settle (4 plus the sampler's 2), fb edges counted over 32 cycles |
+| gain, low | 1 | 0 | 0 | 6 + 128 | picked band at 0.40 VDD |
+| gain, high | 1 | 1 | 0 | 18 + 128 | 16 cycles for the preset's step, then the same count at 0.70 VDD |
+| trim | 1 | 0 | 0 | 9 | check and division |
+| closed | 0 | 0 | 1 | to lock | lock after 128 clean cycles |
+
+The loop is closed about 480 cycles (1.92 µs) after the release of reset.
+
+The band search keeps a bit while the count stays below 64, which is twice the window
+because both fb edges are counted. One count is 1.6% of the frequency, against a smallest
+band step of 3.7%. Code 0 is never counted in the search, so a correct band 0 is never
+failed.
+
+While the loop is closed, vmon is synchronised to ref and acted on only after 32
+consecutive cycles at one window end. In a middle band the band then moves one code toward
+that end (down for vmon_lo), the gain is measured again and the loop is closed again. A
+normal acquisition pulse past a window end is shorter and moves nothing.
+
+Calibration fails (cal_fail = 1, hold = 1, pump_en = 0, no lock) in these cases:
+- band 0 with vmon_lo, or band 15 with vmon_hi, held for 32 cycles;
+- a second gain count not above the first (fb stopped, or a preset that does not move);
+- no lock within 2048 cycles (8.2 µs) of the start of the calibration or of a loss of lock.
+
+The logic stays there until a new calibration is requested or reset is asserted.
+
+## 4. Pump trim from the measured gain
+
+The loop's unity-gain frequency follows from the loop equation with the pump copying the
+ring's tail current:
+
+    f_c = ((8 + trim)/16) · x_0 · e · (R/R_VI) · b/(b + 1) · f_ref/2π
+
+The constants are listed below. Every one is a ratio of like parts, so process, supply and
+the spread of R and C cancel, and only e = d ln f / d ln I is left to move.
+
+| symbol | value | source |
+|---|---|---|
+| x_0 | 2 | pump copy of the tail current at trim 8 (itail_cp = 2 I) |
+| R/R_VI | 7.3 kΩ / 29.5 kΩ = 0.247 | filter resistor over the V-to-I resistor |
+| b | 35 | C1/C2 |
+| f_ref/2π | 39.8 MHz | |
+
+This gives f_c = 1.197 · (8 + trim) · e MHz, so 10 MHz needs (8 + trim) · e = 8.36.
+
+The gain e is measured in the picked band with the preset at its two levels. The V-to-I
+gives I in proportion to vctrl + a · VDD, with a = 0.5 · R_VI/R_0 = 0.343, so the levels 0.40
+and 0.70 VDD give the current ratio (0.70 + a)/(0.40 + a) = 1.404 at every corner, and
+
+    e = ln(c_hi/c_lo) / ln 1.404
+
+With ln x ≈ 2(x − 1)/(x + 1), which reads under 0.6% low for e up to 0.8, the rule is
+
+    8 + trim = 8.36 · ln 1.404 / ln(c_hi/c_lo) = 1.418 · (L_hi + L_lo)/(L_hi − L_lo)
+
+It is evaluated as 363/256 · (L_hi + L_lo)/(L_hi − L_lo) by a restoring divider, rounded
+to the nearest code and clamped to 0..31. Over e = 0.26 (ss_hot, 125 °C) to 0.64
+(ff_cold, −40 °C) the trim runs from 24 down to 5.
+
+Each L is a triangular-weighted count of both fb edges. The running edge count is
+subtracted over the first 64 cycles of a 128-cycle window and added over the second 64,
+which averages 64 overlapping windows of 64 cycles. A single window's quantisation of one
+edge is 7% of e at e = 0.26. The weighted count brings the error of the rule, trim
+rounding included, to at most 3.6% of f_c for e from 0.26 to 0.64 against the testbench's
+exact stimulus (logic bench, case trim_rule). The worst cases are fb within 0.5% of ref,
+where the overlapping windows no longer average.
+
+With trim_override = 1 the measured trim is replaced by TRIM_OVR. The measurement still
+runs and GAIN, COUNT_LO and COUNT_HI still report it.
+
+## 5. Lock and loss of lock
+
+The lock detector is off while hold = 1, and so after any new calibration. Once the loop
+is closed it acquires. Lock is asserted after 128 consecutive cycles with exactly one fb
+rising edge each and neither vmon flag set. From lock, one cycle with any other count, or
+vctrl at a window end for 32 cycles, clears lock and gives a one-cycle loss-of-lock event.
+The event sets STATUS.lol (lol_irq) and, with auto_recal, starts a new calibration. A
+loss of lock is never reported from acquisition, so the frequency error left when the
+preset is released at a cold start raises no flag.
+
+fb is counted by two three-bit Gray counters in the fb domain (rising and falling edges)
+with an asynchronous reset. Each is sampled on ref's falling edge through two flops, and
+the counts are differences of successive samples, so a stopped fb reads 0. In lock the fb
+edges sit near ref's rising edge, half a period from the sampling edge.
+
+## 6. Reset state
+
+Every output is defined from the assertion of reset: band 8, trim 8, m_sel 1 (N = 16),
+hold 1, hsel 0, pump_en 0, lock 0, lol_irq 0, cal_done 0, cal_fail 0, prdata 0,
+pready 1, pslverr 0. The preset is therefore applied from reset, before the bias settle
+starts.
