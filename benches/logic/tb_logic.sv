@@ -1,0 +1,682 @@
+// ============================================================================
+//  tb_logic.sv : control logic in the loop around the model
+// ============================================================================
+`timescale 1ps/1fs
+
+`ifndef PLL_CTRL
+ `define PLL_CTRL dut.u_ctrl
+`endif
+`ifndef PLL_MODEL
+ `define PLL_MODEL dut.u_model
+`endif
+
+module tb_logic;
+
+  localparam real T_REF     = 4000.0;    // ps
+  localparam real LOCK_MAX  = 3.0e6;     // ps from the release of reset
+  localparam real RULE      = 8.36;      // (8 + trim) e for 10 MHz
+  localparam real I_RATIO   = 1.4038;    // preset levels' current ratio
+  localparam real RULE_TOL  = 0.06;      // f_c error allowed to the trim
+
+  // ---------------------------------------------------------------------------
+  // Device
+  // ---------------------------------------------------------------------------
+  logic       ref_clk = 1'b0;
+  logic       rst_n;
+  logic       psel    = 1'b0;
+  logic       penable = 1'b0;
+  logic       pwrite  = 1'b0;
+  logic [3:0] paddr   = '0;
+  logic [7:0] pwdata  = '0;
+  logic [7:0] prdata;
+  logic       pready, pslverr;
+  logic       lock, lol_irq, cal_done, cal_fail;
+
+  liftring_pll dut (.*);
+
+  always #(T_REF / 2.0) ref_clk = ~ref_clk;
+
+  string corner = "tt";
+  string group  = "cold";
+
+  // ---------------------------------------------------------------------------
+  // fb stimulus, forced on the logic's fb input when a case asks for it
+  // ---------------------------------------------------------------------------
+  // Modes: FOLLOW runs at ratio_lo or ratio_hi times f_ref by hsel, BANDS at
+  // band_ratio of the band driven, ALIGNED copies ref delayed by fb_delay with
+  // alternate edges moved by +-jitter, STOPPED holds fb low.
+  typedef enum int {FOLLOW, BANDS, ALIGNED, STOPPED} stim_t;
+
+  stim_t stim_mode  = STOPPED;
+  real   ratio_lo   = 1.0;
+  real   ratio_hi   = 1.0;
+  real   band_ratio [16];
+  real   fb_delay   = 300.0;
+  real   jitter     = 0.0;
+  int    skip_next  = 0;
+  int    aligned_n  = 0;
+  int    gap_a      = -1;
+  int    gap_b      = -1;
+  logic  stim_fb    = 1'b0;
+
+  initial begin : stimulus
+    real period;
+    bit  flip;
+    flip = 0;
+    forever begin
+      case (stim_mode)
+        STOPPED: begin
+          stim_fb = 1'b0;
+          @(posedge ref_clk);
+        end
+        ALIGNED: begin
+          @(posedge ref_clk);
+          flip = !flip;
+          aligned_n++;
+          if (skip_next > 0 || aligned_n == gap_a || aligned_n == gap_b) begin
+            if (skip_next > 0) skip_next--;
+          end else begin
+            #(fb_delay + (flip ? jitter : -jitter)) stim_fb = 1'b1;
+            #(T_REF * 0.45) stim_fb = 1'b0;
+          end
+        end
+        default: begin
+          period = T_REF / (stim_mode == BANDS ? band_ratio[`PLL_CTRL.band]
+                                               : (`PLL_CTRL.hsel ? ratio_hi : ratio_lo));
+          stim_fb = 1'b1;
+          #(period * 0.45);
+          stim_fb = 1'b0;
+          #(period * 0.55);
+        end
+      endcase
+    end
+  end
+
+  task automatic force_fb(input stim_t mode);
+    stim_mode = mode;
+    force `PLL_CTRL.fb_clk = stim_fb;
+  endtask
+
+  task automatic release_fb();
+    release `PLL_CTRL.fb_clk;
+    stim_mode = STOPPED;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // APB
+  // ---------------------------------------------------------------------------
+  logic last_err;
+
+  task automatic apb_write(input logic [3:0] addr, input logic [7:0] data);
+    @(negedge ref_clk);
+    psel = 1; pwrite = 1; paddr = addr; pwdata = data; penable = 0;
+    @(negedge ref_clk);
+    penable = 1;
+    @(posedge ref_clk);
+    last_err = pslverr;
+    @(negedge ref_clk);
+    psel = 0; penable = 0; pwrite = 0;
+  endtask
+
+  task automatic apb_read(input logic [3:0] addr, output logic [7:0] data);
+    @(negedge ref_clk);
+    psel = 1; pwrite = 0; paddr = addr; penable = 0;
+    @(negedge ref_clk);
+    penable = 1;
+    @(posedge ref_clk);
+    data = prdata;
+    @(negedge ref_clk);
+    psel = 0; penable = 0;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Verdicts
+  // ---------------------------------------------------------------------------
+  int    failures = 0;
+  int    cases    = 0;
+  int    case_errors;
+  int    monitor_errors = 0;
+  int    monitor_start;
+  int    asserts_start;
+  string case_name;
+
+  task automatic begin_case(input string name);
+    case_name     = name;
+    case_errors   = 0;
+    monitor_start = monitor_errors;
+    asserts_start = `PLL_MODEL.assert_failures;
+    $display("case %s", name);
+  endtask
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      case_errors++;
+      $display("  miss: %s", what);
+    end
+  endtask
+
+  task automatic note(input string what);
+    $display("  %s", what);
+  endtask
+
+  task automatic end_case();
+    check(monitor_errors == monitor_start,
+          $sformatf("%0d lock-rule mismatches", monitor_errors - monitor_start));
+    check(`PLL_MODEL.assert_failures == asserts_start,
+          $sformatf("%0d model assertions failed", `PLL_MODEL.assert_failures - asserts_start));
+    cases++;
+    if (case_errors == 0) begin
+      $display("verdict %s pass", case_name);
+    end else begin
+      failures++;
+      $display("verdict %s FAIL (%0d)", case_name, case_errors);
+    end
+    release_fb();
+    release `PLL_CTRL.vmon_lo;
+    release `PLL_CTRL.vmon_hi;
+  endtask
+
+  function automatic real magnitude(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Lock-rule monitor
+  // ---------------------------------------------------------------------------
+  // Sampled between edges, so the values are those the next rising edge sees:
+  // lock after 128 consecutive cycles of one fb edge inside the window, loss
+  // of lock from lock only.
+  bit expect_lock = 0;
+  bit expect_lol  = 0;
+  int clean_run   = 0;
+
+  always @(negedge ref_clk) if (rst_n === 1'b1) begin
+    bit clean, enabled, pinned;
+
+    if (`PLL_CTRL.lock !== expect_lock || `PLL_CTRL.u_lockdet.lol !== expect_lol) begin
+      monitor_errors++;
+      if (monitor_errors < 20)
+        $display("  monitor: lock %b lol %b, expected %b %b at %0.1f ns", `PLL_CTRL.lock,
+                 `PLL_CTRL.u_lockdet.lol, expect_lock, expect_lol, $realtime / 1000.0);
+      expect_lock = `PLL_CTRL.lock;
+    end
+    if (cal_fail && lock) monitor_errors++;
+
+    enabled    = `PLL_CTRL.u_lockdet.enable;
+    clean      = `PLL_CTRL.rises == 3'd1 && !`PLL_CTRL.u_lockdet.lo_now && !`PLL_CTRL.u_lockdet.hi_now;
+    pinned     = `PLL_CTRL.u_lockdet.pinned_lo || `PLL_CTRL.u_lockdet.pinned_hi;
+    expect_lol = 0;
+    if (!enabled) begin
+      expect_lock = 0;
+      clean_run   = 0;
+    end else if (!expect_lock) begin
+      clean_run = clean ? clean_run + 1 : 0;
+      if (clean_run == 128) expect_lock = 1;
+    end else if (`PLL_CTRL.rises != 3'd1 || pinned) begin
+      expect_lock = 0;
+      expect_lol  = 1;
+      clean_run   = 0;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Frequency seen by the model during the gain counts
+  // ---------------------------------------------------------------------------
+  real f_lo_sum, f_hi_sum;
+  int  f_lo_n,   f_hi_n;
+
+  always @(posedge ref_clk) begin
+    if (`PLL_CTRL.u_trim.state == `PLL_CTRL.u_trim.COUNT_L) begin
+      f_lo_sum += `PLL_MODEL.f_vco;
+      f_lo_n++;
+    end
+    if (`PLL_CTRL.u_trim.state == `PLL_CTRL.u_trim.COUNT_H) begin
+      f_hi_sum += `PLL_MODEL.f_vco;
+      f_hi_n++;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Helpers
+  // ---------------------------------------------------------------------------
+  real t_release;
+
+  // The level of an asynchronous reset acts only through its edge in
+  // simulation, and fb does not run before the release: start from X.
+  task automatic restart();
+    rst_n = 1'bx;
+    psel = 0; penable = 0; pwrite = 0;
+    #(1.0) rst_n = 1'b0;
+    repeat (4) @(posedge ref_clk);
+    #(1234.0);
+    f_lo_sum = 0.0; f_hi_sum = 0.0; f_lo_n = 0; f_hi_n = 0;
+    expect_lock = 0; expect_lol = 0; clean_run = 0;
+    rst_n     = 1'b1;
+    t_release = $realtime;
+  endtask
+
+  task automatic cycles(input int n);
+    repeat (n) @(posedge ref_clk);
+  endtask
+
+  // wait for lock or a failure, at most limit cycles; the cycles waited
+  task automatic wait_lock(input int limit, output int waited);
+    waited = 0;
+    while (!lock && !cal_fail && waited < limit) begin
+      @(posedge ref_clk);
+      waited++;
+    end
+  endtask
+
+  // mean fb period over n periods, in ref periods
+  task automatic fb_period(input int n, output real ratio);
+    real t0;
+    @(posedge `PLL_CTRL.fb_clk);
+    t0 = $realtime;
+    repeat (n) @(posedge `PLL_CTRL.fb_clk);
+    ratio = ($realtime - t0) / n / T_REF;
+  endtask
+
+  // cold start at N; lock time in us, or -1
+  task automatic cold_start(input int n, output real lock_us);
+    int waited;
+    restart();
+    if (n != 16) apb_write(4'h0, 8'(n));
+    wait_lock(int'(2.0 * LOCK_MAX / T_REF), waited);
+    lock_us = lock ? ($realtime - t_release) / 1.0e6 : -1.0;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Cold starts at every N with the trim the rule computes (RL-5)
+  // ---------------------------------------------------------------------------
+  task automatic case_cold(input int n);
+    real lock_us, pe_ps, period, e, fc;
+    logic [7:0] status;
+
+    begin_case($sformatf("cold_start_n%0d_%s", n, corner));
+    cold_start(n, lock_us);
+    pe_ps = `PLL_MODEL.pe * 1.0e12;
+    check(lock, "no lock");
+    check(!cal_fail, "cal_fail");
+    check(lock_us > 0.0 && lock_us <= LOCK_MAX / 1.0e6, $sformatf("lock at %0.3f us", lock_us));
+    check(magnitude(pe_ps) <= 100.0, $sformatf("phase error %0.1f ps at lock", pe_ps));
+    if (lock) begin
+      fb_period(64, period);
+      check(magnitude(period - 1.0) <= 1.0e-3, $sformatf("fb period %0.5f of ref", period));
+      cycles(250);
+      check(lock && !lol_irq, "lock not held for 1 us, or lol");
+    end
+    check(`PLL_CTRL.m_sel == 2'(n / 2 - 7), "m_sel");
+
+    // RL-5: trim against the model's own gain between the preset levels
+    e  = (f_lo_n > 0 && f_hi_n > 0) ? $ln((f_hi_sum / f_hi_n) / (f_lo_sum / f_lo_n)) / $ln(I_RATIO) : 0.0;
+    fc = (8.0 + real'(`PLL_CTRL.trim)) * e / RULE;
+    if (RULE / e - 8.0 >= 0.0 && RULE / e - 8.0 <= 31.0)
+      check(magnitude(fc - 1.0) <= RULE_TOL,
+            $sformatf("trim %0d for e %0.3f: f_c x%0.3f of the rule's", `PLL_CTRL.trim, e, fc));
+    apb_read(4'h4, status);
+    note($sformatf("N %0d band %0d trim %0d e %0.3f f_c x%0.3f lock %0.3f us pe %0.1f ps status %02x",
+                   n, `PLL_CTRL.band, `PLL_CTRL.trim, e, fc, lock_us, pe_ps, status));
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Cases at tt
+  // ---------------------------------------------------------------------------
+  task automatic lock_at_16(output bit ok);
+    real lock_us;
+    cold_start(16, lock_us);
+    ok = lock && !cal_fail;
+    check(ok, "no lock to start from");
+  endtask
+
+  // calibrate on stimulus, then hand fb over to a copy of ref
+  task automatic stimulus_close();
+    ratio_lo = 0.95;
+    ratio_hi = 0.95 * $pow(I_RATIO, 0.46);
+    force_fb(FOLLOW);
+    restart();
+    while (`PLL_CTRL.hold && !cal_fail) @(posedge ref_clk);
+    fb_delay = 60.0; jitter = 0.0;
+    aligned_n = 0;
+    stim_mode = ALIGNED;
+  endtask
+
+  // DR-5: a loop 0.5% short of its target slips once in 200 cycles
+  task automatic case_slip();
+    bit ok;
+    int waited, relocks;
+    begin_case("slow_slip");
+    lock_at_16(ok);
+    ratio_lo = 1.0 - 1.0 / 200.0;
+    ratio_hi = ratio_lo;
+    force_fb(FOLLOW);
+    waited = 0;
+    while (!lol_irq && waited < 400) begin @(posedge ref_clk); waited++; end
+    check(lol_irq, "no loss of lock within 400 cycles");
+    relocks = 0;
+    for (int k = 0; k < 2200 && !cal_fail; k++) begin
+      @(posedge ref_clk);
+      if (lock) relocks++;
+    end
+    check(relocks == 0, $sformatf("lock held %0d cycles on a slipping loop", relocks));
+    check(cal_fail, "no time-out into cal_fail");
+    end_case();
+  endtask
+
+  // DR-5: control pinned at the window top in a middle band
+  task automatic case_pinned();
+    bit ok;
+    int waited;
+    logic [3:0] band_before;
+    begin_case("pinned_control");
+    lock_at_16(ok);
+    band_before = `PLL_CTRL.band;
+    force `PLL_CTRL.vmon_hi = 1'b1;
+    waited = 0;
+    while (!`PLL_CTRL.hold && waited < 100) begin @(posedge ref_clk); waited++; end
+    check(`PLL_CTRL.hold, "no reaction to a pinned control");
+    check(waited >= 32 && waited <= 40, $sformatf("band moved after %0d cycles", waited));
+    check(lol_irq, "no loss of lock");
+    release `PLL_CTRL.vmon_hi;
+    cycles(2);
+    check(`PLL_CTRL.band == band_before + 1, $sformatf("band %0d after %0d", `PLL_CTRL.band, band_before));
+    wait_lock(1500, waited);
+    check(lock && !cal_fail, "no lock in the next band");
+    note($sformatf("band %0d to %0d, relock after %0.2f us", band_before, `PLL_CTRL.band, waited * T_REF / 1.0e6));
+    end_case();
+  endtask
+
+  // second review, case 2: an acquisition pulse past a window end
+  task automatic case_acquisition_pulse();
+    real lock_us;
+    int waited;
+    logic [3:0] band_closed;
+    begin_case("acquisition_pulse");
+    restart();
+    while (`PLL_CTRL.hold && !cal_fail) @(posedge ref_clk);
+    band_closed = `PLL_CTRL.band;
+    force `PLL_CTRL.vmon_lo = 1'b1;
+    cycles(31);
+    release `PLL_CTRL.vmon_lo;
+    cycles(20);
+    force `PLL_CTRL.vmon_hi = 1'b1;
+    cycles(31);
+    release `PLL_CTRL.vmon_hi;
+    wait_lock(1500, waited);
+    check(lock && !cal_fail, "no lock");
+    check(`PLL_CTRL.band == band_closed, "band moved on a 31-cycle pulse");
+    check(!lol_irq, "lol");
+    end_case();
+  endtask
+
+  // DR-6: a new N with auto-recalibration, then two losses after recovery
+  task automatic case_n_change();
+    bit ok;
+    int waited;
+    real period;
+    logic [7:0] status;
+    begin_case("n_change_auto_recal");
+    lock_at_16(ok);
+    apb_write(4'h1, 8'h01);
+    apb_write(4'h0, 8'd20);
+    cycles(3);
+    check(`PLL_CTRL.hold && !lock, "no recalibration after N = 20");
+    wait_lock(1000, waited);
+    check(lock && !lol_irq, "no relock at N = 20, or lol raised by the write");
+    if (lock) begin
+      fb_period(64, period);
+      check(magnitude(period - 1.0) <= 1.0e-3, $sformatf("fb period %0.5f of ref", period));
+      check(magnitude(`PLL_MODEL.f_vco / 5.0e9 - 1.0) <= 1.0e-3,
+            $sformatf("f_vco %0.4f GHz", `PLL_MODEL.f_vco / 1.0e9));
+    end
+
+    for (int loss = 1; loss <= 2; loss++) begin
+      force_fb(STOPPED);
+      cycles(4);
+      release_fb();
+      check(lol_irq, $sformatf("loss %0d: no lol", loss));
+      cycles(2);
+      check(`PLL_CTRL.hold, $sformatf("loss %0d: no recalibration", loss));
+      wait_lock(1000, waited);
+      check(lock, $sformatf("loss %0d: no relock", loss));
+      apb_write(4'h4, 8'h02);
+      apb_read(4'h4, status);
+      check(!status[1] && !lol_irq, $sformatf("loss %0d: lol not cleared", loss));
+    end
+    end_case();
+  endtask
+
+  // DR-7: fb stopped from the start, and in lock
+  task automatic case_fb_stopped();
+    int waited;
+    bit ok;
+    begin_case("fb_stopped");
+    force_fb(STOPPED);
+    restart();
+    wait_lock(1000, waited);
+    check(cal_fail && !lock, "stopped fb: no cal_fail");
+    check(`PLL_CTRL.hold && !`PLL_CTRL.pump_en, "loop not left open");
+    release_fb();
+
+    lock_at_16(ok);
+    force_fb(STOPPED);
+    cycles(6);
+    check(!lock && lol_irq, "fb stopped in lock: lock held");
+    cycles(300);
+    check(!lock, "lock on a stopped fb");
+    end_case();
+  endtask
+
+  // DR-7: fb edges on ref's sampling edge, and on its rising edge in lock
+  task automatic case_sampling_edge();
+    int total, odd;
+    begin_case("fb_on_sampling_edge");
+    stimulus_close();
+    cycles(140);
+    check(lock, "no lock on a copy of ref");
+
+    // in lock: edges near ref's rising edge, jittered, counts stay clean
+    jitter = 40.0;
+    cycles(400);
+    check(lock && !lol_irq, "lock lost with fb near ref's rising edge");
+
+    // on the sampling edge: no edge lost or doubled over a window
+    fb_delay = T_REF / 2.0; jitter = 1.0;
+    cycles(8);
+    total = 0; odd = 0;
+    repeat (256) begin
+      @(negedge ref_clk);
+      total += int'(`PLL_CTRL.rises);
+      if (`PLL_CTRL.rises > 3'd2) odd++;
+    end
+    check(total >= 255 && total <= 257, $sformatf("%0d edges counted in 256 periods", total));
+    check(odd == 0, "a count above two");
+    note($sformatf("%0d edges in 256 periods with fb on the sampling edge", total));
+    end_case();
+  endtask
+
+  // bad writes, then RL-8: rejected and same-value writes while locked
+  task automatic case_writes();
+    bit ok;
+    logic [7:0] value, status;
+    logic [7:0] bad [5] = '{8'd15, 8'd12, 8'd22, 8'd0, 8'd17};
+    int busy_cycles;
+    begin_case("bad_and_same_writes");
+    lock_at_16(ok);
+    busy_cycles = 0;
+    fork
+      repeat (400) begin
+        @(posedge ref_clk);
+        if (`PLL_CTRL.hold || !lock) busy_cycles++;
+      end
+      begin
+        foreach (bad[i]) begin
+          apb_write(4'h0, bad[i]);
+          check(last_err, $sformatf("N = %0d accepted", bad[i]));
+          apb_read(4'h0, value);
+          check(value == 8'd16, $sformatf("N reads %0d after writing %0d", value, bad[i]));
+        end
+        apb_read(4'h4, status);
+        check(status[4], "error bit not set");
+        apb_write(4'h4, 8'h10);
+        apb_read(4'h4, status);
+        check(!status[4], "error bit not cleared");
+        apb_write(4'h5, 8'h03);
+        check(last_err, "write to BAND accepted");
+        apb_write(4'h4, 8'h10);
+        apb_write(4'h0, 8'd16);
+        check(!last_err, "same N rejected");
+        apb_write(4'h2, 8'd8);
+        apb_write(4'h1, 8'h00);
+      end
+    join
+    check(busy_cycles == 0, $sformatf("loop disturbed for %0d cycles", busy_cycles));
+    check(`PLL_CTRL.m_sel == 2'd1 && !lol_irq, "m_sel moved or lol");
+    end_case();
+  endtask
+
+  // lock after exactly 128 clean cycles, never 127: two missing fb edges
+  // 128 periods apart leave 127 clean cycles between them
+  task automatic case_lock_count();
+    int early, waited;
+    begin_case("lock_count_128");
+    gap_a = 200;
+    gap_b = 328;
+    stimulus_close();
+    while (aligned_n < gap_a) @(posedge ref_clk);
+    check(lock, "no lock on a copy of ref");
+    cycles(8);
+    check(!lock, "lock kept over a missing edge");
+    early = 0;
+    while (aligned_n < gap_b + 8) begin
+      @(posedge ref_clk);
+      if (lock) early++;
+    end
+    check(early == 0, $sformatf("lock for %0d cycles after 127 clean cycles", early));
+    waited = 0;
+    while (!lock && waited < 300) begin @(posedge ref_clk); waited++; end
+    check(lock, "no lock after the last missing edge");
+    note($sformatf("lock %0d cycles after the last missing edge", waited + 8));
+    gap_a = -1;
+    gap_b = -1;
+    end_case();
+  endtask
+
+  // overrides: trim by register, band by register
+  task automatic case_overrides();
+    bit ok;
+    int waited;
+    logic [3:0] band_cal;
+    begin_case("overrides");
+    lock_at_16(ok);
+    band_cal = `PLL_CTRL.band;
+    apb_write(4'h3, 8'd20);
+    check(!`PLL_CTRL.hold, "recalibration on a disabled override");
+    apb_write(4'h1, 8'h04);
+    cycles(2);
+    check(`PLL_CTRL.hold, "no recalibration on enabling the trim override");
+    wait_lock(1000, waited);
+    check(lock && `PLL_CTRL.trim == 5'd20, $sformatf("trim %0d, lock %b", `PLL_CTRL.trim, lock));
+    apb_write(4'h2, 8'(band_cal));
+    apb_write(4'h1, 8'h06);
+    cycles(2);
+    check(`PLL_CTRL.hold && `PLL_CTRL.band == band_cal, "band override");
+    wait_lock(1000, waited);
+    check(lock && `PLL_CTRL.band == band_cal, "no lock with the band override");
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Stimulus cases: the counting chain against exact fb
+  // ---------------------------------------------------------------------------
+  // band search with bands 6% apart and the pick 3% below ref
+  task automatic case_band_search();
+    begin_case("band_search_every_code");
+    for (int pick = 0; pick < 16; pick++) begin
+      for (int k = 0; k < 16; k++) band_ratio[k] = 0.97 * $pow(1.06, real'(k - pick));
+      force_fb(BANDS);
+      restart();
+      while (`PLL_CTRL.u_seq.state != `PLL_CTRL.u_seq.GAIN) @(posedge ref_clk);
+      cycles(2);
+      check(`PLL_CTRL.band == 4'(pick), $sformatf("picked %0d, expected %0d", `PLL_CTRL.band, pick));
+    end
+    end_case();
+  endtask
+
+  // the rule against e from 0.22 to 0.64 with fb from 0.9 to 1.0 times ref
+  task automatic case_trim_rule();
+    real es [7] = '{0.22, 0.26, 0.30, 0.35, 0.46, 0.55, 0.64};
+    real rs [8] = '{0.905, 0.93, 0.96, 0.985, 0.995, 0.998, 0.9995, 1.0};
+    real worst, fc;
+    begin_case("trim_rule");
+    worst = 0.0;
+    foreach (es[i]) foreach (rs[j]) begin
+      ratio_lo = rs[j];
+      ratio_hi = rs[j] * $pow(I_RATIO, es[i]);
+      force_fb(FOLLOW);
+      restart();
+      apb_write(4'h1, 8'h02);
+      while (!cal_done && !cal_fail) @(posedge ref_clk);
+      fc = (8.0 + real'(`PLL_CTRL.trim)) * es[i] / RULE;
+      if (magnitude(fc - 1.0) > worst) worst = magnitude(fc - 1.0);
+      check(!cal_fail && magnitude(fc - 1.0) <= RULE_TOL,
+            $sformatf("e %0.2f fb %0.4f: trim %0d, f_c x%0.3f", es[i], rs[j], `PLL_CTRL.trim, fc));
+    end
+    note($sformatf("worst f_c error of the rule %0.1f %%", 100.0 * worst));
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Run
+  // ---------------------------------------------------------------------------
+  string special [11] = '{"slow_slip", "pinned_control", "acquisition_pulse",
+                           "n_change_auto_recal", "fb_stopped", "fb_on_sampling_edge",
+                           "bad_and_same_writes", "lock_count_128", "overrides",
+                           "band_search_every_code", "trim_rule"};
+
+  task automatic run_case(input string name);
+    case (name)
+      "slow_slip":              case_slip();
+      "pinned_control":         case_pinned();
+      "acquisition_pulse":      case_acquisition_pulse();
+      "n_change_auto_recal":    case_n_change();
+      "fb_stopped":             case_fb_stopped();
+      "fb_on_sampling_edge":    case_sampling_edge();
+      "bad_and_same_writes":    case_writes();
+      "lock_count_128":         case_lock_count();
+      "overrides":              case_overrides();
+      "band_search_every_code": case_band_search();
+      "trim_rule":              case_trim_rule();
+      default: begin
+        $display("verdict %s FAIL (no such case)", name);
+        failures++;
+        cases++;
+      end
+    endcase
+  endtask
+
+  initial begin
+    string only;
+    void'($value$plusargs("corner=%s", corner));
+    void'($value$plusargs("group=%s", group));
+    for (int k = 0; k < 16; k++) band_ratio[k] = 1.0;
+
+    if ($value$plusargs("only=%s", only)) begin
+      run_case(only);
+    end else if (group == "cold") begin
+      case_cold(14);
+      case_cold(16);
+      case_cold(18);
+      case_cold(20);
+    end else begin
+      foreach (special[i]) run_case(special[i]);
+    end
+
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $display("end of bench");
+    $finish;
+  end
+
+endmodule
