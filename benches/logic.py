@@ -10,10 +10,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-MODEL = [str(ROOT / "model" / "liftring_model.sv"), str(ROOT / "model" / "liftring_pll.sv")]
+MODEL = [str(ROOT / "model" / name) for name in
+         ("liftring_model.sv", "liftring_check.sv", "liftring_pll.sv")]
 TB_LOOP = str(ROOT / "benches" / "logic" / "tb_logic.sv")
 TB_RESET = str(ROOT / "benches" / "logic" / "tb_reset.sv")
 CORNERS = ("tt", "ss_hot", "ff_cold")
+
+# Every band's frequency scaled so that N = 16 lies above band 15's top (too slow)
+# or below band 0's bottom (too fast): the calibrations that cannot succeed.
+UNREACHABLE = {"too_slow": 0.45, "too_fast": 2.0}
 
 VERDICT = re.compile(r"^verdict (\S+) (pass|FAIL)\b")
 FIGURE = re.compile(r"^(\w+) = (-?\d+)\s*$")
@@ -48,6 +53,20 @@ def parse_figure(text, name):
     if len(values) != 1:
         raise BenchError(f"expected one '{name} = N' line, found {len(values)}")
     return values[0]
+
+
+def scaled_params(text, factor):
+    """A model parameter set with every VCO frequency (vco_f_CODE_K) times factor."""
+    lines, scaled = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and re.fullmatch(r"vco_f_\d+_\d+", fields[0]):
+            line = f"{fields[0]} {float(fields[1]) * factor:.6e}"
+            scaled += 1
+        lines.append(line)
+    if scaled == 0:
+        raise BenchError("no VCO frequencies (vco_f_CODE_K) in the parameter set")
+    return "\n".join(lines) + "\n"
 
 
 # ---------------------------------------------------------------------------
@@ -100,10 +119,15 @@ def main():
         work / "build.log", ROOT)
     binary = str(work / "obj" / "Vtb_logic")
     groups = [(corner, "cold") for corner in CORNERS] + [("tt", "special")]
+    groups += [("tt", group) for group in UNREACHABLE]
     for corner, group in groups:
         params = ROOT / "tests" / "cases" / f"model_{corner}.params"
         if not params.exists():
             raise BenchError(f"missing parameter set {params}")
+        if group in UNREACHABLE:
+            derived = work / f"model_{corner}_{group}.params"
+            derived.write_text(scaled_params(params.read_text(), UNREACHABLE[group]))
+            params = derived
         log = work / f"{group}_{corner}.log"
         text = run([binary, f"+model_params={params}", f"+corner={corner}", f"+group={group}"],
                    log, ROOT)

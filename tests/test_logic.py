@@ -62,3 +62,22 @@ def test_figure_missing_twice_or_garbled_fails():
         logic.parse_figure("unknown_outputs = 0\nunknown_outputs = 2\n", "unknown_outputs")
     with pytest.raises(logic.BenchError):
         logic.parse_figure("unknown_outputs = x\n", "unknown_outputs")
+
+
+def test_scaled_params_scales_only_vco_frequencies():
+    text = "# tt\nvdd 0.7\nvco_f_3_0 2.0e9\nvco_v_3_0 0.28\nvco_f_15_12 7.5e9\n"
+    out = logic.scaled_params(text, 0.5).splitlines()
+    assert out[0] == "# tt"
+    assert out[1] == "vdd 0.7"
+    assert float(out[2].split()[1]) == pytest.approx(1.0e9, rel=1e-6)
+    assert out[3] == "vco_v_3_0 0.28"
+    assert float(out[4].split()[1]) == pytest.approx(3.75e9, rel=1e-6)
+    up = logic.scaled_params(text, 2.0).splitlines()
+    assert float(up[2].split()[1]) == pytest.approx(4.0e9, rel=1e-6)
+
+
+def test_scaled_params_without_frequencies_fails():
+    with pytest.raises(logic.BenchError):
+        logic.scaled_params("vdd 0.7\nvco_v_3_0 0.28\n", 0.5)
+    with pytest.raises(ValueError):
+        logic.scaled_params("vco_f_3_0 fast\n", 0.5)

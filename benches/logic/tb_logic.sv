@@ -321,6 +321,27 @@ module tb_logic;
   endtask
 
   // ---------------------------------------------------------------------------
+  // Calibration that cannot succeed (DR-3): every band scaled past the target
+  // ---------------------------------------------------------------------------
+  task automatic case_unreachable(input string name, input logic [3:0] end_band);
+    real lock_us;
+    int locked_cycles;
+    begin_case(name);
+    cold_start(16, lock_us);
+    locked_cycles = 0;
+    for (int k = 0; k < 1000; k++) begin
+      @(posedge ref_clk);
+      if (lock) locked_cycles++;
+    end
+    check(cal_fail, "no cal_fail");
+    check(locked_cycles == 0 && lock_us < 0.0, "lock on an unreachable target");
+    check(`PLL_CTRL.band == end_band, $sformatf("failed in band %0d", `PLL_CTRL.band));
+    check(`PLL_CTRL.hold && !`PLL_CTRL.pump_en, "loop not left open");
+    note($sformatf("band %0d, cal_fail %b, lock %b", `PLL_CTRL.band, cal_fail, lock));
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Cases at tt
   // ---------------------------------------------------------------------------
   task automatic lock_at_16(output bit ok);
@@ -664,6 +685,10 @@ module tb_logic;
 
     if ($value$plusargs("only=%s", only)) begin
       run_case(only);
+    end else if (group == "too_slow") begin
+      case_unreachable("unreachable_above_band_15", 4'd15);
+    end else if (group == "too_fast") begin
+      case_unreachable("unreachable_below_band_0", 4'd0);
     end else if (group == "cold") begin
       case_cold(14);
       case_cold(16);
