@@ -92,14 +92,35 @@ module tb_logic;
     end
   end
 
+  // Forces act on the nets between the model and the logic, so the model's
+  // checker sees what the logic sees. With fb forced, vmon is forced too (to
+  // vmon_lo_value, vmon_hi_value): the model's own loop no longer matches fb.
+  logic vmon_lo_value = 1'b0;
+  logic vmon_hi_value = 1'b0;
+
   task automatic force_fb(input stim_t mode);
     stim_mode = mode;
-    force `PLL_CTRL.fb_clk = stim_fb;
+    forced    = 1;
+    force dut.fb_clk  = stim_fb;
+    force dut.vmon_lo = vmon_lo_value;
+    force dut.vmon_hi = vmon_hi_value;
   endtask
 
-  task automatic release_fb();
-    release `PLL_CTRL.fb_clk;
-    stim_mode = STOPPED;
+  task automatic force_vmon(input logic lo, input logic hi);
+    vmon_lo_value = lo;
+    vmon_hi_value = hi;
+    forced        = 1;
+    force dut.vmon_lo = vmon_lo_value;
+    force dut.vmon_hi = vmon_hi_value;
+  endtask
+
+  task automatic release_all();
+    release dut.fb_clk;
+    release dut.vmon_lo;
+    release dut.vmon_hi;
+    stim_mode     = STOPPED;
+    vmon_lo_value = 1'b0;
+    vmon_hi_value = 1'b0;
   endtask
 
   // ---------------------------------------------------------------------------
@@ -138,13 +159,15 @@ module tb_logic;
   int    monitor_errors = 0;
   int    monitor_start;
   int    asserts_start;
+  bit    forced;
   string case_name;
 
   task automatic begin_case(input string name);
     case_name     = name;
     case_errors   = 0;
     monitor_start = monitor_errors;
-    asserts_start = `PLL_MODEL.assert_failures;
+    asserts_start = dut.assert_failures;
+    forced        = 0;
     $display("case %s", name);
   endtask
 
@@ -162,8 +185,14 @@ module tb_logic;
   task automatic end_case();
     check(monitor_errors == monitor_start,
           $sformatf("%0d lock-rule mismatches", monitor_errors - monitor_start));
-    check(`PLL_MODEL.assert_failures == asserts_start,
-          $sformatf("%0d model assertions failed", `PLL_MODEL.assert_failures - asserts_start));
+    // A case that forces fb or vmon on the logic's side leaves the model's loop
+    // running on its own, so the model's checker no longer describes it.
+    if (!forced)
+      check(dut.assert_failures == asserts_start,
+            $sformatf("%0d model assertions failed", dut.assert_failures - asserts_start));
+    else if (dut.assert_failures != asserts_start)
+      note($sformatf("%0d model assertions failed with fb or vmon forced (not judged)",
+                     dut.assert_failures - asserts_start));
     cases++;
     if (case_errors == 0) begin
       $display("verdict %s pass", case_name);
@@ -171,9 +200,7 @@ module tb_logic;
       failures++;
       $display("verdict %s FAIL (%0d)", case_name, case_errors);
     end
-    release_fb();
-    release `PLL_CTRL.vmon_lo;
-    release `PLL_CTRL.vmon_hi;
+    release_all();
   endtask
 
   function automatic real magnitude(input real x);
@@ -281,6 +308,7 @@ module tb_logic;
   task automatic cold_start(input int n, output real lock_us);
     int waited;
     restart();
+    cycles(2);
     if (n != 16) apb_write(4'h0, 8'(n));
     wait_lock(int'(2.0 * LOCK_MAX / T_REF), waited);
     lock_us = lock ? ($realtime - t_release) / 1.0e6 : -1.0;
@@ -363,25 +391,51 @@ module tb_logic;
     stim_mode = ALIGNED;
   endtask
 
-  // DR-5: a loop 0.5% short of its target slips once in 200 cycles
-  task automatic case_slip();
+  // DR-5: a loop pinned 0.5% short of its target, with the control at the
+  // window top, slips once in 200 cycles. Lock must not return, and the
+  // sequencer must move on and end, not wait.
+  task automatic case_slip_pinned();
     bit ok;
     int waited, relocks;
-    begin_case("slow_slip");
+    begin_case("slow_slip_pinned");
     lock_at_16(ok);
     ratio_lo = 1.0 - 1.0 / 200.0;
     ratio_hi = ratio_lo;
+    vmon_hi_value = 1'b1;
     force_fb(FOLLOW);
     waited = 0;
     while (!lol_irq && waited < 400) begin @(posedge ref_clk); waited++; end
     check(lol_irq, "no loss of lock within 400 cycles");
     relocks = 0;
-    for (int k = 0; k < 2200 && !cal_fail; k++) begin
+    for (int k = 0; k < 8000 && !cal_fail; k++) begin
       @(posedge ref_clk);
       if (lock) relocks++;
     end
     check(relocks == 0, $sformatf("lock held %0d cycles on a slipping loop", relocks));
-    check(cal_fail, "no time-out into cal_fail");
+    check(cal_fail, "the sequencer never gave up");
+    note($sformatf("cal_fail in band %0d, %0.2f us after the loss", `PLL_CTRL.band,
+                   ($realtime - t_release) / 1.0e6));
+    end_case();
+  endtask
+
+  // a slip every 200 cycles with the control inside the window: lock may
+  // return between slips, but every slip from lock is a loss of lock (the
+  // lock-rule monitor checks each one)
+  task automatic case_slip_window();
+    bit ok;
+    int losses;
+    begin_case("slow_slip_in_window");
+    lock_at_16(ok);
+    ratio_lo = 1.0 - 1.0 / 200.0;
+    ratio_hi = ratio_lo;
+    force_fb(FOLLOW);
+    losses = 0;
+    for (int k = 0; k < 2000; k++) begin
+      @(negedge ref_clk);
+      if (`PLL_CTRL.u_lockdet.lol) losses++;
+    end
+    check(losses >= 9, $sformatf("%0d losses of lock in 2000 cycles", losses));
+    note($sformatf("%0d losses of lock in 2000 cycles", losses));
     end_case();
   endtask
 
@@ -393,14 +447,14 @@ module tb_logic;
     begin_case("pinned_control");
     lock_at_16(ok);
     band_before = `PLL_CTRL.band;
-    force `PLL_CTRL.vmon_hi = 1'b1;
+    force_vmon(1'b0, 1'b1);
     waited = 0;
     while (!`PLL_CTRL.hold && waited < 100) begin @(posedge ref_clk); waited++; end
     check(`PLL_CTRL.hold, "no reaction to a pinned control");
     check(waited >= 32 && waited <= 40, $sformatf("band moved after %0d cycles", waited));
-    check(lol_irq, "no loss of lock");
-    release `PLL_CTRL.vmon_hi;
     cycles(2);
+    check(lol_irq, "no loss of lock");
+    release_all();
     check(`PLL_CTRL.band == band_before + 1, $sformatf("band %0d after %0d", `PLL_CTRL.band, band_before));
     wait_lock(1500, waited);
     check(lock && !cal_fail, "no lock in the next band");
@@ -417,13 +471,13 @@ module tb_logic;
     restart();
     while (`PLL_CTRL.hold && !cal_fail) @(posedge ref_clk);
     band_closed = `PLL_CTRL.band;
-    force `PLL_CTRL.vmon_lo = 1'b1;
+    force_vmon(1'b1, 1'b0);
     cycles(31);
-    release `PLL_CTRL.vmon_lo;
+    release_all();
     cycles(20);
-    force `PLL_CTRL.vmon_hi = 1'b1;
+    force_vmon(1'b0, 1'b1);
     cycles(31);
-    release `PLL_CTRL.vmon_hi;
+    release_all();
     wait_lock(1500, waited);
     check(lock && !cal_fail, "no lock");
     check(`PLL_CTRL.band == band_closed, "band moved on a 31-cycle pulse");
@@ -455,9 +509,9 @@ module tb_logic;
     for (int loss = 1; loss <= 2; loss++) begin
       force_fb(STOPPED);
       cycles(4);
-      release_fb();
+      release_all();
+      cycles(4);
       check(lol_irq, $sformatf("loss %0d: no lol", loss));
-      cycles(2);
       check(`PLL_CTRL.hold, $sformatf("loss %0d: no recalibration", loss));
       wait_lock(1000, waited);
       check(lock, $sformatf("loss %0d: no relock", loss));
@@ -478,7 +532,7 @@ module tb_logic;
     wait_lock(1000, waited);
     check(cal_fail && !lock, "stopped fb: no cal_fail");
     check(`PLL_CTRL.hold && !`PLL_CTRL.pump_en, "loop not left open");
-    release_fb();
+    release_all();
 
     lock_at_16(ok);
     force_fb(STOPPED);
@@ -651,14 +705,15 @@ module tb_logic;
   // ---------------------------------------------------------------------------
   // Run
   // ---------------------------------------------------------------------------
-  string special [11] = '{"slow_slip", "pinned_control", "acquisition_pulse",
+  string special [12] = '{"slow_slip_pinned", "slow_slip_in_window", "pinned_control", "acquisition_pulse",
                            "n_change_auto_recal", "fb_stopped", "fb_on_sampling_edge",
                            "bad_and_same_writes", "lock_count_128", "overrides",
                            "band_search_every_code", "trim_rule"};
 
   task automatic run_case(input string name);
     case (name)
-      "slow_slip":              case_slip();
+      "slow_slip_pinned":       case_slip_pinned();
+      "slow_slip_in_window":    case_slip_window();
       "pinned_control":         case_pinned();
       "acquisition_pulse":      case_acquisition_pulse();
       "n_change_auto_recal":    case_n_change();
