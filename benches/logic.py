@@ -132,9 +132,13 @@ def main():
         text = run([binary, f"+model_params={params}", f"+corner={corner}", f"+group={group}"],
                    log, ROOT)
         print(f"# {group} cases at the {corner} parameters ({log.name})")
+        model_lines = 0
         for line in text.splitlines():
             if line.startswith(("case ", "verdict ", "  ")):
                 print(line)
+            elif "assertion failed" in line and model_lines < 5:
+                print(f"  model: {line}")
+                model_lines += 1
         cases += parse_cases(text, "end of bench")
 
     # Icarus reset test, four-state

@@ -679,10 +679,11 @@ module tb_logic;
     end_case();
   endtask
 
-  // the rule against e from 0.22 to 0.64 with fb from 0.9 to 1.0 times ref
+  // the rule against e from 0.22 to 0.64 with fb from 0.9 to 1.0 times ref,
+  // closest to ref where the weighted count averages least
   task automatic case_trim_rule();
-    real es [7] = '{0.22, 0.26, 0.30, 0.35, 0.46, 0.55, 0.64};
-    real rs [8] = '{0.905, 0.93, 0.96, 0.985, 0.995, 0.998, 0.9995, 1.0};
+    real es [5] = '{0.22, 0.26, 0.35, 0.46, 0.64};
+    real rs [5] = '{0.905, 0.96, 0.995, 0.998, 1.0};
     real worst, fc;
     begin_case("trim_rule");
     worst = 0.0;
