@@ -68,3 +68,14 @@ lock-plot:
 loop-full: build
 	mkdir -p build
 	LIFTRING_LOOP=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop-full-$(CORNER).log
+
+# The model's parameter sets for the logic's bench: the model bench at each corner, each
+# run's parameter file copied to tests/cases/ with the run it came from in its first line
+MODEL_CORNERS := tt ss_hot ff_cold
+.PHONY: model-params
+model-params: build
+	for c in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$c || exit 1; \
+	  $(PY) benches/modelbench.py copy-params $$c \
+	    build/signoff/liftring.sim.model/spec/model/$$c/model.params tests/cases/model_$$c.params || exit 1; \
+	done

@@ -4,7 +4,7 @@
 `timescale 1ps/1fs
 
 module liftring_check #(
-  parameter real CAL_TIMEOUT = 3.0e-6,   // sequencer's time-out from reset release, s
+  parameter real CAL_TIMEOUT = 8.0e-6,   // within the sequencer's time-out (2048 reference cycles)
   parameter real BW_MIN      = 8.0e6,    // bandwidth the trim must reach, Hz
   parameter real BW_MAX      = 12.0e6,
   parameter real PE_LOCK     = 100.0e-12,
@@ -37,7 +37,7 @@ module liftring_check #(
   int  fb_in_cycle;
   int  quiet;                           // reference cycles since band, trim, N or hold moved
   bit  lock_was;
-  real t_release;
+  real t_release;                       // reset release or the last calibration start
   real t_ref [LAST + 1];                // the last reference edges, newest first
   real t_fb  [64];                      // the last fb edges, newest first
   int  n_ref, n_fb;
@@ -59,7 +59,7 @@ module liftring_check #(
     failures++;
   endtask
 
-  always @(posedge rst_n) t_release = now();
+  always @(posedge rst_n or posedge hold) t_release = now();
 
   // fb edges
   always @(posedge fb_clk) begin
@@ -72,11 +72,9 @@ module liftring_check #(
   // ==========================================================================
   //  Every reference cycle: one fb edge while locked, vctrl in the window
   // ==========================================================================
-  always @(posedge ref_clk) begin
-    for (int i = LAST; i > 0; i--) t_ref[i] = t_ref[i - 1];
-    t_ref[0] = now();
-    if (n_ref <= LAST) n_ref++;
-
+  // fb edges are counted between falling reference edges: in lock they sit near the
+  // rising ones, where a count would depend on the order of events in one time step
+  always @(negedge ref_clk) begin
     if (band !== band_was || trim !== trim_was || m_sel !== m_was || hold !== 1'b0)
       quiet = 0;
     else if (quiet < 1000)
@@ -89,12 +87,18 @@ module liftring_check #(
       assert (fb_in_cycle == 1)
       else fail($sformatf("cycle slip while locked: %0d fb edges in a reference cycle", fb_in_cycle));
 
+    lock_was = (lock === 1'b1);
+    fb_in_cycle = 0;
+  end
+
+  always @(posedge ref_clk) begin
+    for (int i = LAST; i > 0; i--) t_ref[i] = t_ref[i - 1];
+    t_ref[0] = now();
+    if (n_ref <= LAST) n_ref++;
+
     if (lock === 1'b1)
       assert (vctrl >= WIN_LO * vdd && vctrl <= WIN_HI * vdd)
       else fail($sformatf("vctrl %0.4f V outside the window while locked", vctrl));
-
-    lock_was = (lock === 1'b1);
-    fb_in_cycle = 0;
   end
 
   // ==========================================================================
@@ -128,7 +132,7 @@ module liftring_check #(
     bit end_low, end_high, timed_out, no_trim;
     end_low   = (band == 4'd0)  && vmon_lo;
     end_high  = (band == 4'd15) && vmon_hi;
-    timed_out = rst_n && (now() - t_release >= CAL_TIMEOUT);
+    timed_out = rst_n && (now() - t_release >= CAL_TIMEOUT);   // from the calibration's start
     no_trim   = (fc_trim_max < BW_MIN) || (fc_trim_min > BW_MAX);
     assert (end_low || end_high || timed_out || no_trim)
     else fail($sformatf("cal_fail in band %0d (lo %0d, hi %0d) at %0.3f us after reset, trim range %0.2f-%0.2f MHz",

@@ -1,0 +1,1061 @@
+# ============================================================================
+#  modelbench.py : loop-model bench, block measurements and model runs
+# ============================================================================
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim  # noqa: E402
+from waves import crossings  # noqa: E402
+
+ROOT = sim.ROOT
+F_REF = sim.F_REF
+T_REF = 1.0 / F_REF
+N_LIST = (14, 16, 18, 20)
+N_CHANGE = {14: 20, 16: 14, 18: 16, 20: 18}   # the write made once each cold start has locked
+PARALLEL = 2                # ngspice processes at a time
+
+# ---- ring table ----
+SHARES = (0.10, 0.20, 0.40, 0.55, 0.70, 0.85, 1.0)  # control voltages, shares of VDD
+CAL_SHARES = (0.40, 0.10, 1.0)  # codes 0 and 15 first: the corner's scale and shape
+RING_RUNS = 4               # the rest of the table, in runs of similar frequency
+SETTLE = 0.3e-9             # after each change (levels run in rising frequency, so each
+                            # step is small against the control path's 0.1 ns pole)
+SETTLE_CAL = 1.0e-9         # the first runs' large steps (0.4 to 0 to VDD)
+START = 5.0e-9              # after en rises, in the first runs: the ring's start-up
+START_MARGIN = 1.0e-9       # later runs start this long after the start-up measured there
+PERIODS = 2                 # whole periods measured at each level
+SPREAD = 0.02               # their largest spread: the table serves acquisition (the lock
+                            # points' own gain steps hold theirs to 0.2%)
+STEPS = 50                  # time steps a cycle (trap)
+# first guesses before anything is measured (tt): code 0 and code 15 at the preset, and
+# the shape over the control range; the slow and fast margins cover every corner
+PRIOR_F40 = {0: 2.8e9, 15: 6.2e9}
+PRIOR_SHAPE = {0.10: 0.75, 0.20: 0.78, 0.40: 1.0, 0.55: 1.09, 0.70: 1.16, 0.85: 1.21, 1.0: 1.23}
+PRIOR_SLOW = 0.6
+PRIOR_FAST = 1.45
+GUESS_SLOW = 0.92           # margins once the corner's scale is measured
+GUESS_FAST = 1.12
+TRIES = 3                   # reruns of a ring run with a longer window or a finer step
+
+# ---- lock points ----
+GAIN_STEP = 0.010           # V, each side of the lock point
+GAIN_PERIODS = 6
+GAIN_STEPS = 100            # finer steps: period-to-period frequency for the control path's pole
+DIV_FB_EDGES = 2            # fb periods the N = 16 lock point must show
+
+# ---- pump, preset, monitor ----
+PUMP_SHARES = tuple(round(0.10 + 0.10 * k, 2) for k in range(9))    # 0.10 .. 0.90 VDD
+PUMP_TRIMS_5 = (0, 8, 16, 31)
+PUMP_TRIMS_4 = (0, 8, 15)
+BIAS_RUN = 60e-9            # the pump's bias start-up run
+R_SRC = 1e3                 # static controls
+R_SRC_REF = 200             # clock sources
+EDGE = 20e-12
+PFD_OFFSETS = (0.0, 50e-12, -50e-12)   # fb after ref, one reference cycle each
+
+# ---- model runs ----
+LOCK_CYCLES_MAX = 2500      # a cold start that has not locked by then has failed
+LOCKED_CYCLES = 200         # held in lock before the N change, and after it
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def note(msg):
+    """A comment line (no '=') naming the run behind the figures after it."""
+    print("# " + msg.replace("=", ":"))
+    sys.stdout.flush()
+
+
+# ==========================================================================
+#  Measurements (pure functions, tested in tests/test_modelbench.py)
+# ==========================================================================
+
+def spice_number(text):
+    """A SPICE number with its scale suffix: '7.3k' -> 7300.0."""
+    m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(meg|[tgkmunpf])?[a-z]*\s*",
+                     text, re.I)
+    if not m:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+             "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    suffix = (m.group(2) or "").lower()
+    return float(m.group(1)) * scale.get(suffix, 1.0)
+
+
+def filter_values(text, rscale, cscale):
+    """R, C1 and C2 of the lpf subcircuit, scaled by the corner: R from vctrl to the inner
+    node, C1 from the inner node to vss, C2 from vctrl to vss (wire loads excluded)."""
+    body = re.search(r"^\.subckt\s+lpf\s+(\S+)\s+(\S+)(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise BenchError("no lpf subcircuit")
+    top, gnd = body.group(1).lower(), body.group(2).lower()
+    parts = []
+    for line in body.group(3).splitlines():
+        w = line.split()
+        if len(w) < 4 or w[0][0].lower() not in "rc" or w[3].lower() in ("{cwire}",):
+            continue
+        value = re.fullmatch(r"\{\s*([^*}]+?)\s*\*\s*(rscale|cscale)\s*\}", w[3], re.I)
+        if not value:
+            raise BenchError(f"lpf: value {w[3]!r} is not {{number*rscale}} or {{number*cscale}}")
+        scale = rscale if value.group(2).lower() == "rscale" else cscale
+        parts.append((w[0][0].lower(), w[1].lower(), w[2].lower(), spice_number(value.group(1)) * scale))
+    rs = [p for p in parts if p[0] == "r"]
+    if len(rs) != 1 or top not in rs[0][1:3]:
+        raise BenchError("lpf: expected one resistor from the control node")
+    inner = rs[0][2] if rs[0][1] == top else rs[0][1]
+    c1 = [p[3] for p in parts if p[0] == "c" and {p[1], p[2]} == {inner, gnd}]
+    c2 = [p[3] for p in parts if p[0] == "c" and {p[1], p[2]} == {top, gnd}]
+    if len(c1) != 1 or len(c2) != 1:
+        raise BenchError("lpf: expected one capacitor on each side of the resistor")
+    return {"r": rs[0][3], "c1": c1[0], "c2": c2[0], "inner": inner}
+
+
+def window_frequency(tc, t0, t1, periods=PERIODS, spread_max=0.01):
+    """Mean frequency of the whole periods between rising crossings inside [t0, t1]."""
+    tc = np.asarray(tc)
+    inside = tc[(tc >= t0) & (tc <= t1)]
+    if len(inside) < periods + 1:
+        raise BenchError(f"{max(len(inside) - 1, 0)} whole periods in the window, {periods} needed")
+    per = np.diff(inside)
+    spread = (per.max() - per.min()) / per.mean()
+    if spread > spread_max:
+        raise BenchError(f"periods spread by {100 * spread:.2f}%: not settled")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def startup_time(tc, t_en, f_final, tol=0.01):
+    """From en to the end of the last period more than tol off the final frequency."""
+    tc = np.asarray(tc)
+    tc = tc[tc > t_en]
+    if len(tc) < 3:
+        raise BenchError("the ring did not start")
+    f = 1.0 / np.diff(tc)
+    bad = np.where(np.abs(f / f_final - 1.0) > tol)[0]
+    t_ok = tc[bad[-1] + 1] if len(bad) else tc[0]
+    return t_ok - t_en
+
+
+def gain_from_step(v_minus, f_minus, v_plus, f_plus):
+    """Ring gain (Hz/V) from the frequencies on either side of a control step."""
+    if not v_plus > v_minus:
+        raise BenchError("the step must rise")
+    k = (f_plus - f_minus) / (v_plus - v_minus)
+    if not k > 0:
+        raise BenchError(f"frequency fell across a rising control step ({k:.3g} Hz/V)")
+    return k
+
+
+def fit_pole_delay(starts, ends, t_step, taus=None, delays=None):
+    """One pole and a pure delay fitted to the mean frequency of each period [start, end]
+    around a control step at t_step. Returns (pole in Hz, delay in s, step in Hz)."""
+    a = np.asarray(starts, float)
+    b = np.asarray(ends, float)
+    f = 1.0 / (b - a)
+    if len(f) < 8 or np.sum(b < t_step) < 3:
+        raise BenchError("too few periods around the control step")
+    taus = np.logspace(-12, -9, 241) if taus is None else taus
+    delays = np.linspace(0.0, 100e-12, 41) if delays is None else delays
+    best = None
+    for td in delays:
+        x0 = np.clip(a - t_step - td, 0.0, None)
+        x1 = np.clip(b - t_step - td, 0.0, None)
+        for tau in taus:
+            g = ((x1 - x0) - tau * (np.exp(-x0 / tau) - np.exp(-x1 / tau))) / (b - a)
+            design = np.vstack([np.ones_like(g), g]).T
+            coef, *_ = np.linalg.lstsq(design, f, rcond=None)
+            r = float(np.sum((design @ coef - f) ** 2))
+            if best is None or r < best[0]:
+                best = (r, tau, td, coef[1])
+    r, tau, td, df = best
+    if not df > 0 or math.sqrt(r / len(f)) > 0.1 * abs(df):
+        raise BenchError("no pole-and-delay fit to the control step")
+    if tau >= taus[-1] * 0.999 or tau <= taus[0] * 1.001:
+        raise BenchError(f"the pole lies at the edge of the fitted range ({tau:.3g} s)")
+    return 1.0 / (2 * math.pi * tau), td, df
+
+
+def pulse_widths(t, y, level):
+    """(rise, width) of each whole pulse of y above level."""
+    up = crossings(t, y, level, True)
+    down = crossings(t, y, level, False)
+    out = []
+    for r in up:
+        later = down[down > r]
+        if len(later):
+            out.append((r, later[0] - r))
+    return out
+
+
+def reset_pulse(t, up, dn, vdd, edges):
+    """The PFD's outputs around each pair of edges (ref at edges[k][0], fb at edges[k][1]):
+    the UP and DN widths, and the reset pulse (both on) with simultaneous edges."""
+    ups = pulse_widths(t, up, vdd / 2)
+    dns = pulse_widths(t, dn, vdd / 2)
+    result = []
+    for t_ref, t_fb in edges:
+        near_up = [w for r, w in ups if abs(r - t_ref) < 0.5e-9]
+        near_dn = [w for r, w in dns if abs(r - t_fb) < 0.5e-9]
+        if len(near_up) != 1 or len(near_dn) != 1:
+            raise BenchError(f"no single UP and DN pulse at the edges near {t_ref * 1e9:.2f} ns")
+        result.append((near_up[0], near_dn[0]))
+    return result
+
+
+def sar_band(f_pre, target):
+    """The band search's pick: successive approximation over four bits at the preset,
+    keeping a bit while the trial code's frequency is below target."""
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if f_pre[trial] < target:
+            code = trial
+    return code
+
+
+def control_for(points, f_target):
+    """Control voltage for f_target on a band's (v, f) points, piecewise linear; None when
+    the band does not reach it."""
+    pts = sorted(points)
+    v = np.array([p[0] for p in pts])
+    f = np.array([p[1] for p in pts])
+    for k in range(len(v) - 1):
+        lo, hi = sorted((f[k], f[k + 1]))
+        if lo <= f_target <= hi and f[k + 1] != f[k]:
+            return float(v[k] + (f_target - f[k]) * (v[k + 1] - v[k]) / (f[k + 1] - f[k]))
+    return None
+
+
+def open_loop(freq, loop):
+    """Open-loop gain L(j 2 pi f): pump, filter, ring over N, the control path's pole and
+    delay, the divider's delay and the reference's half-period sampling delay."""
+    w = 2 * math.pi * freq
+    s = 1j * w
+    r, c1, c2 = loop["r"], loop["c1"], loop["c2"]
+    cs = c1 * c2 / (c1 + c2)
+    z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * cs))
+    path = 1.0 / (1 + s / (2 * math.pi * loop["pole"])) * cmath.exp(-s * loop["delay"])
+    sampling = cmath.exp(-s * (0.5 * T_REF + loop["t_div"]))
+    return loop["icp"] * z * loop["kvco"] / (loop["n"] * s) * path * sampling
+
+
+def unity_gain(loop, f_lo=1e5, f_hi=1e9):
+    """Unity-gain frequency (Hz) and phase margin there (degrees)."""
+    if not abs(open_loop(f_lo, loop)) > 1 > abs(open_loop(f_hi, loop)):
+        raise BenchError("the open-loop gain does not cross unity between 0.1 and 1000 MHz")
+    lo, hi = math.log(f_lo), math.log(f_hi)
+    for _ in range(100):
+        mid = 0.5 * (lo + hi)
+        if abs(open_loop(math.exp(mid), loop)) > 1:
+            lo = mid
+        else:
+            hi = mid
+    fc = math.exp(0.5 * (lo + hi))
+    pm = 180.0 + math.degrees(cmath.phase(open_loop(fc, loop)))
+    return fc, pm
+
+
+def worst(values, pick):
+    """(key, value) of the least (pick = min) or greatest (pick = max) of {key: value};
+    an empty or non-finite set raises."""
+    if not values:
+        raise BenchError("nothing to pick a worst from")
+    for k, v in values.items():
+        if v is None or not math.isfinite(v):
+            raise BenchError(f"{k}: {v} is not a figure")
+    key = pick(values, key=lambda k: values[k])
+    return key, values[key]
+
+
+def write_params(path, params, header):
+    """'name value' lines under '#' header lines."""
+    lines = ["# " + h for h in header]
+    for name, value in params.items():
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise BenchError(f"bad parameter name {name!r}")
+        if not math.isfinite(value):
+            raise BenchError(f"parameter {name} is {value}")
+        lines.append(f"{name} {value:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """{name: value} from a parameter file; a line that does not read raises."""
+    out = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        w = text.split()
+        if len(w) != 2 or not re.fullmatch(r"[a-z][a-z0-9_]*", w[0]):
+            raise BenchError(f"{path}:{number}: not 'name value': {line!r}")
+        try:
+            out[w[0]] = float(w[1])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: {w[1]!r} is not a number")
+    if not out:
+        raise BenchError(f"{path}: no parameters")
+    return out
+
+
+LOG_LINE = re.compile(r"^run (\w+) (.*)$")
+
+
+def parse_run_log(text):
+    """The pll testbench's 'run KEY name=value ...' lines: {key: {name: float}}; an
+    unreadable value raises, and 'end of runs' must be present."""
+    out = {}
+    for line in text.splitlines():
+        m = LOG_LINE.match(line)
+        if not m:
+            continue
+        fields = {}
+        for item in m.group(2).split():
+            name, _, value = item.partition(":")
+            try:
+                fields[name] = float(value)
+            except ValueError:
+                raise BenchError(f"unreadable field {item!r} in {line!r}")
+        out.setdefault(m.group(1), {}).update(fields)
+    if "end of runs" not in text.splitlines():
+        raise BenchError("the model run ended early")
+    return out
+
+
+def lock_time(log_fields):
+    """Lock time (s) from reset release, from one cold start's fields; no lock raises."""
+    if log_fields.get("locked", 0) != 1:
+        raise BenchError("the cold start did not lock")
+    t = log_fields["t_lock"] - log_fields["t_release"]
+    if not t > 0:
+        raise BenchError("lock before the release of reset")
+    return t
+
+
+# ==========================================================================
+#  Netlist ports
+# ==========================================================================
+
+def subckt_ports(text, name):
+    m = re.search(r"^\.subckt\s+" + name + r"\b(.*?)$((?:\n\+.*$)*)", text, re.M | re.I)
+    if not m:
+        raise BenchError(f"no subcircuit {name} in the netlist")
+    return (m.group(1) + " " + m.group(2).replace("\n+", " ")).split()
+
+
+# ==========================================================================
+#  Decks
+# ==========================================================================
+
+def load_wrdata(path, names):
+    """ngspice wrdata of several vectors (columns t, v1, t, v2, ...): {'t': ..., name: ...}."""
+    p = Path(path)
+    if not p.exists():
+        raise BenchError(f"{p}: no waveform file")
+    d = np.loadtxt(p)
+    if d.ndim != 2 or d.shape[1] != 2 * len(names) or len(d) < 10:
+        raise BenchError(f"{p}: unexpected waveform shape {d.shape}")
+    out = {"t": d[:, 0]}
+    for i, n in enumerate(names):
+        out[n] = d[:, 2 * i + 1]
+    return out
+
+
+def pwl(points):
+    return " ".join(f"{a:.6e} {b:.6g}" for a, b in points)
+
+
+def bits(code, width=4):
+    return [(code >> k) & 1 for k in range(width - 1, -1, -1)]
+
+
+def ring_deck(title, vctrl_pts, band_pts, tstop, tmax, divider=False):
+    """The ring with its real loads, as the vco bench drives it: en rising through 1 kOhm at
+    50 ps, vctrl and the band bits through 1 kOhm, itail_cp into the pump's input diode, both
+    d2s on ckp/ckn; with divider, div2 and the counter (M = 8) on the divider's d2s."""
+    s = [f"* liftring model bench: {title}", sim.header_lines().rstrip(),
+         f'.include "{ROOT}/netlist/vco.sp"',
+         "vdd vdd 0 {vdd}",
+         "ven enx 0 pwl(0 0 50p 0 150p {vdd})",
+         f"Ren enx en {R_SRC:g}",
+         f"vvc vcx 0 pwl({pwl(vctrl_pts)})",
+         f"Rvc vcx vctrl {R_SRC:g}"]
+    for name, pts in zip(("band3", "band2", "band1", "band0"), band_pts):
+        s += [f"v{name} {name}x 0 pwl({pwl(pts)})", f"R{name} {name}x {name} {R_SRC:g}"]
+    s += ["* itail_cp into the pump's input diode (16 units of 2 fins, l = 42 nm)",
+          "Ncpd itail_cp itail_cp 0 0 nmos_lvt nfin=32 l=42n",
+          "Xvco vctrl en band3 band2 band1 band0 ckp ckn itail_cp vdd 0 vco",
+          "* the ring's next stages: two d2s on their own supply",
+          "vddl vddl 0 {vdd}",
+          "Xd1 ckp ckn ckd vddl 0 d2s",
+          "Xd2 ckp ckn cko vddl 0 d2s",
+          "Cko cko 0 {0.5f*cscale}"]
+    if divider:
+        s += ["Xdv2 ckd en ck2 ck2b vddl 0 div2",
+              "Xcnt ck2 m1 m0 en fb vddl 0 cnt",
+              "vm1 m1x 0 0", f"Rm1 m1x m1 {R_SRC:g}",
+              "vm0 m0x 0 {vdd}", f"Rm0 m0x m0 {R_SRC:g}",
+              "Cw1 ck2 0 {cwire}", "Cw2 ck2b 0 {cwire}",
+              "Cfb fb 0 {1f*cscale}"]
+        saves = "v(ckp) v(ckn) v(fb)"
+    else:
+        s += ["Cdo ckd 0 {0.5f*cscale}"]
+        saves = "v(ckp) v(ckn)"
+    s += ["* rshunt and gmin: the operating point with en = 0 converges at ff and -40 C",
+          ".options method=trap rshunt=1e10 gmin=1e-10",
+          f".save {saves}",
+          f".tran {tmax:.4g} {tstop:.6e} 0 {tmax:.4g}",
+          ".control", "set filetype=ascii", "run", f"wrdata w.dat {saves}", ".endc", ".end"]
+    return "\n".join(s) + "\n"
+
+
+def level_schedule(levels, vdd, start, settle_each=SETTLE):
+    """PWL points and segments for [(code, share, f_slow)]: each level's window holds
+    PERIODS + 1.3 periods at f_slow after its settle (`start` for the first)."""
+    vpts, bpts, segs = [], [[], [], [], []], []
+    t = 0.0
+    for i, (code, share, f_slow) in enumerate(levels):
+        settle = start if i == 0 else settle_each
+        length = settle + (PERIODS + 1.3) / f_slow
+        v = share * vdd
+        if i == 0:
+            vpts.append((0.0, v))
+            for k, b in enumerate(bits(code)):
+                bpts[k].append((0.0, b * vdd))
+        else:
+            vpts += [(t, vpts[-1][1]), (t + EDGE, v)]
+            if code != levels[i - 1][0]:
+                for k, b in enumerate(bits(code)):
+                    bpts[k] += [(t, bpts[k][-1][1]), (t + EDGE, b * vdd)]
+        segs.append((code, share, t, t + length, settle))
+        t += length
+    return vpts, bpts, segs, t
+
+
+def ring_levels(c, name, levels, folder, slow, fast, start, settle=SETTLE):
+    """One run over [(code, share, f_guess)] in the order given. Returns ({(code, share):
+    f}, start-up time of the first level's ring from en)."""
+    vdd = c["vdd"]
+    for _ in range(TRIES):
+        plan = [(code, share, slow * f) for code, share, f in levels]
+        tmax = 1.0 / (STEPS * fast * max(f for _, _, f in levels))
+        vpts, bpts, segs, tstop = level_schedule(plan, vdd, start, settle)
+        sim.run(ring_deck(name, vpts, bpts, tstop, tmax), name, folder)
+        w = load_wrdata(Path(folder) / name / "w.dat", ["ckp", "ckn"])
+        tc = crossings(w["t"], w["ckp"] - w["ckn"], 0.0, True)
+        found, retry = {}, None
+        for code, share, t0, t1, settle in segs:
+            try:
+                f = window_frequency(tc, t0 + settle, t1, PERIODS, SPREAD)
+            except BenchError as e:
+                retry = ("settle" if "settled" in str(e) else "slow", f"code {code} at {share} VDD: {e}")
+                break
+            if f * tmax * STEPS > 1.0 + 1e-9:
+                retry = ("fast", f"code {code} at {share} VDD: {f / 1e9:.3f} GHz is above the step")
+                break
+            found[(code, share)] = f
+        if retry is None:
+            first = segs[0]
+            t_start = startup_time(tc[tc < first[3]], 0.1e-9, found[(first[0], first[1])])
+            return found, t_start
+        if retry[0] == "slow":
+            slow *= 0.7
+            start = max(start, START)
+        elif retry[0] == "settle":
+            settle *= 2.5
+            start = max(start, START)
+        else:
+            fast *= 1.4
+    raise BenchError(f"{name}: no clean run in {TRIES} tries ({retry[1]})")
+
+
+def period_guess(code, share, ends):
+    """Frequency at code and share from codes 0 and 15: the bank adds capacitance linearly in
+    the code, so the period is linear in it. ends: {(code, share): f} for codes 0 and 15."""
+    t0, t15 = 1.0 / ends[(0, share)], 1.0 / ends[(15, share)]
+    return 1.0 / (t15 + (15 - code) / 15.0 * (t0 - t15))
+
+
+def shape_guess(code, share, cal):
+    """Frequency guess at any share from the calibration's shares at codes 0 and 15,
+    linear in share between them."""
+    known = sorted(CAL_SHARES)
+    ends = {}
+    for end in (0, 15):
+        xs = np.array(known)
+        ys = np.array([cal[(end, x)] for x in known])
+        ends[(end, share)] = float(np.interp(share, xs, ys))
+    return period_guess(code, share, ends)
+
+
+def ring_table(c, folder, pool):
+    """f(code, share) for every code at every share of SHARES; the ring's start-up time."""
+    jobs = []
+    for end in (0, 15):
+        levels = [(end, share, PRIOR_F40[end] * PRIOR_SHAPE[share]) for share in CAL_SHARES]
+        jobs.append(pool.submit(ring_levels, c, f"ring_cal{end:02d}", levels, folder,
+                                PRIOR_SLOW, PRIOR_FAST, START, SETTLE_CAL))
+    table, starts = {}, []
+    for j in jobs:
+        found, t_start = j.result()
+        table.update(found)
+        starts.append(t_start)
+    rest = sorted(((code, share, shape_guess(code, share, table))
+                   for code in range(16) for share in SHARES if (code, share) not in table),
+                  key=lambda x: x[2])
+    size = math.ceil(len(rest) / RING_RUNS)
+    start = max(starts) + START_MARGIN
+    jobs = [pool.submit(ring_levels, c, f"ring_run{k}", rest[k * size:(k + 1) * size], folder,
+                        GUESS_SLOW, GUESS_FAST, start) for k in range(RING_RUNS)]
+    for j in jobs:
+        found, _ = j.result()
+        table.update(found)
+    out = {code: {share: table[(code, share)] for share in SHARES} for code in range(16)}
+    return out, max(starts)
+
+
+def lock_points_run(c, name, points, folder, start, divider):
+    """The lock points in turn, each a step of 2 GAIN_STEP across it. points: [(n, code,
+    v_lock, f_lock)]. Returns ({n: (k, f_minus, f_plus)}, crossings, fb edges, steps),
+    steps being [(n, t_step, t_end)]."""
+    vdd = c["vdd"]
+    vpts, bpts, segs = [], [[], [], [], []], []
+    t = 0.0
+    for i, (n, code, v, f) in enumerate(points):
+        settle = start if i == 0 else 2 * SETTLE
+        minus = settle + (GAIN_PERIODS + 1.3) / (GUESS_SLOW * f)
+        plus = 2 * SETTLE + (GAIN_PERIODS + 1.3) / (GUESS_SLOW * f)
+        if divider:
+            plus = max(plus, 2 * SETTLE + (DIV_FB_EDGES + 0.3) * n / f)
+        if i == 0:
+            vpts.append((0.0, v - GAIN_STEP))
+            for k, b in enumerate(bits(code)):
+                bpts[k].append((0.0, b * vdd))
+        else:
+            vpts += [(t, vpts[-1][1]), (t + EDGE, v - GAIN_STEP)]
+            for k, b in enumerate(bits(code)):
+                bpts[k] += [(t, bpts[k][-1][1]), (t + EDGE, b * vdd)]
+        t_step = t + minus
+        vpts += [(t_step, v - GAIN_STEP), (t_step + 10e-12, v + GAIN_STEP)]
+        segs.append((n, t, t_step, t_step + plus, settle))
+        t = t_step + plus
+    steps = GAIN_STEPS if divider else STEPS
+    tmax = 1.0 / (steps * GUESS_FAST * max(p[3] for p in points))
+    sim.run(ring_deck(name, vpts, bpts, t, tmax, divider=divider), name, folder)
+    names = ["ckp", "ckn", "fb"] if divider else ["ckp", "ckn"]
+    w = load_wrdata(Path(folder) / name / "w.dat", names)
+    tc = crossings(w["t"], w["ckp"] - w["ckn"], 0.0, True)
+    out = {}
+    for (n, code, v, f), (_, t0, t_step, t1, settle) in zip(points, segs):
+        f_minus = window_frequency(tc, t0 + settle, t_step, GAIN_PERIODS, 0.002)
+        f_plus = window_frequency(tc, t_step + 2 * SETTLE,
+                                  t_step + 2 * SETTLE + (GAIN_PERIODS + 1.3) / (GUESS_SLOW * f),
+                                  GAIN_PERIODS, 0.002)
+        out[n] = (gain_from_step(v - GAIN_STEP, f_minus, v + GAIN_STEP, f_plus), f_minus, f_plus)
+    tfb = crossings(w["t"], w["fb"], vdd / 2, True) if divider else None
+    return out, tc, tfb, [(n, t_step, t1) for n, _, t_step, t1, _ in segs]
+
+
+def divider_delay(tc, tfb, t0, t1, n):
+    """Ring edge to fb edge: each fb rising edge in [t0, t1] against the ring's last rising
+    crossing before it; every fb period must hold n ring cycles."""
+    tc = np.asarray(tc)
+    tfb = np.asarray(tfb)
+    tfb = tfb[(tfb > t0) & (tfb < t1)]
+    if len(tfb) < 2:
+        raise BenchError(f"{len(tfb)} fb edges: the divider did not count")
+    counts = [int(np.sum((tc > a) & (tc <= b))) for a, b in zip(tfb[:-1], tfb[1:])]
+    if any(k != n for k in counts):
+        raise BenchError(f"ring cycles per fb period {counts}, not {n}")
+    lags = [e - tc[tc < e][-1] for e in tfb if np.any(tc < e)]
+    return float(np.median(lags))
+
+
+def lock_runs(c, points, folder, start, pool):
+    """Gains at every lock point; the control path's pole and delay and the divider's delay
+    at N = 16."""
+    p16 = [p for p in points if p[0] == 16]
+    others = [p for p in points if p[0] != 16]
+    j16 = pool.submit(lock_points_run, c, "lock_n16", p16, folder, start, True)
+    jot = pool.submit(lock_points_run, c, "lock_other", others, folder, start, False) if others else None
+    gains, tc, tfb, steps = j16.result()
+    if jot:
+        gains.update(jot.result()[0])
+    n, t_step, t_end = steps[0]
+    sel = tc[(tc > t_step - 1.0e-9) & (tc < t_step + 1.5e-9)]
+    pole, delay, _ = fit_pole_delay(sel[:-1], sel[1:], t_step)
+    t_div = divider_delay(tc, tfb, t_step + 2 * SETTLE, t_end, 16)
+    return gains, pole, delay, t_div
+
+
+def pump_deck(c, trims, cp_trim_ports, pre_has_hsel):
+    """DC runs: UP and DN currents at each trim over the window with the V-to-I's bias;
+    the preset's levels and source resistance; the monitor's thresholds."""
+    vdd = c["vdd"]
+    width = len(cp_trim_ports)
+    s = ["* liftring model bench: pump currents, preset, monitor (DC)", sim.header_lines().rstrip(),
+         "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
+         "* the pump with its bias from the V-to-I and the replica bias (ring stages static)",
+         "Vvc vctrl 0 {0.5*vdd}",
+         "Xvi vctrl en itail icpb vdd 0 vco_vi",
+         "Xbias itail vbp vbn vdd 0 vco_bias"]
+    for k in range(4):
+        s.append(f"Xsl{k} vdd vbp slp{k} sln{k} vbp vbn vdd 0 vco_stage")
+    s += [f"Xcp up upb dn dnb icpb {' '.join(cp_trim_ports)} en vctrl vdd 0 cp",
+          "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"]
+    for p in cp_trim_ports:
+        s.append(f"V{p} {p} 0 0")
+    s += ["* the preset on its own node", "Vpv pv 0 {0.4*vdd}", "Vhold hold 0 {vdd}"]
+    if pre_has_hsel:
+        s += ["Vhsel hsel 0 0", "Xpre hold hsel pv vdd 0 vpreset"]
+    else:
+        s += ["Xpre hold pv vdd 0 vpreset"]
+    s += ["* the monitor on its own node", "Vmv mv 0 {0.5*vdd}",
+          "Xmon mv en lo hi vdd 0 vmon", "Clo lo 0 1f", "Chi hi 0 1f",
+          ".options rshunt=1e10 gmin=1e-10",
+          ".control", "set filetype=ascii"]
+    v0, v1 = PUMP_SHARES[0] * vdd, PUMP_SHARES[-1] * vdd
+    dv = 0.10 * vdd
+    for code in trims:
+        for p, b in zip(cp_trim_ports, bits(code, width)):
+            s.append(f"alter V{p} dc = {b * vdd:.6g}")
+        s += ["alter Vup dc = 0.7", "alter Vupb dc = 0", "alter Vdn dc = 0", "alter Vdnb dc = 0.7"]
+        s[-4:] = [x.replace("0.7", f"{vdd:.6g}") for x in s[-4:]]
+        s += [f"dc Vvc {v0:.6g} {v1 + 1e-6:.6g} {dv:.6g}", f"wrdata up_{code}.dat i(Vvc)"]
+        s += [f"alter Vup dc = 0", f"alter Vupb dc = {vdd:.6g}", f"alter Vdn dc = {vdd:.6g}", "alter Vdnb dc = 0"]
+        s += [f"dc Vvc {v0:.6g} {v1 + 1e-6:.6g} {dv:.6g}", f"wrdata dn_{code}.dat i(Vvc)"]
+    # preset: the current into a source near each held level
+    s += [f"dc Vpv {0.3 * vdd:.6g} {0.5 * vdd:.6g} {0.002 * vdd:.6g}", "wrdata pre_lo.dat i(Vpv)"]
+    if pre_has_hsel:
+        s += [f"alter Vhsel dc = {vdd:.6g}",
+              f"dc Vpv {0.6 * vdd:.6g} {0.8 * vdd:.6g} {0.002 * vdd:.6g}", "wrdata pre_hi.dat i(Vpv)"]
+    # monitor: both outputs over the whole range
+    s += [f"dc Vmv 0 {vdd:.6g} {0.001 * vdd:.6g}", "wrdata mon.dat v(lo) v(hi)", ".endc", ".end"]
+    return "\n".join(s) + "\n"
+
+
+def read_dc(path, columns=1):
+    d = np.loadtxt(path)
+    if d.ndim != 2 or d.shape[1] != 2 * columns or len(d) < 3:
+        raise BenchError(f"{path}: unexpected shape")
+    return d[:, 0], [d[:, 2 * k + 1] for k in range(columns)]
+
+
+def zero_crossing(x, y):
+    """x where y crosses zero (linear interpolation), and dy/dx there; one crossing only."""
+    above = np.asarray(y) > 0
+    idx = np.where(above[:-1] != above[1:])[0]
+    if len(idx) != 1:
+        raise BenchError(f"{len(idx)} zero crossings where one was expected")
+    k = idx[0]
+    x0 = x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+    return x0, (y[k + 1] - y[k]) / (x[k + 1] - x[k])
+
+
+def pump_runs(c, folder, cp_trim_ports, pre_has_hsel):
+    width = len(cp_trim_ports)
+    trims = PUMP_TRIMS_5 if width == 5 else PUMP_TRIMS_4
+    sim.run(pump_deck(c, trims, cp_trim_ports, pre_has_hsel), "dc", folder)
+    d = Path(folder) / "dc"
+    pump = {}
+    for code in trims:
+        v, (i_up,) = read_dc(d / f"up_{code}.dat")
+        _, (i_dn,) = read_dc(d / f"dn_{code}.dat")
+        # the source's current flows from the node into it: UP positive, DN negative
+        pump[code] = (v, i_up, -i_dn)
+        if not (np.all(i_up > 0) and np.all(-i_dn > 0)):
+            raise BenchError(f"pump at trim {code}: a current of the wrong sign")
+    v, (i_pre,) = read_dc(d / "pre_lo.dat")
+    lo_v, slope = zero_crossing(v, i_pre)
+    pre = {"pre_lo_v": lo_v, "pre_r": 1.0 / slope}
+    if pre_has_hsel:
+        v, (i_pre,) = read_dc(d / "pre_hi.dat")
+        hi_v, slope_hi = zero_crossing(v, i_pre)
+        pre["pre_hi_v"] = hi_v
+        pre["pre_r"] = max(pre["pre_r"], 1.0 / slope_hi)
+    else:
+        pre["pre_hi_v"] = lo_v
+    v, (lo, hi) = read_dc(d / "mon.dat", 2)
+    mon = {"vmon_lo_v": zero_crossing(v, lo - c["vdd"] / 2)[0],
+           "vmon_hi_v": zero_crossing(v, hi - c["vdd"] / 2)[0]}
+    return trims, pump, pre, mon
+
+
+def pfd_deck(c, cp_trim_ports):
+    """The PFD driving the pump's switches (the pump biased by the V-to-I, vctrl held at
+    mid-window): one reference cycle at each fb offset of PFD_OFFSETS."""
+    t0 = 2e-9
+    s = ["* liftring model bench: PFD reset pulse", sim.header_lines().rstrip(),
+         "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "Vvc vctrl 0 {0.5*vdd}",
+         "Xvi vctrl en itail icpb vdd 0 vco_vi", "Xbias itail vbp vbn vdd 0 vco_bias"]
+    for k in range(4):
+        s.append(f"Xsl{k} vdd vbp slp{k} sln{k} vbp vbn vdd 0 vco_stage")
+    width = len(cp_trim_ports)
+    for p, b in zip(cp_trim_ports, bits(8, width)):
+        s.append(f"V{p} {p} 0 {{{b}*vdd}}")
+    ref_pts, fb_pts = [(0, 0)], [(0, 0)]
+    for k, off in enumerate(PFD_OFFSETS):
+        tr = t0 + k * T_REF
+        tf = tr + off
+        for pts, te in ((ref_pts, tr), (fb_pts, tf)):
+            pts += [(te - EDGE / 2, 0), (te + EDGE / 2, 1), (te + T_REF / 2 - EDGE / 2, 1),
+                    (te + T_REF / 2 + EDGE / 2, 0)]
+    s += [f"Vref refx 0 pwl({' '.join(f'{a:.6e} {{{b}*vdd}}' for a, b in ref_pts)})",
+          f"Rref refx ref {R_SRC_REF}",
+          f"Vfb fbx 0 pwl({' '.join(f'{a:.6e} {{{b}*vdd}}' for a, b in fb_pts)})",
+          f"Rfb fbx fb {R_SRC_REF}",
+          "Xpfd ref fb up upb dn dnb vdd 0 pfd",
+          f"Xcp up upb dn dnb icpb {' '.join(cp_trim_ports)} en vctrl vdd 0 cp",
+          "Cw1 up 0 {cwire}", "Cw2 upb 0 {cwire}", "Cw3 dn 0 {cwire}", "Cw4 dnb 0 {cwire}",
+          ".options method=trap",
+          ".save v(up) v(dn)",
+          f".tran 1p {t0 + len(PFD_OFFSETS) * T_REF:.6e} 0 2p",
+          ".control", "set filetype=ascii", "run", "wrdata w.dat v(up) v(dn)", ".endc", ".end"]
+    edges = [(t0 + k * T_REF, t0 + k * T_REF + off) for k, off in enumerate(PFD_OFFSETS)]
+    return "\n".join(s) + "\n", edges
+
+
+def pfd_run(c, folder, cp_trim_ports):
+    deck, edges = pfd_deck(c, cp_trim_ports)
+    sim.run(deck, "pfd", folder)
+    w = load_wrdata(Path(folder) / "pfd" / "w.dat", ["up", "dn"])
+    widths = reset_pulse(w["t"], w["up"], w["dn"], c["vdd"], edges)
+    t_rst = 0.5 * (widths[0][0] + widths[0][1])
+    # the detector's gain: UP minus DN width follows the offset
+    for (wu, wd), off in zip(widths, PFD_OFFSETS):
+        if abs((wu - wd) - off) > 10e-12:
+            raise BenchError(f"PFD: UP - DN width {1e12 * (wu - wd):.1f} ps for a {1e12 * off:.0f} ps offset")
+    return t_rst
+
+
+def bias_deck(c, cp_trim_ports):
+    """The pump's bias from the release of en: UP on, vctrl held at the preset."""
+    width = len(cp_trim_ports)
+    s = ["* liftring model bench: pump bias start-up", sim.header_lines().rstrip(),
+         "vdd vdd 0 {vdd}", "venx enx 0 pwl(0 0 0.1n 0 0.2n {vdd})", f"Ren enx en {R_SRC:g}",
+         "Vvc vctrl 0 {0.4*vdd}",
+         "Xvi vctrl en itail icpb vdd 0 vco_vi", "Xbias itail vbp vbn vdd 0 vco_bias"]
+    for k in range(4):
+        s.append(f"Xsl{k} vdd vbp slp{k} sln{k} vbp vbn vdd 0 vco_stage")
+    for p, b in zip(cp_trim_ports, bits(8, width)):
+        s.append(f"V{p} {p} 0 {{{b}*vdd}}")
+    s += [f"Xcp up upb dn dnb icpb {' '.join(cp_trim_ports)} en vctrl vdd 0 cp",
+          "Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+          ".options method=trap rshunt=1e10 gmin=1e-10",
+          ".save i(Vvc)",
+          f".tran 10p {BIAS_RUN:.6e} 0 20p",
+          ".control", "set filetype=ascii", "run", "wrdata w.dat i(Vvc)", ".endc", ".end"]
+    return "\n".join(s) + "\n"
+
+
+def settle_time(t, y, t0, tol=0.01, tail=5e-9):
+    """From t0 to the last time y is more than tol off its final value (mean of the last
+    `tail` seconds); the run must end settled."""
+    t = np.asarray(t)
+    y = np.asarray(y)
+    final = float(np.mean(y[t >= t[-1] - tail]))
+    if final == 0:
+        raise BenchError("no final value to settle to")
+    off = np.where(np.abs(y / final - 1.0) > tol)[0]
+    if not len(off):
+        return 0.0
+    t_last = t[off[-1]]
+    if t_last > t[-1] - tail:
+        raise BenchError("not settled by the end of the run")
+    return max(t_last - t0, 0.0)
+
+
+def bias_run(c, folder, cp_trim_ports):
+    sim.run(bias_deck(c, cp_trim_ports), "bias", folder)
+    w = load_wrdata(Path(folder) / "bias" / "w.dat", ["i"])
+    return settle_time(w["t"], w["i"], 0.15e-9)
+
+
+# ==========================================================================
+#  The model
+# ==========================================================================
+
+MODEL_SV = [ROOT / "model" / "liftring_model.sv", ROOT / "model" / "liftring_check.sv",
+            ROOT / "model" / "liftring_pll.sv"]
+PLL_TB = ROOT / "benches" / "model_pll_tb.sv"
+ALONE_TB = ROOT / "benches" / "model_alone_tb.sv"
+VERILATOR = ["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ps/1fs",
+             "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "-CFLAGS", "-O1"]
+
+
+def run_cmd(cmd, log, cwd):
+    r = subprocess.run([str(x) for x in cmd], cwd=cwd, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True, errors="replace")
+    Path(log).write_text(r.stdout)
+    if r.returncode != 0:
+        tail = "\n".join(r.stdout.splitlines()[-10:])
+        raise BenchError(f"{Path(cmd[0]).name} exited {r.returncode} ({log}):\n{tail}")
+    return r.stdout
+
+
+def build(top, sources, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    run_cmd(VERILATOR + ["--top-module", top, "-Mdir", folder / "obj"] + sources,
+            folder / "build.log", folder)
+    return folder / "obj" / f"V{top}"
+
+
+def run_alone(band, trim, n, vctrl0, vc1_0, step, cycles, params, folder):
+    """The model alone from a given state: band, trim and N fixed, hold = 0, pump_en = 1,
+    vctrl and the C1 node at vctrl0 and vc1_0 (V), fb's first edge `step` seconds after the
+    first reference edge at 2 ns (positive: the reference leads). Returns (times, phase
+    errors) at each of `cycles` reference edges, in seconds."""
+    folder = Path(folder)
+    binary = build("model_alone_tb", [MODEL_SV[0], ALONE_TB], folder)
+    out = folder / "pe.txt"
+    run_cmd([binary, f"+model_params={params}", f"+band={band}", f"+trim={trim}", f"+n={n}",
+             f"+cycles={cycles}", f"+out={out}", f"+model_vctrl0={vctrl0:.9g}",
+             f"+model_vc10={vc1_0:.9g}", f"+model_fb_first={2e-9 + step:.9g}"],
+            folder / "run.log", folder)
+    lines = out.read_text().splitlines()
+    failed = [l for l in lines if l.startswith("# assert_failures") and l.split()[-1] != "0"]
+    stopped = [l for l in lines if l.startswith("# stopped")]
+    if failed or stopped:
+        raise BenchError(f"model alone: {(failed + stopped)[0]}")
+    data = np.array([[float(x) for x in l.split()[:2]] for l in lines if not l.startswith("#")])
+    if len(data) != cycles:
+        raise BenchError(f"model alone: {len(data)} phase errors, {cycles} asked")
+    return data[:, 0], data[:, 1]
+
+
+# ==========================================================================
+#  The bench
+# ==========================================================================
+
+def measure(c, folder):
+    """Every block at the corner: returns the parameter set and the lock points."""
+    netlist = Path(c["netlist"]).read_text(errors="replace")
+    cp_trim_ports = [p for p in subckt_ports(netlist, "cp") if p.startswith("trim")]
+    pre_has_hsel = "hsel" in subckt_ports(netlist, "vpreset")
+    vdd = c["vdd"]
+    if not pre_has_hsel:
+        note("vpreset has no hsel: its one level serves both, so the gain count reads no gain")
+
+    note(f"ring table: runs ring_cal00 and ring_cal15 (start-up, scale), then ring_run0 to "
+         f"ring_run{RING_RUNS - 1}; pump, preset and monitor: run dc; under {folder}")
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        dc = pool.submit(pump_runs, c, folder, cp_trim_ports, pre_has_hsel)
+        table, t_start = ring_table(c, folder, pool)
+        trims, pump, pre, mon = dc.result()
+
+    # lock points by the band search's rule
+    f_pre = {code: table[code][0.40] for code in range(16)}
+    points = []
+    for n in N_LIST:
+        code = sar_band(f_pre, n * F_REF)
+        v = control_for([(s * vdd, f) for s, f in table[code].items()], n * F_REF)
+        if v is None:
+            note(f"N {n}: band {code} does not reach {n * F_REF / 1e9:.2f} GHz; no lock point measured")
+            continue
+        points.append((n, code, v, n * F_REF))
+    if not any(p[0] == 16 for p in points):
+        raise BenchError("no lock point at N = 16: the divider and the control path are measured there")
+
+    note("lock points, control path and divider: runs lock_n16 and lock_other; PFD: run pfd; "
+         "pump bias: run bias")
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        pf = pool.submit(pfd_run, c, folder, cp_trim_ports)
+        bs = pool.submit(bias_run, c, folder, cp_trim_ports)
+        t_rst = pf.result()
+        t_bias = bs.result()
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        gains, pole, delay, t_div = lock_runs(c, points, folder, t_start + START_MARGIN, pool)
+
+    lpf = filter_values((ROOT / "netlist" / "lpf.sp").read_text(), c["rscale"], c["cscale"])
+    params = {"vdd": vdd, "f_ref": F_REF, "t_rst": t_rst,
+              "r_lpf": lpf["r"], "c1_lpf": lpf["c1"], "c2_lpf": lpf["c2"],
+              "pre_lo_v": pre["pre_lo_v"], "pre_hi_v": pre["pre_hi_v"], "pre_r": pre["pre_r"],
+              "vmon_lo_v": mon["vmon_lo_v"], "vmon_hi_v": mon["vmon_hi_v"],
+              "vco_pole_hz": pole, "vco_delay": delay,
+              "t_ring_start": t_start, "t_bias_start": t_bias, "t_div": t_div}
+    params["cp_nt"] = len(trims)
+    params["cp_nv"] = len(PUMP_SHARES)
+    v = pump[trims[0]][0]
+    for j, x in enumerate(v):
+        params[f"cp_v_{j}"] = x
+    for k, code in enumerate(trims):
+        params[f"cp_trim_{k}"] = code
+        for j in range(len(v)):
+            params[f"cp_up_{k}_{j}"] = pump[code][1][j]
+            params[f"cp_dn_{k}_{j}"] = pump[code][2][j]
+    # the band table, with each lock point's two step levels in its band
+    lock = {}
+    for n, code, v_lock, f_lock in points:
+        k, f_minus, f_plus = gains[n]
+        lock[n] = {"band": code, "v": v_lock, "kvco": k}
+    for code in range(16):
+        pts = {round(s * vdd, 9): f for s, f in table[code].items()}
+        for n, code_n, v_lock, _ in points:
+            if code_n == code:
+                pts[round(v_lock - GAIN_STEP, 9)] = gains[n][1]
+                pts[round(v_lock + GAIN_STEP, 9)] = gains[n][2]
+        vs = sorted(pts)
+        params[f"vco_nv_{code}"] = len(vs)
+        for j, x in enumerate(vs):
+            params[f"vco_v_{code}_{j}"] = x
+            params[f"vco_f_{code}_{j}"] = pts[x]
+    extra = {"f_pre": f_pre, "pump": pump, "trims": trims, "lock": lock, "table": table}
+    return params, extra
+
+
+def pump_at(extra, trim, v):
+    """Mean of UP and DN at a trim and control voltage, from the measured table."""
+    trims = extra["trims"]
+    t = min(max(trim, trims[0]), trims[-1])
+    k = max(i for i in range(len(trims) - 1) if trims[i] <= t) if t < trims[-1] else len(trims) - 2
+    x = (t - trims[k]) / (trims[k + 1] - trims[k])
+
+    def at(code):
+        vv, up, dn = extra["pump"][code]
+        return 0.5 * (np.interp(v, vv, up) + np.interp(v, vv, dn))
+    return (1 - x) * at(trims[k]) + x * at(trims[k + 1])
+
+
+def model_runs(c, folder, params_file):
+    """Cold start at every N with the logic, each followed by an N change once locked."""
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise BenchError("no logic in rtl/: the model runs close the loop with it")
+    binary = build("model_pll_tb", sources + MODEL_SV + [PLL_TB], Path(folder) / "pll")
+    results = {}
+    for n in N_LIST:
+        log = Path(folder) / "pll" / f"run_n{n}.log"
+        text = run_cmd([binary, f"+model_params={params_file}", f"+n={n}", f"+n_next={N_CHANGE[n]}",
+                        f"+lock_cycles={LOCK_CYCLES_MAX}", f"+locked_cycles={LOCKED_CYCLES}"],
+                       log, Path(folder) / "pll")
+        results[n] = (parse_run_log(text), log, text)
+    return results
+
+
+def main():
+    try:
+        c = sim.need_signoff_env()
+    except sim.SimError as e:
+        print(f"model bench: {e}", file=sys.stderr)
+        return 1
+    folder = c["dir"]
+    note(f"corner {c['name']}: {c['process']} models, {c['vdd']} V, {c['temp']} C, "
+         f"R x{c['rscale']}, C x{c['cscale']}")
+    try:
+        params, extra = measure(c, folder)
+        params_file = folder / "model.params"
+        write_params(params_file, params,
+                     [f"generated by benches/modelbench.py (the model bench) at corner {c['name']}",
+                      f"run: signoff sim signoff/liftring.toml model --corner {c['name']}"])
+        note(f"block figures: model.params in {folder}")
+        sim.emit("t_rst_ps", params["t_rst"] * 1e12)
+        sim.emit("t_div_ps", params["t_div"] * 1e12)
+        sim.emit("vco_pole_ghz", params["vco_pole_hz"] * 1e-9)
+        sim.emit("vco_delay_ps", params["vco_delay"] * 1e12)
+        sim.emit("ring_start_ns", params["t_ring_start"] * 1e9)
+        sim.emit("bias_start_ns", params["t_bias_start"] * 1e9)
+        sim.emit("preset_lo_v", params["pre_lo_v"])
+        sim.emit("preset_hi_v", params["pre_hi_v"])
+        sim.emit("preset_r_ohm", params["pre_r"])
+        for n, lk in sorted(extra["lock"].items()):
+            sim.emit(f"kvco_n{n}_ghz_per_v", lk["kvco"] * 1e-9)
+
+        runs = model_runs(c, folder, params_file)
+        lock_s, bw, pm, fails = {}, {}, {}, {}
+        for n, (fields, log, text) in runs.items():
+            note(f"N {n}: cold start and the change to N {N_CHANGE[n]}, model run {log.name} "
+                 f"in {log.parent}")
+            cold = fields.get("cold", {})
+            fails[n] = int(fields.get("end", {}).get("assert_failures", -1))
+            if fails[n] < 0:
+                raise BenchError(f"N {n}: no assertion count in {log}")
+            try:
+                lock_s[n] = lock_time({"locked": cold.get("locked", 0), "t_lock": cold.get("t_lock", 0),
+                                   "t_release": cold.get("t_from", 0)})
+            except BenchError as e:
+                note(f"N {n}: {e}")
+                lock_s[n] = float("inf")
+                continue
+            band, trim, v_lock = int(cold["band"]), int(cold["trim"]), cold["vctrl"]
+            lk = extra["lock"].get(n)
+            if lk is None or lk["band"] != band:
+                raise BenchError(f"N {n}: the logic picked band {band}, the bench measured the "
+                                 f"gain in band {lk['band'] if lk else None}")
+            loop = {"icp": pump_at(extra, trim, v_lock), "kvco": lk["kvco"], "n": n,
+                    "r": params["r_lpf"], "c1": params["c1_lpf"], "c2": params["c2_lpf"],
+                    "pole": params["vco_pole_hz"], "delay": params["vco_delay"],
+                    "t_div": params["t_div"]}
+            bw[n], pm[n] = unity_gain(loop)
+            sim.emit(f"band_n{n}", band, "{:d}")
+            sim.emit(f"trim_n{n}", trim, "{:d}")
+            sim.emit(f"vctrl_lock_n{n}_v", v_lock)
+            sim.emit(f"icp_n{n}_ua", loop["icp"] * 1e6)
+            sim.emit(f"bw_n{n}_mhz", bw[n] * 1e-6)
+            sim.emit(f"pm_n{n}_deg", pm[n])
+            sim.emit(f"lock_n{n}_us", lock_s[n] * 1e6)
+            change = fields.get("change", {})
+            if change.get("locked", 0) == 1:
+                sim.emit(f"relock_n{n}_to_n{N_CHANGE[n]}_us", (change["t_lock"] - change["t_from"]) * 1e6)
+            else:
+                note(f"N {n}: no relock after the change to N {N_CHANGE[n]}")
+                fails[n] += 1
+            sim.emit(f"assert_failures_n{n}", fails[n], "{:d}")
+
+        note("worst over every N (the rows)")
+        if bw:
+            sim.emit("bw_min_mhz", worst(bw, min)[1] * 1e-6)
+            sim.emit("bw_max_mhz", worst(bw, max)[1] * 1e-6)
+            sim.emit("pm_min_deg", worst(pm, min)[1])
+        if all(map(math.isfinite, lock_s.values())):
+            sim.emit("lock_us", worst(lock_s, max)[1] * 1e6)
+        else:
+            note("a cold start did not lock: the run's length stands as its lock time")
+            sim.emit("lock_us", LOCK_CYCLES_MAX * T_REF * 1e6)
+        sim.emit("assert_failures", sum(fails.values()), "{:d}")
+        if len(bw) != len(N_LIST):
+            raise BenchError(f"bandwidth for {len(bw)} of {len(N_LIST)} divide ratios")
+    except (BenchError, sim.SimError) as e:
+        print(f"# FAILED: {e}")
+        print(f"model bench: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def copy_params(corner, source, target):
+    """A run's parameter file into tests/cases/, its first line naming the generator and run."""
+    source = Path(source)
+    params = read_params(source)
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.DEVNULL).stdout.strip()
+    except OSError:
+        commit = ""
+    stamp = subprocess.run(["date", "-u", "+%Y-%m-%d %H:%M UTC"], text=True,
+                           stdout=subprocess.PIPE).stdout.strip()
+    run = source.parent.resolve().relative_to(ROOT.resolve()) if source.resolve().is_relative_to(ROOT.resolve()) \
+        else source.parent.name
+    write_params(target, params,
+                 [f"generated by make model-params (benches/modelbench.py) from the model bench run "
+                  f"at {corner}, {run}, commit {commit or 'unknown'}, {stamp}; do not edit"])
+
+
+if __name__ == "__main__":
+    if len(sys.argv) == 5 and sys.argv[1] == "copy-params":
+        try:
+            copy_params(*sys.argv[2:])
+        except (BenchError, OSError) as e:
+            print(f"copy-params: {e}", file=sys.stderr)
+            sys.exit(1)
+        sys.exit(0)
+    sys.exit(main())

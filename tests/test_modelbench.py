@@ -1,0 +1,338 @@
+# ============================================================================
+#  test_modelbench.py : the model bench's measurements on known signals
+# ============================================================================
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import modelbench as mb  # noqa: E402
+
+BenchError = mb.BenchError
+
+
+# ---- numbers and the filter ----
+
+def test_spice_number():
+    assert mb.spice_number("7.3k") == pytest.approx(7300)
+    assert mb.spice_number("13p") == pytest.approx(13e-12)
+    assert mb.spice_number("0.37p") == pytest.approx(0.37e-12)
+    assert mb.spice_number("2meg") == pytest.approx(2e6)
+    assert mb.spice_number("1e-3") == pytest.approx(1e-3)
+    with pytest.raises(BenchError):
+        mb.spice_number("seven")
+
+
+LPF = """.subckt lpf vctrl vss
+R1 vctrl n1 {7.3k*rscale} $ zero
+C1 n1 vss {13p*cscale} $ integrating
+C2 vctrl vss {0.37p*cscale} $ ripple pole
+Cw1 n1 vss {cwire}
+.ends lpf
+"""
+
+
+def test_filter_values_scaled():
+    f = mb.filter_values(LPF, 1.2, 0.8)
+    assert f["r"] == pytest.approx(7300 * 1.2)
+    assert f["c1"] == pytest.approx(13e-12 * 0.8)
+    assert f["c2"] == pytest.approx(0.37e-12 * 0.8)
+    assert f["inner"] == "n1"
+
+
+def test_filter_values_half_resistor_is_read():
+    f = mb.filter_values(LPF.replace("{7.3k*rscale}", "{3.65k*rscale}"), 1.0, 1.0)
+    assert f["r"] == pytest.approx(3650)
+
+
+def test_filter_values_garbled():
+    with pytest.raises(BenchError):
+        mb.filter_values(LPF.replace("{13p*cscale}", "13p"), 1.0, 1.0)
+    with pytest.raises(BenchError):
+        mb.filter_values("* nothing here\n", 1.0, 1.0)
+
+
+# ---- frequency from crossings ----
+
+def test_window_frequency_known():
+    tc = np.arange(0, 40) * 250e-12          # 4 GHz
+    assert mb.window_frequency(tc, 1e-9, 3e-9) == pytest.approx(4e9, rel=1e-12)
+
+
+def test_window_frequency_too_few_and_unsettled():
+    tc = np.arange(0, 40) * 250e-12
+    with pytest.raises(BenchError):
+        mb.window_frequency(tc, 1e-9, 1.3e-9)
+    drifting = np.cumsum(np.linspace(250e-12, 300e-12, 40))
+    with pytest.raises(BenchError):
+        mb.window_frequency(drifting, 0, 20e-9)
+
+
+def test_startup_time():
+    # slow first periods, then 4 GHz from 2 ns on
+    tc = np.concatenate([[0.5e-9, 1.2e-9, 1.8e-9], 2e-9 + np.arange(0, 20) * 250e-12])
+    assert mb.startup_time(tc, 0.1e-9, 4e9) == pytest.approx(2e-9 - 0.1e-9)
+    with pytest.raises(BenchError):
+        mb.startup_time([1e-9], 0.1e-9, 4e9)
+
+
+# ---- gain, control path ----
+
+def test_gain_from_step():
+    assert mb.gain_from_step(0.33, 3.93e9, 0.35, 4.0e9) == pytest.approx(3.5e9)
+    with pytest.raises(BenchError):
+        mb.gain_from_step(0.35, 4.0e9, 0.33, 3.93e9)      # falling step
+    with pytest.raises(BenchError):
+        mb.gain_from_step(0.33, 4.0e9, 0.35, 3.93e9)      # frequency fell
+
+
+def _stepped_ring(pole, delay, f0=4e9, df=70e6, t_step=3e-9):
+    tau = 1 / (2 * math.pi * pole)
+    t = np.linspace(0, 6e-9, 600001)
+    x = np.clip(t - t_step - delay, 0, None)
+    f = f0 + df * (1 - np.exp(-x / tau)) * (x > 0)
+    phase = np.concatenate([[0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    k = np.arange(1, int(phase[-1]))
+    return np.interp(k, phase, t), t_step
+
+
+def test_fit_pole_delay_recovers():
+    tc, t_step = _stepped_ring(2.0e9, 30e-12)
+    sel = tc[(tc > t_step - 1e-9) & (tc < t_step + 1.5e-9)]
+    pole, delay, df = mb.fit_pole_delay(sel[:-1], sel[1:], t_step)
+    assert pole == pytest.approx(2.0e9, rel=0.1)
+    assert delay == pytest.approx(30e-12, abs=6e-12)
+    assert df == pytest.approx(70e6, rel=0.03)
+
+
+def test_fit_pole_delay_needs_periods():
+    with pytest.raises(BenchError):
+        mb.fit_pole_delay([1e-9, 1.25e-9], [1.25e-9, 1.5e-9], 1.2e-9)
+
+
+# ---- PFD ----
+
+def _pulses(t, spans, vdd=0.7):
+    y = np.zeros_like(t)
+    for a, b in spans:
+        y[(t >= a) & (t < b)] = vdd
+    return y
+
+
+def test_reset_pulse_widths_and_order():
+    t = np.linspace(0, 12e-9, 120001)
+    edges = [(2e-9, 2e-9), (6e-9, 6.05e-9)]
+    up = _pulses(t, [(2e-9, 2.07e-9), (6e-9, 6.12e-9)])
+    dn = _pulses(t, [(2e-9, 2.07e-9), (6.05e-9, 6.12e-9)])
+    w = mb.reset_pulse(t, up, dn, 0.7, edges)
+    assert w[0][0] == pytest.approx(70e-12, abs=0.2e-12)
+    assert w[1][0] == pytest.approx(120e-12, abs=0.2e-12)
+    assert w[1][1] == pytest.approx(70e-12, abs=0.2e-12)
+    # UP and DN swapped: the fb-late cycle no longer has UP the wider
+    w = mb.reset_pulse(t, dn, up, 0.7, edges)
+    assert w[1][0] < w[1][1]
+
+
+def test_reset_pulse_missing():
+    t = np.linspace(0, 12e-9, 12001)
+    with pytest.raises(BenchError):
+        mb.reset_pulse(t, np.zeros_like(t), np.zeros_like(t), 0.7, [(2e-9, 2e-9)])
+
+
+# ---- band search and lock point ----
+
+def test_sar_band():
+    f = {k: 3e9 * 1.06 ** k for k in range(16)}
+    # the highest code below target
+    target = 4.0e9
+    want = max(k for k in range(16) if f[k] < target)
+    assert mb.sar_band(f, target) == want
+    assert mb.sar_band(f, 1e9) == 0
+    assert mb.sar_band(f, 1e12) == 15
+
+
+def test_control_for():
+    pts = [(0.2, 3.5e9), (0.3, 3.8e9), (0.4, 4.1e9)]
+    assert mb.control_for(pts, 4.0e9) == pytest.approx(0.3 + 0.1 * 2 / 3)
+    assert mb.control_for(list(reversed(pts)), 3.65e9) == pytest.approx(0.25)
+    assert mb.control_for(pts, 5e9) is None
+
+
+# ---- open loop ----
+
+LOOP = {"icp": 40e-6, "kvco": 3.5e9, "n": 16, "r": 7300, "c1": 13e-12, "c2": 0.37e-12,
+        "pole": 2e9, "delay": 30e-12, "t_div": 75e-12}
+
+
+def test_open_loop_magnitude():
+    # between zero and pole |Z| is near R: |L| ~ Icp Kvco R / (N w)
+    f = 10e6
+    approx = LOOP["icp"] * LOOP["kvco"] * LOOP["r"] / (LOOP["n"] * 2 * math.pi * f)
+    assert abs(mb.open_loop(f, LOOP)) == pytest.approx(approx, rel=0.05)
+
+
+def test_unity_gain_and_margin():
+    fc, pm = mb.unity_gain(LOOP)
+    assert abs(mb.open_loop(fc, LOOP)) == pytest.approx(1.0, rel=1e-6)
+    # by hand: the filter's phase, the pole's and the delays at fc
+    w = 2 * math.pi * fc
+    r, c1, c2 = LOOP["r"], LOOP["c1"], LOOP["c2"]
+    cs = c1 * c2 / (c1 + c2)
+    hand = (math.degrees(math.atan(w * r * c1) - math.atan(w * r * cs) - math.atan(w / (2 * math.pi * 2e9)))
+            - 360 * fc * (30e-12 + 2e-9 + 75e-12))
+    assert pm == pytest.approx(hand, abs=0.01)
+    assert 8e6 < fc < 12e6
+    # twice the pump current: about twice the bandwidth, not the same
+    fc2, _ = mb.unity_gain(dict(LOOP, icp=80e-6))
+    assert 1.6 < fc2 / fc < 2.2
+
+
+def test_unity_gain_no_crossing():
+    with pytest.raises(BenchError):
+        mb.unity_gain(dict(LOOP, icp=1e-15))
+
+
+# ---- worsts ----
+
+def test_worst_both_orders():
+    assert mb.worst({14: 9.0, 16: 11.0}, min) == (14, 9.0)
+    assert mb.worst({14: 11.0, 16: 9.0}, min) == (16, 9.0)
+    assert mb.worst({14: 9.0, 16: 11.0}, max) == (16, 11.0)
+    assert mb.worst({14: 11.0, 16: 9.0}, max) == (14, 11.0)
+
+
+def test_worst_empty_or_nan():
+    with pytest.raises(BenchError):
+        mb.worst({}, min)
+    with pytest.raises(BenchError):
+        mb.worst({14: float("nan")}, min)
+
+
+# ---- parameter file ----
+
+def test_params_round_trip(tmp_path):
+    p = tmp_path / "m.params"
+    mb.write_params(p, {"vdd": 0.7, "vco_f_3_2": 4.123456789e9}, ["generated", "run x"])
+    text = p.read_text().splitlines()
+    assert text[0] == "# generated"
+    back = mb.read_params(p)
+    assert back["vdd"] == 0.7
+    assert back["vco_f_3_2"] == pytest.approx(4.123456789e9, rel=1e-9)
+
+
+def test_params_bad(tmp_path):
+    with pytest.raises(BenchError):
+        mb.write_params(tmp_path / "a", {"Bad Name": 1.0}, [])
+    with pytest.raises(BenchError):
+        mb.write_params(tmp_path / "a", {"x": float("nan")}, [])
+    p = tmp_path / "b"
+    p.write_text("vdd 0.7\nr_lpf seven\n")
+    with pytest.raises(BenchError):
+        mb.read_params(p)
+    p.write_text("# only a comment\n")
+    with pytest.raises(BenchError):
+        mb.read_params(p)
+
+
+# ---- model runs ----
+
+LOG = """run cold locked:1 t_from:4.12e-08 t_lock:2.0412e-06 band:7 trim:9 vctrl:3.3e-01
+run change locked:1 t_from:3e-06 t_lock:4.5e-06 band:11 trim:8
+run end assert_failures:0
+end of runs
+"""
+
+
+def test_parse_run_log_and_lock_time():
+    r = mb.parse_run_log(LOG)
+    assert r["cold"]["band"] == 7 and r["change"]["band"] == 11
+    t = mb.lock_time({"locked": 1, "t_lock": r["cold"]["t_lock"], "t_release": r["cold"]["t_from"]})
+    assert t == pytest.approx(2.0e-6)
+
+
+def test_parse_run_log_garbled_or_cut():
+    with pytest.raises(BenchError):
+        mb.parse_run_log(LOG.replace("band:7", "band:x"))
+    with pytest.raises(BenchError):
+        mb.parse_run_log(LOG.replace("end of runs\n", ""))
+
+
+def test_lock_time_no_lock():
+    with pytest.raises(BenchError):
+        mb.lock_time({"locked": 0, "t_lock": 0, "t_release": 0})
+    with pytest.raises(BenchError):
+        mb.lock_time({"locked": 1, "t_lock": 1e-6, "t_release": 2e-6})
+
+
+# ---- DC and settling ----
+
+def test_zero_crossing():
+    x = np.linspace(0.2, 0.4, 21)
+    y = (0.28 - x) / 400.0                    # a 400 Ohm source holding 0.28 V
+    x0, slope = mb.zero_crossing(x, y)
+    assert x0 == pytest.approx(0.28)
+    assert -1 / slope == pytest.approx(400)
+    with pytest.raises(BenchError):
+        mb.zero_crossing(x, np.ones_like(x))
+
+
+def test_settle_time():
+    t = np.linspace(0, 60e-9, 6001)
+    y = 40e-6 * (1 - np.exp(-t / 5e-9))
+    assert mb.settle_time(t, y, 0.0) == pytest.approx(5e-9 * math.log(100), rel=0.01)
+    with pytest.raises(BenchError):
+        mb.settle_time(t, 40e-6 * (1 - np.exp(-t / 30e-9)), 0.0)
+
+
+def test_pump_at_interpolates_trim_and_voltage():
+    v = np.array([0.1, 0.3, 0.5])
+    extra = {"trims": (0, 8, 16),
+             "pump": {0: (v, v * 0 + 20e-6, v * 0 + 22e-6),
+                      8: (v, v * 0 + 40e-6, v * 0 + 42e-6),
+                      16: (v, 60e-6 + 10e-6 * v, 62e-6 + 10e-6 * v)}}
+    assert mb.pump_at(extra, 8, 0.3) == pytest.approx(41e-6)
+    assert mb.pump_at(extra, 12, 0.3) == pytest.approx(0.5 * 41e-6 + 0.5 * 64e-6)
+    assert mb.pump_at(extra, 16, 0.5) == pytest.approx(66e-6)
+
+
+# ---- ring table guesses and the divider ----
+
+def test_period_guess_linear_in_code():
+    ends = {(0, 0.4): 2.5e9, (15, 0.4): 6.0e9}
+    assert mb.period_guess(0, 0.4, ends) == pytest.approx(2.5e9)
+    assert mb.period_guess(15, 0.4, ends) == pytest.approx(6.0e9)
+    mid = 1 / (0.5 / 2.5e9 + 0.5 / 6.0e9)
+    assert mb.period_guess(7.5, 0.4, ends) == pytest.approx(mid)
+
+
+def test_shape_guess_between_shares():
+    cal = {(0, 0.1): 2.0e9, (0, 0.4): 2.8e9, (0, 1.0): 3.4e9,
+           (15, 0.1): 4.0e9, (15, 0.4): 6.0e9, (15, 1.0): 7.2e9}
+    assert mb.shape_guess(0, 0.7, cal) == pytest.approx(3.1e9)
+    assert mb.shape_guess(15, 0.25, cal) == pytest.approx(5.0e9)
+
+
+def test_divider_delay():
+    tc = np.arange(0, 200) * 250e-12                  # 4 GHz ring
+    tfb = tc[16::16] + 75e-12                          # fb 75 ps after every 16th edge
+    assert mb.divider_delay(tc, tfb, 0, 50e-9, 16) == pytest.approx(75e-12)
+    with pytest.raises(BenchError):
+        mb.divider_delay(tc, tfb, 0, 50e-9, 14)        # wrong count
+    with pytest.raises(BenchError):
+        mb.divider_delay(tc, tfb[:1], 0, 50e-9, 16)    # too few fb edges
+
+
+def test_level_schedule_windows():
+    levels = [(3, 0.4, 3e9), (3, 0.7, 3.5e9), (4, 0.0, 2.5e9)]
+    vpts, bpts, segs, tstop = mb.level_schedule(levels, 0.7, 5e-9)
+    assert segs[0][4] == 5e-9 and segs[1][4] == mb.SETTLE
+    assert segs[1][3] - segs[1][2] == pytest.approx(mb.SETTLE + (mb.PERIODS + 1.3) / 3.5e9)
+    assert tstop == pytest.approx(segs[-1][3])
+    # the band bits move only where the code changes: 3 -> 4 sets band2, clears band1 and band0
+    assert [len(p) for p in bpts] == [3, 3, 3, 3]
+    assert [p[-1][1] for p in bpts] == [0, 0.7, 0, 0]
+    assert [p[0][1] for p in bpts] == [0, 0, 0.7, 0.7]
