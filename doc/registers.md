@@ -42,8 +42,9 @@ Every register is eight bits wide. Addresses 0xA to 0xF read as zero.
 | 0x8 | COUNT_LO | RO | 0 | fb rising edges in the 128-cycle window at 0.40 VDD |
 | 0x9 | COUNT_HI | RO | 0 | fb rising edges in the 128-cycle window at 0.70 VDD |
 
-A write of any other value to N, or a write to a read-only or unused address, is
-rejected. The register keeps its value, pslverr is asserted in the access phase and
+The registers leave reset two reference cycles after rst_n is released, and a write
+before then is lost. A write of any other value to N, or a write to a read-only or unused
+address, is rejected. The register keeps its value, pslverr is asserted in the access phase and
 STATUS.error is set. STATUS.lol and STATUS.error are sticky, and a new event in the same
 cycle wins over the clear.
 
