@@ -143,9 +143,12 @@ module liftring_ctrl (
     .busy           (busy)
   );
 
+  // The registers leave reset with rst_n itself, so that a write in the first
+  // access after the release is kept. The bus is idle at the release, so no
+  // register flop sees new data on that edge.
   regs u_regs (
     .clk           (ref_clk),
-    .rst_n         (ref_rst_n),
+    .rst_n         (rst_n),
     .psel          (psel),
     .penable       (penable),
     .pwrite        (pwrite),

@@ -308,7 +308,6 @@ module tb_logic;
   task automatic cold_start(input int n, output real lock_us);
     int waited;
     restart();
-    cycles(2);
     if (n != 16) apb_write(4'h0, 8'(n));
     wait_lock(int'(2.0 * LOCK_MAX / T_REF), waited);
     lock_us = lock ? ($realtime - t_release) / 1.0e6 : -1.0;

@@ -11,7 +11,7 @@ The logic's ports are listed below. The analog controls are driven from flops.
 | port | dir | width | function |
 |---|---|---|---|
 | ref_clk | in | 1 | 250 MHz reference, the clock of every register |
-| rst_n | in | 1 | reset, asserted low, asynchronous; released on ref_clk through two flops |
+| rst_n | in | 1 | reset, asserted low, asynchronous; released on ref_clk through two flops (the registers at once) |
 | fb_clk | in | 1 | divided VCO clock, counted on both edges |
 | vmon_lo, vmon_hi | in | 1, 1 | window monitor: vctrl below 0.2 VDD, above 0.8 VDD (asynchronous) |
 | psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 4, 8 | APB requester side |
@@ -42,8 +42,8 @@ Every register is eight bits wide. Addresses 0xA to 0xF read as zero.
 | 0x8 | COUNT_LO | RO | 0 | fb rising edges in the 128-cycle window at 0.40 VDD |
 | 0x9 | COUNT_HI | RO | 0 | fb rising edges in the 128-cycle window at 0.70 VDD |
 
-The registers leave reset two reference cycles after rst_n is released, and a write
-before then is lost. A write of any other value to N, or a write to a read-only or unused
+The registers leave reset with rst_n itself, and the rest of the logic two reference
+cycles later, so a write in the first bus access after the release is kept. A write of any other value to N, or a write to a read-only or unused
 address, is rejected. The register keeps its value, pslverr is asserted in the access phase and
 STATUS.error is set. STATUS.lol and STATUS.error are sticky, and a new event in the same
 cycle wins over the clear.
