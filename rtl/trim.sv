@@ -2,8 +2,7 @@
 //  trim.sv : pump trim from the picked band's measured gain
 // ============================================================================
 module trim #(
-  parameter int SETTLE_LO = 6,    // band change: 4 cycles plus the sampler's 2
-  parameter int SETTLE_HI = 18,   // preset step to 0.70 VDD: 16 cycles plus 2
+  parameter int SETTLE    = 18,   // preset step: 16 cycles plus the sampler's 2
   parameter int HALF      = 64    // each count spans two halves
 ) (
   input  logic       clk,
@@ -30,12 +29,12 @@ module trim #(
   localparam int RULE_SHIFT = 8;
 
   localparam int WINDOW     = 2 * HALF;
-  localparam int TIMER_BITS = $clog2(WINDOW + SETTLE_HI + 1);
+  localparam int TIMER_BITS = $clog2(WINDOW + SETTLE + 1);
   localparam int RUN_BITS   = $clog2(8 * WINDOW + 1);
   localparam int ACC_BITS   = RUN_BITS + $clog2(HALF) + 2;
   localparam int DIV_BITS   = ACC_BITS + RULE_SHIFT + 8;
 
-  typedef enum logic [2:0] {IDLE, SETTLE_L, COUNT_L, SETTLE_H, COUNT_H, CHECK, DIVIDE, FINISH} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE_H, COUNT_H, SETTLE_L, COUNT_L, CHECK, DIVIDE, FINISH} state_t;
 
   state_t                       state;
   logic [TIMER_BITS-1:0]        timer;
@@ -43,7 +42,7 @@ module trim #(
   logic [RUN_BITS-1:0]          run_next;
   logic signed [ACC_BITS-1:0]   acc;
   logic signed [ACC_BITS-1:0]   acc_next;
-  logic signed [ACC_BITS-1:0]   level_lo;
+  logic signed [ACC_BITS-1:0]   level_hi;
   logic [7:0]                   rises_seen;
   logic [8:0]                   rises_next;
   logic [DIV_BITS-1:0]          remainder;
@@ -72,7 +71,7 @@ module trim #(
       timer      <= '0;
       run        <= '0;
       acc        <= '0;
-      level_lo   <= '0;
+      level_hi   <= '0;
       rises_seen <= '0;
       remainder  <= '0;
       divisor    <= '0;
@@ -91,9 +90,9 @@ module trim #(
       case (state)
         IDLE:
           if (start) begin
-            state <= SETTLE_L;
+            state <= SETTLE_H;
             timer <= '0;
-            hsel  <= 1'b0;
+            hsel  <= 1'b1;
             fail  <= 1'b0;
           end
 
@@ -102,12 +101,8 @@ module trim #(
           run        <= '0;
           acc        <= '0;
           rises_seen <= '0;
-          if (state == SETTLE_L && timer == TIMER_BITS'(SETTLE_LO - 1)) begin
-            state <= COUNT_L;
-            timer <= '0;
-          end
-          if (state == SETTLE_H && timer == TIMER_BITS'(SETTLE_HI - 1)) begin
-            state <= COUNT_H;
+          if (timer == TIMER_BITS'(SETTLE - 1)) begin
+            state <= state == SETTLE_H ? COUNT_H : COUNT_L;
             timer <= '0;
           end
         end
@@ -119,28 +114,28 @@ module trim #(
           timer      <= timer + 1'b1;
           if (timer == TIMER_BITS'(WINDOW - 1)) begin
             timer <= '0;
-            if (state == COUNT_L) begin
-              state    <= SETTLE_H;
-              hsel     <= 1'b1;
-              level_lo <= acc_next;
-              count_lo <= rises_next[8] ? 8'hff : rises_next[7:0];
+            if (state == COUNT_H) begin
+              state    <= SETTLE_L;
+              hsel     <= 1'b0;
+              level_hi <= acc_next;
+              count_hi <= rises_next[8] ? 8'hff : rises_next[7:0];
             end else begin
               state    <= CHECK;
-              hsel     <= 1'b0;
-              count_hi <= rises_next[8] ? 8'hff : rises_next[7:0];
+              count_lo <= rises_next[8] ? 8'hff : rises_next[7:0];
             end
           end
         end
 
-        // The second count must lie above the first: anything else is no gain
-        // a ring can have (fb stopped, or the preset not moving the control).
+        // The count at 0.70 VDD must lie above the count at 0.40 VDD: anything
+        // else is no gain a ring can have (fb stopped, or a preset that does
+        // not move the control).
         CHECK: begin
-          remainder <= DIV_BITS'(RULE_NUM) * DIV_BITS'(acc + level_lo)
-                     + (DIV_BITS'(acc - level_lo) << (RULE_SHIFT - 1));
-          divisor   <= DIV_BITS'(acc - level_lo) << RULE_SHIFT;
+          remainder <= DIV_BITS'(RULE_NUM) * DIV_BITS'(level_hi + acc)
+                     + (DIV_BITS'(level_hi - acc) << (RULE_SHIFT - 1));
+          divisor   <= DIV_BITS'(level_hi - acc) << RULE_SHIFT;
           bit_index <= 3'd6;
           quotient  <= '0;
-          if (level_lo <= 0 || acc <= level_lo) begin
+          if (acc <= 0 || level_hi <= acc) begin
             state <= IDLE;
             fail  <= 1'b1;
             done  <= 1'b1;

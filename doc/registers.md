@@ -63,12 +63,14 @@ calibration. Cycles are reference periods of 4 ns.
 | reset release | 1 | 0 | 0 | 2 | reset synchroniser |
 | bias settle | 1 | 0 | 0 | 32 | ring and pump bias start (1.3–4.3 ns and 20–25 ns measured); band 8 |
 | band search | 1 | 0 | 0 | 4 × 38 | per bit: trial code, 6 cycles settle (4 plus the sampler's 2), fb edges counted over 32 cycles |
-| gain, low | 1 | 0 | 0 | 6 + 128 | picked band at 0.40 VDD |
-| gain, high | 1 | 1 | 0 | 18 + 128 | 16 cycles for the preset's step, then the same count at 0.70 VDD |
+| gain, high | 1 | 1 | 0 | 18 + 128 | picked band at 0.70 VDD, after 16 cycles for the preset's step and the sampler's 2 |
+| gain, low | 1 | 0 | 0 | 18 + 128 | the same count back at 0.40 VDD |
 | trim | 1 | 0 | 0 | 9 | check and division |
 | closed | 0 | 0 | 1 | to lock | lock after 128 clean cycles |
 
-The loop is closed about 480 cycles (1.92 µs) after the release of reset.
+The loop is closed about 490 cycles (1.96 µs) after the release of reset. The high
+level is counted first, so the loop closes from the 0.40 VDD preset with C1 settled back
+there.
 
 The band search keeps a bit while the count stays below 64, which is twice the window
 because both fb edges are counted. One count is 1.6% of the frequency, against a smallest
@@ -82,7 +84,8 @@ normal acquisition pulse past a window end is shorter and moves nothing.
 
 Calibration fails (cal_fail = 1, hold = 1, pump_en = 0, no lock) in these cases:
 - band 0 with vmon_lo, or band 15 with vmon_hi, held for 32 cycles;
-- a second gain count not above the first (fb stopped, or a preset that does not move);
+- a count at 0.70 VDD not above the count at 0.40 VDD (fb stopped, or a preset that does
+  not move);
 - no lock within 2048 cycles (8.2 µs) of the start of the calibration or of a loss of lock.
 
 The logic stays there until a new calibration is requested or reset is asserted.
