@@ -127,9 +127,9 @@ Each L is a triangular-weighted count of both fb edges. The running edge count i
 subtracted over the first 64 cycles of a 128-cycle window and added over the second 64,
 which averages 64 overlapping windows of 64 cycles. A single window's quantisation of one
 edge is 7% of e at e = 0.26. The weighted count brings the error of the rule, trim
-rounding included, to at most 3.6% of f_c for e from 0.26 to 0.64 against the testbench's
-exact stimulus (logic bench, case trim_rule). The worst cases are fb within 0.5% of ref,
-where the overlapping windows no longer average.
+rounding included, to at most 4.5% of f_c for e from 0.22 to 0.64 against exact
+stimulus (logic bench, case trim_rule). The worst cases are fb within 0.5% of ref, where
+the overlapping windows no longer average.
 
 With trim_override = 1 the measured trim is replaced by TRIM_OVR. The measurement still
 runs and GAIN, COUNT_LO and COUNT_HI still report it.
