@@ -106,6 +106,10 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     cases = []
+    for corner in CORNERS:
+        params = ROOT / "tests" / "cases" / f"model_{corner}.params"
+        if not params.exists():
+            raise BenchError(f"missing parameter set {params.relative_to(ROOT)}")
 
     # RTL lint and synthesis
     for name, passed in rtl_checks(work):
@@ -122,8 +126,6 @@ def main():
     groups += [("tt", group) for group in UNREACHABLE]
     for corner, group in groups:
         params = ROOT / "tests" / "cases" / f"model_{corner}.params"
-        if not params.exists():
-            raise BenchError(f"missing parameter set {params}")
         if group in UNREACHABLE:
             derived = work / f"model_{corner}_{group}.params"
             derived.write_text(scaled_params(params.read_text(), UNREACHABLE[group]))
