@@ -102,7 +102,8 @@ module trim #(
           acc        <= '0;
           rises_seen <= '0;
           if (timer == TIMER_BITS'(SETTLE - 1)) begin
-            state <= state == SETTLE_H ? COUNT_H : COUNT_L;
+            if (state == SETTLE_H) state <= COUNT_H;
+            else                   state <= COUNT_L;
             timer <= '0;
           end
         end

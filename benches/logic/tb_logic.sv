@@ -200,6 +200,11 @@ module tb_logic;
       failures++;
       $display("verdict %s FAIL (%0d)", case_name, case_errors);
     end
+
+    // reset before the forces go, so no state of a forced case meets the
+    // model's checker in the next
+    rst_n = 1'bx;
+    #(1.0) rst_n = 1'b0;
     release_all();
   endtask
 
