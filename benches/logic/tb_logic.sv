@@ -275,12 +275,14 @@ module tb_logic;
 
   // The level of an asynchronous reset acts only through its edge in
   // simulation, and fb does not run before the release: start from X.
+  real release_phase = 1234.0;     // ps after a rising reference edge
+
   task automatic restart();
     rst_n = 1'bx;
     psel = 0; penable = 0; pwrite = 0;
     #(1.0) rst_n = 1'b0;
     repeat (4) @(posedge ref_clk);
-    #(1234.0);
+    #(release_phase);
     f_lo_sum = 0.0; f_hi_sum = 0.0; f_lo_n = 0; f_hi_n = 0;
     expect_lock = 0; expect_lol = 0; clean_run = 0;
     rst_n     = 1'b1;
@@ -349,6 +351,24 @@ module tb_logic;
     apb_read(4'h4, status);
     note($sformatf("N %0d band %0d trim %0d e %0.3f f_c x%0.3f lock %0.3f us pe %0.1f ps status %02x",
                    n, `PLL_CTRL.band, `PLL_CTRL.trim, e, fc, lock_us, pe_ps, status));
+    end_case();
+  endtask
+
+  // second review, case 2: cold starts with reset released at four phases of ref
+  task automatic case_phases();
+    real phases [4] = '{300.0, 1700.0, 2900.0, 3700.0};
+    real lock_us;
+    begin_case($sformatf("cold_start_phases_%s", corner));
+    foreach (phases[i]) begin
+      release_phase = phases[i];
+      cold_start(16, lock_us);
+      check(lock && !cal_fail && !lol_irq && lock_us <= LOCK_MAX / 1.0e6,
+            $sformatf("release %0.1f ns after ref: lock %b at %0.3f us, lol %b", phases[i] / 1000.0,
+                      lock, lock_us, lol_irq));
+      note($sformatf("release %0.1f ns after ref: band %0d trim %0d lock %0.3f us", phases[i] / 1000.0,
+                     `PLL_CTRL.band, `PLL_CTRL.trim, lock_us));
+    end
+    release_phase = 1234.0;
     end_case();
   endtask
 
@@ -754,6 +774,7 @@ module tb_logic;
       case_cold(16);
       case_cold(18);
       case_cold(20);
+      if (corner == "tt") case_phases();
     end else begin
       foreach (special[i]) run_case(special[i]);
     end
