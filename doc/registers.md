@@ -97,15 +97,15 @@ ring's tail current:
 
     f_c = ((8 + trim)/16) · x_0 · e · (R/R_VI) · b/(b + 1) · f_ref/2π
 
-The constants are listed below. Every one is a ratio of like parts, so process, supply and
-the spread of R and C cancel, and only e = d ln f / d ln I is left to move.
+The constants are listed below. x_0, R/R_VI and b are ratios of like parts, so process,
+supply and the spread of R and C cancel, and only e = d ln f / d ln I is left to move.
 
 | symbol | value | source |
 |---|---|---|
 | x_0 | 2 | pump copy of the tail current at trim 8 (itail_cp = 2 I) |
 | R/R_VI | 7.3 kΩ / 29.5 kΩ = 0.247 | filter resistor over the V-to-I resistor |
 | b | 35 | C1/C2 |
-| f_ref/2π | 39.8 MHz | |
+| f_ref/2π | 39.8 MHz | the 250 MHz reference |
 
 This gives f_c = 1.197 · (8 + trim) · e MHz, so 10 MHz needs (8 + trim) · e = 8.36.
 
