@@ -24,9 +24,11 @@ N_CHANGE = {14: 20, 16: 14, 18: 16, 20: 18}   # the write made once each cold st
 PARALLEL = 2                # ngspice processes at a time
 
 # ---- ring table ----
-SHARES = (0.10, 0.20, 0.40, 0.55, 0.70, 0.85, 1.0)  # control voltages, shares of VDD
-CAL_SHARES = (0.40, 0.10, 1.0)  # codes 0 and 15 first: the corner's scale and shape
-RING_RUNS = 4               # the rest of the table, in runs of similar frequency
+# control voltages as shares of VDD: the search's preset and the gain count's upper level for
+# every code, and the swept bands from the monitor's lo threshold to past its hi threshold
+# (the model holds a band's frequency flat outside its measured range)
+SHARES = (0.20, 0.40, 0.55, 0.70, 0.85)
+CAL_SHARES = (0.40, 0.20, 0.85)  # codes 0 and 15 first: the corner's scale and shape
 SETTLE = 0.3e-9             # after each change (levels run in rising frequency, so each
                             # step is small against the control path's 0.1 ns pole)
 SETTLE_CAL = 1.0e-9         # the first runs' large steps (0.4 to 0 to VDD)
@@ -39,7 +41,7 @@ STEPS = 50                  # time steps a cycle (trap)
 # first guesses before anything is measured (tt): code 0 and code 15 at the preset, and
 # the shape over the control range; the slow and fast margins cover every corner
 PRIOR_F40 = {0: 2.8e9, 15: 6.2e9}
-PRIOR_SHAPE = {0.10: 0.75, 0.20: 0.78, 0.40: 1.0, 0.55: 1.09, 0.70: 1.16, 0.85: 1.21, 1.0: 1.23}
+PRIOR_SHAPE = {0.20: 0.78, 0.40: 1.0, 0.55: 1.09, 0.70: 1.16, 0.85: 1.21}
 PRIOR_SLOW = 0.6
 PRIOR_FAST = 1.45
 GUESS_SLOW = 0.92           # margins once the corner's scale is measured
@@ -60,7 +62,8 @@ BIAS_RUN = 60e-9            # the pump's bias start-up run
 R_SRC = 1e3                 # static controls
 R_SRC_REF = 200             # clock sources
 EDGE = 20e-12
-PFD_OFFSETS = (0.0, 50e-12, -50e-12)   # fb after ref, one reference cycle each
+PFD_OFFSETS = (0.0, 50e-12, -50e-12)   # fb after ref, one pair of edges each
+PFD_SPACING = 1.5e-9        # between pairs: the PFD runs to 1 GHz
 
 # ---- model runs ----
 LOCK_CYCLES_MAX = 2500      # a cold start that has not locked by then has failed
@@ -499,7 +502,10 @@ def shape_guess(code, share, cal):
 
 
 def ring_table(c, folder, pool):
-    """f(code, share) for every code at every share of SHARES; the ring's start-up time."""
+    """Every code at the preset and at the gain count's upper level; the bands the search
+    will pick, and their neighbours, over the whole control range. Returns ({code: {share:
+    f}}, the ring's start-up time, the codes swept)."""
+    vdd = c["vdd"]
     jobs = []
     for end in (0, 15):
         levels = [(end, share, PRIOR_F40[end] * PRIOR_SHAPE[share]) for share in CAL_SHARES]
@@ -510,18 +516,30 @@ def ring_table(c, folder, pool):
         found, t_start = j.result()
         table.update(found)
         starts.append(t_start)
-    rest = sorted(((code, share, shape_guess(code, share, table))
-                   for code in range(16) for share in SHARES if (code, share) not in table),
-                  key=lambda x: x[2])
-    size = math.ceil(len(rest) / RING_RUNS)
     start = max(starts) + START_MARGIN
-    jobs = [pool.submit(ring_levels, c, f"ring_run{k}", rest[k * size:(k + 1) * size], folder,
-                        GUESS_SLOW, GUESS_FAST, start) for k in range(RING_RUNS)]
-    for j in jobs:
-        found, _ = j.result()
-        table.update(found)
-    out = {code: {share: table[(code, share)] for share in SHARES} for code in range(16)}
-    return out, max(starts)
+
+    def runs(wanted, prefix):
+        rest = sorted(((code, share, shape_guess(code, share, table)) for code, share in wanted
+                       if (code, share) not in table), key=lambda x: x[2])
+        if not rest:
+            return
+        size = math.ceil(len(rest) / PARALLEL)
+        jobs = [pool.submit(ring_levels, c, f"{prefix}{k}", rest[k * size:(k + 1) * size], folder,
+                            GUESS_SLOW, GUESS_FAST, start) for k in range(PARALLEL)]
+        for j in jobs:
+            table.update(j.result()[0])
+
+    # the search's level and the gain count's upper level, every code
+    runs([(code, share) for code in range(16) for share in (0.40, 0.70)], "ring_pre")
+    # the picked bands and their neighbours over the control range
+    f_pre = {code: table[(code, 0.40)] for code in range(16)}
+    swept = set()
+    for n in N_LIST:
+        band = sar_band(f_pre, n * F_REF)
+        swept |= {k for k in (band - 1, band, band + 1) if 0 <= k <= 15}
+    runs([(code, share) for code in sorted(swept) for share in SHARES], "ring_sweep")
+    out = {code: {share: f for (k, share), f in table.items() if k == code} for code in range(16)}
+    return out, max(starts), sorted(swept)
 
 
 def lock_points_run(c, name, points, folder, start, divider):
@@ -676,15 +694,18 @@ def pump_runs(c, folder, cp_trim_ports, pre_has_hsel):
         if not (np.all(i_up > 0) and np.all(-i_dn > 0)):
             raise BenchError(f"pump at trim {code}: a current of the wrong sign")
     v, (i_pre,) = read_dc(d / "pre_lo.dat")
+    # the source's current is the preset's output, falling as the node rises past the level
     lo_v, slope = zero_crossing(v, i_pre)
-    pre = {"pre_lo_v": lo_v, "pre_r": 1.0 / slope}
+    pre = {"pre_lo_v": lo_v, "pre_r": -1.0 / slope}
     if pre_has_hsel:
         v, (i_pre,) = read_dc(d / "pre_hi.dat")
         hi_v, slope_hi = zero_crossing(v, i_pre)
         pre["pre_hi_v"] = hi_v
-        pre["pre_r"] = max(pre["pre_r"], 1.0 / slope_hi)
+        pre["pre_r"] = max(pre["pre_r"], -1.0 / slope_hi)
     else:
         pre["pre_hi_v"] = lo_v
+    if not pre["pre_r"] > 0:
+        raise BenchError(f"preset: source resistance {pre['pre_r']:.4g} Ohm is not positive")
     v, (lo, hi) = read_dc(d / "mon.dat", 2)
     mon = {"vmon_lo_v": zero_crossing(v, lo - c["vdd"] / 2)[0],
            "vmon_hi_v": zero_crossing(v, hi - c["vdd"] / 2)[0]}
@@ -693,8 +714,8 @@ def pump_runs(c, folder, cp_trim_ports, pre_has_hsel):
 
 def pfd_deck(c, cp_trim_ports):
     """The PFD driving the pump's switches (the pump biased by the V-to-I, vctrl held at
-    mid-window): one reference cycle at each fb offset of PFD_OFFSETS."""
-    t0 = 2e-9
+    mid-window): one pair of edges at each fb offset of PFD_OFFSETS, PFD_SPACING apart."""
+    t0 = 1e-9
     s = ["* liftring model bench: PFD reset pulse", sim.header_lines().rstrip(),
          "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "Vvc vctrl 0 {0.5*vdd}",
          "Xvi vctrl en itail icpb vdd 0 vco_vi", "Xbias itail vbp vbn vdd 0 vco_bias"]
@@ -702,14 +723,14 @@ def pfd_deck(c, cp_trim_ports):
         s.append(f"Xsl{k} vdd vbp slp{k} sln{k} vbp vbn vdd 0 vco_stage")
     width = len(cp_trim_ports)
     for p, b in zip(cp_trim_ports, bits(8, width)):
-        s.append(f"V{p} {p} 0 {{{b}*vdd}}")
+        s += [f"V{p} {p}x 0 {{{b}*vdd}}", f"R{p} {p}x {p} {R_SRC:g}"]
     ref_pts, fb_pts = [(0, 0)], [(0, 0)]
     for k, off in enumerate(PFD_OFFSETS):
-        tr = t0 + k * T_REF
+        tr = t0 + k * PFD_SPACING
         tf = tr + off
         for pts, te in ((ref_pts, tr), (fb_pts, tf)):
-            pts += [(te - EDGE / 2, 0), (te + EDGE / 2, 1), (te + T_REF / 2 - EDGE / 2, 1),
-                    (te + T_REF / 2 + EDGE / 2, 0)]
+            pts += [(te - EDGE / 2, 0), (te + EDGE / 2, 1), (te + PFD_SPACING / 2 - EDGE / 2, 1),
+                    (te + PFD_SPACING / 2 + EDGE / 2, 0)]
     s += [f"Vref refx 0 pwl({' '.join(f'{a:.6e} {{{b}*vdd}}' for a, b in ref_pts)})",
           f"Rref refx ref {R_SRC_REF}",
           f"Vfb fbx 0 pwl({' '.join(f'{a:.6e} {{{b}*vdd}}' for a, b in fb_pts)})",
@@ -719,9 +740,9 @@ def pfd_deck(c, cp_trim_ports):
           "Cw1 up 0 {cwire}", "Cw2 upb 0 {cwire}", "Cw3 dn 0 {cwire}", "Cw4 dnb 0 {cwire}",
           ".options method=trap",
           ".save v(up) v(dn)",
-          f".tran 1p {t0 + len(PFD_OFFSETS) * T_REF:.6e} 0 2p",
+          f".tran 1p {t0 + len(PFD_OFFSETS) * PFD_SPACING:.6e} 0 5p",
           ".control", "set filetype=ascii", "run", "wrdata w.dat v(up) v(dn)", ".endc", ".end"]
-    edges = [(t0 + k * T_REF, t0 + k * T_REF + off) for k, off in enumerate(PFD_OFFSETS)]
+    edges = [(t0 + k * PFD_SPACING, t0 + k * PFD_SPACING + off) for k, off in enumerate(PFD_OFFSETS)]
     return "\n".join(s) + "\n", edges
 
 
@@ -739,21 +760,23 @@ def pfd_run(c, folder, cp_trim_ports):
 
 
 def bias_deck(c, cp_trim_ports):
-    """The pump's bias from the release of en: UP on, vctrl held at the preset."""
+    """The pump's bias from the release of reset (the V-to-I's en): pump_en high, UP on,
+    vctrl held at the preset."""
     width = len(cp_trim_ports)
     s = ["* liftring model bench: pump bias start-up", sim.header_lines().rstrip(),
-         "vdd vdd 0 {vdd}", "venx enx 0 pwl(0 0 0.1n 0 0.2n {vdd})", f"Ren enx en {R_SRC:g}",
+         "vdd vdd 0 {vdd}", "venx enx 0 pwl(0 0 0.1n 0 1.1n {vdd})", f"Ren enx en {R_SRC:g}",
          "Vvc vctrl 0 {0.4*vdd}",
          "Xvi vctrl en itail icpb vdd 0 vco_vi", "Xbias itail vbp vbn vdd 0 vco_bias"]
     for k in range(4):
         s.append(f"Xsl{k} vdd vbp slp{k} sln{k} vbp vbn vdd 0 vco_stage")
     for p, b in zip(cp_trim_ports, bits(8, width)):
-        s.append(f"V{p} {p} 0 {{{b}*vdd}}")
-    s += [f"Xcp up upb dn dnb icpb {' '.join(cp_trim_ports)} en vctrl vdd 0 cp",
+        s += [f"V{p} {p}x 0 {{{b}*vdd}}", f"R{p} {p}x {p} {R_SRC:g}"]
+    s += ["Vpe pex 0 {vdd}", f"Rpe pex pump_en {R_SRC:g}",
+          f"Xcp up upb dn dnb icpb {' '.join(cp_trim_ports)} pump_en vctrl vdd 0 cp",
           "Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
           ".options method=trap rshunt=1e10 gmin=1e-10",
           ".save i(Vvc)",
-          f".tran 10p {BIAS_RUN:.6e} 0 20p",
+          f".tran 10p {BIAS_RUN:.6e} 0 50p",
           ".control", "set filetype=ascii", "run", "wrdata w.dat i(Vvc)", ".endc", ".end"]
     return "\n".join(s) + "\n"
 
@@ -778,7 +801,7 @@ def settle_time(t, y, t0, tol=0.01, tail=5e-9):
 def bias_run(c, folder, cp_trim_ports):
     sim.run(bias_deck(c, cp_trim_ports), "bias", folder)
     w = load_wrdata(Path(folder) / "bias" / "w.dat", ["i"])
-    return settle_time(w["t"], w["i"], 0.15e-9)
+    return settle_time(w["t"], w["i"], 0.6e-9)
 
 
 # ==========================================================================
@@ -804,8 +827,12 @@ def run_cmd(cmd, log, cwd):
 
 
 def build(top, sources, folder):
+    """Verilator build in folder/obj; a binary there newer than every source is used again."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "obj" / f"V{top}"
+    if binary.exists() and all(Path(x).stat().st_mtime < binary.stat().st_mtime for x in sources):
+        return binary
     run_cmd(VERILATOR + ["--top-module", top, "-Mdir", folder / "obj"] + sources,
             folder / "build.log", folder)
     return folder / "obj" / f"V{top}"
@@ -847,11 +874,12 @@ def measure(c, folder):
     if not pre_has_hsel:
         note("vpreset has no hsel: its one level serves both, so the gain count reads no gain")
 
-    note(f"ring table: runs ring_cal00 and ring_cal15 (start-up, scale), then ring_run0 to "
-         f"ring_run{RING_RUNS - 1}; pump, preset and monitor: run dc; under {folder}")
+    note(f"ring table: runs ring_cal00 and ring_cal15 (start-up, scale), ring_pre0 and ring_pre1 "
+         f"(every code at 0.40 and 0.70 VDD), ring_sweep0 and ring_sweep1 (the picked bands and "
+         f"their neighbours); pump, preset and monitor: run dc; under {folder}")
     with ThreadPoolExecutor(PARALLEL) as pool:
         dc = pool.submit(pump_runs, c, folder, cp_trim_ports, pre_has_hsel)
-        table, t_start = ring_table(c, folder, pool)
+        table, t_start, swept = ring_table(c, folder, pool)
         trims, pump, pre, mon = dc.result()
 
     # lock points by the band search's rule

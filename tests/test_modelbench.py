@@ -310,10 +310,10 @@ def test_period_guess_linear_in_code():
 
 
 def test_shape_guess_between_shares():
-    cal = {(0, 0.1): 2.0e9, (0, 0.4): 2.8e9, (0, 1.0): 3.4e9,
-           (15, 0.1): 4.0e9, (15, 0.4): 6.0e9, (15, 1.0): 7.2e9}
-    assert mb.shape_guess(0, 0.7, cal) == pytest.approx(3.1e9)
-    assert mb.shape_guess(15, 0.25, cal) == pytest.approx(5.0e9)
+    cal = {(0, 0.2): 2.0e9, (0, 0.4): 2.8e9, (0, 0.85): 3.7e9,
+           (15, 0.2): 4.0e9, (15, 0.4): 6.0e9, (15, 0.85): 6.9e9}
+    assert mb.shape_guess(0, 0.7, cal) == pytest.approx(3.4e9)
+    assert mb.shape_guess(15, 0.3, cal) == pytest.approx(5.0e9)
 
 
 def test_divider_delay():
@@ -336,3 +336,53 @@ def test_level_schedule_windows():
     assert [len(p) for p in bpts] == [3, 3, 3, 3]
     assert [p[-1][1] for p in bpts] == [0, 0.7, 0, 0]
     assert [p[0][1] for p in bpts] == [0, 0, 0.7, 0.7]
+
+
+# ---- the model alone, from a given state ----
+
+def _unit_params(path):
+    """A small made-up parameter set: every band 6% above the last, 3.5 GHz/V."""
+    p = {"vdd": 0.7, "f_ref": 250e6, "t_rst": 70e-12, "r_lpf": 7300, "c1_lpf": 13e-12,
+         "c2_lpf": 0.37e-12, "pre_lo_v": 0.28, "pre_hi_v": 0.49, "pre_r": 400,
+         "vmon_lo_v": 0.14, "vmon_hi_v": 0.56, "vco_pole_hz": 2e9, "vco_delay": 25e-12,
+         "t_ring_start": 2e-9, "t_bias_start": 30e-9, "t_div": 75e-12, "cp_nt": 2, "cp_nv": 2,
+         "cp_trim_0": 0, "cp_trim_1": 31, "cp_v_0": 0.07, "cp_v_1": 0.63,
+         "cp_up_0_0": 20e-6, "cp_up_0_1": 20e-6, "cp_dn_0_0": 20e-6, "cp_dn_0_1": 20e-6,
+         "cp_up_1_0": 97.5e-6, "cp_up_1_1": 97.5e-6, "cp_dn_1_0": 97.5e-6, "cp_dn_1_1": 97.5e-6}
+    for code in range(16):
+        p[f"vco_nv_{code}"] = 2
+        f0 = 3.0e9 * 1.06 ** code
+        p[f"vco_v_{code}_0"], p[f"vco_f_{code}_0"] = 0.0, f0
+        p[f"vco_v_{code}_1"], p[f"vco_f_{code}_1"] = 0.7, f0 + 0.7 * 3.5e9
+    mb.write_params(path, p, ["made up for the unit test of the model alone"])
+
+
+def test_model_alone_phase_step(tmp_path):
+    params = tmp_path / "unit.params"
+    _unit_params(params)
+    # band 3: 3.573 GHz at 0 V, so 4 GHz needs (4 - 3.573)/3.5 V
+    v_lock = (4e9 - 3.0e9 * 1.06 ** 3) / 3.5e9
+    t, pe = mb.run_alone(3, 8, 16, v_lock, v_lock, 0.4e-9, 60, params, tmp_path / "run")
+    assert len(t) == 60 and t[0] == pytest.approx(2e-9)
+    # the first comparison sees the step, reference leading: fb late by 0.4 ns, less the
+    # little that the pump's UP pulse already gains before fb's edge
+    assert pe[0] == pytest.approx(0.4e-9, abs=5e-12) and pe[0] < 0.4e-9
+    # the pump charges up, so the error shrinks, and it settles near zero
+    assert pe[1] < pe[0] and pe[3] < pe[1]
+    assert abs(pe[-1]) < 10e-12
+    # a step the other way mirrors it
+    t, pe = mb.run_alone(3, 8, 16, v_lock, v_lock, -0.4e-9, 10, params, tmp_path / "run")
+    assert pe[0] == pytest.approx(-0.4e-9, abs=5e-12) and pe[3] > pe[0]
+
+
+def test_model_alone_bad_params(tmp_path):
+    params = tmp_path / "bad.params"
+    params.write_text("vdd 0.7\n")
+    with pytest.raises(BenchError):
+        mb.run_alone(3, 8, 16, 0.12, 0.12, 0.0, 5, params, tmp_path / "run")
+
+
+def test_model_builds_in_icarus(tmp_path):
+    sources = sorted((mb.ROOT / "rtl").glob("*.sv")) + mb.MODEL_SV + [mb.PLL_TB]
+    mb.run_cmd(["iverilog", "-g2012", "-o", tmp_path / "pll.vvp"] + sources, tmp_path / "build.log", tmp_path)
+    assert (tmp_path / "pll.vvp").exists()
