@@ -1067,6 +1067,11 @@ def copy_params(corner, source, target):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
                                 stdout=subprocess.PIPE, stderr=subprocess.DEVNULL).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "benches", "model", "netlist", "rtl"],
+                               cwd=ROOT, text=True, stdout=subprocess.PIPE,
+                               stderr=subprocess.DEVNULL).stdout.strip()
+        if commit and dirty:
+            commit += " with uncommitted changes"
     except OSError:
         commit = ""
     stamp = subprocess.run(["date", "-u", "+%Y-%m-%d %H:%M UTC"], text=True,
