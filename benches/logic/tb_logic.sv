@@ -495,13 +495,15 @@ module tb_logic;
     restart();
     while (`PLL_CTRL.hold && !cal_fail) @(posedge ref_clk);
     band_closed = `PLL_CTRL.band;
-    force_vmon(1'b1, 1'b0);
+
+    // forced and released between edges: exactly 31 samples each
+    @(negedge ref_clk) force_vmon(1'b1, 1'b0);
     cycles(31);
-    release_all();
+    @(negedge ref_clk) release_all();
     cycles(20);
-    force_vmon(1'b0, 1'b1);
+    @(negedge ref_clk) force_vmon(1'b0, 1'b1);
     cycles(31);
-    release_all();
+    @(negedge ref_clk) release_all();
     wait_lock(1500, waited);
     check(lock && !cal_fail, "no lock");
     check(`PLL_CTRL.band == band_closed, "band moved on a 31-cycle pulse");
