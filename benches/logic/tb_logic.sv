@@ -14,7 +14,7 @@ module tb_logic;
 
   localparam real T_REF     = 4000.0;    // ps
   localparam real LOCK_MAX  = 3.0e6;     // ps from the release of reset
-  localparam real RULE      = 8.36;      // (8 + trim) e for 10 MHz
+  localparam real RULE      = 7.532;     // (8 + trim) e of the trim rule (327/256)
   localparam real I_RATIO   = 1.4038;    // preset levels' current ratio
   localparam real RULE_TOL  = 0.06;      // f_c error allowed to the trim
 
@@ -351,6 +351,17 @@ module tb_logic;
     apb_read(4'h4, status);
     note($sformatf("N %0d band %0d trim %0d e %0.3f f_c x%0.3f lock %0.3f us pe %0.1f ps status %02x",
                    n, `PLL_CTRL.band, `PLL_CTRL.trim, e, fc, lock_us, pe_ps, status));
+
+    // unity gain at the lock point by the model's own loop equation, for the
+    // record only: the model's bandwidth rows judge it
+    if (lock) begin
+      real v, kv, icp;
+      v   = `PLL_MODEL.vctrl;
+      kv  = (`PLL_MODEL.vco_freq(`PLL_CTRL.band, v + 0.005) - `PLL_MODEL.vco_freq(`PLL_CTRL.band, v - 0.005)) / 0.01;
+      icp = 0.5 * (`PLL_MODEL.pump_current(1, `PLL_CTRL.trim, v) + `PLL_MODEL.pump_current(0, `PLL_CTRL.trim, v));
+      note($sformatf("vctrl %0.3f V, K_VCO %0.2f GHz/V, I_CP %0.1f uA: unity gain %0.2f MHz (model's equation)",
+                     v, kv / 1.0e9, icp * 1.0e6, `PLL_MODEL.unity_gain(icp, kv, n) / 1.0e6));
+    end
     end_case();
   endtask
 

@@ -107,7 +107,7 @@ supply and the spread of R and C cancel, and only e = d ln f / d ln I is left to
 | b | 35 | C1/C2 |
 | f_ref/2π | 39.8 MHz | the 250 MHz reference |
 
-This gives f_c = 1.197 · (8 + trim) · e MHz, so 10 MHz needs (8 + trim) · e = 8.36.
+This gives f_c = 1.197 · (8 + trim) · e MHz, in which e is the gain at the lock point.
 
 The gain e is measured in the picked band with the preset at its two levels. The V-to-I
 gives I in proportion to vctrl + a · VDD, with a = 0.5 · R_VI/R_0 = 0.343, so the levels 0.40
@@ -115,13 +115,21 @@ and 0.70 VDD give the current ratio (0.70 + a)/(0.40 + a) = 1.404 at every corne
 
     e = ln(c_hi/c_lo) / ln 1.404
 
+This is the gain averaged over the preset span. The lock point lies low in that span
+(0.42–0.50 VDD in the model's tt and ss_hot parameter sets), because the band search keeps
+the highest band whose frequency at 0.40 VDD is below the target. The gain falls as the
+current rises, since the symmetric load's swing grows with it, so the gain at the lock
+point is higher than the span average, by a factor of 1.06 to 1.19 in those sets. The
+rule therefore sets the span-average loop to 9 MHz, (8 + trim) · e = 7.52, which places
+f_c between 9 and 11 MHz, in the middle of the 8–12 MHz rows.
+
 With ln x ≈ 2(x − 1)/(x + 1), which reads under 0.6% low for e up to 0.8, the rule is
 
-    8 + trim = 8.36 · ln 1.404 / ln(c_hi/c_lo) = 1.418 · (L_hi + L_lo)/(L_hi − L_lo)
+    8 + trim = 7.52 · ln 1.404 / ln(c_hi/c_lo) = 1.276 · (L_hi + L_lo)/(L_hi − L_lo)
 
-It is evaluated as 363/256 · (L_hi + L_lo)/(L_hi − L_lo) by a restoring divider, rounded
+It is evaluated as 327/256 · (L_hi + L_lo)/(L_hi − L_lo) by a restoring divider, rounded
 to the nearest code and clamped to 0..31. Over e = 0.26 (ss_hot, 125 °C) to 0.64
-(ff_cold, −40 °C) the trim runs from 24 down to 5.
+(ff_cold, −40 °C) the trim runs from 21 down to 4.
 
 Each L is a triangular-weighted count of both fb edges. The running edge count is
 subtracted over the first 64 cycles of a 128-cycle window and added over the second 64,
