@@ -117,8 +117,10 @@ def main():
         cases.append((name, passed))
 
     # Verilator cases around the model
+    # Loops left rolled: the model's table loops unrolled give three times the C++
+    # and most of the bench's CPU time in the compiler.
     run(["verilator", "--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
-         "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "tb_logic",
+         "--unroll-count", "4", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "tb_logic",
          "-Mdir", str(work / "obj")] + RTL + MODEL + [TB_LOOP],
         work / "build.log", ROOT)
     binary = str(work / "obj" / "Vtb_logic")
