@@ -446,40 +446,46 @@ def level_schedule(levels, vdd, start, settle_each=SETTLE):
 
 
 def ring_levels(c, name, levels, folder, slow, fast, start, settle=SETTLE):
-    """One run over [(code, share, f_guess)] in the order given. Returns ({(code, share):
-    f}, start-up time of the first level's ring from en)."""
+    """One run over [(code, share, f_guess)] in the order given; levels that do not read
+    (too few or unsettled periods, or faster than the step allows) are run again on their
+    own with wider margins. Returns ({(code, share): f}, start-up time of the first level's
+    ring from en)."""
     vdd = c["vdd"]
-    for _ in range(TRIES):
-        plan = [(code, share, slow * f) for code, share, f in levels]
-        tmax = 1.0 / (STEPS * fast * max(f for _, _, f in levels))
+    found, t_start, todo = {}, None, list(levels)
+    for attempt in range(TRIES):
+        run = name if attempt == 0 else f"{name}_again{attempt}"
+        plan = [(code, share, slow * f) for code, share, f in todo]
+        tmax = 1.0 / (STEPS * fast * max(f for _, _, f in todo))
         vpts, bpts, segs, tstop = level_schedule(plan, vdd, start, settle)
-        sim.run(ring_deck(name, vpts, bpts, tstop, tmax), name, folder)
-        w = load_wrdata(Path(folder) / name / "w.dat", ["ckp", "ckn"])
+        sim.run(ring_deck(run, vpts, bpts, tstop, tmax), run, folder)
+        w = load_wrdata(Path(folder) / run / "w.dat", ["ckp", "ckn"])
         tc = crossings(w["t"], w["ckp"] - w["ckn"], 0.0, True)
-        found, retry = {}, None
-        for code, share, t0, t1, settle in segs:
+        again, why = [], []
+        for (code, share, f_guess), (_, _, t0, t1, wait) in zip(todo, segs):
             try:
-                f = window_frequency(tc, t0 + settle, t1, PERIODS, SPREAD)
+                f = window_frequency(tc, t0 + wait, t1, PERIODS, SPREAD)
+                if f * tmax * STEPS > 1.0 + 1e-9:
+                    raise BenchError(f"{f / 1e9:.3f} GHz is above the step")
             except BenchError as e:
-                retry = ("settle" if "settled" in str(e) else "slow", f"code {code} at {share} VDD: {e}")
-                break
-            if f * tmax * STEPS > 1.0 + 1e-9:
-                retry = ("fast", f"code {code} at {share} VDD: {f / 1e9:.3f} GHz is above the step")
-                break
+                again.append((code, share, f_guess))
+                why.append(f"code {code} at {share} VDD: {e}")
+                continue
             found[(code, share)] = f
-        if retry is None:
+        if t_start is None:
             first = segs[0]
-            t_start = startup_time(tc[tc < first[3]], 0.1e-9, found[(first[0], first[1])])
+            if (todo[0][0], todo[0][1]) in found:
+                t_start = startup_time(tc[tc < first[3]], 0.1e-9, found[(todo[0][0], todo[0][1])])
+        if not again:
+            if t_start is None:
+                raise BenchError(f"{name}: no start-up time (its first level did not read)")
             return found, t_start
-        if retry[0] == "slow":
-            slow *= 0.7
-            start = max(start, START)
-        elif retry[0] == "settle":
-            settle *= 2.5
-            start = max(start, START)
-        else:
-            fast *= 1.4
-    raise BenchError(f"{name}: no clean run in {TRIES} tries ({retry[1]})")
+        print(f"model bench: {run}: {len(again)} levels run again ({why[0]})", file=sys.stderr)
+        todo = again
+        slow *= 0.6
+        fast *= 1.4
+        settle *= 2.5
+        start = max(start, START)
+    raise BenchError(f"{name}: levels that did not read in {TRIES} runs ({why[0]})")
 
 
 def period_guess(code, share, ends):
