@@ -11,7 +11,7 @@ The logic's ports are listed below. The analog controls are driven from flops.
 | port | dir | width | function |
 |---|---|---|---|
 | ref_clk | in | 1 | 250 MHz reference, the clock of every register |
-| rst_n | in | 1 | reset, asserted low, asynchronous; released on ref_clk through two flops |
+| rst_n | in | 1 | reset, asserted low, asynchronous; released on ref_clk through two flops (the registers at once) |
 | fb_clk | in | 1 | divided VCO clock, counted on both edges |
 | vmon_lo, vmon_hi | in | 1, 1 | window monitor: vctrl below 0.2 VDD, above 0.8 VDD (asynchronous) |
 | psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 4, 8 | APB requester side |
@@ -42,8 +42,9 @@ Every register is eight bits wide. Addresses 0xA to 0xF read as zero.
 | 0x8 | COUNT_LO | RO | 0 | fb rising edges in the 128-cycle window at 0.40 VDD |
 | 0x9 | COUNT_HI | RO | 0 | fb rising edges in the 128-cycle window at 0.70 VDD |
 
-A write of any other value to N, or a write to a read-only or unused address, is
-rejected. The register keeps its value, pslverr is asserted in the access phase and
+The registers leave reset with rst_n itself, and the rest of the logic two reference
+cycles later, so a write in the first bus access after the release is kept. A write of any other value to N, or a write to a read-only or unused
+address, is rejected. The register keeps its value, pslverr is asserted in the access phase and
 STATUS.error is set. STATUS.lol and STATUS.error are sticky, and a new event in the same
 cycle wins over the clear.
 
@@ -62,12 +63,14 @@ calibration. Cycles are reference periods of 4 ns.
 | reset release | 1 | 0 | 0 | 2 | reset synchroniser |
 | bias settle | 1 | 0 | 0 | 32 | ring and pump bias start (1.3–4.3 ns and 20–25 ns measured); band 8 |
 | band search | 1 | 0 | 0 | 4 × 38 | per bit: trial code, 6 cycles settle (4 plus the sampler's 2), fb edges counted over 32 cycles |
-| gain, low | 1 | 0 | 0 | 6 + 128 | picked band at 0.40 VDD |
-| gain, high | 1 | 1 | 0 | 18 + 128 | 16 cycles for the preset's step, then the same count at 0.70 VDD |
+| gain, high | 1 | 1 | 0 | 18 + 128 | picked band at 0.70 VDD, after 16 cycles for the preset's step and the sampler's 2 |
+| gain, low | 1 | 0 | 0 | 18 + 128 | the same count back at 0.40 VDD |
 | trim | 1 | 0 | 0 | 9 | check and division |
 | closed | 0 | 0 | 1 | to lock | lock after 128 clean cycles |
 
-The loop is closed about 480 cycles (1.92 µs) after the release of reset.
+The loop is closed about 490 cycles (1.96 µs) after the release of reset. The high
+level is counted first, so the loop closes from the 0.40 VDD preset with C1 settled back
+there.
 
 The band search keeps a bit while the count stays below 64, which is twice the window
 because both fb edges are counted. One count is 1.6% of the frequency, against a smallest
@@ -81,7 +84,8 @@ normal acquisition pulse past a window end is shorter and moves nothing.
 
 Calibration fails (cal_fail = 1, hold = 1, pump_en = 0, no lock) in these cases:
 - band 0 with vmon_lo, or band 15 with vmon_hi, held for 32 cycles;
-- a second gain count not above the first (fb stopped, or a preset that does not move);
+- a count at 0.70 VDD not above the count at 0.40 VDD (fb stopped, or a preset that does
+  not move);
 - no lock within 2048 cycles (8.2 µs) of the start of the calibration or of a loss of lock.
 
 The logic stays there until a new calibration is requested or reset is asserted.
@@ -93,17 +97,17 @@ ring's tail current:
 
     f_c = ((8 + trim)/16) · x_0 · e · (R/R_VI) · b/(b + 1) · f_ref/2π
 
-The constants are listed below. Every one is a ratio of like parts, so process, supply and
-the spread of R and C cancel, and only e = d ln f / d ln I is left to move.
+The constants are listed below. x_0, R/R_VI and b are ratios of like parts, so process,
+supply and the spread of R and C cancel, and only e = d ln f / d ln I is left to move.
 
 | symbol | value | source |
 |---|---|---|
 | x_0 | 2 | pump copy of the tail current at trim 8 (itail_cp = 2 I) |
 | R/R_VI | 7.3 kΩ / 29.5 kΩ = 0.247 | filter resistor over the V-to-I resistor |
 | b | 35 | C1/C2 |
-| f_ref/2π | 39.8 MHz | |
+| f_ref/2π | 39.8 MHz | the 250 MHz reference |
 
-This gives f_c = 1.197 · (8 + trim) · e MHz, so 10 MHz needs (8 + trim) · e = 8.36.
+This gives f_c = 1.197 · (8 + trim) · e MHz, in which e is the gain at the lock point.
 
 The gain e is measured in the picked band with the preset at its two levels. The V-to-I
 gives I in proportion to vctrl + a · VDD, with a = 0.5 · R_VI/R_0 = 0.343, so the levels 0.40
@@ -111,21 +115,29 @@ and 0.70 VDD give the current ratio (0.70 + a)/(0.40 + a) = 1.404 at every corne
 
     e = ln(c_hi/c_lo) / ln 1.404
 
+This is the gain averaged over the preset span. The lock point lies low in that span
+(0.42–0.50 VDD in the model's tt and ss_hot parameter sets), because the band search keeps
+the highest band whose frequency at 0.40 VDD is below the target. The gain falls as the
+current rises, since the symmetric load's swing grows with it, so the gain at the lock
+point is higher than the span average, by a factor of 1.06 to 1.19 in those sets. The
+rule therefore sets the span-average loop to 9 MHz, (8 + trim) · e = 7.52, which places
+f_c between 9 and 11 MHz, in the middle of the 8–12 MHz rows.
+
 With ln x ≈ 2(x − 1)/(x + 1), which reads under 0.6% low for e up to 0.8, the rule is
 
-    8 + trim = 8.36 · ln 1.404 / ln(c_hi/c_lo) = 1.418 · (L_hi + L_lo)/(L_hi − L_lo)
+    8 + trim = 7.52 · ln 1.404 / ln(c_hi/c_lo) = 1.276 · (L_hi + L_lo)/(L_hi − L_lo)
 
-It is evaluated as 363/256 · (L_hi + L_lo)/(L_hi − L_lo) by a restoring divider, rounded
+It is evaluated as 327/256 · (L_hi + L_lo)/(L_hi − L_lo) by a restoring divider, rounded
 to the nearest code and clamped to 0..31. Over e = 0.26 (ss_hot, 125 °C) to 0.64
-(ff_cold, −40 °C) the trim runs from 24 down to 5.
+(ff_cold, −40 °C) the trim runs from 21 down to 4.
 
 Each L is a triangular-weighted count of both fb edges. The running edge count is
 subtracted over the first 64 cycles of a 128-cycle window and added over the second 64,
 which averages 64 overlapping windows of 64 cycles. A single window's quantisation of one
 edge is 7% of e at e = 0.26. The weighted count brings the error of the rule, trim
-rounding included, to at most 3.6% of f_c for e from 0.26 to 0.64 against the testbench's
-exact stimulus (logic bench, case trim_rule). The worst cases are fb within 0.5% of ref,
-where the overlapping windows no longer average.
+rounding included, to at most 4.5% of f_c for e from 0.22 to 0.64 against exact
+stimulus (logic bench, case trim_rule). The worst cases are fb within 0.5% of ref, where
+the overlapping windows no longer average.
 
 With trim_override = 1 the measured trim is replaced by TRIM_OVR. The measurement still
 runs and GAIN, COUNT_LO and COUNT_HI still report it.
