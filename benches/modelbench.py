@@ -422,22 +422,33 @@ def ring_deck(title, vctrl_pts, band_pts, tstop, tmax, divider=False):
     return "\n".join(s) + "\n"
 
 
-def level_schedule(levels, vdd, start, settle_each=SETTLE):
+def level_schedule(levels, vdd, start, settle_each=SETTLE, warm=None):
     """PWL points and segments for [(code, share, f_slow)]: each level's window holds
-    PERIODS + 1.3 periods at f_slow after its settle (`start` for the first)."""
+    PERIODS + 1.3 periods at f_slow after its settle (`start` for the first). warm: a code
+    that first runs at the preset for `start` while the ring starts, unmeasured; the first
+    level after it then settles for SETTLE_CAL."""
     vpts, bpts, segs = [], [[], [], [], []], []
     t = 0.0
+    if warm is not None:
+        vpts.append((0.0, sim.VPRESET * vdd))
+        for k, b in enumerate(bits(warm)):
+            bpts[k].append((0.0, b * vdd))
+        t = start
     for i, (code, share, f_slow) in enumerate(levels):
-        settle = start if i == 0 else settle_each
+        if warm is None:
+            settle = start if i == 0 else settle_each
+        else:
+            settle = max(SETTLE_CAL, settle_each) if i == 0 else settle_each
         length = settle + (PERIODS + 1.3) / f_slow
         v = share * vdd
-        if i == 0:
+        if not vpts:
             vpts.append((0.0, v))
             for k, b in enumerate(bits(code)):
                 bpts[k].append((0.0, b * vdd))
         else:
             vpts += [(t, vpts[-1][1]), (t + EDGE, v)]
-            if code != levels[i - 1][0]:
+            previous = levels[i - 1][0] if i else warm
+            if code != previous:
                 for k, b in enumerate(bits(code)):
                     bpts[k] += [(t, bpts[k][-1][1]), (t + EDGE, b * vdd)]
         segs.append((code, share, t, t + length, settle))
@@ -445,18 +456,21 @@ def level_schedule(levels, vdd, start, settle_each=SETTLE):
     return vpts, bpts, segs, t
 
 
-def ring_levels(c, name, levels, folder, slow, fast, start, settle=SETTLE):
+def ring_levels(c, name, levels, folder, slow, fast, start, settle=SETTLE, warm=False):
     """One run over [(code, share, f_guess)] in the order given; levels that do not read
     (too few or unsettled periods, or faster than the step allows) are run again on their
     own with wider margins. Returns ({(code, share): f}, start-up time of the first level's
-    ring from en)."""
+    ring from en, None with warm). warm: every run starts its ring at the preset first,
+    unmeasured (at the bottom of the range the ring starts slowly at the cold corner)."""
     vdd = c["vdd"]
+    want_start = not warm
     found, t_start, todo = {}, None, list(levels)
     for attempt in range(TRIES):
         run = name if attempt == 0 else f"{name}_again{attempt}"
         plan = [(code, share, slow * f) for code, share, f in todo]
         tmax = 1.0 / (STEPS * fast * max(f for _, _, f in todo))
-        vpts, bpts, segs, tstop = level_schedule(plan, vdd, start, settle)
+        vpts, bpts, segs, tstop = level_schedule(plan, vdd, start, settle,
+                                                 todo[0][0] if warm else None)
         sim.run(ring_deck(run, vpts, bpts, tstop, tmax), run, folder)
         w = load_wrdata(Path(folder) / run / "w.dat", ["ckp", "ckn"])
         tc = crossings(w["t"], w["ckp"] - w["ckn"], 0.0, True)
@@ -471,12 +485,12 @@ def ring_levels(c, name, levels, folder, slow, fast, start, settle=SETTLE):
                 why.append(f"code {code} at {share} VDD: {e}")
                 continue
             found[(code, share)] = f
-        if t_start is None:
+        if t_start is None and not warm:
             first = segs[0]
             if (todo[0][0], todo[0][1]) in found:
                 t_start = startup_time(tc[tc < first[3]], 0.1e-9, found[(todo[0][0], todo[0][1])])
         if not again:
-            if t_start is None:
+            if t_start is None and want_start:
                 raise BenchError(f"{name}: no start-up time (its first level did not read)")
             return found, t_start
         print(f"model bench: {run}: {len(again)} levels run again ({why[0]})", file=sys.stderr)
@@ -485,6 +499,7 @@ def ring_levels(c, name, levels, folder, slow, fast, start, settle=SETTLE):
         fast *= 1.4
         settle *= 2.5
         start = max(start, START)
+        warm = True
     raise BenchError(f"{name}: levels that did not read in {TRIES} runs ({why[0]})")
 
 
@@ -531,7 +546,7 @@ def ring_table(c, folder, pool):
             return
         size = math.ceil(len(rest) / PARALLEL)
         jobs = [pool.submit(ring_levels, c, f"{prefix}{k}", rest[k * size:(k + 1) * size], folder,
-                            GUESS_SLOW, GUESS_FAST, start) for k in range(PARALLEL)]
+                            GUESS_SLOW, GUESS_FAST, start, SETTLE, True) for k in range(PARALLEL)]
         for j in jobs:
             table.update(j.result()[0])
 

@@ -386,3 +386,13 @@ def test_model_builds_in_icarus(tmp_path):
     sources = sorted((mb.ROOT / "rtl").glob("*.sv")) + mb.MODEL_SV + [mb.PLL_TB]
     mb.run_cmd(["iverilog", "-g2012", "-o", tmp_path / "pll.vvp"] + sources, tmp_path / "build.log", tmp_path)
     assert (tmp_path / "pll.vvp").exists()
+
+
+def test_level_schedule_warm_start():
+    levels = [(5, 0.2, 2.5e9), (5, 0.55, 3.5e9)]
+    vpts, bpts, segs, tstop = mb.level_schedule(levels, 0.7, 4e-9, warm=5)
+    # the ring starts at the preset, unmeasured; the first level then settles longer
+    assert vpts[0] == (0.0, pytest.approx(0.28))
+    assert segs[0][2] == pytest.approx(4e-9) and segs[0][4] == mb.SETTLE_CAL
+    assert segs[1][4] == mb.SETTLE
+    assert [len(p) for p in bpts] == [1, 1, 1, 1]
