@@ -759,7 +759,8 @@ def pfd_deck(c, cp_trim_ports):
           "Xpfd ref fb up upb dn dnb vdd 0 pfd",
           f"Xcp up upb dn dnb icpb {' '.join(cp_trim_ports)} en vctrl vdd 0 cp",
           "Cw1 up 0 {cwire}", "Cw2 upb 0 {cwire}", "Cw3 dn 0 {cwire}", "Cw4 dnb 0 {cwire}",
-          ".options method=trap",
+          "* rshunt and gmin: the operating point converges at ff and -40 C",
+          ".options method=trap rshunt=1e10 gmin=1e-10",
           ".save v(up) v(dn)",
           f".tran 1p {t0 + len(PFD_OFFSETS) * PFD_SPACING:.6e} 0 5p",
           ".control", "set filetype=ascii", "run", "wrdata w.dat v(up) v(dn)", ".endc", ".end"]
