@@ -1022,6 +1022,28 @@ def main():
             sim.emit(f"kvco_n{n}_ghz_per_v", lk["kvco"] * 1e-9)
 
         runs = model_runs(c, folder, params_file)
+
+        # a band picked by the logic other than the one predicted (its count is within a
+        # step of the target there): the gain is measured again at its own lock point
+        again = []
+        for n, (fields, log, text) in runs.items():
+            cold = fields.get("cold", {})
+            if cold.get("locked", 0) != 1:
+                continue
+            lk = extra["lock"].get(n)
+            if lk is None or lk["band"] != int(cold["band"]):
+                again.append((n, int(cold["band"]), cold["vctrl"], n * F_REF))
+        if again:
+            note("gain at the lock points of bands the logic picked against the prediction: "
+                 + ", ".join(f"run lock_again_n{p[0]} (band {p[1]})" for p in again))
+            with ThreadPoolExecutor(PARALLEL) as pool:
+                jobs = [pool.submit(lock_points_run, c, f"lock_again_n{p[0]}", [p], folder,
+                                    params["t_ring_start"] + START_MARGIN, False) for p in again]
+                for p, j in zip(again, jobs):
+                    k = j.result()[0][p[0]][0]
+                    extra["lock"][p[0]] = {"band": p[1], "v": p[2], "kvco": k}
+                    sim.emit(f"kvco_n{p[0]}_band{p[1]}_ghz_per_v", k * 1e-9)
+
         lock_s, bw, pm, fails = {}, {}, {}, {}
         for n, (fields, log, text) in runs.items():
             note(f"N {n}: cold start and the change to N {N_CHANGE[n]}, model run {log.name} "
