@@ -10,7 +10,7 @@ module model_pll_tb;
   localparam logic [3:0] ADDR_N = 4'h0;
 
   logic       ref_clk = 1'b0;
-  logic       rst_n   = 1'b0;
+  logic       rst_n   = 1'b1;
   logic       psel    = 1'b0;
   logic       penable = 1'b0;
   logic       pwrite  = 1'b0;
@@ -70,8 +70,10 @@ module model_pll_tb;
     if (!$value$plusargs("lock_cycles=%d", lock_cycles)) $fatal(1, "no +lock_cycles");
     if (!$value$plusargs("locked_cycles=%d", locked_cycles)) $fatal(1, "no +locked_cycles");
 
-    // reset released between reference edges
-    #(10.3 * T_REF);
+    // reset asserted by an edge (four-state flops see it), released between reference edges
+    #1;
+    rst_n = 1'b0;
+    #(10.3 * T_REF - 1.0);
     rst_n = 1'b1;
     t_release = $realtime * PS;
     if (n != 16) apb_write(ADDR_N, 8'(n));
