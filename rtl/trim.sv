@@ -22,12 +22,12 @@ module trim #(
   // ---------------------------------------------------------------------------
   // Rule
   // ---------------------------------------------------------------------------
-  // (8 + trim) e = 7.52 sets f_c to 9 MHz with e = ln(c_hi/c_lo)/ln(1.404), the
-  // gain across the preset span. The gain at the lock point, low in that span,
-  // runs higher, so f_c lands between 9 and 11 MHz. With ln x = 2(x - 1)/(x + 1)
-  // (under 0.6% low for e up to 0.8) the rule is
-  // 8 + trim = 1.276 (L_hi + L_lo)/(L_hi - L_lo), here 327/256.
-  localparam int RULE_NUM   = 327;
+  // (8 + trim) e = 7.10 sets f_c to 8.5 MHz with e = ln(c_hi/c_lo)/ln(1.404),
+  // the gain across the preset span. The gain at the lock point, low in that
+  // span, runs 6-26% higher, so f_c lands near 10 MHz. With
+  // ln x = 2(x - 1)/(x + 1) (under 0.6% low for e up to 0.8) the rule is
+  // 8 + trim = 1.205 (L_hi + L_lo)/(L_hi - L_lo), here 308/256.
+  localparam int RULE_NUM   = 308;
   localparam int RULE_SHIFT = 8;
 
   localparam int WINDOW     = 2 * HALF;

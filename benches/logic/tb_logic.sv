@@ -14,7 +14,7 @@ module tb_logic;
 
   localparam real T_REF     = 4000.0;    // ps
   localparam real LOCK_MAX  = 3.0e6;     // ps from the release of reset
-  localparam real RULE      = 7.532;     // (8 + trim) e of the trim rule (327/256)
+  localparam real RULE      = 7.094;     // (8 + trim) e of the trim rule (308/256)
   localparam real I_RATIO   = 1.4038;    // preset levels' current ratio
   localparam real RULE_TOL  = 0.06;      // f_c error allowed to the trim
 

@@ -116,20 +116,21 @@ and 0.70 VDD give the current ratio (0.70 + a)/(0.40 + a) = 1.404 at every corne
     e = ln(c_hi/c_lo) / ln 1.404
 
 This is the gain averaged over the preset span. The lock point lies low in that span
-(0.42–0.50 VDD in the model's tt and ss_hot parameter sets), because the band search keeps
-the highest band whose frequency at 0.40 VDD is below the target. The gain falls as the
-current rises, since the symmetric load's swing grows with it, so the gain at the lock
-point is higher than the span average, by a factor of 1.06 to 1.19 in those sets. The
-rule therefore sets the span-average loop to 9 MHz, (8 + trim) · e = 7.52, which places
-f_c between 9 and 11 MHz, in the middle of the 8–12 MHz rows.
+(0.41–0.49 VDD in the model's tt, ss_hot and ff_cold parameter sets), because the band
+search keeps the highest band whose frequency at 0.40 VDD is below the target. The gain
+falls as the current rises, since the symmetric load's swing grows with it, so the gain at
+the lock point is higher than the span average, by a factor of 1.06 to 1.26 over the
+twelve cold starts of the logic bench (every N at each set). The rule therefore sets the
+span-average loop to 8.5 MHz, (8 + trim) · e = 7.10, which places f_c near 10 MHz, in the
+middle of the 8–12 MHz rows.
 
 With ln x ≈ 2(x − 1)/(x + 1), which reads under 0.6% low for e up to 0.8, the rule is
 
-    8 + trim = 7.52 · ln 1.404 / ln(c_hi/c_lo) = 1.276 · (L_hi + L_lo)/(L_hi − L_lo)
+    8 + trim = 7.10 · ln 1.404 / ln(c_hi/c_lo) = 1.205 · (L_hi + L_lo)/(L_hi − L_lo)
 
-It is evaluated as 327/256 · (L_hi + L_lo)/(L_hi − L_lo) by a restoring divider, rounded
+It is evaluated as 308/256 · (L_hi + L_lo)/(L_hi − L_lo) by a restoring divider, rounded
 to the nearest code and clamped to 0..31. Over e = 0.26 (ss_hot, 125 °C) to 0.64
-(ff_cold, −40 °C) the trim runs from 21 down to 4.
+(ff_cold, −40 °C) the trim runs from 19 down to 3.
 
 Each L is a triangular-weighted count of both fb edges. The running edge count is
 subtracted over the first 64 cycles of a 128-cycle window and added over the second 64,
