@@ -116,7 +116,7 @@ and 0.70 VDD give the current ratio (0.70 + a)/(0.40 + a) = 1.404 at every corne
     e = ln(c_hi/c_lo) / ln 1.404
 
 This is the gain averaged over the preset span. The lock point lies low in that span
-(0.41–0.49 VDD in the model's tt, ss_hot and ff_cold parameter sets), because the band
+(0.40–0.50 VDD in the model's tt, ss_hot and ff_cold parameter sets), because the band
 search keeps the highest band whose frequency at 0.40 VDD is below the target. The gain
 falls as the current rises, since the symmetric load's swing grows with it, so the gain at
 the lock point is higher than the span average, by a factor of 1.06 to 1.26 over the
