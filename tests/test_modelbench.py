@@ -422,3 +422,28 @@ def test_copy_params_first_line(tmp_path):
     source.write_text("vdd seven\n")
     with pytest.raises(BenchError):
         mb.copy_params("tt", source, target)
+
+
+# ---- files ----
+
+def test_load_wrdata_and_read_dc(tmp_path):
+    t = np.linspace(0, 1e-9, 20)
+    np.savetxt(tmp_path / "w.dat", np.column_stack([t, np.sin(t * 1e9), t, np.cos(t * 1e9)]))
+    w = mb.load_wrdata(tmp_path / "w.dat", ["a", "b"])
+    assert w["a"][5] == pytest.approx(math.sin(t[5] * 1e9)) and w["b"][5] == pytest.approx(math.cos(t[5] * 1e9))
+    with pytest.raises(BenchError):
+        mb.load_wrdata(tmp_path / "w.dat", ["a"])          # wrong number of columns
+    with pytest.raises(BenchError):
+        mb.load_wrdata(tmp_path / "none.dat", ["a"])
+    v, (i,) = mb.read_dc(tmp_path / "w.dat", 2)[0], mb.read_dc(tmp_path / "w.dat", 2)[1][:1]
+    assert v[3] == pytest.approx(t[3]) and i[3] == pytest.approx(math.sin(t[3] * 1e9))
+    with pytest.raises(BenchError):
+        mb.read_dc(tmp_path / "w.dat", 1)
+
+
+def test_subckt_ports():
+    text = ".subckt cp up upb dn dnb ibias trim4 trim3\n+ trim2 trim1 trim0 en vctrl vdd vss\nN1 a b c d x\n.ends"
+    ports = mb.subckt_ports(text, "cp")
+    assert ports[5] == "trim4" and ports[-1] == "vss" and len(ports) == 14
+    with pytest.raises(BenchError):
+        mb.subckt_ports(text, "vpreset")
