@@ -30,6 +30,11 @@ loop: sim
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(CORNER)
 
+# The control logic's bench: Verilator cases around the model, Icarus reset test
+.PHONY: logic
+logic: build
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
 # What CI runs: the pending list, then the whole sign-off, whose verdict is the last line
 # printed; the exit code is signoff's.
 # Tests of the project's own measuring functions (tests/test_*.py), before the sign-off
@@ -64,3 +69,17 @@ lock-plot:
 loop-full: build
 	mkdir -p build
 	LIFTRING_LOOP=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop-full-$(CORNER).log
+
+# The model's parameter sets for the logic's bench: the model bench at each corner, each
+# run's parameter file copied to tests/cases/ with the run it came from in its first line.
+# signoff sim exits 1 while a row of the bench is unmet or unprinted (the jitter estimate is
+# not built), so the copy goes by the parameter file, which the bench writes only once
+# every block has been measured, and which signoff removes before each run.
+MODEL_CORNERS := tt ss_hot ff_cold
+.PHONY: model-params
+model-params: build
+	for c in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$c; \
+	  $(PY) benches/modelbench.py copy-params $$c \
+	    build/signoff/liftring.sim.model/spec/model/$$c/model.params tests/cases/model_$$c.params || exit 1; \
+	done
