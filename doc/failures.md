@@ -46,3 +46,11 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 6. **A fragile starting solution** converged only when the transistor run used the pre-run's vctrl to the last digit. Fix: reuse it exactly.
 7. **ngspice kept every node** (1.2 GB). Fix: `.save` only the vectors each run reads.
 8. **ss_hot, whole deck:** the starting DC solution does not converge with the ring kicked and out of reset (rshunt, gmin, itl1 = 1000 tried). Open (signoff/pending: lock_transistors_every_corner).
+
+## 5. Control logic (rtl/) and its bench
+
+1. **Trim rule aimed at 10 MHz on the span-average gain.** f_c came out at 11.0–12.1 MHz in the model (tt N = 14 at 12.12 MHz, above the row). Cause: e at the lock point is 6–26% above its average over 0.40–0.70 VDD. Fix: the rule aims at 8.5 MHz on the span average, which gives 9.3–10.9 MHz at the lock point (logic bench, cold starts at the three parameter sets).
+2. **First write after reset lost.** A write in the first bus access after the release was dropped, because the registers sat behind the two-flop reset synchroniser, so a cold start at N = 14, 18 or 20 ran at N = 16. Fix: the registers reset on rst_n directly, and the bus is idle at the release.
+3. **Unknown outputs after reset in the four-state run.** The fb-domain counters stayed X because a reset level without an edge never fires and fb does not run during reset. Fix: the testbenches drive rst_n from X to 0.
+4. **Icarus rejected trim.sv** (an enum set from a conditional expression), and the bench exited 1 as it must. Fix: plain if/else.
+5. **Testbench bugs.** The aligned-fb pulse was longer than the gap to the next edge (171 of 256 edges counted), and forcing vmon on a clock edge gave 32 samples instead of 31. Fix: a shorter pulse, and forces applied between edges.
