@@ -32,6 +32,7 @@ module liftring_check #(
 
   localparam real PS   = 1.0e-12;
   localparam int  LAST = 16;
+  localparam real STOPPED = 64.0 * 4000.0;   // no fb edge for 64 reference cycles, ps
 
   int  failures;
   int  fb_in_cycle;
@@ -125,16 +126,17 @@ module liftring_check #(
   end
 
   // ==========================================================================
-  //  Calibration failure: an end band at its window end, the time-out, or
-  //  a gain that no trim brings into the bandwidth range
+  //  Calibration failure: an end band at its window end, the time-out, a gain
+  //  that no trim brings into the bandwidth range, or no gain at all (fb stopped)
   // ==========================================================================
   always @(posedge cal_fail) begin
-    bit end_low, end_high, timed_out, no_trim;
+    bit end_low, end_high, timed_out, no_trim, no_gain;
     end_low   = (band == 4'd0)  && vmon_lo;
     end_high  = (band == 4'd15) && vmon_hi;
     timed_out = rst_n && (now() - t_release >= CAL_TIMEOUT);   // from the calibration's start
     no_trim   = (fc_trim_max < BW_MIN) || (fc_trim_min > BW_MAX);
-    assert (end_low || end_high || timed_out || no_trim)
+    no_gain   = (n_fb == 0) || (now() - t_fb[0] > STOPPED * PS);
+    assert (end_low || end_high || timed_out || no_trim || no_gain)
     else fail($sformatf("cal_fail in band %0d (lo %0d, hi %0d) at %0.3f us after reset, trim range %0.2f-%0.2f MHz",
                         band, vmon_lo, vmon_hi, (now() - t_release) * 1.0e6,
                         fc_trim_min * 1.0e-6, fc_trim_max * 1.0e-6));

@@ -54,3 +54,16 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 3. **Unknown outputs after reset in the four-state run.** The fb-domain counters stayed X because a reset level without an edge never fires and fb does not run during reset. Fix: the testbenches drive rst_n from X to 0.
 4. **Icarus rejected trim.sv** (an enum set from a conditional expression), and the bench exited 1 as it must. Fix: plain if/else.
 5. **Testbench bugs.** The aligned-fb pulse was longer than the gap to the next edge (171 of 256 edges counted), and forcing vmon on a clock edge gave 32 samples instead of 31. Fix: a shorter pulse, and forces applied between edges.
+
+## 6. Loop model (model/) and its bench
+
+1. **Preset source resistance read as −380 Ω** (the DC source's current sign). The model's own parameter check stopped the run. Fix: the bench takes −dV/dI and checks that it is positive.
+2. **Table levels near 0 V did not settle in 2.5 ns,** because the V-to-I is slow there. Fix: the table starts at 0.20 VDD and allows 2% spread between periods.
+3. **Slow ring start at ff_cold** when started at 0.20 VDD (over 7 ns). Fix: every table run starts its ring at the preset first, unmeasured.
+4. **PFD deck's operating point failed at ff_cold.** Fix: rshunt and gmin, as in the other benches (numerical).
+5. **Bias start-up deck stopped on "timestep too small"** while the pump's enable ramped with the V-to-I. Fix: pump_en held high, as the chip holds it.
+6. **Phase error quantised to 1 ps in Verilator,** which rounds delays to whole picoseconds. Fix: every event keeps its exact time in a real, and Verilator and Icarus agree within 1 fs.
+7. **False cycle slips at lock** when fb and ref edges fell in the same picosecond. Fix: the checker counts fb edges between falling reference edges.
+8. **Calibration failed in the four-state Icarus run** because rst_n started at 0 with no edge and the fb-domain counter stayed X. It was the testbench's fault. Fix: reset asserted by an edge.
+9. **An early tt run gave bw_max 12.11 MHz at N = 14** (trim 11) with the first trim rule and the netlists before junction areas, because the gain at the lock point sits above the span average. The rule aimed lower (section 5, item 1) brings it to 9.85–10.11 MHz.
+10. **The checker's calibration-failure assertion did not accept a gain that cannot be measured** (fb stopped), a cause the logic reports. Fix: the checker accepts cal_fail after 64 reference cycles without an fb edge.
