@@ -1,44 +1,50 @@
-"""Shared ngspice runner for liftring's command benches.
-
-Every command bench (vco, model, loop, ...) builds plain ngspice decks that
-.include the corner's $SIGNOFF_HEADER (models, temperature, vdd, rscale,
-cscale, cwire, vtsigma) and $SIGNOFF_NETLIST (the leaf cells), runs each in a
-folder of its own under $SIGNOFF_DIR with one thread, and reads the figures
-that the deck prints as "name = value".
-
-A run that cannot be trusted raises SimError: ngspice's exit code, any error
-line, a time step too small, a missing "Total analysis time" (an aborted run
-can exit 0 on ASAP7), or a measure that the caller needs and that failed.
-"""
+# ============================================================================
+#  sim.py : ngspice runner and readers for the command benches
+# ============================================================================
+import math
 import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
-# The control window of the VCO's control voltage, as shares of VDD. These are
-# the project's fixed pair of parameters; every bench takes them from here or
-# from benches/window.inc, which states the same numbers.
+# control window, shares of VDD (benches/window.inc holds the same numbers)
 VWIN_LO = 0.30
 VWIN_HI = 0.70
-VPRESET = 0.40          # the preset (hold) voltage and band-search point
-F_REF = 250e6           # reference frequency, Hz
-ROOT = Path(__file__).resolve().parent.parent
+VPRESET = 0.40          # preset level and band-search point
+F_REF   = 250e6         # reference frequency, Hz
+ROOT    = Path(__file__).resolve().parent.parent
 
 
 class SimError(RuntimeError):
     pass
 
 
+def _jobs():
+    text = os.environ.get("LIFTRING_JOBS", "2")
+    if not text.isdigit() or int(text) < 1:
+        raise SimError(f"LIFTRING_JOBS = {text!r} is not a count of runs")
+    return int(text)
+
+
+# Independent decks of one bench run two at a time by default. This shortens CI's wall
+# time only (each run keeps one thread), and LIFTRING_JOBS=1 runs them one by one.
+JOBS = _jobs()
+_SLOTS = threading.BoundedSemaphore(JOBS)
+CPU_SECONDS = []        # (run name, ngspice CPU seconds) of every run so far
+_CPU_LOCK = threading.Lock()
+
 _ERR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                   r"interrupted due to error|Timestep too small|no such command|"
                   r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
                   r"^Too (few|many) parameters for subcircuit", re.M)
 _VAL = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\b", re.M | re.I)
+_FAILED = re.compile(r"^\s*(?:error: measure\s+|\.?meas(?:ure)?\s+\w+\s+)(\S+).*failed", re.M | re.I)
 
 
 def corner():
-    """The corner's settings from signoff's environment (or tt defaults for a bare run)."""
+    """The corner's settings from signoff's environment (tt defaults for a bare run)."""
     env = os.environ
     return {
         "name": env.get("SIGNOFF_CORNER", "tt"),
@@ -64,7 +70,7 @@ def need_signoff_env():
 
 
 def _spiceinit(folder):
-    """ngspice finds signoff's start-up file through SPICE_USERINIT_DIR; a bare run gets its own."""
+    # signoff's start-up file comes through SPICE_USERINIT_DIR; a bare run gets its own
     if os.environ.get("SPICE_USERINIT_DIR"):
         return {}
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -74,86 +80,156 @@ def _spiceinit(folder):
     return {"SPICE_USERINIT_DIR": str(folder)}
 
 
-def run(deck, name, folder=None, need=(), minutes=30, may_fail=()):
-    """Write deck to FOLDER/NAME/run.sp, run ngspice -b with one thread, return {name: float}.
-
-    need: measures that must be present and finite. may_fail: measures whose
-    failure is expected (they are then simply absent from the result).
-    """
-    base = Path(folder) if folder else corner()["dir"]
-    run_dir = base / name
-    run_dir.mkdir(parents=True, exist_ok=True)
-    sp = run_dir / "run.sp"
-    sp.write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1", **_spiceinit(run_dir))
-    try:
-        proc = subprocess.run(["ngspice", "-b", str(sp)], cwd=run_dir, env=env,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              timeout=minutes * 60, text=True, errors="replace")
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{name}: ngspice timed out after {minutes} min ({run_dir})")
-    log = proc.stdout
-    (run_dir / "run.log").write_text(log)
+def check_log(log, returncode, where):
+    """Raise SimError unless the ngspice log shows a whole, clean run."""
     bad = _ERR.search(log)
-    if proc.returncode != 0:
+    if returncode != 0:
         why = log[bad.start():].splitlines()[0].strip() if bad else "no error line in the log"
-        raise SimError(f"{name}: ngspice exited {proc.returncode}: {why} ({run_dir}/run.log)")
+        raise SimError(f"{where}: ngspice exited {returncode}: {why}")
     if bad:
-        line = log[bad.start():].splitlines()[0]
-        raise SimError(f"{name}: {line.strip()} ({run_dir}/run.log)")
+        raise SimError(f"{where}: {log[bad.start():].splitlines()[0].strip()}")
     if "Total analysis time" not in log and "No. of Data Rows" not in log:
-        raise SimError(f"{name}: the analysis did not reach its end ({run_dir}/run.log)")
+        raise SimError(f"{where}: the analysis did not reach its end")
+
+
+def parse_values(log, need=(), may_fail=(), where="log"):
+    """The figures printed as "name = number", keys in lower case.
+
+    need: measures that must be present and finite. may_fail: measures whose failure is
+    expected; any other failed measure is dropped.
+    """
     values = {}
     for m in _VAL.finditer(log):
         try:
             values[m.group(1).lower()] = float(m.group(2))
         except ValueError:
             pass
-    failed = set(x.lower() for x in re.findall(r"^\s*(?:error: measure\s+|\.?meas(?:ure)?\s+\w+\s+)(\S+).*failed", log, re.M | re.I))
+    failed = {x.lower() for x in _FAILED.findall(log)}
     for key in need:
         k = key.lower()
-        if k in failed or k not in values or values[k] != values[k]:
-            raise SimError(f"{name}: measure {key} failed or missing ({run_dir}/run.log)")
-    for k in failed:
-        if k not in [x.lower() for x in may_fail] and k not in [x.lower() for x in need]:
-            values.pop(k, None)
+        if k in failed or k not in values or not math.isfinite(values[k]):
+            raise SimError(f"{where}: measure {key} failed or missing")
+    keep = {x.lower() for x in may_fail} | {x.lower() for x in need}
+    for k in failed - keep:
+        values.pop(k, None)
     return values
 
 
+def run(deck, name, folder=None, need=(), minutes=30, may_fail=()):
+    """Write deck to FOLDER/NAME/run.sp, run ngspice -b with one thread, return its figures.
+    Each run's CPU time goes to stderr and into CPU_SECONDS."""
+    base = Path(folder) if folder else corner()["dir"]
+    run_dir = base / name
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sp = run_dir / "run.sp"
+    sp.write_text(deck)
+    log_path = run_dir / "run.log"
+    env = dict(os.environ, OMP_NUM_THREADS="1", **_spiceinit(run_dir))
+    timed_out = []
+    with _SLOTS, open(log_path, "w") as out:
+        try:
+            proc = subprocess.Popen(["ngspice", "-b", str(sp)], cwd=run_dir, env=env,
+                                    stdout=out, stderr=subprocess.STDOUT)
+        except OSError as e:
+            raise SimError(f"{name}: ngspice did not start ({e})")
+
+        def stop():
+            timed_out.append(1)
+            proc.kill()
+        timer = threading.Timer(minutes * 60, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with _CPU_LOCK:
+        CPU_SECONDS.append((name, cpu))
+    print(f"# ngspice {name}: {cpu:.1f} s CPU", file=sys.stderr, flush=True)
+    if timed_out:
+        raise SimError(f"{name}: ngspice timed out after {minutes} min ({run_dir})")
+    log = log_path.read_text(errors="replace")
+    where = f"{name} ({log_path})"
+    check_log(log, proc.returncode, where)
+    return parse_values(log, need, may_fail, where)
+
+
+def run_all(tasks):
+    """Call every task (a function of no arguments) in a thread of its own and return
+    their results in order; ngspice runs are held to JOBS at a time by run(). The first
+    task to raise raises here, after every task has ended."""
+    results = [None] * len(tasks)
+    errors = [None] * len(tasks)
+
+    def call(k):
+        try:
+            results[k] = tasks[k]()
+        except BaseException as e:
+            errors[k] = e
+
+    threads = [threading.Thread(target=call, args=(k,)) for k in range(len(tasks))]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    for e in errors:
+        if e is not None:
+            raise e
+    return results
+
+
 def header_lines():
-    """The .include lines every deck of a command bench starts with."""
+    """The .include lines that every deck of a command bench starts with."""
     c = need_signoff_env()
     return f'.include "{c["header"]}"\n.include "{c["netlist"]}"\n.include "{ROOT}/benches/window.inc"\n'
 
 
 def read_raw_ascii(path):
-    """Read an ngspice ASCII raw file (set filetype=ascii; write FILE v(a) ...): {name: [values]}."""
+    """An ngspice ASCII raw file (set filetype=ascii; write FILE v(a) ...) as {name: array}."""
     import numpy as np
-    lines = Path(path).read_text().splitlines()
-    names, nvars, npts, i = [], 0, 0, 0
-    while i < len(lines):
-        l = lines[i]
-        if l.startswith("No. Variables:"):
-            nvars = int(l.split(":")[1])
-        elif l.startswith("No. Points:"):
-            npts = int(l.split(":")[1])
-        elif l.startswith("Variables:"):
-            for j in range(nvars):
-                names.append(lines[i + 1 + j].split()[1])
-            i += nvars
-        elif l.startswith("Values:"):
+    p = Path(path)
+    if not p.exists():
+        raise SimError(f"{p}: no raw file")
+    lines = p.read_text(errors="replace").splitlines()
+    names, nvars, npts, start = [], None, None, None
+    i = 0
+    try:
+        while i < len(lines):
+            line = lines[i]
+            if line.startswith("No. Variables:"):
+                nvars = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                npts = int(line.split(":")[1])
+            elif line.startswith("Variables:"):
+                for j in range(nvars):
+                    names.append(lines[i + 1 + j].split()[1])
+                i += nvars
+            elif line.startswith("Values:"):
+                start = i + 1
+                break
             i += 1
-            break
-        i += 1
-    data = np.zeros((npts, nvars))
-    tokens = " ".join(lines[i:]).split()
-    k = 0
-    for p in range(npts):
-        k += 1  # point index
-        for v in range(nvars):
-            data[p, v] = float(tokens[k])
-            k += 1
-    return {n: data[:, j] for j, n in enumerate(names)}
+    except (ValueError, IndexError, TypeError) as e:
+        raise SimError(f"{p}: unreadable header ({e})")
+    if start is None or not names or not npts:
+        raise SimError(f"{p}: not an ASCII raw file with data")
+    tokens = " ".join(lines[start:]).split()
+    if len(tokens) != npts * (nvars + 1):
+        raise SimError(f"{p}: {len(tokens)} numbers for {npts} points of {nvars} vectors")
+    try:
+        data = np.array(tokens, dtype=float).reshape(npts, nvars + 1)
+    except ValueError as e:
+        raise SimError(f"{p}: {e}")
+    if not np.array_equal(data[:, 0], np.arange(npts)):
+        raise SimError(f"{p}: points out of order")
+    return {n: data[:, j + 1] for j, n in enumerate(names)}
+
+
+def cpu_note(bench):
+    """One line on stderr: the bench's ngspice CPU time so far."""
+    total = sum(x for _, x in CPU_SECONDS)
+    print(f"{bench}: note: ngspice CPU {total:.0f} s ({total / 60:.1f} min) in {len(CPU_SECONDS)} runs",
+          file=sys.stderr, flush=True)
 
 
 def emit(name, value, fmt="{:.6g}"):

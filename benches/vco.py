@@ -1,42 +1,7 @@
 #!/usr/bin/env python3
-"""Command bench `vco`: the ring VCO's bands, start-up, control path and the divider's margin.
-
-Run through signoff (cell = vco_vi vco_bias vco_stage capbank d2s div2 cnt obuf):
-    signoff sim signoff/liftring.toml vco --corner tt
-
-Each deck includes the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the leaf cells)
-and netlist/vco.sp (the level above them) by path. Every input of the VCO (en, vctrl,
-band3..band0) is driven through a source resistance, vctrl and the band bits with 20 ps
-edges, en (the top's rst_n) with a 100 ps edge; ckp/ckn are
-loaded by two d2s instances (their real next stage, one for the divider and one for the
-output buffer), itail_cp by an NMOS diode like the pump's input diode. One ngspice
-process per group of four band codes runs one transient: start from en = 0 -> 1 with
-vctrl at the preset (codes 0 and 15 start their groups: the start-up time), then for each
-code vctrl steps to the window's low end, its middle and its high end (and VDD for code
-15), and the band bits switch to the next code; each frequency comes from the last three
-or more whole periods of a level, after a settle, at 50 or more time steps a cycle (trap).
-
-Prints "name = number" figures:
-  f_lo_ghz, f_hi_ghz, overlap_min_pct, step_min_pct   band coverage (specification's rows)
-  step_max_pct                                         largest mid-window step between codes
-  f_vdd_ghz                                            code 15 with vctrl = VDD
-  startup_ns                                           en rising -> frequency within 1 % of final,
-                                                       worst of codes 0 and 15 (vctrl = 0.4 VDD)
-  vi_pole_mhz, vi_lag_deg                              the V-to-I and replica-bias path: a 10 mV
-                                                       vctrl step, instantaneous frequency fitted
-                                                       to one pole plus a pure delay; lag at 12 MHz
-                                                       (pole and delay both counted)
-  power_mw                                             VCO supply (vco_vi, vco_bias, stages,
-                                                       banks) at 4 GHz, interpolated in vctrl
-  itail_cp_ua                                          the pump's copy at mid-window, in the code
-                                                       nearest 4 GHz
-  ring_vhigh_v, ring_vlow_v                            ring output levels, code 15 at vwin_hi
-  div_fmax_ghz, div_margin_pct, div_margin_vdd_pct,    from benches/divider.py (the divider
-  div_unused_fail, div_ratio_change_ok                 designer's functions)
-and writes vco_table.csv (code, f at lo/pre/mid/hi in GHz) in $SIGNOFF_DIR, also printed
-as plain lines without '='. Any failed simulation or measurement exits non-zero; a missing
-divider part exits non-zero after the VCO's own figures.
-"""
+# ============================================================================
+#  vco.py : ring VCO bands, start-up, control path and divider
+# ============================================================================
 import math
 import sys
 from pathlib import Path
@@ -49,30 +14,43 @@ import sim  # noqa: E402
 _trapz = getattr(np, "trapezoid", None) or getattr(np, "trapz")
 
 VCO_SP = sim.ROOT / "netlist" / "vco.sp"
-STEPS_PER_CYCLE = 50        # trap, 50 steps a cycle for frequency (known traps)
-STEPS_PER_CYCLE_STEP = 200  # the control-path step: period-to-period resolution
-R_SRC = 1e3                 # source resistance of every driven input (logic-like driver)
-T_EDGE = 20e-12             # edges of vctrl and the band bits
-T_EN = 50e-12               # en starts rising here
-T_EN_EDGE = 100e-12         # en (the top's rst_n) rises in 100 ps: with 20 ps, ff at -40 C stops
-                            # on 'timestep too small' while the V-to-I turns on (a numerical failure)
-SETTLE = 0.4e-9             # after each vctrl change (the control path's time constant is ~0.1 ns)
-START_SETTLE = 5.0e-9       # after en rises (start-up is measured, and checked to have ended;
-                            # a ring still starting is rerun with a longer first level)
-START_MAX = 135e-9          # the longest first level tried (the sequencer allows 128 ns)
-N_PERIODS = 3               # whole periods measured at each level
-F_GUESS_LOW = 2.0e9         # code 0's lowest frequency before anything is measured (sets its segments)
-F_GUESS_HIGH = 4.5e9        # code 0's highest frequency before anything is measured (sets its step;
-                            # a faster ring reruns with a finer step)
-F_TARGET = 4.0e9            # power and the pump copy are quoted at 4 GHz
-VI_STEP = 0.010             # control-path step, V
-F_LAG = 12e6                # loop bandwidth at which the control path's lag is quoted
-# the levels of one band run, as shares of VDD, in the order they are applied
+
+# steps and sources
+STEPS_PER_CYCLE      = 50       # trap, for frequency
+STEPS_PER_CYCLE_STEP = 200      # control-path step: period-to-period resolution
+R_SRC                = 1e3      # source resistance of every driven input
+T_EDGE               = 20e-12   # vctrl and band-bit edges
+T_EN                 = 50e-12   # en starts rising here
+# en rises in 100 ps because with 20 ps ff at -40 C stops on 'timestep too small' while
+# the V-to-I turns on (a numerical failure, not the circuit's)
+T_EN_EDGE            = 100e-12
+
+# segments
+SETTLE       = 0.4e-9           # after each vctrl or band change (control path ~0.1 ns)
+START_SETTLE = 5.0e-9           # after en rises; rerun longer while the ring is still starting
+START_MAX    = 135e-9           # longest first level tried (the sequencer allows 128 ns)
+N_PERIODS    = 3                # least whole periods measured at each level
+SEG_MARGIN   = 0.92             # a level's segment is sized for this share of its estimate
+
+# first group's estimates, before anything is measured; every later group is sized from
+# the group before it
+F_GUESS_LOW  = 2.0e9            # code 0 at the window's low end, lower bound
+F_GUESS_HIGH = 4.5e9            # fastest level of codes 0 to 3, upper bound
+GUESS_SHAPE  = {"lo": 1.0, "pre": 1.0, "mid": 1.05, "hi": 1.10, "vdd": 1.10}
+HIGH_MARGIN  = 1.08             # next group's fastest level over its extrapolation
+# code 15 at VDD runs 4 to 7 % above its window top, past any extrapolation of the window
+HIGH_MARGIN_VDD = 1.20
+
+F_TARGET = 4.0e9                # power and pump copy quoted here
+VI_STEP  = 0.010                # control-path step, V
+F_LAG    = 12e6                 # loop bandwidth where the control path's lag is quoted
+F_HINT_RATIO = 3.0              # divider's limit near this multiple of f_vdd (search start)
+
 LEVELS = [("pre", sim.VPRESET), ("lo", sim.VWIN_LO), ("mid", 0.5 * (sim.VWIN_LO + sim.VWIN_HI)),
           ("hi", sim.VWIN_HI)]
-LEVEL_VDD = ("vdd", 1.0)    # code 15 only
-# one transient for each group of codes; the first code of a group starts from en = 0 -> 1,
-# so codes 0 and 15 (the slowest and fastest) give the start-up time
+LEVEL_VDD = ("vdd", 1.0)        # code 15 only
+# The first code of each group starts from en = 0 -> 1, so codes 0 and 15 (slowest and
+# fastest) give the start-up time.
 GROUPS = [(0, 1, 2, 3), (4, 5, 6, 7), (8, 9, 10, 11), (15, 14, 13, 12)]
 
 
@@ -85,6 +63,133 @@ def bits(code):
     return [(code >> k) & 1 for k in (3, 2, 1, 0)]
 
 
+def levels_of(code):
+    return list(LEVELS) + ([LEVEL_VDD] if code == 15 else [])
+
+
+# ============================================================================
+#  Measurements
+# ============================================================================
+
+def crossings(t, v):
+    """Rising zero crossings of v(t), linearly interpolated."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def window_freq(tc, t0, t1, what):
+    """Mean frequency over the whole periods inside [t0, t1], and their count; at least
+    N_PERIODS of them, spread by at most 1 %, or the level had not settled."""
+    tc = np.asarray(tc, float)
+    inside = tc[(tc >= t0) & (tc <= t1)]
+    if len(inside) < N_PERIODS + 1:
+        raise sim.SimError(f"{what}: only {max(len(inside) - 1, 0)} whole periods in the window")
+    per = np.diff(inside)
+    f = len(per) / (inside[-1] - inside[0])
+    spread = (per.max() - per.min()) / per.mean()
+    if spread > 0.01:
+        raise sim.SimError(f"{what}: periods spread by {100 * spread:.2f} % in the window: not settled")
+    return f, len(per)
+
+
+def window_mean(t, y, t0, t1):
+    """Time average of y over [t0, t1]."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 2:
+        raise sim.SimError(f"no samples between {t0:.4g} and {t1:.4g} s")
+    return float(_trapz(y[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+def startup_time(tc, f_final, t_en, t_end):
+    """Time from t_en to the end of the last period outside 1 % of f_final, s. The ring
+    must have started and then held f_final for N_PERIODS periods before t_end."""
+    tc = np.asarray(tc, float)
+    c0 = tc[tc <= t_end]
+    if len(c0) < 2:
+        raise sim.SimError(f"the ring did not start in the first {t_end * 1e9:.1f} ns")
+    per_f = 1.0 / np.diff(c0)
+    bad = np.where(np.abs(per_f / f_final - 1) > 0.01)[0]
+    t_ok = c0[bad[-1] + 1] if len(bad) else c0[0]
+    if t_ok > t_end - N_PERIODS / f_final:
+        raise sim.SimError(f"the ring had not settled by the end of the start-up segment "
+                           f"({t_end * 1e9:.2f} ns)")
+    return t_ok - t_en
+
+
+def band_figures(table):
+    """Band coverage from {code: {level: f}} for codes 0..15 (Hz): f_lo (code 0 at the
+    window's low end), f_hi (code 15 at its high end), overlaps (code k's top over code
+    k+1's bottom, less one, %) and mid-window steps (%), with the least of each."""
+    if sorted(table) != list(range(16)):
+        raise sim.SimError(f"band table holds codes {sorted(table)}, not 0 to 15")
+    lo = [table[k]["lo"] for k in range(16)]
+    hi = [table[k]["hi"] for k in range(16)]
+    mid = [table[k]["mid"] for k in range(16)]
+    if not all(x > 0 and math.isfinite(x) for x in lo + hi + mid):
+        raise sim.SimError("band table holds a frequency that is not positive and finite")
+    overlap = [100.0 * (hi[k] - lo[k + 1]) / lo[k + 1] for k in range(15)]
+    step = [100.0 * (mid[k + 1] / mid[k] - 1) for k in range(15)]
+    return {"f_lo": lo[0], "f_hi": hi[15], "overlap": overlap, "step": step,
+            "overlap_min": min(overlap), "step_min": min(step), "step_max": max(step)}
+
+
+def nearest_code(mid, f_target):
+    """The code whose mid-window frequency is nearest f_target (the lower code on a tie)."""
+    return int(np.argmin([abs(m - f_target) for m in mid]))
+
+
+def value_at(points, f_target):
+    """y at f_target from (f, y) points: linear between them, a straight-line fit outside
+    (then the second value is True)."""
+    pts = sorted(points)
+    if len(pts) < 2 or len({p[0] for p in pts}) < 2:
+        raise sim.SimError("fewer than two distinct frequencies to interpolate between")
+    fs = np.array([p[0] for p in pts])
+    ys = np.array([p[1] for p in pts])
+    if fs[0] <= f_target <= fs[-1]:
+        return float(np.interp(f_target, fs, ys)), False
+    return float(np.polyval(np.polyfit(fs, ys, 1), f_target)), True
+
+
+def fit_pole_delay(a, b, t_step):
+    """Fit the periods [a, b] around a step at t_step to one pole plus a pure delay.
+
+    Each period's mean frequency 1/(b - a) is f0 + df g(tau, td), g the single-pole step
+    response averaged over the period. Returns (tau, td, f0, df, rms)."""
+    a, b = np.asarray(a, float), np.asarray(b, float)
+    f = 1.0 / (b - a)
+    best = None
+    for td in np.linspace(0.0, 100e-12, 21):
+        x0 = np.clip(a - t_step - td, 0, None)
+        x1 = np.clip(b - t_step - td, 0, None)
+        for tau in np.logspace(-12, -8.5, 351):
+            g = ((x1 - x0) - tau * (np.exp(-x0 / tau) - np.exp(-x1 / tau))) / (b - a)
+            A = np.vstack([np.ones_like(g), g]).T
+            coef = np.linalg.lstsq(A, f, rcond=None)[0]
+            r = float(np.sum((A @ coef - f) ** 2))
+            if best is None or r < best[0]:
+                best = (r, tau, td, coef)
+    r, tau, td, coef = best
+    return tau, td, coef[0], coef[1], math.sqrt(r / len(f))
+
+
+def pole_and_lag(tau, td, df, rms, f_lag=F_LAG):
+    """Pole frequency (Hz) and lag at f_lag (degrees, pole and delay) of a fitted step."""
+    if df <= 0 or rms > 0.1 * abs(df):
+        raise sim.SimError(f"vi step: no single-pole fit (step {df / 1e6:.3g} MHz, "
+                           f"rms {rms / 1e6:.3g} MHz)")
+    if tau >= 10 ** -8.5 * 0.99 or tau <= 1e-12 * 1.01:
+        raise sim.SimError(f"vi step: pole at the edge of the fitted range (tau {tau:.3g} s)")
+    fp = 1.0 / (2 * math.pi * tau)
+    return fp, math.degrees(math.atan(f_lag / fp)) + 360.0 * f_lag * td
+
+
+# ============================================================================
+#  Decks
+# ============================================================================
+
 def have_d2s(c):
     text = Path(c["netlist"]).read_text(errors="replace").lower()
     return ".subckt d2s" in text
@@ -94,25 +199,23 @@ _NOTED = []
 
 
 def loads(c):
-    """ckp/ckn's real next stage: two d2s instances on their own supply (not in the VCO's power)."""
     if have_d2s(c):
-        return ("* the ring's real loads: two d2s (divider path and output-buffer path), own supply\n"
+        return ("* ring loads: two d2s (divider and output buffer), own supply\n"
                 "vddl vddl 0 {vdd}\n"
                 "Xd1 ckp ckn dout1 vddl 0 d2s\n"
                 "Xd2 ckp ckn dout2 vddl 0 d2s\n"
-                "* d2s outputs: the next stages' inputs (div2 clock, obuf first inverter), estimated\n"
+                "* next stages' inputs (div2 clock, obuf first inverter), estimated\n"
                 "Cdo1 dout1 0 {0.5f*cscale}\nCdo2 dout2 0 {0.5f*cscale}\n")
     if not _NOTED:
         _NOTED.append(1)
         print("vco bench: note: netlist has no d2s; ckp/ckn loaded by 1 fF each, the estimated input "
-              "of two d2s (stand-in until netlist/d2s.sp exists)", file=sys.stderr)
-    return ("* STAND-IN: no d2s in the netlist yet; two d2s inputs estimated as 0.5 fF each\n"
+              "of two d2s", file=sys.stderr)
+    return ("* no d2s in the netlist: two d2s inputs estimated as 0.5 fF each\n"
             "Cdp ckp 0 {1f*cscale}\nCdn ckn 0 {1f*cscale}\n")
 
 
 def common(c, title, vctrl_pwl, band_pwl):
-    """The deck's fixed part: supplies, driven inputs (through R_SRC), the VCO and its loads.
-    vctrl_pwl and band_pwl[bit 3..0] are PWL point lists in volts."""
+    """Supplies, inputs through R_SRC, the VCO and its loads; PWL lists in volts."""
     s = [f"* liftring vco bench, {title}", sim.header_lines(), f'.include "{VCO_SP}"',
          "vdd vdd 0 {vdd}",
          f"ven enx 0 pwl(0 0 {T_EN:.4g} 0 {T_EN + T_EN_EDGE:.4g} {{vdd}})",
@@ -127,10 +230,11 @@ def common(c, title, vctrl_pwl, band_pwl):
           "Ncpd icpd icpd 0 0 nmos_lvt nfin=32 l=42n",
           "Xvco vctrl en band3 band2 band1 band0 ckp ckn itail_cp vdd 0 vco",
           loads(c),
-          "* trap (50 steps a cycle). rshunt: 100 pS from every node to ground (70 pA at VDD, against",
-          "* microamps in every branch) so that the operating point with en = 0, where the ring and",
-          "* bank nodes are held only by leakage, converges at ff and -40 C; gmin likewise",
-          ".options method=trap rshunt=1e10 gmin=1e-10"]
+          "* 100 pS from every node to ground (70 pA at VDD, against microamps in every branch)",
+          "* and gmin let the operating point with en = 0 converge at ff and -40 C, where the",
+          "* ring and bank nodes are held only by leakage",
+          ".options method=trap rshunt=1e10 gmin=1e-10",
+          ".save v(ckp) v(ckn) i(vdd) i(vicp)"]
     return "\n".join(s) + "\n"
 
 
@@ -145,109 +249,91 @@ def tran_control(tstop, tmax, raw):
             ".endc\n.end\n")
 
 
-def crossings(t, v):
-    """Rising zero crossings of v(t), linearly interpolated."""
-    i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
-    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-
-
 def read_wave(path):
     w = sim.read_raw_ascii(path)
     keys = {k.lower(): k for k in w}
-    t = w[keys["time"]]
-    vp = w[keys["v(ckp)"]]
-    vn = w[keys["v(ckn)"]]
-    iv = w[keys["i(vdd)"] if "i(vdd)" in keys else keys["vdd#branch"]]
-    icp = w[keys["i(vicp)"] if "i(vicp)" in keys else keys["vicp#branch"]]
+    try:
+        t = w[keys["time"]]
+        vp = w[keys["v(ckp)"]]
+        vn = w[keys["v(ckn)"]]
+        iv = w[keys["i(vdd)"] if "i(vdd)" in keys else keys["vdd#branch"]]
+        icp = w[keys["i(vicp)"] if "i(vicp)" in keys else keys["vicp#branch"]]
+    except KeyError as e:
+        raise sim.SimError(f"{path}: no vector {e}")
     return t, vp, vn, iv, icp
 
 
-def window_freq(tc, t0, t1, what):
-    """Mean frequency of the whole periods inside [t0, t1]; at least N_PERIODS - 1 >= 3."""
-    inside = tc[(tc >= t0) & (tc <= t1)]
-    if len(inside) < N_PERIODS + 1:
-        raise sim.SimError(f"{what}: only {max(len(inside) - 1, 0)} whole periods in the window")
-    per = np.diff(inside)
-    f = (len(per)) / (inside[-1] - inside[0])
-    spread = (per.max() - per.min()) / per.mean()
-    if spread > 0.01:
-        raise sim.SimError(f"{what}: periods spread by {100 * spread:.2f} % in the window: not settled")
-    return f, len(per)
+# ============================================================================
+#  Band runs
+# ============================================================================
 
-
-def group_run(c, codes, f_low, f_high, folder, start_settle=START_SETTLE):
-    """One transient for a group of band codes: start from en = 0 -> 1 at the first code with
-    vctrl at the preset, then every level of each code in turn (the band bits switch through
-    R_SRC with 20 ps edges). Returns {code: {level: {f, vctrl, idd, icp, vhigh, vlow}}}, and
-    the first code's start-up time under "startup_ns"."""
-    tmax = 1.0 / (STEPS_PER_CYCLE * f_high)
-    t_per = 1.0 / f_low
-    vdd = c["vdd"]
-    seg0 = start_settle + (N_PERIODS + 1.3) * t_per
-    seg = SETTLE + (N_PERIODS + 1.3) * t_per
-    sched = []                      # (code, level, share, t0, t1, settle)
-    vpts = []
-    bpts = [[], [], [], []]
+def schedule(codes, f_seg, vdd, start_settle):
+    """Levels of one transient in order, (code, level, share, t0, t1, settle), and the
+    PWL points of vctrl and the band bits. f_seg(code, level) sizes each segment."""
+    sched, vpts, bpts = [], [], [[], [], [], []]
     t = 0.0
     for i, code in enumerate(codes):
-        levels = list(LEVELS) + ([LEVEL_VDD] if code == 15 else [])
-        for j, (lev, share) in enumerate(levels):
+        for j, (lev, share) in enumerate(levels_of(code)):
             v = share * vdd
+            per = (N_PERIODS + 1.3) / f_seg(code, lev)
             if i == 0 and j == 0:
                 vpts.append((0.0, v))
                 for k, bit in enumerate(bits(code)):
                     bpts[k].append((0.0, bit * vdd))
-                sched.append((code, lev, share, 0.0, seg0, start_settle + T_EN))
-                t = seg0
+                sched.append((code, lev, share, 0.0, start_settle + per, start_settle + T_EN))
+                t = start_settle + per
                 continue
             vpts += [(t, vpts[-1][1]), (t + T_EDGE, v)]
             if j == 0:
                 for k, bit in enumerate(bits(code)):
                     bpts[k] += [(t, bpts[k][-1][1]), (t + T_EDGE, bit * vdd)]
-            sched.append((code, lev, share, t, t + seg, SETTLE + T_EDGE))
-            t += seg
+            sched.append((code, lev, share, t, t + SETTLE + per, SETTLE + T_EDGE))
+            t += SETTLE + per
+    return sched, vpts, bpts, t
+
+
+def group_run(c, codes, f_seg, f_high, folder, start_settle=START_SETTLE):
+    """One transient: en rises at the first code with vctrl at the preset, then every level
+    of each code in turn. Returns {code: {level: {f, vctrl, idd, icp, vhigh, vlow}}} and
+    the first code's start-up time under "startup_ns"."""
+    tmax = 1.0 / (STEPS_PER_CYCLE * f_high)
+    sched, vpts, bpts, tstop = schedule(codes, f_seg, c["vdd"], start_settle)
     name = "band" + "_".join(f"{k:02d}" for k in codes)
     deck = common(c, f"codes {codes}", pwl_text(vpts), [pwl_text(p) for p in bpts]) + \
-        tran_control(t, tmax, "wave.raw")
+        tran_control(tstop, tmax, "wave.raw")
     sim.run(deck, name, folder)
     tw, vp, vn, iv, icp = read_wave(Path(folder) / name / "wave.raw")
     tc = crossings(tw, vp - vn)
     out = {code: {} for code in codes}
     for code, lev, share, t0, t1, settle in sched:
-        f, n = window_freq(tc, t0 + settle, t1, f"code {code} at {lev}")
+        f, _ = window_freq(tc, t0 + settle, t1, f"code {code} at {lev}")
         if f * tmax * STEPS_PER_CYCLE > 1.0 + 1e-9:
             raise sim.SimError(f"code {code} at {lev}: {f / 1e9:.3f} GHz is above the step's "
                                f"{1 / (tmax * STEPS_PER_CYCLE) / 1e9:.3f} GHz (50 steps a cycle)")
         m = (tw >= t0 + settle) & (tw <= t1)
-        i_avg = -_trapz(iv[m], tw[m]) / (tw[m][-1] - tw[m][0])
-        i_cp = _trapz(icp[m], tw[m]) / (tw[m][-1] - tw[m][0])
-        out[code][lev] = {"f": f, "vctrl": share * vdd, "idd": i_avg, "icp": i_cp,
+        out[code][lev] = {"f": f, "vctrl": share * c["vdd"],
+                          "idd": -window_mean(tw, iv, t0 + settle, t1),
+                          "icp": window_mean(tw, icp, t0 + settle, t1),
                           "vhigh": float(vp[m].max()), "vlow": float(vp[m].min())}
-    # start-up of the first code: en's 50 % point to the end of the last period outside 1 %
-    # of the settled frequency at the preset
     first = codes[0]
-    f_final = out[first]["pre"]["f"]
-    t_en = T_EN + T_EN_EDGE / 2
-    c0 = tc[tc <= seg0]
-    if len(c0) < 2:
-        raise sim.SimError(f"code {first}: the ring did not start in the first {seg0 * 1e9:.1f} ns")
-    per_f = 1.0 / np.diff(c0)
-    bad = np.where(np.abs(per_f / f_final - 1) > 0.01)[0]
-    t_ok = c0[bad[-1] + 1] if len(bad) else c0[0]
-    if t_ok > seg0 - N_PERIODS / f_final:
-        raise sim.SimError(f"code {first}: the ring had not settled by the end of the start-up "
-                           f"segment ({seg0 * 1e9:.2f} ns)")
-    out["startup_ns"] = (t_ok - t_en) * 1e9
+    t_end = sched[0][4]
+    try:
+        t_up = startup_time(tc, out[first]["pre"]["f"], T_EN + T_EN_EDGE / 2, t_end)
+    except sim.SimError as e:
+        raise sim.SimError(f"code {first}: {e}")
+    out["startup_ns"] = t_up * 1e9
     return out
 
 
-def group_run_checked(c, codes, f_low, f_high, folder):
-    """Rerun with a finer step if a level ran faster than the step allows, and with a longer
-    first level (up to START_MAX) if the ring was still starting; a count of tries, not a time."""
+def group_run_checked(c, codes, f_seg, f_high, folder):
+    """Rerun with a finer step if a level ran faster than the step allows, with longer
+    segments if a level held too few periods, and with a longer first level (up to
+    START_MAX) if the ring was still starting: four tries at most."""
     start = START_SETTLE
+    stretch = 1.0
     for _ in range(4):
         try:
-            return group_run(c, codes, f_low, f_high, folder, start)
+            return group_run(c, codes, lambda k, lev: stretch * f_seg(k, lev), f_high, folder, start)
         except sim.SimError as e:
             msg = str(e)
             if "50 steps a cycle" in msg:
@@ -255,9 +341,27 @@ def group_run_checked(c, codes, f_low, f_high, folder):
             elif (f"code {codes[0]} at pre" in msg or "start-up segment" in msg
                   or "did not start" in msg) and 3 * start <= START_MAX:
                 start *= 3
+            elif "whole periods in the window" in msg:
+                stretch *= 0.6
             else:
                 raise
+            print(f"vco bench: note: codes {codes} rerun: {msg}", file=sys.stderr)
     raise sim.SimError(f"codes {codes}: no clean run in four tries")
+
+
+def next_estimates(result, codes, next_codes):
+    """Segment sizes and step for the next group from this one: its levels are no slower
+    than this group's top code, and its fastest is extrapolated at the per-code growth."""
+    top, bottom = max(codes), min(codes)
+    ref = result[top]
+    growth = (ref["hi"]["f"] / result[bottom]["hi"]["f"]) ** (1.0 / (top - bottom))
+    span = max(next_codes) - top
+    margin = HIGH_MARGIN_VDD if 15 in next_codes else HIGH_MARGIN
+    f_high = margin * max(v["f"] for v in ref.values()) * growth ** span
+
+    def f_seg(code, lev):
+        return SEG_MARGIN * ref.get(lev, ref["hi"])["f"]
+    return f_seg, f_high
 
 
 def vi_step(c, code, f_mid, t_started, folder):
@@ -266,9 +370,8 @@ def vi_step(c, code, f_mid, t_started, folder):
     v0 = 0.5 * (sim.VWIN_LO + sim.VWIN_HI) * vdd
     t_step = max(2.5e-9, t_started + 2.5e-9)
     t_stop = t_step + 2.0e-9
-    f_guess = 1.1 * f_mid
     pwl = f"0 {v0:.6g} {t_step:.6g} {v0:.6g} {t_step + 10e-12:.6g} {v0 + VI_STEP:.6g}"
-    tmax = 1.0 / (STEPS_PER_CYCLE_STEP * f_guess)
+    tmax = 1.0 / (STEPS_PER_CYCLE_STEP * 1.1 * f_mid)
     band = [f"0 {bit * vdd:.6g}" for bit in bits(code)]
     deck = common(c, f"control-path step, code {code}", pwl, band) + \
         tran_control(t_stop, tmax, "wave.raw")
@@ -276,36 +379,22 @@ def vi_step(c, code, f_mid, t_started, folder):
     tw, vp, vn, _, _ = read_wave(Path(folder) / "vistep" / "wave.raw")
     tc = crossings(tw, vp - vn)
     a, b = tc[:-1], tc[1:]
-    f = 1.0 / (b - a)
     sel = a > t_step - 1.5e-9
-    a, b, f = a[sel], b[sel], f[sel]
+    a, b = a[sel], b[sel]
+    f = 1.0 / (b - a)
     pre = f[b < t_step]
     if len(f) < 8 or len(pre) < 3:
         raise sim.SimError("vi step: too few periods around the step")
     if (pre.max() - pre.min()) / pre.mean() > 0.002:
         raise sim.SimError("vi step: the ring had not settled before the step")
-    best = None
-    for td in np.linspace(0.0, 100e-12, 21):
-        for tau in np.logspace(-12, -8.5, 351):
-            x0 = np.clip(a - t_step - td, 0, None)
-            x1 = np.clip(b - t_step - td, 0, None)
-            g = ((x1 - x0) - tau * (np.exp(-x0 / tau) - np.exp(-x1 / tau))) / (b - a)
-            A = np.vstack([np.ones_like(g), g]).T
-            coef = np.linalg.lstsq(A, f, rcond=None)[0]
-            r = float(np.sum((A @ coef - f) ** 2))
-            if best is None or r < best[0]:
-                best = (r, tau, td, coef)
-    r, tau, td, coef = best
-    df = coef[1]
-    rms = math.sqrt(r / len(f))
-    if df <= 0 or rms > 0.1 * abs(df):
-        raise sim.SimError(f"vi step: no single-pole fit (step {df / 1e6:.3g} MHz, rms {rms / 1e6:.3g} MHz)")
-    if tau >= 10 ** -8.5 * 0.99 or tau <= 1e-12 * 1.01:
-        raise sim.SimError(f"vi step: pole at the edge of the fitted range (tau {tau:.3g} s)")
-    fp = 1.0 / (2 * math.pi * tau)
-    lag = math.degrees(math.atan(F_LAG / fp)) + 360.0 * F_LAG * td
+    tau, td, f0, df, rms = fit_pole_delay(a, b, t_step)
+    fp, lag = pole_and_lag(tau, td, df, rms)
     return fp, lag, td, df
 
+
+# ============================================================================
+#  Main
+# ============================================================================
 
 def main():
     try:
@@ -313,52 +402,39 @@ def main():
     except sim.SimError as e:
         fail(str(e))
     folder = c["dir"]
-    res = {}
-    startup = {}
-    f_low, f_high = F_GUESS_LOW, F_GUESS_HIGH
+
+    # bands
+    res, startup = {}, {}
+    f_seg = lambda code, lev: F_GUESS_LOW * GUESS_SHAPE[lev]  # noqa: E731
+    f_high = F_GUESS_HIGH
     try:
-        for codes in GROUPS:
-            r = group_run_checked(c, codes, f_low, f_high, folder)
+        for n, codes in enumerate(GROUPS):
+            r = group_run_checked(c, codes, f_seg, f_high, folder)
             startup[codes[0]] = r.pop("startup_ns")
             res.update(r)
-            # the next group: its slowest level is above this group's fastest code's slowest,
-            # its fastest below this group's top times the per-code growth to the power of its size
-            lows = {k: min(v["f"] for v in r[k].values()) for k in codes}
-            highs = {k: max(v["f"] for v in r[k].values()) for k in codes}
-            ks = sorted(codes)
-            growth = (highs[ks[-1]] / highs[ks[0]]) ** (1.0 / (len(ks) - 1))
-            f_low = lows[ks[-1]]
-            f_high = 1.05 * highs[ks[-1]] * growth ** 4 * 1.10
+            if n + 1 < len(GROUPS):
+                f_seg, f_high = next_estimates(r, codes, GROUPS[n + 1])
+        bf = band_figures({k: {lev: v["f"] for lev, v in res[k].items()} for k in range(16)})
     except sim.SimError as e:
         fail(str(e))
-    table = [(code, dict(res[code], startup_ns=startup.get(code))) for code in range(16)]
-
-    lo = [r["lo"]["f"] for _, r in table]
-    hi = [r["hi"]["f"] for _, r in table]
-    mid = [r["mid"]["f"] for _, r in table]
-    f_lo = lo[0]
-    f_hi = hi[15]
-    overlap = [100.0 * (hi[k] - lo[k + 1]) / lo[k + 1] for k in range(15)]
-    step = [100.0 * (mid[k + 1] / mid[k] - 1) for k in range(15)]
-    r15 = table[15][1]
+    r15 = res[15]
     f_vdd = r15["vdd"]["f"]
     startup_ns = max(startup[0], startup[15])
 
-    # the code whose mid-window frequency is nearest 4 GHz: power and the pump's copy there
-    k4 = int(np.argmin([abs(m - F_TARGET) for m in mid]))
-    r4 = table[k4][1]
-    pts = sorted((r4[k]["f"], r4[k]["idd"], r4[k]["vctrl"]) for k in ("lo", "pre", "mid", "hi"))
-    fs = np.array([p[0] for p in pts])
-    ids = np.array([p[1] for p in pts])
-    if not fs[0] <= F_TARGET <= fs[-1]:
+    # power and pump copy in the code nearest 4 GHz
+    mid = [res[k]["mid"]["f"] for k in range(16)]
+    k4 = nearest_code(mid, F_TARGET)
+    r4 = res[k4]
+    i4, outside = value_at([(r4[lev]["f"], r4[lev]["idd"]) for lev in ("lo", "pre", "mid", "hi")],
+                           F_TARGET)
+    if outside:
         print(f"vco bench: note: 4 GHz is outside code {k4}'s band; power extrapolated",
               file=sys.stderr)
-    i4 = float(np.interp(F_TARGET, fs, ids, left=None, right=None)) if fs[0] <= F_TARGET <= fs[-1] \
-        else float(np.polyval(np.polyfit(fs, ids, 1), F_TARGET))
     power_mw = i4 * c["vdd"] * 1e3
 
     lines = ["code,f_lo_ghz,f_pre_ghz,f_mid_ghz,f_hi_ghz"]
-    for code, r in table:
+    for code in range(16):
+        r = res[code]
         lines.append(f"{code},{r['lo']['f'] / 1e9:.4f},{r['pre']['f'] / 1e9:.4f},"
                      f"{r['mid']['f'] / 1e9:.4f},{r['hi']['f'] / 1e9:.4f}")
     (folder / "vco_table.csv").write_text("\n".join(lines) + "\n")
@@ -366,11 +442,11 @@ def main():
     for ln in lines:
         print("  " + ln.replace(",", "  "))
 
-    sim.emit("f_lo_ghz", f_lo / 1e9)
-    sim.emit("f_hi_ghz", f_hi / 1e9)
-    sim.emit("overlap_min_pct", min(overlap))
-    sim.emit("step_min_pct", min(step))
-    sim.emit("step_max_pct", max(step))
+    sim.emit("f_lo_ghz", bf["f_lo"] / 1e9)
+    sim.emit("f_hi_ghz", bf["f_hi"] / 1e9)
+    sim.emit("overlap_min_pct", bf["overlap_min"])
+    sim.emit("step_min_pct", bf["step_min"])
+    sim.emit("step_max_pct", bf["step_max"])
     sim.emit("f_vdd_ghz", f_vdd / 1e9)
     sim.emit("startup_ns", startup_ns)
     sim.emit("power_mw", power_mw)
@@ -378,32 +454,34 @@ def main():
     sim.emit("ring_vhigh_v", r15["hi"]["vhigh"])
     sim.emit("ring_vlow_v", r15["hi"]["vlow"])
 
+    # control path and divider, independent decks two at a time
     try:
-        fp, lag, td, df = vi_step(c, k4, mid[k4], max(startup.values()) * 1e-9 + T_EN, folder)
+        import divider
+    except ImportError as e:
+        fail(f"benches/divider.py is missing or broken ({e}): no divider figures")
+    vhigh, vlow = r15["hi"]["vhigh"], r15["hi"]["vlow"]
+    f_hint = F_HINT_RATIO * f_vdd
+    tasks = [lambda: vi_step(c, k4, mid[k4], max(startup.values()) * 1e-9 + T_EN, folder),
+             lambda: divider.fmax(c, 7, folder, vhigh, vlow, f_hint),
+             lambda: divider.fmax(c, 10, folder, vhigh, vlow, f_hint),
+             lambda: divider.recovery(c, folder),
+             lambda: divider.ratio_change(c, folder)]
+    try:
+        (fp, lag, _, _), f7, f10, unused, change = sim.run_all(tasks)
     except sim.SimError as e:
         fail(str(e))
     sim.emit("vi_pole_mhz", fp / 1e6)
     sim.emit("vi_lag_deg", lag)
 
-    # the divider designer's functions (benches/divider.py)
-    try:
-        import divider  # noqa: E402
-    except ImportError as e:
-        fail(f"benches/divider.py is missing or broken ({e}): no divider figures")
-    try:
-        fmax = min(divider.fmax(c, 7, folder, r15["hi"]["vhigh"], r15["hi"]["vlow"]),
-                   divider.fmax(c, 10, folder, r15["hi"]["vhigh"], r15["hi"]["vlow"]))
-        unused = divider.recovery(c, folder)
-        change = divider.ratio_change(c, folder)
-    except sim.SimError as e:
-        fail(f"divider: {e}")
+    fmax = min(f7, f10)
     if not (fmax > 0 and math.isfinite(fmax)):
         fail(f"divider: fmax {fmax} is not a frequency")
     sim.emit("div_fmax_ghz", fmax / 1e9)
-    sim.emit("div_margin_pct", 100.0 * (fmax / f_hi - 1))
+    sim.emit("div_margin_pct", 100.0 * (fmax / bf["f_hi"] - 1))
     sim.emit("div_margin_vdd_pct", 100.0 * (fmax / f_vdd - 1))
     sim.emit("div_unused_fail", unused, "{:d}")
     sim.emit("div_ratio_change_ok", change, "{:d}")
+    sim.cpu_note("vco bench")
 
 
 if __name__ == "__main__":

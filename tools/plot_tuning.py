@@ -1,13 +1,7 @@
 #!/usr/bin/env python3
-"""Tuning curves of the VCO, every band code, from the vco bench's table.
-
-    python3 tools/plot_tuning.py TABLE.csv [OUT.png]
-
-TABLE.csv is the vco_table.csv that benches/vco.py writes in its run folder
-(code, f at vwin_lo, vpre, mid-window, vwin_hi, in GHz); OUT.png defaults to
-doc/img/tuning_tt.png. The control voltages are the project's window shares
-(benches/sim.py), drawn in units of VDD so that one plot serves every corner.
-"""
+# ============================================================================
+#  plot_tuning.py : VCO tuning curves from the vco bench table
+# ============================================================================
 import csv
 import sys
 from pathlib import Path
@@ -25,7 +19,7 @@ COLUMNS = [("f_lo_ghz", sim.VWIN_LO), ("f_pre_ghz", sim.VPRESET),
 
 def main():
     if len(sys.argv) < 2:
-        sys.exit(__doc__)
+        sys.exit("usage: plot_tuning.py VCO_TABLE.csv [OUT.png]")
     table = Path(sys.argv[1])
     out = Path(sys.argv[2]) if len(sys.argv) > 2 else sim.ROOT / "doc" / "img" / "tuning_tt.png"
     rows = list(csv.DictReader(table.open()))

@@ -1,0 +1,229 @@
+# ============================================================================
+#  test_divider.py : divider count, search, recovery and ratio checks
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import divider  # noqa: E402
+import sim      # noqa: E402
+
+VDD = 0.7
+
+
+def pulses(rises, width=50e-12, edge=10e-12, t_end=None, step=1e-12):
+    """A logic waveform with linear edges, rising at each time in rises."""
+    t_end = t_end or rises[-1] + 4 * width
+    t = np.arange(0, t_end, step)
+    v = np.zeros_like(t)
+    for r in rises:
+        up = np.clip((t - r + edge / 2) / edge, 0, 1)
+        down = np.clip((t - r - width + edge / 2) / edge, 0, 1)
+        v += VDD * (up - down)
+    return t, v
+
+
+# edges
+
+def test_edges_at_half_vdd():
+    rises = [0.2e-9, 0.5e-9, 0.9e-9]
+    t, v = pulses(rises)
+    assert np.allclose(divider.edges(t, v, VDD), rises, atol=0.2e-12)
+
+
+def test_edges_falling_not_counted():
+    t, v = pulses([0.2e-9, 0.5e-9])
+    # the complement falls where v rises and rises where v falls
+    assert np.allclose(divider.edges(t, VDD - v, VDD), [0.25e-9, 0.55e-9], atol=0.2e-12)
+
+
+def test_edges_glitch_below_hysteresis_ignored():
+    t, v = pulses([0.2e-9, 0.6e-9])
+    v[(t > 0.4e-9) & (t < 0.45e-9)] = 0.6 * VDD
+    assert len(divider.edges(t, v, VDD)) == 2
+
+
+def test_edges_high_at_start_not_an_edge():
+    t, v = pulses([0.3e-9])
+    v[t < 0.1e-9] = VDD
+    assert np.allclose(divider.edges(t, v, VDD), [0.3e-9], atol=0.2e-12)
+
+
+# wrdata files
+
+def test_load_columns(tmp_path):
+    p = tmp_path / "fb.txt"
+    rows = "\n".join(f" {k * 1e-12:.6e}  {0.1 * k:.6e}  {0.7:.6e}" for k in range(20))
+    p.write_text(" time  v(fb)  v(q)\n" + rows + "\n")
+    d = divider.load_columns(p, 3)
+    assert d.shape == (20, 3) and d[5, 1] == pytest.approx(0.5)
+
+
+def test_load_columns_bad(tmp_path):
+    with pytest.raises(sim.SimError):
+        divider.load_columns(tmp_path / "none.txt", 3)
+    p = tmp_path / "fb.txt"
+    p.write_text(" time  v(fb)\n" + "\n".join(f"{k}e-12 0.{k}" for k in range(20)) + "\n")
+    with pytest.raises(sim.SimError):
+        divider.load_columns(p, 3)
+    p.write_text(" time  v(fb)  v(q)\n" + "\n".join(f"{k}e-12 0.{k} x" for k in range(20)) + "\n")
+    with pytest.raises(sim.SimError):
+        divider.load_columns(p, 3)
+
+
+# the count
+
+T_IN = 1 / 20e9
+
+
+def fb_edges(m, periods=None, t_release=0.15e-9):
+    P = 2 * m * T_IN
+    first = t_release + 2 * T_IN
+    periods = periods if periods is not None else [P] * 4
+    return np.concatenate([[0.05e-9], first + np.concatenate([[0], np.cumsum(periods)])])
+
+
+@pytest.mark.parametrize("m", [7, 10])
+def test_counts_right(m):
+    assert divider.counts_right(fb_edges(m), 0.15e-9, 2 * m * T_IN, T_IN)
+
+
+def test_counts_wrong_ratio_fails():
+    # counting 7 while 10 was asked, and the reverse
+    assert not divider.counts_right(fb_edges(7), 0.15e-9, 20 * T_IN, T_IN)
+    assert not divider.counts_right(fb_edges(10), 0.15e-9, 14 * T_IN, T_IN)
+
+
+def test_counts_one_cycle_off_fails():
+    P = 14 * T_IN
+    assert not divider.counts_right(fb_edges(7, [P, P + T_IN, P, P]), 0.15e-9, P, T_IN)
+    assert not divider.counts_right(fb_edges(7, [P, P, P, P - T_IN]), 0.15e-9, P, T_IN)
+
+
+def test_counts_edge_count_exact():
+    P = 14 * T_IN
+    assert not divider.counts_right(fb_edges(7, [P] * 3), 0.15e-9, P, T_IN)
+    assert not divider.counts_right(fb_edges(7, [P] * 5), 0.15e-9, P, T_IN)
+    assert not divider.counts_right(np.array([]), 0.15e-9, P, T_IN)
+
+
+# the search for the highest counted frequency
+
+def bisect(threshold):
+    lo, hi, passed = 0, 16, None
+    for _ in range(4):
+        mid = (lo + hi) // 2
+        if mid <= threshold:
+            lo = passed = mid
+        else:
+            hi = mid
+    if passed is None:
+        return 0 if threshold >= 0 else None
+    return passed
+
+
+@pytest.mark.parametrize("threshold", range(-1, 17))
+def test_lattice_search_matches_bisection(threshold):
+    for start in range(0, 17):
+        assert divider.lattice_search(lambda k: k <= threshold, start) == bisect(threshold)
+
+
+def test_lattice_search_two_runs_from_the_right_start():
+    runs = []
+
+    def passes(k):
+        runs.append(k)
+        return k <= 12
+    assert divider.lattice_search(passes, 12) == 12
+    assert runs == [12, 13]
+
+
+def test_lattice_points():
+    assert divider.lattice(0) == pytest.approx(5e9)
+    assert divider.lattice(16) == pytest.approx(40e9)
+    assert divider.lattice(12) == pytest.approx(23.784e9, rel=1e-4)
+    assert divider.lattice_index(3 * 8.11e9) == 12
+    assert divider.lattice_index(divider.lattice(5)) == 5
+
+
+# unused states
+
+def bits(s, t, fb):
+    return [VDD * ((s >> 3) & 1), VDD * ((s >> 2) & 1), VDD * ((s >> 1) & 1), VDD * (s & 1),
+            VDD * t, VDD * fb]
+
+
+def test_states_from_samples():
+    rows = [bits(0, 0, 0), bits(15, 0, 0), bits(14, 1, 1), bits(6, 1, 1)]
+    seq, fb = divider.states_from_samples(rows, VDD)
+    assert seq == [(0, 0), (15, 0), (14, 1), (6, 1)] and fb == [0, 0, 1, 1]
+
+
+def test_states_between_levels():
+    rows = [bits(9, 0, 0), bits(8, 0, 1)]
+    rows[1][2] = 0.4 * VDD
+    assert divider.states_from_samples(rows, VDD) is None
+    with pytest.raises(sim.SimError):
+        divider.states_from_samples([[0.0] * 5], VDD)
+
+
+def test_count_order():
+    assert divider.used_states(7) == [(6, 0), (5, 0), (4, 0), (3, 0), (2, 0), (1, 0), (0, 1)]
+    assert divider.successor(7, 0, 1) == (6, 0)
+    assert divider.successor(10, 1, 0) == (0, 1)
+    assert divider.successor(10, 5, 0) == (4, 0)
+
+
+def test_recovered_from_the_runs_seen():
+    # sequences measured at tt, -40 C (M = 7 from (0, 0); M = 10 from (13, 0))
+    assert divider.recovered([(0, 0), (15, 0), (14, 1), (6, 1), (6, 0), (5, 0)], [0, 0, 1, 1, 1, 1], 7)
+    assert divider.recovered([(13, 0), (12, 1), (9, 1), (9, 0), (8, 0), (7, 0)], [0, 1, 1, 1, 1, 1], 10)
+    assert divider.recovered([(9, 0), (8, 0), (7, 0), (6, 0), (5, 0), (4, 0)], [0, 1, 1, 1, 1, 1], 7)
+
+
+def test_not_recovered():
+    # never in the count
+    assert not divider.recovered([(15, 0), (14, 0), (13, 0), (12, 0), (11, 0), (10, 0)], [0] * 6, 7)
+    # in the count at the last sample only: nothing seen to follow it
+    assert not divider.recovered([(9, 0), (8, 0), (7, 0), (7, 0), (7, 0), (6, 0)], [0, 1, 1, 1, 1, 1], 7)
+    # in the count, then a skipped state
+    assert not divider.recovered([(8, 0), (6, 0), (4, 0), (3, 0), (2, 0)], [0, 1, 1, 0, 0], 7)
+    # fb wrong once in the count
+    assert not divider.recovered([(8, 0), (6, 0), (5, 0), (4, 0), (3, 0)], [0, 1, 1, 0, 0], 7)
+    assert not divider.recovered([(8, 0), (6, 0), (5, 0), (4, 0), (3, 0)], [0, 1, 1, 1, 1], 7)
+    # three terminal counts before the count
+    assert not divider.recovered([(1, 1), (1, 1), (1, 1), (6, 0), (5, 0)], [0, 0, 0, 1, 1], 7)
+
+
+# ratio change mid-count
+
+T_CK = 1 / 4e9
+
+
+def ratio_edges(periods, t0=1e-9):
+    return t0 + np.concatenate([[0], np.cumsum(periods)]) * T_CK
+
+
+def test_ratio_change_right():
+    e = ratio_edges([7, 7, 7, 10, 10])
+    assert divider.ratio_change_right(e, T_CK, e[2] + 3.5 * T_CK, 7, 10)
+    e = ratio_edges([10, 10, 7, 7])
+    assert divider.ratio_change_right(e, T_CK, e[1] + 7.5 * T_CK, 10, 7)
+
+
+def test_ratio_change_wrong():
+    e = ratio_edges([7, 7, 7, 10, 10])
+    t_change = e[2] + 3.5 * T_CK
+    assert not divider.ratio_change_right(e, T_CK, t_change, 10, 7)        # swapped ratios
+    e = ratio_edges([7, 7, 7, 10, 9])
+    assert not divider.ratio_change_right(e, T_CK, t_change, 7, 10)        # new ratio wrong
+    e = ratio_edges([7, 7, 7, 10])
+    assert not divider.ratio_change_right(e, T_CK, t_change, 7, 10)        # one new period
+    e = ratio_edges([7, 7, 30, 10, 10])
+    assert not divider.ratio_change_right(e, T_CK, t_change, 7, 10)        # fb stopped
+    e = ratio_edges([8, 7, 7, 10, 10])
+    assert not divider.ratio_change_right(e, T_CK, t_change, 7, 10)        # old ratio wrong
+    assert not divider.ratio_change_right(np.array([1e-9]), T_CK, t_change, 7, 10)
