@@ -33,9 +33,9 @@ CNT_TMAX  = 5e-12     # 50 steps a counter clock cycle
 REC_EDGES = 5         # clock edges observed from each unused state
 
 # 10 Gohm from every node to ground (0.07 nA at VDD, far below the devices' own leakage):
-# without it the operating point of the chain (static latches in cnt) fails at ss_hot
-OPTIONS = ".options rshunt=1e10\n"
-# The counter-alone decks use KLU, about a fifth faster there (no gain on the chain).
+# without it the operating point of the chain (static latches in cnt) fails at ss_hot.
+# KLU runs the counter-alone decks about a fifth faster (no gain on the chain).
+OPTIONS     = ".options rshunt=1e10\n"
 CNT_OPTIONS = ".options rshunt=1e10 klu\n"
 
 
@@ -44,18 +44,33 @@ def _vdd(c):
 
 
 def _run(deck_of, name, folder, tmax, need=()):
-    """sim.run, rerun at half and then a quarter of the step when the step collapses
-    ("Timestep too small"): on these models the Newton iteration fails now and then at a
-    gate node driven through a resistor (inp, m1). A third failure raises."""
-    for k in range(3):
+    """sim.run with two fallbacks. When the operating point does not converge (the
+    counter's latches in reset leave the matrix near-singular, and a 0.1 mV change of
+    the ring stand-in decides it), the deck runs once more with the other linear solver.
+    When the step collapses ("Timestep too small"), it reruns at half and then a quarter
+    of the step: the Newton iteration fails now and then at a gate node driven through a
+    resistor (inp, m1)."""
+    step, other_solver = tmax, False
+    for _ in range(4):
+        deck = deck_of(step)
+        if other_solver:
+            deck = (deck.replace(CNT_OPTIONS, OPTIONS) if CNT_OPTIONS in deck
+                    else deck.replace(OPTIONS, CNT_OPTIONS))
         try:
-            return sim.run(deck_of(tmax / 2 ** k), name, folder, need=need)
+            return sim.run(deck, name, folder, need=need)
         except sim.SimError:
             log = Path(folder) / name / "run.log"
-            if k == 2 or not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if not other_solver and "operating point could not be simulated" in text:
+                other_solver = True
+                why = "no operating point; rerun with the other solver"
+            elif "Timestep too small" in text and step > tmax / 4:
+                step /= 2
+                why = f"timestep too small; rerun at a max step of {step:.3g} s"
+            else:
                 raise
-            print(f"# {name}: timestep too small at a max step of {tmax / 2 ** k:.3g} s; "
-                  f"rerun at half of it", file=sys.stderr)
+            print(f"# {name}: {why}", file=sys.stderr)
+    raise sim.SimError(f"{name}: no clean run in four tries")
 
 
 def _logic_pin(name, src):
@@ -372,10 +387,7 @@ def recovery(c, folder, only=None):
     return fails
 
 
-def ratio_change(c, folder):
-    """1 if a mid-count change 7 -> 10 and 10 -> 7 counts right (ratio_change_right()),
-    else 0. Two counters side by side, m changed after two periods at the old ratio."""
-    folder = Path(folder)
+def _ratio_one(c, folder, old, new):
     vdd, T = _vdd(c), 1.0 / F_CNT
     tfirst = 2.6 * T
     trel = 1.0 * T
@@ -383,29 +395,35 @@ def ratio_change(c, folder):
     # (7: 14..21, 10: 10..20); two periods at the new ratio end by cycle 41 (7 -> 10)
     tchg = tfirst + 17.5 * T
     tstop = tfirst + 43.5 * T
-    d = ["* counter ratio change mid-count: 7 -> 10 (instance a) and 10 -> 7 (instance b)",
+    v_old, v_new = (0.0, vdd) if old == 7 else (vdd, 0.0)     # m1 = m0 = 0 at 7, 1 at 10
+    d = [f"* counter ratio change mid-count: {old} -> {new}",
          sim.header_lines(), CNT_OPTIONS, "Vdd vdd 0 {vdd}\n", _cnt_clock(c, tfirst),
          _logic_pin("rstb", f"PWL(0 {vdd:.6g} {trel:.6g} {vdd:.6g} {trel+TEDGE:.6g} 0)"),
-         "* M 7 -> 10: m1 m0 from 00 to 11 (a); M 10 -> 7: from 11 to 00 (b)\n",
-         _logic_pin("mu", f"PWL(0 {vdd:.6g} {tchg:.6g} {vdd:.6g} {tchg+TEDGE:.6g} 0)"),
-         _logic_pin("md", f"PWL(0 0 {tchg:.6g} 0 {tchg+TEDGE:.6g} {vdd:.6g})"),
-         "Xca ck mu mu rstb fba vdd 0 cnt\nXcb ck md md rstb fbb vdd 0 cnt\n",
-         "Cfba fba 0 2f\nCfbb fbb 0 2f\n",
-         _reset_nodeset("xca", vdd) + _reset_nodeset("xcb", vdd),
-         ".save v(fba) v(fbb)\n"]
-    tail = ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata fb.txt v(fba) v(fbb)\n.endc\n.end\n"
-    name = "ratio_change"
+         _logic_pin("m", f"PWL(0 {vdd - v_old:.6g} {tchg:.6g} {vdd - v_old:.6g} "
+                         f"{tchg+TEDGE:.6g} {vdd - v_new:.6g})"),
+         "Xc ck m m rstb fb vdd 0 cnt\n",
+         "Cfb fb 0 2f\n",
+         _reset_nodeset("xc", vdd),
+         ".save v(fb)\n"]
+    tail = ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata fb.txt v(fb)\n.endc\n.end\n"
+    name = f"ratio_{old}_{new}"
     _run(lambda h: "\n".join(d) + f".tran {h:.4g} {tstop:.6g} 0 {h:.4g}\n" + tail, name, folder, CNT_TMAX)
-    w = load_columns(folder / name / "fb.txt", 3)
-    ok = 1
-    for col, (old, new) in ((1, (7, 10)), (2, (10, 7))):
-        e = edges(w[:, 0], w[:, col], vdd)
-        if not ratio_change_right(e, T, tchg, old, new):
-            ok = 0
-            per = np.round(np.diff(e) / T).astype(int) if len(e) > 1 else np.array([], int)
-            print(f"# ratio change {old} -> {new}: periods (clock cycles) {per.tolist()}, change at "
-                  f"{tchg*1e9:.3f} ns, edges {np.round(e*1e9, 3).tolist()}", file=sys.stderr)
-    return ok
+    w = load_columns(Path(folder) / name / "fb.txt", 2)
+    e = edges(w[:, 0], w[:, 1], vdd)
+    if ratio_change_right(e, T, tchg, old, new):
+        return True
+    per = np.round(np.diff(e) / T).astype(int) if len(e) > 1 else np.array([], int)
+    print(f"# ratio change {old} -> {new}: periods (clock cycles) {per.tolist()}, change at "
+          f"{tchg*1e9:.3f} ns, edges {np.round(e*1e9, 3).tolist()}", file=sys.stderr)
+    return False
+
+
+def ratio_change(c, folder):
+    """1 if a mid-count change 7 -> 10 and 10 -> 7 counts right (ratio_change_right()),
+    else 0: a counter released from reset, m changed after two periods at the old ratio.
+    The two directions run apart, because one deck with both counters costs more."""
+    ok = sim.run_all([lambda: _ratio_one(c, folder, 7, 10), lambda: _ratio_one(c, folder, 10, 7)])
+    return int(all(ok))
 
 
 # ============================================================================

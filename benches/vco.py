@@ -30,12 +30,12 @@ SETTLE       = 0.4e-9           # after each vctrl or band change (control path 
 START_SETTLE = 5.0e-9           # after en rises; rerun longer while the ring is still starting
 START_MAX    = 135e-9           # longest first level tried (the sequencer allows 128 ns)
 N_PERIODS    = 3                # least whole periods measured at each level
-SEG_MARGIN   = 0.92             # a level's segment is sized for this share of its estimate
+SEG_MARGIN   = 0.95             # a level's segment is sized for this share of its estimate
 
 # first group's estimates, before anything is measured; every later group is sized from
 # the group before it
 F_GUESS_LOW  = 2.0e9            # code 0 at the window's low end, lower bound
-F_GUESS_HIGH = 4.5e9            # fastest level of codes 0 to 3, upper bound
+F_GUESS_HIGH = 4.1e9            # fastest level of codes 0 to 3, upper bound (3.7 seen)
 GUESS_SHAPE  = {"lo": 1.0, "pre": 1.0, "mid": 1.05, "hi": 1.10, "vdd": 1.10}
 HIGH_MARGIN  = 1.08             # next group's fastest level over its extrapolation
 # code 15 at VDD runs 4 to 7 % above its window top, past any extrapolation of the window
@@ -275,7 +275,7 @@ def schedule(codes, f_seg, vdd, start_settle):
     for i, code in enumerate(codes):
         for j, (lev, share) in enumerate(levels_of(code)):
             v = share * vdd
-            per = (N_PERIODS + 1.3) / f_seg(code, lev)
+            per = (N_PERIODS + 1.1) / f_seg(code, lev)
             if i == 0 and j == 0:
                 vpts.append((0.0, v))
                 for k, bit in enumerate(bits(code)):
@@ -350,17 +350,21 @@ def group_run_checked(c, codes, f_seg, f_high, folder):
 
 
 def next_estimates(result, codes, next_codes):
-    """Segment sizes and step for the next group from this one: its levels are no slower
-    than this group's top code, and its fastest is extrapolated at the per-code growth."""
+    """Segment sizes and step for the next group from this one, at the per-code growth of
+    this group: each level of a code is sized from this group's top code and the growth
+    at the window's low end (the slowest), the fastest level extrapolated from the top."""
     top, bottom = max(codes), min(codes)
     ref = result[top]
-    growth = (ref["hi"]["f"] / result[bottom]["hi"]["f"]) ** (1.0 / (top - bottom))
+
+    def growth(lev):
+        return (ref[lev]["f"] / result[bottom][lev]["f"]) ** (1.0 / (top - bottom))
+    g_seg, g_high = min(growth("lo"), growth("hi")), max(growth("lo"), growth("hi"))
     span = max(next_codes) - top
     margin = HIGH_MARGIN_VDD if 15 in next_codes else HIGH_MARGIN
-    f_high = margin * max(v["f"] for v in ref.values()) * growth ** span
+    f_high = margin * max(v["f"] for v in ref.values()) * g_high ** span
 
     def f_seg(code, lev):
-        return SEG_MARGIN * ref.get(lev, ref["hi"])["f"]
+        return SEG_MARGIN * ref.get(lev, ref["hi"])["f"] * g_seg ** (code - top)
     return f_seg, f_high
 
 

@@ -246,7 +246,7 @@ def test_schedule_levels_and_segments():
     assert [(c, lev) for c, lev, *_ in sched] == [
         (15, "pre"), (15, "lo"), (15, "mid"), (15, "hi"), (15, "vdd"),
         (14, "pre"), (14, "lo"), (14, "mid"), (14, "hi")]
-    per = (vco.N_PERIODS + 1.3) / 3e9
+    per = (vco.N_PERIODS + 1.1) / 3e9
     assert sched[0][4] == pytest.approx(5e-9 + per)
     for prev, cur in zip(sched, sched[1:]):
         assert cur[3] == pytest.approx(prev[4])
@@ -260,10 +260,22 @@ def test_schedule_levels_and_segments():
 def test_next_estimates():
     r = {k: {"pre": {"f": 1.07 * f}, "lo": {"f": f}, "mid": {"f": 1.12 * f}, "hi": {"f": 1.2 * f}}
          for k, f in ((4, 3.0e9), (5, 3.15e9), (6, 3.3e9), (7, 3.5e9))}
-    f_seg, f_high = vco.next_estimates(r, (4, 5, 6, 7), (8, 9, 10, 11))
-    assert f_seg(8, "lo") == pytest.approx(vco.SEG_MARGIN * 3.5e9)
-    assert f_seg(11, "hi") == pytest.approx(vco.SEG_MARGIN * 1.2 * 3.5e9)
     growth = (3.5 / 3.0) ** (1 / 3)
+    f_seg, f_high = vco.next_estimates(r, (4, 5, 6, 7), (8, 9, 10, 11))
+    assert f_seg(8, "lo") == pytest.approx(vco.SEG_MARGIN * 3.5e9 * growth)
+    assert f_seg(11, "hi") == pytest.approx(vco.SEG_MARGIN * 1.2 * 3.5e9 * growth ** 4)
     assert f_high == pytest.approx(vco.HIGH_MARGIN * 1.2 * 3.5e9 * growth ** 4)
-    _, f_high_top = vco.next_estimates(r, (4, 5, 6, 7), (15, 14, 13, 12))
+    f_seg, f_high_top = vco.next_estimates(r, (4, 5, 6, 7), (15, 14, 13, 12))
     assert f_high_top == pytest.approx(f_high * vco.HIGH_MARGIN_VDD / vco.HIGH_MARGIN * growth ** 4)
+    assert f_seg(15, "vdd") == pytest.approx(f_seg(15, "hi"))
+
+
+def test_next_estimates_slowest_growth_sizes_segments():
+    # the window's top grows faster than its bottom: segments follow the bottom's growth,
+    # the step the top's
+    r = {k: {"pre": {"f": 1.07 * f}, "lo": {"f": f}, "mid": {"f": 1.12 * f}, "hi": {"f": h}}
+         for k, f, h in ((0, 2.0e9, 2.6e9), (3, 2.3e9, 3.2e9))}
+    g_lo, g_hi = (2.3 / 2.0) ** (1 / 3), (3.2 / 2.6) ** (1 / 3)
+    f_seg, f_high = vco.next_estimates(r, (0, 3), (4, 5, 6, 7))
+    assert f_seg(5, "hi") == pytest.approx(vco.SEG_MARGIN * 3.2e9 * g_lo ** 2)
+    assert f_high == pytest.approx(vco.HIGH_MARGIN * 3.2e9 * g_hi ** 4)
