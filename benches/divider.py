@@ -163,8 +163,9 @@ def lattice_search(passes, k_start):
 
 
 def lattice_index(f):
-    """The lattice point nearest f (a search start)."""
-    return int(round(N_LATTICE * math.log(f / F_LO) / math.log(F_HI / F_LO)))
+    """The lattice point at or above f, a search start: a start one point high costs no
+    extra run (fail, then pass), one point low costs one (pass, pass, fail)."""
+    return int(math.ceil(N_LATTICE * math.log(f / F_LO) / math.log(F_HI / F_LO) - 1e-9))
 
 
 def used_states(m):

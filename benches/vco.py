@@ -32,18 +32,18 @@ START_MAX    = 135e-9           # longest first level tried (the sequencer allow
 N_PERIODS    = 3                # least whole periods measured at each level
 SEG_MARGIN   = 0.95             # a level's segment is sized for this share of its estimate
 
-# first group's estimates, before anything is measured; every later group is sized from
-# the group before it
-F_GUESS_LOW  = 2.0e9            # code 0 at the window's low end, lower bound
-F_GUESS_HIGH = 4.1e9            # fastest level of codes 0 to 3, upper bound (3.7 seen)
-GUESS_SHAPE  = {"lo": 1.0, "pre": 1.0, "mid": 1.05, "hi": 1.10, "vdd": 1.10}
-HIGH_MARGIN  = 1.08             # next group's fastest level over its extrapolation
-# code 15 at VDD runs 4 to 7 % above its window top, past any extrapolation of the window
-HIGH_MARGIN_VDD = 1.20
+# First group's estimates, before anything is measured; every later group is sized from
+# the group before it. Code 15 at VDD runs 4 to 7 % above its window top, past any
+# extrapolation of the window, hence its own margin.
+F_GUESS_LOW     = 2.0e9         # code 0 at the window's low end, lower bound
+F_GUESS_HIGH    = 4.1e9         # fastest level of codes 0 to 3, upper bound (3.7 seen)
+GUESS_SHAPE     = {"lo": 1.0, "pre": 1.0, "mid": 1.05, "hi": 1.10, "vdd": 1.10}
+HIGH_MARGIN     = 1.08          # next group's fastest level over its extrapolation
+HIGH_MARGIN_VDD = 1.20          # the same for the group with code 15
 
-F_TARGET = 4.0e9                # power and pump copy quoted here
-VI_STEP  = 0.010                # control-path step, V
-F_LAG    = 12e6                 # loop bandwidth where the control path's lag is quoted
+F_TARGET     = 4.0e9            # power and pump copy quoted here
+VI_STEP      = 0.010            # control-path step, V
+F_LAG        = 12e6             # loop bandwidth where the control path's lag is quoted
 F_HINT_RATIO = 3.0              # divider's limit near this multiple of f_vdd (search start)
 
 LEVELS = [("pre", sim.VPRESET), ("lo", sim.VWIN_LO), ("mid", 0.5 * (sim.VWIN_LO + sim.VWIN_HI)),

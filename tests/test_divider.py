@@ -145,8 +145,20 @@ def test_lattice_points():
     assert divider.lattice(0) == pytest.approx(5e9)
     assert divider.lattice(16) == pytest.approx(40e9)
     assert divider.lattice(12) == pytest.approx(23.784e9, rel=1e-4)
-    assert divider.lattice_index(3 * 8.11e9) == 12
+    assert divider.lattice_index(3 * 7.78e9) == 12
+    assert divider.lattice_index(3 * 8.11e9) == 13
+    assert divider.lattice_index(divider.lattice(12) * 0.99) == 12
     assert divider.lattice_index(divider.lattice(5)) == 5
+
+
+def test_lattice_search_from_one_point_high_costs_two_runs():
+    runs = []
+
+    def passes(k):
+        runs.append(k)
+        return k <= 12
+    assert divider.lattice_search(passes, 13) == 12
+    assert runs == [13, 12]
 
 
 # unused states
