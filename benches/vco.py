@@ -102,6 +102,28 @@ def window_mean(t, y, t0, t1):
     return float(_trapz(y[m], t[m]) / (t[m][-1] - t[m][0]))
 
 
+def supply_current(t, i_branch, t0, t1):
+    """Mean current drawn from a supply over [t0, t1]: ngspice's branch current, negated."""
+    return -window_mean(t, i_branch, t0, t1)
+
+
+def worst_startup(by_code):
+    """The longest start-up of codes 0 and 15 (the slowest and fastest rings)."""
+    if 0 not in by_code or 15 not in by_code:
+        raise sim.SimError(f"start-up of codes {sorted(by_code)}: codes 0 and 15 are needed")
+    if not all(math.isfinite(by_code[k]) and by_code[k] >= 0 for k in (0, 15)):
+        raise sim.SimError(f"start-up {by_code[0]}, {by_code[15]}: not a time")
+    return max(by_code[0], by_code[15])
+
+
+def divider_limit(f_by_m):
+    """The divider's limit: the lower of its limits at M = 7 and 10, Hz."""
+    for m in (7, 10):
+        if not (f_by_m[m] > 0 and math.isfinite(f_by_m[m])):
+            raise sim.SimError(f"divider limit at M = {m}, {f_by_m[m]}, is not a frequency")
+    return min(f_by_m[7], f_by_m[10])
+
+
 def startup_time(tc, f_final, t_en, t_end):
     """Time from t_en to the end of the last period outside 1 % of f_final, s. The ring
     must have started and then held f_final for N_PERIODS periods before t_end."""
@@ -312,7 +334,7 @@ def group_run(c, codes, f_seg, f_high, folder, start_settle=START_SETTLE):
                                f"{1 / (tmax * STEPS_PER_CYCLE) / 1e9:.3f} GHz (50 steps a cycle)")
         m = (tw >= t0 + settle) & (tw <= t1)
         out[code][lev] = {"f": f, "vctrl": share * c["vdd"],
-                          "idd": -window_mean(tw, iv, t0 + settle, t1),
+                          "idd": supply_current(tw, iv, t0 + settle, t1),
                           "icp": window_mean(tw, icp, t0 + settle, t1),
                           "vhigh": float(vp[m].max()), "vlow": float(vp[m].min())}
     first = codes[0]
@@ -423,7 +445,7 @@ def main():
         fail(str(e))
     r15 = res[15]
     f_vdd = r15["vdd"]["f"]
-    startup_ns = max(startup[0], startup[15])
+    startup_ns = worst_startup(startup)
 
     # power and pump copy in the code nearest 4 GHz
     mid = [res[k]["mid"]["f"] for k in range(16)]
@@ -477,9 +499,10 @@ def main():
     sim.emit("vi_pole_mhz", fp / 1e6)
     sim.emit("vi_lag_deg", lag)
 
-    fmax = min(f7, f10)
-    if not (fmax > 0 and math.isfinite(fmax)):
-        fail(f"divider: fmax {fmax} is not a frequency")
+    try:
+        fmax = divider_limit({7: f7, 10: f10})
+    except sim.SimError as e:
+        fail(str(e))
     sim.emit("div_fmax_ghz", fmax / 1e9)
     sim.emit("div_margin_pct", 100.0 * (fmax / bf["f_hi"] - 1))
     sim.emit("div_margin_vdd_pct", 100.0 * (fmax / f_vdd - 1))

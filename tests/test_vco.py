@@ -78,6 +78,35 @@ def test_window_mean():
         vco.window_mean(t, t, 20e-9, 30e-9)
 
 
+def test_supply_current_sign():
+    t = np.linspace(0, 1e-9, 101)
+    assert vco.supply_current(t, -2.5e-3 * np.ones_like(t), 0, 1e-9) == pytest.approx(2.5e-3)
+
+
+@pytest.mark.parametrize("a, b", [(1.5, 3.6), (3.6, 1.5)])
+def test_worst_startup_either_code(a, b):
+    assert vco.worst_startup({0: a, 15: b, 4: 9.0}) == 3.6
+
+
+def test_worst_startup_needs_both_ends():
+    with pytest.raises(sim.SimError):
+        vco.worst_startup({0: 1.5, 8: 2.0})
+    for bad in ({0: float("nan"), 15: 3.6}, {0: 1.5, 15: float("nan")}):
+        with pytest.raises(sim.SimError):
+            vco.worst_startup(bad)
+
+
+@pytest.mark.parametrize("f7, f10", [(23.8e9, 27.1e9), (27.1e9, 23.8e9)])
+def test_divider_limit_either_ratio(f7, f10):
+    assert vco.divider_limit({7: f7, 10: f10}) == 23.8e9
+
+
+def test_divider_limit_not_a_frequency():
+    for bad in (float("nan"), 0.0, -1e9):
+        with pytest.raises(sim.SimError):
+            vco.divider_limit({7: 23.8e9, 10: bad})
+
+
 # start-up
 
 def startup_train():
