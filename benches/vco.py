@@ -441,11 +441,11 @@ def main():
             if n + 1 < len(GROUPS):
                 f_seg, f_high = next_estimates(r, codes, GROUPS[n + 1])
         bf = band_figures({k: {lev: v["f"] for lev, v in res[k].items()} for k in range(16)})
+        startup_ns = worst_startup(startup)
     except sim.SimError as e:
         fail(str(e))
     r15 = res[15]
     f_vdd = r15["vdd"]["f"]
-    startup_ns = worst_startup(startup)
 
     # power and pump copy in the code nearest 4 GHz
     mid = [res[k]["mid"]["f"] for k in range(16)]
@@ -486,14 +486,17 @@ def main():
     except ImportError as e:
         fail(f"benches/divider.py is missing or broken ({e}): no divider figures")
     vhigh, vlow = r15["hi"]["vhigh"], r15["hi"]["vlow"]
-    f_hint = F_HINT_RATIO * f_vdd
+
+    def limits():
+        # M = 10 starts where M = 7 ended: the same or one point lower, two runs
+        f7 = divider.fmax(c, 7, folder, vhigh, vlow, F_HINT_RATIO * f_vdd)
+        return f7, divider.fmax(c, 10, folder, vhigh, vlow, f7)
     tasks = [lambda: vi_step(c, k4, mid[k4], max(startup.values()) * 1e-9 + T_EN, folder),
-             lambda: divider.fmax(c, 7, folder, vhigh, vlow, f_hint),
-             lambda: divider.fmax(c, 10, folder, vhigh, vlow, f_hint),
+             limits,
              lambda: divider.recovery(c, folder),
              lambda: divider.ratio_change(c, folder)]
     try:
-        (fp, lag, _, _), f7, f10, unused, change = sim.run_all(tasks)
+        (fp, lag, _, _), (f7, f10), unused, change = sim.run_all(tasks)
     except sim.SimError as e:
         fail(str(e))
     sim.emit("vi_pole_mhz", fp / 1e6)
