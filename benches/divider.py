@@ -29,7 +29,7 @@ N_PERIODS     = 3     # fb periods checked after the settle period
 
 # counter alone: unused states and ratio change
 F_CNT     = 4.0e9     # counter clock (f_hi x 1.1 / 2 at tt)
-CNT_TMAX  = 5e-12     # 50 steps a counter clock cycle
+CNT_TMAX  = 4e-12     # at 5 ps ff_cold -40 C stops on 'timestep too small' in most states
 REC_EDGES = 5         # clock edges observed from each unused state
 
 # 10 Gohm from every node to ground (0.07 nA at VDD, far below the devices' own leakage):
