@@ -44,7 +44,7 @@ HIGH_MARGIN_VDD = 1.20          # the same for the group with code 15
 F_TARGET     = 4.0e9            # power and pump copy quoted here
 VI_STEP      = 0.010            # control-path step, V
 F_LAG        = 12e6             # loop bandwidth where the control path's lag is quoted
-F_HINT_RATIO = 3.0              # divider's limit near this multiple of f_vdd (search start)
+F_HINT_RATIO = 2.4              # divider limit near this multiple of f_vdd (search start)
 
 LEVELS = [("pre", sim.VPRESET), ("lo", sim.VWIN_LO), ("mid", 0.5 * (sim.VWIN_LO + sim.VWIN_HI)),
           ("hi", sim.VWIN_HI)]
