@@ -67,3 +67,10 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 8. **Calibration failed in the four-state Icarus run** because rst_n started at 0 with no edge and the fb-domain counter stayed X. It was the testbench's fault. Fix: reset asserted by an edge.
 9. **An early tt run gave bw_max 12.11 MHz at N = 14** (trim 11) with the first trim rule and the netlists before junction areas, because the gain at the lock point sits above the span average. The rule aimed lower (section 5, item 1) brings it to 9.85–10.11 MHz.
 10. **The checker's calibration-failure assertion did not accept a gain that cannot be measured** (fb stopped), a cause the logic reports. Fix: the checker accepts cal_fail after 64 reference cycles without an fb edge.
+
+## 7. Bench cost and solver
+
+1. **The divider chain's operating point is fragile.** At tt −40 °C, M = 7, 23.78 GHz, it failed ("singular matrix" next to the counter's latch node fs2_mb, then gmin and source stepping) after the ring stand-in's levels moved by 0.1 mV. KLU solved that deck, but at 125 °C, M = 10, KLU failed where the default solver worked. Cause: the counter's latches, held in reset, leave the matrix close to singular. Fix: a deck whose operating point fails is rerun once with the other solver.
+2. **A 5 ps counter step collapsed** at ff_cold −40 °C ("timestep too small" in 40 of 47 recovery runs and both ratio-change runs, with either solver). Fix: the counter runs at 4 ps.
+3. **The M = 7 limit at 27.09 GHz (tt −40 °C) passed or failed with the solver** and a 0.1 mV level change. The reported limit is M = 10's 23.78 GHz either way.
+4. **The worst of the two divider limits could pass a NaN** (the old min(f7, f10) with a failed M = 10 run), found by the measurement tests. Fix: each limit is checked before the pick.
