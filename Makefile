@@ -63,3 +63,17 @@ lock-plot:
 loop-full: build
 	mkdir -p build
 	LIFTRING_LOOP=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop-full-$(CORNER).log
+
+# The reversed pump trim bus (tests/faults/reversed_trim.patch) on a copy of the project, loop
+# bench at tt (about 20 min: outside CI). Passes only when the bench rejects the copy.
+.PHONY: loop-reversed-trim
+loop-reversed-trim: build
+	rm -rf build/reversed-trim && mkdir -p build/reversed-trim
+	git ls-files -z | xargs -0 cp --parents -t build/reversed-trim
+	cd build/reversed-trim && patch -p1 < tests/faults/reversed_trim.patch
+	-cd build/reversed-trim && $(SIGNOFF) sim $(CONFIG) loop --corner tt 2>&1 | tee ../reversed-trim-tt.log
+	@grep -E '^(charge_ratio|charge_ok|correction_ok|locked_settle|locked) = ' \
+	  build/reversed-trim/build/signoff/liftring.sim.loop/spec/loop/tt/command.log
+	@grep -q '^locked = 0' build/reversed-trim/build/signoff/liftring.sim.loop/spec/loop/tt/command.log \
+	  && echo "reversed trim: rejected by the loop bench (locked = 0)" \
+	  || { echo "reversed trim: not rejected, or the bench did not run to its verdict"; exit 1; }

@@ -38,9 +38,9 @@ C_LOGIC_IN = 1e-15          # a logic input (lo, hi, fb into the logic)
 
 T_VCO_SETTLE = 1e-9         # ring-only runs: first cycles skipped
 T_VCO_COUNT  = 4e-9         # ring-only runs: 16 cycles at 4 GHz counted
-T_STOP       = 28e-9        # the pause that places the reference: the V-to-I and the pump's
-                            # bias need 20-25 ns from reset release
-T_DRIFT_FROM = 16e-9        # free-running fb period taken from here to the pause
+T_STOP       = 22e-9        # the pause that places the reference: the V-to-I and the pump's
+                            # bias settle within 15 ns of reset release (checked at the pump's enable)
+T_DRIFT_FROM = 10e-9        # free-running fb period taken from here to the pause
 BIAS_SETTLED = 1e-3         # icpb moves less than this (V) over the last reference cycle before the pump
 T_SETTLE_RUN = 320e-9       # run (i) (settles in about 190 ns at tt, then the last 16 cycles)
 CYCLES_II    = 17           # run (ii): the first comparisons, the last 16 cycles for power
@@ -211,10 +211,10 @@ def liftring_deck(code, v0, lead, cycles):
 
     At T_STOP the run pauses and places the reference from fb's own edges so far: fb's
     period P from its edges after T_DRIFT_FROM, and f1, the first fb edge after the pause.
-    One lone reference edge at f1 + P/2 resets the DN state that fb's edges have latched;
-    the regular reference starts at f2 - lead, so that the PFD pairs each reference edge
-    with the fb edge after it; the pump is enabled half a period before the edge at
-    f3 - lead, the first comparison. The run then goes on for `cycles` reference cycles."""
+    With the reference held low, every fb edge has latched DN; one lone reference edge at
+    f1 + P/4 clears it, the pump is enabled half a period before f2 - lead, and the regular
+    reference starts at f2 - lead, the first comparison, so that the PFD pairs each
+    reference edge with the fb edge after it. The run then goes on for `cycles` cycles."""
     inner = lpf()["inner"]
     d = "* liftring on transistors\n" + includes("vco", "loopctl", "liftring")
     d += supplies()
@@ -231,7 +231,7 @@ def liftring_deck(code, v0, lead, cycles):
     d += f".ic v(vctrl)={v0:.6f} v(xl.xctl.xlpf.{inner})={v0:.6f}\n"
     vecs = [v.format(inner=inner) for v in TR_VECS]
     d += f".save {' '.join(vecs + PFD_VECS)}\n"
-    d += OPTIONS + f".tran 0.1p {T_STOP + (cycles + 3.5) * T_REF:.6e} 0 {TMAX_TR:.1e}\n"
+    d += OPTIONS + f".tran 0.1p {T_STOP + (cycles + 2.5) * T_REF:.6e} 0 {TMAX_TR:.1e}\n"
     e = EDGE
     d += f""".control
 set filetype=ascii
@@ -243,12 +243,12 @@ meas tran fb_from when v(fb)=vh rise=1 from={T_DRIFT_FROM:.6e}
 let fb_count = floor((fb_last - fb_from)/{T_REF:.6e} + 0.5)
 let fb_period = (fb_last - fb_from)/fb_count
 let f1 = fb_last + fb_period
-let ta0 = f1 + fb_period/2 - {e / 2:.6e}
+let ta0 = f1 + fb_period/4 - {e / 2:.6e}
 let ta1 = ta0 + {e:.6e}
 let ta2 = ta0 + {T_REF / 4:.6e}
 let ta3 = ta2 + {e:.6e}
-let t_edge = f1 + 2*fb_period - {lead:.6e}
-let tb = t_edge - fb_period - {e / 2:.6e}
+let t_edge = f1 + fb_period - {lead:.6e}
+let tb = t_edge - {e / 2:.6e}
 let t_pump = t_edge - {T_REF / 2:.6e}
 let t_pump1 = t_pump + {e:.6e}
 alter @vrefa[pwl] = [ 0 0 $&ta0 0 $&ta1 $&vdd $&ta2 $&vdd $&ta3 0 ]
