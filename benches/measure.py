@@ -38,12 +38,14 @@ C_LOGIC_IN = 1e-15          # a logic input (lo, hi, fb into the logic)
 
 T_VCO_SETTLE = 1e-9         # ring-only runs: first cycles skipped
 T_VCO_COUNT  = 4e-9         # ring-only runs: 16 cycles at 4 GHz counted
-T_STOP       = 22e-9        # the pause that places the reference: the V-to-I and the pump's
+T_STOP       = 18e-9        # the pause that places the reference: the V-to-I and the pump's
                             # bias settle within 15 ns of reset release (checked at the pump's enable)
-T_DRIFT_FROM = 10e-9        # free-running fb period taken from here to the pause
+T_DRIFT_FROM = 6e-9         # free-running fb period taken from here to the pause
 BIAS_SETTLED = 1e-3         # icpb moves less than this (V) over the last reference cycle before the pump
 T_SETTLE_RUN = 320e-9       # run (i) (settles in about 190 ns at tt, then the last 16 cycles)
-CYCLES_II    = 17           # run (ii): the first comparisons, the last 16 cycles for power
+CYCLES_II    = 16           # run (ii): from the first comparison, the power's 16 cycles
+Q_FROM       = 2            # the charge check starts at this comparison: the pump needs about
+                            # 8 ns after its enable (the first comparison moves no charge at tt)
 FIRST        = 4            # comparisons in the charge check
 CHARGE_LO    = 0.80         # charge over I_CP times the summed error: a half or
 CHARGE_HI    = 1.25         # double pump (or a reversed trim bus) falls outside
@@ -200,11 +202,11 @@ def step_a(c):
 TR_VECS = ["v(ref)", "v(fb)", "v(xl.ckp)", "v(xl.ckn)", "v(vctrl)", "v(xl.xctl.xlpf.{inner})",
            "i(vvco)", "i(vcp)", "i(vdiv)", "i(vobuf)"]
 TR_NAMES = ["ref", "fb", "ckp", "ckn", "vctrl", "c1", "ivco", "icp", "idiv", "iobuf"]
-PFD_VECS = ["v(xl.xctl.up)", "v(xl.xctl.dn)", "v(xl.icpb)"]
+PFD_VECS = ["v(xl.xctl.up)", "v(xl.xctl.dn)", "v(xl.xctl.icpb)"]
 PFD_NAMES = ["up", "dn", "icpb"]
 
 
-def liftring_deck(code, v0, lead, cycles):
+def liftring_deck(code, v0, lead, cycles, vdd):
     """Every block on transistors (netlist/liftring.sp), started as the chip starts: reset
     held through the operating point and released at RST_AT, the preset off and the filter
     charged to v0, the reference held low and the pump off.
@@ -235,11 +237,10 @@ def liftring_deck(code, v0, lead, cycles):
     e = EDGE
     d += f""".control
 set filetype=ascii
-let vh = {{vdd}}/2
 stop when time = {T_STOP:.6e}
 run
-meas tran fb_last when v(fb)=vh rise=last
-meas tran fb_from when v(fb)=vh rise=1 from={T_DRIFT_FROM:.6e}
+meas tran fb_last when v(fb)={vdd / 2:.6f} rise=last
+meas tran fb_from when v(fb)={vdd / 2:.6f} rise=1 from={T_DRIFT_FROM:.6e}
 let fb_count = floor((fb_last - fb_from)/{T_REF:.6e} + 0.5)
 let fb_period = (fb_last - fb_from)/fb_count
 let f1 = fb_last + fb_period
@@ -251,9 +252,9 @@ let t_edge = f1 + fb_period - {lead:.6e}
 let tb = t_edge - {e / 2:.6e}
 let t_pump = t_edge - {T_REF / 2:.6e}
 let t_pump1 = t_pump + {e:.6e}
-alter @vrefa[pwl] = [ 0 0 $&ta0 0 $&ta1 $&vdd $&ta2 $&vdd $&ta3 0 ]
-alter @vrefb[pulse] = [ 0 $&vdd $&tb {e:.1e} {e:.1e} {T_REF / 2 - e:.6e} {T_REF:.6e} ]
-alter @vpump_en[pwl] = [ 0 0 $&t_pump 0 $&t_pump1 $&vdd ]
+alter @vrefa[pwl] = [ 0 0 $&ta0 0 $&ta1 {vdd:.6f} $&ta2 {vdd:.6f} $&ta3 0 ]
+alter @vrefb[pulse] = [ 0 {vdd:.6f} $&tb {e:.1e} {e:.1e} {T_REF / 2 - e:.6e} {T_REF:.6e} ]
+alter @vpump_en[pwl] = [ 0 0 $&t_pump 0 $&t_pump1 {vdd:.6f} ]
 resume
 print fb_period t_edge t_pump
 wrdata w.dat {' '.join(vecs)}
@@ -268,7 +269,7 @@ def run_tr(c, a, lead, cycles, name):
     """The whole deck from reset to `cycles` reference cycles after the first comparison."""
     vdd = c["vdd"]
     v0 = a["v_ring"]
-    vals = sim.run(liftring_deck(a["code"], v0, lead, cycles), name,
+    vals = sim.run(liftring_deck(a["code"], v0, lead, cycles, vdd), name,
                    minutes=60 if cycles <= CYCLES_II else 24 * 60,
                    need=["fb_period", "t_edge", "t_pump"])
     w = load_wrdata(c["dir"] / name / "w.dat", TR_NAMES)
@@ -403,11 +404,12 @@ def correction_figures(r, i_cp):
     w, te, pe = r["w"], r["te"], r["pe"]
     delta = correction(pe, r["period"])
     t = w["t"]
-    t0 = te[0] - T_REF / 2
-    t1 = te[FIRST - 1] + T_REF / 2
+    k0, k1 = Q_FROM, Q_FROM + FIRST - 1
+    t0 = te[k0] - T_REF / 4
+    t1 = te[k1] + 3 * T_REF / 4
     v = {k: np.interp([t0, t1], t, w[k]) for k in ("c1", "vctrl")}
     q = filter_charge(f["c1"] * cs, f["c2"] * cs, v["c1"][0], v["c1"][1], v["vctrl"][0], v["vctrl"][1])
-    return dict(delta=delta, q=q, ratio=charge_ratio(q, i_cp, pe[:FIRST]),
+    return dict(delta=delta, q=q, ratio=charge_ratio(q, i_cp, pe[k0:k1 + 1]),
                 turns=correction_turns(delta))
 
 
@@ -452,10 +454,11 @@ def loop():
     sim.emit("pe_tr_start_ps", r2["pe"][0] * 1e12, "{:.2f}")
     sim.emit("correction_8_ps", cf["delta"][8] * 1e12, "{:.2f}")
     sim.emit("correction_ok", cf["turns"], "{:d}")
-    sim.emit(f"q_first{FIRST}_fc", cf["q"] * 1e15, "{:.3f}")
+    sim.emit(f"q_comparisons_{Q_FROM}_{Q_FROM + FIRST - 1}_fc", cf["q"] * 1e15, "{:.3f}")
     note(f"loop_ibias under {c['dir']}: the V-to-I's pump copy at run (ii)'s control, times (8 + {TRIM})/16")
     sim.emit("icp_ua", i_cp * 1e6, "{:.3f}")
-    note(f"run (ii) loop_tr against loop_ibias: charge over the first {FIRST} comparisons over I_CP times their summed error")
+    note(f"run (ii) loop_tr against loop_ibias: charge over comparisons {Q_FROM} to {Q_FROM + FIRST - 1} "
+         f"over I_CP times their summed error")
     sim.emit("charge_ratio", cf["ratio"], "{:.4f}")
     charge_ok = int(CHARGE_LO <= cf["ratio"] <= CHARGE_HI)
     sim.emit("charge_ok", charge_ok, "{:d}")

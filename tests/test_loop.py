@@ -1,0 +1,125 @@
+# ============================================================================
+#  test_loop.py : loop bench fits, checks and decks
+# ============================================================================
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import sim      # noqa: E402
+import measure  # noqa: E402
+
+T_REF = measure.T_REF
+
+TOP_PORTS = ("ref rst_n band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 m1 m0 hold hsel "
+             "pump_en lo hi fb vctrl clk_out vdd_vco vdd_cp vdd_div vdd_obuf vss").split()
+
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CSCALE", "1.0")
+    return tmp_path
+
+
+def subckt_ports(text, name):
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        w = line.split()
+        if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == name:
+            return w[2:]
+    raise AssertionError(f"no subcircuit {name}")
+
+
+# ---------------------------------------------------------------- fits
+
+def test_solve_v_quadratic_and_linear():
+    f = lambda v: 3.6e9 + 3.5e9 * (v - 0.28) + 2e9 * (v - 0.28) ** 2
+    pts = [(v, f(v)) for v in (0.28, 0.35, 0.42)]
+    v = measure.solve_v(pts, 4e9)
+    assert f(v) == pytest.approx(4e9, rel=1e-9)
+    lin = [(0.28, 3.8e9), (0.35, 4.05e9)]
+    assert measure.solve_v(lin, 4e9) == pytest.approx(0.28 + 0.07 * 0.2 / 0.25)
+
+
+def test_solve_v_out_of_reach():
+    pts = [(0.28, 3.0e9), (0.35, 3.1e9), (0.42, 3.2e9)]
+    with pytest.raises(sim.SimError):
+        measure.solve_v(pts, 6e9)
+
+
+# ---------------------------------------------------------------- the PFD's state
+
+def test_pfd_idle():
+    t = np.linspace(0, 10e-9, 1001)
+    low = np.zeros_like(t)
+    dn = np.where((t > 2e-9) & (t < 6e-9), 0.7, 0.0)
+    assert measure.pfd_idle({"t": t, "up": low, "dn": low}, 4e-9, 0.7) == 1
+    assert measure.pfd_idle({"t": t, "up": low, "dn": dn}, 4e-9, 0.7) == 0
+    assert measure.pfd_idle({"t": t, "up": dn, "dn": low}, 4e-9, 0.7) == 0
+    assert measure.pfd_idle({"t": t, "up": low, "dn": dn}, 8e-9, 0.7) == 1
+
+
+# ---------------------------------------------------------------- the charge check
+
+def run_with_charge(q_per_cycle, errors):
+    """A run whose filter takes q_per_cycle[k] at each comparison (on C1 alone)."""
+    f = measure.lpf()
+    te = 40e-9 + np.arange(len(errors)) * T_REF
+    t = np.linspace(30e-9, te[-1] + T_REF, 20001)
+    c1 = 0.33 + np.sum([q / f["c1"] * (t >= e + 50e-12) for q, e in zip(q_per_cycle, te)], axis=0)
+    w = {"t": t, "c1": c1, "vctrl": c1.copy()}
+    return dict(w=w, te=te, pe=np.asarray(errors), period=T_REF)
+
+
+def test_charge_ratio_of_a_run(signoff_env):
+    errors = np.array([40, 37, 33, 28, 22, 17, 12, 8, 5, 3, 2, 1]) * 1e-12
+    i_cp = 40e-6
+    f = measure.lpf()
+    # vctrl moves with C1 here, so C2 takes its share too
+    share = (f["c1"] + f["c2"]) / f["c1"]
+    good = measure.correction_figures(run_with_charge(i_cp * errors / share, errors), i_cp)
+    assert good["ratio"] == pytest.approx(1.0, rel=1e-3)
+    half = measure.correction_figures(run_with_charge(0.5 * i_cp * errors / share, errors), i_cp)
+    assert half["ratio"] == pytest.approx(0.5, rel=1e-3)
+    assert not (measure.CHARGE_LO <= half["ratio"] <= measure.CHARGE_HI)
+    assert not (measure.CHARGE_LO <= 2.0 <= measure.CHARGE_HI)
+    assert not (measure.CHARGE_LO <= 10 / 16 <= measure.CHARGE_HI)
+    wrong = measure.correction_figures(run_with_charge(-i_cp * errors / share, errors), i_cp)
+    assert wrong["ratio"] < 0
+
+
+# ---------------------------------------------------------------- one netlist text
+
+def test_top_ports_fixed():
+    text = (ROOT / "netlist" / "liftring.sp").read_text()
+    assert subckt_ports(text, "liftring") == TOP_PORTS
+
+
+def test_loopctl_in_top_and_settling_run(signoff_env):
+    top = (ROOT / "netlist" / "liftring.sp").read_text()
+    assert re.search(r"^X\w+ [^\n]*(\n\+[^\n]*)* loopctl\s*$", top, re.M)
+    deck = measure.settle_deck(sim.corner(), dict(v_set=0.33, fit=np.array([1e9, 3e9, 3e9]), code=7),
+                               50e-12, 300e-9)
+    assert f'.include "{ROOT / "netlist" / "loopctl.sp"}"' in deck
+    assert re.search(r"^Xctl [^\n]*\n\+[^\n]* loopctl$", deck, re.M)
+    for block in ("pfd", "cp", "lpf", "vpreset", "vmon", "vco_vi", "vco_bias"):
+        assert not re.search(rf"^X\w+ [^\n]* {block}$", deck, re.M), block
+    whole = measure.liftring_deck(7, 0.33, 40e-12, 17, 0.7)
+    for level in ("vco", "loopctl", "liftring"):
+        assert f'.include "{ROOT / "netlist" / (level + ".sp")}"' in whole
+
+
+def test_whole_deck_starts_in_reset(signoff_env):
+    deck = measure.liftring_deck(7, 0.33, 40e-12, 17, 0.7)
+    m = re.search(r"^Vrst_n rst_n_s 0 pwl\(0 0 ([0-9.e+-]+) 0 ", deck, re.M)
+    assert m and float(m.group(1)) > 0
+    assert "Vpump_en pump_en_s 0 pwl(0 0 1 0)" in deck
+    assert f"stop when time = {measure.T_STOP:.6e}" in deck

@@ -1,36 +1,88 @@
-# The whole transistor loop (make loop-full): recorded runs
+# The closed loop on transistors
 
-The closed loop with every block on transistors (`netlist/liftring.sp`: about 735 devices,
-of which the counter 250 and the pump 145), N = 16, from the preset band and a preset
-control voltage near lock with the reference 0.4 ns ahead of its locked phase, run until
-the phase error has settled. It is too long for CI (design review DR-9), which runs the
-two-run form of the same bench (`benches/measure.py loop`; see the README).
+## 1. The runs
 
-## Cost (DR-9)
+The loop bench (`benches/measure.py loop`, through `signoff sim signoff/liftring.toml loop`)
+runs the loop at N = 16 in the band that a band search at the preset picks. Every block on
+transistors comes from one netlist text: `netlist/loopctl.sp` holds the PFD, pump, filter,
+preset, monitor, V-to-I and replica bias, and both the top (`netlist/liftring.sp`) and the
+settling run instantiate it. The ring with its banks is `ring` in `netlist/vco.sp`.
 
-| probe | step | time | cost |
+The bench has four parts, each printed under a comment line that names its run folder.
+
+| part | run | what is on transistors | what it gives |
 |---|---|---|---|
-| 16 ns of the whole deck, tt, one thread | 2.5 ps max | 186 s | 11.6 s a simulated ns |
-| 16 ns of the whole deck, tt, one thread | 2 ps max | 217 s | 13.6 s a simulated ns |
-| the whole run below, 411 ns | 2.5 ps max | 74.5 min | 10.9 s a simulated ns |
+| step (a) | vco_b&lt;code&gt;, vco_v&lt;mV&gt; | the ring with its loads at a static control | band, frequency at three control voltages |
+| run (ii) | loop_tr | every block (`netlist/liftring.sp`) | count, correction, charge, power |
+| pump bias | loop_ibias | V-to-I, replica bias, pump input | I(ibias) at run (ii)'s control |
+| run (i) | loop_settle | everything in `loopctl`; ring and dividers behavioural, fitted by step (a) and run (ii) | lock from a 0.4 ns reference lead |
 
-Over 30 minutes a corner, so CI uses the two-run form. The two-run form measured 29 min at tt
-on one thread (signoff sim loop --corner tt, 17:40–18:09 on 2026-12-20).
+`make loop-full` runs the whole loop on transistors from the same start as run (ii) with the
+0.4 ns lead, for 100 reference cycles.
 
-## Runs
+## 2. The start
 
-| corner | run | result |
-|---|---|---|
-| tt | whole loop, 411 ns, started 16:28 on 2026-12-20 in a scratch folder with the tt header (models TT, 0.70 V, 25 °C, R and C ×1.0, cwire 0.15 fF), the cells of that time, reset released at 0.2 ns | **locked**: start error 407.7 ps; settled (within ±10 ps of the final mean) at 221 ns; last 16 reference cycles: mean −0.85 ps, 1.05 ps peak to peak, divided frequency −17 ppm; 16 ring cycles in each of the 100 fb periods; power 1.821 mW (VCO 1.626, output buffer 0.110, divider 0.062, PFD, pump, preset and monitor 0.024). Plot: doc/img/lock_tt.png |
-| ss_hot | not run to the end | the whole deck's starting DC solution does not converge with the ring kicked and out of reset (gmin and source stepping and the transient operating point all fail); open, in signoff/pending |
-| ff_cold | not run | open, in signoff/pending |
+Every run with the ring on transistors starts as the chip does. Reset (rst_n) is held
+through the operating point and released at 0.1 ns, so the V-to-I, the ring and the
+divider start in the transient. The filter is charged to the control voltage for lock by
+`.ic`, the preset is off and the pump is disabled. Reference edges are held back until a
+pause at 22 ns. By then the pump's bias has settled, which the bench checks at the pump's
+enable (its diode voltage must move less than 1 mV over the cycle before).
 
-The first 20 ns of the tt run show the error growing from 408 to 430 ps before it turns: the
-pump's bias (itail_cp from the V-to-I into the pump's diode) takes about 20–25 ns after the
-V-to-I's enable to balance, and until then the pump is DN-heavy by some fC a comparison
-(doc/failures.md). In the product the sequencer's 32-cycle bias settle covers it; the CI
-form starts out of reset with the bias settled.
+At the pause the run measures fb's free-running period from its edges after 10 ns and
+places the reference from them. With no reference edges so far, every fb edge has left
+the PFD's DN flip-flop set. One lone reference edge, a quarter period after the first fb
+edge f1 past the pause, clears it. The pump is enabled half a period before f2 − lead, and
+the regular reference starts at f2 − lead, so that the PFD pairs each reference edge with
+the fb edge after it. The bench reads UP and DN at the pump's enable and fails the run
+unless both are low.
 
-This run was made before `make loop-full` existed as a target, with the same bench code
-(`benches/measure.py`, full mode) in a scratch folder; `make loop-full` reruns it through
-signoff into build/signoff/liftring.sim.loop/spec/loop/CORNER/loop_full.
+The operating point with reset held needs `.options rshunt=1e10 gmin=1e-10` (as in the
+vco bench) at ff_cold, where the bank's MOS capacitors leave the matrix singular. The 100 pS
+on vctrl draws 35 pA, against a preset leakage budget of 100 nA.
+
+## 3. Why the earlier whole-loop run lost its first comparison
+
+The tristate PFD keeps its state while the pump is disabled, and nothing resets it. In
+the earlier `make loop-full` setup the ring was kicked out of reset at t = 0 and the divider
+gave an fb edge at about 0.7 ns, before the first reference edge. That edge set DN. The
+first reference edge then reset it, and from there on the PFD paired every reference edge
+with the fb edge before it, reading the 0.4 ns reference lead as fb leading by 3.6 ns. DN
+was high from each fb edge to the next reference edge, so at the pump's enable it drove
+DN for about 2 ns (vctrl 0.335 to 0.201 V) and the run started from a 606 ps error.
+
+The same holds on the chip: the PFD's state at `pump_en` depends on which input had the
+last unpaired edge. A start that the bench can judge needs the reference to lead the first
+fb edge it is compared with while the PFD is idle, which the lone edge above gives.
+
+## 4. Correction and charge in run (ii)
+
+Run (ii) judges the correction by its size. The phase error less the drift that fb's
+free-running period (measured before the pause) would give must be negative from the third
+comparison on and grow more negative to the ninth. The charge that the filter takes over
+the first four comparisons (C1 and C2 as `netlist/lpf.sp` gives them, across their voltage
+moves) is compared with I_CP times the sum of those four errors, where I_CP is the V-to-I's
+pump copy at run (ii)'s control times (8 + trim)/16 with trim = 8. The ratio must lie
+within 0.80 to 1.25, so that a pump at half or double its current, or at the 10/16 that a
+reversed trim bus gives, fails.
+
+## 5. Results
+
+The loop bench at each corner (`signoff sim signoff/liftring.toml loop --corner C`, two-run
+form) gave the following.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+
+## 6. The reversed trim bus
+
+`tests/faults/reversed_trim.patch` reverses the trim bus on the pump's instance (in
+`netlist/loopctl.sp`, part of the top). Trim code 8 (01000) then reaches the pump as code 2
+(00010), so I_CP is 10/16 of I(ibias) in place of 16/16. `make loop-reversed-trim` applies it
+to a copy of the project and runs the loop bench at tt; it passes only when the bench
+reports locked = 0.
+
+## 7. The whole loop at tt (make loop-full)
+
+## 8. Cost
+
