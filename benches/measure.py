@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 from waves import (load_wrdata, crossings, frequency, counts_between, level_at,  # noqa: E402
                    pair_edges, lock_figures, free_period, correction, correction_turns,
-                   lpf_values, filter_charge, charge_ratio, mean_power)
+                   lpf_values, comparison_charges, charge_fit, charge_ratio, mean_power)
 
 # ---------------------------------------------------------------- loop and stimulus
 
@@ -43,10 +43,11 @@ T_STOP       = 18e-9        # the pause that places the reference: the V-to-I an
 T_DRIFT_FROM = 6e-9         # free-running fb period taken from here to the pause
 BIAS_SETTLED = 1e-3         # icpb moves less than this (V) over the last reference cycle before the pump
 T_SETTLE_RUN = 320e-9       # run (i) (settles in about 190 ns at tt, then the last 16 cycles)
-CYCLES_II    = 16           # run (ii): from the first comparison, the power's 16 cycles
-Q_FROM       = 2            # the charge check starts at this comparison: the pump needs about
-                            # 8 ns after its enable (the first comparison moves no charge at tt)
-FIRST        = 4            # comparisons in the charge check
+CYCLES_II    = 10           # run (ii): cycles after the step (the power's 16 include K_PUMP)
+K_PUMP       = 6            # cycles with the pump on, the reference in phase, before the step:
+                            # the pump's legs settle over 8 ns (tt) to 16 ns (ss_hot) after enable
+FIRST        = 4            # comparisons after the step in the charge check
+FIT_BEFORE   = 3            # comparisons before the step in the pump's offset fit
 CHARGE_LO    = 0.80         # charge over I_CP times the summed error: a half or
 CHARGE_HI    = 1.25         # double pump (or a reversed trim bus) falls outside
 T_FULL       = 400e-9       # loop-full: settle plus the last 16 cycles, with margin
@@ -211,12 +212,13 @@ def liftring_deck(code, v0, lead, cycles, vdd):
     held through the operating point and released at RST_AT, the preset off and the filter
     charged to v0, the reference held low and the pump off.
 
-    At T_STOP the run pauses and places the reference from fb's own edges so far: fb's
-    period P from its edges after T_DRIFT_FROM, and f1, the first fb edge after the pause.
-    With the reference held low, every fb edge has latched DN; one lone reference edge at
-    f1 + P/4 clears it, the pump is enabled half a period before f2 - lead, and the regular
-    reference starts at f2 - lead, the first comparison, so that the PFD pairs each
-    reference edge with the fb edge after it. The run then goes on for `cycles` cycles."""
+    At T_STOP the run pauses and places the reference from fb's edges so far: fb's period P
+    from its edges after T_DRIFT_FROM, and f1, the first fb edge after the pause. With no
+    reference yet, every fb edge has latched DN; one lone reference edge at f1 + P/4 clears
+    it, the pump is enabled at f1 + P/2, and the regular reference starts in phase with fb
+    at f2, so that the PFD pairs each reference edge with the fb edge after it. After
+    K_PUMP cycles, when the pump's legs have settled, a second pause moves the reference
+    `lead` earlier: the phase step. The run then goes on for `cycles` cycles."""
     inner = lpf()["inner"]
     d = "* liftring on transistors\n" + includes("vco", "loopctl", "liftring")
     d += supplies()
@@ -233,7 +235,7 @@ def liftring_deck(code, v0, lead, cycles, vdd):
     d += f".ic v(vctrl)={v0:.6f} v(xl.xctl.xlpf.{inner})={v0:.6f}\n"
     vecs = [v.format(inner=inner) for v in TR_VECS]
     d += f".save {' '.join(vecs + PFD_VECS)}\n"
-    d += OPTIONS + f".tran 0.1p {T_STOP + (cycles + 2.5) * T_REF:.6e} 0 {TMAX_TR:.1e}\n"
+    d += OPTIONS + f".tran 0.1p {T_STOP + (K_PUMP + cycles + 2.5) * T_REF:.6e} 0 {TMAX_TR:.1e}\n"
     e = EDGE
     d += f""".control
 set filetype=ascii
@@ -248,15 +250,21 @@ let ta0 = f1 + fb_period/4 - {e / 2:.6e}
 let ta1 = ta0 + {e:.6e}
 let ta2 = ta0 + {T_REF / 4:.6e}
 let ta3 = ta2 + {e:.6e}
-let t_edge = f1 + fb_period - {lead:.6e}
-let tb = t_edge - {e / 2:.6e}
-let t_pump = t_edge - {T_REF / 2:.6e}
+let t_pump = f1 + fb_period/2
 let t_pump1 = t_pump + {e:.6e}
+let t_ref0 = f1 + fb_period
+let tb = t_ref0 - {e / 2:.6e}
+let t_edge = t_ref0 + {K_PUMP}*{T_REF:.6e} - {lead:.6e}
+let t_step = t_ref0 + {K_PUMP - 1}*{T_REF:.6e} + {0.7 * T_REF:.6e}
+let tb_step = tb - {lead:.6e}
 alter @vrefa[pwl] = [ 0 0 $&ta0 0 $&ta1 {vdd:.6f} $&ta2 {vdd:.6f} $&ta3 0 ]
 alter @vrefb[pulse] = [ 0 {vdd:.6f} $&tb {e:.1e} {e:.1e} {T_REF / 2 - e:.6e} {T_REF:.6e} ]
 alter @vpump_en[pwl] = [ 0 0 $&t_pump 0 $&t_pump1 {vdd:.6f} ]
+stop when time = $&t_step
 resume
-print fb_period t_edge t_pump
+alter @vrefb[pulse] = [ 0 {vdd:.6f} $&tb_step {e:.1e} {e:.1e} {T_REF / 2 - e:.6e} {T_REF:.6e} ]
+resume
+print fb_period t_pump t_ref0 t_edge t_step
 wrdata w.dat {' '.join(vecs)}
 wrdata pfd.dat {' '.join(PFD_VECS)}
 .endc
@@ -266,17 +274,17 @@ wrdata pfd.dat {' '.join(PFD_VECS)}
 
 
 def run_tr(c, a, lead, cycles, name):
-    """The whole deck from reset to `cycles` reference cycles after the first comparison."""
+    """The whole deck from reset to `cycles` reference cycles after the phase step."""
     vdd = c["vdd"]
     v0 = a["v_ring"]
     vals = sim.run(liftring_deck(a["code"], v0, lead, cycles, vdd), name,
                    minutes=60 if cycles <= CYCLES_II else 24 * 60,
-                   need=["fb_period", "t_edge", "t_pump"])
+                   need=["fb_period", "t_pump", "t_ref0", "t_edge", "t_step"])
     w = load_wrdata(c["dir"] / name / "w.dat", TR_NAMES)
     p = load_wrdata(c["dir"] / name / "pfd.dat", PFD_NAMES)
     check_start(name, w["vctrl"][0], v0)
     t = w["t"]
-    t_edge, t_pump = vals["t_edge"], vals["t_pump"]
+    t_pump, t_ref0, t_edge = vals["t_pump"], vals["t_ref0"], vals["t_edge"]
     if t[-1] < t_edge + (cycles + 0.5) * T_REF - 1e-12:
         raise sim.SimError(f"{name}: the run ended at {t[-1] * 1e9:.2f} ns, {cycles} cycles not reached")
 
@@ -287,7 +295,7 @@ def run_tr(c, a, lead, cycles, name):
     if not pfd_idle(p, t_pump, vdd):
         raise sim.SimError(f"{name}: the PFD holds UP or DN when the pump is enabled")
 
-    # the pause: fb free running, the ring's frequency, the divider's delay
+    # before the pause: fb free running, the ring's frequency, the divider's delay
     tref = crossings(t, w["ref"], vdd / 2, True)
     tfb = crossings(t, w["fb"], vdd / 2, True)
     tck = crossings(t, w["ckp"] - w["ckn"], 0.0, True)
@@ -299,21 +307,24 @@ def run_tr(c, a, lead, cycles, name):
     period = free_period(free, T_DRIFT_FROM)
     td = float(np.median([e - tck[tck < e][-1] for e in free]))
 
-    # from the first comparison on
-    tref = tref[tref >= t_edge - T_REF / 4]
+    # every comparison from the regular reference's first edge; the step's index
+    tref = tref[tref >= t_ref0 - T_REF / 4]
     te, pe = pair_edges(tref, tfb)
-    if len(pe) < min(cycles, LAST + 1):
-        raise sim.SimError(f"{name}: only {len(pe)} paired edges")
-    fbw = tfb[tfb >= t_edge - T_REF / 4]
+    step = int(np.argmin(np.abs(te - t_edge)))
+    if len(pe) < step + min(cycles, LAST + 1) or abs(te[step] - t_edge) > T_REF / 4:
+        raise sim.SimError(f"{name}: only {len(pe)} paired edges, the step's among them: {step}")
+    fbw = tfb[tfb >= t_ref0 - T_REF / 4]
     counts = counts_between(tck, fbw)
-    count_ok = int(len(counts) >= cycles - 2 and all(k == N for k in counts))
+    count_ok = int(len(counts) >= K_PUMP + cycles - 2 and all(k == N for k in counts))
     t_p1 = t[-1]
     t_p0 = t_p1 - LAST * T_REF
+    if t_p0 < t_pump:
+        raise sim.SimError(f"{name}: the power window starts before the pump's enable")
     pw = {k: mean_power(t, w[k], vdd, t_p0, t_p1) for k in ("ivco", "icp", "idiv", "iobuf")}
     np.savetxt(c["dir"] / name / "lock.csv", np.column_stack([te, pe, np.interp(te, t, w["vctrl"])]),
                delimiter=",", header="t_s,phase_error_s,vctrl_v", comments="")
-    return dict(w=w, te=te, pe=pe, tref=tref, tfb=tfb, counts=counts, count_ok=count_ok, pw=pw,
-                t_edge=t_edge, t_pump=t_pump, f_free=f_free, period=period, td=td, v0=v0)
+    return dict(w=w, te=te, pe=pe, step=step, tref=tref, tfb=tfb, counts=counts, count_ok=count_ok,
+                pw=pw, t_edge=t_edge, t_pump=t_pump, f_free=f_free, period=period, td=td, v0=v0)
 
 
 def pfd_idle(p, t_when, vdd):
@@ -398,19 +409,21 @@ def run_i(c, a, td):
 # ---------------------------------------------------------------- run (ii): the correction
 
 def correction_figures(r, i_cp):
-    """Drift-corrected error and the charge over the first comparisons against I_CP."""
+    """From the phase step on: the error less fb's free-running drift, and the charge of the
+    first comparisons against I_CP times their summed error. The pump's timing offset x (a
+    few ps of PFD and pump skew) comes from a fit of each comparison's charge against its
+    error, over the last comparisons before the step and the first after it."""
     f = lpf()
     cs = sim.corner()["cscale"]
-    w, te, pe = r["w"], r["te"], r["pe"]
-    delta = correction(pe, r["period"])
-    t = w["t"]
-    k0, k1 = Q_FROM, Q_FROM + FIRST - 1
-    t0 = te[k0] - T_REF / 4
-    t1 = te[k1] + 3 * T_REF / 4
-    v = {k: np.interp([t0, t1], t, w[k]) for k in ("c1", "vctrl")}
-    q = filter_charge(f["c1"] * cs, f["c2"] * cs, v["c1"][0], v["c1"][1], v["vctrl"][0], v["vctrl"][1])
-    return dict(delta=delta, q=q, ratio=charge_ratio(q, i_cp, pe[k0:k1 + 1]),
-                turns=correction_turns(delta))
+    w, te, pe, k = r["w"], r["te"], r["pe"], r["step"]
+    delta = correction(pe[k:], r["period"])
+    q = comparison_charges(w["t"], w["c1"], w["vctrl"], f["c1"] * cs, f["c2"] * cs, te)
+    fit = slice(k - FIT_BEFORE, k + FIRST)
+    gain, offset = charge_fit(q[fit], pe[fit])
+    first = slice(k, k + FIRST)
+    q_first = float(np.sum(q[first]))
+    return dict(delta=delta, q=q_first, gain=gain, offset=offset,
+                ratio=charge_ratio(q_first, i_cp, pe[first] - offset), turns=correction_turns(delta))
 
 
 # ---------------------------------------------------------------- main
@@ -446,19 +459,22 @@ def loop():
          f"{a['code']}, reset released at {RST_AT * 1e9:.1f} ns with vctrl at {r2['v0']:.4f} V and the pump off; "
          f"fb free running from {T_DRIFT_FROM * 1e9:.0f} to {T_STOP * 1e9:.0f} ns")
     emit_free(r2)
-    note(f"run (ii) loop_tr: {CYCLES_II} reference cycles from the pump's enable at {r2['t_pump'] * 1e9:.2f} ns "
-         f"with the PFD idle, the reference {LEAD_II * 1e12:.0f} ps ahead of fb")
+    note(f"run (ii) loop_tr: the pump enabled at {r2['t_pump'] * 1e9:.2f} ns with the PFD idle, the reference "
+         f"in phase with fb for {K_PUMP} cycles, then {LEAD_II * 1e12:.0f} ps earlier for {CYCLES_II} cycles")
     print("# ring cycles per fb period: " + " ".join(str(k) for k in r2["counts"]))
-    print("# phase error less drift (ps): " + " ".join(f"{x * 1e12:.2f}" for x in cf["delta"][:10]))
+    print("# phase error from the step, less drift (ps): " + " ".join(f"{x * 1e12:.2f}" for x in cf["delta"]))
     sim.emit("count_ok", r2["count_ok"], "{:d}")
-    sim.emit("pe_tr_start_ps", r2["pe"][0] * 1e12, "{:.2f}")
+    sim.emit("pe_before_step_ps", r2["pe"][r2["step"] - 1] * 1e12, "{:.2f}")
+    sim.emit("pe_step_ps", r2["pe"][r2["step"]] * 1e12, "{:.2f}")
     sim.emit("correction_8_ps", cf["delta"][8] * 1e12, "{:.2f}")
     sim.emit("correction_ok", cf["turns"], "{:d}")
-    sim.emit(f"q_comparisons_{Q_FROM}_{Q_FROM + FIRST - 1}_fc", cf["q"] * 1e15, "{:.3f}")
+    sim.emit(f"q_first{FIRST}_fc", cf["q"] * 1e15, "{:.3f}")
+    sim.emit("pump_gain_ua", cf["gain"] * 1e6, "{:.3f}")
+    sim.emit("pump_offset_ps", cf["offset"] * 1e12, "{:.3f}")
     note(f"loop_ibias under {c['dir']}: the V-to-I's pump copy at run (ii)'s control, times (8 + {TRIM})/16")
     sim.emit("icp_ua", i_cp * 1e6, "{:.3f}")
-    note(f"run (ii) loop_tr against loop_ibias: charge over comparisons {Q_FROM} to {Q_FROM + FIRST - 1} "
-         f"over I_CP times their summed error")
+    note(f"run (ii) loop_tr against loop_ibias: charge of the first {FIRST} comparisons after the step over "
+         f"I_CP times their summed error less the pump's offset")
     sim.emit("charge_ratio", cf["ratio"], "{:.4f}")
     charge_ok = int(CHARGE_LO <= cf["ratio"] <= CHARGE_HI)
     sim.emit("charge_ok", charge_ok, "{:d}")
@@ -499,11 +515,12 @@ def loop_full():
          f"{RST_AT * 1e9:.1f} ns with vctrl at {r['v0']:.4f} V and the pump off; fb free running from "
          f"{T_DRIFT_FROM * 1e9:.0f} to {T_STOP * 1e9:.0f} ns")
     emit_free(r)
-    note(f"loop_full: {cycles} reference cycles from the pump's enable at {r['t_pump'] * 1e9:.2f} ns with the "
-         f"PFD idle, the reference {LEAD0 * 1e12:.0f} ps ahead of fb")
+    note(f"loop_full: the pump enabled at {r['t_pump'] * 1e9:.2f} ns with the PFD idle, the reference in phase "
+         f"with fb for {K_PUMP} cycles, then {LEAD0 * 1e12:.0f} ps earlier for {cycles} cycles")
     print("# ring cycles per fb period: " + " ".join(str(k) for k in r["counts"]))
     sim.emit("count_ok", r["count_ok"], "{:d}")
-    sim.emit("pe_start_ps", r["pe"][0] * 1e12, "{:.2f}")
+    sim.emit("pe_before_step_ps", r["pe"][r["step"] - 1] * 1e12, "{:.2f}")
+    sim.emit("pe_step_ps", r["pe"][r["step"]] * 1e12, "{:.2f}")
     sim.emit("pe_mean_ps", lf["mean"] * 1e12, "{:.3f}")
     sim.emit("pe_pp_ps", lf["pp"] * 1e12, "{:.3f}")
     sim.emit("fdiv_err_ppm", lf["ferr"] * 1e6, "{:.2f}")

@@ -189,6 +189,29 @@ def charge_ratio(q, i_cp, errors):
     return q / expect
 
 
+def comparison_charges(t, v_c1, v_ctrl, c1, c2, te):
+    """Charge into the filter at each comparison: from a quarter period before each
+    reference edge to three quarters after."""
+    t0 = np.asarray(te) - T_REF / 4
+    t1 = np.asarray(te) + 3 * T_REF / 4
+    if len(t0) == 0 or t0[0] < t[0] or t1[-1] > t[-1]:
+        raise sim.SimError("comparison charges: the windows leave the run")
+    return (c1 * (np.interp(t1, t, v_c1) - np.interp(t0, t, v_c1))
+            + c2 * (np.interp(t1, t, v_ctrl) - np.interp(t0, t, v_ctrl)))
+
+
+def charge_fit(q, errors):
+    """Least-squares q = gain*(error - offset): the pump's current and its timing offset."""
+    q = np.asarray(q, dtype=float)
+    e = np.asarray(errors, dtype=float)
+    if len(q) != len(e) or len(q) < 3 or np.ptp(e) <= 0:
+        raise sim.SimError("charge fit: fewer than three comparisons or no spread of error")
+    gain, icept = np.polyfit(e, q, 1)
+    if gain == 0:
+        raise sim.SimError("charge fit: no charge moves with the error")
+    return float(gain), float(-icept / gain)
+
+
 def mean_power(t, i_supply, vdd, t0, t1):
     """Mean power drawn from a supply source between t0 and t1 (ngspice's source current
     is negative when the source delivers)."""

@@ -69,30 +69,33 @@ def test_pfd_idle():
 
 # ---------------------------------------------------------------- the charge check
 
-def run_with_charge(q_per_cycle, errors):
-    """A run whose filter takes q_per_cycle[k] at each comparison (on C1 alone)."""
+def run_with_charge(gain, offset):
+    """A run whose filter takes gain*(error - offset) at each comparison, on C1 alone, three
+    comparisons near zero error before a 40 ps step."""
     f = measure.lpf()
+    errors = np.array([2, -1, 1, 40, 37, 33, 28, 22, 17, 12, 8, 5, 3, 2, 1]) * 1e-12
     te = 40e-9 + np.arange(len(errors)) * T_REF
-    t = np.linspace(30e-9, te[-1] + T_REF, 20001)
-    c1 = 0.33 + np.sum([q / f["c1"] * (t >= e + 50e-12) for q, e in zip(q_per_cycle, te)], axis=0)
+    t = np.linspace(30e-9, te[-1] + T_REF, 30001)
+    q = gain * (errors - offset)
+    c1 = 0.33 + np.sum([qk / f["c1"] * (t >= e + 50e-12) for qk, e in zip(q, te)], axis=0)
+    # vctrl follows C1 here, so C2 takes its share of each charge too
+    c1 = 0.33 + (c1 - 0.33) * f["c1"] / (f["c1"] + f["c2"])
     w = {"t": t, "c1": c1, "vctrl": c1.copy()}
-    return dict(w=w, te=te, pe=np.asarray(errors), period=T_REF)
+    return dict(w=w, te=te, pe=errors, step=3, period=T_REF)
 
 
 def test_charge_ratio_of_a_run(signoff_env):
-    errors = np.array([40, 37, 33, 28, 22, 17, 12, 8, 5, 3, 2, 1]) * 1e-12
     i_cp = 40e-6
-    f = measure.lpf()
-    # vctrl moves with C1 here, so C2 takes its share too
-    share = (f["c1"] + f["c2"]) / f["c1"]
-    good = measure.correction_figures(run_with_charge(i_cp * errors / share, errors), i_cp)
+    good = measure.correction_figures(run_with_charge(i_cp, 1.5e-12), i_cp)
     assert good["ratio"] == pytest.approx(1.0, rel=1e-3)
-    half = measure.correction_figures(run_with_charge(0.5 * i_cp * errors / share, errors), i_cp)
-    assert half["ratio"] == pytest.approx(0.5, rel=1e-3)
-    assert not (measure.CHARGE_LO <= half["ratio"] <= measure.CHARGE_HI)
-    assert not (measure.CHARGE_LO <= 2.0 <= measure.CHARGE_HI)
-    assert not (measure.CHARGE_LO <= 10 / 16 <= measure.CHARGE_HI)
-    wrong = measure.correction_figures(run_with_charge(-i_cp * errors / share, errors), i_cp)
+    assert good["gain"] == pytest.approx(i_cp, rel=1e-3)
+    assert good["offset"] == pytest.approx(1.5e-12, abs=0.01e-12)
+    assert good["turns"] == 1
+    for scale in (0.5, 10 / 16, 2.0):
+        r = measure.correction_figures(run_with_charge(scale * i_cp, 1.5e-12), i_cp)
+        assert r["ratio"] == pytest.approx(scale, rel=1e-3)
+        assert not (measure.CHARGE_LO <= r["ratio"] <= measure.CHARGE_HI)
+    wrong = measure.correction_figures(run_with_charge(-i_cp, 1.5e-12), i_cp)
     assert wrong["ratio"] < 0
 
 

@@ -186,6 +186,28 @@ def test_charge_ratio_half_and_double():
         waves.charge_ratio(q, 40e-6, [0.0])
 
 
+def test_comparison_charges():
+    t = np.linspace(0, 40e-9, 4001)
+    te = np.array([10e-9, 14e-9, 18e-9])
+    c1 = 0.3 + 1e-3 * (t >= 10.05e-9) + 2e-3 * (t >= 14.05e-9)
+    q = waves.comparison_charges(t, c1, c1, 13e-12, 0.37e-12, te)
+    assert np.allclose(q, np.array([1e-3, 2e-3, 0]) * 13.37e-12)
+    with pytest.raises(sim.SimError):
+        waves.comparison_charges(t, c1, c1, 13e-12, 0.37e-12, [39e-9])
+
+
+def test_charge_fit():
+    e = np.array([1, -2, 40, 35, 28, 20]) * 1e-12
+    gain, offset = waves.charge_fit(40e-6 * (e - 3e-12), e)
+    assert gain == pytest.approx(40e-6) and offset == pytest.approx(3e-12)
+    gain, offset = waves.charge_fit(20e-6 * (e + 3e-12), e)
+    assert gain == pytest.approx(20e-6) and offset == pytest.approx(-3e-12)
+    with pytest.raises(sim.SimError):
+        waves.charge_fit([1, 2], [1, 2])
+    with pytest.raises(sim.SimError):
+        waves.charge_fit([1, 2, 3], [5, 5, 5])
+
+
 def test_mean_power():
     t = np.linspace(0, 64e-9, 6401)
     i = -1e-3 * (1 + np.sin(2 * np.pi * 250e6 * t))
