@@ -343,13 +343,15 @@ def ibias_deck(v0):
     d += "Vmeter icpb icpm 0\n"
     d += "Xcp 0 vdd_cp 0 vdd_cp icpm trim4 trim3 trim2 trim1 trim0 en vctrl vdd_cp 0 cp\n"
     d += ("Cw1 icpb 0 {cwire}\n" + OPTIONS + ".op\n.control\nrun\n"
-          "print i(vmeter)\n.endc\n.end\n")
+          "let ibias_a = i(vmeter)\nprint ibias_a\n.endc\n.end\n")
     return d
 
 
 def ibias(c, v0):
-    vals = sim.run(ibias_deck(v0), "loop_ibias", minutes=10, need=["i(vmeter)"])
-    return vals["i(vmeter)"]
+    vals = sim.run(ibias_deck(v0), "loop_ibias", minutes=10, need=["ibias_a"])
+    if not vals["ibias_a"] > 0:
+        raise sim.SimError(f"loop_ibias: no current into the pump's bias ({vals['ibias_a']:.3e} A)")
+    return vals["ibias_a"]
 
 
 # ---------------------------------------------------------------- run (i): the settling run
