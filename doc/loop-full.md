@@ -26,16 +26,21 @@ Every run with the ring on transistors starts as the chip does. Reset (rst_n) is
 through the operating point and released at 0.1 ns, so the V-to-I, the ring and the
 divider start in the transient. The filter is charged to the control voltage for lock by
 `.ic`, the preset is off and the pump is disabled. Reference edges are held back until a
-pause at 22 ns. By then the pump's bias has settled, which the bench checks at the pump's
-enable (its diode voltage must move less than 1 mV over the cycle before).
+pause at 18 ns, by which time the pump's bias has settled. The bench checks this at the
+pump's enable (the pump's diode voltage must move less than 1 mV over the cycle before).
 
-At the pause the run measures fb's free-running period from its edges after 10 ns and
+At the pause the run measures fb's free-running period from its edges after 6 ns and
 places the reference from them. With no reference edges so far, every fb edge has left
 the PFD's DN flip-flop set. One lone reference edge, a quarter period after the first fb
-edge f1 past the pause, clears it. The pump is enabled half a period before f2 − lead, and
-the regular reference starts at f2 − lead, so that the PFD pairs each reference edge with
-the fb edge after it. The bench reads UP and DN at the pump's enable and fails the run
-unless both are low.
+edge f1 past the pause, clears it. The pump is enabled half a period after f1, and the
+regular reference starts in phase with fb at the next fb edge, so that the PFD pairs each
+reference edge with the fb edge after it. The bench reads UP and DN at the pump's enable
+and fails the run unless both are low.
+
+The pump needs 8 ns (tt) to 16 ns (ss_hot) after its enable before its UP current is whole
+(section 4), so the reference stays in phase with fb for six cycles. A second pause then
+moves it earlier by the step (40 ps in run (ii), 0.4 ns in `make loop-full`), a reference
+low phase away from any edge.
 
 The operating point with reset held needs `.options rshunt=1e10 gmin=1e-10` (as in the
 vco bench) at ff_cold, where the bank's MOS capacitors leave the matrix singular. The 100 pS
@@ -57,14 +62,28 @@ fb edge it is compared with while the PFD is idle, which the lone edge above giv
 
 ## 4. Correction and charge in run (ii)
 
-Run (ii) judges the correction by its size. The phase error less the drift that fb's
-free-running period (measured before the pause) would give must be negative from the third
-comparison on and grow more negative to the ninth. The charge that the filter takes over
-the first four comparisons (C1 and C2 as `netlist/lpf.sp` gives them, across their voltage
-moves) is compared with I_CP times the sum of those four errors, where I_CP is the V-to-I's
-pump copy at run (ii)'s control times (8 + trim)/16 with trim = 8. The ratio must lie
-within 0.80 to 1.25, so that a pump at half or double its current, or at the 10/16 that a
-reversed trim bus gives, fails.
+Run (ii) judges the correction by its size. From the step on, the phase error less the
+drift that fb's free-running period (measured before the first pause) would give must be
+negative from the third comparison on and grow more negative to the ninth.
+
+The charge that the filter takes at each comparison (C1 and C2 as `netlist/lpf.sp` gives
+them, across their voltage moves) is fitted against the comparison's error, Q = g (e − x),
+over the three comparisons before the step and the four after it. The offset x is the
+PFD's and pump's skew (a few ps). The charge of the four comparisons after the step is
+then compared with I_CP times the sum of their errors less x, where I_CP is the V-to-I's
+pump copy at run (ii)'s control (run loop_ibias) times (8 + trim)/16 with trim = 8. The
+ratio must lie within 0.80 to 1.25, so that a pump at half or double its current, or at the
+10/16 that a reversed trim bus gives, fails.
+
+The first form of this check, with the pump enabled half a period before the first
+comparison, read 4.5 fC against about 5.8 fC at tt. Per comparison the cause is plain.
+The first comparison after the pump's enable moved no charge (−0.1 fC for a 40 ps error),
+the second 72% of I_CP times its error, and the third on 99% (scratch run of the bench at
+tt, pump enabled 2 ns before a 40 ps lead). At ss_hot the first two moved −0.6 and 0.0 fC
+and the pump reached its full current only at the fifth. The pump's UP legs take their
+gate bias from the replica amplifier's output, which the legs' gate charge disturbs at the
+enable and which the amplifier restores slowly. The bench therefore lets the pump settle
+before the step.
 
 ## 5. Results
 
