@@ -29,6 +29,11 @@ loop: sim
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(CORNER)
 
+# The control logic's bench: Verilator cases around the model, Icarus reset test
+.PHONY: logic
+logic: build
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
 # What CI runs: the pending list, then the whole sign-off, whose verdict is the last line
 # printed; the exit code is signoff's.
 # Tests of the project's own measuring functions (tests/test_*.py), before the sign-off
@@ -77,3 +82,14 @@ loop-reversed-trim: build
 	@grep -q '^locked = 0' build/reversed-trim/build/signoff/liftring.sim.loop/spec/loop/tt/command.log \
 	  && echo "reversed trim: rejected by the loop bench (locked = 0)" \
 	  || { echo "reversed trim: not rejected, or the bench did not run to its verdict"; exit 1; }
+
+# The model's parameter sets for the logic's bench: the model bench at each corner, each
+# run's parameter file copied to tests/cases/ with the run it came from in its first line
+MODEL_CORNERS := tt ss_hot ff_cold
+.PHONY: model-params
+model-params: build
+	for c in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$c || exit 1; \
+	  $(PY) benches/modelbench.py copy-params $$c \
+	    build/signoff/liftring.sim.model/spec/model/$$c/model.params tests/cases/model_$$c.params || exit 1; \
+	done
