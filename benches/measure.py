@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 from waves import (load_wrdata, crossings, frequency, counts_between, level_at,  # noqa: E402
                    pair_edges, lock_figures, free_period, correction, correction_turns,
-                   lpf_values, comparison_charges, charge_fit, charge_ratio, mean_power)
+                   lpf_values, comparison_charges, charge_fit, charge_ratio, mean_power,
+                   agreement)
 
 # ---------------------------------------------------------------- loop and stimulus
 
@@ -428,6 +429,32 @@ def correction_figures(r, i_cp):
                 ratio=charge_ratio(q_first, i_cp, pe[first] - offset), turns=correction_turns(delta))
 
 
+# ---------------------------------------------------------------- the model from the same start
+
+def model_trajectory(c, code, vctrl0, vc1_0, step, cycles):
+    """The real-number model alone from a state (the model bench's functions): parameters
+    measured at the corner into model/model.params, then the model's phase error at each of
+    `cycles` reference edges from a phase step `step` (positive: the reference leads)."""
+    import modelbench
+    folder = c["dir"] / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    params, _ = modelbench.measure(c, folder)
+    params_file = folder / "model.params"
+    modelbench.write_params(params_file, params, [f"model bench functions at corner {c['name']}, "
+                                                  f"for the loop bench's agreement"])
+    _, pe = modelbench.run_alone(code, TRIM, N, vctrl0, vc1_0, step, cycles, params_file, folder / "alone")
+    if abs(pe[0] - step) > 0.05 * abs(step):
+        raise sim.SimError(f"model: first phase error {pe[0] * 1e12:.1f} ps, not the step {step * 1e12:.1f} ps")
+    return pe
+
+
+def agree_pct(pe_tr, pe_model, step):
+    """Largest gap of the two trajectories, comparison by comparison, over the step (%)."""
+    n = min(len(pe_tr), len(pe_model))
+    k = np.arange(n)
+    return 100 * agreement(k, np.asarray(pe_tr)[:n], k, np.asarray(pe_model)[:n], step)
+
+
 # ---------------------------------------------------------------- main
 
 def corner_note(c):
@@ -501,6 +528,12 @@ def loop():
     sim.emit("settle_ns", r1["settle"] * 1e9, "{:.2f}")
     sim.emit("vctrl_lock_v", r1["vctrl_end"], "{:.5f}")
 
+    pe_model = model_trajectory(c, a["code"], a["v_set"], a["v_set"], r1["pe"][0], len(r1["pe"]))
+    note(f"model from run (i)'s start (band {a['code']}, vctrl {a['v_set']:.4f} V, step "
+         f"{r1['pe'][0] * 1e12:.1f} ps, {len(r1['pe'])} reference edges; runs under {c['dir'] / 'model'}) "
+         f"against run (i) loop_settle")
+    sim.emit("agree_pct", agree_pct(r1["pe"], pe_model, r1["pe"][0]), "{:.2f}")
+
     note("locked: run (i) locks, and run (ii) shows the right count, the turn and the charge")
     sim.emit("locked", int(r1["locked"] and r2["count_ok"] and cf["turns"] and charge_ok), "{:d}")
 
@@ -528,6 +561,16 @@ def loop_full():
     sim.emit("fdiv_err_ppm", lf["ferr"] * 1e6, "{:.2f}")
     sim.emit("settle_ns", (lf["settle"] - r["t_edge"]) * 1e9, "{:.2f}")
     emit_power(r["pw"])
+    k = r["step"]
+    t_step = r["te"][k] - T_REF / 4
+    v_step = float(np.interp(t_step, r["w"]["t"], r["w"]["vctrl"]))
+    c1_step = float(np.interp(t_step, r["w"]["t"], r["w"]["c1"]))
+    pe_tr = r["pe"][k:]
+    pe_model = model_trajectory(c, a["code"], v_step, c1_step, pe_tr[0], len(pe_tr))
+    note(f"model from loop_full's state at the step (band {a['code']}, vctrl {v_step:.4f} V, C1 {c1_step:.4f} V, "
+         f"step {pe_tr[0] * 1e12:.1f} ps, {len(pe_tr)} reference edges; runs under {c['dir'] / 'model'}) "
+         f"against loop_full")
+    sim.emit("agree_pct", agree_pct(pe_tr, pe_model, pe_tr[0]), "{:.2f}")
     note("locked: the whole transistor loop by the specification's definition, with the right count")
     sim.emit("locked", int(lf["locked"] and r["count_ok"]), "{:d}")
 
