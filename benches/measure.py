@@ -436,6 +436,7 @@ def model_trajectory(c, code, vctrl0, vc1_0, step, cycles):
     measured at the corner into model/model.params, then the model's phase error at each of
     `cycles` reference edges from a phase step `step` (positive: the reference leads)."""
     import modelbench
+    modelbench.PARALLEL = 1     # one ngspice process at a time, as every other run of this bench
     folder = c["dir"] / "model"
     folder.mkdir(parents=True, exist_ok=True)
     params, _ = modelbench.measure(c, folder)
