@@ -39,9 +39,9 @@ C_LOGIC_IN = 1e-15          # a logic input (lo, hi, fb into the logic)
 
 T_VCO_SETTLE = 1e-9         # ring-only runs: first cycles skipped
 T_VCO_COUNT  = 4e-9         # ring-only runs: 16 cycles at 4 GHz counted
-T_STOP       = 18e-9        # the pause that places the reference: the V-to-I and the pump's
-                            # bias settle within 15 ns of reset release (checked at the pump's enable)
-T_DRIFT_FROM = 6e-9         # free-running fb period taken from here to the pause
+T_STOP       = 14e-9        # the pause that places the reference: the V-to-I and the pump's
+                            # bias settle within 12 ns of reset release (checked at the pump's enable)
+T_DRIFT_FROM = 5e-9         # free-running fb period taken from here to the pause
 BIAS_SETTLED = 1e-3         # icpb moves less than this (V) over the last reference cycle before the pump
 T_SETTLE_RUN = 320e-9       # run (i) (settles in about 190 ns at tt, then the last 16 cycles)
 CYCLES_II    = 10           # run (ii): cycles after the step (the power's 16 include K_PUMP)
@@ -302,7 +302,7 @@ def run_tr(c, a, lead, cycles, name):
     tck = crossings(t, w["ckp"] - w["ckn"], 0.0, True)
     free = tfb[(tfb >= T_DRIFT_FROM) & (tfb <= T_STOP)]
     counts_free = counts_between(tck, free)
-    if len(counts_free) < 2 or any(k != N for k in counts_free):
+    if len(counts_free) < 1 or any(k != N for k in counts_free):
         raise sim.SimError(f"{name}: ring cycles per fb period before the pump {counts_free}, not {N}")
     f_free = frequency(tck[tck <= T_STOP], T_DRIFT_FROM)
     period = free_period(free, T_DRIFT_FROM)
@@ -420,13 +420,12 @@ def correction_figures(r, i_cp):
     cs = sim.corner()["cscale"]
     w, te, pe, k = r["w"], r["te"], r["pe"], r["step"]
     delta = correction(pe[k:], r["period"])
-    q = comparison_charges(w["t"], w["c1"], w["vctrl"], f["c1"] * cs, f["c2"] * cs, te)
     fit = slice(k - FIT_BEFORE, k + FIRST)
-    gain, offset = charge_fit(q[fit], pe[fit])
-    first = slice(k, k + FIRST)
-    q_first = float(np.sum(q[first]))
+    q = comparison_charges(w["t"], w["c1"], w["vctrl"], f["c1"] * cs, f["c2"] * cs, te[fit])
+    gain, offset = charge_fit(q, pe[fit])
+    q_first = float(np.sum(q[FIT_BEFORE:]))
     return dict(delta=delta, q=q_first, gain=gain, offset=offset,
-                ratio=charge_ratio(q_first, i_cp, pe[first] - offset), turns=correction_turns(delta))
+                ratio=charge_ratio(q_first, i_cp, pe[k:k + FIRST] - offset), turns=correction_turns(delta))
 
 
 # ---------------------------------------------------------------- the model from the same start

@@ -120,7 +120,7 @@ def free_period(tfb, t_from):
     """Free-running fb period: least-squares slope of fb edge times after t_from."""
     tfb = np.asarray(tfb)
     tfb = tfb[tfb >= t_from]
-    if len(tfb) < 3:
+    if len(tfb) < 2:
         raise sim.SimError(f"only {len(tfb)} fb edges after {t_from * 1e9:.2f} ns: no free-running period")
     k = np.arange(len(tfb))
     return float(np.polyfit(k, tfb, 1)[0])

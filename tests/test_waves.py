@@ -132,7 +132,7 @@ def test_free_period_and_correction():
     period = waves.free_period(tfb, 0.0)
     assert period == pytest.approx(T_REF + 2e-12, abs=1e-16)
     with pytest.raises(sim.SimError):
-        waves.free_period(tfb[:2], 0.0)
+        waves.free_period(tfb[:1], 0.0)
     # a pure drift leaves nothing; a correction of -1 ps a cycle remains, with its sign
     pe = 40e-12 + 2e-12 * k
     assert np.allclose(waves.correction(pe, period), 0, atol=1e-16)

@@ -8,7 +8,7 @@ transistors comes from one netlist text: `netlist/loopctl.sp` holds the PFD, pum
 preset, monitor, V-to-I and replica bias, and both the top (`netlist/liftring.sp`) and the
 settling run instantiate it. The ring with its banks is `ring` in `netlist/vco.sp`.
 
-The bench has four parts, each printed under a comment line that names its run folder.
+The bench has five parts, each printed under a comment line that names its run folder.
 
 | part | run | what is on transistors | what it gives |
 |---|---|---|---|
@@ -16,9 +16,13 @@ The bench has four parts, each printed under a comment line that names its run f
 | run (ii) | loop_tr | every block (`netlist/liftring.sp`) | count, correction, charge, power |
 | pump bias | loop_ibias | V-to-I, replica bias, pump input | I(ibias) at run (ii)'s control |
 | run (i) | loop_settle | everything in `loopctl`; ring and dividers behavioural, fitted by step (a) and run (ii) | lock from a 0.4 ns reference lead |
+| model | model/ | the model bench's block measurements at the corner | the model's phase error from run (i)'s start, agree_pct |
 
-`make loop-full` runs the whole loop on transistors from the same start as run (ii) with the
-0.4 ns lead, for 100 reference cycles.
+`locked` is 1 when run (i) locks by the specification's definition and run (ii) shows 16
+ring cycles in every fb period, the turn of the corrected error and the charge within
+its band (section 4). `make loop-full` runs the whole loop on transistors from the same
+start as run (ii) with a 0.4 ns step and 100 reference cycles after it, and compares the
+model with it from the state at the step.
 
 ## 2. The start
 
