@@ -48,7 +48,7 @@ CYCLES_II    = 10           # run (ii): cycles after the step (the power's 16 in
 K_PUMP       = 6            # cycles with the pump on, the reference in phase, before the step:
                             # the pump's legs settle over 8 ns (tt) to 16 ns (ss_hot) after enable
 FIRST        = 4            # comparisons after the step in the charge check
-FIT_BEFORE   = 3            # comparisons before the step in the pump's offset fit
+FIT_AFTER    = 6            # comparisons after the step in the pump's offset fit
 CHARGE_LO    = 0.80         # charge over I_CP times the summed error: a half or
 CHARGE_HI    = 1.25         # double pump (or a reversed trim bus) falls outside
 T_FULL       = 400e-9       # loop-full: settle plus the last 16 cycles, with margin
@@ -413,17 +413,17 @@ def run_i(c, a, td):
 
 def correction_figures(r, i_cp):
     """From the phase step on: the error less fb's free-running drift, and the charge of the
-    first comparisons against I_CP times their summed error. The pump's timing offset x (a
-    few ps of PFD and pump skew) comes from a fit of each comparison's charge against its
-    error, over the last comparisons before the step and the first after it."""
+    first comparisons against I_CP times their summed error. The pump's timing offset x (PFD
+    and pump skew, up to about 12 ps at ss_hot) comes from a fit of each comparison's charge
+    against its error over the first comparisons after the step."""
     f = lpf()
     cs = sim.corner()["cscale"]
     w, te, pe, k = r["w"], r["te"], r["pe"], r["step"]
     delta = correction(pe[k:], r["period"])
-    fit = slice(k - FIT_BEFORE, k + FIRST)
+    fit = slice(k, k + FIT_AFTER)
     q = comparison_charges(w["t"], w["c1"], w["vctrl"], f["c1"] * cs, f["c2"] * cs, te[fit])
     gain, offset = charge_fit(q, pe[fit])
-    q_first = float(np.sum(q[FIT_BEFORE:]))
+    q_first = float(np.sum(q[:FIRST]))
     return dict(delta=delta, q=q_first, gain=gain, offset=offset,
                 ratio=charge_ratio(q_first, i_cp, pe[k:k + FIRST] - offset), turns=correction_turns(delta))
 

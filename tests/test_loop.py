@@ -71,12 +71,13 @@ def test_pfd_idle():
 
 def run_with_charge(gain, offset):
     """A run whose filter takes gain*(error - offset) at each comparison, on C1 alone, three
-    comparisons near zero error before a 40 ps step."""
+    comparisons near zero error (the last still short of charge) before a 40 ps step."""
     f = measure.lpf()
     errors = np.array([2, -1, 1, 40, 37, 33, 28, 22, 17, 12, 8, 5, 3, 2, 1]) * 1e-12
     te = 40e-9 + np.arange(len(errors)) * T_REF
     t = np.linspace(30e-9, te[-1] + T_REF, 30001)
     q = gain * (errors - offset)
+    q[2] *= 0.3
     c1 = 0.33 + np.sum([qk / f["c1"] * (t >= e + 50e-12) for qk, e in zip(q, te)], axis=0)
     # vctrl follows C1 here, so C2 takes its share of each charge too
     c1 = 0.33 + (c1 - 0.33) * f["c1"] / (f["c1"] + f["c2"])
