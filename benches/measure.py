@@ -528,14 +528,15 @@ def loop():
     sim.emit("settle_ns", r1["settle"] * 1e9, "{:.2f}")
     sim.emit("vctrl_lock_v", r1["vctrl_end"], "{:.5f}")
 
+    note("locked: run (i) locks, and run (ii) shows the right count, the turn and the charge")
+    sim.emit("locked", int(r1["locked"] and r2["count_ok"] and cf["turns"] and charge_ok), "{:d}")
+
+    # a failure of the model's own measurements fails the bench after the lock figures
     pe_model = model_trajectory(c, a["code"], a["v_set"], a["v_set"], r1["pe"][0], len(r1["pe"]))
     note(f"model from run (i)'s start (band {a['code']}, vctrl {a['v_set']:.4f} V, step "
          f"{r1['pe'][0] * 1e12:.1f} ps, {len(r1['pe'])} reference edges; runs under {c['dir'] / 'model'}) "
          f"against run (i) loop_settle")
     sim.emit("agree_pct", agree_pct(r1["pe"], pe_model, r1["pe"][0]), "{:.2f}")
-
-    note("locked: run (i) locks, and run (ii) shows the right count, the turn and the charge")
-    sim.emit("locked", int(r1["locked"] and r2["count_ok"] and cf["turns"] and charge_ok), "{:d}")
 
 
 def loop_full():

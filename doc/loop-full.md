@@ -91,11 +91,35 @@ before the step.
 
 ## 5. Results
 
-The loop bench at each corner (`signoff sim signoff/liftring.toml loop --corner C`, two-run
-form) gave the following.
+The loop bench at each corner (`signoff sim signoff/liftring.toml loop --corner C`, the
+two-run form, N = 16, netlists of the loop branch after the junction areas and the
+five-bit trim) gave the figures below. Each run's folder is
+`build/signoff/liftring.sim.loop/spec/loop/C`.
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
+| run | figure | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| step (a) | band | 8 | SS_BAND | 8 |
+| run (ii) | control at the start (V) | 0.3072 | SS_V0 | 0.3474 |
+| run (ii) | free-running fb frequency error (ppm) | −43 | SS_FERR | −28 |
+| run (ii) | ring cycles in every fb period | 16 | SS_COUNT | 16 |
+| run (ii) | error before the step (ps) | 21.0 | SS_PEB | 1.7 |
+| run (ii) | error at the step (ps) | 56.1 | SS_PES | 42.0 |
+| run (ii) | error less drift, eighth comparison after the step (ps) | −57.5 | SS_C8 | −45.1 |
+| run (ii) | pump current from the charge fit (µA) | 37.4 | SS_GAIN | 51.4 |
+| run (ii) | pump offset from the fit (ps) | −0.2 | SS_OFF | 1.4 |
+| loop_ibias | I_CP at trim 8 (µA) | 37.6 | SS_ICP | 51.5 |
+| run (ii) | charge ratio (0.80 to 1.25) | 0.996 | SS_RATIO | 1.000 |
+| run (ii) | power, last 16 cycles (mW) | 1.773 | SS_PW | 2.600 |
+| run (i) | start error (ps) | 395.5 | SS_PE0 | 391.1 |
+| run (i) | settled within ±10 ps (ns) | 177 | SS_SET | 145 |
+| run (i) | last 16 cycles: mean, peak to peak (ps) | −3.9, 2.8 | SS_MPP | 0.07, 1.3 |
+| run (i) | divided frequency error (ppm) | −47 | SS_FDIV | −22 |
+| model | agree_pct against run (i) (%) | 3.33 | SS_AGREE | FF_AGREE |
+| both | locked | 1 | SS_LOCKED | FF_LOCKED |
+
+The error before the step is what the pump's enable left (section 4): at tt the first
+comparisons after the enable moved the loop about 20 ps, which was still decaying at the
+step. The correction figures are taken relative to the error at the step and the drift.
 
 ## 6. The reversed trim bus
 
@@ -107,5 +131,17 @@ reports locked = 0.
 
 ## 7. The whole loop at tt (make loop-full)
 
+`make loop-full` (`LIFTRING_LOOP=full signoff sim signoff/liftring.toml loop --corner tt`)
+was run once, on a copy of the loop branch at the commit that added the model's
+agreement, in the background on one core. Its figures:
+
+FULL_TABLE
+
+The earlier record of this section (a scratch run before the target existed, 411 ns, and
+its lock plot) is withdrawn: `make loop-full` does not reproduce it (design review RL-9).
+
 ## 8. Cost
 
+The runs of the loop bench are single-threaded ngspice processes, one at a time.
+
+COST_TABLE
