@@ -63,7 +63,7 @@ lock-plot:
 	$(PY) tools/plot_lock.py build/signoff/liftring.sim.loop/spec/loop/$(CORNER)/loop_full doc/img/lock_$(CORNER).png \
 	  "liftring lock at $(CORNER), every block on transistors (make loop-full, N = 16, 0.4 ns reference lead)"
 
-# The whole transistor loop at one corner (about 75 min at tt: too long for CI, which runs the
+# The whole transistor loop at one corner (about 90 min at tt: too long for CI, which runs the
 # two-run form). Its result is recorded in doc/loop-full.md, failures too.
 loop-full: build
 	mkdir -p build

@@ -98,24 +98,24 @@ five-bit trim) gave the figures below. Each run's folder is
 
 | run | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| step (a) | band | 8 | SS_BAND | 8 |
-| run (ii) | control at the start (V) | 0.3072 | SS_V0 | 0.3474 |
-| run (ii) | free-running fb frequency error (ppm) | −43 | SS_FERR | −28 |
-| run (ii) | ring cycles in every fb period | 16 | SS_COUNT | 16 |
-| run (ii) | error before the step (ps) | 21.0 | SS_PEB | 1.7 |
-| run (ii) | error at the step (ps) | 56.1 | SS_PES | 42.0 |
-| run (ii) | error less drift, eighth comparison after the step (ps) | −57.5 | SS_C8 | −45.1 |
-| run (ii) | pump current from the charge fit (µA) | 37.4 | SS_GAIN | 51.4 |
-| run (ii) | pump offset from the fit (ps) | −0.2 | SS_OFF | 1.4 |
-| loop_ibias | I_CP at trim 8 (µA) | 37.6 | SS_ICP | 51.5 |
-| run (ii) | charge ratio (0.80 to 1.25) | 0.996 | SS_RATIO | 1.000 |
-| run (ii) | power, last 16 cycles (mW) | 1.773 | SS_PW | 2.600 |
-| run (i) | start error (ps) | 395.5 | SS_PE0 | 391.1 |
-| run (i) | settled within ±10 ps (ns) | 177 | SS_SET | 145 |
-| run (i) | last 16 cycles: mean, peak to peak (ps) | −3.9, 2.8 | SS_MPP | 0.07, 1.3 |
-| run (i) | divided frequency error (ppm) | −47 | SS_FDIV | −22 |
-| model | agree_pct against run (i) (%) | 3.33 | SS_AGREE | FF_AGREE |
-| both | locked | 1 | SS_LOCKED | FF_LOCKED |
+| step (a) | band | 8 | 8 | 8 |
+| run (ii) | control at the start (V) | 0.3072 | 0.3073 | 0.3474 |
+| run (ii) | free-running fb frequency error (ppm) | −43 | +124 | −28 |
+| run (ii) | ring cycles in every fb period | 16 | 16 | 16 |
+| run (ii) | error before the step (ps) | 21.0 | 26.7 | 1.7 |
+| run (ii) | error at the step (ps) | 56.1 | 63.1 | 42.0 |
+| run (ii) | error less drift, eighth comparison after the step (ps) | −57.5 | −58.9 | −45.1 |
+| run (ii) | pump current from the charge fit (µA) | 37.4 | 30.7 | 51.4 |
+| run (ii) | pump offset from the fit (ps) | −0.2 | −12.0 | 1.4 |
+| loop_ibias | I_CP at trim 8 (µA) | 37.6 | 30.9 | 51.5 |
+| run (ii) | charge ratio (0.80 to 1.25) | 0.996 | 0.994 | 1.000 |
+| run (ii) | power, last 16 cycles (mW) | 1.773 | 1.293 | 2.600 |
+| run (i) | start error (ps) | 395.5 | 398.4 | 391.1 |
+| run (i) | settled within ±10 ps (ns) | 177 | 217 | 145 |
+| run (i) | last 16 cycles: mean, peak to peak (ps) | −3.9, 2.8 | −21.8, 6.2 | 0.07, 1.3 |
+| run (i) | divided frequency error (ppm) | −47 | −103 | −22 |
+| model | agree_pct against run (i) (%) | 3.33 | 2.21 | FF_AGREE |
+| both | locked | 1 | 1 | FF_LOCKED |
 
 The error before the step is what the pump's enable left (section 4): at tt the first
 comparisons after the enable moved the loop about 20 ps, which was still decaying at the
@@ -129,13 +129,50 @@ step. The correction figures are taken relative to the error at the step and the
 to a copy of the project and runs the loop bench at tt; it passes only when the bench
 reports locked = 0.
 
+Its run (`make loop-reversed-trim`, the copy's folder
+`build/reversed-trim/build/signoff/liftring.sim.loop/spec/loop/tt`) gave the figures below
+beside the intact design's run of section 5. The pump's current fell to 23.3 µA against the
+37.6 µA that trim 8 asks for, a ratio of 0.619 (10/16 is 0.625), so the charge check failed
+and the bench reported RT_LOCKED. The correction's sign and turn alone would have passed.
+
+| figure | intact | reversed trim |
+|---|---|---|
+| error less drift, eighth comparison after the step (ps) | −57.5 | −46.6 |
+| correction_ok | 1 | 1 |
+| pump current from the charge fit (µA) | 37.4 | 23.3 |
+| I_CP at trim 8 (µA) | 37.6 | 37.6 |
+| charge ratio (0.80 to 1.25) | 0.996 | 0.619 |
+| charge_ok | 1 | 0 |
+| run (i) locked_settle | 1 | RT_SETTLE |
+| locked | 1 | RT_LOCKED |
+
 ## 7. The whole loop at tt (make loop-full)
 
 `make loop-full` (`LIFTRING_LOOP=full signoff sim signoff/liftring.toml loop --corner tt`)
-was run once, on a copy of the loop branch at the commit that added the model's
-agreement, in the background on one core. Its figures:
+was run once, in the background on one core, on a copy of the loop branch at commit
+8958ed1 (the model's agreement added; its pause came at 18 ns, where the bench now pauses
+at 14 ns). The run folder is `build/signoff/liftring.sim.loop/spec/loop/tt/loop_full` of
+that copy, and the plot is doc/img/lock_tt.png. The whole loop locked, with these figures.
 
-FULL_TABLE
+| figure | value |
+|---|---|
+| band, control at the start | 8, 0.3072 V |
+| free-running fb period before the pause | 4000.18 ps (−44 ppm) |
+| pump enabled (PFD idle) | 23.57 ns |
+| error before the step, at the step | 9.8 ps, 405.6 ps |
+| ring cycles in every fb period | 16 |
+| settled within ±10 ps of the final mean, after the step | 192 ns |
+| last 16 cycles: mean, peak to peak | −0.65 ps, 0.81 ps |
+| divided frequency error, last 16 cycles | −13.5 ppm |
+| power, last 16 cycles | 1.771 mW (VCO 1.568, output 0.114, divider 0.066, PFD and pump 0.023) |
+| locked | 1 |
+| agree_pct, model from the state at the step against this run | 3.02 % |
+| cost | 88.5 min of one core (the whole deck 81 min for 452 ns) |
+
+The model started from the transistor loop's state at the step (band 8, vctrl 0.3076 V,
+C1 0.3071 V, a 405.6 ps step) and ran the same 101 reference edges. Its phase error
+stayed within 3.02% of the step (12.2 ps) of the transistors' at every edge. The two
+runs of the CI form gave 3.33% (tt) and 2.21% (ss_hot) against run (i).
 
 The earlier record of this section (a scratch run before the target existed, 411 ns, and
 its lock plot) is withdrawn: `make loop-full` does not reproduce it (design review RL-9).
@@ -144,4 +181,16 @@ its lock plot) is withdrawn: `make loop-full` does not reproduce it (design revi
 
 The runs of the loop bench are single-threaded ngspice processes, one at a time.
 
-COST_TABLE
+The loop bench at tt (the run of section 5) took 28 minutes of one core, as the table
+below breaks it down (from the run folders' times). That is above the 20 minutes a corner
+that the sign-off budget allows the loop bench.
+
+| part | time (min) |
+|---|---|
+| step (a), six ring runs | 0.8 |
+| run (ii), 88 ns of the whole deck at 2.5 ps | 13.4 |
+| run (i), 320 ns with the ring behavioural | 7.4 |
+| the model bench's block measurements at the corner | 5.8 |
+| the model's build and run | 0.7 |
+
+The whole deck costs about 9.1 s of one core for each simulated ns at tt.
