@@ -24,8 +24,8 @@ TRIM       = 8              # pump trim code: I_CP = I(ibias)*(8 + TRIM)/16
 F_REF      = sim.F_REF
 T_REF      = 1.0 / F_REF
 F_TARGET   = N * F_REF
-LEAD0      = 0.4e-9         # the phase step: reference ahead of its locked phase
-LEAD_II    = 40e-12         # run (ii): reference ahead of fb by this known offset
+LEAD0      = 0.4e-9         # the phase step of run (i) and loop-full: the reference moves ahead
+LEAD_II    = 40e-12         # the phase step of run (ii)
 KICK       = (0.95, 0.5)    # ring-only runs: ckp, ckn released from these shares of VDD
 R_SRC_REF  = 200            # reference source resistance
 R_SRC      = 1000           # every static or stepped control
@@ -43,7 +43,7 @@ T_STOP       = 14e-9        # the pause that places the reference: the V-to-I an
                             # bias settle within 12 ns of reset release (checked at the pump's enable)
 T_DRIFT_FROM = 5e-9         # free-running fb period taken from here to the pause
 BIAS_SETTLED = 1e-3         # icpb moves less than this (V) over the last reference cycle before the pump
-T_SETTLE_RUN = 320e-9       # run (i) (settles in about 190 ns at tt, then the last 16 cycles)
+T_SETTLE_RUN = 320e-9       # run (i): settles in 145-217 ns, then the last 16 cycles
 CYCLES_II    = 10           # run (ii): cycles after the step (the power's 16 include K_PUMP)
 K_PUMP       = 6            # cycles with the pump on, the reference in phase, before the step:
                             # the pump's legs settle over 8 ns (tt) to 16 ns (ss_hot) after enable
@@ -58,7 +58,7 @@ TMAX_BEHAV   = 5e-12        # run (i): same error as at 2 ps within 0.3 ps; 10 p
 
 # rshunt puts 100 pS on every node: the operating point with reset held then converges at
 # ff_cold, where the bank's MOS capacitors (source, drain and bulk on one node) leave it
-# singular; 35 pA on vctrl is 0.1 % of the preset leakage budget
+# singular; 35 pA on vctrl is 0.04 % of the preset's 100 nA leakage budget
 OPTIONS = ".options method=trap itl1=500 rshunt=1e10 gmin=1e-10\n"
 
 
