@@ -133,7 +133,10 @@ Its run (`make loop-reversed-trim`, the copy's folder
 `build/reversed-trim/build/signoff/liftring.sim.loop/spec/loop/tt`) gave the figures below
 beside the intact design's run of section 5. The pump's current fell to 23.3 µA against the
 37.6 µA that trim 8 asks for, a ratio of 0.619 (10/16 is 0.625), so the charge check failed
-and the bench reported RT_LOCKED. The correction's sign and turn alone would have passed.
+and the bench reported locked = 0. The correction's sign and turn alone would have passed,
+and so would run (i), which locked at the lower bandwidth (settled in 221 ns). The model,
+whose pump table the model bench measures on the pump cell itself, disagreed with run (i)
+by 25.1%, so the agreement row failed too.
 
 | figure | intact | reversed trim |
 |---|---|---|
@@ -143,8 +146,9 @@ and the bench reported RT_LOCKED. The correction's sign and turn alone would hav
 | I_CP at trim 8 (µA) | 37.6 | 37.6 |
 | charge ratio (0.80 to 1.25) | 0.996 | 0.619 |
 | charge_ok | 1 | 0 |
-| run (i) locked_settle | 1 | RT_SETTLE |
-| locked | 1 | RT_LOCKED |
+| run (i) locked_settle | 1 | 1 |
+| locked | 1 | 0 |
+| agree_pct against run (i) (%) | 3.33 | 25.11 |
 
 ## 7. The whole loop at tt (make loop-full)
 
