@@ -30,10 +30,10 @@ Every run with the ring on transistors starts as the chip does. Reset (rst_n) is
 through the operating point and released at 0.1 ns, so the V-to-I, the ring and the
 divider start in the transient. The filter is charged to the control voltage for lock by
 `.ic`, the preset is off and the pump is disabled. Reference edges are held back until a
-pause at 18 ns, by which time the pump's bias has settled. The bench checks this at the
+pause at 14 ns, by which time the pump's bias has settled. The bench checks this at the
 pump's enable (the pump's diode voltage must move less than 1 mV over the cycle before).
 
-At the pause the run measures fb's free-running period from its edges after 6 ns and
+At the pause the run measures fb's free-running period from its edges after 5 ns and
 places the reference from them. With no reference edges so far, every fb edge has left
 the PFD's DN flip-flop set. One lone reference edge, a quarter period after the first fb
 edge f1 past the pause, clears it. The pump is enabled half a period after f1, and the
@@ -52,9 +52,11 @@ on vctrl draws 35 pA, against a preset leakage budget of 100 nA.
 
 ## 3. Why the earlier whole-loop run lost its first comparison
 
-The tristate PFD keeps its state while the pump is disabled, and nothing resets it. In
-the earlier `make loop-full` setup the ring was kicked out of reset at t = 0 and the divider
-gave an fb edge at about 0.7 ns, before the first reference edge. That edge set DN. The
+The tristate PFD keeps its state while the pump is disabled, and nothing resets it. The
+earlier bench (read from its code and the review's figures, not rerun) placed the
+reference 0.4 ns ahead of fb's edge at 4.725 ns and started it with that edge, at 4.325
+ns. The ring, kicked out of reset at t = 0, had given fb an edge a period earlier, at about
+0.7 ns, before any reference edge. That edge set DN. The
 first reference edge then reset it, and from there on the PFD paired every reference edge
 with the fb edge before it, reading the 0.4 ns reference lead as fb leading by 3.6 ns. DN
 was high from each fb edge to the next reference edge, so at the pump's enable it drove
@@ -72,8 +74,8 @@ negative from the third comparison on and grow more negative to the ninth.
 
 The charge that the filter takes at each comparison (C1 and C2 as `netlist/lpf.sp` gives
 them, across their voltage moves) is fitted against the comparison's error, Q = g (e − x),
-over the three comparisons before the step and the four after it. The offset x is the
-PFD's and pump's skew (a few ps). The charge of the four comparisons after the step is
+over the six comparisons after the step. The offset x is the PFD's and pump's skew (up
+to 12 ps at ss_hot). The charge of the four comparisons after the step is
 then compared with I_CP times the sum of their errors less x, where I_CP is the V-to-I's
 pump copy at run (ii)'s control (run loop_ibias) times (8 + trim)/16 with trim = 8. The
 ratio must lie within 0.80 to 1.25, so that a pump at half or double its current, or at the
@@ -82,8 +84,8 @@ ratio must lie within 0.80 to 1.25, so that a pump at half or double its current
 The first form of this check, with the pump enabled half a period before the first
 comparison, read 4.5 fC against about 5.8 fC at tt. Per comparison the cause is plain.
 The first comparison after the pump's enable moved no charge (−0.1 fC for a 40 ps error),
-the second 72% of I_CP times its error, and the third on 99% (scratch run of the bench at
-tt, pump enabled 2 ns before a 40 ps lead). At ss_hot the first two moved −0.6 and 0.0 fC
+the second 72% of I_CP times its error, and the third on 99% (a development run of the
+bench at tt before the junction areas, pump enabled 2 ns before a 40 ps lead). At ss_hot the first two moved −0.6 and 0.0 fC
 and the pump reached its full current only at the fifth. The pump's UP legs take their
 gate bias from the replica amplifier's output, which the legs' gate charge disturbs at the
 enable and which the amplifier restores slowly. The bench therefore lets the pump settle
