@@ -53,14 +53,15 @@ on vctrl draws 35 pA, against a preset leakage budget of 100 nA.
 ## 3. Why the earlier whole-loop run lost its first comparison
 
 The tristate PFD keeps its state while the pump is disabled, and nothing resets it. The
-earlier bench (read from its code and the review's figures, not rerun) placed the
-reference 0.4 ns ahead of fb's edge at 4.725 ns and started it with that edge, at 4.325
-ns. The ring, kicked out of reset at t = 0, had given fb an edge a period earlier, at about
-0.7 ns, before any reference edge. That edge set DN. The
-first reference edge then reset it, and from there on the PFD paired every reference edge
-with the fb edge before it, reading the 0.4 ns reference lead as fb leading by 3.6 ns. DN
-was high from each fb edge to the next reference edge, so at the pump's enable it drove
-DN for about 2 ns (vctrl 0.335 to 0.201 V) and the run started from a 606 ps error.
+earlier bench (read from its code and the review's figures, not rerun) started the
+reference source with its first edge between 1 and 5 ns, while the ring, kicked out of
+reset at t = 0, gave fb edges from under a nanosecond on. The first fb edge, with no
+reference edge before it, set DN. The first reference edge then reset it, and from there
+on the PFD paired every reference edge with the fb edge before it, reading the 0.4 ns
+reference lead as fb leading by 3.6 ns. DN was high from each fb edge to the next
+reference edge, so the pump, enabled half a period before the reference edge meant as the
+first comparison, drove DN for about 2 ns (vctrl 0.335 to 0.201 V), and the run started
+from a 606 ps error.
 
 The same holds on the chip: the PFD's state at `pump_en` depends on which input had the
 last unpaired edge. A start that the bench can judge needs the reference to lead the first
