@@ -182,7 +182,8 @@ stayed within 3.02% of the step (12.2 ps) of the transistors' at every edge. The
 runs of the CI form gave 3.33% (tt) and 2.21% (ss_hot) against run (i).
 
 The earlier record of this section (a scratch run before the target existed, 411 ns, and
-its lock plot) is withdrawn: `make loop-full` does not reproduce it (design review RL-9).
+its lock plot) is withdrawn: `make loop-full` does not reproduce it, as the review of the first
+loop found.
 
 ## 8. Cost
 
