@@ -117,8 +117,13 @@ five-bit trim) gave the figures below. Each run's folder is
 | run (i) | settled within ±10 ps (ns) | 177 | 217 | 145 |
 | run (i) | last 16 cycles: mean, peak to peak (ps) | −3.9, 2.8 | −21.8, 6.2 | 0.07, 1.3 |
 | run (i) | divided frequency error (ppm) | −47 | −103 | −22 |
-| model | agree_pct against run (i) (%) | 3.33 | 2.21 | FF_AGREE |
-| both | locked | 1 | 1 | FF_LOCKED |
+| model | agree_pct against run (i) (%) | 3.33 | 2.21 | not measured |
+| both | locked | 1 | 1 | 1 |
+
+At ff_cold the bench printed locked = 1 and then failed: the model bench's own ring sweep
+(run model/ring_sweep0) found band 5 at 0.2·VDD unsettled (periods spread by 5.3%) in
+three tries, so no agree_pct was printed and the bench exits 1, which leaves every loop
+row at ff_cold unmeasured in `signoff`.
 
 The error before the step is what the pump's enable left (section 4): at tt the first
 comparisons after the enable moved the loop about 20 ps, which was still decaying at the
@@ -201,4 +206,5 @@ that the sign-off budget allows the loop bench.
 | the model bench's block measurements at the corner | 5.8 |
 | the model's build and run | 0.7 |
 
-The whole deck costs about 9.1 s of one core for each simulated ns at tt.
+The whole deck costs about 9.1 s of one core for each simulated ns at tt. At ss_hot the
+bench took 31.6 minutes; at ff_cold it took 31 minutes up to the model bench's failure.
