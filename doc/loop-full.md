@@ -207,4 +207,5 @@ that the sign-off budget allows the loop bench.
 | the model's build and run | 0.7 |
 
 The whole deck costs about 9.1 s of one core for each simulated ns at tt. At ss_hot the
-bench took 31.6 minutes; at ff_cold it took 31 minutes up to the model bench's failure.
+bench took 31.6 minutes. At ff_cold its own runs took 22 minutes, and the model bench's
+measurements ran 15 minutes more before they failed (section 5).
