@@ -64,11 +64,25 @@ lock-plot:
 	$(PY) tools/plot_lock.py build/signoff/liftring.sim.loop/spec/loop/$(CORNER)/loop_full doc/img/lock_$(CORNER).png \
 	  "liftring lock at $(CORNER), every block on transistors (make loop-full, N = 16, 0.4 ns reference lead)"
 
-# The whole transistor loop at one corner (about 75 min at tt: too long for CI, which runs the
+# The whole transistor loop at one corner (about 90 min at tt: too long for CI, which runs the
 # two-run form). Its result is recorded in doc/loop-full.md, failures too.
 loop-full: build
 	mkdir -p build
 	LIFTRING_LOOP=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop-full-$(CORNER).log
+
+# The reversed pump trim bus (tests/faults/reversed_trim.patch) on a copy of the project, loop
+# bench at tt (about 20 min: outside CI). Passes only when the bench rejects the copy.
+.PHONY: loop-reversed-trim
+loop-reversed-trim: build
+	rm -rf build/reversed-trim && mkdir -p build/reversed-trim
+	git ls-files -z | xargs -0 cp --parents -t build/reversed-trim
+	cd build/reversed-trim && patch -p1 < tests/faults/reversed_trim.patch
+	-cd build/reversed-trim && $(SIGNOFF) sim $(CONFIG) loop --corner tt 2>&1 | tee ../reversed-trim-tt.log
+	@grep -E '^(charge_ratio|charge_ok|correction_ok|locked_settle|locked) = ' \
+	  build/reversed-trim/build/signoff/liftring.sim.loop/spec/loop/tt/command.log
+	@grep -q '^locked = 0' build/reversed-trim/build/signoff/liftring.sim.loop/spec/loop/tt/command.log \
+	  && echo "reversed trim: rejected by the loop bench (locked = 0)" \
+	  || { echo "reversed trim: not rejected, or the bench did not run to its verdict"; exit 1; }
 
 # The model's parameter sets for the logic's bench: the model bench at each corner, each
 # run's parameter file copied to tests/cases/ with the run it came from in its first line.

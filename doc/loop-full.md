@@ -1,36 +1,211 @@
-# The whole transistor loop (make loop-full): recorded runs
+# The closed loop on transistors
 
-The closed loop with every block on transistors (`netlist/liftring.sp`: about 735 devices,
-of which the counter 250 and the pump 145), N = 16, from the preset band and a preset
-control voltage near lock with the reference 0.4 ns ahead of its locked phase, run until
-the phase error has settled. It is too long for CI (design review DR-9), which runs the
-two-run form of the same bench (`benches/measure.py loop`; see the README).
+## 1. The runs
 
-## Cost (DR-9)
+The loop bench (`benches/measure.py loop`, through `signoff sim signoff/liftring.toml loop`)
+runs the loop at N = 16 in the band that a band search at the preset picks. Every block on
+transistors comes from one netlist text: `netlist/loopctl.sp` holds the PFD, pump, filter,
+preset, monitor, V-to-I and replica bias, and both the top (`netlist/liftring.sp`) and the
+settling run instantiate it. The ring with its banks is `ring` in `netlist/vco.sp`.
 
-| probe | step | time | cost |
+The bench has five parts, each printed under a comment line that names its run folder.
+
+| part | run | what is on transistors | what it gives |
 |---|---|---|---|
-| 16 ns of the whole deck, tt, one thread | 2.5 ps max | 186 s | 11.6 s a simulated ns |
-| 16 ns of the whole deck, tt, one thread | 2 ps max | 217 s | 13.6 s a simulated ns |
-| the whole run below, 411 ns | 2.5 ps max | 74.5 min | 10.9 s a simulated ns |
+| step (a) | vco_b&lt;code&gt;, vco_v&lt;mV&gt; | the ring with its loads at a static control | band, frequency at three control voltages |
+| run (ii) | loop_tr | every block (`netlist/liftring.sp`) | count, correction, charge, power |
+| pump bias | loop_ibias | V-to-I, replica bias, pump input | I(ibias) at run (ii)'s control |
+| run (i) | loop_settle | everything in `loopctl`; ring and dividers behavioural, fitted by step (a) and run (ii) | lock from a 0.4 ns reference lead |
+| model | model/ | the model bench's block measurements at the corner | the model's phase error from run (i)'s start, agree_pct |
 
-Over 30 minutes a corner, so CI uses the two-run form. The two-run form measured 29 min at tt
-on one thread (signoff sim loop --corner tt, 17:40–18:09 on 2026-12-20).
+`locked` is 1 when run (i) locks by the specification's definition and run (ii) shows 16
+ring cycles in every fb period, the turn of the corrected error and the charge within
+its band (section 4). `make loop-full` runs the whole loop on transistors from the same
+start as run (ii) with a 0.4 ns step and 100 reference cycles after it, and compares the
+model with it from the state at the step.
 
-## Runs
+## 2. The start
 
-| corner | run | result |
+Every run with the ring on transistors starts as the chip does. Reset (rst_n) is held
+through the operating point and released at 0.1 ns, so the V-to-I, the ring and the
+divider start in the transient. The filter is charged to the control voltage for lock by
+`.ic`, the preset is off and the pump is disabled. Reference edges are held back until a
+pause at 14 ns, by which time the pump's bias has settled. The bench checks this at the
+pump's enable (the pump's diode voltage must move less than 1 mV over the cycle before).
+
+At the pause the run measures fb's free-running period from its edges after 5 ns and
+places the reference from them. With no reference edges so far, every fb edge has left
+the PFD's DN flip-flop set. One lone reference edge, a quarter period after the first fb
+edge f1 past the pause, clears it. The pump is enabled half a period after f1, and the
+regular reference starts in phase with fb at the next fb edge, so that the PFD pairs each
+reference edge with the fb edge after it. The bench reads UP and DN at the pump's enable
+and fails the run unless both are low.
+
+The pump needs 8 ns (tt) to 16 ns (ss_hot) after its enable before its UP current is whole
+(section 4), so the reference stays in phase with fb for six cycles. A second pause then
+moves it earlier by the step (40 ps in run (ii), 0.4 ns in `make loop-full`), a reference
+low phase away from any edge.
+
+The operating point with reset held needs `.options rshunt=1e10 gmin=1e-10` (as in the
+vco bench) at ff_cold, where the bank's MOS capacitors leave the matrix singular. The 100 pS
+on vctrl draws 35 pA, against a preset leakage budget of 100 nA.
+
+## 3. Why the earlier whole-loop run lost its first comparison
+
+The tristate PFD keeps its state while the pump is disabled, and nothing resets it. The
+earlier bench (read from its code and the review's figures, not rerun) started the
+reference source with its first edge between 1 and 5 ns, while the ring, kicked out of
+reset at t = 0, gave fb edges from under a nanosecond on. The first fb edge, with no
+reference edge before it, set DN. The first reference edge then reset it, and from there
+on the PFD paired every reference edge with the fb edge before it, reading the 0.4 ns
+reference lead as fb leading by 3.6 ns. DN was high from each fb edge to the next
+reference edge, so the pump, enabled half a period before the reference edge meant as the
+first comparison, drove DN for about 2 ns (vctrl 0.335 to 0.201 V), and the run started
+from a 606 ps error.
+
+The same holds on the chip: the PFD's state at `pump_en` depends on which input had the
+last unpaired edge. A start that the bench can judge needs the reference to lead the first
+fb edge it is compared with while the PFD is idle, which the lone edge above gives.
+
+## 4. Correction and charge in run (ii)
+
+Run (ii) judges the correction by its size. From the step on, the phase error less the
+drift that fb's free-running period (measured before the first pause) would give must be
+negative from the third comparison on and grow more negative to the ninth.
+
+The charge that the filter takes at each comparison (C1 and C2 as `netlist/lpf.sp` gives
+them, across their voltage moves) is fitted against the comparison's error, Q = g (e − x),
+over the six comparisons after the step. The offset x is the PFD's and pump's skew (up
+to 12 ps at ss_hot). The charge of the four comparisons after the step is
+then compared with I_CP times the sum of their errors less x, where I_CP is the V-to-I's
+pump copy at run (ii)'s control (run loop_ibias) times (8 + trim)/16 with trim = 8. The
+ratio must lie within 0.80 to 1.25, so that a pump at half or double its current, or at the
+10/16 that a reversed trim bus gives, fails.
+
+The first form of this check, with the pump enabled half a period before the first
+comparison, read 4.5 fC against about 5.8 fC at tt. Per comparison the cause is plain.
+The first comparison after the pump's enable moved no charge (−0.1 fC for a 40 ps error),
+the second 72% of I_CP times its error, and the third on 99% (a development run of the
+bench at tt before the junction areas, pump enabled 2 ns before a 40 ps lead). At ss_hot the first two moved −0.6 and 0.0 fC
+and the pump reached its full current only at the fifth. The pump's UP legs take their
+gate bias from the replica amplifier's output, which the legs' gate charge disturbs at the
+enable and which the amplifier restores slowly. The bench therefore lets the pump settle
+before the step.
+
+## 5. Results
+
+The loop bench at each corner (`signoff sim signoff/liftring.toml loop --corner C`, the
+two-run form, N = 16, netlists of the loop branch after the junction areas and the
+five-bit trim) gave the figures below. Each run's folder is
+`build/signoff/liftring.sim.loop/spec/loop/C`.
+
+| run | figure | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| step (a) | band | 8 | 8 | 8 |
+| run (ii) | control at the start (V) | 0.3072 | 0.3073 | 0.3474 |
+| run (ii) | free-running fb frequency error (ppm) | −43 | +124 | −28 |
+| run (ii) | ring cycles in every fb period | 16 | 16 | 16 |
+| run (ii) | error before the step (ps) | 21.0 | 26.7 | 1.7 |
+| run (ii) | error at the step (ps) | 56.1 | 63.1 | 42.0 |
+| run (ii) | error less drift, eighth comparison after the step (ps) | −57.5 | −58.9 | −45.1 |
+| run (ii) | pump current from the charge fit (µA) | 37.4 | 30.7 | 51.4 |
+| run (ii) | pump offset from the fit (ps) | −0.2 | −12.0 | 1.4 |
+| loop_ibias | I_CP at trim 8 (µA) | 37.6 | 30.9 | 51.5 |
+| run (ii) | charge ratio (0.80 to 1.25) | 0.996 | 0.994 | 1.000 |
+| run (ii) | power, last 16 cycles (mW) | 1.773 | 1.293 | 2.600 |
+| run (i) | start error (ps) | 395.5 | 398.4 | 391.1 |
+| run (i) | settled within ±10 ps (ns) | 177 | 217 | 145 |
+| run (i) | last 16 cycles: mean, peak to peak (ps) | −3.9, 2.8 | −21.8, 6.2 | 0.07, 1.3 |
+| run (i) | divided frequency error (ppm) | −47 | −103 | −22 |
+| model | agree_pct against run (i) (%) | 3.33 | 2.21 | not measured |
+| both | locked | 1 | 1 | 1 |
+
+At ff_cold the bench printed locked = 1 and then failed: the model bench's own ring sweep
+(run model/ring_sweep0) found band 5 at 0.2·VDD unsettled (periods spread by 5.3%) in
+three tries, so no agree_pct was printed and the bench exits 1, which leaves every loop
+row at ff_cold unmeasured in `signoff`.
+
+The error before the step is what the pump's enable left (section 4): at tt the first
+comparisons after the enable moved the loop about 20 ps, which was still decaying at the
+step. The correction figures are taken relative to the error at the step and the drift.
+
+## 6. The reversed trim bus
+
+`tests/faults/reversed_trim.patch` reverses the trim bus on the pump's instance (in
+`netlist/loopctl.sp`, part of the top). Trim code 8 (01000) then reaches the pump as code 2
+(00010), so I_CP is 10/16 of I(ibias) in place of 16/16. `make loop-reversed-trim` applies it
+to a copy of the project and runs the loop bench at tt; it passes only when the bench
+reports locked = 0.
+
+Its run (`make loop-reversed-trim`, the copy's folder
+`build/reversed-trim/build/signoff/liftring.sim.loop/spec/loop/tt`) gave the figures below
+beside the intact design's run of section 5. The pump's current fell to 23.3 µA against the
+37.6 µA that trim 8 asks for, a ratio of 0.619 (10/16 is 0.625), so the charge check failed
+and the bench reported locked = 0. The correction's sign and turn alone would have passed,
+and so would run (i), which locked at the lower bandwidth (settled in 221 ns). The model,
+whose pump table the model bench measures on the pump cell itself, disagreed with run (i)
+by 25.1%, so the agreement row failed too.
+
+| figure | intact | reversed trim |
 |---|---|---|
-| tt | whole loop, 411 ns, started 16:28 on 2026-12-20 in a scratch folder with the tt header (models TT, 0.70 V, 25 °C, R and C ×1.0, cwire 0.15 fF), the cells of that time, reset released at 0.2 ns | **locked**: start error 407.7 ps; settled (within ±10 ps of the final mean) at 221 ns; last 16 reference cycles: mean −0.85 ps, 1.05 ps peak to peak, divided frequency −17 ppm; 16 ring cycles in each of the 100 fb periods; power 1.821 mW (VCO 1.626, output buffer 0.110, divider 0.062, PFD, pump, preset and monitor 0.024). Plot: doc/img/lock_tt.png |
-| ss_hot | not run to the end | the whole deck's starting DC solution does not converge with the ring kicked and out of reset (gmin and source stepping and the transient operating point all fail); open, in signoff/pending |
-| ff_cold | not run | open, in signoff/pending |
+| error less drift, eighth comparison after the step (ps) | −57.5 | −46.6 |
+| correction_ok | 1 | 1 |
+| pump current from the charge fit (µA) | 37.4 | 23.3 |
+| I_CP at trim 8 (µA) | 37.6 | 37.6 |
+| charge ratio (0.80 to 1.25) | 0.996 | 0.619 |
+| charge_ok | 1 | 0 |
+| run (i) locked_settle | 1 | 1 |
+| locked | 1 | 0 |
+| agree_pct against run (i) (%) | 3.33 | 25.11 |
 
-The first 20 ns of the tt run show the error growing from 408 to 430 ps before it turns: the
-pump's bias (itail_cp from the V-to-I into the pump's diode) takes about 20–25 ns after the
-V-to-I's enable to balance, and until then the pump is DN-heavy by some fC a comparison
-(doc/failures.md). In the product the sequencer's 32-cycle bias settle covers it; the CI
-form starts out of reset with the bias settled.
+## 7. The whole loop at tt (make loop-full)
 
-This run was made before `make loop-full` existed as a target, with the same bench code
-(`benches/measure.py`, full mode) in a scratch folder; `make loop-full` reruns it through
-signoff into build/signoff/liftring.sim.loop/spec/loop/CORNER/loop_full.
+`make loop-full` (`LIFTRING_LOOP=full signoff sim signoff/liftring.toml loop --corner tt`)
+was run once, in the background on one core, on a copy of the loop branch at commit
+8958ed1 (the model's agreement added; its pause came at 18 ns, where the bench now pauses
+at 14 ns). The run folder is `build/signoff/liftring.sim.loop/spec/loop/tt/loop_full` of
+that copy, and the plot is doc/img/lock_tt.png. The whole loop locked, with these figures.
+
+| figure | value |
+|---|---|
+| band, control at the start | 8, 0.3072 V |
+| free-running fb period before the pause | 4000.18 ps (−44 ppm) |
+| pump enabled (PFD idle) | 23.57 ns |
+| error before the step, at the step | 9.8 ps, 405.6 ps |
+| ring cycles in every fb period | 16 |
+| settled within ±10 ps of the final mean, after the step | 192 ns |
+| last 16 cycles: mean, peak to peak | −0.65 ps, 0.81 ps |
+| divided frequency error, last 16 cycles | −13.5 ppm |
+| power, last 16 cycles | 1.771 mW (VCO 1.568, output 0.114, divider 0.066, PFD and pump 0.023) |
+| locked | 1 |
+| agree_pct, model from the state at the step against this run | 3.02 % |
+| cost | 88.5 min of one core (the whole deck 81 min for 452 ns) |
+
+The model started from the transistor loop's state at the step (band 8, vctrl 0.3076 V,
+C1 0.3071 V, a 405.6 ps step) and ran the same 101 reference edges. Its phase error
+stayed within 3.02% of the step (12.2 ps) of the transistors' at every edge. The two
+runs of the CI form gave 3.33% (tt) and 2.21% (ss_hot) against run (i).
+
+The earlier record of this section (a scratch run before the target existed, 411 ns, and
+its lock plot) is withdrawn: `make loop-full` does not reproduce it, as the review of the first
+loop found.
+
+## 8. Cost
+
+The runs of the loop bench are single-threaded ngspice processes, one at a time.
+
+The loop bench at tt (the run of section 5) took 28 minutes of one core, as the table
+below breaks it down (from the run folders' times). That is above the 20 minutes a corner
+that the sign-off budget allows the loop bench.
+
+| part | time (min) |
+|---|---|
+| step (a), six ring runs | 0.8 |
+| run (ii), 88 ns of the whole deck at 2.5 ps | 13.4 |
+| run (i), 320 ns with the ring behavioural | 7.4 |
+| the model bench's block measurements at the corner | 5.8 |
+| the model's build and run | 0.7 |
+
+The whole deck costs about 9.1 s of one core for each simulated ns at tt. At ss_hot the
+bench took 31.6 minutes. At ff_cold its own runs took 22 minutes, and the model bench's
+measurements ran 15 minutes more before they failed (section 5).
