@@ -45,7 +45,12 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 5. **The divider's starting state varies:** its first fb edge came as late as 4.7 ns, so a 7 ns pre-run held only one edge. Fix: a 10.6 ns pre-run.
 6. **A fragile starting solution** converged only when the transistor run used the pre-run's vctrl to the last digit. Fix: reuse it exactly.
 7. **ngspice kept every node** (1.2 GB). Fix: `.save` only the vectors each run reads.
-8. **ss_hot, whole deck:** the starting DC solution does not converge with the ring kicked and out of reset (rshunt, gmin, itl1 = 1000 tried). Open (signoff/pending: lock_transistors_every_corner).
+8. **ss_hot, whole deck:** the starting DC solution does not converge with the ring kicked and out of reset (rshunt, gmin, itl1 = 1000 tried). Fixed by item 9.
+
+9. **The whole deck's operating point failed at ss_hot and ff_cold** (singular matrix inside the bank's MOS capacitors). Fix: reset held through the operating point and released in the transient, with `rshunt=1e10 gmin=1e-10` as in the vco bench; ss_hot converges by source stepping.
+10. **The PFD held DN at the pump's enable** (the whole loop started from 606 ps, not 400 ps). Cause: nothing resets the tristate PFD while the pump is off; the first fb edge came before any reference edge and latched DN, and the PFD then paired each reference edge with the fb edge before it. Fix (bench): one lone reference edge clears DN before the pump's enable, and the bench checks that UP and DN are both low there.
+11. **Run (ii) read 4.5 fC against about 5.8 fC.** Cause: the pump's UP current arrives slowly after pump_en (at tt the first comparison moved about 0 fC, the second 72% of I_CP times its error, the third 99%; at ss_hot full current came at about the fifth). Fix (bench): the reference runs in phase for six cycles before the step, and the charge check fits the pump's offset. The slow UP turn-on itself is open (section 8).
+12. **Bench bugs:** a brace in the control language, a wrong node path, a printed vector the runner cannot parse, and charge windows past the end of the run. Each cost a run and was fixed.
 
 ## 5. Control logic (rtl/) and its bench
 
@@ -74,3 +79,8 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 2. **A 5 ps counter step collapsed** at ff_cold −40 °C ("timestep too small" in 40 of 47 recovery runs and both ratio-change runs, with either solver). Fix: the counter runs at 4 ps.
 3. **The M = 7 limit at 27.09 GHz (tt −40 °C) passed or failed with the solver** and a 0.1 mV level change. The reported limit is M = 10's 23.78 GHz either way.
 4. **The worst of the two divider limits could pass a NaN** (the old min(f7, f10) with a failed M = 10 run), found by the measurement tests. Fix: each limit is checked before the pick.
+
+## 8. Open
+
+1. **The pump's UP current is slow to arrive after pump_en** (section 4, item 11), and the pump's offset is −12 ps at ss_hot in run (ii). A disturbance of the replica amplifier's output vbp at the enable is suspected and has not been simulated.
+2. **Nothing fixes the PFD's state at pump_en on the chip** (section 4, item 10): the first comparison after the loop closes can be lost. A PFD reset held while pump_en = 0 is the likely mend.
