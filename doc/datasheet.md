@@ -42,7 +42,7 @@ The table gives the worst figure of each row over the corners that judge it.
 |---|---|---|---|---|
 | vco_range_low | ≤ 3.5 GHz | 2.679 GHz | tt, 125 °C | bench: vco |
 | vco_range_high | ≥ 5.0 GHz | 6.509 GHz | ss_hot, 125 °C | bench: vco |
-| vco_band_overlap | ≥ 3% | 8.35% | ss_hot, 125 °C | bench: vco |
+| vco_band_overlap | ≥ 3% | 8.36% | ss_hot, 125 °C | bench: vco |
 | vco_band_order | ≥ 1% | 3.62% | ss_hot, 125 °C | bench: vco |
 | divider_margin | ≥ 10% | 90.8% | ss_hot, 125 °C | bench: vco |
 | loop_bandwidth_min | ≥ 8 MHz | 9.30 MHz | ff_cold | model: model bench |
@@ -50,12 +50,17 @@ The table gives the worst figure of each row over the corners that judge it.
 | phase_margin | ≥ 55° | 61.4° | ss_hot | model: model bench |
 | lock_time | ≤ 3 µs | 2.505 µs | tt | model: model bench |
 | model_assertions | 0 | 0 | every corner | model: model bench |
+| lock_transistors_typical | locked | locked | tt | loop: loop bench |
+| lock_transistors_every_corner | locked | locked | every corner | loop: loop bench |
+| power | ≤ 20 mW | 1.77 mW | tt | loop: loop bench, run (ii) |
+| model_agreement | ≤ 20% | 4.5% | ff_cold | loop: loop bench, model against run (i) |
 | logic_bench | 0 failures | 0 of 29 cases | — | logic: logic bench |
+| logic_cases | ≥ 8 | 29 | — | logic: logic bench |
 | logic_reset | 0 unknown outputs | 0 | — | logic: Icarus reset test |
 
-The vco figures are from `signoff sim signoff/liftring.toml vco` at each corner (both
-temperature ends), the model figures from `signoff sim … model` at each corner and the
-logic figures from `signoff sim … logic`, all on the netlists with junction areas. The
+Every figure in this table and in sections 4 to 6 is from CI's run of commit fa71e49
+(`bash .ci/run` on a clean clone, 2026-12-21), whose `signoff run signoff/liftring.toml`
+ended SIGNOFF OPEN with every failing item in signoff/pending. The
 rows not listed are open and stand in signoff/pending with their reasons.
 
 ## 4. Calibration and lock (model)
@@ -88,26 +93,51 @@ the window, which a real loop cannot sit in without pinning the control (and vmo
 blocks lock), would slip more rarely than once in 128 cycles and could be reported
 locked.
 
-## 5. VCO and divider (bench)
+## 5. Closed loop on transistors (loop)
+
+The loop bench runs the loop at N = 16 in the two-run form at every corner. Run (i) settles
+the loop from a 0.4 ns reference step with the PFD, pump, filter, preset, monitor, V-to-I
+and bias on transistors and the ring and dividers behavioural, fitted at the corner. Run
+(ii) runs every block on transistors from lock through a 40 ps step and judges the
+correction by its charge. The table gives its figures.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band picked at the preset | 8 | 8 | 8 |
+| run (i): settled within ±10 ps | 177 ns | 217 ns | 145 ns |
+| run (i): last 16 cycles, mean and peak to peak | −3.9 ps, 2.8 ps | −21.8 ps, 6.2 ps | 0.07 ps, 1.3 ps |
+| run (i): divided frequency error | −47 ppm | −103 ppm | −22 ppm |
+| run (ii): charge against I_CP times the error | 0.996 | 0.994 | 1.000 |
+| run (ii): power, every block, last 16 cycles | 1.77 mW | 1.29 mW | 2.60 mW |
+| model against run (i), largest gap over the step | 3.4% | 2.3% | 4.5% |
+| locked | 1 | 1 | 1 |
+
+The whole loop on transistors at tt (`make loop-full`, doc/loop-full.md) settled within
+±10 ps in 192 ns after a 405.6 ps step, ended with a mean of −0.65 ps and 0.81 ps peak to
+peak, and drew 1.771 mW (VCO 1.568, output buffer 0.114, divider 0.066, PFD and pump
+0.023). The model started from its state at the step followed it within 3.02% of the step.
+These transients are noiseless, so none of their figures is random jitter.
+
+## 6. VCO and divider (bench)
 
 The vco bench measures every band at both window ends and the preset, the divider's
 highest count and the control path at each corner and temperature end. The table gives
-its figures on the netlists with junction areas.
+its figures on the netlists with junction areas (CI run of commit fa71e49).
 
 | corner, temp | f_lo GHz | f_hi GHz | least overlap % | least step % | divider margin % | at rail % | start-up ns | control lag ° at 12 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt, −40 °C | 2.392 | 7.276 | 20.33 | 3.90 | 152.1 | 137.1 | 1.67 | 0.34 |
-| tt, 125 °C | 2.679 | 7.112 | 9.42 | 3.80 | 126.4 | 117.5 | 3.72 | 0.51 |
-| ss_hot, −40 °C | 2.365 | 6.656 | 18.27 | 3.73 | 112.5 | 101.7 | 1.59 | 0.37 |
-| ss_hot, 125 °C | 2.630 | 6.509 | 8.35 | 3.62 | 90.8 | 84.1 | 3.53 | 0.53 |
-| ff_cold, −40 °C | 2.338 | 7.639 | 20.79 | 4.08 | 211.4 | 191.5 | 1.22 | 0.32 |
-| ff_cold, 125 °C | 2.616 | 7.451 | 9.51 | 3.98 | 180.3 | 168.5 | 4.43 | 0.51 |
+| tt, −40 °C | 2.391 | 7.277 | 20.34 | 3.90 | 152.0 | 137.0 | 1.68 | 0.34 |
+| tt, 125 °C | 2.679 | 7.113 | 9.43 | 3.79 | 126.4 | 117.5 | 3.72 | 0.51 |
+| ss_hot, −40 °C | 2.365 | 6.657 | 18.26 | 3.73 | 112.5 | 101.6 | 1.59 | 0.37 |
+| ss_hot, 125 °C | 2.629 | 6.509 | 8.36 | 3.62 | 90.8 | 84.1 | 3.53 | 0.53 |
+| ff_cold, −40 °C | 2.337 | 7.639 | 20.79 | 4.08 | 211.3 | 191.5 | 1.22 | 0.32 |
+| ff_cold, 125 °C | 2.616 | 7.452 | 9.51 | 3.98 | 180.3 | 168.5 | 4.43 | 0.51 |
 
 The junction areas lowered f_hi by 4–6% and the divider's highest count from 18.3 to
 12.4 GHz at ss_hot 125 °C. Every unused counter state recovers, and a mid-count ratio
 change counts right, at every corner and temperature end.
 
-## 6. PFD, pump, preset and monitor
+## 7. PFD, pump, preset and monitor
 
 The block figures in the table come from the model bench (at the corner) and from
 development decks.
@@ -131,7 +161,7 @@ tt), so acquisition can drive vctrl past either vmon threshold. The pump bias ta
 to settle at tt and ss_hot, longer than the 20–25 ns first measured but well inside the
 sequencer's 128 ns bias settle.
 
-## 7. Changes from the original design
+## 8. Changes from the original design
 
 The original is the firm-IP charge-pump ring PLL of the thesis "Analog/Mixed-Signal IP
 Design Flow for SoC Applications" (2003): 0.18 µm bulk CMOS at 1.8 V, a 250 MHz-class
@@ -152,7 +182,7 @@ its reason.
 | divider → TSPC ÷2 and a static ÷7..10 counter | the divider must count to 1.1 × the fastest band's top at every corner (DR-2) and start itself from any state (DR-7) |
 | added: window monitor at 0.2 and 0.8 VDD, preset hold, lock and loss-of-lock detection, registers | calibration and status that a user of clocking IP expects; the preset settles C1 before the band search (DR-8) |
 
-## 8. Deviations from the architecture
+## 9. Deviations from the architecture
 
 - vco_bias has no separate amplifier. The replica's biased PMOS takes its gate from the
   replica's own output, which holds the stage's low level at vbp with no offset and no

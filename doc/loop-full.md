@@ -117,13 +117,14 @@ five-bit trim) gave the figures below. Each run's folder is
 | run (i) | settled within ±10 ps (ns) | 177 | 217 | 145 |
 | run (i) | last 16 cycles: mean, peak to peak (ps) | −3.9, 2.8 | −21.8, 6.2 | 0.07, 1.3 |
 | run (i) | divided frequency error (ppm) | −47 | −103 | −22 |
-| model | agree_pct against run (i) (%) | 3.33 | 2.21 | not measured |
+| model | agree_pct against run (i) (%) | 3.33 | 2.21 | 4.48 |
 | both | locked | 1 | 1 | 1 |
 
-At ff_cold the bench printed locked = 1 and then failed: the model bench's own ring sweep
-(run model/ring_sweep0) found band 5 at 0.2·VDD unsettled (periods spread by 5.3%) in
-three tries, so no agree_pct was printed and the bench exits 1, which leaves every loop
-row at ff_cold unmeasured in `signoff`.
+At ff_cold the first runs printed locked = 1 and then failed, because the model bench's own
+ring sweep found band 5 at 0.2·VDD unsettled (periods spread by 5.3%). Once the model bench
+started every table run at the preset, the sweep settled, and CI's run of commit fa71e49
+gave agree_pct = 4.48% at ff_cold (3.44% at tt and 2.27% at ss_hot, against the figures
+above from the runs before the last model change).
 
 The error before the step is what the pump's enable left (section 4): at tt the first
 comparisons after the enable moved the loop about 20 ps, which was still decaying at the
