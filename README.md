@@ -63,11 +63,12 @@ CI (`bash .ci/run`) installs what the tests use and runs `make test`: the tests 
 project's own measurements, the pending list, then the whole sign-off. It prints its
 CPU-minutes at the end.
 
-CI's run of commit fa71e49 on a clean clone (8 cores, empty HOME, 2026-12-21) passed 196
+CI's run of commit e3a824d on a clean clone (8 cores, empty HOME, 2026-12-21) passed 196
 tests and ended SIGNOFF OPEN: 20 of 29 spec items passed, every other one stands in
-signoff/pending, and both faults were caught. It took 40 minutes and 159.1 CPU-minutes,
-over the 150 CPU-minutes that this step of the project aims at (signoff/pending,
-ci_cpu_budget) and within the 200 of the budget. The loop bench costs about 28 CPU-minutes
+signoff/pending, and both faults were caught. It took 43 minutes and 174.4 CPU-minutes.
+The run of commit fa71e49, with the same benches and netlists, had taken 40 minutes and
+159.1 CPU-minutes with the same verdict. Both are over the 150 CPU-minutes that this step
+of the project aims at (signoff/pending, ci_cpu_budget) and within the 200 of the budget. The loop bench costs about 28 CPU-minutes
 a corner, the vco bench about 6 a run.
 
 ## 3. Use

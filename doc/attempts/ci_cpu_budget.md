@@ -9,7 +9,7 @@ The table lists each attempt with its figure and the run that gave it.
 
 | attempt | what was tried | figure | run |
 |---|---|---|---|
-| 1 | vco bench: band segments sized from the group before, the divider's limit searched from a start point, the counters on KLU, one run a counter state kept; loop bench: ngspice runs one at a time; model bench at most two at a time | 159.1 CPU-minutes (vco 37.4 over six runs, loop about 83 over three corners, model 13.6 plus builds, faults and logic the rest) | CI of commit fa71e49 |
+| 1 | vco bench: band segments sized from the group before, the divider's limit searched from a start point, the counters on KLU, one run a counter state kept; loop bench: ngspice runs one at a time; model bench at most two at a time | 159.1 CPU-minutes (vco 37.4 over six runs, loop about 83 over three corners, model 13.6 plus builds, faults and logic the rest); 174.4 in a second run of the same benches | CI of commits fa71e49 and e3a824d |
 
 ## 2. Where the next saving lies
 
