@@ -84,3 +84,4 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 
 1. **The pump's UP current is slow to arrive after pump_en** (section 4, item 11), and the pump's offset is −12 ps at ss_hot in run (ii). A disturbance of the replica amplifier's output vbp at the enable is suspected and has not been simulated.
 2. **Nothing fixes the PFD's state at pump_en on the chip** (section 4, item 10): the first comparison after the loop closes can be lost. A PFD reset held while pump_en = 0 is the likely mend.
+3. **ckp and ckn carry their wire load twice at the top.** netlist/liftring.sp adds {cwire} on ckp and ckn, and vco_stage already loads its own outputs, so the last stage's outputs see 0.3 fF of wire where the rule gives 0.15 fF. The other ring nodes are loaded once. The effect is a small slowing of the top's ring, which the loop benches measure as they are.
