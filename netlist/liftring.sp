@@ -25,10 +25,9 @@ Xd2so ckp ckn cko vdd_obuf vss d2s
 Xobuf cko clk_out vdd_obuf vss obuf
 
 * wire load
-Cw1 ckp  vss {cwire}
-Cw2 ckn  vss {cwire}
-Cw3 ckd  vss {cwire}
-Cw4 ck2  vss {cwire}
-Cw5 ck2b vss {cwire}
-Cw6 cko  vss {cwire}
+* ckp and ckn get none here because the last ring stage already loads its outputs.
+Cw1 ckd  vss {cwire}
+Cw2 ck2  vss {cwire}
+Cw3 ck2b vss {cwire}
+Cw4 cko  vss {cwire}
 .ends liftring

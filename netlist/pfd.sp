@@ -40,19 +40,19 @@ Nuwp1  uqb   qu    vdd   vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.83
 Nuwp2  uqb   rb    vdd   vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ reset path: rb = 0 forces qb = 1
 Nuwn1  uqb   qu    uqw1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16   adej=9.18e-16   psej=3.4e-08   pdej=9.5e-08   $ latch pull-down
 Nuwn2  uqw1  rb    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=4.59e-16   psej=9.5e-08   pdej=3.4e-08   $ latch pull-down
-Cwu1   uckb  vss  {cwire}
-Cwu2   usb   vss  {cwire}
-Cwu3   usa1  vss  {cwire}
-Cwu4   um    vss  {cwire}
-Cwu5   uma1  vss  {cwire}
-Cwu6   umb   vss  {cwire}
-Cwu7   umb1  vss  {cwire}
-Cwu8   ussb  vss  {cwire}
-Cwu9   uss1  vss  {cwire}
-Cwu10  uss2  vss  {cwire}
-Cwu11  uqa1  vss  {cwire}
-Cwu12  uqb   vss  {cwire}
-Cwu13  uqw1  vss  {cwire}
+Cwu1   uckb  vss  {wires*cwire}
+Cwu2   usb   vss  {wires*cwire}
+Cwu3   usa1  vss  {wires*cwire}
+Cwu4   um    vss  {wires*cwire}
+Cwu5   uma1  vss  {wires*cwire}
+Cwu6   umb   vss  {wires*cwire}
+Cwu7   umb1  vss  {wires*cwire}
+Cwu8   ussb  vss  {wires*cwire}
+Cwu9   uss1  vss  {wires*cwire}
+Cwu10  uss2  vss  {wires*cwire}
+Cwu11  uqa1  vss  {wires*cwire}
+Cwu12  uqb   vss  {wires*cwire}
+Cwu13  uqw1  vss  {wires*cwire}
 
 * ---- fb flip-flop (qd) ----
 Ndip   dckb  fb    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ local inverter, one gate load
@@ -83,19 +83,19 @@ Ndwp1  dqb   qd    vdd   vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.83
 Ndwp2  dqb   rb    vdd   vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ reset path: rb = 0 forces qb = 1
 Ndwn1  dqb   qd    dqw1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16   adej=9.18e-16   psej=3.4e-08   pdej=9.5e-08   $ latch pull-down
 Ndwn2  dqw1  rb    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=4.59e-16   psej=9.5e-08   pdej=3.4e-08   $ latch pull-down
-Cwd1   dckb  vss  {cwire}
-Cwd2   dsb   vss  {cwire}
-Cwd3   dsa1  vss  {cwire}
-Cwd4   dm    vss  {cwire}
-Cwd5   dma1  vss  {cwire}
-Cwd6   dmb   vss  {cwire}
-Cwd7   dmb1  vss  {cwire}
-Cwd8   dssb  vss  {cwire}
-Cwd9   dss1  vss  {cwire}
-Cwd10  dss2  vss  {cwire}
-Cwd11  dqa1  vss  {cwire}
-Cwd12  dqb   vss  {cwire}
-Cwd13  dqw1  vss  {cwire}
+Cwd1   dckb  vss  {wires*cwire}
+Cwd2   dsb   vss  {wires*cwire}
+Cwd3   dsa1  vss  {wires*cwire}
+Cwd4   dm    vss  {wires*cwire}
+Cwd5   dma1  vss  {wires*cwire}
+Cwd6   dmb   vss  {wires*cwire}
+Cwd7   dmb1  vss  {wires*cwire}
+Cwd8   dssb  vss  {wires*cwire}
+Cwd9   dss1  vss  {wires*cwire}
+Cwd10  dss2  vss  {wires*cwire}
+Cwd11  dqa1  vss  {wires*cwire}
+Cwd12  dqb   vss  {wires*cwire}
+Cwd13  dqw1  vss  {wires*cwire}
 
 * ---- reset ----
 Nrp1  rst  qu  vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ NAND2 pull-up, as strong as the pull-down pair
@@ -123,8 +123,8 @@ Noutn   ouo2  vdd   qu   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18
 Noutp   ouo2  vss   qu   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ always-on gate, passes the high level
 Nouop3  upb   ouo2  vdd  vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
 Nouon3  upb   ouo2  vss  vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
-Cwou1  ouo1  vss  {cwire}
-Cwou2  ouo2  vss  {cwire}
+Cwou1  ouo1  vss  {wires*cwire}
+Cwou2  ouo2  vss  {wires*cwire}
 
 * ---- dn and dnb drivers ----
 Nodop1  odo1  qd    vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ first stage, light load on q
@@ -135,18 +135,18 @@ Nodtn   odo2  vdd   qd   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18
 Nodtp   odo2  vss   qd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ always-on gate, passes the high level
 Nodop3  dnb   odo2  vdd  vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
 Nodon3  dnb   odo2  vss  vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
-Cwod1  odo1  vss  {cwire}
-Cwod2  odo2  vss  {cwire}
-Cw1    rst   vss  {cwire}
-Cw2    rs1   vss  {cwire}
-Cw3    rd1   vss  {cwire}
-Cw4    rd2   vss  {cwire}
-Cw5    rd3   vss  {cwire}
-Cw6    rb    vss  {cwire}
-Cw7    qu    vss  {cwire}
-Cw8    qd    vss  {cwire}
-Cw9    up    vss  {cwire}
-Cw10   upb   vss  {cwire}
-Cw11   dn    vss  {cwire}
-Cw12   dnb   vss  {cwire}
+Cwod1  odo1  vss  {wires*cwire}
+Cwod2  odo2  vss  {wires*cwire}
+Cw1    rst   vss  {wires*cwire}
+Cw2    rs1   vss  {wires*cwire}
+Cw3    rd1   vss  {wires*cwire}
+Cw4    rd2   vss  {wires*cwire}
+Cw5    rd3   vss  {wires*cwire}
+Cw6    rb    vss  {wires*cwire}
+Cw7    qu    vss  {wires*cwire}
+Cw8    qd    vss  {wires*cwire}
+Cw9    up    vss  {wires*cwire}
+Cw10   upb   vss  {wires*cwire}
+Cw11   dn    vss  {wires*cwire}
+Cw12   dnb   vss  {wires*cwire}
 .ends pfd

@@ -12,7 +12,8 @@ Nd1  outn  outn  vdd  vdd  pmos_slvt  nfin=40  l=42n  asej=3.672e-14  adej=3.672
 Nb1  outn  vbp   vdd  vdd  pmos_slvt  nfin=40  l=42n  asej=3.672e-14  adej=3.672e-14  psej=1.148e-06  pdej=1.148e-06  $ biased half, equal to the diode (symmetric I-V)
 Nd2  outp  outp  vdd  vdd  pmos_slvt  nfin=40  l=42n  asej=3.672e-14  adej=3.672e-14  psej=1.148e-06  pdej=1.148e-06  $ as Nd1
 Nb2  outp  vbp   vdd  vdd  pmos_slvt  nfin=40  l=42n  asej=3.672e-14  adej=3.672e-14  psej=1.148e-06  pdej=1.148e-06  $ as Nb1
-Cw1  outp  vss  {cwire}
-Cw2  outn  vss  {cwire}
-Cw3  tail  vss  {cwire}
+* wire load, times wires (2 stands in for the layout)
+Cw1  outp  vss  {wires*cwire}
+Cw2  outn  vss  {wires*cwire}
+Cw3  tail  vss  {wires*cwire}
 .ends vco_stage
