@@ -97,3 +97,26 @@ model-params: build
 	  $(PY) benches/modelbench.py copy-params $$c \
 	    build/signoff/liftring.sim.model/spec/model/$$c/model.params tests/cases/model_$$c.params || exit 1; \
 	done
+
+# The single-load view beside the doubled one that CI judges: every row at wires = 1, then
+# doc/wire-loads.md from both reports. DOUBLE names the wires = 2 run's report (CI's), and
+# DOUBLE_COMMIT its commit when that is not the checkout's HEAD. signoff exits 1 when a row
+# is missed at wires = 1, which the document reports, so only a higher code stops here; a
+# run that left no report stops the tool.
+DOUBLE        ?= build/signoff/liftring-w2/report.json
+DOUBLE_COMMIT ?=
+WIRES_LEFT_OUT := Faults are left out of the single-load run (--only spec), because each reruns a bench to show that a planted bug is caught, which does not bear on wire loads.
+.PHONY: wire-loads
+wire-loads: build
+	$(SIGNOFF) run $(CONFIG) -D wires=1 --only spec; rc=$$?; [ $$rc -le 1 ] || exit $$rc
+	$(PY) tools/wire_loads.py --single build/signoff/liftring-w1/report.json --double $(DOUBLE) \
+	  $(if $(DOUBLE_COMMIT),--double-commit $(DOUBLE_COMMIT)) --left-out "$(WIRES_LEFT_OUT)" \
+	  --out doc/wire-loads.md
+
+# Each block's shortest bench once at the crossings of the corners (slow and cold, fast and
+# hot at low supply, passives against transistors), two runs at a time: doc/crossings.md.
+# Exits 1 when a run fails or a row is missed, after writing the document.
+CROSSING_BENCHES ?= vco
+.PHONY: crossings
+crossings: build
+	$(PY) tools/crossings.py $(CROSSING_BENCHES)
