@@ -24,10 +24,6 @@ Xcnt  ck2 m1 m0 rst_n fb vdd_div vss cnt
 Xd2so ckp ckn cko vdd_obuf vss d2s
 Xobuf cko clk_out vdd_obuf vss obuf
 
-* wire load
-* ckp and ckn get none here because the last ring stage already loads its outputs.
-Cw1 ckd  vss {cwire}
-Cw2 ck2  vss {cwire}
-Cw3 ck2b vss {cwire}
-Cw4 cko  vss {cwire}
+* Nets of this level get no wire load here, because each is an output of a block that
+* already loads it (ring stage, d2s, div2).
 .ends liftring
