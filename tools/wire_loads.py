@@ -209,7 +209,7 @@ def write_document(single, double, prov_1, prov_2, out, left_out):
     for r in rows:
         one, two = r["single"], r["double"]
         limit = f"{'≥' if one['bound'] == 'min' else '≤'} {number(one['limit'])} {one['unit']}".strip()
-        share = "margin zero at 1" if r["share"] is None else f"{100 * r['share']:+.1f}%"
+        share = "margin zero at 1" if r["share"] is None else f"{100 * r['share']:+.2f}%"
         lines.append(f"| {r['name']} | {limit} | {number(one['value'])} ({one['where']}) | "
                      f"{number(two['value'])} ({two['where']}) | {r['delta']:+.4g} | {share} | "
                      f"{verdict(one)} | {verdict(two)} |")
