@@ -54,3 +54,8 @@ def test_cases_cross_the_corners():
     assert settings["fast_hot_low"] == ("ff_cold", {"vdd": "0.665", "temp": "125"})
     assert settings["slow_passives"] == ("ss_hot", {"rscale": "0.8", "cscale": "0.8", "temp": "125"})
     assert settings["fast_passives"] == ("ff_cold", {"rscale": "1.2", "cscale": "1.2", "temp": "-40"})
+
+
+def test_missing_earlier_run_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError):
+        crossings.run_case("vco", crossings.CASES[0], tmp_path, crossings.CONFIG, rerun=False)
