@@ -19,7 +19,7 @@ Not a sign-off. Schematic of vco_vi; runs in build/crossings/vco_slow_cold
 
 
 def test_verdicts():
-    rows, _ = crossings.parse_output(OUTPUT)
+    rows = crossings.parse_output(OUTPUT)
     assert [r["row"] for r in rows] == ["vco_range_low", "vco_range_high", "divider_margin"]
     assert [r["met"] for r in rows] == [True, False, False]
     assert rows[1]["verdict"] == "missed"
@@ -28,12 +28,22 @@ def test_verdicts():
     assert "(only: f_lo_ghz)" in rows[2]["text"]
 
 
+COMMAND_LOG = """# ring table: runs ring_cal00 and ring_cal15
+f_lo_ghz = 2.3869
+f_hi_ghz = 7.244e0
+div_unused_fail = 0
+pe_mean_ps = -4.770
+vco bench: note: ngspice CPU 416 s (6.9 min) in 59 runs
+"""
+
+
 def test_figures():
-    _, figures = crossings.parse_output(OUTPUT)
+    figures = crossings.parse_figures(COMMAND_LOG)
     assert figures["f_lo_ghz"] == pytest.approx(2.3869)
     assert figures["f_hi_ghz"] == pytest.approx(7.244)
     assert figures["div_unused_fail"] == 0.0
-    assert "temp" not in figures
+    assert figures["pe_mean_ps"] == pytest.approx(-4.77)
+    assert len(figures) == 4
 
 
 def test_no_verdict_fails():
@@ -45,7 +55,7 @@ def test_no_verdict_fails():
 
 def test_garbled_figure_fails():
     with pytest.raises(crossings.CrossingError):
-        crossings.parse_output("vco tt: f_lo_ghz=fast, f_hi_ghz=7.2\nrow vco_range_low, met: 2 GHz\n")
+        crossings.parse_figures("f_lo_ghz = fast\n")
 
 
 def test_cases_cross_the_corners():

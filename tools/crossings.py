@@ -25,7 +25,8 @@ CASES = [
 ]
 
 VERDICT = re.compile(r"^row (?P<row>\S+), (?P<verdict>[^:]+?)(?: on the \w+)?: (?P<text>.*)$")
-FIGURES = re.compile(r"^(?P<bench>\S+) (?P<where>[^:]+): (?P<pairs>\w+=\S+(?:, \w+=\S+)*)$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)\s*$")
 
 
 class CrossingError(Exception):
@@ -35,25 +36,29 @@ class CrossingError(Exception):
 # ---- reading signoff sim's output ----
 
 def parse_output(text):
-    """Row verdicts and printed figures of one signoff sim run."""
-    rows, figures = [], {}
+    """Row verdicts of one signoff sim run."""
+    rows = []
     for line in text.splitlines():
         match = VERDICT.match(line.strip())
         if match:
             rows.append({"row": match["row"], "verdict": match["verdict"].strip(),
                          "met": match["verdict"].strip() == "met", "text": match["text"]})
-            continue
-        match = FIGURES.match(line.strip())
-        if match:
-            for pair in match["pairs"].split(", "):
-                name, _, value = pair.partition("=")
-                try:
-                    figures[name] = float(value)
-                except ValueError:
-                    raise CrossingError(f"unreadable figure {pair!r} in {line!r}") from None
     if not rows:
         raise CrossingError("no row verdict in the output")
-    return rows, figures
+    return rows
+
+
+def parse_figures(text):
+    """Figures that a bench printed as 'name = number' in its command log."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        if not re.fullmatch(NUMBER, match["value"]):
+            raise CrossingError(f"unreadable figure in {line!r}")
+        figures[match["name"]] = float(match["value"])
+    return figures
 
 
 def run_case(bench, case, out_root, config, rerun=True, stamp=None):
@@ -76,7 +81,13 @@ def run_case(bench, case, out_root, config, rerun=True, stamp=None):
     result = {"bench": bench, "case": name, "folder": folder, "log": log, "command": command,
               **json.loads(record.read_text())}
     try:
-        result["rows"], result["figures"] = parse_output(log.read_text())
+        result["rows"] = parse_output(log.read_text())
+        logs = sorted(folder.glob(f"spec/{bench}/*/command.log"))
+        if not logs:
+            raise CrossingError(f"no command log under {folder}")
+        result["figures"] = {}
+        for command_log in logs:
+            result["figures"].update(parse_figures(command_log.read_text()))
         result["error"] = None
     except CrossingError as err:
         result["rows"], result["figures"], result["error"] = [], {}, str(err)
@@ -137,7 +148,7 @@ def write_document(results, out):
         for row in r["rows"]:
             lines.append(f"| {r['bench']} | {r['case']} | {row['row']} | {row['verdict']} | "
                          f"{row['text'].replace('|', '/')} |")
-    lines += ["", "## 3. Figures", "", "The benches printed the figures below.", ""]
+    lines += ["", "## 3. Figures", "", "The benches printed the figures below (each run's command log).", ""]
     for r in results:
         if not r["figures"]:
             continue
