@@ -102,13 +102,13 @@ model-params: build
 # doc/wire-loads.md from both reports. DOUBLE names the wires = 2 run's report (CI's), and
 # DOUBLE_COMMIT its commit when that is not the checkout's HEAD. signoff exits 1 when a row
 # is missed at wires = 1, which the document reports, so only a higher code stops here; a
-# run that left no report stops the tool.
+# run that left no report stops the tool. JOBS limits the cores that signoff uses.
 DOUBLE        ?= build/signoff/liftring-w2/report.json
 DOUBLE_COMMIT ?=
 WIRES_LEFT_OUT := Faults are left out of the single-load run (--only spec), because each reruns a bench to show that a planted bug is caught, which does not bear on wire loads.
 .PHONY: wire-loads
 wire-loads: build
-	$(SIGNOFF) run $(CONFIG) -D wires=1 --only spec; rc=$$?; [ $$rc -le 1 ] || exit $$rc
+	$(SIGNOFF) run $(CONFIG) -D wires=1 --only spec $(if $(JOBS),-j $(JOBS)); rc=$$?; [ $$rc -le 1 ] || exit $$rc
 	$(PY) tools/wire_loads.py --single build/signoff/liftring-w1/report.json --double $(DOUBLE) \
 	  $(if $(DOUBLE_COMMIT),--double-commit $(DOUBLE_COMMIT)) --left-out "$(WIRES_LEFT_OUT)" \
 	  --out doc/wire-loads.md
