@@ -1,0 +1,423 @@
+#!/usr/bin/env python3
+# ============================================================================
+#  pfdcp.py : PFD and pump bench over mismatch seeds
+# ============================================================================
+import math
+import re
+import sys
+import zlib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim  # noqa: E402
+from modelbench import BenchError, ring_levels, sar_band, worst, PRIOR_F40  # noqa: E402
+
+DECKS = Path(__file__).resolve().parent / "pfdcp"
+F_REF = sim.F_REF
+T_REF = 1.0 / F_REF
+JUDGED = "ss_hot"           # the corner of rows static_phase_error and ref_spur
+
+# ---- mismatch ----
+SEEDS = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16)
+
+# ---- lock runs ----
+TRIM_LOCK  = 8              # before trim
+OFFSETS    = (-100e-12, 0.0, 100e-12)   # fb after ref, run A
+WARM       = 2              # cycles before the first offset
+SETTLE     = 2              # cycles after each offset change
+COUNT      = 2              # comparisons counted at each offset
+RIPPLE     = 3              # run B: whole reference periods of ripple
+TMAX_LOCK  = 20e-12
+EDGE       = 20e-12
+
+# ---- window and monitor ----
+WINDOW_TRIMS = (0, 8, 31)
+F_TARGET     = 16 * F_REF   # 4 GHz
+
+# ---- ring runs ----
+RING_SHARES = tuple(round(0.40 + 0.03 * k, 2) for k in range(11))   # 0.40 .. 0.70 VDD
+RING_SLOW, RING_FAST = 0.6, 1.45
+RING_START = 5.0e-9
+
+
+def note(msg):
+    print("# " + msg.replace("=", ":"))
+    sys.stdout.flush()
+
+
+# ==========================================================================
+#  Measurements (tested in tests/test_pfdcp.py)
+# ==========================================================================
+
+def set_params(text, values):
+    """The deck with each named `.param NAME = VALUE` line given a new value; a name the
+    deck does not hold raises."""
+    out = text
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\s+{re.escape(name)}\s*=\s*)(\S+)(.*)$", re.M | re.I)
+        if len(pattern.findall(out)) != 1:
+            raise BenchError(f"deck: no single .param {name}")
+        out = pattern.sub(lambda m: m.group(1) + (f"{value:.9g}" if isinstance(value, float)
+                                                 else str(value)) + m.group(3), out)
+    return out
+
+
+def copies(text, seeds, fill):
+    """The deck with the block between '*@copy' and '*@end' written once per seed ('@'
+    becomes the seed's suffix, '@name@' the value fill(seed)[name]) and '*@subckts' replaced
+    by fill(None)['subckts']."""
+    m = re.search(r"^\*@copy\n(.*?)^\*@end\n", text, re.M | re.S)
+    if not m or "*@subckts" not in text:
+        raise BenchError("deck: no copy block or no subcircuit mark")
+    block = m.group(1)
+    parts = []
+    for seed in seeds:
+        values = fill(seed)
+        one = re.sub(r"@(\w+)@", lambda x: str(values[x.group(1)]), block)
+        parts.append(one.replace("@", f"_s{seed}"))
+    out = text[:m.start()] + "".join(parts) + text[m.end():]
+    return out.replace("*@subckts", fill(None)["subckts"])
+
+
+def subckt_text(netlist, name):
+    """One .subckt ... .ends block of the netlist, continuation lines joined and inline
+    comments removed."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", netlist, re.M | re.S | re.I)
+    if not m:
+        raise BenchError(f"netlist: no subcircuit {name}")
+    lines = []
+    for line in m.group(0).splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def mismatch_copy(body, new_name, seed, role, sigma):
+    """The subcircuit renamed, each transistor (instance name N...) given its own delvtrand
+    from a normal distribution of sigma, drawn from (seed, role) in device order."""
+    rng = np.random.default_rng([seed, zlib.crc32(role.encode())])
+    out, devices = [], 0
+    for line in body.splitlines():
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            words[1] = new_name
+            line = " ".join(words)
+        elif words[0].lower() == ".ends":
+            line = f".ends {new_name}"
+        elif words[0][0] in "Nn":
+            if "delvtrand" in line.lower():
+                raise BenchError(f"{role}: {words[0]} already has a delvtrand")
+            line += f" delvtrand={rng.normal(0.0, sigma):.6e}"
+            devices += 1
+        out.append(line)
+    if devices == 0:
+        raise BenchError(f"{role}: no transistor to give a delvtrand")
+    return "\n".join(out)
+
+
+def net_charge(t, i, t0, t1):
+    """Integral of i over [t0, t1] (trapezoid, ends interpolated)."""
+    t = np.asarray(t, float)
+    i = np.asarray(i, float)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise BenchError(f"charge window {t0:.4g}..{t1:.4g} s outside the run")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    ii = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
+    if not np.all(np.isfinite(ii)):
+        raise BenchError("charge window holds a non-finite current")
+    return float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
+
+
+def zero_charge_offset(offsets, charges):
+    """fb-to-ref offset at which the charge per comparison is zero, piecewise linear over
+    the sorted offsets (the end segment extended beyond them). The charge must rise with
+    the offset (fb later gives more UP)."""
+    pts = sorted(zip(offsets, charges))
+    if len(pts) < 2:
+        raise BenchError("fewer than two offsets")
+    x = np.array([p[0] for p in pts], float)
+    q = np.array([p[1] for p in pts], float)
+    if not np.all(np.isfinite(q)) or not np.all(np.diff(q) > 0):
+        raise BenchError(f"charge does not rise with the offset: {q}")
+    k = int(np.clip(np.searchsorted(q, 0.0) - 1, 0, len(x) - 2))
+    return float(x[k] - q[k] * (x[k + 1] - x[k]) / (q[k + 1] - q[k]))
+
+
+def fourier_amplitude(t, v, t0, f, periods):
+    """Amplitude of the component at f of v over `periods` whole periods from t0, after
+    taking out the straight line between the window's ends (the filter's slow drift)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    t1 = t0 + periods / f
+    if periods < 1 or not (t[0] <= t0 and t1 <= t[-1]):
+        raise BenchError("ripple window outside the run")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    if len(tt) < 8 * periods or not np.all(np.isfinite(vv)):
+        raise BenchError("ripple window too sparse or not finite")
+    vv = vv - (vv[0] + (vv[-1] - vv[0]) * (tt - t0) / (t1 - t0))
+    w = np.exp(-2j * np.pi * f * (tt - t0)) * vv
+    c = np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(tt)) * 2.0 / (t1 - t0)
+    return float(abs(c))
+
+
+def spur_dbc(k_vco, amplitude, f_ref):
+    """Reference sideband of narrowband FM: a ripple of amplitude A at f_ref moves the
+    VCO by K*A peak, so beta = K*A/f_ref and each sideband is beta/2 of the carrier."""
+    if not (k_vco > 0 and amplitude > 0 and f_ref > 0):
+        raise BenchError(f"spur of K {k_vco}, A {amplitude}, f_ref {f_ref}")
+    return 20.0 * math.log10(k_vco * amplitude / (2.0 * f_ref))
+
+
+def window_deviation(v, i, v_mid):
+    """Largest departure (%) of a current from its value at v_mid over the swept v."""
+    v = np.asarray(v, float)
+    i = np.asarray(i, float)
+    if len(v) < 3 or not np.all(np.isfinite(i)) or not (v.min() <= v_mid <= v.max()):
+        raise BenchError("window sweep missing, garbled or not around mid-window")
+    i_mid = float(np.interp(v_mid, v, i))
+    if not i_mid > 0 or not np.all(i > 0):
+        raise BenchError(f"a pump current of the wrong sign (mid-window {i_mid:.4g} A)")
+    return float(100.0 * np.max(np.abs(i / i_mid - 1.0)))
+
+
+def trip_point(v, out, level):
+    """Input at which out crosses level, linear between the sweep's points; exactly one
+    crossing."""
+    v = np.asarray(v, float)
+    y = np.asarray(out, float) - level
+    if len(v) < 2 or not np.all(np.isfinite(y)):
+        raise BenchError("trip sweep missing or garbled")
+    above = y > 0
+    idx = np.where(above[:-1] != above[1:])[0]
+    if len(idx) != 1:
+        raise BenchError(f"{len(idx)} crossings of the output where one was expected")
+    k = idx[0]
+    return float(v[k] - y[k] * (v[k + 1] - v[k]) / (y[k + 1] - y[k]))
+
+
+def lock_point(points, f_target):
+    """Control voltage for f_target on a band's rising (v, f) points and the gain (Hz/V)
+    of the step that brackets it."""
+    pts = sorted(points)
+    for (v0, f0), (v1, f1) in zip(pts, pts[1:]):
+        if f1 <= f0:
+            raise BenchError(f"frequency falls from {v0:.4g} V to {v1:.4g} V")
+        if f0 <= f_target <= f1:
+            return v0 + (f_target - f0) * (v1 - v0) / (f1 - f0), (f1 - f0) / (v1 - v0)
+    raise BenchError(f"the band does not reach {f_target / 1e9:.3f} GHz")
+
+
+# ==========================================================================
+#  Runs
+# ==========================================================================
+
+def deck(name):
+    return (DECKS / name).read_text()
+
+
+def with_header(text):
+    title, rest = text.split("\n", 1)
+    return title + "\n" + sim.header_lines() + rest
+
+
+def dvt_run(c, folder):
+    values = sim.run(with_header(set_params(deck("dvt.sp"), {"shift": c["vtsigma"]})),
+                     "dvt", folder, need=("i_nom", "i_shift"))
+    moved = values["i_shift"] / values["i_nom"] - 1.0
+    note(f"delvtrand: nmos_lvt 2 fins at 0.5 VDD draws {1e6 * values['i_nom']:.3f} uA, "
+         f"{1e6 * values['i_shift']:.3f} uA with delvtrand = {1e3 * c['vtsigma']:.0f} mV")
+    if not abs(moved) > 0.02:
+        raise BenchError(f"delvtrand moved the device by {100 * moved:.2f}% only")
+
+
+def window_run(c, folder):
+    text = set_params(deck("window.sp"), {"trim_a": WINDOW_TRIMS[0], "trim_b": WINDOW_TRIMS[1],
+                                          "trim_c": WINDOW_TRIMS[2]})
+    sim.run(with_header(text), "window", folder)
+    d = np.loadtxt(Path(folder) / "window" / "window.dat")
+    if d.ndim != 2 or d.shape[1] != 12:
+        raise BenchError("window.dat: unexpected shape")
+    v = d[:, 0]
+    # the ammeters' current flows from the swept node: UP negative, DN positive
+    dev = {}
+    for k, code in enumerate(WINDOW_TRIMS):
+        dev[(code, "UP")] = window_deviation(v, -d[:, 2 * k + 1], 0.5 * c["vdd"])
+        dev[(code, "DN")] = window_deviation(v, d[:, 2 * (k + 3) + 1], 0.5 * c["vdd"])
+    (code, leg), value = worst(dev, max)
+    note("pump window, ibias at its mid-window copy: " +
+         ", ".join(f"trim {k[0]} {k[1]} {x:.2f}%" for k, x in sorted(dev.items())))
+    note(f"pump window: worst is the {leg} current at trim {code}")
+    return value
+
+
+def mismatch_subckts(netlist, seeds, cells, sigma):
+    """Text of every seed's copies: cells is [(cell, role)], each copy named role + suffix."""
+    parts = []
+    for seed in seeds:
+        for cell, role in cells:
+            parts.append(mismatch_copy(subckt_text(netlist, cell), f"{role}_s{seed}", seed, role, sigma))
+    return "\n".join(parts)
+
+
+def vmon_run(c, folder, netlist):
+    subckts = mismatch_subckts(netlist, SEEDS, [("vmon", "vmon")], c["vtsigma"])
+    text = copies(deck("vmon.sp"), SEEDS, lambda s: {"subckts": subckts} if s is None else {})
+    sim.run(with_header(text), "vmon", folder)
+    low = sim.read_raw_ascii(Path(folder) / "vmon" / "low.raw")
+    high = sim.read_raw_ascii(Path(folder) / "vmon" / "high.raw")
+    half = 0.5 * c["vdd"]
+    lo, hi = {}, {}
+    for s in SEEDS:
+        lo[s] = 100.0 * trip_point(low["v(v-sweep)"], low[f"v(lo_s{s})"], half) / c["vdd"]
+        hi[s] = 100.0 * trip_point(high["v(v-sweep)"], high[f"v(hi_s{s})"], half) / c["vdd"]
+    s_lo, v_lo = worst(lo, max)
+    s_hi, v_hi = worst(hi, min)
+    note(f"monitor trips over {len(SEEDS)} seeds: lo {min(lo.values()):.2f}..{v_lo:.2f}% VDD "
+         f"(worst seed {s_lo}), hi {v_hi:.2f}..{max(hi.values()):.2f}% VDD (worst seed {s_hi})")
+    return v_lo, v_hi
+
+
+def ring_gain(c, folder):
+    """Two ring runs: every code at the preset (the band search's pick for 4 GHz), then the
+    picked band up the window in small steps; the lock point and the gain there."""
+    prior = [(code, 0.40, PRIOR_F40[0] * (PRIOR_F40[15] / PRIOR_F40[0]) ** (code / 15.0))
+             for code in range(16)]
+    found, _ = ring_levels(c, "ring_codes", prior, folder, RING_SLOW, RING_FAST, RING_START,
+                           warm=True)
+    band = sar_band({code: found[(code, 0.40)] for code in range(16)}, F_TARGET)
+    f_pre = found[(band, 0.40)]
+    levels = [(band, share, f_pre * (1.0 + 0.8 * (share - 0.40))) for share in RING_SHARES]
+    steps, _ = ring_levels(c, "ring_band", levels, folder, 0.85, 1.3, RING_START, warm=True)
+    points = [(share * c["vdd"], steps[(band, share)]) for share in RING_SHARES]
+    v_lock, k_vco = lock_point(points, F_TARGET)
+    note(f"ring: band {band} ({f_pre / 1e9:.3f} GHz at the preset), 4 GHz at "
+         f"{v_lock:.4f} V ({100 * v_lock / c['vdd']:.1f}% VDD), K_VCO {k_vco / 1e9:.3f} GHz/V "
+         f"over a {1e3 * (RING_SHARES[1] - RING_SHARES[0]) * c['vdd']:.0f} mV step")
+    return band, v_lock, k_vco
+
+
+LOCK_CELLS = [("pfd", "pfd"), ("cp", "cp"), ("vpreset", "vpreset"), ("vmon", "vmon"),
+              ("vco_vi", "vco_vi"), ("vco_bias", "vco_bias"), ("vco_stage", "vco_stage_a"),
+              ("vco_stage", "vco_stage_b"), ("vco_stage", "vco_stage_c"), ("vco_stage", "vco_stage_d")]
+
+
+def fb_pwl(edges, vdd, t_end):
+    """PWL text of a 50% clock with rising edges at `edges` (one reference period apart)."""
+    pts = [(0.0, 0.0)]
+    for te in edges:
+        for t, level in ((te - EDGE / 2, 0), (te + EDGE / 2, 1),
+                         (te + T_REF / 2 - EDGE / 2, 1), (te + T_REF / 2 + EDGE / 2, 0)):
+            pts.append((t, level))
+    pts.append((t_end, 0))
+    return " ".join(f"{t:.6e} {level * vdd:.6g}" for t, level in pts)
+
+
+def lock_deck(c, subckts, v_lock, schedule, cycles):
+    """schedule: {seed: [fb offset of each reference cycle]}"""
+    t_first = 1e-9
+    t_stop = t_first + (cycles + 0.5) * T_REF
+
+    def fill(seed):
+        if seed is None:
+            return {"subckts": subckts}
+        edges = [t_first + k * T_REF + off for k, off in enumerate(schedule[seed])]
+        return {"fbpwl": fb_pwl(edges, c["vdd"], t_stop)}
+
+    text = set_params(deck("lock.sp"), {"tfirst": t_first, "vlock": v_lock, "trim": TRIM_LOCK,
+                                        "tstop": t_stop, "tmax": TMAX_LOCK})
+    return with_header(copies(text, SEEDS, fill)), t_first
+
+
+def lock_runs(c, folder, netlist, v_lock):
+    subckts = mismatch_subckts(netlist, SEEDS, LOCK_CELLS, c["vtsigma"])
+
+    # run A: every seed at each offset of OFFSETS
+    plan = [0.0] * WARM
+    for off in OFFSETS:
+        plan += [off] * (SETTLE + COUNT)
+    text, t_first = lock_deck(c, subckts, v_lock, {s: plan for s in SEEDS}, len(plan))
+    sim.run(text, "lock_a", folder)
+    w = sim.read_raw_ascii(Path(folder) / "lock_a" / "lock.raw")
+    t = w["time"]
+    zero, q_at = {}, {}
+    for s in SEEDS:
+        i = w[f"i(vq_s{s})"]
+        charges = []
+        for k in range(len(OFFSETS)):
+            first = WARM + k * (SETTLE + COUNT) + SETTLE
+            t0 = t_first + (first - 0.5) * T_REF
+            charges.append(net_charge(t, i, t0, t0 + COUNT * T_REF) / COUNT)
+        q_at[s] = charges
+        zero[s] = zero_charge_offset(OFFSETS, charges)
+
+    # run B: every seed at its own zero-charge offset
+    plan_b = {s: [zero[s]] * (WARM + RIPPLE) for s in SEEDS}
+    text, _ = lock_deck(c, subckts, v_lock, plan_b, WARM + RIPPLE)
+    sim.run(text, "lock_b", folder)
+    w = sim.read_raw_ascii(Path(folder) / "lock_b" / "lock.raw")
+    t = w["time"]
+    t0 = t_first + (WARM - 0.5) * T_REF
+    ripple, rest = {}, {}
+    for s in SEEDS:
+        ripple[s] = fourier_amplitude(t, w[f"v(vctrl_s{s})"], t0, F_REF, RIPPLE)
+        slope = (q_at[s][-1] - q_at[s][0]) / (OFFSETS[-1] - OFFSETS[0])
+        rest[s] = net_charge(t, w[f"i(vq_s{s})"], t0, t0 + RIPPLE * T_REF) / RIPPLE / slope
+    return zero, ripple, rest
+
+
+def main():
+    try:
+        c = sim.need_signoff_env()
+        folder = c["dir"]
+        netlist = Path(c["netlist"]).read_text()
+        note(f"corner {c['name']}: {c['process']}, {c['vdd']} V, {c['temp']:g} C, "
+             f"rscale {c['rscale']}, cscale {c['cscale']}, cwire {c['cwire']:.3g}, "
+             f"vtsigma {c['vtsigma']}; seeds {', '.join(map(str, SEEDS))}")
+        dvt_run(c, folder)
+        judged = c["name"] == JUDGED
+        tasks = [lambda: window_run(c, folder), lambda: vmon_run(c, folder, netlist)]
+        if judged:
+            tasks.append(lambda: ring_gain(c, folder))
+        results = sim.run_all(tasks)
+        sim.emit("window_dev_pct", results[0], "{:.3f}")
+        sim.emit("vmon_lo_pct", results[1][0], "{:.3f}")
+        sim.emit("vmon_hi_pct", results[1][1], "{:.3f}")
+        if not judged:
+            note(f"static phase error and spur: the seeded lock runs run at {JUDGED} only, "
+                 f"where their rows are judged")
+            sim.cpu_note("pfdcp")
+            return 0
+
+        band, v_lock, k_vco = results[2]
+        zero, ripple, rest = lock_runs(c, folder, netlist, v_lock)
+        s_spe, spe = worst({s: abs(z) for s, z in zero.items()}, max)
+        spurs = {s: spur_dbc(k_vco, a, F_REF) for s, a in ripple.items()}
+        s_spur, spur = worst(spurs, max)
+        for s in SEEDS:
+            note(f"seed {s}: zero-charge offset {1e12 * zero[s]:+.2f} ps (rerun there: "
+                 f"{1e12 * rest[s]:+.2f} ps of charge left), ripple {1e3 * ripple[s]:.4f} mV, "
+                 f"spur {spurs[s]:.2f} dBc")
+        note(f"static phase error: worst seed {s_spe} at {1e12 * zero[s_spe]:+.2f} ps (fb after ref), "
+             f"trim {TRIM_LOCK}, vctrl {v_lock:.4f} V")
+        note(f"spur: worst seed {s_spur}, ripple {1e3 * ripple[s_spur]:.4f} mV at 250 MHz, "
+             f"K_VCO {k_vco / 1e9:.3f} GHz/V, trim {TRIM_LOCK}")
+        sim.emit("spe_ps", 1e12 * spe, "{:.3f}")
+        sim.emit("spur_dbc", spur, "{:.3f}")
+        sim.cpu_note("pfdcp")
+        return 0
+    except (BenchError, sim.SimError, OSError, KeyError) as e:
+        print(f"pfdcp: error: {e}", file=sys.stderr)
+        sim.cpu_note("pfdcp")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

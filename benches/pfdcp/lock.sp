@@ -1,0 +1,79 @@
+* pfdcp lock: PFD, pump and filter at lock, one copy a seed
+* ============================================================================
+*  lock.sp : PFD and pump at lock over the mismatch seeds
+* ============================================================================
+.param tref    = 4n
+.param tfirst  = 1n
+.param edge    = 20p
+.param rclk    = 200
+.param rsrc    = 1k
+.param clogic  = 1f
+.param vlock   = {0.5*vdd}
+.param trim    = 8
+.param tstop   = 20n
+.param tmax    = 20p
+
+* ---- supplies and controls ----
+vdd    vdd    0      {vdd}
+ven    enx    0      {vdd}
+Ren    enx    en     {rsrc}
+vhold  holdx  0      0
+Rhold  holdx  hold   {rsrc}
+vhsel  hselx  0      0
+Rhsel  hselx  hsel   {rsrc}
+vt4    t4x    0      {int(trim/16)%2*vdd}
+vt3    t3x    0      {int(trim/8)%2*vdd}
+vt2    t2x    0      {int(trim/4)%2*vdd}
+vt1    t1x    0      {int(trim/2)%2*vdd}
+vt0    t0x    0      {int(trim)%2*vdd}
+Rt4    t4x    trim4  {rsrc}
+Rt3    t3x    trim3  {rsrc}
+Rt2    t2x    trim2  {rsrc}
+Rt1    t1x    trim1  {rsrc}
+Rt0    t0x    trim0  {rsrc}
+
+* reference, shared; each copy has its own source resistance and fb source
+vref   refx   0  pulse(0 {vdd} {tfirst-edge/2} {edge} {edge} {tref/2-edge} {tref})
+
+* ---- mismatch copies ----
+*@subckts
+
+* ---- one copy a seed ----
+* The preset is present and off, the monitor and the V-to-I load vctrl as in the
+* loop, and vq carries every charge into the filter.
+*@copy
+Rref@   refx     ref@     {rclk}
+vfb@    fbx@     0        pwl(@fbpwl@)
+Rfb@    fbx@     fb@      {rclk}
+Xpfd@   ref@     fb@      up@  upb@  dn@  dnb@  vdd  0  pfd@
+Xcp@    up@      upb@     dn@  dnb@  icp@  trim4  trim3  trim2  trim1  trim0  en  vctrl@  vdd  0  cp@
+vq@     vctrl@   vf@      0
+Xlpf@   vf@      0        lpf
+Xpre@   hold     hsel     vctrl@  vdd  0  vpreset@
+Xmon@   vctrl@   en       lo@     hi@  vdd  0  vmon@
+Clo@    lo@      0        {clogic}
+Chi@    hi@      0        {clogic}
+Xvi@    vctrl@   en       itail@  icp@  vdd  0  vco_vi@
+Xbias@  itail@   vbp@     vbn@    vdd   0  vco_bias@
+Xsa@    vdd      vbp@     sap@    san@  vbp@  vbn@  vdd  0  vco_stage_a@
+Xsb@    vdd      vbp@     sbp@    sbn@  vbp@  vbn@  vdd  0  vco_stage_b@
+Xsc@    vdd      vbp@     scp@    scn@  vbp@  vbn@  vdd  0  vco_stage_c@
+Xsd@    vdd      vbp@     sdp@    sdn@  vbp@  vbn@  vdd  0  vco_stage_d@
+Cwu@    up@      0        {cwire}
+Cwub@   upb@     0        {cwire}
+Cwd@    dn@      0        {cwire}
+Cwdb@   dnb@     0        {cwire}
+Cwi@    icp@     0        {cwire}
+.ic v(vf@)={vlock} v(xlpf@.n1)={vlock}
+.save i(vq@) v(vctrl@)
+*@end
+
+* rshunt and gmin: the operating point converges at ff and -40 C
+.options method=trap rshunt=1e10 gmin=1e-10
+.tran 1p {tstop} 0 {tmax}
+.control
+set filetype=ascii
+run
+write lock.raw
+.endc
+.end

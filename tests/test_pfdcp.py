@@ -1,0 +1,274 @@
+# ============================================================================
+#  test_pfdcp.py : the PFD and pump bench's measurements
+# ============================================================================
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import pfdcp  # noqa: E402
+
+BenchError = pfdcp.BenchError
+F_REF = 250e6
+T_REF = 1.0 / F_REF
+
+
+# ---- deck text ----
+
+DECK = """* title
+.param tref    = 4n
+.param trim    = 8
+*@subckts
+*@copy
+X@  a@  b  sub@
+vf@ f@ 0 pwl(@fbpwl@)
+*@end
+.end
+"""
+
+
+def test_set_params_replaces_the_value_only():
+    out = pfdcp.set_params(DECK, {"trim": 31, "tref": 2e-9})
+    assert ".param trim    = 31\n" in out
+    assert ".param tref    = 2e-09\n" in out
+
+
+def test_set_params_unknown_name_fails():
+    with pytest.raises(BenchError):
+        pfdcp.set_params(DECK, {"trims": 3})
+
+
+def test_copies_one_block_a_seed():
+    def fill(seed):
+        return {"subckts": ".subckt sub_s1 a\n.ends"} if seed is None else {"fbpwl": f"0 {seed}"}
+    out = pfdcp.copies(DECK, (1, 12), fill)
+    assert "X_s1  a_s1  b  sub_s1" in out
+    assert "X_s12  a_s12  b  sub_s12" in out
+    assert "vf_s12 f_s12 0 pwl(0 12)" in out
+    assert "*@copy" not in out and "*@subckts" not in out
+    assert ".subckt sub_s1 a" in out
+
+
+def test_copies_without_marks_fails():
+    with pytest.raises(BenchError):
+        pfdcp.copies("* title\n.end\n", (1,), lambda s: {})
+
+
+NETLIST = """.subckt inv a y vdd vss
+* a comment
+Np y a vdd vdd pmos_lvt nfin=1 l=21n  $ pull-up
+Nn y a vss vss nmos_lvt
++ nfin=1 l=21n
+C1 y vss {cwire}
+.ends inv
+.subckt other a
+.ends other
+"""
+
+
+def test_mismatch_copy_every_transistor_once():
+    body = pfdcp.subckt_text(NETLIST, "inv")
+    out = pfdcp.mismatch_copy(body, "inv_s3", 3, "inv", 0.015)
+    lines = out.splitlines()
+    assert lines[0].startswith(".subckt inv_s3 ")
+    assert lines[-1] == ".ends inv_s3"
+    devices = [x for x in lines if x.startswith("N")]
+    assert len(devices) == 2 and all(x.count("delvtrand=") == 1 for x in devices)
+    assert "nfin=1 l=21n delvtrand" in devices[1]          # continuation joined
+    assert "delvtrand" not in [x for x in lines if x.startswith("C")][0]
+    assert "$" not in out
+
+
+def test_mismatch_copy_fixed_and_distinct_by_seed():
+    body = pfdcp.subckt_text(NETLIST, "inv")
+    a = pfdcp.mismatch_copy(body, "x", 3, "inv", 0.015)
+    b = pfdcp.mismatch_copy(body, "x", 3, "inv", 0.015)
+    c = pfdcp.mismatch_copy(body, "x", 4, "inv", 0.015)
+    assert a == b and a != c
+
+
+def test_mismatch_draws_have_the_sigma():
+    body = ".subckt big a\n" + "\n".join(f"N{k} a a 0 0 nmos_lvt" for k in range(4000)) + "\n.ends big"
+    out = pfdcp.mismatch_copy(body, "big_s1", 1, "big", 0.015)
+    shifts = np.array([float(x.split("delvtrand=")[1]) for x in out.splitlines() if x.startswith("N")])
+    assert np.std(shifts) == pytest.approx(0.015, rel=0.05)
+    assert abs(np.mean(shifts)) < 0.002
+
+
+def test_subckt_missing_or_without_transistors_fails():
+    with pytest.raises(BenchError):
+        pfdcp.subckt_text(NETLIST, "nand")
+    with pytest.raises(BenchError):
+        pfdcp.mismatch_copy(pfdcp.subckt_text(NETLIST, "other"), "o", 1, "other", 0.015)
+
+
+# ---- charge and the zero-charge offset ----
+
+def test_net_charge_of_a_pulse():
+    t = np.linspace(0, 4e-9, 4001)
+    i = np.where((t >= 1e-9) & (t < 1.1e-9), 40e-6, 0.0)      # 40 uA for 100 ps: 4 fC
+    assert pfdcp.net_charge(t, i, 0.5e-9, 2.5e-9) == pytest.approx(4e-15, rel=0.02)
+    assert pfdcp.net_charge(t, -i, 0.5e-9, 2.5e-9) == pytest.approx(-4e-15, rel=0.02)
+
+
+def test_net_charge_outside_or_garbled_fails():
+    t = np.linspace(0, 4e-9, 11)
+    with pytest.raises(BenchError):
+        pfdcp.net_charge(t, np.zeros(11), 3e-9, 5e-9)
+    with pytest.raises(BenchError):
+        pfdcp.net_charge(t, np.full(11, np.nan), 1e-9, 2e-9)
+
+
+def pump_charge(offset, i_up=40e-6, i_dn=36e-6, reset=80e-12, leak=0.0):
+    """Charge per comparison of a pump whose UP and DN legs both stay on for the reset
+    pulse, the later input's leg that much longer than the other."""
+    up = reset + max(offset, 0.0)
+    dn = reset + max(-offset, 0.0)
+    return i_up * up - i_dn * dn + leak * T_REF
+
+
+def test_zero_charge_offset_of_a_known_pump():
+    # UP stronger: zero where fb leads (negative offset), on the DN slope
+    offsets = (-100e-12, 0.0, 100e-12)
+    q = [pump_charge(x) for x in offsets]
+    expect = -(40e-6 - 36e-6) * 80e-12 / 36e-6
+    assert pfdcp.zero_charge_offset(offsets, q) == pytest.approx(expect, rel=1e-6)
+    # DN stronger: zero on the UP side
+    q = [pump_charge(x, i_up=36e-6, i_dn=40e-6) for x in offsets]
+    assert pfdcp.zero_charge_offset(offsets, q) == pytest.approx(4e-6 * 80e-12 / 36e-6, rel=1e-6)
+
+
+def test_zero_charge_offset_beyond_the_offsets_extends_the_end_slope():
+    offsets = (-100e-12, 0.0, 100e-12)
+    leak = -8e-9                                      # 8 nA out of the filter: 32 fC a cycle
+    q = [pump_charge(x, i_dn=40e-6, leak=leak) for x in offsets]
+    assert pfdcp.zero_charge_offset(offsets, q) == pytest.approx(8e-9 * T_REF / 40e-6, rel=1e-6)
+
+
+def test_zero_charge_offset_order_free_and_garbled_fails():
+    offsets = (100e-12, -100e-12, 0.0)
+    q = [pump_charge(x) for x in offsets]
+    assert pfdcp.zero_charge_offset(offsets, q) < 0
+    with pytest.raises(BenchError):
+        pfdcp.zero_charge_offset(offsets, [-x for x in q])          # sign reversed
+    with pytest.raises(BenchError):
+        pfdcp.zero_charge_offset((0.0,), (1e-15,))
+    with pytest.raises(BenchError):
+        pfdcp.zero_charge_offset(offsets, (1e-15, float("nan"), 2e-15))
+
+
+# ---- ripple and spur ----
+
+def test_fourier_amplitude_with_drift_and_harmonic():
+    t = np.sort(np.concatenate((np.linspace(0, 14e-9, 3000), np.random.default_rng(1).uniform(0, 14e-9, 500))))
+    v = 0.3 + 2e-3 * np.sin(2 * np.pi * F_REF * t + 0.7) + 1e-3 * np.cos(2 * np.pi * 2 * F_REF * t) + 1e5 * t
+    assert pfdcp.fourier_amplitude(t, v, 1e-9, F_REF, 3) == pytest.approx(2e-3, rel=0.01)
+    # the second harmonic alone is not read as the fundamental
+    v2 = 1e-3 * np.cos(2 * np.pi * 2 * F_REF * t)
+    assert pfdcp.fourier_amplitude(t, v2, 1e-9, F_REF, 3) < 2e-5
+
+
+def test_fourier_amplitude_outside_or_garbled_fails():
+    t = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(BenchError):
+        pfdcp.fourier_amplitude(t, np.zeros_like(t), 1e-9, F_REF, 3)
+    with pytest.raises(BenchError):
+        pfdcp.fourier_amplitude(t, np.full_like(t, np.nan), 1e-9, F_REF, 2)
+
+
+def test_spur_formula():
+    # K = 2.6 GHz/V, A = 1 mV: beta/2 = 2.6e6 / 5e8 = 5.2e-3, -45.68 dBc
+    assert pfdcp.spur_dbc(2.6e9, 1e-3, F_REF) == pytest.approx(20 * math.log10(5.2e-3), abs=1e-9)
+    assert pfdcp.spur_dbc(2.6e9, 2e-3, F_REF) - pfdcp.spur_dbc(2.6e9, 1e-3, F_REF) == pytest.approx(6.0206, abs=1e-3)
+    for bad in ((0.0, 1e-3), (2.6e9, 0.0), (-1e9, 1e-3), (2.6e9, float("nan"))):
+        with pytest.raises(BenchError):
+            pfdcp.spur_dbc(bad[0], bad[1], F_REF)
+
+
+# ---- window and trips ----
+
+def test_window_deviation():
+    v = np.linspace(0.2, 0.47, 55)
+    i = 40e-6 * (1 + 0.1 * (v - 0.335) / 0.135)        # +-10% at the ends, 40 uA in the middle
+    assert pfdcp.window_deviation(v, i, 0.335) == pytest.approx(10.0, rel=1e-6)
+    i2 = 40e-6 * (1 - 0.05 * ((v - 0.335) / 0.135) ** 2)   # droops 5% at both ends
+    assert pfdcp.window_deviation(v, i2, 0.335) == pytest.approx(5.0, rel=1e-6)
+
+
+def test_window_deviation_wrong_sign_or_garbled_fails():
+    v = np.linspace(0.2, 0.47, 28)
+    with pytest.raises(BenchError):
+        pfdcp.window_deviation(v, -40e-6 * np.ones(28), 0.335)
+    with pytest.raises(BenchError):
+        pfdcp.window_deviation(v, 40e-6 * np.ones(28), 0.6)
+    with pytest.raises(BenchError):
+        pfdcp.window_deviation(v[:2], 40e-6 * np.ones(2), 0.3)
+
+
+def test_trip_point_both_directions():
+    v = np.linspace(0.08, 0.22, 71)
+    lo = np.where(v < 0.1331, 0.665, 0.0)                 # lo falls as vctrl rises
+    assert pfdcp.trip_point(v, lo, 0.3325) == pytest.approx(0.1331, abs=0.002)
+    hi = 0.665 / (1 + np.exp(-(v - 0.15) / 1e-3))         # hi rises
+    assert pfdcp.trip_point(v, hi, 0.3325) == pytest.approx(0.15, abs=1e-4)
+
+
+def test_trip_point_none_or_several_fails():
+    v = np.linspace(0, 1, 11)
+    with pytest.raises(BenchError):
+        pfdcp.trip_point(v, np.zeros(11), 0.5)
+    with pytest.raises(BenchError):
+        pfdcp.trip_point(v, np.array([0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0.0]), 0.5)
+
+
+# ---- lock point and gain ----
+
+def test_lock_point_and_gain():
+    pts = [(0.266 + 0.02 * k, 3.9e9 + 2.6e9 * 0.02 * k) for k in range(10)]
+    v, k = pfdcp.lock_point(pts[::-1], 4.0e9)
+    assert k == pytest.approx(2.6e9, rel=1e-9)
+    assert v == pytest.approx(0.266 + 0.1e9 / 2.6e9, rel=1e-9)
+
+
+def test_lock_point_unreached_or_falling_fails():
+    with pytest.raises(BenchError):
+        pfdcp.lock_point([(0.3, 3.5e9), (0.4, 3.8e9)], 4e9)
+    with pytest.raises(BenchError):
+        pfdcp.lock_point([(0.3, 4.2e9), (0.4, 3.8e9)], 4e9)
+
+
+# ---- worst over seeds ----
+
+def test_worst_seed_in_both_orders():
+    spe = {3: 12.0, 7: 55.0, 9: 31.0}
+    assert pfdcp.worst(spe, max) == (7, 55.0)
+    assert pfdcp.worst(dict(reversed(list(spe.items()))), max) == (7, 55.0)
+    # magnitudes: a large negative offset is the worst
+    zero = {1: 20e-12, 2: -70e-12}
+    assert pfdcp.worst({s: abs(z) for s, z in zero.items()}, max)[0] == 2
+    assert pfdcp.worst({s: abs(z) for s, z in reversed(list(zero.items()))}, max)[0] == 2
+    # trips: the highest lo trip and the lowest hi trip
+    assert pfdcp.worst({1: 22.7, 2: 19.0}, max) == (1, 22.7)
+    assert pfdcp.worst({2: 19.0, 1: 22.7}, max) == (1, 22.7)
+    assert pfdcp.worst({1: 76.5, 2: 80.0}, min) == (1, 76.5)
+    assert pfdcp.worst({2: 80.0, 1: 76.5}, min) == (1, 76.5)
+
+
+def test_worst_of_nothing_or_garbled_fails():
+    with pytest.raises(BenchError):
+        pfdcp.worst({}, max)
+    with pytest.raises(BenchError):
+        pfdcp.worst({1: float("nan")}, max)
+
+
+def test_fb_pwl_edges():
+    text = pfdcp.fb_pwl([1e-9, 1e-9 + T_REF + 50e-12], 0.7, 10e-9)
+    nums = [float(x) for x in text.split()]
+    times, levels = nums[0::2], nums[1::2]
+    assert times == sorted(times)
+    rise = [0.5 * (times[k] + times[k + 1]) for k in range(len(times) - 1)
+            if levels[k] == 0 and levels[k + 1] == pytest.approx(0.7)]
+    assert rise == pytest.approx([1e-9, 5.05e-9], abs=1e-15)
