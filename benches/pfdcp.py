@@ -25,11 +25,12 @@ SEEDS = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16)
 # ---- lock runs ----
 TRIM_LOCK  = 8              # before trim
 OFFSETS    = (-100e-12, 0.0, 100e-12)   # fb after ref, run A
-WARM       = 2              # cycles before the first offset
-SETTLE     = 2              # cycles after each offset change
-COUNT      = 2              # comparisons counted at each offset
-RIPPLE     = 3              # run B: whole reference periods of ripple
-TMAX_LOCK  = 20e-12
+WARM       = 1              # cycles before the first counted comparison
+SETTLE     = 0              # cycles after each offset change (one more moved the offset by 0.2 ps)
+COUNT      = 1              # comparisons counted at each offset
+RIPPLE     = 1              # run B: whole reference periods of ripple
+TMAX_LOCK  = 20e-12         # 30 ps stops on "timestep too small" at an edge
+GROUP      = 4              # seeds a deck in run A
 EDGE       = 20e-12
 
 # ---- window and monitor ----
@@ -136,8 +137,8 @@ def net_charge(t, i, t0, t1):
 
 def zero_charge_offset(offsets, charges):
     """fb-to-ref offset at which the charge per comparison is zero, piecewise linear over
-    the sorted offsets (the end segment extended beyond them). The charge must rise with
-    the offset (fb later gives more UP)."""
+    the sorted offsets (the end segment extended beyond them), and the slope (A) of that
+    segment. The charge must rise with the offset (fb later gives more UP)."""
     pts = sorted(zip(offsets, charges))
     if len(pts) < 2:
         raise BenchError("fewer than two offsets")
@@ -146,7 +147,8 @@ def zero_charge_offset(offsets, charges):
     if not np.all(np.isfinite(q)) or not np.all(np.diff(q) > 0):
         raise BenchError(f"charge does not rise with the offset: {q}")
     k = int(np.clip(np.searchsorted(q, 0.0) - 1, 0, len(x) - 2))
-    return float(x[k] - q[k] * (x[k + 1] - x[k]) / (q[k + 1] - q[k]))
+    slope = (q[k + 1] - q[k]) / (x[k + 1] - x[k])
+    return float(x[k] - q[k] / slope), float(slope)
 
 
 def fourier_amplitude(t, v, t0, f, periods):
@@ -305,8 +307,7 @@ def ring_gain(c, folder):
 
 
 LOCK_CELLS = [("pfd", "pfd"), ("cp", "cp"), ("vpreset", "vpreset"), ("vmon", "vmon"),
-              ("vco_vi", "vco_vi"), ("vco_bias", "vco_bias"), ("vco_stage", "vco_stage_a"),
-              ("vco_stage", "vco_stage_b"), ("vco_stage", "vco_stage_c"), ("vco_stage", "vco_stage_d")]
+              ("vco_vi", "vco_vi"), ("vco_bias", "vco_bias")]
 
 
 def fb_pwl(edges, vdd, t_end):
@@ -321,7 +322,7 @@ def fb_pwl(edges, vdd, t_end):
 
 
 def lock_deck(c, subckts, v_lock, schedule, cycles):
-    """schedule: {seed: [fb offset of each reference cycle]}"""
+    """schedule: {seed: [fb offset of each reference cycle]}, one copy a seed"""
     t_first = 1e-9
     t_stop = t_first + (cycles + 0.5) * T_REF
 
@@ -333,43 +334,69 @@ def lock_deck(c, subckts, v_lock, schedule, cycles):
 
     text = set_params(deck("lock.sp"), {"tfirst": t_first, "vlock": v_lock, "trim": TRIM_LOCK,
                                         "tstop": t_stop, "tmax": TMAX_LOCK})
-    return with_header(copies(text, SEEDS, fill)), t_first
+    return with_header(copies(text, tuple(schedule), fill)), t_first
 
 
-def lock_runs(c, folder, netlist, v_lock):
-    subckts = mismatch_subckts(netlist, SEEDS, LOCK_CELLS, c["vtsigma"])
+def check_start(w, seeds, v_lock):
+    """ngspice's fallback can ignore .ic when the operating point fails: every copy's vctrl
+    must start where it was set."""
+    for s in seeds:
+        v0 = w[f"v(vctrl_s{s})"][0]
+        if abs(v0 - v_lock) > 1e-3:
+            raise BenchError(f"seed {s}: vctrl starts at {v0:.4f} V, not at {v_lock:.4f} V")
 
-    # run A: every seed at each offset of OFFSETS
+
+def lock_a(c, folder, netlist, v_lock, seeds, name):
+    """Every seed of the group at each offset of OFFSETS: {seed: (zero offset, slope)}."""
+    subckts = mismatch_subckts(netlist, seeds, LOCK_CELLS, c["vtsigma"])
     plan = [0.0] * WARM
     for off in OFFSETS:
         plan += [off] * (SETTLE + COUNT)
-    text, t_first = lock_deck(c, subckts, v_lock, {s: plan for s in SEEDS}, len(plan))
-    sim.run(text, "lock_a", folder)
-    w = sim.read_raw_ascii(Path(folder) / "lock_a" / "lock.raw")
+    text, t_first = lock_deck(c, subckts, v_lock, {s: plan for s in seeds}, len(plan))
+    sim.run(text, name, folder)
+    w = sim.read_raw_ascii(Path(folder) / name / "lock.raw")
+    check_start(w, seeds, v_lock)
     t = w["time"]
-    zero, q_at = {}, {}
-    for s in SEEDS:
+    found = {}
+    for s in seeds:
         i = w[f"i(vq_s{s})"]
         charges = []
         for k in range(len(OFFSETS)):
             first = WARM + k * (SETTLE + COUNT) + SETTLE
             t0 = t_first + (first - 0.5) * T_REF
             charges.append(net_charge(t, i, t0, t0 + COUNT * T_REF) / COUNT)
-        q_at[s] = charges
-        zero[s] = zero_charge_offset(OFFSETS, charges)
+        found[s] = zero_charge_offset(OFFSETS, charges)
+    return found
 
-    # run B: every seed at its own zero-charge offset
-    plan_b = {s: [zero[s]] * (WARM + RIPPLE) for s in SEEDS}
-    text, _ = lock_deck(c, subckts, v_lock, plan_b, WARM + RIPPLE)
-    sim.run(text, "lock_b", folder)
-    w = sim.read_raw_ascii(Path(folder) / "lock_b" / "lock.raw")
+
+def lock_b(c, folder, netlist, v_lock, seed, zero, slope):
+    """One seed at its zero-charge offset: the ripple there, and the charge left, as an
+    offset (a Newton step, because the charge bends between run A's offsets)."""
+    subckts = mismatch_subckts(netlist, (seed,), LOCK_CELLS, c["vtsigma"])
+    text, t_first = lock_deck(c, subckts, v_lock, {seed: [zero] * (WARM + RIPPLE)}, WARM + RIPPLE)
+    name = f"lock_b{seed}"
+    sim.run(text, name, folder)
+    w = sim.read_raw_ascii(Path(folder) / name / "lock.raw")
+    check_start(w, (seed,), v_lock)
     t = w["time"]
     t0 = t_first + (WARM - 0.5) * T_REF
-    ripple, rest = {}, {}
-    for s in SEEDS:
-        ripple[s] = fourier_amplitude(t, w[f"v(vctrl_s{s})"], t0, F_REF, RIPPLE)
-        slope = (q_at[s][-1] - q_at[s][0]) / (OFFSETS[-1] - OFFSETS[0])
-        rest[s] = net_charge(t, w[f"i(vq_s{s})"], t0, t0 + RIPPLE * T_REF) / RIPPLE / slope
+    ripple = fourier_amplitude(t, w[f"v(vctrl_s{seed})"], t0, F_REF, RIPPLE)
+    rest = net_charge(t, w[f"i(vq_s{seed})"], t0, t0 + RIPPLE * T_REF) / RIPPLE / slope
+    return ripple, rest
+
+
+def lock_runs(c, folder, netlist, v_lock):
+    # Copies whose edges differ slow every copy of a deck, and more than four aligned
+    # copies grow faster than their count, so run A takes four seeds a deck and run B one.
+    groups = [SEEDS[k:k + GROUP] for k in range(0, len(SEEDS), GROUP)]
+    found = {}
+    for part in sim.run_all([lambda g=g, k=k: lock_a(c, folder, netlist, v_lock, g, f"lock_a{k}")
+                             for k, g in enumerate(groups)]):
+        found.update(part)
+    results = sim.run_all([lambda s=s: lock_b(c, folder, netlist, v_lock, s, *found[s]) for s in SEEDS])
+    zero = {s: found[s][0] for s in SEEDS}
+    ripple = {s: r[0] for s, r in zip(SEEDS, results)}
+    rest = {s: r[1] for s, r in zip(SEEDS, results)}
     return zero, ripple, rest
 
 
@@ -398,14 +425,15 @@ def main():
 
         band, v_lock, k_vco = results[2]
         zero, ripple, rest = lock_runs(c, folder, netlist, v_lock)
-        s_spe, spe = worst({s: abs(z) for s, z in zero.items()}, max)
+        final = {s: zero[s] - rest[s] for s in SEEDS}
+        s_spe, spe = worst({s: abs(z) for s, z in final.items()}, max)
         spurs = {s: spur_dbc(k_vco, a, F_REF) for s, a in ripple.items()}
         s_spur, spur = worst(spurs, max)
         for s in SEEDS:
-            note(f"seed {s}: zero-charge offset {1e12 * zero[s]:+.2f} ps (rerun there: "
-                 f"{1e12 * rest[s]:+.2f} ps of charge left), ripple {1e3 * ripple[s]:.4f} mV, "
-                 f"spur {spurs[s]:.2f} dBc")
-        note(f"static phase error: worst seed {s_spe} at {1e12 * zero[s_spe]:+.2f} ps (fb after ref), "
+            note(f"seed {s}: zero charge at {1e12 * final[s]:+.2f} ps (run A {1e12 * zero[s]:+.2f} ps, "
+                 f"run B there left {1e12 * rest[s]:+.2f} ps of charge), ripple "
+                 f"{1e3 * ripple[s]:.4f} mV, spur {spurs[s]:.2f} dBc")
+        note(f"static phase error: worst seed {s_spe} at {1e12 * final[s_spe]:+.2f} ps (fb after ref), "
              f"trim {TRIM_LOCK}, vctrl {v_lock:.4f} V")
         note(f"spur: worst seed {s_spur}, ripple {1e3 * ripple[s_spur]:.4f} mV at 250 MHz, "
              f"K_VCO {k_vco / 1e9:.3f} GHz/V, trim {TRIM_LOCK}")

@@ -135,23 +135,27 @@ def test_zero_charge_offset_of_a_known_pump():
     offsets = (-100e-12, 0.0, 100e-12)
     q = [pump_charge(x) for x in offsets]
     expect = -(40e-6 - 36e-6) * 80e-12 / 36e-6
-    assert pfdcp.zero_charge_offset(offsets, q) == pytest.approx(expect, rel=1e-6)
+    zero, slope = pfdcp.zero_charge_offset(offsets, q)
+    assert zero == pytest.approx(expect, rel=1e-6)
+    assert slope == pytest.approx(36e-6, rel=1e-6)
     # DN stronger: zero on the UP side
     q = [pump_charge(x, i_up=36e-6, i_dn=40e-6) for x in offsets]
-    assert pfdcp.zero_charge_offset(offsets, q) == pytest.approx(4e-6 * 80e-12 / 36e-6, rel=1e-6)
+    zero, slope = pfdcp.zero_charge_offset(offsets, q)
+    assert zero == pytest.approx(4e-6 * 80e-12 / 36e-6, rel=1e-6)
+    assert slope == pytest.approx(36e-6, rel=1e-6)
 
 
 def test_zero_charge_offset_beyond_the_offsets_extends_the_end_slope():
     offsets = (-100e-12, 0.0, 100e-12)
     leak = -8e-9                                      # 8 nA out of the filter: 32 fC a cycle
     q = [pump_charge(x, i_dn=40e-6, leak=leak) for x in offsets]
-    assert pfdcp.zero_charge_offset(offsets, q) == pytest.approx(8e-9 * T_REF / 40e-6, rel=1e-6)
+    assert pfdcp.zero_charge_offset(offsets, q)[0] == pytest.approx(8e-9 * T_REF / 40e-6, rel=1e-6)
 
 
 def test_zero_charge_offset_order_free_and_garbled_fails():
     offsets = (100e-12, -100e-12, 0.0)
     q = [pump_charge(x) for x in offsets]
-    assert pfdcp.zero_charge_offset(offsets, q) < 0
+    assert pfdcp.zero_charge_offset(offsets, q)[0] < 0
     with pytest.raises(BenchError):
         pfdcp.zero_charge_offset(offsets, [-x for x in q])          # sign reversed
     with pytest.raises(BenchError):
@@ -272,3 +276,12 @@ def test_fb_pwl_edges():
     rise = [0.5 * (times[k] + times[k + 1]) for k in range(len(times) - 1)
             if levels[k] == 0 and levels[k + 1] == pytest.approx(0.7)]
     assert rise == pytest.approx([1e-9, 5.05e-9], abs=1e-15)
+
+
+def test_check_start():
+    w = {"v(vctrl_s1)": np.array([0.3121, 0.3125]), "v(vctrl_s2)": np.array([0.18, 0.2])}
+    pfdcp.check_start(w, (1,), 0.3121)
+    with pytest.raises(BenchError):
+        pfdcp.check_start(w, (1, 2), 0.3121)
+    with pytest.raises(KeyError):
+        pfdcp.check_start(w, (3,), 0.3121)

@@ -55,10 +55,6 @@ Clo@    lo@      0        {clogic}
 Chi@    hi@      0        {clogic}
 Xvi@    vctrl@   en       itail@  icp@  vdd  0  vco_vi@
 Xbias@  itail@   vbp@     vbn@    vdd   0  vco_bias@
-Xsa@    vdd      vbp@     sap@    san@  vbp@  vbn@  vdd  0  vco_stage_a@
-Xsb@    vdd      vbp@     sbp@    sbn@  vbp@  vbn@  vdd  0  vco_stage_b@
-Xsc@    vdd      vbp@     scp@    scn@  vbp@  vbn@  vdd  0  vco_stage_c@
-Xsd@    vdd      vbp@     sdp@    sdn@  vbp@  vbn@  vdd  0  vco_stage_d@
 Cwu@    up@      0        {cwire}
 Cwub@   upb@     0        {cwire}
 Cwd@    dn@      0        {cwire}
@@ -68,7 +64,8 @@ Cwi@    icp@     0        {cwire}
 .save i(vq@) v(vctrl@)
 *@end
 
-* rshunt and gmin: the operating point converges at ff and -40 C
+* rshunt and gmin: the operating point converges at ff and -40 C. No KLU: with it
+* one seed's operating point at ss_hot came out with a supply current of 1e16 A.
 .options method=trap rshunt=1e10 gmin=1e-10
 .tran 1p {tstop} 0 {tmax}
 .control

@@ -21,7 +21,7 @@ Chi@   hi@   0   {clogic}
 .save v(lo@) v(hi@)
 *@end
 
-.options rshunt=1e10 gmin=1e-10
+.options klu rshunt=1e10 gmin=1e-10
 .csparam vsweep = {vdd}
 .control
 set filetype=ascii

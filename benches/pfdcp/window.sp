@@ -69,7 +69,7 @@ Xcpdc  lox hix hix lox icdc tc4 tc3 tc2 tc1 tc0 en odc vdd 0 cp
 Vmdc   vsw odc 0
 
 * rshunt and gmin as in the model bench's pump run
-.options rshunt=1e10 gmin=1e-10
+.options klu rshunt=1e10 gmin=1e-10
 .dc vsw {vwin_lo} {vwin_hi+1e-6} {vstep}
 .control
 set filetype=ascii
