@@ -25,12 +25,12 @@ SEEDS = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16)
 # ---- lock runs ----
 TRIM_LOCK  = 8              # before trim
 OFFSETS    = (-100e-12, 0.0, 100e-12)   # fb after ref, run A
-WARM       = 1              # cycles before the first counted comparison
+WARM       = 0              # cycles before the first counted comparison (the PFD starts reset)
 SETTLE     = 0              # cycles after each offset change (one more moved the offset by 0.2 ps)
 COUNT      = 1              # comparisons counted at each offset
 RIPPLE     = 1              # run B: whole reference periods of ripple
 TMAX_LOCK  = 20e-12         # 30 ps stops on "timestep too small" at an edge
-GROUP      = 4              # seeds a deck in run A
+GROUP      = 1              # seeds a deck in run A
 EDGE       = 20e-12
 
 # ---- window and monitor ----
@@ -41,6 +41,7 @@ F_TARGET     = 16 * F_REF   # 4 GHz
 RING_SHARES = tuple(round(0.40 + 0.03 * k, 2) for k in range(11))   # 0.40 .. 0.70 VDD
 RING_SLOW, RING_FAST = 0.6, 1.45
 RING_START = 5.0e-9
+BAND_RUNS  = 3              # ring runs to confirm the band
 
 
 def note(msg):
@@ -205,6 +206,26 @@ def trip_point(v, out, level):
     return float(v[k] - y[k] * (v[k + 1] - v[k]) / (y[k + 1] - y[k]))
 
 
+def estimate_codes(at_preset):
+    """Every code's frequency at the preset from the codes measured there (0 and 15 at
+    least): the bank adds capacitance linearly in the code, so the period is linear in it
+    between measured codes."""
+    known = sorted(at_preset)
+    if known[0] != 0 or known[-1] != 15 or any(not at_preset[k] > 0 for k in known):
+        raise BenchError(f"codes 0 and 15 at the preset are needed: {at_preset}")
+    periods = np.interp(np.arange(16), known, [1.0 / at_preset[k] for k in known])
+    return {code: float(1.0 / p) for code, p in enumerate(periods)}
+
+
+def band_confirmed(at_preset, band, f_target):
+    """The search keeps band when it is below the target and the next code is not, both
+    measured (frequencies rise with the code)."""
+    if band not in at_preset or (band < 15 and band + 1 not in at_preset):
+        return False
+    below = at_preset[band] < f_target or band == 0
+    return below and (band == 15 or at_preset[band + 1] >= f_target)
+
+
 def lock_point(points, f_target):
     """Control voltage for f_target on a band's rising (v, f) points and the gain (Hz/V)
     of the step that brackets it."""
@@ -288,19 +309,32 @@ def vmon_run(c, folder, netlist):
 
 
 def ring_gain(c, folder):
-    """Two ring runs: every code at the preset (the band search's pick for 4 GHz), then the
-    picked band up the window in small steps; the lock point and the gain there."""
-    prior = [(code, 0.40, PRIOR_F40[0] * (PRIOR_F40[15] / PRIOR_F40[0]) ** (code / 15.0))
-             for code in range(16)]
-    found, _ = ring_levels(c, "ring_codes", prior, folder, RING_SLOW, RING_FAST, RING_START,
-                           warm=True)
-    band = sar_band({code: found[(code, 0.40)] for code in range(16)}, F_TARGET)
-    f_pre = found[(band, 0.40)]
-    levels = [(band, share, f_pre * (1.0 + 0.8 * (share - 0.40))) for share in RING_SHARES]
-    steps, _ = ring_levels(c, "ring_band", levels, folder, 0.85, 1.3, RING_START, warm=True)
-    points = [(share * c["vdd"], steps[(band, share)]) for share in RING_SHARES]
+    """The band search's pick for 4 GHz and the gain there, from codes 0 and 15 at the
+    preset, then the likely band up the window in small steps with the next code at the
+    preset, which confirms the pick; a wrong guess costs one more run."""
+    prior = {0: PRIOR_F40[0], 15: PRIOR_F40[15]}
+    found, _ = ring_levels(c, "ring_ends", [(k, 0.40, f) for k, f in prior.items()], folder,
+                           RING_SLOW, RING_FAST, RING_START, warm=True)
+    at_preset = {k: found[(k, 0.40)] for k in (0, 15)}
+    for attempt in range(BAND_RUNS):
+        band = sar_band(estimate_codes(at_preset), F_TARGET)
+        f_pre = estimate_codes(at_preset)[band]
+        levels = [(band, share, f_pre * (1.0 + 0.8 * (share - 0.40))) for share in RING_SHARES]
+        if band < 15:
+            levels.append((band + 1, 0.40, estimate_codes(at_preset)[band + 1]))
+        levels = [x for x in levels if (x[0], x[1]) not in found or x[1] != 0.40]
+        levels.sort(key=lambda x: x[2])
+        steps, _ = ring_levels(c, f"ring_band{attempt}", levels, folder, 0.85, 1.3, RING_START,
+                               warm=True)
+        found.update(steps)
+        at_preset.update({k: f for (k, share), f in found.items() if share == 0.40})
+        if band_confirmed(at_preset, band, F_TARGET):
+            break
+    else:
+        raise BenchError(f"the band for 4 GHz is not settled after {BAND_RUNS} runs")
+    points = [(share * c["vdd"], found[(band, share)]) for share in RING_SHARES]
     v_lock, k_vco = lock_point(points, F_TARGET)
-    note(f"ring: band {band} ({f_pre / 1e9:.3f} GHz at the preset), 4 GHz at "
+    note(f"ring: band {band} ({found[(band, 0.40)] / 1e9:.3f} GHz at the preset), 4 GHz at "
          f"{v_lock:.4f} V ({100 * v_lock / c['vdd']:.1f}% VDD), K_VCO {k_vco / 1e9:.3f} GHz/V "
          f"over a {1e3 * (RING_SHARES[1] - RING_SHARES[0]) * c['vdd']:.0f} mV step")
     return band, v_lock, k_vco
@@ -323,7 +357,7 @@ def fb_pwl(edges, vdd, t_end):
 
 def lock_deck(c, subckts, v_lock, schedule, cycles):
     """schedule: {seed: [fb offset of each reference cycle]}, one copy a seed"""
-    t_first = 1e-9
+    t_first = 0.5 * T_REF + 0.5e-9   # the first counted comparison opens half a period before it
     t_stop = t_first + (cycles + 0.5) * T_REF
 
     def fill(seed):
@@ -339,11 +373,13 @@ def lock_deck(c, subckts, v_lock, schedule, cycles):
 
 def check_start(w, seeds, v_lock):
     """ngspice's fallback can ignore .ic when the operating point fails: every copy's vctrl
-    must start where it was set."""
+    must start where it was set, with UP and DN low."""
     for s in seeds:
         v0 = w[f"v(vctrl_s{s})"][0]
         if abs(v0 - v_lock) > 1e-3:
             raise BenchError(f"seed {s}: vctrl starts at {v0:.4f} V, not at {v_lock:.4f} V")
+        if max(w[f"v(up_s{s})"][0], w[f"v(dn_s{s})"][0]) > 0.1 * v_lock:
+            raise BenchError(f"seed {s}: the PFD does not start reset")
 
 
 def lock_a(c, folder, netlist, v_lock, seeds, name):
@@ -386,8 +422,8 @@ def lock_b(c, folder, netlist, v_lock, seed, zero, slope):
 
 
 def lock_runs(c, folder, netlist, v_lock):
-    # Copies whose edges differ slow every copy of a deck, and more than four aligned
-    # copies grow faster than their count, so run A takes four seeds a deck and run B one.
+    # One seed a deck: copies whose edges differ slow every copy of a deck, and sixteen
+    # aligned copies took twice the CPU of sixteen decks of one.
     groups = [SEEDS[k:k + GROUP] for k in range(0, len(SEEDS), GROUP)]
     found = {}
     for part in sim.run_all([lambda g=g, k=k: lock_a(c, folder, netlist, v_lock, g, f"lock_a{k}")

@@ -279,9 +279,43 @@ def test_fb_pwl_edges():
 
 
 def test_check_start():
-    w = {"v(vctrl_s1)": np.array([0.3121, 0.3125]), "v(vctrl_s2)": np.array([0.18, 0.2])}
+    low = np.array([0.0, 0.0])
+    w = {"v(vctrl_s1)": np.array([0.3121, 0.3125]), "v(vctrl_s2)": np.array([0.18, 0.2]),
+         "v(up_s1)": low, "v(dn_s1)": low, "v(up_s2)": low, "v(dn_s2)": low,
+         "v(vctrl_s3)": np.array([0.3121, 0.3125]), "v(up_s3)": low, "v(dn_s3)": np.array([0.665, 0.6])}
     pfdcp.check_start(w, (1,), 0.3121)
     with pytest.raises(BenchError):
-        pfdcp.check_start(w, (1, 2), 0.3121)
+        pfdcp.check_start(w, (1, 2), 0.3121)        # vctrl off its start
+    with pytest.raises(BenchError):
+        pfdcp.check_start(w, (3,), 0.3121)          # DN high at the start
     with pytest.raises(KeyError):
-        pfdcp.check_start(w, (3,), 0.3121)
+        pfdcp.check_start(w, (4,), 0.3121)
+
+
+# ---- band search by estimate ----
+
+def test_estimate_codes_linear_period():
+    est = pfdcp.estimate_codes({0: 2.0e9, 15: 6.0e9})
+    assert est[0] == pytest.approx(2.0e9) and est[15] == pytest.approx(6.0e9)
+    # period linear in the code: code 5 is a third of the way from 500 ps to 166.7 ps
+    assert 1 / est[5] == pytest.approx(500e-12 - (500e-12 - 1 / 6e9) / 3, rel=1e-9)
+    est = pfdcp.estimate_codes({0: 2.0e9, 8: 4.1e9, 15: 6.0e9})
+    assert est[8] == pytest.approx(4.1e9)
+    assert all(est[k] < est[k + 1] for k in range(15))
+
+
+def test_estimate_codes_needs_both_ends():
+    with pytest.raises(BenchError):
+        pfdcp.estimate_codes({0: 2.0e9, 8: 4e9})
+    with pytest.raises(BenchError):
+        pfdcp.estimate_codes({0: 0.0, 15: 6e9})
+
+
+def test_band_confirmed():
+    assert pfdcp.band_confirmed({0: 2e9, 8: 3.9e9, 9: 4.05e9, 15: 6e9}, 8, 4e9)
+    assert not pfdcp.band_confirmed({0: 2e9, 8: 3.9e9, 9: 3.98e9, 15: 6e9}, 8, 4e9)   # 9 is below too
+    assert not pfdcp.band_confirmed({0: 2e9, 8: 4.01e9, 9: 4.2e9, 15: 6e9}, 8, 4e9)   # 8 is above
+    assert not pfdcp.band_confirmed({0: 2e9, 8: 3.9e9, 15: 6e9}, 8, 4e9)              # 9 unmeasured
+    assert pfdcp.band_confirmed({0: 2e9, 15: 3.9e9}, 15, 4e9)
+    assert pfdcp.band_confirmed({0: 4.2e9, 1: 4.3e9, 15: 9e9}, 0, 4e9)
+

@@ -60,8 +60,9 @@ Cwub@   upb@     0        {cwire}
 Cwd@    dn@      0        {cwire}
 Cwdb@   dnb@     0        {cwire}
 Cwi@    icp@     0        {cwire}
-.ic v(vf@)={vlock} v(xlpf@.n1)={vlock}
-.save i(vq@) v(vctrl@)
+* The operating point starts the PFD reset, so the first comparison counts.
+.ic v(vf@)={vlock} v(xlpf@.n1)={vlock} v(xpfd@.qu)=0 v(xpfd@.qd)=0
+.save i(vq@) v(vctrl@) v(up@) v(dn@)
 *@end
 
 * rshunt and gmin: the operating point converges at ff and -40 C. No KLU: with it
