@@ -261,19 +261,21 @@ def dvt_run(c, folder):
         raise BenchError(f"delvtrand moved the device by {100 * moved:.2f}% only")
 
 
+def window_current(c, folder, trim, up_on):
+    name = f"window_{'up' if up_on else 'dn'}{trim}"
+    sim.run(with_header(set_params(deck("window.sp"), {"trim": trim, "up_on": up_on})), name, folder)
+    d = np.loadtxt(Path(folder) / name / "window.dat")
+    if d.ndim != 2 or d.shape[1] != 2:
+        raise BenchError(f"{name}: unexpected shape of window.dat")
+    # the source takes UP's current in at the output node (positive) and gives DN's
+    return window_deviation(d[:, 0], d[:, 1] if up_on else -d[:, 1], 0.5 * c["vdd"])
+
+
 def window_run(c, folder):
-    text = set_params(deck("window.sp"), {"trim_a": WINDOW_TRIMS[0], "trim_b": WINDOW_TRIMS[1],
-                                          "trim_c": WINDOW_TRIMS[2]})
-    sim.run(with_header(text), "window", folder)
-    d = np.loadtxt(Path(folder) / "window" / "window.dat")
-    if d.ndim != 2 or d.shape[1] != 12:
-        raise BenchError("window.dat: unexpected shape")
-    v = d[:, 0]
-    # the ammeters' current flows from the swept node: UP negative, DN positive
-    dev = {}
-    for k, code in enumerate(WINDOW_TRIMS):
-        dev[(code, "UP")] = window_deviation(v, -d[:, 2 * k + 1], 0.5 * c["vdd"])
-        dev[(code, "DN")] = window_deviation(v, d[:, 2 * (k + 3) + 1], 0.5 * c["vdd"])
+    cases = [(code, leg) for code in WINDOW_TRIMS for leg in ("UP", "DN")]
+    values = sim.run_all([lambda k=k, leg=leg: window_current(c, folder, k, int(leg == "UP"))
+                          for k, leg in cases])
+    dev = dict(zip(cases, values))
     (code, leg), value = worst(dev, max)
     note("pump window, ibias at its mid-window copy: " +
          ", ".join(f"trim {k[0]} {k[1]} {x:.2f}%" for k, x in sorted(dev.items())))
@@ -290,17 +292,25 @@ def mismatch_subckts(netlist, seeds, cells, sigma):
     return "\n".join(parts)
 
 
-def vmon_run(c, folder, netlist):
-    subckts = mismatch_subckts(netlist, SEEDS, [("vmon", "vmon")], c["vtsigma"])
-    text = copies(deck("vmon.sp"), SEEDS, lambda s: {"subckts": subckts} if s is None else {})
-    sim.run(with_header(text), "vmon", folder)
-    low = sim.read_raw_ascii(Path(folder) / "vmon" / "low.raw")
-    high = sim.read_raw_ascii(Path(folder) / "vmon" / "high.raw")
+def vmon_trips(c, folder, netlist, seed):
+    subckts = mismatch_subckts(netlist, (seed,), [("vmon", "vmon")], c["vtsigma"])
+    text = copies(deck("vmon.sp"), (seed,), lambda s: {"subckts": subckts} if s is None else {})
+    name = f"vmon{seed}"
+    sim.run(with_header(text), name, folder)
+    low = sim.read_raw_ascii(Path(folder) / name / "low.raw")
+    high = sim.read_raw_ascii(Path(folder) / name / "high.raw")
     half = 0.5 * c["vdd"]
-    lo, hi = {}, {}
-    for s in SEEDS:
-        lo[s] = 100.0 * trip_point(low["v(v-sweep)"], low[f"v(lo_s{s})"], half) / c["vdd"]
-        hi[s] = 100.0 * trip_point(high["v(v-sweep)"], high[f"v(hi_s{s})"], half) / c["vdd"]
+    lo = 100.0 * trip_point(low["v(v-sweep)"], low[f"v(lo_s{seed})"], half) / c["vdd"]
+    hi = 100.0 * trip_point(high["v(v-sweep)"], high[f"v(hi_s{seed})"], half) / c["vdd"]
+    return lo, hi
+
+
+def vmon_run(c, folder, netlist):
+    # One seed a deck: each comparator's flip needs gmin stepping, which costs the whole
+    # deck's matrix (16 copies in one deck took 263 s at ff_cold).
+    trips = sim.run_all([lambda s=s: vmon_trips(c, folder, netlist, s) for s in SEEDS])
+    lo = {s: x[0] for s, x in zip(SEEDS, trips)}
+    hi = {s: x[1] for s, x in zip(SEEDS, trips)}
     s_lo, v_lo = worst(lo, max)
     s_hi, v_hi = worst(hi, min)
     note(f"monitor trips over {len(SEEDS)} seeds: lo {min(lo.values()):.2f}..{v_lo:.2f}% VDD "

@@ -1,6 +1,6 @@
-* pfdcp vmon: window monitor trip points, one copy a seed
+* pfdcp vmon: window monitor trip points, one seed
 * ============================================================================
-*  vmon.sp : monitor trip points over the mismatch seeds
+*  vmon.sp : monitor trip points of one mismatch seed
 * ============================================================================
 .param rsrc    = 1k
 .param clogic  = 1f
@@ -13,7 +13,7 @@ vin   vin  0   {0.5*vdd}
 * ---- mismatch copies ----
 *@subckts
 
-* ---- one copy a seed ----
+* ---- the seed's copy ----
 *@copy
 Xmon@  vin   en  lo@  hi@  vdd  0  vmon@
 Clo@   lo@   0   {clogic}
@@ -21,7 +21,7 @@ Chi@   hi@   0   {clogic}
 .save v(lo@) v(hi@)
 *@end
 
-.options klu rshunt=1e10 gmin=1e-10
+.options rshunt=1e10 gmin=1e-10
 .csparam vsweep = {vdd}
 .control
 set filetype=ascii
