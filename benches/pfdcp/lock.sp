@@ -1,4 +1,4 @@
-* pfdcp lock: PFD, pump and filter at lock, one copy a seed
+* pfdcp lock: PFD, pump and filter at lock, a copy for each seed of the deck
 * ============================================================================
 *  lock.sp : PFD and pump at lock over the mismatch seeds
 * ============================================================================
@@ -38,7 +38,7 @@ vref   refx   0  pulse(0 {vdd} {tfirst-edge/2} {edge} {edge} {tref/2-edge} {tref
 * ---- mismatch copies ----
 *@subckts
 
-* ---- one copy a seed ----
+* ---- a copy for each seed ----
 * The preset is present and off, the monitor and the V-to-I load vctrl as in the
 * loop, and vq carries every charge into the filter.
 *@copy
