@@ -21,10 +21,4 @@ Xmon vctrl rst_n lo hi vdd_cp vss vmon
 Xvi   vctrl rst_n itail icpb vdd_vco vss vco_vi
 Xbias itail vbp vbn vdd_vco vss vco_bias
 
-* wire load
-Cw1 up   vss {cwire}
-Cw2 upb  vss {cwire}
-Cw3 dn   vss {cwire}
-Cw4 dnb  vss {cwire}
-Cw5 icpb vss {cwire}
 .ends loopctl

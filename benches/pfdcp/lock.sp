@@ -55,11 +55,6 @@ Clo@    lo@      0        {clogic}
 Chi@    hi@      0        {clogic}
 Xvi@    vctrl@   en       itail@  icp@  vdd  0  vco_vi@
 Xbias@  itail@   vbp@     vbn@    vdd   0  vco_bias@
-Cwu@    up@      0        {cwire}
-Cwub@   upb@     0        {cwire}
-Cwd@    dn@      0        {cwire}
-Cwdb@   dnb@     0        {cwire}
-Cwi@    icp@     0        {cwire}
 * The operating point starts the PFD reset, so the first comparison counts.
 .ic v(vf@)={vlock} v(xlpf@.n1)={vlock} v(xpfd@.qu)=0 v(xpfd@.qd)=0
 .save i(vq@) v(vctrl@) v(up@) v(dn@)
