@@ -4,6 +4,8 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/liftring.toml
 CORNER  ?= tt
+# wire loads of the ring stage and the PFD: 2 is the view CI judges
+WIRES   ?= 2
 PY      ?= python3
 
 .PHONY: all build sim vco loop bench test unit pending plots tuning-plot lock-plot loop-full check-tools
@@ -21,19 +23,19 @@ check-tools:
 
 # The main job: the closed loop at the typical corner, its figures printed.
 sim: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) loop --corner $(CORNER)
 
 # One bench at one corner while designing: make bench B=vco CORNER=ss_hot
 vco: build
-	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) vco --corner $(CORNER)
 loop: sim
 bench: build
-	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) $(B) --corner $(CORNER)
 
 # The control logic's bench: Verilator cases around the model, Icarus reset test
 .PHONY: logic
 logic: build
-	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+	$(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) logic --corner tt
 
 # What CI runs: the pending list, then the whole sign-off, whose verdict is the last line
 # printed; the exit code is signoff's.
@@ -57,18 +59,18 @@ pending:
 plots: tuning-plot lock-plot
 
 tuning-plot: build
-	$(SIGNOFF) sim $(CONFIG) vco --corner tt --at temp=25
-	$(PY) tools/plot_tuning.py build/signoff/liftring.sim.vco/spec/vco/tt_temp_25.0/vco_table.csv doc/img/tuning_tt.png
+	$(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) vco --corner tt --at temp=25
+	$(PY) tools/plot_tuning.py build/signoff/liftring-w$(WIRES).sim.vco/spec/vco/tt_temp_25.0/vco_table.csv doc/img/tuning_tt.png
 
 lock-plot:
-	$(PY) tools/plot_lock.py build/signoff/liftring.sim.loop/spec/loop/$(CORNER)/loop_full doc/img/lock_$(CORNER).png \
+	$(PY) tools/plot_lock.py build/signoff/liftring-w$(WIRES).sim.loop/spec/loop/$(CORNER)/loop_full doc/img/lock_$(CORNER).png \
 	  "liftring lock at $(CORNER), every block on transistors (make loop-full, N = 16, 0.4 ns reference lead)"
 
 # The whole transistor loop at one corner (about 90 min at tt: too long for CI, which runs the
 # two-run form). Its result is recorded in doc/loop-full.md, failures too.
 loop-full: build
 	mkdir -p build
-	LIFTRING_LOOP=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop-full-$(CORNER).log
+	LIFTRING_LOOP=full $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) loop --corner $(CORNER) 2>&1 | tee build/loop-full-$(CORNER).log
 
 # The reversed pump trim bus (tests/faults/reversed_trim.patch) on a copy of the project, loop
 # bench at tt (about 20 min: outside CI). Passes only when the bench rejects the copy.
@@ -77,10 +79,10 @@ loop-reversed-trim: build
 	rm -rf build/reversed-trim && mkdir -p build/reversed-trim
 	git ls-files -z | xargs -0 cp --parents -t build/reversed-trim
 	cd build/reversed-trim && patch -p1 < tests/faults/reversed_trim.patch
-	-cd build/reversed-trim && $(SIGNOFF) sim $(CONFIG) loop --corner tt 2>&1 | tee ../reversed-trim-tt.log
+	-cd build/reversed-trim && $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) loop --corner tt 2>&1 | tee ../reversed-trim-tt.log
 	@grep -E '^(charge_ratio|charge_ok|correction_ok|locked_settle|locked) = ' \
-	  build/reversed-trim/build/signoff/liftring.sim.loop/spec/loop/tt/command.log
-	@grep -q '^locked = 0' build/reversed-trim/build/signoff/liftring.sim.loop/spec/loop/tt/command.log \
+	  build/reversed-trim/build/signoff/liftring-w$(WIRES).sim.loop/spec/loop/tt/command.log
+	@grep -q '^locked = 0' build/reversed-trim/build/signoff/liftring-w$(WIRES).sim.loop/spec/loop/tt/command.log \
 	  && echo "reversed trim: rejected by the loop bench (locked = 0)" \
 	  || { echo "reversed trim: not rejected, or the bench did not run to its verdict"; exit 1; }
 
@@ -93,9 +95,9 @@ MODEL_CORNERS := tt ss_hot ff_cold
 .PHONY: model-params
 model-params: build
 	for c in $(MODEL_CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$c; \
+	  $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) model --corner $$c; \
 	  $(PY) benches/modelbench.py copy-params $$c \
-	    build/signoff/liftring.sim.model/spec/model/$$c/model.params tests/cases/model_$$c.params || exit 1; \
+	    build/signoff/liftring-w$(WIRES).sim.model/spec/model/$$c/model.params tests/cases/model_$$c.params || exit 1; \
 	done
 
 # The single-load view beside the doubled one that CI judges: every row at wires = 1, then
