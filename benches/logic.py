@@ -118,9 +118,11 @@ def main():
 
     # Verilator cases around the model
     # Loops left rolled: the model's table loops unrolled give three times the C++
-    # and most of the bench's CPU time in the compiler.
+    # and most of the bench's CPU time in the compiler. The C++ is compiled as one file
+    # at -Og, half the compiler's time of -Os, for cases of a few seconds.
     run(["verilator", "--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
-         "--unroll-count", "4", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "tb_logic",
+         "--unroll-count", "4", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+         "-CFLAGS", "-Og", "-MAKEFLAGS", "VM_PARALLEL_BUILDS=0", "--top-module", "tb_logic",
          "-Mdir", str(work / "obj")] + RTL + MODEL + [TB_LOOP],
         work / "build.log", ROOT)
     binary = str(work / "obj" / "Vtb_logic")

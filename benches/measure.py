@@ -26,7 +26,6 @@ T_REF      = 1.0 / F_REF
 F_TARGET   = N * F_REF
 LEAD0      = 0.4e-9         # the phase step of run (i) and loop-full: the reference moves ahead
 LEAD_II    = 40e-12         # the phase step of run (ii)
-KICK       = (0.95, 0.5)    # ring-only runs: ckp, ckn released from these shares of VDD
 R_SRC_REF  = 200            # reference source resistance
 R_SRC      = 1000           # every static or stepped control
 EDGE       = 20e-12         # every driven edge
@@ -37,8 +36,6 @@ C_LOGIC_IN = 1e-15          # a logic input (lo, hi, fb into the logic)
 
 # ---------------------------------------------------------------- run lengths (by count)
 
-T_VCO_SETTLE = 1e-9         # ring-only runs: first cycles skipped
-T_VCO_COUNT  = 4e-9         # ring-only runs: 16 cycles at 4 GHz counted
 T_STOP       = 14e-9        # the pause that places the reference: the V-to-I and the pump's
                             # bias settle within 12 ns of reset release (checked at the pump's enable)
 T_DRIFT_FROM = 5e-9         # free-running fb period taken from here to the pause
@@ -131,72 +128,91 @@ def tran(tstop, tmax, files):
     return s + ".endc\n.end\n"
 
 
-# ---------------------------------------------------------------- step (a): the ring alone
+# ---------------------------------------------------------------- step (a): the band and its curve
 
-def vco_deck(c, code, v0, tstop):
-    d = "* the VCO at a static control voltage\n" + includes("vco")
-    d += supplies()
-    d += static("en", "vdd") + bus("band", code, 4) + static("vctrl", f"{v0:.6f}")
-    d += "Xvco vctrl en band3 band2 band1 band0 ckp ckn icpb vdd_vco 0 vco\n"
-    d += "* the pump's input diode (16 units of 2 fins at 42 nm) sinks itail_cp\n"
-    d += "Ndcp icpb icpb 0 0 nmos_lvt nfin=32 l=42n\n"
-    d += ("Xd2sd ckp ckn ckd vdd_div 0 d2s\nXdiv2 ckd en ck2 ck2b vdd_div 0 div2\n"
-          "Xd2so ckp ckn cko vdd_obuf 0 d2s\nXobuf cko clk_out vdd_obuf 0 obuf\n"
-          f"Croot clk_out 0 {{{C_CLKROOT}*cscale}}\n")
-    d += ("Cw1 ckp 0 {cwire}\nCw2 ckn 0 {cwire}\nCw3 ckd 0 {cwire}\nCw4 ck2 0 {cwire}\n"
-          "Cw5 ck2b 0 {cwire}\nCw6 cko 0 {cwire}\nCw7 icpb 0 {cwire}\n")
-    d += f".ic v(ckp)={{{KICK[0]}*vdd}} v(ckn)={{{KICK[1]}*vdd}}\n"
-    d += ".save v(ckp) v(ckn)\n"
-    return d + tran(tstop, TMAX_TR, [("w.dat", ["v(ckp)", "v(ckn)"])])
+CURVE_SHARES = (0.40, 0.55, 0.70)   # the band's table levels in the control window
 
 
-def vco_freq(c, code, v0, name):
-    sim.run(vco_deck(c, code, v0, T_VCO_SETTLE + T_VCO_COUNT), name, minutes=30)
-    w = load_wrdata(c["dir"] / name / "w.dat", ["ckp", "ckn"])
-    return frequency(crossings(w["t"], w["ckp"] - w["ckn"], 0.0, True), T_VCO_SETTLE)
+def fit_root(fit, f_t, v_lo, v_hi):
+    """Control voltage for f_t on a polynomial fit, the root in [v_lo - 0.1, v_hi + 0.1]
+    nearest the middle of [v_lo, v_hi]."""
+    deg = len(fit) - 1
+    roots = np.roots(np.asarray(fit, dtype=float) - np.array([0] * deg + [f_t]))
+    roots = [r.real for r in roots if abs(r.imag) < 1e-9 and v_lo - 0.1 <= r.real <= v_hi + 0.1]
+    if not roots:
+        raise sim.SimError(f"no control voltage gives {f_t / 1e9} GHz on the band's fit")
+    return min(roots, key=lambda r: abs(r - 0.5 * (v_lo + v_hi)))
 
 
 def solve_v(pts, f_t):
     """Control voltage for f_t from a quadratic (or linear) fit of the band's points."""
     v = np.array([p[0] for p in pts])
     f = np.array([p[1] for p in pts])
-    deg = 2 if len(pts) >= 3 else 1
-    fit = np.polyfit(v, f, deg)
-    roots = np.roots(fit - np.array([0] * deg + [f_t]))
-    roots = [r.real for r in roots if abs(r.imag) < 1e-9 and v.min() - 0.1 <= r.real <= v.max() + 0.1]
-    if not roots:
+    fit = np.polyfit(v, f, 2 if len(pts) >= 3 else 1)
+    try:
+        return fit_root(fit, f_t, v.min(), v.max())
+    except sim.SimError:
         raise sim.SimError(f"no control voltage gives {f_t / 1e9} GHz in the band (points {pts})")
-    return min(roots, key=lambda r: abs(r - v.mean()))
+
+
+def band_points(levels, steps, code, vdd):
+    """The band's (v, f) points in the control window: its table levels at CURVE_SHARES
+    (levels: {share: f}) and each lock step's two levels (steps: [(code, v, f_minus,
+    f_plus)], GAIN_STEP either side of v)."""
+    import modelbench
+    pts = {round(s * vdd, 9): f for s, f in levels.items() if s in CURVE_SHARES}
+    for k, v, f_minus, f_plus in steps:
+        if k == code:
+            pts[round(v - modelbench.GAIN_STEP, 9)] = f_minus
+            pts[round(v + modelbench.GAIN_STEP, 9)] = f_plus
+    if len(pts) < 3:
+        raise sim.SimError(f"band {code}: {len(pts)} points in the control window, three needed")
+    return sorted(pts.items())
+
+
+def scaled_fit(pts, v_at, f_at):
+    """Quadratic through the band's points, scaled to pass through (v_at, f_at): the
+    table's shape at the loop's own frequency."""
+    v = np.array([p[0] for p in pts])
+    f = np.array([p[1] for p in pts])
+    fit = np.polyfit(v, f, 2)
+    at = np.polyval(fit, v_at)
+    if not (np.isfinite(f_at) and f_at > 0 and at > 0):
+        raise sim.SimError(f"no scale for the band's fit: {f_at:.4g} Hz measured, {at:.4g} Hz on the fit")
+    return fit * (f_at / at)
 
 
 def step_a(c):
+    """The model bench's block measurements at N = 16, which the agreement's model run
+    needs too: the band search on their preset table, and the picked band's points."""
+    import modelbench
+    modelbench.PARALLEL = 1     # one ngspice process at a time, as every other run of this bench
     vdd = c["vdd"]
-    vpre = sim.VPRESET * vdd
-    note(f"step (a) under {c['dir']}: the ring with its loads at a static control, band search at "
-         f"the preset (runs vco_b<code>) and the picked band higher in the window (vco_v<mV>)")
-    code, fpre = 0, {}
+    folder = c["dir"] / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    note(f"step (a) under {folder}: the model bench's block measurements at N {N} (ring table, "
+         f"lock_n{N}, pump, PFD and bias runs); band search on the table at the preset, and the "
+         f"picked band's levels in the window with its lock step")
+    params, extra = modelbench.measure(c, folder, n_list=(N,))
+    f_pre = extra["f_pre"]
+    code = 0
     for b in (3, 2, 1, 0):
         trial = code | (1 << b)
-        fpre[trial] = vco_freq(c, trial, vpre, f"vco_b{trial:02d}")
-        sim.emit(f"f_pre_code{trial:02d}_ghz", fpre[trial] / 1e9, "{:.5f}")
-        if fpre[trial] < F_TARGET:
+        sim.emit(f"f_pre_code{trial:02d}_ghz", f_pre[trial] / 1e9, "{:.5f}")
+        if f_pre[trial] < F_TARGET:
             code = trial
-    if code not in fpre:
-        fpre[code] = vco_freq(c, code, vpre, f"vco_b{code:02d}")
-        sim.emit(f"f_pre_code{code:02d}_ghz", fpre[code] / 1e9, "{:.5f}")
-    if fpre[code] >= F_TARGET:
-        raise sim.SimError(f"band search: code {code} is at {fpre[code] / 1e9:.4f} GHz at the preset, not below target")
+    if f_pre[code] >= F_TARGET:
+        raise sim.SimError(f"band search: code {code} is at {f_pre[code] / 1e9:.4f} GHz at the preset, not below target")
+    if code != extra["lock"][N]["band"]:
+        raise sim.SimError(f"band search: code {code}, the model bench's lock point is in band {extra['lock'][N]['band']}")
     sim.emit("band", code, "{:d}")
-    pts = [(vpre, fpre[code])]
-    for share in (0.5, 0.6):
-        v = share * vdd
-        f = vco_freq(c, code, v, f"vco_v{int(round(v * 1000)):03d}")
+    pts = band_points(extra["table"][code], extra["steps"], code, vdd)
+    for v, f in pts:
         sim.emit(f"f_band_{int(round(v * 1000)):03d}mv_ghz", f / 1e9, "{:.5f}")
-        pts.append((v, f))
     v4 = solve_v(pts, F_TARGET)
     if not (sim.VWIN_LO * vdd <= v4 <= sim.VWIN_HI * vdd):
         raise sim.SimError(f"control voltage for {F_TARGET / 1e9} GHz is {v4:.4f} V, outside the window")
-    return dict(code=code, pts=pts, v_ring=v4)
+    return dict(code=code, pts=pts, v_ring=v4, params=params, folder=folder)
 
 
 # ---------------------------------------------------------------- the whole loop on transistors
@@ -430,19 +446,17 @@ def correction_figures(r, i_cp):
 
 # ---------------------------------------------------------------- the model from the same start
 
-def model_trajectory(c, code, vctrl0, vc1_0, step, cycles):
-    """The real-number model alone from a state (the model bench's functions): parameters
-    measured at the corner into model/model.params, then the model's phase error at each of
-    `cycles` reference edges from a phase step `step` (positive: the reference leads)."""
+def model_trajectory(c, a, vctrl0, vc1_0, step, cycles):
+    """The real-number model alone from a state (the model bench's functions): the
+    parameters that step (a) measured at the corner into model/model.params, then the
+    model's phase error at each of `cycles` reference edges from a phase step `step`
+    (positive: the reference leads)."""
     import modelbench
-    modelbench.PARALLEL = 1     # one ngspice process at a time, as every other run of this bench
-    folder = c["dir"] / "model"
-    folder.mkdir(parents=True, exist_ok=True)
-    params, _ = modelbench.measure(c, folder)
+    folder = a["folder"]
     params_file = folder / "model.params"
-    modelbench.write_params(params_file, params, [f"model bench functions at corner {c['name']}, "
-                                                  f"for the loop bench's agreement"])
-    _, pe = modelbench.run_alone(code, TRIM, N, vctrl0, vc1_0, step, cycles, params_file, folder / "alone")
+    modelbench.write_params(params_file, a["params"], [f"model bench functions at corner {c['name']}, "
+                                                       f"for the loop bench's agreement"])
+    _, pe = modelbench.run_alone(a["code"], TRIM, N, vctrl0, vc1_0, step, cycles, params_file, folder / "alone")
     if abs(pe[0] - step) > 0.05 * abs(step):
         raise sim.SimError(f"model: first phase error {pe[0] * 1e12:.1f} ps, not the step {step * 1e12:.1f} ps")
     return pe
@@ -510,13 +524,15 @@ def loop():
     note(f"run (ii) loop_tr: power over its last {LAST} reference cycles")
     emit_power(r2["pw"])
 
-    # run (i) takes the divider's delay and the ring's frequency at the control from run (ii)
-    pts = a["pts"] + [(r2["v0"], r2["f_free"])]
-    a["fit"] = np.polyfit([x[0] for x in pts], [x[1] for x in pts], 2)
-    a["v_set"] = solve_v(pts, F_TARGET)
+    # run (i) takes the divider's delay and the ring's frequency at the control from run (ii):
+    # the band's fit from step (a), scaled through run (ii)'s free-running frequency, holds
+    # the loop's own loads on the ring
+    a["fit"] = scaled_fit(a["pts"], r2["v0"], r2["f_free"])
+    v = [x[0] for x in a["pts"]]
+    a["v_set"] = fit_root(a["fit"], F_TARGET, min(v), max(v))
     r1 = run_i(c, a, r2["td"])
     note(f"run (i) loop_settle under {c['dir']}: loopctl (PFD, pump, filter, preset, monitor, V-to-I, "
-         f"bias) on transistors, ring and dividers behavioural fitted by step (a) and run (ii), "
+         f"bias) on transistors, ring and dividers behavioural fitted by step (a) scaled to run (ii), "
          f"{T_SETTLE_RUN * 1e9:.0f} ns from a {LEAD0 * 1e12:.0f} ps reference lead")
     sim.emit("v_lock_v", a["v_set"], "{:.5f}")
     sim.emit("kvco_ghz_per_v", np.polyval(np.polyder(a["fit"]), a["v_set"]) / 1e9, "{:.4f}")
@@ -531,8 +547,7 @@ def loop():
     note("locked: run (i) locks, and run (ii) shows the right count, the turn and the charge")
     sim.emit("locked", int(r1["locked"] and r2["count_ok"] and cf["turns"] and charge_ok), "{:d}")
 
-    # a failure of the model's own measurements fails the bench after the lock figures
-    pe_model = model_trajectory(c, a["code"], a["v_set"], a["v_set"], r1["pe"][0], len(r1["pe"]))
+    pe_model = model_trajectory(c, a, a["v_set"], a["v_set"], r1["pe"][0], len(r1["pe"]))
     note(f"model from run (i)'s start (band {a['code']}, vctrl {a['v_set']:.4f} V, step "
          f"{r1['pe'][0] * 1e12:.1f} ps, {len(r1['pe'])} reference edges; runs under {c['dir'] / 'model'}) "
          f"against run (i) loop_settle")
@@ -567,7 +582,7 @@ def loop_full():
     v_step = float(np.interp(t_step, r["w"]["t"], r["w"]["vctrl"]))
     c1_step = float(np.interp(t_step, r["w"]["t"], r["w"]["c1"]))
     pe_tr = r["pe"][k:]
-    pe_model = model_trajectory(c, a["code"], v_step, c1_step, pe_tr[0], len(pe_tr))
+    pe_model = model_trajectory(c, a, v_step, c1_step, pe_tr[0], len(pe_tr))
     note(f"model from loop_full's state at the step (band {a['code']}, vctrl {v_step:.4f} V, C1 {c1_step:.4f} V, "
          f"step {pe_tr[0] * 1e12:.1f} ps, {len(pe_tr)} reference edges; runs under {c['dir'] / 'model'}) "
          f"against loop_full")
@@ -592,6 +607,8 @@ def main(argv):
         fail(str(e))
     except Exception as e:  # a script fault is a failed bench, never a figure
         fail(f"{type(e).__name__}: {e}")
+    finally:
+        sim.cpu_note(argv[1])
     return 0
 
 

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
-from waves import crossings  # noqa: E402
+from waves import crossings, load_wrdata  # noqa: E402
 
 ROOT = sim.ROOT
 F_REF = sim.F_REF
@@ -360,20 +360,6 @@ def subckt_ports(text, name):
 #  Decks
 # ==========================================================================
 
-def load_wrdata(path, names):
-    """ngspice wrdata of several vectors (columns t, v1, t, v2, ...): {'t': ..., name: ...}."""
-    p = Path(path)
-    if not p.exists():
-        raise BenchError(f"{p}: no waveform file")
-    d = np.loadtxt(p)
-    if d.ndim != 2 or d.shape[1] != 2 * len(names) or len(d) < 10:
-        raise BenchError(f"{p}: unexpected waveform shape {d.shape}")
-    out = {"t": d[:, 0]}
-    for i, n in enumerate(names):
-        out[n] = d[:, 2 * i + 1]
-    return out
-
-
 def pwl(points):
     return " ".join(f"{a:.6e} {b:.6g}" for a, b in points)
 
@@ -522,10 +508,10 @@ def shape_guess(code, share, cal):
     return period_guess(code, share, ends)
 
 
-def ring_table(c, folder, pool):
+def ring_table(c, folder, pool, n_list=N_LIST):
     """Every code at the preset and at the gain count's upper level; the bands the search
-    will pick, and their neighbours, over the whole control range. Returns ({code: {share:
-    f}}, the ring's start-up time, the codes swept)."""
+    will pick for each N of n_list, and their neighbours, over the whole control range.
+    Returns ({code: {share: f}}, the ring's start-up time, the codes swept)."""
     vdd = c["vdd"]
     jobs = []
     for end in (0, 15):
@@ -555,7 +541,7 @@ def ring_table(c, folder, pool):
     # the picked bands and their neighbours over the control range
     f_pre = {code: table[(code, 0.40)] for code in range(16)}
     swept = set()
-    for n in N_LIST:
+    for n in n_list:
         band = sar_band(f_pre, n * F_REF)
         swept |= {k for k in (band - 1, band, band + 1) if 0 <= k <= 15}
     runs([(code, share) for code in sorted(swept) for share in SHARES], "ring_sweep")
@@ -834,8 +820,11 @@ MODEL_SV = [ROOT / "model" / "liftring_model.sv", ROOT / "model" / "liftring_che
             ROOT / "model" / "liftring_pll.sv"]
 PLL_TB = ROOT / "benches" / "model_pll_tb.sv"
 ALONE_TB = ROOT / "benches" / "model_alone_tb.sv"
+# The C++ is compiled once as one file at -Og: half the compiler's time of -O1 in separate
+# files, for model runs of a few seconds each.
 VERILATOR = ["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ps/1fs",
-             "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "-CFLAGS", "-O1"]
+             "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
+             "-CFLAGS", "-Og", "-MAKEFLAGS", "VM_PARALLEL_BUILDS=0"]
 
 
 def run_cmd(cmd, log, cwd):
@@ -887,8 +876,10 @@ def run_alone(band, trim, n, vctrl0, vc1_0, step, cycles, params, folder):
 #  The bench
 # ==========================================================================
 
-def measure(c, folder):
-    """Every block at the corner: returns the parameter set and the lock points."""
+def measure(c, folder, n_list=N_LIST):
+    """Every block at the corner: returns the parameter set and the lock points. n_list:
+    the divide ratios whose bands are swept and whose lock points are measured (N = 16
+    must be among them)."""
     netlist = Path(c["netlist"]).read_text(errors="replace")
     cp_trim_ports = [p for p in subckt_ports(netlist, "cp") if p.startswith("trim")]
     pre_has_hsel = "hsel" in subckt_ports(netlist, "vpreset")
@@ -896,18 +887,20 @@ def measure(c, folder):
     if not pre_has_hsel:
         note("vpreset has no hsel: its one level serves both, so the gain count reads no gain")
 
-    note(f"ring table: runs ring_cal00 and ring_cal15 (start-up, scale), ring_pre0 and ring_pre1 "
-         f"(every code at 0.40 and 0.70 VDD), ring_sweep0 and ring_sweep1 (the picked bands and "
+    pre = " and ".join(f"ring_pre{k}" for k in range(PARALLEL))
+    sweep = " and ".join(f"ring_sweep{k}" for k in range(PARALLEL))
+    note(f"ring table: runs ring_cal00 and ring_cal15 (start-up, scale), {pre} (every code at "
+         f"0.40 and 0.70 VDD), {sweep} (the bands picked at N {', '.join(map(str, n_list))} and "
          f"their neighbours); pump, preset and monitor: run dc; under {folder}")
     with ThreadPoolExecutor(PARALLEL) as pool:
         dc = pool.submit(pump_runs, c, folder, cp_trim_ports, pre_has_hsel)
-        table, t_start, swept = ring_table(c, folder, pool)
+        table, t_start, swept = ring_table(c, folder, pool, n_list)
         trims, pump, pre, mon = dc.result()
 
     # lock points by the band search's rule
     f_pre = {code: table[code][0.40] for code in range(16)}
     points = []
-    for n in N_LIST:
+    for n in n_list:
         code = sar_band(f_pre, n * F_REF)
         v = control_for([(s * vdd, f) for s, f in table[code].items()], n * F_REF)
         if v is None:
@@ -917,8 +910,8 @@ def measure(c, folder):
     if not any(p[0] == 16 for p in points):
         raise BenchError("no lock point at N = 16: the divider and the control path are measured there")
 
-    note("lock points, control path and divider: runs lock_n16 and lock_other; PFD: run pfd; "
-         "pump bias: run bias")
+    lock = "lock_n16 and lock_other" if len(points) > 1 else "lock_n16"
+    note(f"lock points, control path and divider: runs {lock}; PFD: run pfd; pump bias: run bias")
     with ThreadPoolExecutor(PARALLEL) as pool:
         pf = pool.submit(pfd_run, c, folder, cp_trim_ports)
         bs = pool.submit(bias_run, c, folder, cp_trim_ports)

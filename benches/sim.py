@@ -226,10 +226,17 @@ def read_raw_ascii(path):
 
 
 def cpu_note(bench):
-    """One line on stderr: the bench's ngspice CPU time so far."""
+    """One line on stderr: the bench's ngspice CPU time so far, and the CPU time of every
+    process it has waited for (ngspice, the C++ compiler, the simulators) and of its own."""
+    import resource
     total = sum(x for _, x in CPU_SECONDS)
-    print(f"{bench}: note: ngspice CPU {total:.0f} s ({total / 60:.1f} min) in {len(CPU_SECONDS)} runs",
-          file=sys.stderr, flush=True)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    every = children.ru_utime + children.ru_stime
+    mine = own.ru_utime + own.ru_stime
+    print(f"{bench}: note: ngspice CPU {total:.0f} s ({total / 60:.1f} min) in {len(CPU_SECONDS)} runs; "
+          f"every child process {every:.0f} s, the script itself {mine:.0f} s, in all "
+          f"{(every + mine) / 60:.1f} min", file=sys.stderr, flush=True)
 
 
 def emit(name, value, fmt="{:.6g}"):

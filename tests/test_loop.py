@@ -55,6 +55,38 @@ def test_solve_v_out_of_reach():
         measure.solve_v(pts, 6e9)
 
 
+def test_fit_root_picks_the_window_root():
+    fit = np.polyfit([0.2, 0.3, 0.4], [3.0e9, 4.0e9, 4.6e9], 2)
+    v = measure.fit_root(fit, 4.0e9, 0.2, 0.4)
+    assert v == pytest.approx(0.3, abs=1e-9)
+    with pytest.raises(sim.SimError):
+        measure.fit_root(fit, 9e9, 0.2, 0.4)
+
+
+def test_band_points_table_and_steps():
+    levels = {0.20: 2.9e9, 0.40: 3.9e9, 0.55: 4.3e9, 0.70: 4.6e9, 0.85: 4.8e9}
+    steps = [(8, 0.30, 3.95e9, 4.02e9), (9, 0.25, 4.0e9, 4.1e9)]
+    pts = measure.band_points(levels, steps, 8, 0.7)
+    v = [p[0] for p in pts]
+    assert v == pytest.approx([0.28, 0.29, 0.31, 0.385, 0.49])
+    assert pts[1][1] == 3.95e9 and pts[2][1] == 4.02e9 and pts[0][1] == 3.9e9
+    with pytest.raises(sim.SimError):
+        measure.band_points({0.20: 2.9e9, 0.85: 4.8e9}, steps, 7, 0.7)
+
+
+def test_scaled_fit_through_the_loop_point():
+    f = lambda v: 3.6e9 + 3.5e9 * (v - 0.28) + 2e9 * (v - 0.28) ** 2
+    pts = [(v, f(v)) for v in (0.28, 0.30, 0.32, 0.385, 0.49)]
+    fit = measure.scaled_fit(pts, 0.30, 0.98 * f(0.30))
+    assert np.polyval(fit, 0.30) == pytest.approx(0.98 * f(0.30), rel=1e-9)
+    slope = np.polyval(np.polyder(fit), 0.30)
+    assert slope == pytest.approx(0.98 * (3.5e9 + 4e9 * 0.02), rel=1e-6)
+    with pytest.raises(sim.SimError):
+        measure.scaled_fit(pts, 0.30, float("nan"))
+    with pytest.raises(sim.SimError):
+        measure.scaled_fit(pts, 0.30, -1.0)
+
+
 # ---------------------------------------------------------------- the PFD's state
 
 def test_pfd_idle():

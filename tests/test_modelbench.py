@@ -431,9 +431,9 @@ def test_load_wrdata_and_read_dc(tmp_path):
     np.savetxt(tmp_path / "w.dat", np.column_stack([t, np.sin(t * 1e9), t, np.cos(t * 1e9)]))
     w = mb.load_wrdata(tmp_path / "w.dat", ["a", "b"])
     assert w["a"][5] == pytest.approx(math.sin(t[5] * 1e9)) and w["b"][5] == pytest.approx(math.cos(t[5] * 1e9))
-    with pytest.raises(BenchError):
+    with pytest.raises(mb.sim.SimError):
         mb.load_wrdata(tmp_path / "w.dat", ["a"])          # wrong number of columns
-    with pytest.raises(BenchError):
+    with pytest.raises(mb.sim.SimError):
         mb.load_wrdata(tmp_path / "none.dat", ["a"])
     v, (i,) = mb.read_dc(tmp_path / "w.dat", 2)[0], mb.read_dc(tmp_path / "w.dat", 2)[1][:1]
     assert v[3] == pytest.approx(t[3]) and i[3] == pytest.approx(math.sin(t[3] * 1e9))

@@ -166,3 +166,16 @@ def test_ngspice_rc(tmp_path):
 def test_ngspice_bad_deck_fails(tmp_path):
     with pytest.raises(sim.SimError):
         sim.run(RC_DECK.replace("C1 out 0 1p", "X1 out 0 nosuchcell"), "bad", tmp_path, minutes=1)
+
+
+# the per-bench CPU line
+
+def test_cpu_note_sums_runs(monkeypatch, capsys):
+    monkeypatch.setattr(sim, "CPU_SECONDS", [("a", 30.0), ("b", 60.0)])
+    sim.cpu_note("loop")
+    err = capsys.readouterr().err
+    assert "loop: note: ngspice CPU 90 s (1.5 min) in 2 runs;" in err
+    assert "every child process" in err and "the script itself" in err
+    monkeypatch.setattr(sim, "CPU_SECONDS", [])
+    sim.cpu_note("model")
+    assert "ngspice CPU 0 s (0.0 min) in 0 runs;" in capsys.readouterr().err
