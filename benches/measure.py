@@ -55,10 +55,10 @@ TMAX_BEHAV   = 5e-12        # run (i): same error as at 2 ps within 0.3 ps; 10 p
 
 # rshunt puts 100 pS on every node: the operating point with reset held then converges at
 # ff_cold, where the bank's MOS capacitors (source, drain and bulk on one node) leave it
-# singular; 35 pA on vctrl is 0.04 % of the preset's 100 nA leakage budget. KLU takes a
-# fifth off the whole deck's time at the same time points; no deck here runs .noise,
-# which KLU breaks.
-OPTIONS = ".options method=trap itl1=500 rshunt=1e10 gmin=1e-10 klu\n"
+# singular; 35 pA on vctrl is 0.04 % of the preset's 100 nA leakage budget. KLU is left
+# out: the whole deck's operating point fails under it at ss_hot (timestep too small), and
+# run (i) is slower with it.
+OPTIONS = ".options method=trap itl1=500 rshunt=1e10 gmin=1e-10\n"
 
 
 def fail(msg):

@@ -400,9 +400,8 @@ def ring_deck(title, vctrl_pts, band_pts, tstop, tmax, divider=False):
     else:
         s += ["Cdo ckd 0 {0.5f*cscale}"]
         saves = "v(ckp) v(ckn)"
-    s += ["* rshunt and gmin: the operating point with en = 0 converges at ff and -40 C;",
-          "* KLU: a quarter off the ring runs' time at the same time points",
-          ".options method=trap rshunt=1e10 gmin=1e-10 klu",
+    s += ["* rshunt and gmin: the operating point with en = 0 converges at ff and -40 C",
+          ".options method=trap rshunt=1e10 gmin=1e-10",
           f".save {saves}",
           f".tran {tmax:.4g} {tstop:.6e} 0 {tmax:.4g}",
           ".control", "set filetype=ascii", "run", f"wrdata w.dat {saves}", ".endc", ".end"]
