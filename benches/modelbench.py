@@ -623,12 +623,11 @@ def lock_runs(c, points, folder, start, pool):
     return gains, pole, delay, t_div
 
 
-def pump_deck(c, trims, cp_trim_ports, pre_has_hsel):
-    """DC runs: UP and DN currents at each trim over the window with the V-to-I's bias;
-    the preset's levels and source resistance; the monitor's thresholds."""
+def pump_deck(c, trims, cp_trim_ports):
+    """DC runs: UP and DN currents at each trim over the window with the V-to-I's bias."""
     vdd = c["vdd"]
     width = len(cp_trim_ports)
-    s = ["* liftring model bench: pump currents, preset, monitor (DC)", sim.header_lines().rstrip(),
+    s = ["* liftring model bench: pump currents (DC)", sim.header_lines().rstrip(),
          "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
          "* the pump with its bias from the V-to-I and the replica bias (ring stages static)",
          "Vvc vctrl 0 {0.5*vdd}",
@@ -640,32 +639,46 @@ def pump_deck(c, trims, cp_trim_ports, pre_has_hsel):
           "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"]
     for p in cp_trim_ports:
         s.append(f"V{p} {p} 0 0")
-    s += ["* the preset on its own node", "Vpv pv 0 {0.4*vdd}", "Vhold hold 0 {vdd}"]
-    if pre_has_hsel:
-        s += ["Vhsel hsel 0 0", "Xpre hold hsel pv vdd 0 vpreset"]
-    else:
-        s += ["Xpre hold pv vdd 0 vpreset"]
-    s += ["* the monitor on its own node", "Vmv mv 0 {0.5*vdd}",
-          "Xmon mv en lo hi vdd 0 vmon", "Clo lo 0 1f", "Chi hi 0 1f",
-          ".options rshunt=1e10 gmin=1e-10",
-          ".control", "set filetype=ascii"]
+    s += [".options rshunt=1e10 gmin=1e-10", ".control", "set filetype=ascii"]
     v0, v1 = PUMP_SHARES[0] * vdd, PUMP_SHARES[-1] * vdd
     dv = 0.10 * vdd
     for code in trims:
         for p, b in zip(cp_trim_ports, bits(code, width)):
             s.append(f"alter V{p} dc = {b * vdd:.6g}")
-        s += ["alter Vup dc = 0.7", "alter Vupb dc = 0", "alter Vdn dc = 0", "alter Vdnb dc = 0.7"]
-        s[-4:] = [x.replace("0.7", f"{vdd:.6g}") for x in s[-4:]]
+        s += [f"alter Vup dc = {vdd:.6g}", "alter Vupb dc = 0", "alter Vdn dc = 0", f"alter Vdnb dc = {vdd:.6g}"]
         s += [f"dc Vvc {v0:.6g} {v1 + 1e-6:.6g} {dv:.6g}", f"wrdata up_{code}.dat i(Vvc)"]
         s += [f"alter Vup dc = 0", f"alter Vupb dc = {vdd:.6g}", f"alter Vdn dc = {vdd:.6g}", "alter Vdnb dc = 0"]
         s += [f"dc Vvc {v0:.6g} {v1 + 1e-6:.6g} {dv:.6g}", f"wrdata dn_{code}.dat i(Vvc)"]
-    # preset: the current into a source near each held level
-    s += [f"dc Vpv {0.3 * vdd:.6g} {0.5 * vdd:.6g} {0.002 * vdd:.6g}", "wrdata pre_lo.dat i(Vpv)"]
+    s += [".endc", ".end"]
+    return "\n".join(s) + "\n"
+
+
+def preset_deck(c, pre_has_hsel):
+    """DC runs: the current into a source near each of the preset's held levels."""
+    vdd = c["vdd"]
+    s = ["* liftring model bench: preset levels (DC)", sim.header_lines().rstrip(),
+         "vdd vdd 0 {vdd}", "Vpv pv 0 {0.4*vdd}", "Vhold hold 0 {vdd}"]
+    if pre_has_hsel:
+        s += ["Vhsel hsel 0 0", "Xpre hold hsel pv vdd 0 vpreset"]
+    else:
+        s += ["Xpre hold pv vdd 0 vpreset"]
+    s += [".options rshunt=1e10 gmin=1e-10", ".control", "set filetype=ascii",
+          f"dc Vpv {0.3 * vdd:.6g} {0.5 * vdd:.6g} {0.002 * vdd:.6g}", "wrdata pre_lo.dat i(Vpv)"]
     if pre_has_hsel:
         s += [f"alter Vhsel dc = {vdd:.6g}",
               f"dc Vpv {0.6 * vdd:.6g} {0.8 * vdd:.6g} {0.002 * vdd:.6g}", "wrdata pre_hi.dat i(Vpv)"]
-    # monitor: both outputs over the whole range
-    s += [f"dc Vmv 0 {vdd:.6g} {0.001 * vdd:.6g}", "wrdata mon.dat v(lo) v(hi)", ".endc", ".end"]
+    s += [".endc", ".end"]
+    return "\n".join(s) + "\n"
+
+
+def monitor_deck(c):
+    """DC run: both monitor outputs over the whole range."""
+    vdd = c["vdd"]
+    s = ["* liftring model bench: window monitor thresholds (DC)", sim.header_lines().rstrip(),
+         "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "Vmv mv 0 {0.5*vdd}",
+         "Xmon mv en lo hi vdd 0 vmon", "Clo lo 0 1f", "Chi hi 0 1f",
+         ".options rshunt=1e10 gmin=1e-10", ".control", "set filetype=ascii",
+         f"dc Vmv 0 {vdd:.6g} {0.001 * vdd:.6g}", "wrdata mon.dat v(lo) v(hi)", ".endc", ".end"]
     return "\n".join(s) + "\n"
 
 
@@ -688,9 +701,13 @@ def zero_crossing(x, y):
 
 
 def pump_runs(c, folder, cp_trim_ports, pre_has_hsel):
+    """The pump, the preset and the monitor, each in a DC deck of its own (runs dc,
+    dc_preset, dc_vmon): a sweep then solves only the block it measures."""
     width = len(cp_trim_ports)
     trims = PUMP_TRIMS_5 if width == 5 else PUMP_TRIMS_4
-    sim.run(pump_deck(c, trims, cp_trim_ports, pre_has_hsel), "dc", folder)
+    sim.run(pump_deck(c, trims, cp_trim_ports), "dc", folder)
+    sim.run(preset_deck(c, pre_has_hsel), "dc_preset", folder)
+    sim.run(monitor_deck(c), "dc_vmon", folder)
     d = Path(folder) / "dc"
     pump = {}
     for code in trims:
@@ -700,6 +717,7 @@ def pump_runs(c, folder, cp_trim_ports, pre_has_hsel):
         pump[code] = (v, i_up, -i_dn)
         if not (np.all(i_up > 0) and np.all(-i_dn > 0)):
             raise BenchError(f"pump at trim {code}: a current of the wrong sign")
+    d = Path(folder) / "dc_preset"
     v, (i_pre,) = read_dc(d / "pre_lo.dat")
     # the source's current is the preset's output, falling as the node rises past the level
     lo_v, slope = zero_crossing(v, i_pre)
@@ -713,7 +731,7 @@ def pump_runs(c, folder, cp_trim_ports, pre_has_hsel):
         pre["pre_hi_v"] = lo_v
     if not pre["pre_r"] > 0:
         raise BenchError(f"preset: source resistance {pre['pre_r']:.4g} Ohm is not positive")
-    v, (lo, hi) = read_dc(d / "mon.dat", 2)
+    v, (lo, hi) = read_dc(Path(folder) / "dc_vmon" / "mon.dat", 2)
     mon = {"vmon_lo_v": zero_crossing(v, lo - c["vdd"] / 2)[0],
            "vmon_hi_v": zero_crossing(v, hi - c["vdd"] / 2)[0]}
     return trims, pump, pre, mon
@@ -891,7 +909,7 @@ def measure(c, folder, n_list=N_LIST):
     sweep = " and ".join(f"ring_sweep{k}" for k in range(PARALLEL))
     note(f"ring table: runs ring_cal00 and ring_cal15 (start-up, scale), {pre} (every code at "
          f"0.40 and 0.70 VDD), {sweep} (the bands picked at N {', '.join(map(str, n_list))} and "
-         f"their neighbours); pump, preset and monitor: run dc; under {folder}")
+         f"their neighbours); pump, preset and monitor: runs dc, dc_preset and dc_vmon; under {folder}")
     with ThreadPoolExecutor(PARALLEL) as pool:
         dc = pool.submit(pump_runs, c, folder, cp_trim_ports, pre_has_hsel)
         table, t_start, swept = ring_table(c, folder, pool, n_list)
