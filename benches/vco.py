@@ -56,6 +56,7 @@ GROUPS = [(0, 1, 2, 3), (4, 5, 6, 7), (8, 9, 10, 11), (15, 14, 13, 12)]
 
 def fail(msg):
     print(f"vco bench: FAILED: {msg}", file=sys.stderr)
+    sim.cpu_note("vco bench")
     sys.exit(1)
 
 
