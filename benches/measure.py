@@ -26,6 +26,7 @@ T_REF      = 1.0 / F_REF
 F_TARGET   = N * F_REF
 LEAD0      = 0.4e-9         # the phase step of run (i) and loop-full: the reference moves ahead
 LEAD_II    = 40e-12         # the phase step of run (ii)
+KICK       = (0.95, 0.5)    # ring-only runs: ckp, ckn released from these shares of VDD
 R_SRC_REF  = 200            # reference source resistance
 R_SRC      = 1000           # every static or stepped control
 EDGE       = 20e-12         # every driven edge
@@ -36,6 +37,8 @@ C_LOGIC_IN = 1e-15          # a logic input (lo, hi, fb into the logic)
 
 # ---------------------------------------------------------------- run lengths (by count)
 
+T_VCO_SETTLE = 1e-9         # ring-only runs: first cycles skipped
+T_VCO_COUNT  = 4e-9         # ring-only runs: 16 cycles at 4 GHz counted
 T_STOP       = 14e-9        # the pause that places the reference: the V-to-I and the pump's
                             # bias settle within 12 ns of reset release (checked at the pump's enable)
 T_DRIFT_FROM = 5e-9         # free-running fb period taken from here to the pause
@@ -135,6 +138,29 @@ def tran(tstop, tmax, files):
 CURVE_SHARES = (0.40, 0.55, 0.70)   # the band's table levels in the control window
 
 
+def vco_deck(c, code, v0, tstop):
+    d = "* the VCO at a static control voltage\n" + includes("vco")
+    d += supplies()
+    d += static("en", "vdd") + bus("band", code, 4) + static("vctrl", f"{v0:.6f}")
+    d += "Xvco vctrl en band3 band2 band1 band0 ckp ckn icpb vdd_vco 0 vco\n"
+    d += "* the pump's input diode (16 units of 2 fins at 42 nm) sinks itail_cp\n"
+    d += "Ndcp icpb icpb 0 0 nmos_lvt nfin=32 l=42n\n"
+    d += ("Xd2sd ckp ckn ckd vdd_div 0 d2s\nXdiv2 ckd en ck2 ck2b vdd_div 0 div2\n"
+          "Xd2so ckp ckn cko vdd_obuf 0 d2s\nXobuf cko clk_out vdd_obuf 0 obuf\n"
+          f"Croot clk_out 0 {{{C_CLKROOT}*cscale}}\n")
+    d += ("Cw1 ckp 0 {cwire}\nCw2 ckn 0 {cwire}\nCw3 ckd 0 {cwire}\nCw4 ck2 0 {cwire}\n"
+          "Cw5 ck2b 0 {cwire}\nCw6 cko 0 {cwire}\nCw7 icpb 0 {cwire}\n")
+    d += f".ic v(ckp)={{{KICK[0]}*vdd}} v(ckn)={{{KICK[1]}*vdd}}\n"
+    d += ".save v(ckp) v(ckn)\n"
+    return d + tran(tstop, TMAX_TR, [("w.dat", ["v(ckp)", "v(ckn)"])])
+
+
+def vco_freq(c, code, v0, name):
+    sim.run(vco_deck(c, code, v0, T_VCO_SETTLE + T_VCO_COUNT), name, minutes=30)
+    w = load_wrdata(c["dir"] / name / "w.dat", ["ckp", "ckn"])
+    return frequency(crossings(w["t"], w["ckp"] - w["ckn"], 0.0, True), T_VCO_SETTLE)
+
+
 def fit_root(fit, f_t, v_lo, v_hi):
     """Control voltage for f_t on a polynomial fit, the root in [v_lo - 0.1, v_hi + 0.1]
     nearest the middle of [v_lo, v_hi]."""
@@ -158,35 +184,49 @@ def solve_v(pts, f_t):
 
 
 def band_points(levels, steps, code, vdd):
-    """The band's (v, f) points in the control window: its table levels at CURVE_SHARES
-    (levels: {share: f}) and each lock step's two levels (steps: [(code, v, f_minus,
-    f_plus)], GAIN_STEP either side of v)."""
+    """The band's table levels at CURVE_SHARES (levels: {share: f}) and its lock step's two
+    levels (steps: [(code, v, f_minus, f_plus)], GAIN_STEP either side of v), as sorted
+    (v, f) lists."""
     import modelbench
-    pts = {round(s * vdd, 9): f for s, f in levels.items() if s in CURVE_SHARES}
-    for k, v, f_minus, f_plus in steps:
-        if k == code:
-            pts[round(v - modelbench.GAIN_STEP, 9)] = f_minus
-            pts[round(v + modelbench.GAIN_STEP, 9)] = f_plus
-    if len(pts) < 3:
-        raise sim.SimError(f"band {code}: {len(pts)} points in the control window, three needed")
-    return sorted(pts.items())
+    table = sorted((round(s * vdd, 9), f) for s, f in levels.items() if s in CURVE_SHARES)
+    step = [x for x in steps if x[0] == code]
+    if len(step) != 1:
+        raise sim.SimError(f"band {code}: {len(step)} lock steps measured, one needed")
+    _, v, f_minus, f_plus = step[0]
+    pair = [(v - modelbench.GAIN_STEP, f_minus), (v + modelbench.GAIN_STEP, f_plus)]
+    if len(table) + 2 < 3:
+        raise sim.SimError(f"band {code}: {len(table)} table levels in the control window")
+    return table, pair
 
 
-def scaled_fit(pts, v_at, f_at):
-    """Quadratic through the band's points, scaled to pass through (v_at, f_at): the
-    table's shape at the loop's own frequency."""
-    v = np.array([p[0] for p in pts])
-    f = np.array([p[1] for p in pts])
-    fit = np.polyfit(v, f, 2)
+def band_fit(table, pair):
+    """Quadratic through the lock step's two levels, with the curvature of a quadratic fit
+    of every point. The table's levels are counted over two periods and the step's over
+    six, so the step sets the level and the slope and the table the bend only."""
+    (v1, f1), (v2, f2) = sorted(pair)
+    if not v2 > v1:
+        raise sim.SimError(f"lock step levels {v1:.4f} and {v2:.4f} V are not apart")
+    pts = list(table) + [(v1, f1), (v2, f2)]
+    k2 = np.polyfit([p[0] for p in pts], [p[1] for p in pts], 2)[0]
+    h, vm = 0.5 * (v2 - v1), 0.5 * (v1 + v2)
+    slope = (f2 - f1) / (2 * h)
+    fm = 0.5 * (f1 + f2) - k2 * h * h
+    return np.array([k2, slope - 2 * k2 * vm, fm - slope * vm + k2 * vm * vm])
+
+
+def scaled_fit(fit, v_at, f_at):
+    """The band's fit scaled to pass through (v_at, f_at): its shape at the loop's own
+    frequency."""
     at = np.polyval(fit, v_at)
     if not (np.isfinite(f_at) and f_at > 0 and at > 0):
         raise sim.SimError(f"no scale for the band's fit: {f_at:.4g} Hz measured, {at:.4g} Hz on the fit")
-    return fit * (f_at / at)
+    return np.asarray(fit) * (f_at / at)
 
 
 def step_a(c):
     """The model bench's block measurements at N = 16, which the agreement's model run
-    needs too: the band search on their preset table, and the picked band's points."""
+    needs too: the band search on their preset table, and the picked band's fit from its
+    table and lock step, scaled to the loop's loads by one ring run."""
     import modelbench
     modelbench.PARALLEL = 1     # one ngspice process at a time, as every other run of this bench
     vdd = c["vdd"]
@@ -194,7 +234,7 @@ def step_a(c):
     folder.mkdir(parents=True, exist_ok=True)
     note(f"step (a) under {folder}: the model bench's block measurements at N {N} (ring table, "
          f"lock_n{N}, pump, PFD and bias runs); band search on the table at the preset, and the "
-         f"picked band's levels in the window with its lock step")
+         f"picked band's fit from its levels in the window and its lock step")
     params, extra = modelbench.measure(c, folder, n_list=(N,))
     f_pre = extra["f_pre"]
     code = 0
@@ -208,13 +248,23 @@ def step_a(c):
     if code != extra["lock"][N]["band"]:
         raise sim.SimError(f"band search: code {code}, the model bench's lock point is in band {extra['lock'][N]['band']}")
     sim.emit("band", code, "{:d}")
-    pts = band_points(extra["table"][code], extra["steps"], code, vdd)
-    for v, f in pts:
+    table, pair = band_points(extra["table"][code], extra["steps"], code, vdd)
+    for v, f in sorted(table + pair):
         sim.emit(f"f_band_{int(round(v * 1000)):03d}mv_ghz", f / 1e9, "{:.5f}")
-    v4 = solve_v(pts, F_TARGET)
+    # the table's ring carries the model bench's loads, not the loop's: one run with the
+    # loop's loads at the fit's control scales the fit to them
+    fit = band_fit(table, pair)
+    v_fit = fit_root(fit, F_TARGET, pair[0][0], pair[1][0])
+    name = f"vco_v{int(round(v_fit * 1e4)):04d}"
+    f_loads = vco_freq(c, code, v_fit, name)
+    note(f"run {name}: band {code} with the loop's loads at {v_fit:.4f} V, the fit's control")
+    sim.emit("f_loads_ghz", f_loads / 1e9, "{:.5f}")
+    fit = scaled_fit(fit, v_fit, f_loads)
+    v4 = fit_root(fit, F_TARGET, pair[0][0], pair[1][0])
     if not (sim.VWIN_LO * vdd <= v4 <= sim.VWIN_HI * vdd):
         raise sim.SimError(f"control voltage for {F_TARGET / 1e9} GHz is {v4:.4f} V, outside the window")
-    return dict(code=code, pts=pts, v_ring=v4, params=params, folder=folder)
+    return dict(code=code, fit=fit, range=(pair[0][0], pair[1][0]), v_ring=v4, params=params,
+                folder=folder)
 
 
 # ---------------------------------------------------------------- the whole loop on transistors
@@ -529,9 +579,8 @@ def loop():
     # run (i) takes the divider's delay and the ring's frequency at the control from run (ii):
     # the band's fit from step (a), scaled through run (ii)'s free-running frequency, holds
     # the loop's own loads on the ring
-    a["fit"] = scaled_fit(a["pts"], r2["v0"], r2["f_free"])
-    v = [x[0] for x in a["pts"]]
-    a["v_set"] = fit_root(a["fit"], F_TARGET, min(v), max(v))
+    a["fit"] = scaled_fit(a["fit"], r2["v0"], r2["f_free"])
+    a["v_set"] = fit_root(a["fit"], F_TARGET, *a["range"])
     r1 = run_i(c, a, r2["td"])
     note(f"run (i) loop_settle under {c['dir']}: loopctl (PFD, pump, filter, preset, monitor, V-to-I, "
          f"bias) on transistors, ring and dividers behavioural fitted by step (a) scaled to run (ii), "

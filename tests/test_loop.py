@@ -66,25 +66,48 @@ def test_fit_root_picks_the_window_root():
 def test_band_points_table_and_steps():
     levels = {0.20: 2.9e9, 0.40: 3.9e9, 0.55: 4.3e9, 0.70: 4.6e9, 0.85: 4.8e9}
     steps = [(8, 0.30, 3.95e9, 4.02e9), (9, 0.25, 4.0e9, 4.1e9)]
-    pts = measure.band_points(levels, steps, 8, 0.7)
-    v = [p[0] for p in pts]
-    assert v == pytest.approx([0.28, 0.29, 0.31, 0.385, 0.49])
-    assert pts[1][1] == 3.95e9 and pts[2][1] == 4.02e9 and pts[0][1] == 3.9e9
+    table, pair = measure.band_points(levels, steps, 8, 0.7)
+    assert [p[0] for p in table] == pytest.approx([0.28, 0.385, 0.49])
+    assert [p[1] for p in table] == [3.9e9, 4.3e9, 4.6e9]
+    assert pair[0] == (pytest.approx(0.29), 3.95e9) and pair[1] == (pytest.approx(0.31), 4.02e9)
+    with pytest.raises(sim.SimError):          # no lock step in the band
+        measure.band_points(levels, steps, 7, 0.7)
+    with pytest.raises(sim.SimError):          # two
+        measure.band_points(levels, steps + [(8, 0.4, 4.2e9, 4.3e9)], 8, 0.7)
+
+
+def curve(v):
+    return 3.6e9 + 3.5e9 * (v - 0.28) - 2e9 * (v - 0.28) ** 2
+
+
+def test_band_fit_through_the_step_with_the_table_bend():
+    f = curve
+    table = [(v, f(v)) for v in (0.28, 0.385, 0.49)]
+    pair = [(0.31, f(0.31)), (0.29, f(0.29))]           # either order
+    fit = measure.band_fit(table, pair)
+    assert fit[0] == pytest.approx(-2e9, rel=1e-6)
+    for v in (0.29, 0.30, 0.31, 0.45):
+        assert np.polyval(fit, v) == pytest.approx(f(v), rel=1e-9)
+    # a table level 1 % off moves the bend, never the step's two levels
+    rough = [(0.28, f(0.28)), (0.385, 1.01 * f(0.385)), (0.49, f(0.49))]
+    fit = measure.band_fit(rough, pair)
+    assert np.polyval(fit, 0.29) == pytest.approx(f(0.29), rel=1e-12)
+    assert np.polyval(fit, 0.31) == pytest.approx(f(0.31), rel=1e-12)
     with pytest.raises(sim.SimError):
-        measure.band_points({0.20: 2.9e9, 0.85: 4.8e9}, steps, 7, 0.7)
+        measure.band_fit(table, [(0.3, 4e9), (0.3, 4.1e9)])
 
 
 def test_scaled_fit_through_the_loop_point():
-    f = lambda v: 3.6e9 + 3.5e9 * (v - 0.28) + 2e9 * (v - 0.28) ** 2
-    pts = [(v, f(v)) for v in (0.28, 0.30, 0.32, 0.385, 0.49)]
-    fit = measure.scaled_fit(pts, 0.30, 0.98 * f(0.30))
-    assert np.polyval(fit, 0.30) == pytest.approx(0.98 * f(0.30), rel=1e-9)
-    slope = np.polyval(np.polyder(fit), 0.30)
-    assert slope == pytest.approx(0.98 * (3.5e9 + 4e9 * 0.02), rel=1e-6)
+    fit = np.array([-2e9, 3.5e9 + 4e9 * 0.28, 3.6e9 - 3.5e9 * 0.28 - 2e9 * 0.28 ** 2])
+    f = lambda v: np.polyval(fit, v)
+    scaled = measure.scaled_fit(fit, 0.30, 0.98 * f(0.30))
+    assert np.polyval(scaled, 0.30) == pytest.approx(0.98 * f(0.30), rel=1e-9)
+    slope = np.polyval(np.polyder(scaled), 0.30)
+    assert slope == pytest.approx(0.98 * np.polyval(np.polyder(fit), 0.30), rel=1e-9)
     with pytest.raises(sim.SimError):
-        measure.scaled_fit(pts, 0.30, float("nan"))
+        measure.scaled_fit(fit, 0.30, float("nan"))
     with pytest.raises(sim.SimError):
-        measure.scaled_fit(pts, 0.30, -1.0)
+        measure.scaled_fit(fit, 0.30, -1.0)
 
 
 # ---------------------------------------------------------------- the PFD's state
