@@ -31,7 +31,6 @@ N_PERIODS     = 3     # fb periods checked after the settle period
 F_CNT     = 4.0e9     # counter clock (f_hi x 1.1 / 2 at tt)
 CNT_TMAX  = 4e-12     # at 5 ps ff_cold -40 C stops on 'timestep too small' in most states
 REC_EDGES = 5         # clock edges observed from each unused state
-REC_PER_RUN = 4       # unused states a run, each on a counter of its own
 
 # 10 Gohm from every node to ground (0.07 nA at VDD, far below the devices' own leakage):
 # without it the operating point of the chain (static latches in cnt) fails at ss_hot.
@@ -84,11 +83,11 @@ def _logic_pin(name, src):
             f"C{name}_w {name} 0 {{cwire}}\n")
 
 
-def _fb_load(fb="fb"):
+def _fb_load():
     return ("* fb load: a flop's clock pin (inverter 2/2 fins) and 1 fF of route\n"
-            f"N{fb}p {fb}l {fb} vdd vdd pmos_lvt l=21n nfin=2\n"
-            f"N{fb}n {fb}l {fb} 0 0 nmos_lvt l=21n nfin=2\n"
-            f"C{fb}r {fb} 0 1f\nC{fb}l {fb}l 0 {{cwire}}\n")
+            "Nfbp fbl fb vdd vdd pmos_lvt l=21n nfin=2\n"
+            "Nfbn fbl fb 0 0 nmos_lvt l=21n nfin=2\n"
+            "Cfbr fb 0 1f\nCfbl fbl 0 {cwire}\n")
 
 
 # ============================================================================
@@ -325,89 +324,53 @@ def _reset_nodeset(inst, vdd):
     return _ic_lines(inst, 0, 1, vdd).replace(".ic ", ".nodeset ", 1) + "\n"
 
 
-def _cnt_clock(c, tfirst, ck="ck"):
+def _cnt_clock(c, tfirst):
     vdd, T = _vdd(c), 1.0 / F_CNT
     return (f"* counter clock (div2's q in the chain): {F_CNT/1e9:g} GHz, {TEDGE*1e12:g} ps edges\n"
-            + _logic_pin(ck, f"PULSE({vdd:.6g} 0 {tfirst:.6g} {TEDGE:.4g} {TEDGE:.4g} {T/2-TEDGE:.6g} {T:.6g})"))
+            + _logic_pin("ck", f"PULSE({vdd:.6g} 0 {tfirst:.6g} {TEDGE:.4g} {TEDGE:.4g} {T/2-TEDGE:.6g} {T:.6g})"))
 
 
-def _recovery_deck(c, states, tstop):
-    """Counters from unused states [(m, s, t)], one a state, each with its own clock,
-    control and reset drivers and fb load, so that each sees exactly the load of a run of
-    its own."""
-    vdd = _vdd(c)
-    tfirst = 0.6 / F_CNT
-    d = [f"* counters from unused states {states}", sim.header_lines(), CNT_OPTIONS, "Vdd vdd 0 {vdd}\n"]
-    saves = []
-    for k, (m, s, t) in enumerate(states):
-        m1, m0 = (m - 7) >> 1, (m - 7) & 1
-        d += [f"* counter {k}: M = {m}, s = {s}, t = {t}\n" + _cnt_clock(c, tfirst, f"ck{k}"),
-              _logic_pin(f"m1_{k}", f"{(1-m1)*vdd:.6g}") + _logic_pin(f"m0_{k}", f"{(1-m0)*vdd:.6g}")
-              + _logic_pin(f"rstb{k}", "0"),
-              f"Xc{k} ck{k} m1_{k} m0_{k} rstb{k} fb{k} vdd 0 cnt\n",
-              _fb_load(f"fb{k}"), _ic_lines(f"xc{k}", s, t, vdd) + "\n"]
-        saves += [f"v(xc{k}.s3) v(xc{k}.s2) v(xc{k}.s1) v(xc{k}.s0) v(xc{k}.t) v(fb{k})"]
-    d.append(f".save {' '.join(saves)}\n")
-    tail = (".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-            f"wrdata state.txt {' '.join(saves)}\n.endc\n.end\n")
-    return lambda h: "\n".join(d) + f".tran {h:.4g} {tstop:.6g} 0 {h:.4g}\n" + tail
-
-
-def _recovery_group(c, folder, states, name):
-    """Unused states [(m, s, t)] in one run: for each, None if it recovers, else the reason."""
+def _recovery_one(c, folder, m, s, t):
+    """One unused state in a run of its own: None if it recovers, else the reason."""
     vdd, T = _vdd(c), 1.0 / F_CNT
     tfirst = 0.6 * T
     # sample before the first edge (the .ic) and half a period after each edge; the run
     # ends just after the last sample
     ts = [tfirst - 0.1 * T] + [tfirst + TEDGE / 2 + (k + 0.5) * T for k in range(REC_EDGES)]
     tstop = ts[-1] + 0.1 * T
-    _run(_recovery_deck(c, states, tstop), name, folder, CNT_TMAX)
-    w = load_columns(Path(folder) / name / "state.txt", 1 + 6 * len(states))
+    m1, m0 = (m - 7) >> 1, (m - 7) & 1
+    d = "\n".join([f"* counter from unused state s = {s}, t = {t} at M = {m}", sim.header_lines(),
+                   CNT_OPTIONS, "Vdd vdd 0 {vdd}\n", _cnt_clock(c, tfirst),
+                   _logic_pin("m1", f"{(1-m1)*vdd:.6g}") + _logic_pin("m0", f"{(1-m0)*vdd:.6g}")
+                   + _logic_pin("rstb", "0"),
+                   "Xc ck m1 m0 rstb fb vdd 0 cnt\n",
+                   _fb_load(), _ic_lines("xc", s, t, vdd) + "\n",
+                   ".save v(xc.s3) v(xc.s2) v(xc.s1) v(xc.s0) v(xc.t) v(fb)\n"])
+    tail = (".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+            "wrdata state.txt v(xc.s3) v(xc.s2) v(xc.s1) v(xc.s0) v(xc.t) v(fb)\n.endc\n.end\n")
+    name = f"recovery_m{m}_s{s}_t{t}"
+    _run(lambda h: d + f".tran {h:.4g} {tstop:.6g} 0 {h:.4g}\n" + tail, name, folder, CNT_TMAX)
+    w = load_columns(Path(folder) / name / "state.txt", 7)
     if w[-1, 0] < ts[-1]:
         raise sim.SimError(f"{name}: the run ended before the last sample")
-    return group_verdicts(w, ts, states, vdd, name)
-
-
-def group_verdicts(w, ts, states, vdd, name):
-    """Rows of time and six bits a counter (w), sampled at ts: for each of states [(m, s,
-    t)], None if it recovers, else the reason."""
-    w = np.asarray(w, float)
-    if w.ndim != 2 or w.shape[1] != 1 + 6 * len(states):
-        raise sim.SimError(f"{name}: {w.shape} samples for {len(states)} counters")
     idx = [min(int(np.searchsorted(w[:, 0], x)), len(w) - 1) for x in ts]
-    why = []
-    for k, (m, s, t) in enumerate(states):
-        got = states_from_samples(w[idx, 1 + 6 * k:7 + 6 * k], vdd)
-        if got is None:
-            why.append("a state bit between levels")
-            continue
-        seq, fb = got
-        if seq[0] != (s, t):
-            raise sim.SimError(f"{name}: counter {k} did not start in state {(s, t)} "
-                               f"but {seq[0]} (.ic not taken)")
-        why.append(None if recovered(seq, fb, m) else f"not back in the count: {seq}")
-    return why
-
-
-def recovery_groups(cases, size):
-    """cases in runs of at most `size` states, one M a run."""
-    if size < 1:
-        raise ValueError(f"{size} states a run")
-    groups = []
-    for m in sorted({x[0] for x in cases}):
-        same = [x for x in cases if x[0] == m]
-        groups += [same[k:k + size] for k in range(0, len(same), size)]
-    return groups
+    got = states_from_samples(w[idx, 1:7], vdd)
+    if got is None:
+        return "a state bit between levels"
+    seq, fb = got
+    if seq[0] != (s, t):
+        raise sim.SimError(f"{name}: the counter did not start in state {(s, t)} "
+                           f"but {seq[0]} (.ic not taken)")
+    return None if recovered(seq, fb, m) else f"not back in the count: {seq}"
 
 
 def recovery(c, folder, only=None):
     """Unused counter states at M = 7 and 10 (25 and 22) that fail to recover.
 
-    Each state is set by .ic on a counter of its own, REC_PER_RUN counters a run: a run's
-    start-up costs about as much as one counter's edges, while one deck with every state
+    Each state is set by .ic in a run of its own, because a deck with several counters
     costs more than their runs apart. A state must be back in the count within REC_EDGES
     edges, before a second terminal count ends, and follow it from there (recovered());
-    fmax's runs check the count itself at that M. only: a set of (m, s, t) to run.
+    fmax's runs check the count itself at that M. only: a set of (m, s, t) to run alone.
     """
     folder = Path(folder)
     cases = []
@@ -416,15 +379,12 @@ def recovery(c, folder, only=None):
         cases += [(m, s, t) for t in (0, 1) for s in range(16) if (s, t) not in used]
     if only is not None:
         cases = [x for x in cases if x in only]
-    groups = recovery_groups(cases, REC_PER_RUN)
-    names = [f"recovery_m{g[0][0]}_{k}" for k, g in enumerate(groups)]
-    why = sim.run_all([lambda g=g, n=n: _recovery_group(c, folder, g, n) for g, n in zip(groups, names)])
+    why = sim.run_all([lambda x=x: _recovery_one(c, folder, *x) for x in cases])
     fails = 0
-    for group, reasons in zip(groups, why):
-        for (m, s, t), reason in zip(group, reasons):
-            if reason is not None:
-                fails += 1
-                print(f"# recovery: M = {m}, start (s, t) = {(s, t)}: {reason}", file=sys.stderr)
+    for (m, s, t), reason in zip(cases, why):
+        if reason is not None:
+            fails += 1
+            print(f"# recovery: M = {m}, start (s, t) = {(s, t)}: {reason}", file=sys.stderr)
     return fails
 
 

@@ -210,32 +210,6 @@ def test_not_recovered():
     assert not divider.recovered([(1, 1), (1, 1), (1, 1), (6, 0), (5, 0)], [0, 0, 0, 1, 1], 7)
 
 
-def test_recovery_groups():
-    cases = [(7, s, 0) for s in (7, 8, 9, 10, 11)] + [(10, s, 1) for s in (1, 2)]
-    groups = divider.recovery_groups(cases, 4)
-    assert groups == [[(7, 7, 0), (7, 8, 0), (7, 9, 0), (7, 10, 0)], [(7, 11, 0)], [(10, 1, 1), (10, 2, 1)]]
-    assert sum(len(g) for g in divider.recovery_groups(cases, 1)) == len(cases)
-    with pytest.raises(ValueError):
-        divider.recovery_groups(cases, 0)
-
-
-def test_group_verdicts_per_counter():
-    # counter 0 recovers at M = 7 (a run seen), counter 1 never reaches the count
-    good = [bits(*x) for x in [(0, 0, 0), (15, 0, 0), (14, 1, 1), (6, 1, 1), (6, 0, 1), (5, 0, 1)]]
-    bad = [bits(*x) for x in [(15, 0, 0), (14, 0, 0), (13, 0, 0), (12, 0, 0), (11, 0, 0), (10, 0, 0)]]
-    ts = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
-    w = np.array([[t] + a + b for t, a, b in zip(ts, good, bad)])
-    why = divider.group_verdicts(w, ts, [(7, 0, 0), (7, 15, 0)], VDD, "g")
-    assert why[0] is None and why[1].startswith("not back in the count")
-    why = divider.group_verdicts(w[:, [0] + list(range(7, 13)) + list(range(1, 7))], ts,
-                                 [(7, 15, 0), (7, 0, 0)], VDD, "g")
-    assert why[1] is None and why[0].startswith("not back in the count")
-    with pytest.raises(sim.SimError):          # a counter's columns missing
-        divider.group_verdicts(w[:, :7], ts, [(7, 0, 0), (7, 15, 0)], VDD, "g")
-    with pytest.raises(sim.SimError):          # .ic not taken
-        divider.group_verdicts(w, ts, [(7, 1, 0), (7, 15, 0)], VDD, "g")
-
-
 # ratio change mid-count
 
 T_CK = 1 / 4e9
