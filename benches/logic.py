@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import sim
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
 MODEL = [str(ROOT / "model" / name) for name in
@@ -161,6 +163,7 @@ def main():
     print(f"failures = {len(missed)}")
     print(f"cases = {len(cases)}")
     print(f"unknown_outputs = {unknown}")
+    sim.cpu_note("logic")
 
 
 if __name__ == "__main__":
