@@ -1,7 +1,9 @@
 # CI's CPU budget
 
-The whole `signoff run` is to stay at or below 150 CPU-minutes once the logic, the model
-and the loop at every corner are in (200 in the architecture's budget).
+The whole `signoff run` is to stay within the architecture's 200 CPU-minutes with every
+bench and fault, on a machine that may have only 2 cores. Before the layout step's
+additions (the pfdcp bench, the jitter budget in the model bench, and later the logic's
+flow) the benches that exist today are to take at most about 110.
 
 ## 1. Attempts
 
@@ -10,11 +12,121 @@ The table lists each attempt with its figure and the run that gave it.
 | attempt | what was tried | figure | run |
 |---|---|---|---|
 | 1 | vco bench: band segments sized from the group before, the divider's limit searched from a start point, the counters on KLU, one run a counter state kept; loop bench: ngspice runs one at a time; model bench at most two at a time | 159.1 CPU-minutes (vco 37.4 over six runs, loop about 83 over three corners, model 13.6 plus builds, faults and logic the rest); 174.4 in a second run of the same benches | CI of commits fa71e49 and e3a824d |
+| 2 | loop bench: step (a) taken from the model bench's block measurements at N = 16 only, plus one ring run; model bench: pump, preset and monitor in DC decks of their own; Verilator at -Og in one file; tried and dropped: KLU on the loop and ring decks, four counter states a run | about 8.5 CPU-minutes saved, so about 151 to 166 for the same benches; estimated from the bench runs of section 2, the whole CI was not run | section 2 |
 
-## 2. Where the next saving lies
+## 2. Attempt 2, bench by bench
 
-Run (ii) of the loop bench (the whole deck for 88 ns, about 14 CPU-minutes a corner) and
-the model's block measurements that the loop bench repeats for its agreement row (about
-5 a corner, of which the sweeps of bands that N = 16 never picks are about 1.5) are the
-largest items. In the vco bench 93% of the time is the transistor models' evaluation, so
-its cost follows the number of time points.
+Every figure below is from one `signoff sim` run of the bench at the corner, before
+(commit 357b87f) and after (branch cost), with the CPU seconds that each ngspice run
+printed. Other simulations ran beside them (a load of about 8 on 8 cores), and the same
+deck's CPU time moved by up to a third between runs (ring_pre0 at tt took 59.8, 55.3 and
+74.0 s in three runs), so only differences of tens of seconds are read. The whole CI was
+not run.
+
+The loop bench's ngspice runs are listed in the next table (CPU seconds).
+
+| run | tt before | tt after | ss_hot before | ss_hot after |
+|---|---|---|---|---|
+| step (a): six ring runs (before), one ring run at the loop's loads (after) | 37.2 | 10.8 | 55.6 | 13.7 |
+| dc (after: dc, dc_preset and dc_vmon) | 32.3 | 14.7 | 14.2 | 9.0 |
+| ring_cal00 and ring_cal15 | 43.5 | 36.9 | 21.6 | 38.8 |
+| ring_pre0 | 59.8 | 74.0 | 47.4 | 66.4 |
+| ring_sweep0 | 37.1 | 19.2 | 44.7 | 22.8 |
+| pfd and bias | 13.5 | 12.6 | 13.3 | 15.1 |
+| lock_n16 | 69.3 | 72.0 | 124.3 | 84.1 |
+| lock_other | 22.2 | none | 23.5 | none |
+| loop_tr, run (ii) | 674.1 | 721.6 | 701.6 | 732.0 |
+| loop_ibias | 2.5 | 2.6 | 2.0 | 1.8 |
+| loop_settle, run (i) | 411.4 | 372.2 | 455.7 | 370.8 |
+| every ngspice run | 1402.9 | 1336.6 | 1503.9 | 1354.5 |
+| the whole `signoff sim` | not timed | 1357.2 | not timed | 1376.8 |
+
+The model bench (tt) and the logic bench are listed in the next table (CPU seconds, the
+whole `signoff sim`, every process).
+
+| bench | before | after |
+|---|---|---|
+| model, tt (ngspice 249.7 before, 222.8 after) | 293.3 | 243.7 |
+| logic | 72.2 | 56.1 |
+| Verilator build of the model with the logic (model bench) | 38.0 | 20.9 |
+| Verilator build of the model alone (loop bench) | 37.5 | 19.6 |
+| the model's four cold starts with the logic, built as above | 1.7 | 3.2 |
+
+The two Verilator builds were timed apart from the benches, on the same sources. The vco
+bench is unchanged (section 4).
+
+The loop bench's figures at tt and ss_hot moved as follows. Step (a)'s band search now
+reads the model bench's table, whose levels are counted over two periods with the model
+bench's ring loads, so the four trial frequencies moved by up to 0.7% (code 9 at ss_hot,
+4.0873 to 4.0595 GHz) and the band stayed 8 at both corners. The control that run (ii)
+starts from comes from the lock step's two levels (six periods each), with the table's
+bend, scaled by one ring run with the loop's loads. It left run (ii)'s free-running
+frequency at 3.99986 GHz (3.99983 before) at tt and 4.00014 GHz (4.00050) at ss_hot. The
+table lists the rows' figures and the largest other movements.
+
+| figure | tt before | tt after | ss_hot before | ss_hot after |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 |
+| power_mw | 1.7729 | 1.7729 | 1.2927 | 1.2926 |
+| agree_pct | 3.44 | 3.33 | 2.27 | 2.03 |
+| charge_ratio | 0.9956 | 0.9955 | 0.9936 | 0.9921 |
+| correction_8_ps | −57.53 | −57.29 | −58.93 | −61.66 |
+| pe_step_ps | 56.12 | 56.01 | 63.10 | 64.70 |
+| kvco_ghz_per_v | 3.7886 | 3.7952 | 2.5292 | 2.5011 |
+| v_lock_v | 0.30717 | 0.30720 | 0.30718 | 0.30707 |
+| pe_mean_ps | −3.872 | −3.875 | −21.834 | −21.920 |
+| settle_ns | 177.21 | 177.21 | 217.21 | 217.21 |
+
+The model bench at tt printed the same figures, except bw_n20_mhz (10.1058 to 10.1057):
+the pump's currents from its own DC deck differ from the shared deck's in the sixth
+digit. The logic bench printed the same cases and verdicts.
+
+## 3. Estimate for the whole run
+
+The savings are taken from the decks that changed, since an unchanged deck's time moves
+by more than they do. A loop bench run saves about 1.7 CPU-minutes: step (a) 26 to 42 s,
+lock_other 22 s, the sweep of the bands that N = 16 does not pick about 20 s, the DC decks
+5 to 18 s and the Verilator build 18 s. A model bench run saves about 0.5 (the DC decks 5
+to 20 s, the build 17 s, less 1.5 s of slower model runs), and a logic bench run 0.27.
+Over CI's three loop bench runs, six model bench runs (three corners and the fault
+lpf_half_r) and two logic bench runs that is about 8.5 CPU-minutes, so the same benches
+would take about 151 to 166 against CI's 159.1 and 174.4. The aim of about 110 is not met.
+
+With this round's additions the estimate is 151 to 166, plus about 18 for the pfdcp bench
+and its fault (3 a corner, twice), plus six times the jitter budget's own time in each
+model bench run, plus 20 for the logic's flow and its fault next round: 189 to 204 before
+the jitter budget, at or over the architecture's 200.
+
+## 4. What did not help
+
+KLU was tried on the decks that cost most. Side by side on the same deck, at the same
+time points, it took 84 s against 77 s on run (i)'s first 60 ns and 45.5 s against 42.1 s
+on a ring table run at ss_hot. The operating point of run (ii), the whole loop on
+transistors, failed under it at ss_hot ("Transient op failed, timestep too small"). It stays on the counter-alone decks, where it was measured before.
+
+Four unused counter states a run, each on a counter of its own with its own drivers, took
+12.0 to 17.7 s a run at tt and −40 °C (14.5 s on average), and four runs of one state
+took 14.4 s on average (2.7 to 4.7 s each). The states stay one a run.
+
+The loop bench's runs were checked for length beyond what a figure needs. Run (ii) is set
+by its power window (the last 16 reference cycles must start after the pump's enable,
+which falls up to 20 ns into the run), so it has no cycle to spare. Run (i) settles in
+145–217 ns at the three corners and in 221 ns with the filter's resistor halved. With the
+lock test's 16 cycles that is 285 ns of its 320, and the 35 ns margin is kept.
+
+## 5. Where the next saving lies
+
+The loop bench's two transistor runs are about 18 CPU-minutes a corner and were not cut.
+Run (i) is held to a 5 ps step for 320 ns because a 10 ps step stopped it on "timestep
+too small" at the PFD's fb edge. The behavioural divider's edge is a tanh of the phase
+with no breakpoint, and edges that fall on breakpoints might let the step grow between
+edges, where nothing moves. This was not tried.
+
+The loop bench's block measurements (about 4 CPU-minutes a corner) repeat the model
+bench's at the same corner, and the fault lpf_half_r reruns the whole model bench at every
+corner (about 13). Either could be saved only by a change of the rules that benches share
+no results and that a fault reruns its bench at every corner, or by a filter fault aimed
+at a shorter bench.
+
+The vco bench is about 6 a run, six runs. Its ring runs are set by the number of time
+points, and its 47 counter states run one a run, since four a run cost as much.
