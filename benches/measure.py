@@ -172,17 +172,6 @@ def fit_root(fit, f_t, v_lo, v_hi):
     return min(roots, key=lambda r: abs(r - 0.5 * (v_lo + v_hi)))
 
 
-def solve_v(pts, f_t):
-    """Control voltage for f_t from a quadratic (or linear) fit of the band's points."""
-    v = np.array([p[0] for p in pts])
-    f = np.array([p[1] for p in pts])
-    fit = np.polyfit(v, f, 2 if len(pts) >= 3 else 1)
-    try:
-        return fit_root(fit, f_t, v.min(), v.max())
-    except sim.SimError:
-        raise sim.SimError(f"no control voltage gives {f_t / 1e9} GHz in the band (points {pts})")
-
-
 def band_points(levels, steps, code, vdd):
     """The band's table levels at CURVE_SHARES (levels: {share: f}) and its lock step's two
     levels (steps: [(code, v, f_minus, f_plus)], GAIN_STEP either side of v), as sorted

@@ -40,27 +40,21 @@ def subckt_ports(text, name):
 
 # ---------------------------------------------------------------- fits
 
-def test_solve_v_quadratic_and_linear():
-    f = lambda v: 3.6e9 + 3.5e9 * (v - 0.28) + 2e9 * (v - 0.28) ** 2
-    pts = [(v, f(v)) for v in (0.28, 0.35, 0.42)]
-    v = measure.solve_v(pts, 4e9)
-    assert f(v) == pytest.approx(4e9, rel=1e-9)
-    lin = [(0.28, 3.8e9), (0.35, 4.05e9)]
-    assert measure.solve_v(lin, 4e9) == pytest.approx(0.28 + 0.07 * 0.2 / 0.25)
-
-
-def test_solve_v_out_of_reach():
-    pts = [(0.28, 3.0e9), (0.35, 3.1e9), (0.42, 3.2e9)]
-    with pytest.raises(sim.SimError):
-        measure.solve_v(pts, 6e9)
-
-
 def test_fit_root_picks_the_window_root():
     fit = np.polyfit([0.2, 0.3, 0.4], [3.0e9, 4.0e9, 4.6e9], 2)
     v = measure.fit_root(fit, 4.0e9, 0.2, 0.4)
     assert v == pytest.approx(0.3, abs=1e-9)
+    assert measure.fit_root([2.5e9, 3.3e9], 4.0e9, 0.2, 0.4) == pytest.approx(0.28)
     with pytest.raises(sim.SimError):
         measure.fit_root(fit, 9e9, 0.2, 0.4)
+
+
+def test_fit_root_nearest_the_middle_either_side():
+    # f = 4 GHz at 0.25 and 0.45 V (a bend with its top at 0.35 V)
+    fit = np.array([-1e11, 7e10, -7.25e9])
+    assert np.polyval(fit, 0.25) == pytest.approx(4e9) and np.polyval(fit, 0.45) == pytest.approx(4e9)
+    assert measure.fit_root(fit, 4e9, 0.20, 0.32) == pytest.approx(0.25)
+    assert measure.fit_root(fit, 4e9, 0.38, 0.50) == pytest.approx(0.45)
 
 
 def test_band_points_table_and_steps():
