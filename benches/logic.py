@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import sim
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
 MODEL = [str(ROOT / "model" / name) for name in
@@ -118,9 +120,11 @@ def main():
 
     # Verilator cases around the model
     # Loops left rolled: the model's table loops unrolled give three times the C++
-    # and most of the bench's CPU time in the compiler.
+    # and most of the bench's CPU time in the compiler. The C++ is compiled as one file
+    # at -Og, half the compiler's time of -Os, for cases of a few seconds.
     run(["verilator", "--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
-         "--unroll-count", "4", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "tb_logic",
+         "--unroll-count", "4", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+         "-CFLAGS", "-Og", "-MAKEFLAGS", "VM_PARALLEL_BUILDS=0", "--top-module", "tb_logic",
          "-Mdir", str(work / "obj")] + RTL + MODEL + [TB_LOOP],
         work / "build.log", ROOT)
     binary = str(work / "obj" / "Vtb_logic")
@@ -159,6 +163,7 @@ def main():
     print(f"failures = {len(missed)}")
     print(f"cases = {len(cases)}")
     print(f"unknown_outputs = {unknown}")
+    sim.cpu_note("logic")
 
 
 if __name__ == "__main__":

@@ -58,7 +58,9 @@ TMAX_BEHAV   = 5e-12        # run (i): same error as at 2 ps within 0.3 ps; 10 p
 
 # rshunt puts 100 pS on every node: the operating point with reset held then converges at
 # ff_cold, where the bank's MOS capacitors (source, drain and bulk on one node) leave it
-# singular; 35 pA on vctrl is 0.04 % of the preset's 100 nA leakage budget
+# singular; 35 pA on vctrl is 0.04 % of the preset's 100 nA leakage budget. KLU is left
+# out: the whole deck's operating point fails under it at ss_hot (timestep too small), and
+# run (i) is slower with it.
 OPTIONS = ".options method=trap itl1=500 rshunt=1e10 gmin=1e-10\n"
 
 
@@ -131,7 +133,10 @@ def tran(tstop, tmax, files):
     return s + ".endc\n.end\n"
 
 
-# ---------------------------------------------------------------- step (a): the ring alone
+# ---------------------------------------------------------------- step (a): the band and its curve
+
+CURVE_SHARES = (0.40, 0.55, 0.70)   # the band's table levels in the control window
+
 
 def vco_deck(c, code, v0, tstop):
     d = "* the VCO at a static control voltage\n" + includes("vco")
@@ -156,47 +161,99 @@ def vco_freq(c, code, v0, name):
     return frequency(crossings(w["t"], w["ckp"] - w["ckn"], 0.0, True), T_VCO_SETTLE)
 
 
-def solve_v(pts, f_t):
-    """Control voltage for f_t from a quadratic (or linear) fit of the band's points."""
-    v = np.array([p[0] for p in pts])
-    f = np.array([p[1] for p in pts])
-    deg = 2 if len(pts) >= 3 else 1
-    fit = np.polyfit(v, f, deg)
-    roots = np.roots(fit - np.array([0] * deg + [f_t]))
-    roots = [r.real for r in roots if abs(r.imag) < 1e-9 and v.min() - 0.1 <= r.real <= v.max() + 0.1]
+def fit_root(fit, f_t, v_lo, v_hi):
+    """Control voltage for f_t on a polynomial fit, the root in [v_lo - 0.1, v_hi + 0.1]
+    nearest the middle of [v_lo, v_hi]."""
+    deg = len(fit) - 1
+    roots = np.roots(np.asarray(fit, dtype=float) - np.array([0] * deg + [f_t]))
+    roots = [r.real for r in roots if abs(r.imag) < 1e-9 and v_lo - 0.1 <= r.real <= v_hi + 0.1]
     if not roots:
-        raise sim.SimError(f"no control voltage gives {f_t / 1e9} GHz in the band (points {pts})")
-    return min(roots, key=lambda r: abs(r - v.mean()))
+        raise sim.SimError(f"no control voltage gives {f_t / 1e9} GHz on the band's fit")
+    return min(roots, key=lambda r: abs(r - 0.5 * (v_lo + v_hi)))
+
+
+def band_points(levels, steps, code, vdd):
+    """The band's table levels at CURVE_SHARES (levels: {share: f}) and its lock step's two
+    levels (steps: [(code, v, f_minus, f_plus)], GAIN_STEP either side of v), as sorted
+    (v, f) lists."""
+    import modelbench
+    table = sorted((round(s * vdd, 9), f) for s, f in levels.items() if s in CURVE_SHARES)
+    step = [x for x in steps if x[0] == code]
+    if len(step) != 1:
+        raise sim.SimError(f"band {code}: {len(step)} lock steps measured, one needed")
+    _, v, f_minus, f_plus = step[0]
+    pair = [(v - modelbench.GAIN_STEP, f_minus), (v + modelbench.GAIN_STEP, f_plus)]
+    if len(table) + 2 < 3:
+        raise sim.SimError(f"band {code}: {len(table)} table levels in the control window")
+    return table, pair
+
+
+def band_fit(table, pair):
+    """Quadratic through the lock step's two levels, with the curvature of a quadratic fit
+    of every point. The table's levels are counted over two periods and the step's over
+    six, so the step sets the level and the slope and the table the bend only."""
+    (v1, f1), (v2, f2) = sorted(pair)
+    if not v2 > v1:
+        raise sim.SimError(f"lock step levels {v1:.4f} and {v2:.4f} V are not apart")
+    pts = list(table) + [(v1, f1), (v2, f2)]
+    k2 = np.polyfit([p[0] for p in pts], [p[1] for p in pts], 2)[0]
+    h, vm = 0.5 * (v2 - v1), 0.5 * (v1 + v2)
+    slope = (f2 - f1) / (2 * h)
+    fm = 0.5 * (f1 + f2) - k2 * h * h
+    return np.array([k2, slope - 2 * k2 * vm, fm - slope * vm + k2 * vm * vm])
+
+
+def scaled_fit(fit, v_at, f_at):
+    """The band's fit scaled to pass through (v_at, f_at): its shape at the loop's own
+    frequency."""
+    at = np.polyval(fit, v_at)
+    if not (np.isfinite(f_at) and f_at > 0 and at > 0):
+        raise sim.SimError(f"no scale for the band's fit: {f_at:.4g} Hz measured, {at:.4g} Hz on the fit")
+    return np.asarray(fit) * (f_at / at)
 
 
 def step_a(c):
+    """The model bench's block measurements at N = 16, which the agreement's model run
+    needs too: the band search on their preset table, and the picked band's fit from its
+    table and lock step, scaled to the loop's loads by one ring run."""
+    import modelbench
+    modelbench.PARALLEL = 1     # one ngspice process at a time, as every other run of this bench
     vdd = c["vdd"]
-    vpre = sim.VPRESET * vdd
-    note(f"step (a) under {c['dir']}: the ring with its loads at a static control, band search at "
-         f"the preset (runs vco_b<code>) and the picked band higher in the window (vco_v<mV>)")
-    code, fpre = 0, {}
+    folder = c["dir"] / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    note(f"step (a) under {folder}: the model bench's block measurements at N {N} (ring table, "
+         f"lock_n{N}, pump, PFD and bias runs); band search on the table at the preset, and the "
+         f"picked band's fit from its levels in the window and its lock step")
+    params, extra = modelbench.measure(c, folder, n_list=(N,))
+    f_pre = extra["f_pre"]
+    code = 0
     for b in (3, 2, 1, 0):
         trial = code | (1 << b)
-        fpre[trial] = vco_freq(c, trial, vpre, f"vco_b{trial:02d}")
-        sim.emit(f"f_pre_code{trial:02d}_ghz", fpre[trial] / 1e9, "{:.5f}")
-        if fpre[trial] < F_TARGET:
+        sim.emit(f"f_pre_code{trial:02d}_ghz", f_pre[trial] / 1e9, "{:.5f}")
+        if f_pre[trial] < F_TARGET:
             code = trial
-    if code not in fpre:
-        fpre[code] = vco_freq(c, code, vpre, f"vco_b{code:02d}")
-        sim.emit(f"f_pre_code{code:02d}_ghz", fpre[code] / 1e9, "{:.5f}")
-    if fpre[code] >= F_TARGET:
-        raise sim.SimError(f"band search: code {code} is at {fpre[code] / 1e9:.4f} GHz at the preset, not below target")
+    if f_pre[code] >= F_TARGET:
+        raise sim.SimError(f"band search: code {code} is at {f_pre[code] / 1e9:.4f} GHz at the preset, not below target")
+    if code != extra["lock"][N]["band"]:
+        raise sim.SimError(f"band search: code {code}, the model bench's lock point is in band {extra['lock'][N]['band']}")
     sim.emit("band", code, "{:d}")
-    pts = [(vpre, fpre[code])]
-    for share in (0.5, 0.6):
-        v = share * vdd
-        f = vco_freq(c, code, v, f"vco_v{int(round(v * 1000)):03d}")
+    table, pair = band_points(extra["table"][code], extra["steps"], code, vdd)
+    for v, f in sorted(table + pair):
         sim.emit(f"f_band_{int(round(v * 1000)):03d}mv_ghz", f / 1e9, "{:.5f}")
-        pts.append((v, f))
-    v4 = solve_v(pts, F_TARGET)
+    # the table's ring carries the model bench's loads, not the loop's: one run with the
+    # loop's loads at the fit's control scales the fit to them
+    fit = band_fit(table, pair)
+    v_fit = fit_root(fit, F_TARGET, pair[0][0], pair[1][0])
+    name = f"vco_v{int(round(v_fit * 1e4)):04d}"
+    f_loads = vco_freq(c, code, v_fit, name)
+    note(f"run {name}: band {code} with the loop's loads at {v_fit:.4f} V, the fit's control")
+    sim.emit("f_loads_ghz", f_loads / 1e9, "{:.5f}")
+    fit = scaled_fit(fit, v_fit, f_loads)
+    v4 = fit_root(fit, F_TARGET, pair[0][0], pair[1][0])
     if not (sim.VWIN_LO * vdd <= v4 <= sim.VWIN_HI * vdd):
         raise sim.SimError(f"control voltage for {F_TARGET / 1e9} GHz is {v4:.4f} V, outside the window")
-    return dict(code=code, pts=pts, v_ring=v4)
+    return dict(code=code, fit=fit, range=(pair[0][0], pair[1][0]), v_ring=v4, params=params,
+                folder=folder)
 
 
 # ---------------------------------------------------------------- the whole loop on transistors
@@ -430,19 +487,17 @@ def correction_figures(r, i_cp):
 
 # ---------------------------------------------------------------- the model from the same start
 
-def model_trajectory(c, code, vctrl0, vc1_0, step, cycles):
-    """The real-number model alone from a state (the model bench's functions): parameters
-    measured at the corner into model/model.params, then the model's phase error at each of
-    `cycles` reference edges from a phase step `step` (positive: the reference leads)."""
+def model_trajectory(c, a, vctrl0, vc1_0, step, cycles):
+    """The real-number model alone from a state (the model bench's functions): the
+    parameters that step (a) measured at the corner into model/model.params, then the
+    model's phase error at each of `cycles` reference edges from a phase step `step`
+    (positive: the reference leads)."""
     import modelbench
-    modelbench.PARALLEL = 1     # one ngspice process at a time, as every other run of this bench
-    folder = c["dir"] / "model"
-    folder.mkdir(parents=True, exist_ok=True)
-    params, _ = modelbench.measure(c, folder)
+    folder = a["folder"]
     params_file = folder / "model.params"
-    modelbench.write_params(params_file, params, [f"model bench functions at corner {c['name']}, "
-                                                  f"for the loop bench's agreement"])
-    _, pe = modelbench.run_alone(code, TRIM, N, vctrl0, vc1_0, step, cycles, params_file, folder / "alone")
+    modelbench.write_params(params_file, a["params"], [f"model bench functions at corner {c['name']}, "
+                                                       f"for the loop bench's agreement"])
+    _, pe = modelbench.run_alone(a["code"], TRIM, N, vctrl0, vc1_0, step, cycles, params_file, folder / "alone")
     if abs(pe[0] - step) > 0.05 * abs(step):
         raise sim.SimError(f"model: first phase error {pe[0] * 1e12:.1f} ps, not the step {step * 1e12:.1f} ps")
     return pe
@@ -510,13 +565,14 @@ def loop():
     note(f"run (ii) loop_tr: power over its last {LAST} reference cycles")
     emit_power(r2["pw"])
 
-    # run (i) takes the divider's delay and the ring's frequency at the control from run (ii)
-    pts = a["pts"] + [(r2["v0"], r2["f_free"])]
-    a["fit"] = np.polyfit([x[0] for x in pts], [x[1] for x in pts], 2)
-    a["v_set"] = solve_v(pts, F_TARGET)
+    # run (i) takes the divider's delay and the ring's frequency at the control from run (ii):
+    # the band's fit from step (a), scaled through run (ii)'s free-running frequency, holds
+    # the loop's own loads on the ring
+    a["fit"] = scaled_fit(a["fit"], r2["v0"], r2["f_free"])
+    a["v_set"] = fit_root(a["fit"], F_TARGET, *a["range"])
     r1 = run_i(c, a, r2["td"])
     note(f"run (i) loop_settle under {c['dir']}: loopctl (PFD, pump, filter, preset, monitor, V-to-I, "
-         f"bias) on transistors, ring and dividers behavioural fitted by step (a) and run (ii), "
+         f"bias) on transistors, ring and dividers behavioural fitted by step (a) scaled to run (ii), "
          f"{T_SETTLE_RUN * 1e9:.0f} ns from a {LEAD0 * 1e12:.0f} ps reference lead")
     sim.emit("v_lock_v", a["v_set"], "{:.5f}")
     sim.emit("kvco_ghz_per_v", np.polyval(np.polyder(a["fit"]), a["v_set"]) / 1e9, "{:.4f}")
@@ -531,8 +587,7 @@ def loop():
     note("locked: run (i) locks, and run (ii) shows the right count, the turn and the charge")
     sim.emit("locked", int(r1["locked"] and r2["count_ok"] and cf["turns"] and charge_ok), "{:d}")
 
-    # a failure of the model's own measurements fails the bench after the lock figures
-    pe_model = model_trajectory(c, a["code"], a["v_set"], a["v_set"], r1["pe"][0], len(r1["pe"]))
+    pe_model = model_trajectory(c, a, a["v_set"], a["v_set"], r1["pe"][0], len(r1["pe"]))
     note(f"model from run (i)'s start (band {a['code']}, vctrl {a['v_set']:.4f} V, step "
          f"{r1['pe'][0] * 1e12:.1f} ps, {len(r1['pe'])} reference edges; runs under {c['dir'] / 'model'}) "
          f"against run (i) loop_settle")
@@ -567,7 +622,7 @@ def loop_full():
     v_step = float(np.interp(t_step, r["w"]["t"], r["w"]["vctrl"]))
     c1_step = float(np.interp(t_step, r["w"]["t"], r["w"]["c1"]))
     pe_tr = r["pe"][k:]
-    pe_model = model_trajectory(c, a["code"], v_step, c1_step, pe_tr[0], len(pe_tr))
+    pe_model = model_trajectory(c, a, v_step, c1_step, pe_tr[0], len(pe_tr))
     note(f"model from loop_full's state at the step (band {a['code']}, vctrl {v_step:.4f} V, C1 {c1_step:.4f} V, "
          f"step {pe_tr[0] * 1e12:.1f} ps, {len(pe_tr)} reference edges; runs under {c['dir'] / 'model'}) "
          f"against loop_full")
@@ -592,6 +647,8 @@ def main(argv):
         fail(str(e))
     except Exception as e:  # a script fault is a failed bench, never a figure
         fail(f"{type(e).__name__}: {e}")
+    finally:
+        sim.cpu_note(argv[1])
     return 0
 
 

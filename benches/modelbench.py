@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
-from waves import crossings  # noqa: E402
+from waves import crossings, load_wrdata  # noqa: E402
 
 ROOT = sim.ROOT
 F_REF = sim.F_REF
@@ -360,20 +360,6 @@ def subckt_ports(text, name):
 #  Decks
 # ==========================================================================
 
-def load_wrdata(path, names):
-    """ngspice wrdata of several vectors (columns t, v1, t, v2, ...): {'t': ..., name: ...}."""
-    p = Path(path)
-    if not p.exists():
-        raise BenchError(f"{p}: no waveform file")
-    d = np.loadtxt(p)
-    if d.ndim != 2 or d.shape[1] != 2 * len(names) or len(d) < 10:
-        raise BenchError(f"{p}: unexpected waveform shape {d.shape}")
-    out = {"t": d[:, 0]}
-    for i, n in enumerate(names):
-        out[n] = d[:, 2 * i + 1]
-    return out
-
-
 def pwl(points):
     return " ".join(f"{a:.6e} {b:.6g}" for a, b in points)
 
@@ -522,10 +508,10 @@ def shape_guess(code, share, cal):
     return period_guess(code, share, ends)
 
 
-def ring_table(c, folder, pool):
+def ring_table(c, folder, pool, n_list=N_LIST):
     """Every code at the preset and at the gain count's upper level; the bands the search
-    will pick, and their neighbours, over the whole control range. Returns ({code: {share:
-    f}}, the ring's start-up time, the codes swept)."""
+    will pick for each N of n_list, and their neighbours, over the whole control range.
+    Returns ({code: {share: f}}, the ring's start-up time, the codes swept)."""
     vdd = c["vdd"]
     jobs = []
     for end in (0, 15):
@@ -555,7 +541,7 @@ def ring_table(c, folder, pool):
     # the picked bands and their neighbours over the control range
     f_pre = {code: table[(code, 0.40)] for code in range(16)}
     swept = set()
-    for n in N_LIST:
+    for n in n_list:
         band = sar_band(f_pre, n * F_REF)
         swept |= {k for k in (band - 1, band, band + 1) if 0 <= k <= 15}
     runs([(code, share) for code in sorted(swept) for share in SHARES], "ring_sweep")
@@ -637,12 +623,11 @@ def lock_runs(c, points, folder, start, pool):
     return gains, pole, delay, t_div
 
 
-def pump_deck(c, trims, cp_trim_ports, pre_has_hsel):
-    """DC runs: UP and DN currents at each trim over the window with the V-to-I's bias;
-    the preset's levels and source resistance; the monitor's thresholds."""
+def pump_deck(c, trims, cp_trim_ports):
+    """DC runs: UP and DN currents at each trim over the window with the V-to-I's bias."""
     vdd = c["vdd"]
     width = len(cp_trim_ports)
-    s = ["* liftring model bench: pump currents, preset, monitor (DC)", sim.header_lines().rstrip(),
+    s = ["* liftring model bench: pump currents (DC)", sim.header_lines().rstrip(),
          "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
          "* the pump with its bias from the V-to-I and the replica bias (ring stages static)",
          "Vvc vctrl 0 {0.5*vdd}",
@@ -654,32 +639,46 @@ def pump_deck(c, trims, cp_trim_ports, pre_has_hsel):
           "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"]
     for p in cp_trim_ports:
         s.append(f"V{p} {p} 0 0")
-    s += ["* the preset on its own node", "Vpv pv 0 {0.4*vdd}", "Vhold hold 0 {vdd}"]
-    if pre_has_hsel:
-        s += ["Vhsel hsel 0 0", "Xpre hold hsel pv vdd 0 vpreset"]
-    else:
-        s += ["Xpre hold pv vdd 0 vpreset"]
-    s += ["* the monitor on its own node", "Vmv mv 0 {0.5*vdd}",
-          "Xmon mv en lo hi vdd 0 vmon", "Clo lo 0 1f", "Chi hi 0 1f",
-          ".options rshunt=1e10 gmin=1e-10",
-          ".control", "set filetype=ascii"]
+    s += [".options rshunt=1e10 gmin=1e-10", ".control", "set filetype=ascii"]
     v0, v1 = PUMP_SHARES[0] * vdd, PUMP_SHARES[-1] * vdd
     dv = 0.10 * vdd
     for code in trims:
         for p, b in zip(cp_trim_ports, bits(code, width)):
             s.append(f"alter V{p} dc = {b * vdd:.6g}")
-        s += ["alter Vup dc = 0.7", "alter Vupb dc = 0", "alter Vdn dc = 0", "alter Vdnb dc = 0.7"]
-        s[-4:] = [x.replace("0.7", f"{vdd:.6g}") for x in s[-4:]]
+        s += [f"alter Vup dc = {vdd:.6g}", "alter Vupb dc = 0", "alter Vdn dc = 0", f"alter Vdnb dc = {vdd:.6g}"]
         s += [f"dc Vvc {v0:.6g} {v1 + 1e-6:.6g} {dv:.6g}", f"wrdata up_{code}.dat i(Vvc)"]
         s += [f"alter Vup dc = 0", f"alter Vupb dc = {vdd:.6g}", f"alter Vdn dc = {vdd:.6g}", "alter Vdnb dc = 0"]
         s += [f"dc Vvc {v0:.6g} {v1 + 1e-6:.6g} {dv:.6g}", f"wrdata dn_{code}.dat i(Vvc)"]
-    # preset: the current into a source near each held level
-    s += [f"dc Vpv {0.3 * vdd:.6g} {0.5 * vdd:.6g} {0.002 * vdd:.6g}", "wrdata pre_lo.dat i(Vpv)"]
+    s += [".endc", ".end"]
+    return "\n".join(s) + "\n"
+
+
+def preset_deck(c, pre_has_hsel):
+    """DC runs: the current into a source near each of the preset's held levels."""
+    vdd = c["vdd"]
+    s = ["* liftring model bench: preset levels (DC)", sim.header_lines().rstrip(),
+         "vdd vdd 0 {vdd}", "Vpv pv 0 {0.4*vdd}", "Vhold hold 0 {vdd}"]
+    if pre_has_hsel:
+        s += ["Vhsel hsel 0 0", "Xpre hold hsel pv vdd 0 vpreset"]
+    else:
+        s += ["Xpre hold pv vdd 0 vpreset"]
+    s += [".options rshunt=1e10 gmin=1e-10", ".control", "set filetype=ascii",
+          f"dc Vpv {0.3 * vdd:.6g} {0.5 * vdd:.6g} {0.002 * vdd:.6g}", "wrdata pre_lo.dat i(Vpv)"]
     if pre_has_hsel:
         s += [f"alter Vhsel dc = {vdd:.6g}",
               f"dc Vpv {0.6 * vdd:.6g} {0.8 * vdd:.6g} {0.002 * vdd:.6g}", "wrdata pre_hi.dat i(Vpv)"]
-    # monitor: both outputs over the whole range
-    s += [f"dc Vmv 0 {vdd:.6g} {0.001 * vdd:.6g}", "wrdata mon.dat v(lo) v(hi)", ".endc", ".end"]
+    s += [".endc", ".end"]
+    return "\n".join(s) + "\n"
+
+
+def monitor_deck(c):
+    """DC run: both monitor outputs over the whole range."""
+    vdd = c["vdd"]
+    s = ["* liftring model bench: window monitor thresholds (DC)", sim.header_lines().rstrip(),
+         "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "Vmv mv 0 {0.5*vdd}",
+         "Xmon mv en lo hi vdd 0 vmon", "Clo lo 0 1f", "Chi hi 0 1f",
+         ".options rshunt=1e10 gmin=1e-10", ".control", "set filetype=ascii",
+         f"dc Vmv 0 {vdd:.6g} {0.001 * vdd:.6g}", "wrdata mon.dat v(lo) v(hi)", ".endc", ".end"]
     return "\n".join(s) + "\n"
 
 
@@ -702,9 +701,13 @@ def zero_crossing(x, y):
 
 
 def pump_runs(c, folder, cp_trim_ports, pre_has_hsel):
+    """The pump, the preset and the monitor, each in a DC deck of its own (runs dc,
+    dc_preset, dc_vmon): a sweep then solves only the block it measures."""
     width = len(cp_trim_ports)
     trims = PUMP_TRIMS_5 if width == 5 else PUMP_TRIMS_4
-    sim.run(pump_deck(c, trims, cp_trim_ports, pre_has_hsel), "dc", folder)
+    sim.run(pump_deck(c, trims, cp_trim_ports), "dc", folder)
+    sim.run(preset_deck(c, pre_has_hsel), "dc_preset", folder)
+    sim.run(monitor_deck(c), "dc_vmon", folder)
     d = Path(folder) / "dc"
     pump = {}
     for code in trims:
@@ -714,6 +717,7 @@ def pump_runs(c, folder, cp_trim_ports, pre_has_hsel):
         pump[code] = (v, i_up, -i_dn)
         if not (np.all(i_up > 0) and np.all(-i_dn > 0)):
             raise BenchError(f"pump at trim {code}: a current of the wrong sign")
+    d = Path(folder) / "dc_preset"
     v, (i_pre,) = read_dc(d / "pre_lo.dat")
     # the source's current is the preset's output, falling as the node rises past the level
     lo_v, slope = zero_crossing(v, i_pre)
@@ -727,7 +731,7 @@ def pump_runs(c, folder, cp_trim_ports, pre_has_hsel):
         pre["pre_hi_v"] = lo_v
     if not pre["pre_r"] > 0:
         raise BenchError(f"preset: source resistance {pre['pre_r']:.4g} Ohm is not positive")
-    v, (lo, hi) = read_dc(d / "mon.dat", 2)
+    v, (lo, hi) = read_dc(Path(folder) / "dc_vmon" / "mon.dat", 2)
     mon = {"vmon_lo_v": zero_crossing(v, lo - c["vdd"] / 2)[0],
            "vmon_hi_v": zero_crossing(v, hi - c["vdd"] / 2)[0]}
     return trims, pump, pre, mon
@@ -834,8 +838,11 @@ MODEL_SV = [ROOT / "model" / "liftring_model.sv", ROOT / "model" / "liftring_che
             ROOT / "model" / "liftring_pll.sv"]
 PLL_TB = ROOT / "benches" / "model_pll_tb.sv"
 ALONE_TB = ROOT / "benches" / "model_alone_tb.sv"
+# The C++ is compiled once as one file at -Og: half the compiler's time of -O1 in separate
+# files, for model runs of a few seconds each.
 VERILATOR = ["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ps/1fs",
-             "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "-CFLAGS", "-O1"]
+             "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
+             "-CFLAGS", "-Og", "-MAKEFLAGS", "VM_PARALLEL_BUILDS=0"]
 
 
 def run_cmd(cmd, log, cwd):
@@ -887,8 +894,10 @@ def run_alone(band, trim, n, vctrl0, vc1_0, step, cycles, params, folder):
 #  The bench
 # ==========================================================================
 
-def measure(c, folder):
-    """Every block at the corner: returns the parameter set and the lock points."""
+def measure(c, folder, n_list=N_LIST):
+    """Every block at the corner: returns the parameter set and the lock points. n_list:
+    the divide ratios whose bands are swept and whose lock points are measured (N = 16
+    must be among them)."""
     netlist = Path(c["netlist"]).read_text(errors="replace")
     cp_trim_ports = [p for p in subckt_ports(netlist, "cp") if p.startswith("trim")]
     pre_has_hsel = "hsel" in subckt_ports(netlist, "vpreset")
@@ -896,18 +905,20 @@ def measure(c, folder):
     if not pre_has_hsel:
         note("vpreset has no hsel: its one level serves both, so the gain count reads no gain")
 
-    note(f"ring table: runs ring_cal00 and ring_cal15 (start-up, scale), ring_pre0 and ring_pre1 "
-         f"(every code at 0.40 and 0.70 VDD), ring_sweep0 and ring_sweep1 (the picked bands and "
-         f"their neighbours); pump, preset and monitor: run dc; under {folder}")
+    pre = " and ".join(f"ring_pre{k}" for k in range(PARALLEL))
+    sweep = " and ".join(f"ring_sweep{k}" for k in range(PARALLEL))
+    note(f"ring table: runs ring_cal00 and ring_cal15 (start-up, scale), {pre} (every code at "
+         f"0.40 and 0.70 VDD), {sweep} (the bands picked at N {', '.join(map(str, n_list))} and "
+         f"their neighbours); pump, preset and monitor: runs dc, dc_preset and dc_vmon; under {folder}")
     with ThreadPoolExecutor(PARALLEL) as pool:
         dc = pool.submit(pump_runs, c, folder, cp_trim_ports, pre_has_hsel)
-        table, t_start, swept = ring_table(c, folder, pool)
+        table, t_start, swept = ring_table(c, folder, pool, n_list)
         trims, pump, pre, mon = dc.result()
 
     # lock points by the band search's rule
     f_pre = {code: table[code][0.40] for code in range(16)}
     points = []
-    for n in N_LIST:
+    for n in n_list:
         code = sar_band(f_pre, n * F_REF)
         v = control_for([(s * vdd, f) for s, f in table[code].items()], n * F_REF)
         if v is None:
@@ -917,8 +928,8 @@ def measure(c, folder):
     if not any(p[0] == 16 for p in points):
         raise BenchError("no lock point at N = 16: the divider and the control path are measured there")
 
-    note("lock points, control path and divider: runs lock_n16 and lock_other; PFD: run pfd; "
-         "pump bias: run bias")
+    lock = "lock_n16 and lock_other" if len(points) > 1 else "lock_n16"
+    note(f"lock points, control path and divider: runs {lock}; PFD: run pfd; pump bias: run bias")
     with ThreadPoolExecutor(PARALLEL) as pool:
         pf = pool.submit(pfd_run, c, folder, cp_trim_ports)
         bs = pool.submit(bias_run, c, folder, cp_trim_ports)

@@ -40,19 +40,68 @@ def subckt_ports(text, name):
 
 # ---------------------------------------------------------------- fits
 
-def test_solve_v_quadratic_and_linear():
-    f = lambda v: 3.6e9 + 3.5e9 * (v - 0.28) + 2e9 * (v - 0.28) ** 2
-    pts = [(v, f(v)) for v in (0.28, 0.35, 0.42)]
-    v = measure.solve_v(pts, 4e9)
-    assert f(v) == pytest.approx(4e9, rel=1e-9)
-    lin = [(0.28, 3.8e9), (0.35, 4.05e9)]
-    assert measure.solve_v(lin, 4e9) == pytest.approx(0.28 + 0.07 * 0.2 / 0.25)
-
-
-def test_solve_v_out_of_reach():
-    pts = [(0.28, 3.0e9), (0.35, 3.1e9), (0.42, 3.2e9)]
+def test_fit_root_picks_the_window_root():
+    fit = np.polyfit([0.2, 0.3, 0.4], [3.0e9, 4.0e9, 4.6e9], 2)
+    v = measure.fit_root(fit, 4.0e9, 0.2, 0.4)
+    assert v == pytest.approx(0.3, abs=1e-9)
+    assert measure.fit_root([2.5e9, 3.3e9], 4.0e9, 0.2, 0.4) == pytest.approx(0.28)
     with pytest.raises(sim.SimError):
-        measure.solve_v(pts, 6e9)
+        measure.fit_root(fit, 9e9, 0.2, 0.4)
+
+
+def test_fit_root_nearest_the_middle_either_side():
+    # f = 4 GHz at 0.25 and 0.45 V (a bend with its top at 0.35 V)
+    fit = np.array([-1e11, 7e10, -7.25e9])
+    assert np.polyval(fit, 0.25) == pytest.approx(4e9) and np.polyval(fit, 0.45) == pytest.approx(4e9)
+    assert measure.fit_root(fit, 4e9, 0.20, 0.32) == pytest.approx(0.25)
+    assert measure.fit_root(fit, 4e9, 0.38, 0.50) == pytest.approx(0.45)
+
+
+def test_band_points_table_and_steps():
+    levels = {0.20: 2.9e9, 0.40: 3.9e9, 0.55: 4.3e9, 0.70: 4.6e9, 0.85: 4.8e9}
+    steps = [(8, 0.30, 3.95e9, 4.02e9), (9, 0.25, 4.0e9, 4.1e9)]
+    table, pair = measure.band_points(levels, steps, 8, 0.7)
+    assert [p[0] for p in table] == pytest.approx([0.28, 0.385, 0.49])
+    assert [p[1] for p in table] == [3.9e9, 4.3e9, 4.6e9]
+    assert pair[0] == (pytest.approx(0.29), 3.95e9) and pair[1] == (pytest.approx(0.31), 4.02e9)
+    with pytest.raises(sim.SimError):          # no lock step in the band
+        measure.band_points(levels, steps, 7, 0.7)
+    with pytest.raises(sim.SimError):          # two
+        measure.band_points(levels, steps + [(8, 0.4, 4.2e9, 4.3e9)], 8, 0.7)
+
+
+def curve(v):
+    return 3.6e9 + 3.5e9 * (v - 0.28) - 2e9 * (v - 0.28) ** 2
+
+
+def test_band_fit_through_the_step_with_the_table_bend():
+    f = curve
+    table = [(v, f(v)) for v in (0.28, 0.385, 0.49)]
+    pair = [(0.31, f(0.31)), (0.29, f(0.29))]           # either order
+    fit = measure.band_fit(table, pair)
+    assert fit[0] == pytest.approx(-2e9, rel=1e-6)
+    for v in (0.29, 0.30, 0.31, 0.45):
+        assert np.polyval(fit, v) == pytest.approx(f(v), rel=1e-9)
+    # a table level 1 % off moves the bend, never the step's two levels
+    rough = [(0.28, f(0.28)), (0.385, 1.01 * f(0.385)), (0.49, f(0.49))]
+    fit = measure.band_fit(rough, pair)
+    assert np.polyval(fit, 0.29) == pytest.approx(f(0.29), rel=1e-12)
+    assert np.polyval(fit, 0.31) == pytest.approx(f(0.31), rel=1e-12)
+    with pytest.raises(sim.SimError):
+        measure.band_fit(table, [(0.3, 4e9), (0.3, 4.1e9)])
+
+
+def test_scaled_fit_through_the_loop_point():
+    fit = np.array([-2e9, 3.5e9 + 4e9 * 0.28, 3.6e9 - 3.5e9 * 0.28 - 2e9 * 0.28 ** 2])
+    f = lambda v: np.polyval(fit, v)
+    scaled = measure.scaled_fit(fit, 0.30, 0.98 * f(0.30))
+    assert np.polyval(scaled, 0.30) == pytest.approx(0.98 * f(0.30), rel=1e-9)
+    slope = np.polyval(np.polyder(scaled), 0.30)
+    assert slope == pytest.approx(0.98 * np.polyval(np.polyder(fit), 0.30), rel=1e-9)
+    with pytest.raises(sim.SimError):
+        measure.scaled_fit(fit, 0.30, float("nan"))
+    with pytest.raises(sim.SimError):
+        measure.scaled_fit(fit, 0.30, -1.0)
 
 
 # ---------------------------------------------------------------- the PFD's state
