@@ -148,8 +148,6 @@ def vco_deck(c, code, v0, tstop):
     d += ("Xd2sd ckp ckn ckd vdd_div 0 d2s\nXdiv2 ckd en ck2 ck2b vdd_div 0 div2\n"
           "Xd2so ckp ckn cko vdd_obuf 0 d2s\nXobuf cko clk_out vdd_obuf 0 obuf\n"
           f"Croot clk_out 0 {{{C_CLKROOT}*cscale}}\n")
-    d += ("Cw1 ckp 0 {cwire}\nCw2 ckn 0 {cwire}\nCw3 ckd 0 {cwire}\nCw4 ck2 0 {cwire}\n"
-          "Cw5 ck2b 0 {cwire}\nCw6 cko 0 {cwire}\nCw7 icpb 0 {cwire}\n")
     d += f".ic v(ckp)={{{KICK[0]}*vdd}} v(ckn)={{{KICK[1]}*vdd}}\n"
     d += ".save v(ckp) v(ckn)\n"
     return d + tran(tstop, TMAX_TR, [("w.dat", ["v(ckp)", "v(ckn)"])])
@@ -400,7 +398,7 @@ def ibias_deck(v0):
     d += "Xvi vctrl en itail icpb vdd_vco 0 vco_vi\nXbias itail vbp vbn vdd_vco 0 vco_bias\n"
     d += "Vmeter icpb icpm 0\n"
     d += "Xcp 0 vdd_cp 0 vdd_cp icpm trim4 trim3 trim2 trim1 trim0 en vctrl vdd_cp 0 cp\n"
-    d += ("Cw1 icpb 0 {cwire}\n" + OPTIONS + ".op\n.control\nrun\n"
+    d += (OPTIONS + ".op\n.control\nrun\n"
           "let ibias_a = i(vmeter)\nprint ibias_a\n.endc\n.end\n")
     return d
 

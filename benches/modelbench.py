@@ -394,7 +394,6 @@ def ring_deck(title, vctrl_pts, band_pts, tstop, tmax, divider=False):
               "Xcnt ck2 m1 m0 en fb vddl 0 cnt",
               "vm1 m1x 0 0", f"Rm1 m1x m1 {R_SRC:g}",
               "vm0 m0x 0 {vdd}", f"Rm0 m0x m0 {R_SRC:g}",
-              "Cw1 ck2 0 {cwire}", "Cw2 ck2b 0 {cwire}",
               "Cfb fb 0 {1f*cscale}"]
         saves = "v(ckp) v(ckn) v(fb)"
     else:
@@ -762,7 +761,6 @@ def pfd_deck(c, cp_trim_ports):
           f"Rfb fbx fb {R_SRC_REF}",
           "Xpfd ref fb up upb dn dnb vdd 0 pfd",
           f"Xcp up upb dn dnb icpb {' '.join(cp_trim_ports)} en vctrl vdd 0 cp",
-          "Cw1 up 0 {cwire}", "Cw2 upb 0 {cwire}", "Cw3 dn 0 {cwire}", "Cw4 dnb 0 {cwire}",
           "* rshunt and gmin: the operating point converges at ff and -40 C",
           ".options method=trap rshunt=1e10 gmin=1e-10",
           ".save v(up) v(dn)",
