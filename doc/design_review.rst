@@ -36,7 +36,8 @@ The first table holds the findings of the review of the plan.
      - Budget by the product of the factors. Switched MOS capacitors in the bank (capbank).
        tt covers 2.5–7.4 GHz, each band about 25% over the window.
      - vco bench, rows vco_range_low, vco_range_high, vco_band_overlap, vco_band_order at
-       every corner and both temperature ends. Doubled-wire view pending.
+       every corner and both temperature ends, judged in the doubled-wire view
+       (doc/wire-loads.md gives the single-load figures).
    * - DR-2
      - Divider sized for the locked 2.5 GHz. During band search the fast codes reach about
        10 GHz at ff_cold and the counter miscounts.
@@ -57,7 +58,8 @@ The first table holds the findings of the review of the plan.
      - medium
      - pump_window is judged with the pump's bias held at its mid-window copy. The reference
        leg holds its drain at vctrl.
-     - pfdcp bench, window run (pending). Tracking judged by the bandwidth rows.
+     - pfdcp bench, window runs at trims 0, 8 and 31 with the bias held (row pump_window,
+       every corner). Tracking judged by the bandwidth rows.
    * - DR-5
      - A 32-cycle lock count locks onto a loop that slips once in 200 cycles, and the
        sequencer has no time-out.
@@ -89,13 +91,15 @@ The first table holds the findings of the review of the plan.
      - hold from reset release, preset source resistance at most R/10, divider off when
        released, leakage at most 0.25% of I_CP at 125 °C.
      - Model cold start with the measured preset; pfdcp bench at ss_hot with the preset
-       present (pending).
+       present and off (row static_phase_error over 16 mismatch seeds).
    * - DR-9
      - A whole transistor loop costs 40–80 min a corner and CI would near its limit.
      - high
      - The loop's cost is measured. Over 30 minutes a corner, CI runs the two-run form and the
        whole run is a recorded make target.
-     - doc/loop-full.md (whole loop at tt); CI's time and CPU-minutes in the README.
+     - doc/loop-full.md (whole loop at tt); CI judges the doubled-wire view alone and
+       ``make wire-loads`` runs the single loads outside CI; CI's time and CPU-minutes in the
+       README.
    * - DR-10
      - With the zero at f_c/5 and the pole at 5 f_c, 12 MHz at ss_hot leaves 55.6° of margin.
      - medium
@@ -133,7 +137,8 @@ The second table holds the cases found by a second reading of the plan, by arith
      - The window monitor trips inside the window under offset.
      - medium
      - Thresholds at 0.2 and 0.8 VDD, more than three sigma of the offset outside the window.
-     - vmon thresholds over 16 mismatch seeds in the pfdcp bench (pending: vmon_offset).
+     - vmon's trip points over 16 mismatch seeds in the pfdcp bench (project rows
+       vmon_lo_trip and vmon_hi_trip, every corner).
    * - 4
      - The bias and ring start-up were never simulated.
      - medium
@@ -200,8 +205,8 @@ first closed loop.
      - A trim of 0.5–1.44× cannot reach about 10 MHz at ss_hot N = 18 or ff_cold N = 14.
      - high
      - Five trim bits, 0.5–2.44× of the base current.
-     - Bandwidth rows; the pump window and the ripple against vmon at the top code (pfdcp
-       bench, pending).
+     - Bandwidth rows; the pump window at the top code (pfdcp bench, row pump_window). The
+       ripple against vmon at the top code is not run yet (pending).
    * - RL-7
      - A gain interpolated from four table points errs by +11% and −18% at ss_hot, where the
        tuning curve bends at the lock point.

@@ -49,7 +49,7 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 
 9. **The whole deck's operating point failed at ss_hot and ff_cold** (singular matrix inside the bank's MOS capacitors). Fix: reset held through the operating point and released in the transient, with `rshunt=1e10 gmin=1e-10` as in the vco bench; ss_hot converges by source stepping.
 10. **The PFD held DN at the pump's enable** (the whole loop started from 606 ps, not 400 ps). Cause: nothing resets the tristate PFD while the pump is off; the first fb edge came before any reference edge and latched DN, and the PFD then paired each reference edge with the fb edge before it. Fix (bench): one lone reference edge clears DN before the pump's enable, and the bench checks that UP and DN are both low there.
-11. **Run (ii) read 4.5 fC against about 5.8 fC.** Cause: the pump's UP current arrives slowly after pump_en (at tt the first comparison moved about 0 fC, the second 72% of I_CP times its error, the third 99%; at ss_hot full current came at about the fifth). Fix (bench): the reference runs in phase for six cycles before the step, and the charge check fits the pump's offset. The slow UP turn-on itself is open (section 8).
+11. **Run (ii) read 4.5 fC against about 5.8 fC.** Cause: the pump's UP current arrives slowly after pump_en (at tt the first comparison moved about 0 fC, the second 72% of I_CP times its error, the third 99%; at ss_hot full current came at about the fifth). Fix (bench): the reference runs in phase for six cycles before the step, and the charge check fits the pump's offset. The slow UP turn-on itself is open (section 11).
 12. **Bench bugs:** a brace in the control language, a wrong node path, a printed vector the runner cannot parse, and charge windows past the end of the run. Each cost a run and was fixed.
 
 ## 5. Control logic (rtl/) and its bench
@@ -79,9 +79,35 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 2. **A 5 ps counter step collapsed** at ff_cold −40 °C ("timestep too small" in 40 of 47 recovery runs and both ratio-change runs, with either solver). Fix: the counter runs at 4 ps.
 3. **The M = 7 limit at 27.09 GHz (tt −40 °C) passed or failed with the solver** and a 0.1 mV level change. The reported limit is M = 10's 23.78 GHz either way.
 4. **The worst of the two divider limits could pass a NaN** (the old min(f7, f10) with a failed M = 10 run), found by the measurement tests. Fix: each limit is checked before the pick.
+5. **KLU on the whole loop deck.** Run (ii)'s operating point failed at ss_hot ("Transient op failed, timestep too small"), and KLU was slower than the default solver on the loop's and the ring's decks side by side. Fix: KLU stays off those decks.
+6. **Step (a) taken from the model bench's band table alone** started run (ii) off 4 GHz (3.99904 GHz at tt, 4.00381 GHz at ss_hot, which moved correction_8 at ss_hot from −58.9 to −33.9 ps). Cause: the table counts two periods with the model bench's ring loads, which run 0.1–0.7% off the loop's, and a least-squares quadratic over five points. Fix: the lock step gives the level and slope, and one ring run with the loop's own loads scales the fit.
+7. **Four unused counter states a run** cost as much as four runs of one. The vco bench keeps one state a run.
 
-## 8. Open
+## 8. Wire loads and the top
 
-1. **The pump's UP current is slow to arrive after pump_en** (section 4, item 11), and the pump's offset is −12 ps at ss_hot in run (ii). A disturbance of the replica amplifier's output vbp at the enable is suspected and has not been simulated.
-2. **Nothing fixes the PFD's state at pump_en on the chip** (section 4, item 10): the first comparison after the loop closes can be lost. A PFD reset held while pump_en = 0 is the likely mend.
-3. **ckp and ckn carry their wire load twice at the top.** netlist/liftring.sp adds {cwire} on ckp and ckn, and vco_stage already loads its own outputs, so the last stage's outputs see 0.3 fF of wire where the rule gives 0.15 fF. The other ring nodes are loaded once. The effect is a small slowing of the top's ring, which the loop benches measure as they are.
+1. **Second wire loads.** The top put {cwire} on ckp, ckn, ckd, ck2, ck2b and cko, the loop's control level on up, upb, dn, dnb and icpb, and several bench decks on the same nets, although each net is already loaded by the block that drives it. In the doubled-wire view that gave the PFD's outputs three wire loads. Fix: one wire load a net, placed in the driving block. At tt the top's change moved the divider's delay from 87.93 to 86.06 ps and the power from 1.7789 to 1.7780 mW (loop bench).
+2. **Passives against transistors at the slow corner (open).** With slow transistors at 0.665 V and 125 °C and every R and C ×0.8, band overlap is 0.87% (codes 14 and 15), the least bandwidth 6.10 MHz at N = 20 with the trim at 31, and the lock time 4.04 µs (doc/crossings.md). Cause: R_VI 20% low raises the ring current ×1.45 across the window and takes the ring to its speed ceiling at ss 125 °C (6.98 GHz with vctrl at VDD against 6.87 GHz at code 15's window top). The fast bands' span halves, K_VCO falls to 0.90–1.29 GHz/V, and the trim would need about 3.2×. Not mended yet.
+
+## 9. PFD and pump bench (pfdcp)
+
+1. **Sixteen seeds in one lock deck** cost more than sixteen decks of one (311 s against 144 s), because each copy's fb edges force small steps on every copy. Fix: one seed a deck.
+2. **KLU in the lock deck** gave seed 7 at ss_hot an operating point with 3.75e16 A of supply current, then "timestep too small". Fix: no KLU in the lock decks.
+3. **A maximum step of 30 ps or more** stopped runs at hold or en near the first edges. Fix: 20 ps.
+4. **Six pump copies in one window deck at ff_cold** converged only after 7 minutes. Fix: one copy a deck, about 1 s each.
+5. **vmon with sixteen copies in one DC deck** fell back to gmin stepping at every comparator flip (263 s at ff_cold). Fix: one seed a deck, about 18 s in all.
+6. **Zero-charge offset from three points** was off by up to ±7.6 ps, because the charge bends between offsets. Fix: a second run at the estimate and one Newton step.
+7. **Starting state.** Skipping the warm-up cycle needs the PFD reset at the start. Fix: `.ic` on qu and qd and a check that UP and DN are low and vctrl at its value (within 1.4 ps of a run with a warm-up cycle).
+8. **Bench bugs:** braces in a control-section `dc` line and a reversed sign after moving the window's ammeter. Each cost one run.
+
+## 10. Jitter budget
+
+1. **The impulse sensitivity against a fitted period.** The ring's period still drifted by 0.01 ps a cycle as its bias settled, an error of up to about 50% on small kicks. Fix: an unkicked twin run of the same deck, compared crossing by crossing.
+2. **Node capacitance from the kick's step.** Earlier kicks left ±1.5 mV of offset against a 2.5 mV step. Fix: the difference is taken from the kick's start and fitted back to its centre.
+3. **The ring's bias noise.** The first budget, without the V-to-I's and the replica bias's noise, gave 1.87 ps at tt. With them it gave 6.02 ps, against 4 ps (section 11).
+
+## 11. Open
+
+1. **Nothing resets the PFD while pump_en = 0** (section 4, item 10), so the first comparison after the loop closes can be lost on the chip. The mend is a PFD reset held while the pump is off, an enable port on pfd and loopctl (for example an AOI21 in place of the reset NAND).
+2. **The pump's slow UP current after pump_en** (section 4, item 11) is the pump's bias settling after the V-to-I's enable, not pump_en: icpb settles within 1 mV at 29 ns (tt), 33 ns (ss_hot) and 15 ns (ff_cold), and vbp inside the pump at 36, 43 and 59 ns (a cp, V-to-I, PFD and filter deck). The sequencer's 128 ns bias settle covers it. The loop bench enables its pump earlier and lets it settle over six reference cycles before the step.
+3. **Passives against transistors at the slow corner** (section 8, item 2).
+

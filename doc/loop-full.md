@@ -12,10 +12,10 @@ The bench has five parts, each printed under a comment line that names its run f
 
 | part | run | what is on transistors | what it gives |
 |---|---|---|---|
-| step (a) | vco_b&lt;code&gt;, vco_v&lt;mV&gt; | the ring with its loads at a static control | band, frequency at three control voltages |
+| step (a) | the model bench's block runs at N = 16, then vco_v&lt;0.1 mV&gt; | the band search and the band's curve from the block measurements, one ring run with the loop's own loads at a static control | band, the curve scaled to the loop's loads |
 | run (ii) | loop_tr | every block (`netlist/liftring.sp`) | count, correction, charge, power |
 | pump bias | loop_ibias | V-to-I, replica bias, pump input | I(ibias) at run (ii)'s control |
-| run (i) | loop_settle | everything in `loopctl`; ring and dividers behavioural, fitted by step (a) and run (ii) | lock from a 0.4 ns reference lead |
+| run (i) | loop_settle | everything in `loopctl`; ring and dividers behavioural, fitted by step (a) and scaled by run (ii)'s free-running frequency | lock from a 0.4 ns reference lead |
 | model | model/ | the model bench's block measurements at the corner | the model's phase error from run (i)'s start, agree_pct |
 
 `locked` is 1 when run (i) locks by the specification's definition and run (ii) shows 16
