@@ -538,6 +538,20 @@ def loop():
          f"against run (i) loop_settle")
     sim.emit("agree_pct", agree_pct(r1["pe"], pe_model, r1["pe"][0]), "{:.2f}")
 
+    # figure of merit, judged at tt: the jitter budget at the model's N = 16 lock point and
+    # run (ii)'s trim, with run (ii)'s power
+    if c["name"] != "tt":
+        note(f"figure of merit: judged at tt only, so the jitter budget does not run at {c['name']}")
+        return
+    import modelbench
+    import budget
+    params = modelbench.read_params(c["dir"] / "model" / "model.params")
+    loop16, band16, v16 = budget.loop_from_params(params, N, TRIM)
+    r = budget.report(c, c["dir"] / "budget", band16, v16, TRIM, loop16, params, modelbench.open_loop)
+    power = sum(r2["pw"].values())
+    note(f"figure of merit from the budget's rj_ps above and run (ii) loop_tr's power {power * 1e3:.4f} mW")
+    sim.emit("fom_db", budget.fom_db(r["rj"]["total"], power), "{:.2f}")
+
 
 def loop_full():
     c = sim.need_signoff_env()

@@ -15,6 +15,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 from waves import crossings  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import budget  # noqa: E402
 
 ROOT = sim.ROOT
 F_REF = sim.F_REF
@@ -1069,7 +1071,7 @@ def main():
                 if cold.get("locked", 0) == 1 and extra["lock"][n]["band"] != int(cold["band"]):
                     raise BenchError(f"N {n}: the logic picked band {int(cold['band'])} on the second run")
 
-        lock_s, bw, pm, fails = {}, {}, {}, {}
+        lock_s, bw, pm, fails, loops = {}, {}, {}, {}, {}
         for n, (fields, log, text) in runs.items():
             note(f"N {n}: cold start and the change to N {N_CHANGE[n]}, model run {log.name} "
                  f"in {log.parent}")
@@ -1094,6 +1096,7 @@ def main():
                     "pole": params["vco_pole_hz"], "delay": params["vco_delay"],
                     "t_div": params["t_div"]}
             bw[n], pm[n] = unity_gain(loop)
+            loops[n] = (loop, band, trim, v_lock)
             sim.emit(f"band_n{n}", band, "{:d}")
             sim.emit(f"trim_n{n}", trim, "{:d}")
             sim.emit(f"vctrl_lock_n{n}_v", v_lock)
@@ -1120,6 +1123,16 @@ def main():
             note("a cold start did not lock: the run's length stands as its lock time")
             sim.emit("lock_us", LOCK_CYCLES_MAX * T_REF * 1e6)
         sim.emit("assert_failures", sum(fails.values()), "{:d}")
+
+        # jitter budget at the N = 16 lock; its noise goes into the parameter file for the
+        # model's later runs (the cold starts above ran before it, noiseless)
+        if 16 not in loops:
+            raise BenchError("no lock at N = 16: the jitter budget has no loop")
+        loop16, band16, trim16, v16 = loops[16]
+        noise = budget.report(c, folder / "budget", band16, v16, trim16, loop16, params, open_loop)
+        params.update(budget.model_params(noise))
+        write_params(params_file, params, header)
+        note(f"model.params in {folder} now holds the budget's noise: vco_pn_hz, cp_in_a2hz, noise_seed")
         if len(bw) != len(N_LIST):
             raise BenchError(f"bandwidth for {len(bw)} of {len(N_LIST)} divide ratios")
     except (BenchError, sim.SimError) as e:

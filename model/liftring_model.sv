@@ -55,6 +55,12 @@ module liftring_model (
   real t_ring_start, t_bias_start;
   real t_div;                          // ring edge to fb edge, s
 
+  // noise from the jitter budget (absent: a noiseless model)
+  real vco_pn_hz;                      // ring's white phase diffusion L(f) f^2, cycles^2/s
+  real cp_in_a2hz;                     // pump's white current noise, weighted by its duty, A^2/Hz
+  int  noise_seed;
+  bit  [31:0] rng_state;
+
   // ==========================================================================
   //  State
   // ==========================================================================
@@ -148,6 +154,7 @@ module liftring_model (
     r_lpf = 0.0; c1_lpf = 0.0; c2_lpf = 0.0;
     pre_lo_v = -1.0; pre_hi_v = -1.0; pre_r = 0.0; vmon_lo_v = -1.0; vmon_hi_v = -1.0;
     vco_pole_hz = 0.0; vco_delay = -1.0; t_ring_start = -1.0; t_bias_start = -1.0; t_div = -1.0;
+    vco_pn_hz = 0.0; cp_in_a2hz = 0.0; noise_seed = 1;
     for (int c = 0; c < 16; c++) vco_nv[c] = 0;
 
     if (!$value$plusargs("model_params=%s", fname))
@@ -184,6 +191,9 @@ module liftring_model (
       else if (name == "t_ring_start")      t_ring_start = value;
       else if (name == "t_bias_start")      t_bias_start = value;
       else if (name == "t_div")             t_div = value;
+      else if (name == "vco_pn_hz")         vco_pn_hz = value;
+      else if (name == "cp_in_a2hz")        cp_in_a2hz = value;
+      else if (name == "noise_seed")        noise_seed = int'(value);
       else begin
         split_one(name, "cp_trim_", ok, a);
         if (ok && a >= 0 && a < NT_MAX) begin cp_trim[a] = value; continue; end
@@ -214,6 +224,8 @@ module liftring_model (
     if (vco_pole_hz <= 0.0 || vco_delay < 0.0) bad_param("control path missing");
     if (t_ring_start < 0.0 || t_bias_start < 0.0) bad_param("start-up missing");
     if (t_div < 0.0)                    bad_param("divider delay missing");
+    if (vco_pn_hz < 0.0 || cp_in_a2hz < 0.0) bad_param("negative noise");
+    if (noise_seed <= 0)                bad_param("noise seed must be positive");
     if (cp_nt < 1 || cp_nt > NT_MAX || cp_nv < 2 || cp_nv > NP_MAX) bad_param("pump table size");
     for (int k = 1; k < cp_nt && k < NT_MAX; k++)
       if (cp_trim[k] <= cp_trim[k - 1]) bad_param("pump trims not rising");
@@ -227,7 +239,11 @@ module liftring_model (
     end
     if (assert_failures != 0)
       $fatal(1, "liftring_model: %0d faults in %s", assert_failures, fname);
+    rng_state = noise_seed;
     $display("liftring_model: %0d parameters from %s", n_read, fname);
+    if (vco_pn_hz > 0.0 || cp_in_a2hz > 0.0)
+      $display("liftring_model: noise on, ring %g cycles^2/s, pump %g A^2/Hz, seed %0d",
+               vco_pn_hz, cp_in_a2hz, noise_seed);
   endtask
 
   // ==========================================================================
@@ -462,6 +478,37 @@ module liftring_model (
   end
 
   // ==========================================================================
+  //  Noise: a Gaussian draw a reference cycle, xorshift32 and Box-Muller
+  // ==========================================================================
+  task automatic uniform(output real u);
+    rng_state = rng_state ^ (rng_state << 13);
+    rng_state = rng_state ^ (rng_state >> 17);
+    rng_state = rng_state ^ (rng_state << 5);
+    u = (real'(int'(rng_state >> 8)) + 0.5) / 16777216.0;
+  endtask
+
+  task automatic gauss(output real g);
+    real u1, u2;
+    uniform(u1);
+    uniform(u2);
+    g = $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.141592653589793 * u2);
+  endtask
+
+  // The ring's phase takes its diffusion over one reference period, and the C2 node the
+  // pump's noise charge over it (white PSD S: variance S/2 x T).
+  task automatic add_noise();
+    real g;
+    if (ring_on && vco_pn_hz > 0.0) begin
+      gauss(g);
+      phase = phase + g * $sqrt(vco_pn_hz / f_ref);
+    end
+    if (pump_en && bias_on && cp_in_a2hz > 0.0) begin
+      gauss(g);
+      vctrl = vctrl + g * $sqrt(0.5 * cp_in_a2hz / f_ref) / c2_lpf;
+    end
+  endtask
+
+  // ==========================================================================
   //  PFD: tristate, both sources on for the reset pulse
   // ==========================================================================
   event rst_sched;
@@ -477,6 +524,7 @@ module liftring_model (
     real t;
     t = now();
     advance(t);
+    add_noise();
     if (!resetting) up = 1'b1;
     if (up && dn && !resetting) begin
       resetting = 1'b1;

@@ -1,0 +1,421 @@
+# ============================================================================
+#  budget.py : random jitter from impulse sensitivity and device noise
+# ============================================================================
+# The figures here are an estimate from simulated sensitivities and device noise, not a
+# measurement: ngspice has no periodic noise analysis and its devices are silent in a
+# transient. The flicker part rests on BSIM-CMG's default coefficients, because the ASAP7
+# cards set none. The divider's and the reference's noise (0.5 ps in the jitter budget)
+# and the PFD's own noise are left out.
+import cmath
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import sim  # noqa: E402
+from waves import load_wrdata, crossings  # noqa: E402
+
+DECKS = ROOT / "benches" / "noise"
+
+# ---------------------------------------------------------------- charge kicks
+
+KICKS        = 25           # kicks in one run, one at each phase step
+KICK_CYCLES  = 4            # whole ring cycles between kicks (plus 1/KICKS)
+KICK_CURRENT = 50e-6        # 2 ps at full height: 100 aC, under 1 % of q_max at tt
+KICK_WIDTH   = 2e-12        # charge = current x width (1 ps edges, 1 ps top)
+SETTLE       = 2            # crossings skipped after a kick
+SPAN         = 2            # crossings averaged before and after
+FREE_CYCLES  = 8            # unkicked cycles before the first kick
+START_MARGIN = 1e-9         # after the ring's measured start-up
+STEPS        = 150          # time steps a cycle
+C_FIT        = (1e-12, 5e-12)   # the node's step after the kick, fitted back to its centre
+
+# ---------------------------------------------------------------- noise
+
+BIAS_POINTS  = 16           # .noise bias points over one cycle
+NODES        = 8            # ring nodes, each with the kicked node's ISF and noise, shifted
+F_FLICKER    = 1e5          # offsets of the white and flicker fit
+F_WHITE      = 1e9
+F_CHECK      = 1e7          # the fit must hold here within FIT_TOL
+FIT_TOL      = 0.10
+PUMP_WHITE   = 1e8          # the pump's spectrum bends above 100 MHz: its white part is read here
+F_LO, F_HI   = 1e6, 1e8     # jitter band
+GRID         = np.logspace(math.log10(F_LO), math.log10(F_HI), 201)
+
+
+class BudgetError(RuntimeError):
+    pass
+
+
+# ==========================================================================
+#  Measurements
+# ==========================================================================
+
+def kick_shifts(tc_kicked, tc_free, kicks, settle=SETTLE, span=SPAN):
+    """Each kick's phase in the cycle (0..1 from the unkicked ring's rising crossing) and the
+    time shift it leaves (s, later positive): the change of the kicked run's lag behind the
+    unkicked one across the kick, SPAN crossings before it against SPAN after SETTLE more."""
+    a = np.asarray(tc_kicked, float)
+    b = np.asarray(tc_free, float)
+    if len(a) < 4 or len(b) < 4:
+        raise BudgetError("too few crossings in the kick runs")
+    if abs(len(a) - len(b)) > 1:
+        raise BudgetError(f"the kicked and unkicked runs differ by {abs(len(a) - len(b))} cycles")
+    m = min(len(a), len(b))
+    a, b = a[:m], b[:m]
+    lag = a - b
+    phases, shifts = [], []
+    for t in kicks:
+        j = int(np.searchsorted(b, t)) - 1
+        if j < span or j + settle + span >= m:
+            raise BudgetError(f"kick at {t * 1e9:.3f} ns: not enough crossings around it")
+        period = b[j + 1] - b[j]
+        phases.append((t - b[j]) / period)
+        before = lag[j - span + 1:j + 1].mean()
+        after = lag[j + settle + 1:j + settle + span + 1].mean()
+        shifts.append(after - before)
+    return np.array(phases), np.array(shifts)
+
+
+def isf(shifts, period, q_kick, q_max):
+    """ISF from time shifts: a kick that advances the crossing (negative shift) gives a
+    positive value. ISF = 2 pi x (advance / period) x q_max / q_kick."""
+    if not (period > 0 and q_kick > 0 and q_max > 0):
+        raise BudgetError("period, kick and charge swing must be positive")
+    return -2 * math.pi * np.asarray(shifts, float) / period * q_max / q_kick
+
+
+def node_capacitance(t, v_kicked, v_free, t_kick, q_kick, fit=C_FIT, width=KICK_WIDTH):
+    """The kicked node's capacitance, C = q / step: the step is the kicked run's move against
+    the unkicked one from the kick's start, fitted by a line over `fit` after the kick's end
+    and taken back to the kick's centre (the node's own decay is slow against the kick)."""
+    t = np.asarray(t, float)
+    dv = np.asarray(v_kicked, float) - np.asarray(v_free, float)
+    centre = t_kick + 0.75 * width
+    end = t_kick + 1.5 * width
+    sel = (t >= end + fit[0]) & (t <= end + fit[1])
+    if np.sum(sel) < 3:
+        raise BudgetError(f"kick at {t_kick * 1e9:.3f} ns: too few points after it")
+    line = np.polyfit(t[sel] - end, dv[sel] - np.interp(t_kick, t, dv), 1)
+    step = float(np.polyval(line, centre - end))
+    if not step > 0:
+        raise BudgetError(f"kick at {t_kick * 1e9:.3f} ns: the node did not step up")
+    return q_kick / step
+
+
+def periodic(x, xs, ys):
+    """ys(xs), xs in [0, 1) phase, read at x by linear interpolation around the cycle."""
+    xs = np.asarray(xs, float) % 1.0
+    order = np.argsort(xs)
+    xs, ys = xs[order], np.asarray(ys, float)[order]
+    xx = np.concatenate([xs - 1, xs, xs + 1])
+    yy = np.concatenate([ys, ys, ys])
+    return np.interp(np.asarray(x, float) % 1.0, xx, yy)
+
+
+def white_flicker(freqs, psd, f_flicker=F_FLICKER, f_white=F_WHITE, f_check=F_CHECK, tol=FIT_TOL):
+    """S(f) = white + k/f from the PSD at two offsets; the fit must hold at f_check."""
+    freqs = np.asarray(freqs, float)
+    psd = np.asarray(psd, float)
+
+    def at(f):
+        k = np.where(np.isclose(freqs, f, rtol=1e-6))[0]
+        if len(k) != 1:
+            raise BudgetError(f"no noise figure at {f:.3g} Hz")
+        return float(psd[k[0]])
+    s_lo, s_hi = at(f_flicker), at(f_white)
+    if not (s_lo > 0 and s_hi > 0):
+        raise BudgetError("noise spectrum not positive")
+    k = (s_lo - s_hi) / (1 / f_flicker - 1 / f_white)
+    white = s_hi - k / f_white
+    if k < 0 or white <= 0:
+        raise BudgetError(f"the spectrum is not white plus 1/f ({s_lo:.3g} at {f_flicker:.3g} Hz, "
+                          f"{s_hi:.3g} at {f_white:.3g} Hz)")
+    if abs((white + k / f_check) / at(f_check) - 1) > tol:
+        raise BudgetError(f"white plus 1/f misses the spectrum at {f_check:.3g} Hz by more than {tol:.0%}")
+    return white, k
+
+
+def ring_phase_psd(f, kick_phases, gamma, q_max, bias_phases, white, flicker, nodes=NODES):
+    """Free-running phase PSD (rad^2/Hz, single-sided) of the ring from the kicked node's ISF
+    and the noise current into it at each bias point, times `nodes`."""
+    x = (np.arange(512) + 0.5) / 512
+    g = periodic(x, kick_phases, gamma)
+    s_w = periodic(x, bias_phases, white)
+    k_f = periodic(x, bias_phases, flicker)
+    # white noise is cyclostationary: the ISF weights its PSD point by point over the cycle
+    white_eff = np.mean(g ** 2 * s_w)
+    # flicker is slow against the cycle, so only the ISF's mean upconverts it, each point's
+    # amplitude weighted by its own bias
+    flicker_eff = np.mean(g * np.sqrt(k_f)) ** 2
+    f = np.asarray(f, float)
+    return nodes * (white_eff + flicker_eff / f) / (q_max ** 2 * (2 * math.pi * f) ** 2)
+
+
+def control_path(f, loop):
+    """vctrl to the ring's frequency: the V-to-I and bias pole and delay."""
+    s = 2j * math.pi * f
+    return cmath.exp(-s * loop["delay"]) / (1 + s / (2 * math.pi * loop["pole"]))
+
+
+def transfers(f, loop, open_loop):
+    """Output phase per unit of each source at f: the ring's own phase through 1/(1 + G),
+    the pump's current (rad/A) and the noise voltage on vctrl with the pump open (rad/V)."""
+    out = []
+    for x in np.atleast_1d(f):
+        s = 2j * math.pi * x
+        g = open_loop(x, loop)
+        vco = 2 * math.pi * loop["kvco"] * control_path(x, loop) / s
+        r, c1, c2 = loop["r"], loop["c1"], loop["c2"]
+        z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+        out.append((1 / (1 + g), z * vco / (1 + g), vco / (1 + g)))
+    return np.array(out).T
+
+
+def integrate_rj(f, l_dbc, f_out, f_lo=F_LO, f_hi=F_HI):
+    """rms jitter (s) of a phase noise L(f) in dBc/Hz: sqrt(2 x integral L df) / (2 pi f_out)."""
+    f = np.asarray(f, float)
+    l_dbc = np.asarray(l_dbc, float)
+    if len(f) < 2 or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(l_dbc)):
+        raise BudgetError("phase noise must be finite on rising offsets")
+    if f[0] > f_lo * (1 + 1e-9) or f[-1] < f_hi * (1 - 1e-9):
+        raise BudgetError(f"phase noise from {f[0]:.3g} to {f[-1]:.3g} Hz does not cover the band")
+    sel = (f >= f_lo * (1 - 1e-9)) & (f <= f_hi * (1 + 1e-9))
+    lin = 10 ** (l_dbc[sel] / 10)
+    area = float(np.sum(0.5 * (lin[1:] + lin[:-1]) * np.diff(f[sel])))
+    return math.sqrt(2 * area) / (2 * math.pi * f_out)
+
+
+def fom_db(rj_s, power_w):
+    """10 log10((rj / 1 s)^2 x (P / 1 mW))."""
+    if not (rj_s > 0 and power_w > 0):
+        raise BudgetError("jitter and power must be positive")
+    return 10 * math.log10(rj_s ** 2 * power_w / 1e-3)
+
+
+def dbc(s_phi):
+    """L(f) in dBc/Hz from a single-sided phase PSD."""
+    return 10 * np.log10(np.asarray(s_phi, float) / 2)
+
+
+def read_spectrum(path):
+    """wrdata of onoise_spectrum: (f, PSD), PSD in unit^2/Hz."""
+    p = Path(path)
+    if not p.exists():
+        raise BudgetError(f"{p}: no noise spectrum")
+    try:
+        d = np.loadtxt(p, ndmin=2)
+    except ValueError as e:
+        raise BudgetError(f"{p}: unreadable ({e})")
+    if d.shape[1] != 2 or len(d) < 3 or not np.all(np.isfinite(d)):
+        raise BudgetError(f"{p}: unexpected noise spectrum shape {d.shape}")
+    return d[:, 0], d[:, 1] ** 2
+
+
+# ==========================================================================
+#  Decks
+# ==========================================================================
+
+def deck(name, values):
+    """A deck of benches/noise with its .param values set and the corner's header after its
+    title line; every value given must name a parameter of the deck."""
+    lines = (DECKS / name).read_text().splitlines()
+    left = dict(values)
+    for k, line in enumerate(lines):
+        m = re.match(r"\.param\s+(\w+)\s*=\s*\S+(.*)$", line)
+        if m and m.group(1) in left:
+            lines[k] = f".param {m.group(1):<8} = {left.pop(m.group(1)):.9g}{m.group(2)}"
+    if left:
+        raise BudgetError(f"{name}: no parameter {', '.join(left)}")
+    head = sim.header_lines() + f'.include "{ROOT}/netlist/vco.sp"\n'
+    return lines[0] + "\n" + head + "\n".join(lines[1:]) + "\n"
+
+
+def band_bits(code, prefix, width):
+    return {f"{prefix}{k}_b": (code >> k) & 1 for k in range(width)}
+
+
+def kick_runs(c, folder, band, v_lock, f_lock, t_start):
+    period = 1 / f_lock
+    t_kick = t_start + START_MARGIN + FREE_CYCLES * period
+    spacing = (KICK_CYCLES + 1 / KICKS) * period
+    t_stop = t_kick + (KICKS - 1) * spacing + (SETTLE + SPAN + 2) * period
+    values = dict(vctrl_v=v_lock, t_kick=t_kick, t_space=spacing, t_step=period / STEPS, t_stop=t_stop,
+                  **band_bits(band, "band", 4))
+    with ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(sim.run, deck("kicks.sp", dict(values, i_kick=i)), name, folder)
+                for name, i in (("kicks", KICK_CURRENT), ("kicks_free", 0.0))]
+        for j in jobs:
+            j.result()
+    names = ["ckp", "ckn", "p2", "n2", "vbp", "vbn"]
+    kicked = load_wrdata(Path(folder) / "kicks" / "w.dat", names)
+    free = load_wrdata(Path(folder) / "kicks_free" / "w.dat", names)
+    return kicked, free, t_kick + spacing * np.arange(KICKS)
+
+
+def noise_runs(c, folder, bias, vctrl, trim, f_grid_check=True):
+    """.noise of the ring stage at each bias point, of the pump with both sources on, and of
+    the filter with the pump open."""
+    stage = []
+    with ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(sim.run, deck("stage.sp", point), f"stage{k:02d}", folder)
+                for k, point in enumerate(bias)]
+        pump = pool.submit(sim.run, deck("pump.sp", dict(vctrl_v=vctrl, **band_bits(trim, "trim", 5))),
+                           "pump", folder)
+        lpf = pool.submit(sim.run, deck("lpf.sp", {}), "lpf", folder)
+        for j in jobs + [pump, lpf]:
+            j.result()
+    for k in range(len(bias)):
+        stage.append(white_flicker(*read_spectrum(Path(folder) / f"stage{k:02d}" / "noise.dat")))
+    f_cp, s_cp = read_spectrum(Path(folder) / "pump" / "noise.dat")
+    cp = white_flicker(f_cp, s_cp, F_FLICKER, PUMP_WHITE)
+    f_r, s_r = read_spectrum(Path(folder) / "lpf" / "noise.dat")
+    return stage, cp, (f_r, s_r)
+
+
+# ==========================================================================
+#  The budget
+# ==========================================================================
+
+def run(c, folder, band, v_lock, trim, loop, t_rst, t_start, open_loop):
+    """Every run and figure of the budget at the corner, for the loop `loop` (the model
+    bench's fitted loop at N = 16). Writes phase_noise.csv in folder; returns the figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    n = loop["n"]
+    f_out = n * sim.F_REF
+
+    # ISF of ckp from the kicks
+    kicked, free, kicks = kick_runs(c, folder, band, v_lock, f_out, t_start)
+    tc_k = crossings(kicked["t"], kicked["ckp"] - kicked["ckn"], 0.0, True)
+    tc_f = crossings(free["t"], free["ckp"] - free["ckn"], 0.0, True)
+    phases, shifts = kick_shifts(tc_k, tc_f, kicks)
+    period = float(np.median(np.diff(tc_f[tc_f > kicks[0] - FREE_CYCLES / f_out])))
+    q_kick = KICK_CURRENT * KICK_WIDTH
+    cap = float(np.median([node_capacitance(kicked["t"], kicked["ckp"], np.interp(kicked["t"], free["t"], free["ckp"]),
+                                            t, q_kick) for t in kicks]))
+    cycle = (free["t"] >= kicks[0] - 2 * period) & (free["t"] < kicks[0])
+    swing = float(free["ckp"][cycle].max() - free["ckp"][cycle].min())
+    q_max = cap * swing
+    gamma = isf(shifts, period, q_kick, q_max)
+
+    # bias points over the unkicked cycle before the first kick
+    j = int(np.searchsorted(tc_f, kicks[0])) - 2
+    times = tc_f[j] + period * np.arange(BIAS_POINTS) / BIAS_POINTS
+    at = {k: np.interp(times, free["t"], free[k]) for k in ("p2", "n2", "ckp", "ckn", "vbp", "vbn")}
+    bias = [dict(vinp_v=at["p2"][i], vinn_v=at["n2"][i], voutp_v=at["ckp"][i], voutn_v=at["ckn"][i],
+                 vbp_v=at["vbp"][i], vbn_v=at["vbn"][i]) for i in range(BIAS_POINTS)]
+    bias_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    stage, (cp_white, cp_flicker), (f_r, s_r) = noise_runs(c, folder, bias, v_lock, trim)
+    white = np.array([s[0] for s in stage])
+    flicker = np.array([s[1] for s in stage])
+
+    # sources at the output
+    s_ring = ring_phase_psd(GRID, phases, gamma, q_max, bias_phases, white, flicker)
+    # the pump is on for the reset pulse only: its white noise is weighted by the pulse's
+    # share d of the period, its flicker (slow against the period) by d squared
+    d = t_rst * sim.F_REF
+    s_cp = d * cp_white + d ** 2 * cp_flicker / GRID
+    s_vr = np.exp(np.interp(np.log(GRID), np.log(f_r), np.log(s_r)))
+    h_vco, h_cp, h_r = transfers(GRID, loop, open_loop)
+    parts = {"vco": s_ring * np.abs(h_vco) ** 2, "pump": s_cp * np.abs(h_cp) ** 2,
+             "r": s_vr * np.abs(h_r) ** 2}
+    total = sum(parts.values())
+    table = np.column_stack([GRID, dbc(s_ring)] + [dbc(parts[k]) for k in ("vco", "pump", "r")] + [dbc(total)])
+    np.savetxt(folder / "phase_noise.csv", table, delimiter=",", fmt="%.6g",
+               header="f_hz,l_ring_free_dbc,l_vco_dbc,l_pump_dbc,l_r_dbc,l_total_dbc", comments="")
+    np.savetxt(folder / "isf.csv", np.column_stack([phases, shifts, gamma]), delimiter=",", fmt="%.6g",
+               header="phase,shift_s,isf", comments="")
+
+    rj = {k: integrate_rj(GRID, dbc(v), f_out) for k, v in parts.items()}
+    rj["total"] = integrate_rj(GRID, dbc(total), f_out)
+    x = (np.arange(512) + 0.5) / 512
+    g = periodic(x, phases, gamma)
+    return {
+        "rj": rj, "period": period, "cap": cap, "swing": swing, "q_max": q_max, "q_kick": q_kick,
+        "isf_rms": float(np.sqrt(np.mean(g ** 2))), "isf_dc": float(np.mean(g)),
+        "isf_max": float(np.max(np.abs(gamma))),
+        "white_mean": float(np.mean(white)), "flicker_mean": float(np.mean(flicker)),
+        "corner_hz": float(np.mean(flicker) / np.mean(white)),
+        "cp_white": cp_white, "cp_flicker": cp_flicker, "duty": d,
+        "l_1mhz_free": float(dbc(s_ring)[0]),
+        "vco_pn_hz": float(s_ring[-1] / 2 * GRID[-1] ** 2),
+        "cp_in_a2hz": float(d * cp_white),
+    }
+
+
+def report(c, folder, band, v_lock, trim, loop, params, open_loop, prefix=""):
+    """The budget's runs at the corner and its printed figures; returns the result."""
+    note = lambda msg: print("# " + msg.replace("=", ":"), flush=True)  # noqa: E731
+    note(f"jitter budget under {folder}: runs kicks and kicks_free (the ring in band {band} at "
+         f"{v_lock:.4f} V, {KICKS} kicks of {KICK_CURRENT * KICK_WIDTH * 1e18:.0f} aC into ckp against the "
+         f"unkicked ring), stage00..stage{BIAS_POINTS - 1:02d} (.noise at {BIAS_POINTS} bias points of "
+         f"the cycle), pump (UP and DN on, trim {trim}), lpf; loop at N {loop['n']} as fitted")
+    note("random jitter is an estimate from simulated sensitivities and device noise; its flicker "
+         "part rests on BSIM-CMG's default coefficients (the ASAP7 cards set none); the divider's, "
+         "the reference's and the PFD's noise are left out (the jitter budget gives them 0.5 ps)")
+    r = run(c, folder, band, v_lock, trim, loop, params["t_rst"], params["t_ring_start"], open_loop)
+    emit = lambda name, value, fmt="{:.6g}": sim.emit(prefix + name, value, fmt)  # noqa: E731
+    emit("isf_c_node_ff", r["cap"] * 1e15)
+    emit("isf_swing_v", r["swing"])
+    emit("isf_q_max_fc", r["q_max"] * 1e15)
+    emit("isf_rms", r["isf_rms"])
+    emit("isf_dc", r["isf_dc"])
+    emit("stage_white_a2hz", r["white_mean"])
+    emit("stage_flicker_corner_mhz", r["corner_hz"] * 1e-6)
+    emit("pump_white_a2hz", r["cp_white"])
+    emit("pump_duty", r["duty"])
+    emit("l_ring_free_1mhz_dbc", r["l_1mhz_free"])
+    emit("rj_vco_ps", r["rj"]["vco"] * 1e12)
+    emit("rj_pump_ps", r["rj"]["pump"] * 1e12)
+    emit("rj_r_ps", r["rj"]["r"] * 1e12)
+    emit("rj_ps", r["rj"]["total"] * 1e12)
+    return r
+
+
+NOISE_SEED = 20261221       # the model's noise generator starts here
+
+
+def model_params(r):
+    """The model's noise: the ring's white phase diffusion L(f) f^2 (cycles^2/s) and the
+    pump's weighted white current noise (A^2/Hz, single-sided)."""
+    return {"vco_pn_hz": r["vco_pn_hz"], "cp_in_a2hz": r["cp_in_a2hz"], "noise_seed": NOISE_SEED}
+
+
+def loop_from_params(params, n, trim, gain_step=0.010):
+    """The fitted loop at N = n and the given trim, read back from a model parameter file:
+    the band the search picks, its lock point, the gain between the lock point's two step
+    levels, and the pump's mean current there. Returns (loop, band, v_lock)."""
+    import modelbench as mb
+    vdd, f_target = params["vdd"], n * sim.F_REF
+    table = {}
+    for code in range(16):
+        count = int(params[f"vco_nv_{code}"])
+        table[code] = [(params[f"vco_v_{code}_{j}"], params[f"vco_f_{code}_{j}"]) for j in range(count)]
+    f_pre = {code: float(np.interp(sim.VPRESET * vdd, *zip(*table[code]))) for code in range(16)}
+    band = mb.sar_band(f_pre, f_target)
+    v_lock = mb.control_for(table[band], f_target)
+    if v_lock is None:
+        raise BudgetError(f"band {band} does not reach {f_target / 1e9:.2f} GHz")
+    pts = sorted(table[band])
+    steps = [(a, b) for a, b in zip(pts[:-1], pts[1:])
+             if abs(b[0] - a[0] - 2 * gain_step) < 1e-3 and a[0] <= v_lock <= b[0]]
+    if len(steps) != 1:
+        raise BudgetError(f"no gain step levels around {v_lock:.4f} V in band {band}")
+    (v_minus, f_minus), (v_plus, f_plus) = steps[0]
+    kvco = mb.gain_from_step(v_minus, f_minus, v_plus, f_plus)
+    count = int(params["cp_nt"])
+    trims = [int(params[f"cp_trim_{k}"]) for k in range(count)]
+    volts = np.array([params[f"cp_v_{j}"] for j in range(int(params["cp_nv"]))])
+    pump = {trims[k]: (volts, np.array([params[f"cp_up_{k}_{j}"] for j in range(len(volts))]),
+                       np.array([params[f"cp_dn_{k}_{j}"] for j in range(len(volts))])) for k in range(count)}
+    icp = mb.pump_at({"trims": trims, "pump": pump}, trim, v_lock)
+    loop = {"icp": icp, "kvco": kvco, "n": n, "r": params["r_lpf"], "c1": params["c1_lpf"],
+            "c2": params["c2_lpf"], "pole": params["vco_pole_hz"], "delay": params["vco_delay"],
+            "t_div": params["t_div"]}
+    return loop, band, v_lock
