@@ -64,6 +64,15 @@ lock-plot:
 	$(PY) tools/plot_lock.py build/signoff/liftring.sim.loop/spec/loop/$(CORNER)/loop_full doc/img/lock_$(CORNER).png \
 	  "liftring lock at $(CORNER), every block on transistors (make loop-full, N = 16, 0.4 ns reference lead)"
 
+# Phase noise by source at tt from the model bench's jitter budget; the bench's own exit
+# code is left to its rows, and the plot fails when the budget wrote no table.
+.PHONY: phase-noise-plot
+phase-noise-plot: build
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(PY) tools/plot_phase_noise.py build/signoff/liftring-w2.sim.model/spec/model/tt/budget/phase_noise.csv \
+	  doc/img/phase_noise_tt.png \
+	  "liftring output phase noise at tt, N = 16, doubled wire loads: jitter budget estimate from the model bench (make phase-noise-plot)"
+
 # The whole transistor loop at one corner (about 90 min at tt: too long for CI, which runs the
 # two-run form). Its result is recorded in doc/loop-full.md, failures too.
 loop-full: build

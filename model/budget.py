@@ -24,13 +24,13 @@ DECKS = ROOT / "benches" / "noise"
 
 # ---------------------------------------------------------------- charge kicks
 
-KICKS        = 25           # kicks in one run, one at each phase step
-KICK_CYCLES  = 4            # whole ring cycles between kicks (plus 1/KICKS)
+KICKS        = 20           # kicks in one run, one at each phase step
+KICK_CYCLES  = 3            # whole ring cycles between kicks (plus 1/KICKS)
 KICK_CURRENT = 50e-6        # 2 ps at full height: 100 aC, under 1 % of q_max at tt
 KICK_WIDTH   = 2e-12        # charge = current x width (1 ps edges, 1 ps top)
 SETTLE       = 2            # crossings skipped after a kick
-SPAN         = 2            # crossings averaged before and after
-FREE_CYCLES  = 8            # unkicked cycles before the first kick
+SPAN         = 1            # crossings averaged before and after
+FREE_CYCLES  = 4            # unkicked cycles before the first kick
 START_MARGIN = 1e-9         # after the ring's measured start-up
 STEPS        = 150          # time steps a cycle
 C_FIT        = (1e-12, 5e-12)   # the node's step after the kick, fitted back to its centre
