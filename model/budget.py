@@ -144,6 +144,9 @@ def white_flicker(freqs, psd, f_flicker=F_FLICKER, f_white=F_WHITE, f_check=F_CH
 def ring_phase_psd(f, kick_phases, gamma, q_max, bias_phases, white, flicker, nodes=NODES):
     """Free-running phase PSD (rad^2/Hz, single-sided) of the ring from the kicked node's ISF
     and the noise current into it at each bias point, times `nodes`."""
+    # Every node has the kicked node's ISF and noise a share of the cycle later, and the
+    # nodes are taken as independent. A stage's tail noise reaches both of its outputs, in
+    # common mode, so it is counted twice here and the estimate errs high.
     x = (np.arange(512) + 0.5) / 512
     g = periodic(x, kick_phases, gamma)
     s_w = periodic(x, bias_phases, white)
@@ -163,6 +166,11 @@ def control_path(f, loop):
     return cmath.exp(-s * loop["delay"]) / (1 + s / (2 * math.pi * loop["pole"]))
 
 
+def vco_gain(f, loop):
+    """vctrl to the ring's phase, open loop (rad/V)."""
+    return 2 * math.pi * loop["kvco"] * control_path(f, loop) / (2j * math.pi * f)
+
+
 def transfers(f, loop, open_loop):
     """Output phase per unit of each source at f: the ring's own phase through 1/(1 + G),
     the pump's current (rad/A) and the noise voltage on vctrl with the pump open (rad/V)."""
@@ -170,7 +178,7 @@ def transfers(f, loop, open_loop):
     for x in np.atleast_1d(f):
         s = 2j * math.pi * x
         g = open_loop(x, loop)
-        vco = 2 * math.pi * loop["kvco"] * control_path(x, loop) / s
+        vco = vco_gain(x, loop)
         r, c1, c2 = loop["r"], loop["c1"], loop["c2"]
         z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
         out.append((1 / (1 + g), z * vco / (1 + g), vco / (1 + g)))
@@ -240,7 +248,7 @@ def band_bits(code, prefix, width):
     return {f"{prefix}{k}_b": (code >> k) & 1 for k in range(width)}
 
 
-def kick_runs(c, folder, band, v_lock, f_lock, t_start):
+def kick_runs(folder, band, v_lock, f_lock, t_start):
     period = 1 / f_lock
     t_kick = t_start + START_MARGIN + FREE_CYCLES * period
     spacing = (KICK_CYCLES + 1 / KICKS) * period
@@ -258,9 +266,9 @@ def kick_runs(c, folder, band, v_lock, f_lock, t_start):
     return kicked, free, t_kick + spacing * np.arange(KICKS)
 
 
-def noise_runs(c, folder, bias, vctrl, trim, f_grid_check=True):
-    """.noise of the ring stage at each bias point, of the pump with both sources on, and of
-    the filter with the pump open."""
+def noise_runs(folder, bias, vctrl, trim):
+    """.noise of the ring stage at each bias point, of the pump with both sources on, of
+    the filter with the pump open, and of the ring's bias referred to vctrl."""
     stage = []
     with ThreadPoolExecutor(2) as pool:
         jobs = [pool.submit(sim.run, deck("stage.sp", point), f"stage{k:02d}", folder)
@@ -268,21 +276,23 @@ def noise_runs(c, folder, bias, vctrl, trim, f_grid_check=True):
         pump = pool.submit(sim.run, deck("pump.sp", dict(vctrl_v=vctrl, **band_bits(trim, "trim", 5))),
                            "pump", folder)
         lpf = pool.submit(sim.run, deck("lpf.sp", {}), "lpf", folder)
-        for j in jobs + [pump, lpf]:
+        bias_line = pool.submit(sim.run, deck("bias.sp", dict(vctrl_v=vctrl)), "bias", folder)
+        for j in jobs + [pump, lpf, bias_line]:
             j.result()
     for k in range(len(bias)):
         stage.append(white_flicker(*read_spectrum(Path(folder) / f"stage{k:02d}" / "noise.dat")))
     f_cp, s_cp = read_spectrum(Path(folder) / "pump" / "noise.dat")
     cp = white_flicker(f_cp, s_cp, F_FLICKER, PUMP_WHITE)
     f_r, s_r = read_spectrum(Path(folder) / "lpf" / "noise.dat")
-    return stage, cp, (f_r, s_r)
+    f_b, s_b = read_spectrum(Path(folder) / "bias" / "noise.dat")
+    return stage, cp, (f_r, s_r), (f_b, s_b)
 
 
 # ==========================================================================
 #  The budget
 # ==========================================================================
 
-def run(c, folder, band, v_lock, trim, loop, t_rst, t_start, open_loop):
+def run(folder, band, v_lock, trim, loop, t_rst, t_start, open_loop):
     """Every run and figure of the budget at the corner, for the loop `loop` (the model
     bench's fitted loop at N = 16). Writes phase_noise.csv in folder; returns the figures."""
     folder = Path(folder)
@@ -291,7 +301,7 @@ def run(c, folder, band, v_lock, trim, loop, t_rst, t_start, open_loop):
     f_out = n * sim.F_REF
 
     # ISF of ckp from the kicks
-    kicked, free, kicks = kick_runs(c, folder, band, v_lock, f_out, t_start)
+    kicked, free, kicks = kick_runs(folder, band, v_lock, f_out, t_start)
     tc_k = crossings(kicked["t"], kicked["ckp"] - kicked["ckn"], 0.0, True)
     tc_f = crossings(free["t"], free["ckp"] - free["ckn"], 0.0, True)
     phases, shifts = kick_shifts(tc_k, tc_f, kicks)
@@ -311,7 +321,7 @@ def run(c, folder, band, v_lock, trim, loop, t_rst, t_start, open_loop):
     bias = [dict(vinp_v=at["p2"][i], vinn_v=at["n2"][i], voutp_v=at["ckp"][i], voutn_v=at["ckn"][i],
                  vbp_v=at["vbp"][i], vbn_v=at["vbn"][i]) for i in range(BIAS_POINTS)]
     bias_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
-    stage, (cp_white, cp_flicker), (f_r, s_r) = noise_runs(c, folder, bias, v_lock, trim)
+    stage, (cp_white, cp_flicker), (f_r, s_r), (f_b, s_b) = noise_runs(folder, bias, v_lock, trim)
     white = np.array([s[0] for s in stage])
     flicker = np.array([s[1] for s in stage])
 
@@ -322,10 +332,13 @@ def run(c, folder, band, v_lock, trim, loop, t_rst, t_start, open_loop):
     d = t_rst * sim.F_REF
     s_cp = d * cp_white + d ** 2 * cp_flicker / GRID
     s_vr = np.exp(np.interp(np.log(GRID), np.log(f_r), np.log(s_r)))
+    # the bias lines' noise is common to every stage: it moves the frequency as vctrl does
+    s_vb = np.exp(np.interp(np.log(GRID), np.log(f_b), np.log(s_b)))
     h_vco, h_cp, h_r = transfers(GRID, loop, open_loop)
-    parts = {"vco": s_ring * np.abs(h_vco) ** 2, "pump": s_cp * np.abs(h_cp) ** 2,
-             "r": s_vr * np.abs(h_r) ** 2}
-    total = sum(parts.values())
+    parts = {"ring": s_ring * np.abs(h_vco) ** 2, "vco_bias": s_vb * np.abs(h_r) ** 2,
+             "pump": s_cp * np.abs(h_cp) ** 2, "r": s_vr * np.abs(h_r) ** 2}
+    parts["vco"] = parts["ring"] + parts["vco_bias"]
+    total = parts["vco"] + parts["pump"] + parts["r"]
     table = np.column_stack([GRID, dbc(s_ring)] + [dbc(parts[k]) for k in ("vco", "pump", "r")] + [dbc(total)])
     np.savetxt(folder / "phase_noise.csv", table, delimiter=",", fmt="%.6g",
                header="f_hz,l_ring_free_dbc,l_vco_dbc,l_pump_dbc,l_r_dbc,l_total_dbc", comments="")
@@ -340,11 +353,12 @@ def run(c, folder, band, v_lock, trim, loop, t_rst, t_start, open_loop):
         "rj": rj, "period": period, "cap": cap, "swing": swing, "q_max": q_max, "q_kick": q_kick,
         "isf_rms": float(np.sqrt(np.mean(g ** 2))), "isf_dc": float(np.mean(g)),
         "isf_max": float(np.max(np.abs(gamma))),
+        "bias_1mhz_v2hz": float(s_vb[0]), "bias_100mhz_v2hz": float(s_vb[-1]),
         "white_mean": float(np.mean(white)), "flicker_mean": float(np.mean(flicker)),
         "corner_hz": float(np.mean(flicker) / np.mean(white)),
         "cp_white": cp_white, "cp_flicker": cp_flicker, "duty": d,
         "l_1mhz_free": float(dbc(s_ring)[0]),
-        "vco_pn_hz": float(s_ring[-1] / 2 * GRID[-1] ** 2),
+        "vco_pn_hz": float((s_ring[-1] + s_vb[-1] * abs(vco_gain(GRID[-1], loop)) ** 2) / 2 * GRID[-1] ** 2),
         "cp_in_a2hz": float(d * cp_white),
     }
 
@@ -355,11 +369,12 @@ def report(c, folder, band, v_lock, trim, loop, params, open_loop, prefix=""):
     note(f"jitter budget under {folder}: runs kicks and kicks_free (the ring in band {band} at "
          f"{v_lock:.4f} V, {KICKS} kicks of {KICK_CURRENT * KICK_WIDTH * 1e18:.0f} aC into ckp against the "
          f"unkicked ring), stage00..stage{BIAS_POINTS - 1:02d} (.noise at {BIAS_POINTS} bias points of "
-         f"the cycle), pump (UP and DN on, trim {trim}), lpf; loop at N {loop['n']} as fitted")
+         f"the cycle), bias (the ring's bias referred to vctrl), pump (UP and DN on, trim {trim}), lpf; "
+         f"loop at N {loop['n']} as fitted")
     note("random jitter is an estimate from simulated sensitivities and device noise; its flicker "
          "part rests on BSIM-CMG's default coefficients (the ASAP7 cards set none); the divider's, "
          "the reference's and the PFD's noise are left out (the jitter budget gives them 0.5 ps)")
-    r = run(c, folder, band, v_lock, trim, loop, params["t_rst"], params["t_ring_start"], open_loop)
+    r = run(folder, band, v_lock, trim, loop, params["t_rst"], params["t_ring_start"], open_loop)
     emit = lambda name, value, fmt="{:.6g}": sim.emit(prefix + name, value, fmt)  # noqa: E731
     emit("isf_c_node_ff", r["cap"] * 1e15)
     emit("isf_swing_v", r["swing"])
@@ -371,6 +386,9 @@ def report(c, folder, band, v_lock, trim, loop, params, open_loop, prefix=""):
     emit("pump_white_a2hz", r["cp_white"])
     emit("pump_duty", r["duty"])
     emit("l_ring_free_1mhz_dbc", r["l_1mhz_free"])
+    emit("vco_bias_vn_1mhz_nv", math.sqrt(r["bias_1mhz_v2hz"]) * 1e9)
+    emit("rj_ring_ps", r["rj"]["ring"] * 1e12)
+    emit("rj_vco_bias_ps", r["rj"]["vco_bias"] * 1e12)
     emit("rj_vco_ps", r["rj"]["vco"] * 1e12)
     emit("rj_pump_ps", r["rj"]["pump"] * 1e12)
     emit("rj_r_ps", r["rj"]["r"] * 1e12)
