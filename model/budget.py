@@ -6,7 +6,6 @@
 # transient. The flicker part rests on BSIM-CMG's default coefficients, because the ASAP7
 # cards set none. The divider's and the reference's noise (0.5 ps in the jitter budget)
 # and the PFD's own noise are left out.
-import cmath
 import math
 import re
 import sys
@@ -162,8 +161,8 @@ def ring_phase_psd(f, kick_phases, gamma, q_max, bias_phases, white, flicker, no
 
 def control_path(f, loop):
     """vctrl to the ring's frequency: the V-to-I and bias pole and delay."""
-    s = 2j * math.pi * f
-    return cmath.exp(-s * loop["delay"]) / (1 + s / (2 * math.pi * loop["pole"]))
+    s = 2j * math.pi * np.asarray(f, float)
+    return np.exp(-s * loop["delay"]) / (1 + s / (2 * math.pi * loop["pole"]))
 
 
 def vco_gain(f, loop):
@@ -339,9 +338,10 @@ def run(folder, band, v_lock, trim, loop, t_rst, t_start, open_loop):
              "pump": s_cp * np.abs(h_cp) ** 2, "r": s_vr * np.abs(h_r) ** 2}
     parts["vco"] = parts["ring"] + parts["vco_bias"]
     total = parts["vco"] + parts["pump"] + parts["r"]
-    table = np.column_stack([GRID, dbc(s_ring)] + [dbc(parts[k]) for k in ("vco", "pump", "r")] + [dbc(total)])
+    s_free = s_ring + s_vb * np.abs(vco_gain(GRID, loop)) ** 2
+    table = np.column_stack([GRID, dbc(s_free)] + [dbc(parts[k]) for k in ("vco", "pump", "r")] + [dbc(total)])
     np.savetxt(folder / "phase_noise.csv", table, delimiter=",", fmt="%.6g",
-               header="f_hz,l_ring_free_dbc,l_vco_dbc,l_pump_dbc,l_r_dbc,l_total_dbc", comments="")
+               header="f_hz,l_vco_free_dbc,l_vco_dbc,l_pump_dbc,l_r_dbc,l_total_dbc", comments="")
     np.savetxt(folder / "isf.csv", np.column_stack([phases, shifts, gamma]), delimiter=",", fmt="%.6g",
                header="phase,shift_s,isf", comments="")
 
@@ -358,7 +358,7 @@ def run(folder, band, v_lock, trim, loop, t_rst, t_start, open_loop):
         "corner_hz": float(np.mean(flicker) / np.mean(white)),
         "cp_white": cp_white, "cp_flicker": cp_flicker, "duty": d,
         "l_1mhz_free": float(dbc(s_ring)[0]),
-        "vco_pn_hz": float((s_ring[-1] + s_vb[-1] * abs(vco_gain(GRID[-1], loop)) ** 2) / 2 * GRID[-1] ** 2),
+        "vco_pn_hz": float(s_free[-1] / 2 * GRID[-1] ** 2),
         "cp_in_a2hz": float(d * cp_white),
     }
 

@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CURVES = [("l_ring_free_dbc", "VCO free running", "0.6", ":"),
+CURVES = [("l_vco_free_dbc", "VCO free running", "0.6", ":"),
           ("l_vco_dbc", "VCO in the loop", "C0", "-"),
           ("l_pump_dbc", "pump", "C1", "-"),
           ("l_r_dbc", "filter resistor", "C2", "-"),
