@@ -275,7 +275,7 @@ def noise_runs(folder, bias, vctrl, trim):
         pump = pool.submit(sim.run, deck("pump.sp", dict(vctrl_v=vctrl, **band_bits(trim, "trim", 5))),
                            "pump", folder)
         lpf = pool.submit(sim.run, deck("lpf.sp", {}), "lpf", folder)
-        bias_line = pool.submit(sim.run, deck("bias.sp", dict(vctrl_v=vctrl)), "bias", folder)
+        bias_line = pool.submit(sim.run, deck("bias.sp", dict(vctrl_v=vctrl)), "bias_noise", folder)
         for j in jobs + [pump, lpf, bias_line]:
             j.result()
     for k in range(len(bias)):
@@ -283,7 +283,7 @@ def noise_runs(folder, bias, vctrl, trim):
     f_cp, s_cp = read_spectrum(Path(folder) / "pump" / "noise.dat")
     cp = white_flicker(f_cp, s_cp, F_FLICKER, PUMP_WHITE)
     f_r, s_r = read_spectrum(Path(folder) / "lpf" / "noise.dat")
-    f_b, s_b = read_spectrum(Path(folder) / "bias" / "noise.dat")
+    f_b, s_b = read_spectrum(Path(folder) / "bias_noise" / "noise.dat")
     return stage, cp, (f_r, s_r), (f_b, s_b)
 
 
@@ -369,7 +369,7 @@ def report(c, folder, band, v_lock, trim, loop, params, open_loop, prefix=""):
     note(f"jitter budget under {folder}: runs kicks and kicks_free (the ring in band {band} at "
          f"{v_lock:.4f} V, {KICKS} kicks of {KICK_CURRENT * KICK_WIDTH * 1e18:.0f} aC into ckp against the "
          f"unkicked ring), stage00..stage{BIAS_POINTS - 1:02d} (.noise at {BIAS_POINTS} bias points of "
-         f"the cycle), bias (the ring's bias referred to vctrl), pump (UP and DN on, trim {trim}), lpf; "
+         f"the cycle), bias_noise (the ring's bias referred to vctrl), pump (UP and DN on, trim {trim}), lpf; "
          f"loop at N {loop['n']} as fitted")
     note("random jitter is an estimate from simulated sensitivities and device noise; its flicker "
          "part rests on BSIM-CMG's default coefficients (the ASAP7 cards set none); the divider's, "
