@@ -61,7 +61,9 @@ PUMP_SHARES = tuple(round(0.10 + 0.10 * k, 2) for k in range(9))    # 0.10 .. 0.
 PUMP_TRIMS_5 = (0, 8, 16, 31)
 PUMP_TRIMS_4 = (0, 8, 15)
 BIAS_RUN = 60e-9            # the pump's bias start-up run
-BIAS_RAMPS = (1e-9, 5e-9)   # en's ramp in that run, the second after a solver stop
+BIAS_RAMP = 5e-9            # en's ramp in that run, the settle taken from its middle: with
+                            # 1 ns the V-to-I's start stopped the solver at ff_cold ("timestep
+                            # too small" at en), passing or failing with single devices' fins
 R_SRC = 1e3                 # static controls
 R_SRC_REF = 200             # clock sources
 EDGE = 20e-12
@@ -786,7 +788,7 @@ def pfd_run(c, folder, cp_trim_ports):
     return t_rst
 
 
-def bias_deck(c, cp_trim_ports, ramp=BIAS_RAMPS[0]):
+def bias_deck(c, cp_trim_ports, ramp=BIAS_RAMP):
     """The pump's bias from the release of reset (the V-to-I's en, rising from 0.1 ns over
     `ramp`): pump_en high, UP on, vctrl held at the preset."""
     width = len(cp_trim_ports)
@@ -826,20 +828,9 @@ def settle_time(t, y, t0, tol=0.01, tail=5e-9):
 
 
 def bias_run(c, folder, cp_trim_ports):
-    """The settle time from en's mid-swing. A run that stops on the solver is run once more
-    with the slower ramp: at ff_cold the V-to-I's start stops some decks on "timestep too
-    small" at en with a 1 ns ramp, passing or failing with the fin count of single devices."""
-    for k, ramp in enumerate(BIAS_RAMPS):
-        try:
-            sim.run(bias_deck(c, cp_trim_ports, ramp), "bias", folder)
-            break
-        except sim.SimError as e:
-            if k == len(BIAS_RAMPS) - 1:
-                raise
-            note(f"bias run with a {ramp * 1e9:.0f} ns en ramp stopped ({str(e).splitlines()[0]}); "
-                 f"run again with {BIAS_RAMPS[k + 1] * 1e9:.0f} ns")
+    sim.run(bias_deck(c, cp_trim_ports), "bias", folder)
     w = load_wrdata(Path(folder) / "bias" / "w.dat", ["i"])
-    return settle_time(w["t"], w["i"], 0.1e-9 + ramp / 2)
+    return settle_time(w["t"], w["i"], 0.1e-9 + BIAS_RAMP / 2)
 
 
 # ==========================================================================
