@@ -102,8 +102,8 @@ supply and the spread of R and C cancel, and only e = d ln f / d ln I is left to
 
 | symbol | value | source |
 |---|---|---|
-| x_0 | 2 | pump copy of the tail current at trim 8 (itail_cp = 2 I) |
-| R/R_VI | 7.3 kΩ / 29.5 kΩ = 0.247 | filter resistor over the V-to-I resistor |
+| x_0 | 0.25 | pump copy of the V-to-I's current at trim 8 (itail_cp = I/4) |
+| R/R_VI | 7.3 kΩ / 3.69 kΩ = 1.98 | filter resistor over the V-to-I resistor |
 | b | 35 | C1/C2 |
 | f_ref/2π | 39.8 MHz | the 250 MHz reference |
 
