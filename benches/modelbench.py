@@ -188,8 +188,9 @@ def fit_pole_delay(starts, ends, t_step, taus=None, delays=None):
     r, tau, td, df = best
     if not df > 0 or math.sqrt(r / len(f)) > 0.1 * abs(df):
         raise BenchError("no pole-and-delay fit to the control step")
-    if tau >= taus[-1] * 0.999 or tau <= taus[0] * 1.001:
-        raise BenchError(f"the pole lies at the edge of the fitted range ({tau:.3g} s)")
+    # a pole at the fast end stands (periods cannot resolve it), one at the slow end could be slower
+    if tau >= taus[-1] * 0.999:
+        raise BenchError(f"the pole lies at the slow edge of the fitted range ({tau:.3g} s)")
     return 1.0 / (2 * math.pi * tau), td, df
 
 

@@ -203,8 +203,10 @@ def pole_and_lag(tau, td, df, rms, f_lag=F_LAG):
     if df <= 0 or rms > 0.1 * abs(df):
         raise sim.SimError(f"vi step: no single-pole fit (step {df / 1e6:.3g} MHz, "
                            f"rms {rms / 1e6:.3g} MHz)")
-    if tau >= 10 ** -8.5 * 0.99 or tau <= 1e-12 * 1.01:
-        raise sim.SimError(f"vi step: pole at the edge of the fitted range (tau {tau:.3g} s)")
+    # A pole at the fast end (1 ps) is beyond what period-averaged frequencies resolve, and
+    # its lag at 12 MHz is 0.004 deg, so it stands. One at the slow end could be slower.
+    if tau >= 10 ** -8.5 * 0.99:
+        raise sim.SimError(f"vi step: pole at the slow edge of the fitted range (tau {tau:.3g} s)")
     fp = 1.0 / (2 * math.pi * tau)
     return fp, math.degrees(math.atan(f_lag / fp)) + 360.0 * f_lag * td
 

@@ -263,8 +263,14 @@ def test_fit_no_step_fails():
 
 
 def test_pole_at_the_fit_range_edge_fails():
-    with pytest.raises(sim.SimError, match="edge"):
+    with pytest.raises(sim.SimError, match="slow edge"):
         vco.pole_and_lag(10 ** -8.5, 0.0, 40e6, 0.0)
+
+
+def test_pole_at_the_fast_edge_stands():
+    fp, lag = vco.pole_and_lag(1e-12, 20e-12, 40e6, 0.0)
+    assert fp == pytest.approx(1.0 / (2 * math.pi * 1e-12))
+    assert lag == pytest.approx(360.0 * 12e6 * 20e-12, abs=0.01)
 
 
 # segment plan of one band run
