@@ -56,7 +56,7 @@ pending:
 # The tuning curves come from the vco bench at tt, 25 C (signoff runs the vco rows at the
 # temperature ends only, so this target asks for 25 C by --at); the lock transient from
 # the whole transistor loop (make loop-full first).
-plots: tuning-plot lock-plot
+plots: tuning-plot lock-plot phase-noise-plot
 
 tuning-plot: build
 	$(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) vco --corner tt --at temp=25
@@ -70,8 +70,8 @@ lock-plot:
 # code is left to its rows, and the plot fails when the budget wrote no table.
 .PHONY: phase-noise-plot
 phase-noise-plot: build
-	-$(SIGNOFF) sim $(CONFIG) model --corner tt
-	$(PY) tools/plot_phase_noise.py build/signoff/liftring-w2.sim.model/spec/model/tt/budget/phase_noise.csv \
+	-$(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) model --corner tt
+	$(PY) tools/plot_phase_noise.py build/signoff/liftring-w$(WIRES).sim.model/spec/model/tt/budget/phase_noise.csv \
 	  doc/img/phase_noise_tt.png \
 	  "liftring output phase noise at tt, N = 16, doubled wire loads: jitter budget estimate from the model bench (make phase-noise-plot)"
 
