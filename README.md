@@ -27,28 +27,35 @@ synthesisable SystemVerilog logic and a real-number SystemVerilog model of the l
 ## 1. Results
 
 The table gives each row of the specification with its worst figure over the corners that
-judge it. Every figure is from the schematic with junction areas and wire loads, from the
-CI run named in section 2.
+judge it. Every figure is from the schematic with junction areas, in the doubled-wire view
+that stands in for layout, from the CI run named in section 2.
 
 | row | limit | worst figure | source |
 |---|---|---|---|
-| vco_range_low, vco_range_high | ≤ 3.5 GHz, ≥ 5.0 GHz | 2.68 GHz, 6.51 GHz | vco bench, every corner at −40 and 125 °C |
-| vco_band_overlap, vco_band_order | ≥ 3%, ≥ 1% | 8.36%, 3.62% | vco bench |
-| divider_margin | ≥ 10% | 90.8% | vco bench |
-| loop_bandwidth_min, loop_bandwidth_max | 8–12 MHz | 9.30–10.35 MHz | model bench, every N after the logic's trim |
-| phase_margin | ≥ 55° | 61.4° | model bench |
-| lock_time | ≤ 3 µs | 2.505 µs | model bench, cold start with band search and trim |
+| vco_range_low, vco_range_high | ≤ 3.5 GHz, ≥ 5.0 GHz | 2.67 GHz, 6.47 GHz | vco bench, every corner at −40 and 125 °C |
+| vco_band_overlap, vco_band_order | ≥ 3%, ≥ 1% | 8.39%, 3.61% | vco bench |
+| divider_margin | ≥ 10% | 91.9% | vco bench |
+| ref_spur, static_phase_error | ≤ −35 dBc, ≤ 100 ps | −55.1 dBc, 88.6 ps | pfdcp bench, ss_hot, worst of 16 mismatch seeds |
+| pump_window | ≤ 10% | 4.60% | pfdcp bench, bias held at its mid-window copy |
+| loop_bandwidth_min, loop_bandwidth_max | 8–12 MHz | 9.29–10.14 MHz | model bench, every N after the logic's trim |
+| phase_margin | ≥ 55° | 61.7° | model bench |
+| lock_time | ≤ 3 µs | 2.509 µs | model bench, cold start with band search and trim |
 | model_assertions | 0 | 0 | model bench |
+| random_jitter | ≤ 4 ps | 2.82 ps at tt (3.18 ps at ss_hot) | estimate from device noise: the jitter budget in the model bench |
 | lock_transistors_typical, lock_transistors_every_corner | locked | locked at tt, ss_hot, ff_cold | loop bench (two-run form) |
-| power | ≤ 20 mW | 1.77 mW | loop bench, every block on transistors, tt |
-| model_agreement | ≤ 20% | 4.5% | loop bench, model against the settling run |
+| power | ≤ 20 mW | 2.23 mW | loop bench, every block on transistors, tt |
+| model_agreement | ≤ 20% | 3.1% | loop bench, model against the settling run |
+| jitter_fom (stretch) | ≤ −218 dB | −227.5 dB | estimate: budget's jitter with the loop run's power |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 8, 0 | 0 failures in 29 cases, 0 unknown outputs | logic bench (Verilator around the model; Icarus reset test) |
-| ref_spur, static_phase_error, pump_window, random_jitter, the logic's flow rows | | not built yet | signoff/pending |
+| the logic's flow rows | | not built yet | signoff/pending |
 
 The whole loop on transistors at tt (`make loop-full`) locks from a 0.4 ns step in 192 ns,
-and the model follows it within 3.0% of the step (doc/loop-full.md). doc/datasheet.md holds
-the figures at every corner, and doc/design_review.rst the review findings and what covers
-each.
+and the model follows it within 3.0% of the step (doc/loop-full.md, run before the doubled
+wire loads). doc/datasheet.md holds the figures at every corner, doc/wire-loads.md and
+doc/crossings.md the single-load view and the crossings, and doc/design_review.rst the
+review findings and what covers each.
+
+![phase noise by source at tt](doc/img/phase_noise_tt.png)
 
 ## 2. Sign-off and CI
 
@@ -58,18 +65,13 @@ at the typical, slow and fast corners and holds each figure to the specification
 (signoff/liftring.limits.toml, an equal copy of the locked limits). Only a last line of
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed stands in
 signoff/pending, the list of rows not met and parts not built yet, which CI prints.
+`-D wires=1` runs the single-load view in its own folder.
 
 CI (`bash .ci/run`) installs what the tests use and runs `make test`: the tests of the
-project's own measurements, the pending list, then the whole sign-off. It prints its
-CPU-minutes at the end.
+project's own measurements, the pending list, then the whole sign-off. It prints each
+bench run's CPU-minutes and the whole run's at the end.
 
-CI's run of commit e3a824d on a clean clone (8 cores, empty HOME, 2026-12-21) passed 196
-tests and ended SIGNOFF OPEN: 20 of 29 spec items passed, every other one stands in
-signoff/pending, and both faults were caught. It took 43 minutes and 174.4 CPU-minutes.
-The run of commit fa71e49, with the same benches and netlists, had taken 40 minutes and
-159.1 CPU-minutes with the same verdict. Both are over the 150 CPU-minutes that this step
-of the project aims at (signoff/pending, ci_cpu_budget) and within the 200 of the budget. The loop bench costs about 28 CPU-minutes
-a corner, the vco bench about 6 a run.
+CI_RESULT_PLACEHOLDER
 
 ## 3. Use
 
@@ -78,19 +80,21 @@ A new user needs two commands, run from the repository's root.
 | command | what it does |
 |---|---|
 | `bash .ci/run` | installs what the tests use and runs them: `make test` |
-| `make sim` | the main job: the closed loop at the typical corner, its figures printed (exits 1 while the loop bench's stretch row jitter_fom is not measured) |
+| `make sim` | the main job: the closed loop at the typical corner, its figures printed |
 
 Other targets are listed below.
 
 | command | what it does |
 |---|---|
 | `make unit` | the tests of the measuring functions |
-| `make bench B=model CORNER=ss_hot` | any bench at one corner (vco, model, loop, logic) |
+| `make bench B=model CORNER=ss_hot` | any bench at one corner (vco, pfdcp, model, loop, logic); WIRES=1 for the single-load view |
 | `make logic` | the logic bench |
 | `make loop-full` | the whole loop on transistors at one corner (about 90 min; doc/loop-full.md) |
 | `make loop-reversed-trim` | the reversed pump trim on a copy, which the loop bench must reject |
 | `make model-params` | the model's parameter sets in tests/cases/, from the model bench at each corner |
 | `make plots` | the PNGs in doc/img from their generators in tools/ |
+| `make wire-loads DOUBLE=REPORT` | the whole configuration at single wire loads and doc/wire-loads.md against a doubled-load report (CI's) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, and doc/crossings.md |
 
 Tools needed: ngspice 45, Verilator 5, Icarus Verilog 13, Yosys, `signoff`, Python 3 with
 numpy and pytest (matplotlib for `make plots`), and the ASAP7 kit under `$PDK_ROOT`.
@@ -103,9 +107,9 @@ The repository is laid out as the table shows.
 |---|---|
 | netlist/ | one subcircuit a file: the leaf blocks and the levels above them (loopctl, vco with ring, liftring) |
 | rtl/ | the control logic (liftring_ctrl and its modules) |
-| model/ | the real-number loop model, its checker and the logic closed around it |
-| benches/ | the command benches (vco, model, loop, logic) and their measuring functions |
+| model/ | the real-number loop model, its checker, the logic closed around it, and the jitter budget |
+| benches/ | the command benches (vco, pfdcp, model, loop, logic), their decks and their measuring functions |
 | signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
 | doc/ | datasheet, registers, interfaces, review table, failures, loop records, junction areas, plots |
-| tools/ | plot generators and the junction-area tool |
+| tools/ | plot generators, the junction-area tool, the wire-load and crossings tables |
 | tests/ | tests of the measuring functions, cases, faults |

@@ -103,7 +103,9 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 
 1. **The impulse sensitivity against a fitted period.** The ring's period still drifted by 0.01 ps a cycle as its bias settled, an error of up to about 50% on small kicks. Fix: an unkicked twin run of the same deck, compared crossing by crossing.
 2. **Node capacitance from the kick's step.** Earlier kicks left ±1.5 mV of offset against a 2.5 mV step. Fix: the difference is taken from the kick's start and fitted back to its centre.
-3. **The ring's bias noise.** The first budget, without the V-to-I's and the replica bias's noise, gave 1.87 ps at tt. With them it gave 6.02 ps, against 4 ps (section 11).
+3. **The ring's bias noise.** The first budget, without the V-to-I's and the replica bias's noise, gave 1.87 ps at tt. With them it gave 6.02 ps, against 4 ps. Cause: the pass devices, the ring reference mirrors, the reference diode and the resistors of the bias chain, 88 nV/√Hz referred to vctrl at a K_VCO of 3.7 GHz/V. Fix: the chain at eight times its current with its resistors at an eighth and the pump's copy unchanged, 33 nV/√Hz and 2.82 ps at tt (doc/attempts/random_jitter.md).
+4. **The model bench's bias run stopped at ff_cold with the scaled chain** ("timestep too small" at en, 0.975 ns). The run is close to a convergence failure with either chain: it passes or fails with the fin count of single devices, and passes with the models' gate tunnelling turned off. Fix (bench, numerical): the enable ramps over 5 ns, and the settle is taken from the ramp's middle. A first mend that reran the deck after a solver stop printed ngspice's message, and signoff voided the whole bench on it, as it must.
+5. **The control step's fit at the fast edge.** With the scaled chain the control path is almost a pure delay, and the single-load vco bench at ss_hot 125 °C fitted its pole at the 1 ps end of the range and stopped. Fix: a pole at the fast end stands (its lag at 12 MHz is 0.004°), one at the slow end still fails.
 
 ## 11. Open
 

@@ -1,7 +1,8 @@
 # Random jitter
 
 The random jitter row allows at most 4 ps from 1 to 100 MHz. The budget gave 6.02 ps at tt
-before the bias chain was scaled, and 5.72 ps of it came from the ring's bias chain. That
+before the bias chain was scaled, and 5.72 ps of it came from the ring's bias chain. With
+the chain at eight times its current (attempt 8) the row is met: 2.82 ps at tt. That
 noise is common to the four stages, so it moves the frequency as vctrl does and is referred
 to vctrl at a K_VCO of 3.72 GHz/V.
 
@@ -45,6 +46,7 @@ vctrl = 0.30 V, commit c532d0b.
 | 5 | whole chain at 4x current: every V-to-I branch and both ring reference mirrors, the diode, resistors at a quarter, pump copy unchanged | 45.3 nV/rtHz | scratch copy, bias noise deck, tt, c532d0b |
 | 6 | as attempt 5 at 8x current (Np1 and Np0 128 fins, Nc1a and Nc0a 320, Ndio 64, R_VI 3.6875 k) | 33.4 nV/rtHz at 1 MHz, random jitter 2.82 ps at tt and 3.18 ps at ss_hot, no figure at ff_cold | model bench at tt, ss_hot and ff_cold, commit 390bf7a |
 | 7 | attempt 6 with the pass gates Noff1 and Noff0 at 8 fins | no figure at ff_cold | model bench at ff_cold, 390bf7a with that change |
+| 8 | attempt 6 landed, with the model bench's bias run started by a 5 ns enable ramp in place of 1 ns (section 3) | random jitter 2.82 ps at tt, 3.18 ps at ss_hot, 2.50 ps at ff_cold; bias noise 33.4, 40.8 and 28.7 nV/rtHz at 1 MHz; every row that was met stays met | CI's run of commit f16c9f5 |
 
 Attempt 6 kept every operating point of the former chain, so the ring's tail current, the
 pump copy's current and K_VCO were unchanged (3.724 GHz/V at N = 16). The vco bench met
@@ -75,3 +77,9 @@ junction areas of changed devices left as they were.
 The deck is therefore close to a convergence failure with either chain. The scaled chain can
 land once that run converges for every small change of the netlists. Attempt 6 is then to be
 repeated at every corner.
+
+In attempt 8 the bias run's enable ramps over 5 ns and the settle is taken from the
+ramp's middle, which converges with the scaled chain at every corner. The model bench's fit of the control step now accepts a pole at the fast end of its
+range (1 ps), which periods cannot resolve, because with the scaled chain the control path
+is almost a pure delay and the single-load vco bench at ss_hot 125 °C stopped there.
+
