@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ITEM_TEXT = re.compile(
-    rf"^(?P<value>{NUMBER})(?: (?P<unit>[^\s(]+))? "
+    rf"^(?P<value>{NUMBER})(?: (?P<unit>[^\s(]+(?: [^\s(]+)*))? "
     rf"\(at (?P<bound>most|least) (?P<limit>{NUMBER})\) at (?P<where>[^;]+?)(?:;|$)")
 
 

@@ -71,10 +71,10 @@ CI (`bash .ci/run`) installs what the tests use and runs `make test`: the tests 
 project's own measurements, the pending list, then the whole sign-off. It prints each
 bench run's CPU-minutes and the whole run's at the end.
 
-CI's run of commit e98f8df on a clean clone (8 cores, empty HOME, 2026-12-21) passed 273
+CI's run of commit f16c9f5 on a clean clone (8 cores, empty HOME, 2026-12-21) passed 274
 tests and ended SIGNOFF OPEN: 26 of 31 spec items passed, the five others (the logic's
-flow rows) stand in signoff/pending, and the three faults were caught. It took 48 minutes
-and 179.4 CPU-minutes, with the single-load run of the whole configuration beside it on the
+flow rows) stand in signoff/pending, and the three faults were caught. It took 44 minutes
+and 164.6 CPU-minutes, with the single-load run of the whole configuration beside it on the
 same cores. That is within the budget's 200 CPU-minutes and over the 150 aimed at
 (signoff/pending, ci_cpu_budget). A corner of the loop bench costs about 22 CPU-minutes, a
 run of the vco bench about 6.5, and a corner of the model bench about 6.5.

@@ -218,24 +218,12 @@ configuration's variable wires. CI judges that view, and `make wire-loads` runs 
 loads beside it and writes doc/wire-loads.md. The VCO and divider rows moved by at most 2.5%
 of their margin (vco_range_high, 6.509 to 6.472 GHz). The PFD's doubled load costs about
 14 ps of static phase error at ss_hot and lengthens the PFD's reset pulse at tt from 91 to
-112 ps. The table compares the other rows' worst figures at single and doubled loads. The
-single loads come from `signoff run -D wires=1 --only spec` of commit e98f8df, in which the
-vco bench stopped at ss_hot 125 °C on its control-step fit (mended since, section 8), so
-doc/wire-loads.md still holds the VCO rows alone, from two runs of the vco bench before the
-bias chain's scaling (signoff/pending, doubled_wires). The doubled loads come from CI's run of
-the same commit.
-
-| row | single loads | doubled loads |
-|---|---|---|
-| static_phase_error (ss_hot) | 73.7 ps | 88.6 ps |
-| ref_spur (ss_hot) | −54.6 dBc | −55.1 dBc |
-| loop_bandwidth_min, loop_bandwidth_max | 9.07–10.27 MHz | 9.29–10.14 MHz |
-| phase_margin | 61.7° | 61.7° |
-| lock_time | 2.505 µs | 2.509 µs |
-| random_jitter (tt) | 2.81 ps | 2.82 ps |
-| power (tt) | 2.22 mW | 2.23 mW |
-| model_agreement | 3.9% | 3.1% |
-| pump_window, vmon trips | unchanged | unchanged |
+112 ps. doc/wire-loads.md gives every row at single and doubled loads, from a run of the
+whole configuration at `-D wires=1` of commit f16c9f5 beside CI's run of the same commit.
+Every row is met in both views. The largest loss of margin is in static_phase_error, 73.7 ps
+at single loads against 88.6 ps, which uses 56% of its single-load margin. The bandwidth,
+margin, lock time, jitter and power rows moved by less than 2.5% of their margins, apart from
+the bandwidth's spread, which the band picked at each corner sets.
 
 Each block's shortest bench was also run once at the crossings that the ranges allow
 (doc/crossings.md, before the bias chain's scaling). At slow transistors, 0.665 V and

@@ -13,6 +13,7 @@ The table lists each attempt with its figure and the run that gave it.
 |---|---|---|---|
 | 1 | vco bench: band segments sized from the group before, the divider's limit searched from a start point, the counters on KLU, one run a counter state kept; loop bench: ngspice runs one at a time; model bench at most two at a time | 159.1 CPU-minutes (vco 37.4 over six runs, loop about 83 over three corners, model 13.6 plus builds, faults and logic the rest); 174.4 in a second run of the same benches | CI of commits fa71e49 and e3a824d |
 | 2 | loop bench: step (a) taken from the model bench's block measurements at N = 16 only, plus one ring run; model bench: pump, preset and monitor in DC decks of their own; Verilator at -Og in one file; tried and dropped: KLU on the loop and ring decks, four counter states a run | about 8.5 CPU-minutes saved, so about 151 to 166 for the same benches; estimated from the bench runs of section 2, the whole CI was not run | section 2 |
+| 3 | the layout step's additions measured: the pfdcp bench (about 5 CPU-minutes over three corners) and its fault, the jitter budget in the model bench (about 1.5 a corner, again in the fault lpf_half_r) and in the loop bench at tt | 164.6 CPU-minutes, with the single-load run of the whole configuration beside CI on the same 8 cores; 179.4 for the run before, likewise | CI of commits f16c9f5 and e98f8df |
 
 ## 2. Attempt 2, bench by bench
 
