@@ -56,7 +56,7 @@ pending:
 # The tuning curves come from the vco bench at tt, 25 C (signoff runs the vco rows at the
 # temperature ends only, so this target asks for 25 C by --at); the lock transient from
 # the whole transistor loop (make loop-full first).
-plots: tuning-plot lock-plot phase-noise-plot
+plots: tuning-plot lock-plot phase-noise-plot cold-start-plot
 
 tuning-plot: build
 	$(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) vco --corner tt --at temp=25
@@ -66,14 +66,34 @@ lock-plot:
 	$(PY) tools/plot_lock.py build/signoff/liftring-w$(WIRES).sim.loop/spec/loop/$(CORNER)/loop_full doc/img/lock_$(CORNER).png \
 	  "liftring lock at $(CORNER), every block on transistors (make loop-full, N = 16, 0.4 ns reference lead)"
 
-# Phase noise by source at tt from the model bench's jitter budget; the bench's own exit
-# code is left to its rows, and the plot fails when the budget wrote no table.
-.PHONY: phase-noise-plot
-phase-noise-plot: build
-	-$(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) model --corner tt
-	$(PY) tools/plot_phase_noise.py build/signoff/liftring-w$(WIRES).sim.model/spec/model/tt/budget/phase_noise.csv \
+# The model bench at tt for the phase noise and cold-start plots. Its own exit code is left
+# to its rows, and each plot fails when the run wrote nothing for it. MODEL_TT names another
+# run's folder (CI's) and MODEL_RUN that run in the captions.
+MODEL_TT  ?= build/signoff/liftring-w$(WIRES).sim.model/spec/model/tt
+MODEL_RUN ?= the model bench run by make
+.PHONY: model-tt phase-noise-plot cold-start-plot
+model-tt: build
+	$(if $(filter build/%,$(MODEL_TT)),-$(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) model --corner tt)
+
+# Phase noise by source at tt from the model bench's jitter budget
+phase-noise-plot: model-tt
+	$(PY) tools/plot_phase_noise.py $(MODEL_TT)/budget/phase_noise.csv \
 	  doc/img/phase_noise_tt.png \
-	  "liftring output phase noise at tt, N = 16, doubled wire loads: jitter budget estimate from the model bench (make phase-noise-plot)"
+	  "liftring output phase noise at tt, N = 16, doubled wire loads: jitter budget estimate from $(MODEL_RUN) (make phase-noise-plot)"
+
+# Cold start at tt, N = 16: the model bench's testbench and parameter file run again with a
+# trace, which must end exactly as the bench's own run did
+cold-start-plot: model-tt
+	$(PY) tools/plot_cold_start.py $(MODEL_TT) doc/img/cold_start_tt.png \
+	  "liftring cold start at tt, N = 16: the loop model with the control logic, parameters from $(MODEL_RUN) (make cold-start-plot)"
+
+# The datasheet's generated tables from a sign-off build folder (CI's, or build/signoff/liftring-w2
+# after signoff run) and the name of that run for the tables' introductions
+DATASHEET_BUILD ?= build/signoff/liftring-w$(WIRES)
+DATASHEET_RUN   ?= the sign-off run in $(DATASHEET_BUILD)
+.PHONY: datasheet-tables
+datasheet-tables:
+	$(PY) tools/datasheet_tables.py $(DATASHEET_BUILD) --run "$(DATASHEET_RUN)"
 
 # The whole transistor loop at one corner (about 90 min at tt: too long for CI, which runs the
 # two-run form). Its result is recorded in doc/loop-full.md, failures too.
