@@ -181,9 +181,10 @@ def test_log_unreadable_figure_fails(build):
 
 
 def test_cpu_table():
-    rows = table(dt.cpu_table(BUILD))
-    assert [k for k in rows if k == "model"] == ["model"]
-    assert rows["every bench run above"][1] == "3.6"
+    lines = dt.cpu_table(BUILD)
+    assert "| model | ss_hot | 1.2 |" in lines
+    assert lines[-2] == "| fault lpf_half_r: model | tt | 2.0 |"
+    assert table(lines)["every bench run above"][1] == "5.6"
 
 
 def test_cpu_line_missing_fails(build):

@@ -349,15 +349,22 @@ CPU_LINE = re.compile(r"^(?P<bench>[\w ]+): note: ngspice CPU (?P<ngspice>[\d.]+
                       r"in all (?P<total>[\d.]+) min\s*$")
 
 
+def cpu_minutes(log):
+    lines = [m for m in map(CPU_LINE.match, log.read_text().splitlines()) if m]
+    if not lines:
+        raise DatasheetError(f"{log}: no CPU line")
+    return float(lines[-1]["total"])
+
+
 def cpu_table(build):
-    rows = []
-    for log in sorted(Path(build).glob("spec/*/*/command.log")):
-        lines = [m for m in map(CPU_LINE.match, log.read_text().splitlines()) if m]
-        if not lines:
-            raise DatasheetError(f"{log}: no CPU line")
-        rows.append((log.parent.parent.name, log.parent.name, float(lines[-1]["total"])))
+    """CPU-minutes of every bench run, the faults' reruns after the rows' own."""
+    build = Path(build)
+    rows = [(log.parent.parent.name, log.parent.name, cpu_minutes(log))
+            for log in sorted(build.glob("spec/*/*/command.log"))]
     if not rows:
         raise DatasheetError(f"{build}: no bench logs under spec/")
+    rows += [(f"fault {log.parts[-6]}: {log.parent.parent.name}", log.parent.name, cpu_minutes(log))
+             for log in sorted(build.glob("faults/*/run/spec/*/*/command.log"))]
     lines = ["| bench | run | CPU-minutes |", "|---|---|---|"]
     lines += [f"| {bench} | {run} | {fixed(minutes, 1)} |" for bench, run, minutes in rows]
     total = sum(minutes for *_, minutes in rows)

@@ -8,11 +8,17 @@ current, so the loop bandwidth holds by ratio, and the control logic measures th
 gain after the band search and trims the pump from it. The design is pre-layout, on the
 kit's predictive BSIM-CMG models, with junction areas and estimated wire loads.
 
-Each figure below names its source and its run. The sources are **model** (the
-real-number loop model fitted at the corner by the model bench), **bench** (a block bench
-on transistors), **loop** (the closed loop on transistors), **logic** (the RTL around the
-model) and **dev** (a block designer's development deck, kept as a design figure only).
-Every transistor figure is from the schematic, since nothing analog is drawn on ASAP7.
+Each figure names its source and its run. The sources are **model** (the real-number loop
+model fitted at the corner by the model bench), **bench** (a block bench on transistors),
+**loop** (the closed loop on transistors), **estimate** (the jitter budget, from simulated
+sensitivities and device noise) and **RTL** (the logic around the model). Every transistor
+figure is from the schematic in the doubled-wire view (section 9), since nothing analog is
+drawn on ASAP7.
+
+Unless the text names another run, every figure is from CI's run of commit f16c9f5
+(`bash .ci/run` on a clean clone, 8 cores, 2026-12-21). Its `signoff run
+signoff/liftring.toml` ended SIGNOFF OPEN, with 26 of 31 rows met, the five rows of the
+logic's flow in signoff/pending and the three faults caught.
 
 ## 1. Operating conditions
 
@@ -20,165 +26,278 @@ The PLL is specified over the conditions in the table.
 
 | item | value |
 |---|---|
-| reference | 250 MHz |
+| reference | 250 MHz, CMOS |
 | divide ratio N | 14, 16, 18, 20 (N = 2M, M = 7..10) |
-| output | 3.5–5.0 GHz; checked runs at N = 16, 4.0 GHz |
-| supply | 0.70 V ± 5% |
+| output | 3.5–5.0 GHz CMOS into the clock root (20 fF); checked runs at N = 16, 4.0 GHz |
+| supply | 0.70 V ± 5%, four domains (section 2.1) |
 | temperature | −40 to 125 °C |
-| corners | tt (0.70 V, 25 °C, R and C nominal), ss_hot (0.665 V, 125 °C, R and C ×1.2), ff_cold (0.735 V, −40 °C, R and C ×0.8) |
+| corners | tt (0.70 V, 25 °C, R and C nominal), ss_hot (0.665 V, 125 °C, R and C ×1.2), ff_cold (0.735 V, −40 °C, R and C ×0.8); the VCO rows also at −40 and 125 °C at every corner |
 | passives | ideal R and C with ±20% spread (the kit has none), 0.15 fF on each local net |
-| control window | 0.30–0.70 VDD, preset 0.40 VDD (and 0.70 VDD for the gain measurement) |
+| mismatch | threshold offset of sigma 15 mV on every transistor, 16 fixed seeds |
+| control window | 0.30–0.70 VDD, preset 0.40 VDD (0.70 VDD for the gain measurement) |
+| window monitor | lo below 0.2 VDD, hi above 0.8 VDD |
 
 ## 2. Ports and registers
 
-The analog blocks' ports are listed in doc/interfaces.md, and the control logic's ports,
-register map, calibration sequence and trim rule in doc/registers.md.
+### 2.1 Analog top
+
+The analog top (netlist/liftring.sp, subcircuit liftring) has the ports below, in order.
+Its digital inputs come from the control logic at the chip level, and its lo, hi and fb
+outputs go to it.
+
+| port | direction | function |
+|---|---|---|
+| ref | in | 250 MHz reference |
+| rst_n | in | reset, asserted low; its release starts the V-to-I, the monitor and the divider |
+| band3..band0 | in | capacitor bank code, 0 slowest |
+| trim4..trim0 | in | pump current I_CP = I(ibias) · (8 + trim)/16, trim 0..31 (0.5–2.44×) |
+| m1, m0 | in | counter ratio M = 7 + m, N = 2M |
+| hold, hsel | in | preset: hold = 1 holds vctrl at 0.40 VDD (hsel = 0) or 0.70 VDD (hsel = 1) |
+| pump_en | in | charge pump enable |
+| lo, hi | out | window monitor flags |
+| fb | out | divided clock, f_VCO / N |
+| vctrl | analog | control node, for observation only |
+| clk_out | out | PLL output |
+| vdd_vco | supply | V-to-I, ring bias and ring |
+| vdd_cp | supply | PFD, pump, preset and monitor |
+| vdd_div | supply | the divider's d2s, div2 and counter |
+| vdd_obuf | supply | the output d2s and buffer |
+| vss | ground | |
+
+The leaf blocks' ports are listed in doc/interfaces.md.
+
+### 2.2 Control logic
+
+The control logic (rtl/liftring_ctrl.sv, module liftring_ctrl) runs on the reference and
+has the ports below. The analog controls are driven from flops.
+
+| port | dir | width | function |
+|---|---|---|---|
+| ref_clk | in | 1 | 250 MHz reference, the clock of every register |
+| rst_n | in | 1 | reset, asserted low, asynchronous; released on ref_clk through two flops (the registers at once) |
+| fb_clk | in | 1 | divided VCO clock, counted on both edges |
+| vmon_lo, vmon_hi | in | 1, 1 | window monitor: vctrl below 0.2 VDD, above 0.8 VDD (asynchronous) |
+| psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 4, 8 | APB requester side |
+| prdata, pready, pslverr | out | 8, 1, 1 | APB completer side, no wait states |
+| band | out | 4 | capacitor bank code, 0 slowest |
+| trim | out | 5 | pump current (8 + trim)/16 of the nominal copy |
+| m_sel | out | 2 | counter ratio M = 7 + m_sel, N = 2M |
+| hold, hsel | out | 1, 1 | preset: hold = 1 holds vctrl at 0.40 VDD (hsel = 0) or 0.70 VDD (hsel = 1) |
+| pump_en | out | 1 | charge pump enable |
+| lock | out | 1 | lock detector state |
+| lol_irq | out | 1 | loss-of-lock flag, cleared by writing 1 to STATUS bit 1 |
+| cal_done, cal_fail | out | 1, 1 | calibration finished and loop closed; calibration failed |
+
+### 2.3 Registers
+
+The register map, the calibration sequence and the trim rule are given in "liftring
+control logic and registers" (doc/registers.md). Ten 8-bit registers on the APB hold the
+divide ratio, the band and trim overrides, auto-recalibration, the status and the gain
+measurement's counts.
 
 ## 3. Results against the specification
 
-The table gives the worst figure of each row over the corners that judge it. Every
-transistor figure is in the doubled-wire view (section 9).
+<!-- generated by tools/datasheet_tables.py (make datasheet-tables): table rows; do not edit by hand -->
+The table gives every row of the specification at every corner that judges it, from CI's run of commit f16c9f5 (configuration liftring-w2). The worst figure, which the row is judged by, is in bold. A row judged at both temperature ends gives the −40 °C figure, then the 125 °C one.
 
-| row | limit | worst figure | where | source and run |
-|---|---|---|---|---|
-| vco_range_low | ≤ 3.5 GHz | 2.674 GHz | tt, 125 °C | bench: vco |
-| vco_range_high | ≥ 5.0 GHz | 6.472 GHz | ss_hot, 125 °C | bench: vco |
-| vco_band_overlap | ≥ 3% | 8.39% | ss_hot, 125 °C | bench: vco |
-| vco_band_order | ≥ 1% | 3.61% | ss_hot, 125 °C | bench: vco |
-| divider_margin | ≥ 10% | 91.9% | ss_hot, 125 °C | bench: vco |
-| ref_spur | ≤ −35 dBc | −55.1 dBc | ss_hot, seed 8 of 16 | bench: pfdcp |
-| static_phase_error | ≤ 100 ps | 88.6 ps | ss_hot, seed 16 of 16 | bench: pfdcp |
-| pump_window | ≤ 10% | 4.60% | ss_hot, DN at trim 0 | bench: pfdcp |
-| loop_bandwidth_min | ≥ 8 MHz | 9.29 MHz | ff_cold | model: model bench |
-| loop_bandwidth_max | ≤ 12 MHz | 10.14 MHz | ss_hot | model: model bench |
-| phase_margin | ≥ 55° | 61.7° | ff_cold | model: model bench |
-| lock_time | ≤ 3 µs | 2.509 µs | ss_hot | model: model bench |
-| model_assertions | 0 | 0 | every corner | model: model bench |
-| random_jitter | ≤ 4 ps | 2.82 ps | tt | estimate: jitter budget in the model bench |
-| random_jitter_every_corner (stretch) | ≤ 4 ps | 3.18 ps | ss_hot | estimate: jitter budget |
-| lock_transistors_typical | locked | locked | tt | loop: loop bench |
-| lock_transistors_every_corner | locked | locked | every corner | loop: loop bench |
-| power | ≤ 20 mW | 2.23 mW | tt | loop: loop bench, run (ii) |
-| model_agreement | ≤ 20% | 3.1% | ff_cold | loop: loop bench, model against run (i) |
-| jitter_fom (stretch) | ≤ −218 dB | −227.5 dB | tt | estimate: budget's jitter with run (ii)'s power |
-| logic_bench | 0 failures | 0 of 29 cases | — | logic: logic bench |
-| logic_cases | ≥ 8 | 29 | — | logic: logic bench |
-| logic_reset | 0 unknown outputs | 0 | — | logic: Icarus reset test |
+| row | limit | tt | ss_hot | ff_cold | source | status |
+|---|---|---|---|---|---|---|
+| vco_range_low | ≤ 3.5 GHz | 2.387 / **2.674** | 2.359 / 2.623 | 2.334 / 2.612 | bench: vco | met |
+| vco_range_high | ≥ 5 GHz | 7.244 / 7.079 | 6.62 / **6.472** | 7.612 / 7.424 | bench: vco | met |
+| vco_band_overlap | ≥ 3% | 20.36 / 9.455 | 18.29 / **8.39** | 20.81 / 9.536 | bench: vco | met |
+| vco_band_order | ≥ 1% | 3.892 / 3.785 | 3.716 / **3.612** | 4.072 / 3.965 | bench: vco | met |
+| divider_margin | ≥ 10% | 153.2 / 127.5 | 113.6 / **91.88** | 212.5 / 181.3 | bench: vco | met |
+| ref_spur | ≤ −35 dBc | — | **−55.08** | — | bench: pfdcp | met |
+| static_phase_error | ≤ 100 ps | — | **88.59** | — | bench: pfdcp | met |
+| pump_window | ≤ 10% | 3.959 | **4.596** | 3.792 | bench: pfdcp | met |
+| loop_bandwidth_min | ≥ 8 MHz | 9.796 | 9.538 | **9.286** | model: model bench | met |
+| loop_bandwidth_max | ≤ 12 MHz | 10.05 | **10.13** | 9.486 | model: model bench | met |
+| phase_margin | ≥ 55° | 63.46 | 62.02 | **61.67** | model: model bench | met |
+| lock_time | ≤ 3 µs | 2.505 | **2.509** | 2.501 | model: model bench | met |
+| model_assertions | ≤ 0 | **0** | 0 | 0 | model: model bench | met |
+| random_jitter | ≤ 4 ps | **2.821** | — | — | estimate: model bench | met |
+| random_jitter_every_corner (stretch) | ≤ 4 ps | 2.821 | **3.184** | 2.498 | estimate: model bench | stretch, met on the schematic |
+| lock_transistors_typical | ≥ 1 | **1** | — | — | loop: loop bench | met |
+| lock_transistors_every_corner | ≥ 1 | **1** | 1 | 1 | loop: loop bench | met |
+| power | ≤ 20 mW | **2.232** | — | — | loop: loop bench | met |
+| model_agreement | ≤ 20% | 1.59 | 2.9 | **3.12** | loop against model: loop bench | met |
+| jitter_fom (stretch) | ≤ −218 dB | **−227.5** | — | — | estimate: loop bench | stretch, met on the schematic |
+| logic_bench | ≤ 0 | **0** | — | — | RTL: logic bench | met |
+| logic_cases | ≥ 8 | **29** | — | — | RTL: logic bench | met |
+| logic_reset | ≤ 0 | **0** | — | — | RTL: logic bench | met |
+| logic_setup_slack | ≥ 0 ns | not measured | — | — | flow: logic flow | open: not built yet |
+| logic_hold_slack | ≥ 0 ns | not measured | — | — | flow: logic flow | open: not built yet |
+| logic_route_violations | ≤ 0 | not measured | — | — | flow: logic flow | open: not built yet |
+| logic_derate | ≥ 5% | not measured | — | — | flow: logic flow | open: not built yet |
+| logic_ref_period | ≤ 4 ns | not measured | — | — | flow: logic flow | open: not built yet |
+<!-- end of generated table rows -->
 
-Every figure in this table and in sections 4 to 9 is from CI's run of commit f16c9f5 (`bash .ci/run` on a clean
-clone, 2026-12-21), whose `signoff run signoff/liftring.toml` ended SIGNOFF OPEN with every
-failing item in signoff/pending, unless the text names another run. The logic's flow rows
-are not built yet and stand in signoff/pending.
+The logic's flow rows are not built yet and stand in signoff/pending. The two stretch rows
+are printed and gate nothing.
+
+<!-- generated by tools/datasheet_tables.py (make datasheet-tables): table own-rows; do not edit by hand -->
+The project adds the rows below for cases of the design review, from CI's run of commit f16c9f5. A row judged at both temperature ends gives the −40 °C figure, then the 125 °C one.
+
+| row | limit | tt | ss_hot | ff_cold | source | status |
+|---|---|---|---|---|---|---|
+| vco_control_lag | ≤ 3° | 0.09209 / 0.1935 | 0.09451 / **0.2069** | 0.09294 / 0.1975 | bench: vco | met |
+| vco_startup | ≤ 64 ns | 1.085 / 3.566 | 1.139 / 3.351 | 1.323 / **3.95** | bench: vco | met |
+| divider_at_rail | ≥ 0% | 138.1 / 118.6 | 102.8 / **85.1** | 192.5 / 169.5 | bench: vco | met |
+| vmon_lo_trip | ≤ 30 % VDD | 23.14 | **23.38** | 23.12 | bench: pfdcp | met |
+| vmon_hi_trip | ≥ 70 % VDD | 75.38 | **74.88** | 75.62 | bench: pfdcp | met |
+<!-- end of generated table own-rows -->
 
 ## 4. Calibration and lock (model)
 
 The model bench measures the blocks at the corner, runs a cold start at every N with the
 logic's own band search and trim, and takes the bandwidth and margin from the fitted
 loop's open-loop response in the picked band, with the reference's half-period sampling
-delay. The table gives its figures.
+delay. Each cold start is followed by a change of N once locked.
 
-| corner | bands (N = 14, 16, 18, 20) | trim | bandwidth | phase margin | lock time |
-|---|---|---|---|---|---|
-| tt | 5, 8, 10, 12 | 8 | 9.80–10.05 MHz | ≥ 63.5° | ≤ 2.505 µs |
-| ss_hot | 5, 8, 10, 12 | 18 | 9.54–10.14 MHz | ≥ 62.0° | ≤ 2.509 µs |
-| ff_cold | 6, 8, 10, 12 | 4 | 9.29–9.49 MHz | ≥ 61.7° | ≤ 2.501 µs |
+<!-- generated by tools/datasheet_tables.py (make datasheet-tables): table model; do not edit by hand -->
+The model bench gives these figures at each corner, from CI's run of commit f16c9f5.
 
-A change of N while locked relocks in 2.48–2.51 µs with no assertion failure. The gain at
-the lock point is 1.12–1.30 times the gain averaged over the preset span that the logic
-measures, which the trim rule allows for (doc/registers.md, section 4). The model carries
-the jitter budget's ring phase noise and pump noise current, drawn each reference cycle from
-a fixed seed.
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band picked, N = 14, 16, 18, 20 | 5, 8, 10, 12 | 5, 8, 10, 12 | 6, 8, 10, 12 |
+| pump trim, N = 14, 16, 18, 20 | 8, 8, 8, 8 | 18, 18, 18, 18 | 4, 4, 4, 4 |
+| control voltage in lock | 0.42–0.47 VDD | 0.47–0.51 VDD | 0.43–0.48 VDD |
+| pump current in lock | 36.6–39.2 µA | 51.0–54.0 µA | 36.4–39.1 µA |
+| bandwidth | 9.80–10.05 MHz | 9.54–10.13 MHz | 9.29–9.49 MHz |
+| least phase margin | 63.5° | 62.0° | 61.7° |
+| cold start to lock, worst N | 2.505 µs | 2.509 µs | 2.501 µs |
+| relock after an N change | 2.482–2.502 µs | 2.482–2.506 µs | 2.482–2.506 µs |
+| assertion failures | 0 | 0 | 0 |
+| PFD reset pulse | 111.7 ps | 156.6 ps | 82.9 ps |
+| divider delay, ring edge to fb | 85.2 ps | 116.3 ps | 65.3 ps |
+| ring start-up from the enable | 1.57 ns | 3.35 ns | 1.14 ns |
+| pump bias within 1% after the enable | 33.1 ns | 35.5 ns | 12.1 ns |
+| preset held, hsel = 0 and 1 | 0.4007, 0.7012 VDD | 0.4049, 0.6904 VDD | 0.3990, 0.7063 VDD |
+| preset source resistance | 380 Ω | 536 Ω | 285 Ω |
+<!-- end of generated table model -->
+
+The plot shows a cold start at tt, N = 16, from the release of reset. The logic holds the
+preset through the bias settle and the band search (trial codes 8, 12, 10 and 9, band 8
+kept), counts the picked band at 0.70 VDD and at 0.40 VDD, sets the trim (8 at tt), closes
+the loop at 1.96 µs and asserts lock 128 clean cycles later, at 2.473 µs. It is the model
+bench's own testbench and parameter file from CI's run at tt, run again with a trace by
+`make cold-start-plot`, and it ends exactly as the bench's run did.
+
+![cold start at tt](img/cold_start_tt.png)
+
+The gain at the lock point is 1.12–1.30 times the gain averaged over the preset span that
+the logic measures, which the trim rule allows for ("liftring control logic and
+registers", section 4). The model carries the jitter budget's ring phase noise and pump
+noise current, drawn each reference cycle from a fixed seed.
 
 A part calibrated cold keeps its trim while it warms, and e about halves from −40 °C to
 125 °C. By the loop equation f_c falls in proportion, from about 9.4 MHz to about 5 MHz,
 and the margin stays near 63° (an estimate from the equation with the filter's zero and
-pole, not a run). Only a new calibration re-trims the pump, and it drops lock while it runs.
-Systems that see such a drift should request a calibration (a write of N or an override)
-at a convenient time.
+pole, not a run). Only a new calibration re-trims the pump, and it drops lock while it
+runs. Systems that see such a drift should request a calibration (a write of N or an
+override) at a convenient time.
 
-The lock detector needs 128 consecutive cycles with one fb edge each, so a loop that
-slips once in 200 cycles never locks. A loop held 0.5% off target with the control inside
-the window, which a real loop cannot sit in without pinning the control (and vmon then
-blocks lock), would slip more rarely than once in 128 cycles and could be reported
-locked.
+The lock detector needs 128 consecutive cycles with one fb edge each, so a loop that slips
+once in 200 cycles never locks. A loop held 0.5% off target with the control inside the
+window, which a real loop cannot sit in without pinning the control (and vmon then blocks
+lock), would slip more rarely than once in 128 cycles and could be reported locked.
 
 ## 5. Closed loop on transistors (loop)
 
-The loop bench runs the loop at N = 16 in the two-run form at every corner. Run (i) settles
-the loop from a 0.4 ns reference step with the PFD, pump, filter, preset, monitor, V-to-I
-and bias on transistors and the ring and dividers behavioural, fitted at the corner. Run
-(ii) runs every block on transistors from lock through a 40 ps step and judges the
-correction by its charge. The table gives its figures.
+The loop bench runs the loop at N = 16 in the two-run form at every corner. Run (i)
+settles the loop from a 0.4 ns reference step with the PFD, pump, filter, preset, monitor,
+V-to-I and bias on transistors and the ring and dividers behavioural, fitted at the
+corner. Run (ii) runs every block on transistors from lock through a 40 ps step and judges
+the correction by its charge.
+
+<!-- generated by tools/datasheet_tables.py (make datasheet-tables): table loop; do not edit by hand -->
+The loop bench gives these figures at each corner, from CI's run of commit f16c9f5.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band picked at the preset | 8 | 8 | 9 |
+| run (i): phase error at the start | 395.7 ps | 398.6 ps | 391.0 ps |
 | run (i): settled within ±10 ps | 177 ns | 221 ns | 137 ns |
 | run (i): last 16 cycles, mean and peak to peak | −4.7 ps, 2.5 ps | −23.0 ps, 6.3 ps | −1.8 ps, 0.4 ps |
 | run (i): divided frequency error | −42 ppm | −105 ppm | −7 ppm |
+| run (ii): fb count right | yes | yes | yes |
 | run (ii): charge against I_CP times the error | 0.994 | 0.995 | 0.988 |
-| run (ii): power, every block, last 16 cycles | 2.23 mW | 1.65 mW | 3.03 mW |
-| model against run (i), largest gap over the step | 1.6% | 2.9% | 3.1% |
+| run (ii): power, every block | 2.23 mW | 1.65 mW | 3.03 mW |
+| run (ii): VCO, PFD and pump, divider, output buffer | 2.029, 0.024, 0.065, 0.114 mW | 1.478, 0.020, 0.050, 0.100 mW | 2.763, 0.031, 0.095, 0.142 mW |
+| model against run (i), largest gap over the step | 1.59% | 2.90% | 3.12% |
 | locked | 1 | 1 | 1 |
+<!-- end of generated table loop -->
 
-At tt the power divides into VCO 2.029 mW, output buffer 0.114, divider 0.065, and PFD and
-pump 0.024. The whole loop on transistors at tt (`make loop-full`, doc/loop-full.md, run
-before the bias chain's scaling and the doubled-wire view) settled within ±10 ps in 192 ns
-after a 405.6 ps step, ended with a mean of −0.65 ps and 0.81 ps peak to peak, and drew
-1.771 mW. The model started from its state at the step followed it within 3.02% of the
-step. These transients are noiseless, so none of their figures is random jitter.
+The whole loop on transistors at tt (`make loop-full`, doc/loop-full.md, run before the
+bias chain's scaling and the doubled-wire view) settled within ±10 ps in 192 ns after a
+405.6 ps step, ended with a mean of −0.65 ps and 0.81 ps peak to peak, and drew 1.771 mW.
+The model started from its state at the step followed it within 3.02% of the step. The
+plot shows that run. These transients are noiseless, so none of their figures is random
+jitter.
+
+![lock transient at tt, every block on transistors](img/lock_tt.png)
 
 ## 6. VCO and divider (bench)
 
 The vco bench measures every band at both window ends and the preset, the divider's
-highest count and the control path at each corner and temperature end. The table gives
-its figures.
+highest count and the control path at each corner and temperature end.
 
-| corner, temp | f_lo GHz | f_hi GHz | least overlap % | least step % | divider margin % | at rail % | start-up ns | control lag ° at 12 MHz |
-|---|---|---|---|---|---|---|---|---|
-| tt, −40 °C | 2.387 | 7.244 | 20.36 | 3.89 | 153.2 | 138.2 | 1.09 | 0.09 |
-| tt, 125 °C | 2.674 | 7.079 | 9.46 | 3.78 | 127.5 | 118.6 | 3.57 | 0.19 |
-| ss_hot, −40 °C | 2.359 | 6.620 | 18.29 | 3.72 | 113.6 | 102.8 | 1.14 | 0.09 |
-| ss_hot, 125 °C | 2.623 | 6.472 | 8.39 | 3.61 | 91.9 | 85.1 | 3.35 | 0.21 |
-| ff_cold, −40 °C | 2.334 | 7.612 | 20.81 | 4.07 | 212.5 | 192.5 | 1.32 | 0.09 |
-| ff_cold, 125 °C | 2.612 | 7.424 | 9.54 | 3.97 | 181.3 | 169.5 | 3.95 | 0.20 |
+<!-- generated by tools/datasheet_tables.py (make datasheet-tables): table vco; do not edit by hand -->
+The vco bench gives these figures at each corner and temperature end, from CI's run of commit f16c9f5.
 
-Every unused counter state recovers, and a mid-count ratio change counts right, at every
-corner and temperature end. The bias chain's scaling (section 8) left every band within
-0.1% and shortened the control path's lag, which is now mostly the ring's own delay.
+| figure | tt −40 °C | tt 125 °C | ss_hot −40 °C | ss_hot 125 °C | ff_cold −40 °C | ff_cold 125 °C |
+|---|---|---|---|---|---|---|
+| f_lo, slowest band at 0.30 VDD | 2.387 GHz | 2.674 GHz | 2.359 GHz | 2.623 GHz | 2.334 GHz | 2.612 GHz |
+| f_hi, fastest band at 0.70 VDD | 7.244 GHz | 7.079 GHz | 6.620 GHz | 6.472 GHz | 7.612 GHz | 7.424 GHz |
+| least overlap of adjacent bands | 20.36% | 9.46% | 18.29% | 8.39% | 20.81% | 9.54% |
+| band step, least and greatest | 3.89–8.64% | 3.78–8.13% | 3.72–7.84% | 3.61–7.37% | 4.07–9.58% | 3.97–9.06% |
+| divider's highest count | 18.34 GHz | 16.10 GHz | 14.14 GHz | 12.42 GHz | 23.78 GHz | 20.89 GHz |
+| divider margin over f_hi | 153.2% | 127.5% | 113.6% | 91.9% | 212.5% | 181.3% |
+| divider margin with vctrl at VDD | 138.1% | 118.6% | 102.8% | 85.1% | 192.5% | 169.5% |
+| unused counter states that fail | 0 | 0 | 0 | 0 | 0 | 0 |
+| mid-count ratio change counts right | yes | yes | yes | yes | yes | yes |
+| ring start-up from the enable | 1.08 ns | 3.57 ns | 1.14 ns | 3.35 ns | 1.32 ns | 3.95 ns |
+| control path lag at 12 MHz | 0.09° | 0.19° | 0.09° | 0.21° | 0.09° | 0.20° |
+| VCO power | 2.12 mW | 2.09 mW | 1.62 mW | 1.48 mW | 2.99 mW | 2.97 mW |
+<!-- end of generated table vco -->
 
-## 7. PFD, pump, preset and monitor
+The bias chain's scaling (section 12) left every band within 0.1% and shortened the control
+path's lag, which is now mostly the ring's own delay. The plot shows the tuning curves of
+every band at tt and 25 °C (`make tuning-plot`, a run of the vco bench at that
+temperature, before the junction areas).
+
+![tuning curves at tt](img/tuning_tt.png)
+
+## 7. PFD, pump, preset and monitor (bench)
 
 The pfdcp bench holds the PFD, pump, filter, preset, monitor and V-to-I at lock, fed by a
-reference and an fb through 200 Ω sources with 20 ps edges, over 16 mismatch seeds (each
-transistor with its own threshold offset of sigma 15 mV). The static phase error is the fb
-offset at which the pump's net charge per comparison is zero, before trim (code 8), and the
-spur comes from the control ripple at 250 MHz at that offset with the ring's gain measured
-in the bench (sideband = K_VCO · A / 2 f_ref). The table gives its figures and the block
-figures of the model bench.
+reference and an fb through 200 Ω sources with 20 ps edges, over 16 mismatch seeds. The
+static phase error is the fb offset at which the pump's net charge per comparison is zero,
+before trim (code 8). The spur comes from the control ripple at 250 MHz at that offset with
+the ring's gain measured in the bench (sideband = K_VCO · A / 2 f_ref, 2.43 GHz/V at
+ss_hot). The pump window is judged with the bias held at its mid-window copy, at trims 0, 8
+and 31.
 
-| figure | tt | ss_hot | ff_cold | source |
-|---|---|---|---|---|
-| static phase error, worst of 16 seeds | — | 88.6 ps (seed 16) | — | pfdcp bench |
-| reference spur, worst of 16 seeds | — | −55.1 dBc (seed 8) | — | pfdcp bench |
-| ring gain at 4 GHz in the bench | — | 2.43 GHz/V | — | pfdcp bench |
-| pump current departure across the window, bias held (trims 0, 8, 31) | 3.96% | 4.60% | 3.79% | pfdcp bench |
-| vmon low and high trips, worst of 16 seeds | 23.1%, 75.4% VDD | 23.4%, 74.9% VDD | 23.1%, 75.6% VDD | pfdcp bench |
-| PFD reset pulse | 111.7 ps | 156.7 ps | 82.9 ps | model bench |
-| divider delay, ring edge to fb | 85.2 ps | 116.3 ps | 65.3 ps | model bench |
-| ring start-up from the enable | 1.57 ns | 3.35 ns | 1.14 ns | model bench |
-| pump bias within 1% after the enable's mid-swing | 33.1 ns | 35.5 ns | 12.1 ns | model bench |
-| preset held at 0.40 / 0.70 VDD | 0.4007 / 0.7012 VDD | 0.4049 / 0.6904 VDD | 0.3990 / 0.7063 VDD | model bench |
-| preset source resistance (limit 730 Ω × rscale) | 380 Ω | 536 Ω | 285 Ω | model bench |
+<!-- generated by tools/datasheet_tables.py (make datasheet-tables): table pfdcp; do not edit by hand -->
+The pfdcp bench gives these figures at each corner, from CI's run of commit f16c9f5.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pump current departure across the window, bias held | 3.96% | 4.60% | 3.79% |
+| vmon low trip, highest of 16 seeds | 23.1% VDD | 23.4% VDD | 23.1% VDD |
+| vmon high trip, lowest of 16 seeds | 75.4% VDD | 74.9% VDD | 75.6% VDD |
+| static phase error, worst of 16 seeds | — | 88.6 ps | — |
+| reference spur, worst of 16 seeds | — | −55.1 dBc | — |
+<!-- end of generated table pfdcp -->
 
 The spur and static phase error are judged at ss_hot, where the specification states them,
 so the bench runs its seeded lock decks there only. The doubled wire load on the PFD
 lengthens the reset overlap and costs about 14 ps of static phase error (74.2 ps at single
-loads, a development run of the bench at ss_hot). The spur at the top trim code is not run;
-scaling the ripple with the pump current gives about −48 dBc (an estimate). At trim 31 the
+loads, a development run of the bench at ss_hot). The spur at the top trim code is not run.
+Scaling the ripple with the pump current gives about −48 dBc (an estimate). At trim 31 the
 pump still sinks at 0.2 VDD and still sources at 0.8 VDD, so acquisition can drive vctrl
 past either vmon threshold. The pump bias settles well inside the sequencer's 128 ns bias
-settle.
+settle (section 4).
 
 ## 8. Random jitter (estimate)
 
@@ -191,22 +310,26 @@ is a separate source referred to vctrl, and the pump's and the filter resistor's
 from .noise. Each is shaped by the fitted loop at N = 16 and integrated from 1 to 100 MHz.
 The flicker part rests on the BSIM-CMG default noise coefficients, since the kit's cards set
 none. The divider's and the reference's noise are left out (the architecture's budget gives
-them 0.5 ps). The table gives the result by source.
+them 0.5 ps).
 
-| source | tt | ss_hot | ff_cold |
+<!-- generated by tools/datasheet_tables.py (make datasheet-tables): table jitter; do not edit by hand -->
+The jitter budget in the model bench gives the random jitter by source at each corner, from CI's run of commit f16c9f5.
+
+| figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | ring, own devices | 1.48 ps | 2.42 ps | 1.13 ps |
 | ring's bias chain | 2.13 ps | 1.70 ps | 2.04 ps |
 | pump | 0.87 ps | 1.05 ps | 0.64 ps |
 | filter resistor | 0.69 ps | 0.55 ps | 0.63 ps |
-| total (rms sum) | 2.82 ps | 3.18 ps | 2.50 ps |
+| total (rms sum) | **2.82 ps** | **3.18 ps** | **2.50 ps** |
 | ring free running at 1 MHz | −84.8 dBc/Hz | −80.7 dBc/Hz | −87.3 dBc/Hz |
-| bias chain noise referred to vctrl, 1 MHz | 33.4 nV/√Hz | 40.8 nV/√Hz | 28.7 nV/√Hz |
+| bias chain noise at vctrl, 1 MHz | 33.4 nV/√Hz | 40.8 nV/√Hz | 28.7 nV/√Hz |
+<!-- end of generated table jitter -->
 
 With the loop run's power of 2.23 mW the figure of merit at tt is −227.5 dB. The first
 budget gave 6.02 ps at tt, set by the bias chain's noise (88 nV/√Hz), and the chain was then
-scaled to eight times its current with its resistors at an eighth (doc/attempts/random_jitter.md).
-The plot shows the output's phase noise by source at tt.
+scaled to eight times its current with its resistors at an eighth
+(doc/attempts/random_jitter.md). The plot shows the output's phase noise by source at tt.
 
 ![phase noise by source at tt](img/phase_noise_tt.png)
 
@@ -215,30 +338,79 @@ The plot shows the output's phase noise by source at tt.
 Nothing analog is drawn on ASAP7, so the layout step is stood in for by doubling the wire
 load on every local net of the ring stage and the PFD (2 × 0.15 fF), set by the
 configuration's variable wires. CI judges that view, and `make wire-loads` runs the single
-loads beside it and writes doc/wire-loads.md. The VCO and divider rows moved by at most 2.5%
-of their margin (vco_range_high, 6.509 to 6.472 GHz). The PFD's doubled load costs about
-14 ps of static phase error at ss_hot and lengthens the PFD's reset pulse at tt from 91 to
-112 ps. doc/wire-loads.md gives every row at single and doubled loads, from a run of the
-whole configuration at `-D wires=1` of commit f16c9f5 beside CI's run of the same commit.
-Every row is met in both views. The largest loss of margin is in static_phase_error, 73.7 ps
-at single loads against 88.6 ps, which uses 56% of its single-load margin. The bandwidth,
-margin, lock time, jitter and power rows moved by less than 2.5% of their margins, apart from
-the bandwidth's spread, which the band picked at each corner sets.
+loads beside it and writes doc/wire-loads.md, from a run of the whole configuration at
+`-D wires=1` of commit f16c9f5 beside CI's run of the same commit. Every row is met in both
+views. The VCO and divider rows moved by at most 2.5% of their margin (vco_range_high,
+6.509 to 6.472 GHz). The largest loss of margin is in static_phase_error, 73.7 ps at single
+loads against 88.6 ps, which uses 56% of its single-load margin. The PFD's doubled load also
+lengthens its reset pulse at tt from 91 to 112 ps. The bandwidth, margin, lock time, jitter
+and power rows moved by less than 2.5% of their margins, apart from the bandwidth's spread,
+which the band picked at each corner sets.
 
 Each block's shortest bench was also run once at the crossings that the ranges allow
 (doc/crossings.md, before the bias chain's scaling). At slow transistors, 0.665 V and
 125 °C with every R and C ×0.8, the band overlap falls to 0.87%, the least bandwidth to
-6.10 MHz and the lock time rises to 4.04 µs: the low R_VI takes the ring to its speed
-ceiling. This crossing is open (signoff/pending, crossings). The other three crossings meet
-every row measured.
+6.10 MHz and the lock time rises to 4.04 µs, because the low R_VI takes the ring to its
+speed ceiling. This crossing is open (signoff/pending, crossings). The other three
+crossings meet every row measured.
 
-## 10. Changes from the original design
+## 10. Control logic
+
+The logic bench closes the control logic around the model at the tt, ss_hot and ff_cold
+parameter sets in Verilator (29 cases, 0 failures, among them a calibration that cannot
+succeed, slow slips, a pinned control, a stopped fb and rejected writes) and runs a
+four-state reset test in Icarus (0 unknown outputs). Its figures are the logic rows of
+section 3.
+
+The logic has not been through the kit's OpenROAD flow yet. Its rows (setup and hold slack
+at the slow and fast corners with a 5% derate, routing violations, the reference's timed
+period) stand in signoff/pending, and no routed layout is shown.
+
+<!-- routed logic layout (make flow-plot) -->
+
+## 11. Sign-off run
+
+CI's run of commit f16c9f5 took 44 minutes and 164.6 CPU-minutes on 8 cores (user and
+system time of `make test`, with the single-load run of the whole configuration beside it
+on the same cores). The architecture's budget is 200 CPU-minutes and its aim 150
+(signoff/pending, ci_cpu_budget).
+
+<!-- generated by tools/datasheet_tables.py (make datasheet-tables): table cpu; do not edit by hand -->
+The bench runs of CI's run of commit f16c9f5 took the CPU time below (ngspice and every child process, as each bench printed it).
+
+| bench | run | CPU-minutes |
+|---|---|---|
+| logic | tt | 0.8 |
+| loop | ff_cold | 24.4 |
+| loop | ss_hot | 24.5 |
+| loop | tt | 25.3 |
+| model | ff_cold | 5.8 |
+| model | ss_hot | 6.6 |
+| model | tt | 5.8 |
+| pfdcp | ff_cold | 0.4 |
+| pfdcp | ss_hot | 3.8 |
+| pfdcp | tt | 0.3 |
+| vco | ff_cold_temp_-40 | 7.0 |
+| vco | ff_cold_temp_125 | 6.8 |
+| vco | ss_hot_temp_-40 | 6.9 |
+| vco | ss_hot_temp_125 | 7.4 |
+| vco | tt_temp_-40 | 6.7 |
+| vco | tt_temp_125 | 7.0 |
+| fault cp_dn_switch_one_fin: pfdcp | ss_hot | 3.9 |
+| fault logic_lock_127: logic | tt | 0.8 |
+| fault lpf_half_r: model | ff_cold | 7.0 |
+| fault lpf_half_r: model | ss_hot | 6.3 |
+| fault lpf_half_r: model | tt | 6.0 |
+| every bench run above | | 163.5 |
+<!-- end of generated table cpu -->
+
+## 12. Changes from the original design
 
 The original is the firm-IP charge-pump ring PLL of the thesis "Analog/Mixed-Signal IP
-Design Flow for SoC Applications" (2003): 0.18 µm bulk CMOS at 1.8 V, a 250 MHz-class
-output, a differential VCO whose control steered its loads directly, a tristate PFD, a
-switch-in-source pump and a second-order passive filter. The table lists each change and
-its reason.
+Design Flow for SoC Applications" (2003, chapter 6): 0.18 µm bulk CMOS at 1.8 V, locking to
+a 250 MHz reference, a differential VCO whose control steered its loads directly, a tristate PFD with
+NAND reset and a buffered reset path, a switch-in-source pump and a second-order passive
+filter with a ripple capacitor. The table lists each change and its reason.
 
 | change | reason |
 |---|---|
@@ -254,7 +426,19 @@ its reason.
 | added: window monitor at 0.2 and 0.8 VDD, preset hold, lock and loss-of-lock detection, registers | calibration and status that a user of clocking IP expects; the preset settles C1 before the band search (DR-8) |
 | the V-to-I and the ring's reference diode at eight times their current, resistors at an eighth, the pump's copy unchanged | the bias chain's noise, referred to vctrl, set the random jitter at 6.0 ps at tt; scaled, the budget gives 2.8 ps (section 8) |
 
-## 11. Deviations from the architecture
+The original's results are given with its own definitions, which differ from this
+specification's. Its lock time counts until vctrl stays within 5% of its final value, and
+its jitter is the standard deviation of the output's period against the ideal reference
+period in a transient. The table sets them beside liftring's.
+
+| figure | original (0.18 µm, 250 MHz) | liftring (4 GHz) |
+|---|---|---|
+| lock time | 0.35 µs from the centre frequency | 2.473 µs at tt from reset release, band search and trim included (model) |
+| static phase error | 25 ps | 88.6 ps at ss_hot, worst of 16 mismatch seeds (bench) |
+| jitter | 29 ps rms, period deviation | 2.82 ps rms at tt, 1–100 MHz, random (estimate) |
+| power | 0.63 mW | 2.23 mW at tt (loop) |
+
+## 13. Deviations from the architecture
 
 - vco_bias has no separate amplifier. The replica's biased PMOS takes its gate from the
   replica's own output, which holds the stage's low level at vbp with no offset and no

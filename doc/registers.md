@@ -6,24 +6,8 @@ control window, and holds the registers. Only fb's edge counters run in the fb d
 
 ## 1. Ports
 
-The logic's ports are listed below. The analog controls are driven from flops.
-
-| port | dir | width | function |
-|---|---|---|---|
-| ref_clk | in | 1 | 250 MHz reference, the clock of every register |
-| rst_n | in | 1 | reset, asserted low, asynchronous; released on ref_clk through two flops (the registers at once) |
-| fb_clk | in | 1 | divided VCO clock, counted on both edges |
-| vmon_lo, vmon_hi | in | 1, 1 | window monitor: vctrl below 0.2 VDD, above 0.8 VDD (asynchronous) |
-| psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 4, 8 | APB requester side |
-| prdata, pready, pslverr | out | 8, 1, 1 | APB completer side, no wait states |
-| band | out | 4 | capacitor bank code, 0 slowest |
-| trim | out | 5 | pump current (8 + trim)/16 of the nominal copy |
-| m_sel | out | 2 | counter ratio M = 7 + m_sel, N = 2M |
-| hold, hsel | out | 1, 1 | preset: hold = 1 holds vctrl at 0.40 VDD (hsel = 0) or 0.70 VDD (hsel = 1) |
-| pump_en | out | 1 | charge pump enable |
-| lock | out | 1 | lock detector state |
-| lol_irq | out | 1 | loss-of-lock flag, cleared by writing 1 to STATUS bit 1 |
-| cal_done, cal_fail | out | 1, 1 | calibration finished and loop closed; calibration failed |
+The logic's ports are listed in the liftring datasheet, section 2.2. The analog controls
+are driven from flops.
 
 ## 2. Register map
 
