@@ -28,7 +28,9 @@ synthesisable SystemVerilog logic and a real-number SystemVerilog model of the l
 
 The table gives each row of the specification with its worst figure over the corners that
 judge it. Every figure is from the schematic with junction areas, in the doubled-wire view
-that stands in for layout, from the CI run named in section 2.
+that stands in for layout, from CI's run of commit f16c9f5 on a clean clone. That run took
+44 minutes and 164.6 CPU-minutes on 8 cores and ended SIGNOFF OPEN, with 26 of 31 rows met,
+the logic's flow rows pending and the three faults caught (section 2).
 
 | row | limit | worst figure | source |
 |---|---|---|---|
@@ -98,7 +100,10 @@ Other targets are listed below.
 | `make loop-full` | the whole loop on transistors at one corner (about 90 min; doc/loop-full.md) |
 | `make loop-reversed-trim` | the reversed pump trim on a copy, which the loop bench must reject |
 | `make model-params` | the model's parameter sets in tests/cases/, from the model bench at each corner |
-| `make plots` | the PNGs in doc/img from their generators in tools/ |
+| `make plots` | the PNGs in doc/img from their generators in tools/ (tuning curves, lock transient, phase noise, cold start) |
+| `make datasheet-tables DATASHEET_BUILD=FOLDER DATASHEET_RUN=NAME` | the datasheet's generated tables from a sign-off build folder, naming its run |
+| `make flow` | the control logic through the kit's stock OpenROAD flow by one script, and the flow bench's figures |
+| `make flow-plot` | the routed logic's layout as a PNG in doc/img |
 | `make wire-loads DOUBLE=REPORT` | the whole configuration at single wire loads and doc/wire-loads.md against a doubled-load report (CI's) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, and doc/crossings.md |
 

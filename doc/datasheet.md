@@ -179,7 +179,7 @@ The model bench gives these figures at each corner, from CI's run of commit f16c
 The plot shows a cold start at tt, N = 16, from the release of reset. The logic holds the
 preset through the bias settle and the band search (trial codes 8, 12, 10 and 9, band 8
 kept), counts the picked band at 0.70 VDD and at 0.40 VDD, sets the trim (8 at tt), closes
-the loop at 1.96 µs and asserts lock 128 clean cycles later, at 2.473 µs. It is the model
+the loop at 1.96 µs and asserts lock at 2.473 µs. It is the model
 bench's own testbench and parameter file from CI's run at tt, run again with a trace by
 `make cold-start-plot`, and it ends exactly as the bench's run did.
 
