@@ -83,12 +83,22 @@ run of the vco bench about 6.5, and a corner of the model bench about 6.5.
 
 ## 3. Use
 
-A new user needs two commands, run from the repository's root.
+The tools below must be on the PATH, and the ASAP7 kit under `$PDK_ROOT`: ngspice 45,
+Verilator 5, Icarus Verilog 13, Yosys, `signoff` and Python 3 (matplotlib for `make plots`).
+`bash .ci/run` installs the rest (make by apt, numpy and pytest by pip) and stops with
+"CI: missing tool" when one of them is absent. A new user then needs two commands, run from
+the repository's root.
 
-| command | what it does |
-|---|---|
-| `bash .ci/run` | installs what the tests use and runs them: `make test` |
-| `make sim` | the main job: the closed loop at the typical corner, its figures printed |
+| command | what it does | time |
+|---|---|---|
+| `bash .ci/run` | installs what the tests use and runs `make test`: the tests of the measuring functions (`make unit`), the pending list and the whole sign-off, with each bench run's CPU-minutes | 45 min and 165 CPU-minutes on 8 cores |
+| `make sim` | the main job: the model bench, then the closed loop on transistors at the typical corner, its rows and figures printed | 25 CPU-minutes, 26 min with `LIFTRING_JOBS=1` |
+
+`make sim` exits 0 when every row of the loop bench is met at that corner. It prints the
+first figures and the rows (`signoff sim` judges one bench and says "Not a sign-off"), and
+every figure stands in build/signoff/liftring-w2.sim.loop/spec/loop/tt/command.log. To see
+that the installation works without the whole sign-off, run `make unit` (about a minute).
+A bench starts up to two ngspice runs at once, and `LIFTRING_JOBS=1` keeps it to one.
 
 Other targets are listed below.
 
@@ -106,9 +116,6 @@ Other targets are listed below.
 | `make flow-plot` | the routed logic's layout as a PNG in doc/img |
 | `make wire-loads DOUBLE=REPORT` | the whole configuration at single wire loads and doc/wire-loads.md against a doubled-load report (CI's) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, and doc/crossings.md |
-
-Tools needed: ngspice 45, Verilator 5, Icarus Verilog 13, Yosys, `signoff`, Python 3 with
-numpy and pytest (matplotlib for `make plots`), and the ASAP7 kit under `$PDK_ROOT`.
 
 ## 4. Repository
 
