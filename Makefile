@@ -60,7 +60,8 @@ plots: tuning-plot lock-plot phase-noise-plot cold-start-plot
 
 tuning-plot: build
 	$(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) vco --corner tt --at temp=25
-	$(PY) tools/plot_tuning.py build/signoff/liftring-w$(WIRES).sim.vco/spec/vco/tt_temp_25.0/vco_table.csv doc/img/tuning_tt.png
+	$(PY) tools/plot_tuning.py build/signoff/liftring-w$(WIRES).sim.vco/spec/vco/tt_temp_25.0/vco_table.csv doc/img/tuning_tt.png \
+	  "liftring VCO tuning at tt, 25 C, wires = $(WIRES): vco bench on the schematic with junction areas (make tuning-plot, commit $$(git rev-parse --short HEAD))"
 
 lock-plot:
 	$(PY) tools/plot_lock.py build/signoff/liftring-w$(WIRES).sim.loop/spec/loop/$(CORNER)/loop_full doc/img/lock_$(CORNER).png \

@@ -19,9 +19,10 @@ COLUMNS = [("f_lo_ghz", sim.VWIN_LO), ("f_pre_ghz", sim.VPRESET),
 
 def main():
     if len(sys.argv) < 2:
-        sys.exit("usage: plot_tuning.py VCO_TABLE.csv [OUT.png]")
+        sys.exit("usage: plot_tuning.py VCO_TABLE.csv [OUT.png [CAPTION]]")
     table = Path(sys.argv[1])
     out = Path(sys.argv[2]) if len(sys.argv) > 2 else sim.ROOT / "doc" / "img" / "tuning_tt.png"
+    caption = sys.argv[3] if len(sys.argv) > 3 else ""
     rows = list(csv.DictReader(table.open()))
     if len(rows) != 16:
         sys.exit(f"plot_tuning: {table} has {len(rows)} codes, not 16")
@@ -40,8 +41,9 @@ def main():
     ax.set_title(f"VCO tuning, every band code (vco bench, run {table.parent.name})")
     ax.legend(title="code", ncol=1, fontsize=7, title_fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     ax.grid(True, lw=0.3)
+    fig.text(0.01, 0.01, caption, fontsize=7, ha="left", va="bottom")
     out.parent.mkdir(parents=True, exist_ok=True)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0.04 if caption else 0, 1, 1))
     fig.savefig(out, dpi=120)
     print(f"plot_tuning: wrote {out}")
 

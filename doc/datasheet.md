@@ -263,8 +263,10 @@ The vco bench gives these figures at each corner and temperature end, from CI's 
 
 The bias chain's scaling (section 12) left every band within 0.1% and shortened the control
 path's lag, which is now mostly the ring's own delay. The plot shows the tuning curves of
-every band at tt and 25 °C (`make tuning-plot`, a run of the vco bench at that
-temperature, before the junction areas).
+every band at tt and 25 °C in the doubled-wire view (`make tuning-plot`, a run of the vco
+bench at that temperature on the netlists of commit f16c9f5, 7.8 CPU-minutes). It gives
+2.505–7.154 GHz over the window, adjacent bands overlapping by at least 15.4% and steps of
+3.83–8.41%.
 
 ![tuning curves at tt](img/tuning_tt.png)
 
@@ -292,8 +294,8 @@ The pfdcp bench gives these figures at each corner, from CI's run of commit f16c
 
 The spur and static phase error are judged at ss_hot, where the specification states them,
 so the bench runs its seeded lock decks there only. The doubled wire load on the PFD
-lengthens the reset overlap and costs about 14 ps of static phase error (74.2 ps at single
-loads, a development run of the bench at ss_hot). The spur at the top trim code is not run.
+lengthens the reset overlap and costs about 15 ps of static phase error (73.7 ps at single
+loads in the run of section 9). The spur at the top trim code is not run.
 Scaling the ripple with the pump current gives about −48 dBc (an estimate). At trim 31 the
 pump still sinks at 0.2 VDD and still sources at 0.8 VDD, so acquisition can drive vctrl
 past either vmon threshold. The pump bias settles well inside the sequencer's 128 ns bias
