@@ -73,7 +73,8 @@ def test_limits_and_sources():
     assert dt.limit_text(rows["vmon_lo_trip"]) == "≤ 30 % VDD"
     assert dt.source(rows["vco_range_high"]) == "bench: vco"
     assert dt.source(rows["loop_bandwidth_min"]) == "model: model bench"
-    assert dt.source(rows["jitter_fom"]) == "estimate: loop bench"
+    assert dt.source(rows["jitter_fom"]) == "estimate: loop bench, jitter budget with run (ii)'s power"
+    assert dt.source(rows["vmon_lo_trip"]) == "bench: pfdcp, 16 mismatch seeds"
 
 
 # ---- the every-corner table ----

@@ -107,21 +107,21 @@ The table gives every row of the specification at every corner that judges it, f
 | vco_band_overlap | ≥ 3% | 20.36 / 9.455 | 18.29 / **8.39** | 20.81 / 9.536 | bench: vco | met |
 | vco_band_order | ≥ 1% | 3.892 / 3.785 | 3.716 / **3.612** | 4.072 / 3.965 | bench: vco | met |
 | divider_margin | ≥ 10% | 153.2 / 127.5 | 113.6 / **91.88** | 212.5 / 181.3 | bench: vco | met |
-| ref_spur | ≤ −35 dBc | — | **−55.08** | — | bench: pfdcp | met |
-| static_phase_error | ≤ 100 ps | — | **88.59** | — | bench: pfdcp | met |
-| pump_window | ≤ 10% | 3.959 | **4.596** | 3.792 | bench: pfdcp | met |
+| ref_spur | ≤ −35 dBc | — | **−55.08** | — | bench: pfdcp, 16 mismatch seeds | met |
+| static_phase_error | ≤ 100 ps | — | **88.59** | — | bench: pfdcp, 16 mismatch seeds | met |
+| pump_window | ≤ 10% | 3.959 | **4.596** | 3.792 | bench: pfdcp, bias held | met |
 | loop_bandwidth_min | ≥ 8 MHz | 9.796 | 9.538 | **9.286** | model: model bench | met |
 | loop_bandwidth_max | ≤ 12 MHz | 10.05 | **10.13** | 9.486 | model: model bench | met |
 | phase_margin | ≥ 55° | 63.46 | 62.02 | **61.67** | model: model bench | met |
 | lock_time | ≤ 3 µs | 2.505 | **2.509** | 2.501 | model: model bench | met |
 | model_assertions | ≤ 0 | **0** | 0 | 0 | model: model bench | met |
-| random_jitter | ≤ 4 ps | **2.821** | — | — | estimate: model bench | met |
-| random_jitter_every_corner (stretch) | ≤ 4 ps | 2.821 | **3.184** | 2.498 | estimate: model bench | stretch, met on the schematic |
-| lock_transistors_typical | ≥ 1 | **1** | — | — | loop: loop bench | met |
-| lock_transistors_every_corner | ≥ 1 | **1** | 1 | 1 | loop: loop bench | met |
-| power | ≤ 20 mW | **2.232** | — | — | loop: loop bench | met |
-| model_agreement | ≤ 20% | 1.59 | 2.9 | **3.12** | loop against model: loop bench | met |
-| jitter_fom (stretch) | ≤ −218 dB | **−227.5** | — | — | estimate: loop bench | stretch, met on the schematic |
+| random_jitter | ≤ 4 ps | **2.821** | — | — | estimate: model bench, jitter budget | met |
+| random_jitter_every_corner (stretch) | ≤ 4 ps | 2.821 | **3.184** | 2.498 | estimate: model bench, jitter budget | stretch, met on the schematic |
+| lock_transistors_typical | ≥ 1 | **1** | — | — | loop: loop bench, runs (i) and (ii) | met |
+| lock_transistors_every_corner | ≥ 1 | **1** | 1 | 1 | loop: loop bench, runs (i) and (ii) | met |
+| power | ≤ 20 mW | **2.232** | — | — | loop: loop bench, run (ii) | met |
+| model_agreement | ≤ 20% | 1.59 | 2.9 | **3.12** | loop against model: loop bench, run (i) | met |
+| jitter_fom (stretch) | ≤ −218 dB | **−227.5** | — | — | estimate: loop bench, jitter budget with run (ii)'s power | stretch, met on the schematic |
 | logic_bench | ≤ 0 | **0** | — | — | RTL: logic bench | met |
 | logic_cases | ≥ 8 | **29** | — | — | RTL: logic bench | met |
 | logic_reset | ≤ 0 | **0** | — | — | RTL: logic bench | met |
@@ -143,8 +143,8 @@ The project adds the rows below for cases of the design review, from CI's run of
 | vco_control_lag | ≤ 3° | 0.09209 / 0.1935 | 0.09451 / **0.2069** | 0.09294 / 0.1975 | bench: vco | met |
 | vco_startup | ≤ 64 ns | 1.085 / 3.566 | 1.139 / 3.351 | 1.323 / **3.95** | bench: vco | met |
 | divider_at_rail | ≥ 0% | 138.1 / 118.6 | 102.8 / **85.1** | 192.5 / 169.5 | bench: vco | met |
-| vmon_lo_trip | ≤ 30 % VDD | 23.14 | **23.38** | 23.12 | bench: pfdcp | met |
-| vmon_hi_trip | ≥ 70 % VDD | 75.38 | **74.88** | 75.62 | bench: pfdcp | met |
+| vmon_lo_trip | ≤ 30 % VDD | 23.14 | **23.38** | 23.12 | bench: pfdcp, 16 mismatch seeds | met |
+| vmon_hi_trip | ≥ 70 % VDD | 75.38 | **74.88** | 75.62 | bench: pfdcp, 16 mismatch seeds | met |
 <!-- end of generated table own-rows -->
 
 ## 4. Calibration and lock (model)
