@@ -14,12 +14,12 @@ from wire_loads import ReportError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 CONFIG = CASES / "liftring.toml"
-BUILD = CASES / "build"
+BUILD = CASES / "run"
 
 
 @pytest.fixture
 def build(tmp_path):
-    copy = tmp_path / "build"
+    copy = tmp_path / "run"
     shutil.copytree(BUILD, copy)
     return copy
 
