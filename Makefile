@@ -13,7 +13,7 @@ PY      ?= python3
 all: build
 
 # Nothing is compiled for the analog blocks: the netlists are the sources. The logic and
-# the model (later issues) will be built here.
+# the model are built inside their benches.
 build: check-tools
 
 check-tools:
@@ -37,12 +37,12 @@ bench: build
 logic: build
 	$(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) logic --corner tt
 
-# What CI runs: the pending list, then the whole sign-off, whose verdict is the last line
-# printed; the exit code is signoff's.
 # Tests of the project's own measuring functions (tests/test_*.py), before the sign-off
 unit:
 	$(PY) -m pytest -q tests
 
+# What CI runs: the tests, the pending list, then the whole sign-off, whose verdict is the
+# last line printed; the exit code is signoff's.
 test: build unit
 	@echo "== signoff/pending: rows not met and parts not built yet (each still run and printed) =="
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
