@@ -19,6 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import budget  # noqa: E402
 
 ROOT = sim.ROOT
+DECKS = Path(__file__).resolve().parent / "model"
 F_REF = sim.F_REF
 T_REF = 1.0 / F_REF
 N_LIST = (14, 16, 18, 20)
@@ -58,9 +59,9 @@ DIV_FB_EDGES = 2            # fb periods the N = 16 lock point must show
 
 # ---- pump, preset, monitor ----
 PUMP_SHARES = tuple(round(0.10 + 0.10 * k, 2) for k in range(9))    # 0.10 .. 0.90 VDD
-PUMP_TRIMS_5 = (0, 8, 16, 31)
-PUMP_TRIMS_4 = (0, 8, 15)
+PUMP_TRIMS = (0, 8, 16, 31)
 BIAS_RUN = 60e-9            # the pump's bias start-up run
+BIAS_EN = 0.1e-9            # en starts to rise
 BIAS_RAMP = 5e-9            # en's ramp in that run, the settle taken from its middle: with
                             # 1 ns the V-to-I's start stopped the solver at ff_cold ("timestep
                             # too small" at en), passing or failing with single devices' fins
@@ -69,6 +70,10 @@ R_SRC_REF = 200             # clock sources
 EDGE = 20e-12
 PFD_OFFSETS = (0.0, 50e-12, -50e-12)   # fb after ref, one pair of edges each
 PFD_SPACING = 1.5e-9        # between pairs: the PFD runs to 1 GHz
+# the blocks' ports as the decks connect them
+DECK_PORTS = {"cp":      "up upb dn dnb ibias trim4 trim3 trim2 trim1 trim0 en vctrl vdd vss",
+              "vpreset": "hold hsel vctrl vdd vss",
+              "vmon":    "vctrl en lo hi vdd vss"}
 
 # ---- model runs ----
 LOCK_CYCLES_MAX = 2500      # a cold start that has not locked by then has failed
@@ -367,50 +372,60 @@ def subckt_ports(text, name):
 # ==========================================================================
 
 def pwl(points):
-    return " ".join(f"{a:.6e} {b:.6g}" for a, b in points)
+    """PWL text of [(t, v)]; a value may be an expression in braces ('{vdd}')."""
+    return " ".join(f"{a:.6e} {b}" if isinstance(b, str) else f"{a:.6e} {b:.6g}" for a, b in points)
 
 
 def bits(code, width=4):
     return [(code >> k) & 1 for k in range(width - 1, -1, -1)]
 
 
-def ring_deck(title, vctrl_pts, band_pts, tstop, tmax, divider=False):
-    """The ring with its real loads, as the vco bench drives it: en rising through 1 kOhm at
-    50 ps, vctrl and the band bits through 1 kOhm, itail_cp into the pump's input diode, both
-    d2s on ckp/ckn; with divider, div2 and the counter (M = 8) on the divider's d2s."""
-    s = [f"* liftring model bench: {title}", sim.header_lines().rstrip(),
-         f'.include "{ROOT}/netlist/vco.sp"',
-         "vdd vdd 0 {vdd}",
-         "ven enx 0 pwl(0 0 50p 0 150p {vdd})",
-         f"Ren enx en {R_SRC:g}",
-         f"vvc vcx 0 pwl({pwl(vctrl_pts)})",
-         f"Rvc vcx vctrl {R_SRC:g}"]
-    for name, pts in zip(("band3", "band2", "band1", "band0"), band_pts):
-        s += [f"v{name} {name}x 0 pwl({pwl(pts)})", f"R{name} {name}x {name} {R_SRC:g}"]
-    s += ["* itail_cp into the pump's input diode (16 units of 2 fins, l = 42 nm)",
-          "Ncpd itail_cp itail_cp 0 0 nmos_lvt nfin=32 l=42n",
-          "Xvco vctrl en band3 band2 band1 band0 ckp ckn itail_cp vdd 0 vco",
-          "* the ring's next stages: two d2s on their own supply",
-          "vddl vddl 0 {vdd}",
-          "Xd1 ckp ckn ckd vddl 0 d2s",
-          "Xd2 ckp ckn cko vddl 0 d2s",
-          "Cko cko 0 {0.5f*cscale}"]
-    if divider:
-        s += ["Xdv2 ckd en ck2 ck2b vddl 0 div2",
-              "Xcnt ck2 m1 m0 en fb vddl 0 cnt",
-              "vm1 m1x 0 0", f"Rm1 m1x m1 {R_SRC:g}",
-              "vm0 m0x 0 {vdd}", f"Rm0 m0x m0 {R_SRC:g}",
-              "Cfb fb 0 {1f*cscale}"]
-        saves = "v(ckp) v(ckn) v(fb)"
-    else:
-        s += ["Cdo ckd 0 {0.5f*cscale}"]
-        saves = "v(ckp) v(ckn)"
-    s += ["* rshunt and gmin: the operating point with en = 0 converges at ff and -40 C",
-          ".options method=trap rshunt=1e10 gmin=1e-10",
-          f".save {saves}",
-          f".tran {tmax:.4g} {tstop:.6e} 0 {tmax:.4g}",
-          ".control", "set filetype=ascii", "run", f"wrdata w.dat {saves}", ".endc", ".end"]
-    return "\n".join(s) + "\n"
+def set_pwl(text, source, points):
+    """The deck with the PWL points of the named source (continuation lines included)
+    replaced by points [(t, v)]; a source the deck does not hold once raises."""
+    pattern = re.compile(rf"^({re.escape(source)}\s+\S+\s+\S+\s+pwl\()[^)]*(\))", re.M | re.I)
+    if len(pattern.findall(text)) != 1:
+        raise BenchError(f"deck: no single PWL source {source}")
+    return pattern.sub(lambda m: m.group(1) + pwl(points) + m.group(2), text)
+
+
+def set_tran(text, stop, step=None):
+    """The deck's .tran card with its stop time (to seven digits) and, given step, its
+    print and largest steps (to four digits) written as numbers."""
+    pattern = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$", re.M | re.I)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise BenchError("deck: no single .tran card 'step stop 0 largest'")
+    first, _, largest = found[0]
+    if step is not None:
+        first = largest = f"{step:.4g}"
+    return pattern.sub(f".tran {first} {stop:.6e} 0 {largest}", text)
+
+
+def model_deck(name, values, sources=None, tran=None, vco=False):
+    """A deck of benches/model with its parameters, PWL sources and .tran card (stop, step)
+    set, and the corner's header (and the vco level with vco) after its title line."""
+    # pfdcp imports this module, so its helper is imported at call time
+    from pfdcp import set_params
+    text = set_params((DECKS / name).read_text(), values)
+    for source, points in (sources or {}).items():
+        text = set_pwl(text, source, points)
+    if tran is not None:
+        text = set_tran(text, *tran)
+    title, rest = text.split("\n", 1)
+    head = sim.header_lines()
+    if vco:
+        head += f'.include "{ROOT}/netlist/vco.sp"\n'
+    return title + "\n" + head + rest
+
+
+def ring_deck(vctrl_pts, band_pts, tstop, tmax, divider=False):
+    """The ring with its real loads (benches/model/ring.sp), with the divider at M = 8
+    (ring_div.sp) for divider, over the given schedule of control and band levels."""
+    sources = {"vvc": vctrl_pts}
+    sources.update({f"v{name}": pts for name, pts in zip(("band3", "band2", "band1", "band0"), band_pts)})
+    return model_deck("ring_div.sp" if divider else "ring.sp", {"rsrc": R_SRC}, sources, (tstop, tmax),
+                      vco=True)
 
 
 def level_schedule(levels, vdd, start, settle_each=SETTLE, warm=None):
@@ -462,7 +477,7 @@ def ring_levels(c, name, levels, folder, slow, fast, start, settle=SETTLE, warm=
         tmax = 1.0 / (STEPS * fast * max(f for _, _, f in todo))
         vpts, bpts, segs, tstop = level_schedule(plan, vdd, start, settle,
                                                  todo[0][0] if warm else None)
-        sim.run(ring_deck(run, vpts, bpts, tstop, tmax), run, folder)
+        sim.run(ring_deck(vpts, bpts, tstop, tmax), run, folder)
         w = load_wrdata(Path(folder) / run / "w.dat", ["ckp", "ckn"])
         tc = crossings(w["t"], w["ckp"] - w["ckn"], 0.0, True)
         again, why = [], []
@@ -581,7 +596,7 @@ def lock_points_run(c, name, points, folder, start, divider):
         t = t_step + plus
     steps = GAIN_STEPS if divider else STEPS
     tmax = 1.0 / (steps * GUESS_FAST * max(p[3] for p in points))
-    sim.run(ring_deck(name, vpts, bpts, t, tmax, divider=divider), name, folder)
+    sim.run(ring_deck(vpts, bpts, t, tmax, divider=divider), name, folder)
     names = ["ckp", "ckn", "fb"] if divider else ["ckp", "ckn"]
     w = load_wrdata(Path(folder) / name / "w.dat", names)
     tc = crossings(w["t"], w["ckp"] - w["ckn"], 0.0, True)
@@ -628,63 +643,13 @@ def lock_runs(c, points, folder, start, pool):
     return gains, pole, delay, t_div
 
 
-def pump_deck(c, trims, cp_trim_ports):
-    """DC runs: UP and DN currents at each trim over the window with the V-to-I's bias."""
-    vdd = c["vdd"]
-    width = len(cp_trim_ports)
-    s = ["* liftring model bench: pump currents (DC)", sim.header_lines().rstrip(),
-         "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
-         "* the pump with its bias from the V-to-I and the replica bias (ring stages static)",
-         "Vvc vctrl 0 {0.5*vdd}",
-         "Xvi vctrl en itail icpb vdd 0 vco_vi",
-         "Xbias itail vbp vbn vdd 0 vco_bias"]
-    for k in range(4):
-        s.append(f"Xsl{k} vdd vbp slp{k} sln{k} vbp vbn vdd 0 vco_stage")
-    s += [f"Xcp up upb dn dnb icpb {' '.join(cp_trim_ports)} en vctrl vdd 0 cp",
-          "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"]
-    for p in cp_trim_ports:
-        s.append(f"V{p} {p} 0 0")
-    s += [".options rshunt=1e10 gmin=1e-10", ".control", "set filetype=ascii"]
-    v0, v1 = PUMP_SHARES[0] * vdd, PUMP_SHARES[-1] * vdd
-    dv = 0.10 * vdd
-    for code in trims:
-        for p, b in zip(cp_trim_ports, bits(code, width)):
-            s.append(f"alter V{p} dc = {b * vdd:.6g}")
-        s += [f"alter Vup dc = {vdd:.6g}", "alter Vupb dc = 0", "alter Vdn dc = 0", f"alter Vdnb dc = {vdd:.6g}"]
-        s += [f"dc Vvc {v0:.6g} {v1 + 1e-6:.6g} {dv:.6g}", f"wrdata up_{code}.dat i(Vvc)"]
-        s += [f"alter Vup dc = 0", f"alter Vupb dc = {vdd:.6g}", f"alter Vdn dc = {vdd:.6g}", "alter Vdnb dc = 0"]
-        s += [f"dc Vvc {v0:.6g} {v1 + 1e-6:.6g} {dv:.6g}", f"wrdata dn_{code}.dat i(Vvc)"]
-    s += [".endc", ".end"]
-    return "\n".join(s) + "\n"
-
-
-def preset_deck(c, pre_has_hsel):
-    """DC runs: the current into a source near each of the preset's held levels."""
-    vdd = c["vdd"]
-    s = ["* liftring model bench: preset levels (DC)", sim.header_lines().rstrip(),
-         "vdd vdd 0 {vdd}", "Vpv pv 0 {0.4*vdd}", "Vhold hold 0 {vdd}"]
-    if pre_has_hsel:
-        s += ["Vhsel hsel 0 0", "Xpre hold hsel pv vdd 0 vpreset"]
-    else:
-        s += ["Xpre hold pv vdd 0 vpreset"]
-    s += [".options rshunt=1e10 gmin=1e-10", ".control", "set filetype=ascii",
-          f"dc Vpv {0.3 * vdd:.6g} {0.5 * vdd:.6g} {0.002 * vdd:.6g}", "wrdata pre_lo.dat i(Vpv)"]
-    if pre_has_hsel:
-        s += [f"alter Vhsel dc = {vdd:.6g}",
-              f"dc Vpv {0.6 * vdd:.6g} {0.8 * vdd:.6g} {0.002 * vdd:.6g}", "wrdata pre_hi.dat i(Vpv)"]
-    s += [".endc", ".end"]
-    return "\n".join(s) + "\n"
-
-
-def monitor_deck(c):
-    """DC run: both monitor outputs over the whole range."""
-    vdd = c["vdd"]
-    s = ["* liftring model bench: window monitor thresholds (DC)", sim.header_lines().rstrip(),
-         "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "Vmv mv 0 {0.5*vdd}",
-         "Xmon mv en lo hi vdd 0 vmon", "Clo lo 0 1f", "Chi hi 0 1f",
-         ".options rshunt=1e10 gmin=1e-10", ".control", "set filetype=ascii",
-         f"dc Vmv 0 {vdd:.6g} {0.001 * vdd:.6g}", "wrdata mon.dat v(lo) v(hi)", ".endc", ".end"]
-    return "\n".join(s) + "\n"
+def pump_deck(trims):
+    """DC runs: UP and DN currents at each of four trims over the control range, with the
+    V-to-I's bias (benches/model/pump.sp)."""
+    if len(trims) != 4:
+        raise BenchError(f"the pump deck runs four trims, not {len(trims)}")
+    names = ("trim_lo", "trim_nom", "trim_mid", "trim_hi")
+    return model_deck("pump.sp", dict(zip(names, trims)))
 
 
 def read_dc(path, columns=1):
@@ -705,14 +670,13 @@ def zero_crossing(x, y):
     return x0, (y[k + 1] - y[k]) / (x[k + 1] - x[k])
 
 
-def pump_runs(c, folder, cp_trim_ports, pre_has_hsel):
+def pump_runs(c, folder):
     """The pump, the preset and the monitor, each in a DC deck of its own (runs dc,
     dc_preset, dc_vmon): a sweep then solves only the block it measures."""
-    width = len(cp_trim_ports)
-    trims = PUMP_TRIMS_5 if width == 5 else PUMP_TRIMS_4
-    sim.run(pump_deck(c, trims, cp_trim_ports), "dc", folder)
-    sim.run(preset_deck(c, pre_has_hsel), "dc_preset", folder)
-    sim.run(monitor_deck(c), "dc_vmon", folder)
+    trims = PUMP_TRIMS
+    sim.run(pump_deck(trims), "dc", folder)
+    sim.run(model_deck("preset.sp", {}), "dc_preset", folder)
+    sim.run(model_deck("vmon.sp", {}), "dc_vmon", folder)
     d = Path(folder) / "dc"
     pump = {}
     for code in trims:
@@ -727,13 +691,10 @@ def pump_runs(c, folder, cp_trim_ports, pre_has_hsel):
     # the source's current is the preset's output, falling as the node rises past the level
     lo_v, slope = zero_crossing(v, i_pre)
     pre = {"pre_lo_v": lo_v, "pre_r": -1.0 / slope}
-    if pre_has_hsel:
-        v, (i_pre,) = read_dc(d / "pre_hi.dat")
-        hi_v, slope_hi = zero_crossing(v, i_pre)
-        pre["pre_hi_v"] = hi_v
-        pre["pre_r"] = max(pre["pre_r"], -1.0 / slope_hi)
-    else:
-        pre["pre_hi_v"] = lo_v
+    v, (i_pre,) = read_dc(d / "pre_hi.dat")
+    hi_v, slope_hi = zero_crossing(v, i_pre)
+    pre["pre_hi_v"] = hi_v
+    pre["pre_r"] = max(pre["pre_r"], -1.0 / slope_hi)
     if not pre["pre_r"] > 0:
         raise BenchError(f"preset: source resistance {pre['pre_r']:.4g} Ohm is not positive")
     v, (lo, hi) = read_dc(Path(folder) / "dc_vmon" / "mon.dat", 2)
@@ -742,42 +703,26 @@ def pump_runs(c, folder, cp_trim_ports, pre_has_hsel):
     return trims, pump, pre, mon
 
 
-def pfd_deck(c, cp_trim_ports):
-    """The PFD driving the pump's switches (the pump biased by the V-to-I, vctrl held at
-    mid-window): one pair of edges at each fb offset of PFD_OFFSETS, PFD_SPACING apart."""
+def pfd_deck():
+    """The PFD driving the pump's switches (benches/model/pfd.sp): one pair of edges at
+    each fb offset of PFD_OFFSETS, PFD_SPACING apart. Returns the deck and the (ref, fb)
+    edge times."""
     t0 = 1e-9
-    s = ["* liftring model bench: PFD reset pulse", sim.header_lines().rstrip(),
-         "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "Vvc vctrl 0 {0.5*vdd}",
-         "Xvi vctrl en itail icpb vdd 0 vco_vi", "Xbias itail vbp vbn vdd 0 vco_bias"]
-    for k in range(4):
-        s.append(f"Xsl{k} vdd vbp slp{k} sln{k} vbp vbn vdd 0 vco_stage")
-    width = len(cp_trim_ports)
-    for p, b in zip(cp_trim_ports, bits(8, width)):
-        s += [f"V{p} {p}x 0 {{{b}*vdd}}", f"R{p} {p}x {p} {R_SRC:g}"]
-    ref_pts, fb_pts = [(0, 0)], [(0, 0)]
+    ref_pts, fb_pts, edges = [(0, 0)], [(0, 0)], []
     for k, off in enumerate(PFD_OFFSETS):
         tr = t0 + k * PFD_SPACING
         tf = tr + off
         for pts, te in ((ref_pts, tr), (fb_pts, tf)):
-            pts += [(te - EDGE / 2, 0), (te + EDGE / 2, 1), (te + PFD_SPACING / 2 - EDGE / 2, 1),
+            pts += [(te - EDGE / 2, 0), (te + EDGE / 2, "{vdd}"), (te + PFD_SPACING / 2 - EDGE / 2, "{vdd}"),
                     (te + PFD_SPACING / 2 + EDGE / 2, 0)]
-    s += [f"Vref refx 0 pwl({' '.join(f'{a:.6e} {{{b}*vdd}}' for a, b in ref_pts)})",
-          f"Rref refx ref {R_SRC_REF}",
-          f"Vfb fbx 0 pwl({' '.join(f'{a:.6e} {{{b}*vdd}}' for a, b in fb_pts)})",
-          f"Rfb fbx fb {R_SRC_REF}",
-          "Xpfd ref fb up upb dn dnb vdd 0 pfd",
-          f"Xcp up upb dn dnb icpb {' '.join(cp_trim_ports)} en vctrl vdd 0 cp",
-          "* rshunt and gmin: the operating point converges at ff and -40 C",
-          ".options method=trap rshunt=1e10 gmin=1e-10",
-          ".save v(up) v(dn)",
-          f".tran 1p {t0 + len(PFD_OFFSETS) * PFD_SPACING:.6e} 0 5p",
-          ".control", "set filetype=ascii", "run", "wrdata w.dat v(up) v(dn)", ".endc", ".end"]
-    edges = [(t0 + k * PFD_SPACING, t0 + k * PFD_SPACING + off) for k, off in enumerate(PFD_OFFSETS)]
-    return "\n".join(s) + "\n", edges
+        edges.append((tr, tf))
+    values = {"rclk": R_SRC_REF, "rsrc": R_SRC}
+    tran = (t0 + len(PFD_OFFSETS) * PFD_SPACING,)
+    return model_deck("pfd.sp", values, {"Vref": ref_pts, "Vfb": fb_pts}, tran), edges
 
 
-def pfd_run(c, folder, cp_trim_ports):
-    deck, edges = pfd_deck(c, cp_trim_ports)
+def pfd_run(c, folder):
+    deck, edges = pfd_deck()
     sim.run(deck, "pfd", folder)
     w = load_wrdata(Path(folder) / "pfd" / "w.dat", ["up", "dn"])
     widths = reset_pulse(w["t"], w["up"], w["dn"], c["vdd"], edges)
@@ -789,26 +734,11 @@ def pfd_run(c, folder, cp_trim_ports):
     return t_rst
 
 
-def bias_deck(c, cp_trim_ports, ramp=BIAS_RAMP):
-    """The pump's bias from the release of reset (the V-to-I's en, rising from 0.1 ns over
-    `ramp`): pump_en high, UP on, vctrl held at the preset."""
-    width = len(cp_trim_ports)
-    s = ["* liftring model bench: pump bias start-up", sim.header_lines().rstrip(),
-         "vdd vdd 0 {vdd}", f"venx enx 0 pwl(0 0 0.1n 0 {0.1e-9 + ramp:.4e} {{vdd}})", f"Ren enx en {R_SRC:g}",
-         "Vvc vctrl 0 {0.4*vdd}",
-         "Xvi vctrl en itail icpb vdd 0 vco_vi", "Xbias itail vbp vbn vdd 0 vco_bias"]
-    for k in range(4):
-        s.append(f"Xsl{k} vdd vbp slp{k} sln{k} vbp vbn vdd 0 vco_stage")
-    for p, b in zip(cp_trim_ports, bits(8, width)):
-        s += [f"V{p} {p}x 0 {{{b}*vdd}}", f"R{p} {p}x {p} {R_SRC:g}"]
-    s += ["Vpe pex 0 {vdd}", f"Rpe pex pump_en {R_SRC:g}",
-          f"Xcp up upb dn dnb icpb {' '.join(cp_trim_ports)} pump_en vctrl vdd 0 cp",
-          "Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
-          ".options method=trap rshunt=1e10 gmin=1e-10",
-          ".save i(Vvc)",
-          f".tran 10p {BIAS_RUN:.6e} 0 50p",
-          ".control", "set filetype=ascii", "run", "wrdata w.dat i(Vvc)", ".endc", ".end"]
-    return "\n".join(s) + "\n"
+def bias_deck(ramp=BIAS_RAMP):
+    """The pump's bias from the release of reset (benches/model/bias.sp): the V-to-I's en
+    rising from BIAS_EN over `ramp`, pump_en high, UP on, vctrl held at the preset."""
+    en = [(0.0, 0), (BIAS_EN, 0), (BIAS_EN + ramp, "{vdd}")]
+    return model_deck("bias.sp", {"rsrc": R_SRC}, {"venx": en}, (BIAS_RUN,))
 
 
 def settle_time(t, y, t0, tol=0.01, tail=5e-9):
@@ -828,10 +758,10 @@ def settle_time(t, y, t0, tol=0.01, tail=5e-9):
     return max(t_last - t0, 0.0)
 
 
-def bias_run(c, folder, cp_trim_ports):
-    sim.run(bias_deck(c, cp_trim_ports), "bias", folder)
+def bias_run(c, folder):
+    sim.run(bias_deck(), "bias", folder)
     w = load_wrdata(Path(folder) / "bias" / "w.dat", ["i"])
-    return settle_time(w["t"], w["i"], 0.1e-9 + BIAS_RAMP / 2)
+    return settle_time(w["t"], w["i"], BIAS_EN + BIAS_RAMP / 2)
 
 
 # ==========================================================================
@@ -903,11 +833,11 @@ def measure(c, folder, n_list=N_LIST):
     the divide ratios whose bands are swept and whose lock points are measured (N = 16
     must be among them)."""
     netlist = Path(c["netlist"]).read_text(errors="replace")
-    cp_trim_ports = [p for p in subckt_ports(netlist, "cp") if p.startswith("trim")]
-    pre_has_hsel = "hsel" in subckt_ports(netlist, "vpreset")
+    for cell, ports in DECK_PORTS.items():
+        if subckt_ports(netlist, cell) != ports.split():
+            raise BenchError(f"{cell}: ports {' '.join(subckt_ports(netlist, cell))}, the decks "
+                             f"in benches/model connect {ports}")
     vdd = c["vdd"]
-    if not pre_has_hsel:
-        note("vpreset has no hsel: its one level serves both, so the gain count reads no gain")
 
     pre = " and ".join(f"ring_pre{k}" for k in range(PARALLEL))
     sweep = " and ".join(f"ring_sweep{k}" for k in range(PARALLEL))
@@ -915,7 +845,7 @@ def measure(c, folder, n_list=N_LIST):
          f"0.40 and 0.70 VDD), {sweep} (the bands picked at N {', '.join(map(str, n_list))} and "
          f"their neighbours); pump, preset and monitor: runs dc, dc_preset and dc_vmon; under {folder}")
     with ThreadPoolExecutor(PARALLEL) as pool:
-        dc = pool.submit(pump_runs, c, folder, cp_trim_ports, pre_has_hsel)
+        dc = pool.submit(pump_runs, c, folder)
         table, t_start, swept = ring_table(c, folder, pool, n_list)
         trims, pump, pre, mon = dc.result()
 
@@ -935,8 +865,8 @@ def measure(c, folder, n_list=N_LIST):
     lock = "lock_n16 and lock_other" if len(points) > 1 else "lock_n16"
     note(f"lock points, control path and divider: runs {lock}; PFD: run pfd; pump bias: run bias")
     with ThreadPoolExecutor(PARALLEL) as pool:
-        pf = pool.submit(pfd_run, c, folder, cp_trim_ports)
-        bs = pool.submit(bias_run, c, folder, cp_trim_ports)
+        pf = pool.submit(pfd_run, c, folder)
+        bs = pool.submit(bias_run, c, folder)
         t_rst = pf.result()
         t_bias = bs.result()
     with ThreadPoolExecutor(PARALLEL) as pool:

@@ -3,6 +3,7 @@
 # ============================================================================
 import cmath
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -447,3 +448,81 @@ def test_subckt_ports():
     assert ports[5] == "trim4" and ports[-1] == "vss" and len(ports) == 14
     with pytest.raises(BenchError):
         mb.subckt_ports(text, "vpreset")
+
+
+# ---- decks ----
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_set_pwl_replaces_one_source():
+    text = "vvc vcx 0 pwl(0 0.28)\nvband3 b3x 0 pwl(0 0\n+ 1n {vdd})\nRvc vcx vctrl 1k\n"
+    out = mb.set_pwl(text, "vband3", [(0.0, 0), (2e-9, "{vdd}"), (3e-9, 0.35)])
+    assert "vband3 b3x 0 pwl(0.000000e+00 0 2.000000e-09 {vdd} 3.000000e-09 0.35)\n" in out
+    assert "vvc vcx 0 pwl(0 0.28)" in out and "+ 1n" not in out
+    with pytest.raises(BenchError):
+        mb.set_pwl(text, "vband2", [(0.0, 0)])
+    with pytest.raises(BenchError):
+        mb.set_pwl(text + "vvc vcy 0 pwl(0 0)\n", "vvc", [(0.0, 0)])
+
+
+def test_set_tran_stop_and_step():
+    text = ".options method=trap\n.tran 4.5p 10n 0 4.5p\n.control\n"
+    out = mb.set_tran(text, 1.3105980e-8, 4.46894e-12)
+    assert ".tran 4.469e-12 1.310598e-08 0 4.469e-12\n" in out
+    assert ".tran 1p 5.500000e-09 0 5p" in mb.set_tran(".tran 1p 5.5n 0 5p\n", 5.5e-9)
+    with pytest.raises(BenchError):
+        mb.set_tran(".op\n", 1e-9)
+    with pytest.raises(BenchError):
+        mb.set_tran(text + text, 1e-9)
+
+
+def test_every_deck_takes_the_header_after_its_title(signoff_env):
+    decks = sorted(mb.DECKS.glob("*.sp"))
+    assert {d.name for d in decks} >= {"ring.sp", "ring_div.sp", "pump.sp", "preset.sp", "vmon.sp",
+                                      "pfd.sp", "bias.sp"}
+    for d in decks:
+        out = mb.model_deck(d.name, {})
+        lines = out.splitlines()
+        assert lines[0].startswith("* model bench ") and lines[-1] == ".end", d.name
+        assert lines[1] == f'.include "{signoff_env / "header.spice"}"', d.name
+        assert lines[2] == f'.include "{signoff_env / "cells.spice"}"', d.name
+
+
+def test_ring_deck_levels_and_step(signoff_env):
+    bands = [[(0.0, 0.7)], [(0.0, 0)], [(0.0, 0)], [(0.0, 0.7), (2e-9, 0.7), (2.02e-9, 0)]]
+    out = mb.ring_deck([(0.0, 0.28), (2e-9, 0.28), (2.02e-9, 0.49)], bands, 4.2e-9, 4.4689e-12)
+    levels = "pwl(0.000000e+00 0.28 2.000000e-09 0.28 2.020000e-09 0.49)"
+    assert re.search(r"^vvc\s+vcx\s+0\s+" + re.escape(levels) + "$", out, re.M)
+    assert "pwl(0.000000e+00 0.7 2.000000e-09 0.7 2.020000e-09 0)" in out
+    assert ".tran 4.469e-12 4.200000e-09 0 4.469e-12" in out
+    assert "netlist/vco.sp" in out and "Xdv2" not in out
+    div = mb.ring_deck([(0.0, 0.3)], bands, 4.2e-9, 2.2e-12, divider=True)
+    assert "Xdv2" in div and "wrdata w.dat v(ckp) v(ckn) v(fb)" in div
+
+
+def test_pfd_deck_edges(signoff_env):
+    out, edges = mb.pfd_deck()
+    assert len(edges) == len(mb.PFD_OFFSETS)
+    for (t_ref, t_fb), off in zip(edges, mb.PFD_OFFSETS):
+        assert t_fb - t_ref == pytest.approx(off)
+    ref = re.search(r"^Vref\s+refx\s+0\s+pwl\(([^)]*)\)", out, re.M).group(1).split()
+    fb = re.search(r"^Vfb\s+fbx\s+0\s+pwl\(([^)]*)\)", out, re.M).group(1).split()
+    # each rising edge is centred on its time: fb's third edge 50 ps before ref's
+    rises_ref = [float(ref[k]) for k in range(2, len(ref), 8)]
+    rises_fb = [float(fb[k]) for k in range(2, len(fb), 8)]
+    assert rises_ref[2] - rises_fb[2] == pytest.approx(50e-12)
+    assert rises_fb[1] - rises_ref[1] == pytest.approx(50e-12)
+    assert ".tran 1p 5.500000e-09 0 5p" in out
+
+
+def test_pump_deck_trims(signoff_env):
+    out = mb.pump_deck((0, 8, 16, 31))
+    assert ".param trim_hi   = 31" in out
+    with pytest.raises(BenchError):
+        mb.pump_deck((0, 8, 15))
