@@ -392,6 +392,9 @@ def set_pwl(text, source, points):
 def set_tran(text, stop, step=None):
     """The deck's .tran card with its stop time (to seven digits) and, given step, its
     print and largest steps (to four digits) written as numbers."""
+    # Numbers, not parameters: ngspice reads the text that a parameter leaves
+    # ("3.571000000000000e-12") an ulp away from "3.571e-12", and a step one ulp off
+    # moved a lock point's gain in its sixth printed digit.
     pattern = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$", re.M | re.I)
     found = pattern.findall(text)
     if len(found) != 1:

@@ -35,6 +35,7 @@ Cdo     ckd      0         {0.5f*cscale}
 * rshunt and gmin: the operating point with en = 0 converges at ff and -40 C
 .options method=trap rshunt=1e10 gmin=1e-10
 .save v(ckp) v(ckn)
+* the script writes each run's stop time and step (50 steps a cycle of its fastest level)
 .tran 4.5p 10n 0 4.5p
 .control
 set filetype=ascii

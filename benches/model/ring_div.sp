@@ -43,6 +43,7 @@ Cfb     fb       0         {1f*cscale}
 * rshunt and gmin: the operating point with en = 0 converges at ff and -40 C
 .options method=trap rshunt=1e10 gmin=1e-10
 .save v(ckp) v(ckn) v(fb)
+* the script writes each run's stop time and step (100 steps a cycle of its fastest level)
 .tran 2.2p 10n 0 2.2p
 .control
 set filetype=ascii
