@@ -685,6 +685,8 @@ def pump_runs(c, folder):
     for code in trims:
         v, (i_up,) = read_dc(d / f"up_{code}.dat")
         _, (i_dn,) = read_dc(d / f"dn_{code}.dat")
+        if len(v) != len(PUMP_SHARES) or not np.allclose(v, np.array(PUMP_SHARES) * c["vdd"]):
+            raise BenchError(f"pump at trim {code}: the sweep is not PUMP_SHARES of VDD")
         # the source's current flows from the node into it: UP positive, DN negative
         pump[code] = (v, i_up, -i_dn)
         if not (np.all(i_up > 0) and np.all(-i_dn > 0)):
