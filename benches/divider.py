@@ -3,13 +3,17 @@
 #  divider.py : divider chain limit, unused states, ratio change
 # ============================================================================
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import plaindeck  # noqa: E402
 import sim  # noqa: E402
+
+DECKS = Path(__file__).resolve().parent / "vco"
 
 # The ring is stood in for by a differential sine between its high and low levels through
 # the ring stage's large-signal output resistance (its swing over its tail current,
@@ -32,11 +36,8 @@ F_CNT     = 4.0e9     # counter clock (f_hi x 1.1 / 2 at tt)
 CNT_TMAX  = 4e-12     # at 5 ps ff_cold -40 C stops on 'timestep too small' in most states
 REC_EDGES = 5         # clock edges observed from each unused state
 
-# 10 Gohm from every node to ground (0.07 nA at VDD, far below the devices' own leakage):
-# without it the operating point of the chain (static latches in cnt) fails at ss_hot.
-# KLU runs the counter-alone decks about a fifth faster (no gain on the chain).
-OPTIONS     = ".options rshunt=1e10\n"
-CNT_OPTIONS = ".options rshunt=1e10 klu\n"
+# The decks' own solver: the default one for the chain, KLU for the counter alone
+_OPTIONS = re.compile(r"^\.options rshunt=1e10( klu)?$", re.M)
 
 
 def _vdd(c):
@@ -54,8 +55,7 @@ def _run(deck_of, name, folder, tmax, need=()):
     for _ in range(4):
         deck = deck_of(step)
         if other_solver:
-            deck = (deck.replace(CNT_OPTIONS, OPTIONS) if CNT_OPTIONS in deck
-                    else deck.replace(OPTIONS, CNT_OPTIONS))
+            deck = swap_solver(deck)
         try:
             return sim.run(deck, name, folder, need=need)
         except sim.SimError:
@@ -73,21 +73,20 @@ def _run(deck_of, name, folder, tmax, need=()):
     raise sim.SimError(f"{name}: no clean run in four tries")
 
 
-def _logic_pin(name, src):
-    """A pin driven by a logic output stage (inverter of 2/2 fins lvt, about 1 kohm) from
-    an ideal source, the pin's complement. A pin driven through a plain resistor made the
-    Newton iteration fail at that gate node on these models."""
-    return (f"V{name}_s {name}_s 0 {src}\n"
-            f"N{name}_p {name} {name}_s vdd vdd pmos_lvt l=21n nfin=2\n"
-            f"N{name}_n {name} {name}_s 0 0 nmos_lvt l=21n nfin=2\n"
-            f"C{name}_w {name} 0 {{cwire}}\n")
+def swap_solver(deck):
+    """The deck with KLU in place of the default solver, or the other way round."""
+    found = _OPTIONS.findall(deck)
+    if len(found) != 1:
+        raise sim.SimError("deck: no single '.options rshunt=1e10' line to change the solver on")
+    return _OPTIONS.sub(".options rshunt=1e10" + ("" if found[0] else " klu"), deck)
 
 
-def _fb_load():
-    return ("* fb load: a flop's clock pin (inverter 2/2 fins) and 1 fF of route\n"
-            "Nfbp fbl fb vdd vdd pmos_lvt l=21n nfin=2\n"
-            "Nfbn fbl fb 0 0 nmos_lvt l=21n nfin=2\n"
-            "Cfbr fb 0 1f\nCfbl fbl 0 {cwire}\n")
+def _deck(name, values):
+    return plaindeck.with_header(plaindeck.set_params(plaindeck.read(DECKS, name), values))
+
+
+def _six(x):
+    return plaindeck.number(x, 6)
 
 
 # ============================================================================
@@ -162,6 +161,27 @@ def lattice_search(passes, k_start):
     return 0 if passes(0) else None
 
 
+def lattice_search_at_most(passes, k_top):
+    """Highest k in 0..k_top with passes(k), walking down from k_top; None if none passes."""
+    for k in range(min(int(k_top), N_LATTICE - 1), -1, -1):
+        if passes(k):
+            return k
+    return None
+
+
+def ratio_limits(passes, k_start, order=(10, 7)):
+    """{m: k} for the ratios in order: the first one's highest passing point, searched from
+    k_start, then each next one's highest passing point at or below the least found so
+    far. The least k is the highest point at which every ratio counts, the only one that
+    the bench needs, and a ratio that counts at that point costs one run. None for a ratio
+    that fails everywhere it is tried (and for every ratio after it)."""
+    found = {order[0]: lattice_search(lambda j: passes(order[0], j), k_start)}
+    for m in order[1:]:
+        least = min(found.values(), key=lambda k: -1 if k is None else k)
+        found[m] = None if least is None else lattice_search_at_most(lambda j: passes(m, j), least)
+    return found
+
+
 def lattice_index(f):
     """The lattice point at or above f, a search start: a start one point high costs no
     extra run (fail, then pass), one point low costs one (pass, pass, fail)."""
@@ -225,45 +245,15 @@ def ratio_change_right(fb_edges, t_clock, t_change, old, new):
 # ============================================================================
 
 def _chain_deck(c, fin, m, vhigh, vlow, tstop, tmax, meas_from=None):
-    vdd = _vdd(c)
-    vcm, va = (vhigh + vlow) / 2, (vhigh - vlow) / 2
+    """benches/vco/chain.sp at input fin and ratio m, the ring stand-in between vlow and
+    vhigh, rstb released after SETTLE_CYCLES input cycles."""
     trel = SETTLE_CYCLES / fin
-    m1, m0 = (m - 7) >> 1, (m - 7) & 1
-    d = [f"* divider chain at M = {m}, {fin/1e9:.4g} GHz input", sim.header_lines(), OPTIONS]
-    d.append("* supplies per block group\n"
-             "Vdd vdd 0 {vdd}\nVd2s vdd_d2s 0 {vdd}\nVdv2 vdd_dv2 0 {vdd}\n"
-             "Vcnt vdd_cnt 0 {vdd}\nVobf vdd_obf 0 {vdd}\n")
-    d.append(f"* ring stand-in: differential sine {vlow:.4g}..{vhigh:.4g} V through {RSRC:g} ohm\n"
-             f"Vinp sp 0 SIN({vcm:.6g} {va:.6g} {fin:.8g} 0 0 0)\n"
-             f"Vinn sn 0 SIN({vcm:.6g} {va:.6g} {fin:.8g} 0 0 180)\n"
-             f"Rinp sp inp {RSRC:g}\nRinn sn inn {RSRC:g}\n"
-             "Cwinp inp 0 {cwire}\nCwinn inn 0 {cwire}\n")
-    d.append(f"* logic-driven pins, {TEDGE*1e12:g} ps edges; rstb rises after {SETTLE_CYCLES} input cycles\n"
-             + _logic_pin("rstb", f"PWL(0 {vdd:.6g} {trel:.6g} {vdd:.6g} {trel+TEDGE:.6g} 0)")
-             + _logic_pin("m1", f"{(1-m1)*vdd:.6g}") + _logic_pin("m0", f"{(1-m0)*vdd:.6g}"))
-    d.append("* chain\n"
-             "Xd2a inp inn ck vdd_d2s 0 d2s\n"
-             "Xdv2 ck rstb q qb vdd_dv2 0 div2\n"
-             "Xcnt q m1 m0 rstb fb vdd_cnt 0 cnt\n"
-             "* output path: second d2s, obuf, 20 fF clock root\n"
-             "Xd2b inp inn ob vdd_d2s 0 d2s\n"
-             "Xobf ob clk_out vdd_obf 0 obuf\n"
-             "Cclk clk_out 0 20f\n")
-    d.append(_fb_load())
-    d.append("* operating point guide: counter and div2 as their reset holds them\n"
-             + _reset_nodeset("xcnt", vdd)
-             + f".nodeset v(xdv2.a)={vdd:.4g} v(xdv2.c)={vdd:.4g} v(xdv2.q)=0 v(xdv2.qb)={vdd:.4g}\n")
-    d.append(".save v(fb) v(q) v(m1) v(m0) i(vd2s) i(vdv2) i(vcnt) i(vobf)\n")
-    d.append(f".tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}\n")
-    mf = meas_from if meas_from is not None else trel
-    d.append(".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-             "wrdata fb.txt v(fb) v(q) v(m1) v(m0)\n"
-             f"meas tran i_d2s avg i(vd2s) from={mf:.6g} to={tstop:.6g}\n"
-             f"meas tran i_dv2 avg i(vdv2) from={mf:.6g} to={tstop:.6g}\n"
-             f"meas tran i_cnt avg i(vcnt) from={mf:.6g} to={tstop:.6g}\n"
-             f"meas tran i_obf avg i(vobf) from={mf:.6g} to={tstop:.6g}\n"
-             ".endc\n.end\n")
-    return "\n".join(d)
+    values = {"fin": plaindeck.number(fin, 8), "ratio": m,
+              "vcm": _six((vhigh + vlow) / 2), "vamp": _six((vhigh - vlow) / 2),
+              "rsrc": f"{RSRC:g}", "trel": _six(trel), "trelr": _six(trel + TEDGE),
+              "tstop": _six(tstop), "tmax": plaindeck.number(tmax, 4),
+              "measfrom": _six(meas_from if meas_from is not None else trel)}
+    return _deck("chain.sp", values)
 
 
 def _counts(c, fin, m, folder, vhigh, vlow, tag):
@@ -296,38 +286,29 @@ def fmax(c, m, folder, vhigh, vlow, f_hint):
     return lattice(k)
 
 
+def fmax_common(c, folder, vhigh, vlow, f_hint):
+    """{m: f} at M = 10 and 7 by ratio_limits(): M = 10, the lower in every run so far,
+    searched from f_hint, M = 7 at or below it. The lower of the two is the highest
+    lattice frequency at which both count, the next point up failing for one of them."""
+    folder = Path(folder)
+    found = ratio_limits(lambda m, j: _counts(c, lattice(j), m, folder, vhigh, vlow, f"k{j:02d}"),
+                         lattice_index(f_hint))
+    for m, k in found.items():
+        if k is None:
+            raise sim.SimError(f"divider does not count at M = {m} at or below the lattice's "
+                               f"points tried ({folder}/fmax_m{m}_k*)")
+    return {m: lattice(k) for m, k in found.items()}
+
+
 # ============================================================================
 #  Counter alone
 # ============================================================================
 
-# flop instance -> (true output, complement or None); state bits s3..s0, t, fb flop
-_FLOPS = {"fs0": ("s0", "s0b"), "fs1": ("s1", "s1b"), "fs2": ("s2", "s2b"),
-          "fs3": ("s3", "s3b"), "ft": ("t", "tb"), "ff": ("fq", None)}
-
-
-def _ic_lines(inst, s, t, vdd):
-    """.ic of counter inst in state (s, t) with the fb flop at 0: master = slave = Q."""
-    q = {"fs0": s & 1, "fs1": (s >> 1) & 1, "fs2": (s >> 2) & 1, "fs3": (s >> 3) & 1,
-         "ft": t, "ff": 0}
-    out = []
-    for f, (qn, qbn) in _FLOPS.items():
-        v = q[f] * vdd
-        nv = vdd - v
-        out.append(f"v({inst}.{f}_m)={v:.4g} v({inst}.{f}_mb)={nv:.4g} v({inst}.{f}_s)={nv:.4g} "
-                   f"v({inst}.{qn})={v:.4g}" + (f" v({inst}.{qbn})={nv:.4g}" if qbn else ""))
-    return ".ic " + " ".join(out)
-
-
-def _reset_nodeset(inst, vdd):
-    """.nodeset of a counter held in reset (t = 1, s = 0, fb flop 0); without it the
-    operating point failed at ss_hot -40 C (node rstb)."""
-    return _ic_lines(inst, 0, 1, vdd).replace(".ic ", ".nodeset ", 1) + "\n"
-
-
-def _cnt_clock(c, tfirst):
-    vdd, T = _vdd(c), 1.0 / F_CNT
-    return (f"* counter clock (div2's q in the chain): {F_CNT/1e9:g} GHz, {TEDGE*1e12:g} ps edges\n"
-            + _logic_pin("ck", f"PULSE({vdd:.6g} 0 {tfirst:.6g} {TEDGE:.4g} {TEDGE:.4g} {T/2-TEDGE:.6g} {T:.6g})"))
+def _clock_values(tfirst):
+    """The counter clock of benches/vco/recovery.sp and ratio.sp: F_CNT from tfirst."""
+    T = 1.0 / F_CNT
+    return {"tfirst": _six(tfirst), "edge": plaindeck.number(TEDGE, 4),
+            "width": _six(T / 2 - TEDGE), "period": _six(T)}
 
 
 def _recovery_one(c, folder, m, s, t):
@@ -338,18 +319,10 @@ def _recovery_one(c, folder, m, s, t):
     # ends just after the last sample
     ts = [tfirst - 0.1 * T] + [tfirst + TEDGE / 2 + (k + 0.5) * T for k in range(REC_EDGES)]
     tstop = ts[-1] + 0.1 * T
-    m1, m0 = (m - 7) >> 1, (m - 7) & 1
-    d = "\n".join([f"* counter from unused state s = {s}, t = {t} at M = {m}", sim.header_lines(),
-                   CNT_OPTIONS, "Vdd vdd 0 {vdd}\n", _cnt_clock(c, tfirst),
-                   _logic_pin("m1", f"{(1-m1)*vdd:.6g}") + _logic_pin("m0", f"{(1-m0)*vdd:.6g}")
-                   + _logic_pin("rstb", "0"),
-                   "Xc ck m1 m0 rstb fb vdd 0 cnt\n",
-                   _fb_load(), _ic_lines("xc", s, t, vdd) + "\n",
-                   ".save v(xc.s3) v(xc.s2) v(xc.s1) v(xc.s0) v(xc.t) v(fb)\n"])
-    tail = (".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-            "wrdata state.txt v(xc.s3) v(xc.s2) v(xc.s1) v(xc.s0) v(xc.t) v(fb)\n.endc\n.end\n")
+    values = dict(_clock_values(tfirst), ratio=m, state=s, term=t, tstop=_six(tstop))
     name = f"recovery_m{m}_s{s}_t{t}"
-    _run(lambda h: d + f".tran {h:.4g} {tstop:.6g} 0 {h:.4g}\n" + tail, name, folder, CNT_TMAX)
+    _run(lambda h: _deck("recovery.sp", dict(values, tmax=plaindeck.number(h, 4))), name, folder,
+         CNT_TMAX)
     w = load_columns(Path(folder) / name / "state.txt", 7)
     if w[-1, 0] < ts[-1]:
         raise sim.SimError(f"{name}: the run ended before the last sample")
@@ -396,19 +369,14 @@ def _ratio_one(c, folder, old, new):
     # (7: 14..21, 10: 10..20); two periods at the new ratio end by cycle 41 (7 -> 10)
     tchg = tfirst + 17.5 * T
     tstop = tfirst + 43.5 * T
-    v_old, v_new = (0.0, vdd) if old == 7 else (vdd, 0.0)     # m1 = m0 = 0 at 7, 1 at 10
-    d = [f"* counter ratio change mid-count: {old} -> {new}",
-         sim.header_lines(), CNT_OPTIONS, "Vdd vdd 0 {vdd}\n", _cnt_clock(c, tfirst),
-         _logic_pin("rstb", f"PWL(0 {vdd:.6g} {trel:.6g} {vdd:.6g} {trel+TEDGE:.6g} 0)"),
-         _logic_pin("m", f"PWL(0 {vdd - v_old:.6g} {tchg:.6g} {vdd - v_old:.6g} "
-                         f"{tchg+TEDGE:.6g} {vdd - v_new:.6g})"),
-         "Xc ck m m rstb fb vdd 0 cnt\n",
-         "Cfb fb 0 2f\n",
-         _reset_nodeset("xc", vdd),
-         ".save v(fb)\n"]
-    tail = ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata fb.txt v(fb)\n.endc\n.end\n"
+    if {old, new} != {7, 10}:
+        raise ValueError(f"ratio change {old} -> {new}: the deck ties m1 and m0, so 7 <-> 10 only")
+    values = dict(_clock_values(tfirst), before=old, after=new, trel=_six(trel),
+                  trelr=_six(trel + TEDGE), tchange=_six(tchg), tchanger=_six(tchg + TEDGE),
+                  tstop=_six(tstop))
     name = f"ratio_{old}_{new}"
-    _run(lambda h: "\n".join(d) + f".tran {h:.4g} {tstop:.6g} 0 {h:.4g}\n" + tail, name, folder, CNT_TMAX)
+    _run(lambda h: _deck("ratio.sp", dict(values, tmax=plaindeck.number(h, 4))), name, folder,
+         CNT_TMAX)
     w = load_columns(Path(folder) / name / "fb.txt", 2)
     e = edges(w[:, 0], w[:, 1], vdd)
     if ratio_change_right(e, T, tchg, old, new):

@@ -9,11 +9,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import plaindeck  # noqa: E402
 import sim  # noqa: E402
 
 _trapz = getattr(np, "trapezoid", None) or getattr(np, "trapz")
 
-VCO_SP = sim.ROOT / "netlist" / "vco.sp"
+DECKS = Path(__file__).resolve().parent / "vco"
 
 # steps and sources
 STEPS_PER_CYCLE      = 50       # trap, for frequency
@@ -43,6 +44,8 @@ HIGH_MARGIN_VDD = 1.20          # the same for the group with code 15
 
 F_TARGET     = 4.0e9            # power and pump copy quoted here
 VI_STEP      = 0.010            # control-path step, V
+VI_EDGE      = 10e-12           # its edge
+LEVEL_SLOTS  = 17               # levels that benches/vco/bands.sp holds
 F_LAG        = 12e6             # loop bandwidth where the control path's lag is quoted
 F_HINT_RATIO = 2.4              # divider limit near this multiple of f_vdd (search start)
 
@@ -215,63 +218,45 @@ def pole_and_lag(tau, td, df, rms, f_lag=F_LAG):
 #  Decks
 # ============================================================================
 
-def have_d2s(c):
-    text = Path(c["netlist"]).read_text(errors="replace").lower()
-    return ".subckt d2s" in text
+def band_deck(codes, vpts, bpts, tstop, tmax):
+    """benches/vco/bands.sp for one group: the level ends, the times one edge later and
+    the level voltages from vctrl's PWL points, the code changes from the band bits',
+    each to six digits."""
+    levels = (len(vpts) + 1) // 2
+    if len(vpts) != 2 * levels - 1 or not 16 <= levels <= LEVEL_SLOTS:
+        raise sim.SimError(f"codes {codes}: {levels} levels, not 16 or {LEVEL_SLOTS}")
+    six = lambda x: plaindeck.number(x, 6)  # noqa: E731
+    values = {"rsrc": plaindeck.number(R_SRC, 4), "edge": six(T_EDGE), "ten": six(T_EN),
+              "tenrise": six(T_EN_EDGE),
+              "tstop": plaindeck.number(tstop, 4), "tmax": plaindeck.number(tmax, 4)}
+    for k in range(1, levels + 1):
+        values[f"v{k}"] = six(vpts[2 * k - 2][1])
+        if k < levels:
+            values[f"e{k}"] = six(vpts[2 * k - 1][0])
+            values[f"r{k}"] = six(vpts[2 * k][0])
+    if levels < LEVEL_SLOTS:
+        # the last slot's level is never reached: its change comes after the run's end
+        end = float(values["tstop"])
+        values[f"e{levels}"] = six(end + T_EDGE)
+        values[f"r{levels}"] = six(end + 2 * T_EDGE)
+        values[f"v{levels + 1}"] = values[f"v{levels}"]
+    if len(bpts[0]) != 2 * len(codes) - 1:
+        raise sim.SimError(f"codes {codes}: {(len(bpts[0]) - 1) // 2} band changes")
+    for k, code in enumerate(codes, start=1):
+        values[f"code{k}"] = code
+        if k > 1:
+            values[f"at{k}"] = six(bpts[0][2 * k - 3][0])
+            values[f"in{k}"] = six(bpts[0][2 * k - 2][0])
+    return plaindeck.with_header(plaindeck.set_params(plaindeck.read(DECKS, "bands.sp"), values))
 
 
-_NOTED = []
-
-
-def loads(c):
-    if have_d2s(c):
-        return ("* ring loads: two d2s (divider and output buffer), own supply\n"
-                "vddl vddl 0 {vdd}\n"
-                "Xd1 ckp ckn dout1 vddl 0 d2s\n"
-                "Xd2 ckp ckn dout2 vddl 0 d2s\n"
-                "* next stages' inputs (div2 clock, obuf first inverter), estimated\n"
-                "Cdo1 dout1 0 {0.5f*cscale}\nCdo2 dout2 0 {0.5f*cscale}\n")
-    if not _NOTED:
-        _NOTED.append(1)
-        print("vco bench: note: netlist has no d2s; ckp/ckn loaded by 1 fF each, the estimated input "
-              "of two d2s", file=sys.stderr)
-    return ("* no d2s in the netlist: two d2s inputs estimated as 0.5 fF each\n"
-            "Cdp ckp 0 {1f*cscale}\nCdn ckn 0 {1f*cscale}\n")
-
-
-def common(c, title, vctrl_pwl, band_pwl):
-    """Supplies, inputs through R_SRC, the VCO and its loads; PWL lists in volts."""
-    s = [f"* liftring vco bench, {title}", sim.header_lines(), f'.include "{VCO_SP}"',
-         "vdd vdd 0 {vdd}",
-         f"ven enx 0 pwl(0 0 {T_EN:.4g} 0 {T_EN + T_EN_EDGE:.4g} {{vdd}})",
-         f"Ren enx en {R_SRC:.4g}",
-         f"vvc vcx 0 pwl({vctrl_pwl})",
-         f"Rvc vcx vctrl {R_SRC:.4g}"]
-    for name, pwl in zip(("band3", "band2", "band1", "band0"), band_pwl):
-        s.append(f"v{name} {name}x 0 pwl({pwl})")
-        s.append(f"R{name} {name}x {name} {R_SRC:.4g}")
-    s += ["* itail_cp into an NMOS diode like the pump's input diode (16 x 2 fins, l = 42 nm)",
-          "vicp itail_cp icpd 0",
-          "Ncpd icpd icpd 0 0 nmos_lvt nfin=32 l=42n",
-          "Xvco vctrl en band3 band2 band1 band0 ckp ckn itail_cp vdd 0 vco",
-          loads(c),
-          "* 100 pS from every node to ground (70 pA at VDD, against microamps in every branch)",
-          "* and gmin let the operating point with en = 0 converge at ff and -40 C, where the",
-          "* ring and bank nodes are held only by leakage",
-          ".options method=trap rshunt=1e10 gmin=1e-10",
-          ".save v(ckp) v(ckn) i(vdd) i(vicp)"]
-    return "\n".join(s) + "\n"
-
-
-def pwl_text(points):
-    return " ".join(f"{a:.6g} {b:.6g}" for a, b in points)
-
-
-def tran_control(tstop, tmax, raw):
-    return (f".tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}\n"
-            ".control\nset filetype=ascii\nrun\n"
-            f"write {raw} v(ckp) v(ckn) i(vdd) i(vicp)\n"
-            ".endc\n.end\n")
+def step_deck(code, v0, t_step, t_stop, tmax):
+    six = lambda x: plaindeck.number(x, 6)  # noqa: E731
+    values = {"rsrc": plaindeck.number(R_SRC, 4), "ten": six(T_EN), "tenrise": six(T_EN_EDGE),
+              "code": code, "vstart": six(v0), "vfinal": six(v0 + VI_STEP),
+              "tstep": six(t_step), "trise": six(t_step + VI_EDGE),
+              "tstop": plaindeck.number(t_stop, 4), "tmax": plaindeck.number(tmax, 4)}
+    return plaindeck.with_header(plaindeck.set_params(plaindeck.read(DECKS, "step.sp"), values))
 
 
 def read_wave(path):
@@ -324,9 +309,7 @@ def group_run(c, codes, f_seg, f_high, folder, start_settle=START_SETTLE):
     tmax = 1.0 / (STEPS_PER_CYCLE * f_high)
     sched, vpts, bpts, tstop = schedule(codes, f_seg, c["vdd"], start_settle)
     name = "band" + "_".join(f"{k:02d}" for k in codes)
-    deck = common(c, f"codes {codes}", pwl_text(vpts), [pwl_text(p) for p in bpts]) + \
-        tran_control(tstop, tmax, "wave.raw")
-    sim.run(deck, name, folder)
+    sim.run(band_deck(codes, vpts, bpts, tstop, tmax), name, folder)
     tw, vp, vn, iv, icp = read_wave(Path(folder) / name / "wave.raw")
     tc = crossings(tw, vp - vn)
     out = {code: {} for code in codes}
@@ -399,12 +382,8 @@ def vi_step(c, code, f_mid, t_started, folder):
     v0 = 0.5 * (sim.VWIN_LO + sim.VWIN_HI) * vdd
     t_step = max(2.5e-9, t_started + 2.5e-9)
     t_stop = t_step + 2.0e-9
-    pwl = f"0 {v0:.6g} {t_step:.6g} {v0:.6g} {t_step + 10e-12:.6g} {v0 + VI_STEP:.6g}"
     tmax = 1.0 / (STEPS_PER_CYCLE_STEP * 1.1 * f_mid)
-    band = [f"0 {bit * vdd:.6g}" for bit in bits(code)]
-    deck = common(c, f"control-path step, code {code}", pwl, band) + \
-        tran_control(t_stop, tmax, "wave.raw")
-    sim.run(deck, "vistep", folder)
+    sim.run(step_deck(code, v0, t_step, t_stop, tmax), "vistep", folder)
     tw, vp, vn, _, _ = read_wave(Path(folder) / "vistep" / "wave.raw")
     tc = crossings(tw, vp - vn)
     a, b = tc[:-1], tc[1:]
@@ -490,23 +469,19 @@ def main():
         fail(f"benches/divider.py is missing or broken ({e}): no divider figures")
     vhigh, vlow = r15["hi"]["vhigh"], r15["hi"]["vlow"]
 
-    def limits():
-        # M = 10 starts where M = 7 ended: the same or one point lower, two runs
-        f7 = divider.fmax(c, 7, folder, vhigh, vlow, F_HINT_RATIO * f_vdd)
-        return f7, divider.fmax(c, 10, folder, vhigh, vlow, f7)
     tasks = [lambda: vi_step(c, k4, mid[k4], max(startup.values()) * 1e-9 + T_EN, folder),
-             limits,
+             lambda: divider.fmax_common(c, folder, vhigh, vlow, F_HINT_RATIO * f_vdd),
              lambda: divider.recovery(c, folder),
              lambda: divider.ratio_change(c, folder)]
     try:
-        (fp, lag, _, _), (f7, f10), unused, change = sim.run_all(tasks)
+        (fp, lag, _, _), f_by_m, unused, change = sim.run_all(tasks)
     except sim.SimError as e:
         fail(str(e))
     sim.emit("vi_pole_mhz", fp / 1e6)
     sim.emit("vi_lag_deg", lag)
 
     try:
-        fmax = divider_limit({7: f7, 10: f10})
+        fmax = divider_limit(f_by_m)
     except sim.SimError as e:
         fail(str(e))
     sim.emit("div_fmax_ghz", fmax / 1e9)

@@ -161,6 +161,58 @@ def test_lattice_search_from_one_point_high_costs_two_runs():
     assert runs == [13, 12]
 
 
+def test_search_at_most_walks_down():
+    runs = []
+
+    def passes(k):
+        runs.append(k)
+        return k <= 9
+    assert divider.lattice_search_at_most(passes, 12) == 9
+    assert runs == [12, 11, 10, 9]
+    assert divider.lattice_search_at_most(lambda k: k <= 14, 12) == 12
+    assert divider.lattice_search_at_most(lambda k: False, 3) is None
+
+
+@pytest.mark.parametrize("t10, t7", [(10, 11), (11, 10), (12, 12), (3, 14), (14, 3)])
+def test_ratio_limits_least_of_both(t10, t7):
+    limit = {10: t10, 7: t7}
+    for start in range(0, 16):
+        found = divider.ratio_limits(lambda m, k: k <= limit[m], start)
+        assert min(found.values()) == min(t10, t7)
+        assert found[10] == t10
+
+
+def test_ratio_limits_one_run_for_the_higher_ratio():
+    runs = []
+
+    def passes(m, k):
+        runs.append((m, k))
+        return k <= {10: 10, 7: 11}[m]
+    assert divider.ratio_limits(passes, 11) == {10: 10, 7: 10}
+    assert runs == [(10, 11), (10, 10), (7, 10)]
+
+
+def test_ratio_limits_none_when_a_ratio_never_counts():
+    assert divider.ratio_limits(lambda m, k: m == 10 and k <= 5, 8) == {10: 5, 7: None}
+    assert divider.ratio_limits(lambda m, k: m == 7, 8) == {10: None, 7: None}
+
+
+def test_swap_solver():
+    chain = "* t\n.options rshunt=1e10\n.end\n"
+    counter = "* t\n.options rshunt=1e10 klu\n.end\n"
+    assert divider.swap_solver(chain) == counter
+    assert divider.swap_solver(counter) == chain
+    with pytest.raises(sim.SimError):
+        divider.swap_solver("* t\n.options method=trap\n.end\n")
+
+
+def test_swap_solver_on_the_decks():
+    for name, klu in (("chain.sp", False), ("recovery.sp", True), ("ratio.sp", True)):
+        text = (divider.DECKS / name).read_text()
+        assert (".options rshunt=1e10 klu\n" in text) == klu
+        assert (".options rshunt=1e10 klu\n" in divider.swap_solver(text)) != klu
+
+
 # unused states
 
 def bits(s, t, fb):
