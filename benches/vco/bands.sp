@@ -4,6 +4,8 @@
 * ============================================================================
 .param rsrc    = 1k
 .param edge    = 20p
+* en rises in 100 ps because with 20 ps ff at -40 C stopped on 'timestep too small'
+* while the V-to-I turned on
 .param ten     = 50p
 .param tenrise = 100p
 .param tstop   = 42.66n
@@ -28,9 +30,9 @@
 .param e14 = 38.0481n     r14 = {e14+edge}    v14 = {0.30*vdd}
 .param e15 = 40.4004n     r15 = {e15+edge}    v15 = {0.50*vdd}
 .param e16 = {tstop+edge} r16 = {e16+edge}    v16 = {0.70*vdd}
-.param                                        v17 = {0.70*vdd}
+.param v17 = {0.70*vdd}
 
-* band codes, each from the end of a level
+* band code k takes over from code k-1 between atk and ink, a level's end
 .param code1 = 0
 .param code2 = 1   at2   = {e4}     in2   = {r4}
 .param code3 = 2   at3   = {e8}     in3   = {r8}

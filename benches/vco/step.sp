@@ -3,6 +3,8 @@
 *  step.sp : control-path step response of the ring
 * ============================================================================
 .param rsrc    = 1k
+* en rises in 100 ps because with 20 ps ff at -40 C stopped on 'timestep too small'
+* while the V-to-I turned on
 .param ten     = 50p
 .param tenrise = 100p
 .param code    = 8
