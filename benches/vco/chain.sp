@@ -69,8 +69,9 @@ Cfbr   fb   0   1f
 Cfbl   fbl  0   {cwire}
 
 * ---- operating point guide ----
-* counter and div2 as their reset holds them (t = 1, s = 0, fb flop 0); div2's
-* outputs are the top's q and qb and are left to the operating point
+* counter and div2 as their reset holds them (t = 1, s = 0, fb flop 0); without
+* it the operating point failed at ss_hot -40 C (node rstb). div2's outputs are the
+* top's q and qb and are left to the operating point.
 .nodeset v(xcnt.fs0_m)=0 v(xcnt.fs0_mb)={vdd} v(xcnt.fs0_s)={vdd} v(xcnt.s0)=0 v(xcnt.s0b)={vdd}
 + v(xcnt.fs1_m)=0 v(xcnt.fs1_mb)={vdd} v(xcnt.fs1_s)={vdd} v(xcnt.s1)=0 v(xcnt.s1b)={vdd}
 + v(xcnt.fs2_m)=0 v(xcnt.fs2_mb)={vdd} v(xcnt.fs2_s)={vdd} v(xcnt.s2)=0 v(xcnt.s2b)={vdd}

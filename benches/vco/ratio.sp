@@ -42,7 +42,8 @@ Xc     ck   m   m   rstb  fb  vdd  0  cnt
 Cfb    fb   0   2f
 
 * ---- operating point guide ----
-* the counter as its reset holds it (t = 1, s = 0, fb flop 0)
+* the counter as its reset holds it (t = 1, s = 0, fb flop 0); without it the
+* operating point failed at ss_hot -40 C (node rstb)
 .nodeset v(xc.fs0_m)=0 v(xc.fs0_mb)={vdd} v(xc.fs0_s)={vdd} v(xc.s0)=0 v(xc.s0b)={vdd}
 + v(xc.fs1_m)=0 v(xc.fs1_mb)={vdd} v(xc.fs1_s)={vdd} v(xc.s1)=0 v(xc.s1b)={vdd}
 + v(xc.fs2_m)=0 v(xc.fs2_mb)={vdd} v(xc.fs2_s)={vdd} v(xc.s2)=0 v(xc.s2b)={vdd}
