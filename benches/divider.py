@@ -38,6 +38,7 @@ REC_EDGES = 5         # clock edges observed from each unused state
 
 # The decks' own solver: the default one for the chain, KLU for the counter alone
 _OPTIONS = re.compile(r"^\.options rshunt=1e10( klu)?$", re.M)
+_GMIN_OFF = re.compile(r"^\.options gminsteps=0\n", re.M)
 
 
 def _vdd(c):
@@ -47,15 +48,15 @@ def _vdd(c):
 def _run(deck_of, name, folder, tmax, need=()):
     """sim.run with two fallbacks. When the operating point does not converge (the
     counter's latches in reset leave the matrix near-singular, and a 0.1 mV change of
-    the ring stand-in decides it), the deck runs once more with the other linear solver.
-    When the step collapses ("Timestep too small"), it reruns at half and then a quarter
-    of the step: the Newton iteration fails now and then at a gate node driven through a
-    resistor (inp, m1)."""
+    the ring stand-in decides it), the deck runs once more with the other linear solver
+    and ngspice's default operating-point steps. When the step collapses ("Timestep too
+    small"), it reruns at half and then a quarter of the step: the Newton iteration fails
+    now and then at a gate node driven through a resistor (inp, m1)."""
     step, other_solver = tmax, False
     for _ in range(4):
         deck = deck_of(step)
         if other_solver:
-            deck = swap_solver(deck)
+            deck = fallback_deck(deck)
         try:
             return sim.run(deck, name, folder, need=need)
         except sim.SimError:
@@ -79,6 +80,12 @@ def swap_solver(deck):
     if len(found) != 1:
         raise sim.SimError("deck: no single '.options rshunt=1e10' line to change the solver on")
     return _OPTIONS.sub(".options rshunt=1e10" + ("" if found[0] else " klu"), deck)
+
+
+def fallback_deck(deck):
+    """The deck for a second try at its operating point: the other solver, and ngspice's
+    default operating-point steps in place of the deck's own."""
+    return swap_solver(_GMIN_OFF.sub("", deck))
 
 
 def _deck(name, values):

@@ -206,6 +206,16 @@ def test_swap_solver():
         divider.swap_solver("* t\n.options method=trap\n.end\n")
 
 
+def test_fallback_deck_default_operating_point_steps():
+    text = (divider.DECKS / "recovery.sp").read_text()
+    assert ".options gminsteps=0\n" in text
+    again = divider.fallback_deck(text)
+    assert "gminsteps" not in again
+    assert ".options rshunt=1e10\n" in again and "klu" not in again
+    chain = (divider.DECKS / "chain.sp").read_text()
+    assert divider.fallback_deck(chain) == divider.swap_solver(chain)
+
+
 def test_swap_solver_on_the_decks():
     for name, klu in (("chain.sp", False), ("recovery.sp", True), ("ratio.sp", True)):
         text = (divider.DECKS / name).read_text()

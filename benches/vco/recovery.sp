@@ -58,6 +58,10 @@ Cfbl   fbl  0   {cwire}
 * 10 Gohm from every node to ground for the operating point; KLU runs this deck
 * about a fifth faster than the default solver
 .options rshunt=1e10 klu
+* The start state leaves a pass gate's internal drain node singular at the first
+* iteration. Source stepping then finds the operating point in about a third of the
+* iterations that ngspice's default gmin stepping takes.
+.options gminsteps=0
 .save v(xc.s3) v(xc.s2) v(xc.s1) v(xc.s0) v(xc.t) v(fb)
 .tran {tmax} {tstop} 0 {tmax}
 .control
