@@ -59,7 +59,7 @@ Cfbl   fbl  0   {cwire}
 * about a fifth faster than the default solver
 .options rshunt=1e10 klu
 * The start state leaves a pass gate's internal drain node singular at the first
-* iteration. Source stepping then finds the operating point in about a third of the
+* iteration. Source stepping then finds the operating point in about half the
 * iterations that ngspice's default gmin stepping takes.
 .options gminsteps=0
 .save v(xc.s3) v(xc.s2) v(xc.s1) v(xc.s0) v(xc.t) v(fb)
