@@ -131,3 +131,17 @@ CROSSING_BENCHES ?= vco
 .PHONY: crossings
 crossings: build
 	$(PY) tools/crossings.py $(CROSSING_BENCHES)
+
+# The control logic through the kit's stock ORFS asap7 flow, timed at the slow and fast
+# Liberty corners (the flow bench's script, in build/flow), and its routed layout drawn
+# from that run's GDS into doc/img.
+PYTHON_EXE ?= python3
+FLOW_WORK  := build/flow
+.PHONY: flow flow-plot
+flow:
+	$(PY) flow/flow.py --work $(FLOW_WORK)
+
+flow-plot: flow
+	$(PYTHON_EXE) tools/plot_layout.py $(FLOW_WORK)/results/asap7/liftring_ctrl/base/6_final.gds \
+	  doc/img/layout_logic.png \
+	  "liftring_ctrl routed on ASAP7 by the stock ORFS flow (make flow-plot at commit $$(git rev-parse --short HEAD))"
