@@ -10,7 +10,6 @@ export DESIGN_NICKNAME    = liftring_ctrl
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
-export ABC_AREA           = 1
 
 # Synthesis on the slow library, repair at both corners
 export CORNER             = WC

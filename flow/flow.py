@@ -115,12 +115,13 @@ def parse_route_violations(log_text, drc_text):
     return logged
 
 
-def worst(values):
-    """The smallest figure of several corners; none raises."""
+def worst(values, largest=False):
+    """The worst figure of several corners: the smallest, or with largest the largest
+    (a period against a maximum). None raises."""
     values = list(values)
     if not values:
         raise FlowError("no corner was timed")
-    return min(values)
+    return max(values) if largest else min(values)
 
 
 # ---------------------------------------------------------------------------
@@ -204,7 +205,7 @@ def run(work):
     print(f"hold_slack_ns = {worst(f['hold'] for f in timed.values()):.4f}")
     print(f"route_violations = {violations}")
     print(f"derate_pct = {worst(f['derate'] for f in timed.values()):.4f}")
-    print(f"ref_period_ns = {max(f['ref_period'] for f in timed.values()):.4f}")
+    print(f"ref_period_ns = {worst((f['ref_period'] for f in timed.values()), largest=True):.4f}")
     print(f"flow_wall_min = {(time.monotonic() - start) / 60:.2f}")
     print(f"flow_cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 

@@ -163,6 +163,13 @@ def test_worst_is_smallest_in_either_order():
         flow.worst([])
 
 
+def test_worst_period_is_largest_in_either_order():
+    assert flow.worst([4.0, 4.2], largest=True) == pytest.approx(4.2)
+    assert flow.worst([4.2, 4.0], largest=True) == pytest.approx(4.2)
+    with pytest.raises(flow.FlowError):
+        flow.worst([], largest=True)
+
+
 # ---------------------------------------------------------------------------
 # Missing files
 # ---------------------------------------------------------------------------
