@@ -63,6 +63,14 @@ def parse_clock_period(text, clock):
     return float(match.group(1))
 
 
+def parse_unannotated(text):
+    """Loaded drivers left without parasitics, as counted by timing.tcl."""
+    found = re.findall(r"^loaded drivers without parasitics (\S+)$", text, re.M)
+    if len(found) != 1 or not found[0].isdigit():
+        raise FlowError(f"expected one count of drivers without parasitics, found {found}")
+    return int(found[0])
+
+
 def parse_derate_pct(sdc_text):
     """The derate in percent that every path's cell and net delays get, early and late,
     from the timer's own write_sdc: the smallest over sides, delay types, clock and data
@@ -166,6 +174,10 @@ def time_corner(work, results, corner):
         raise FlowError(f"timing at the {corner} corner failed (log {log})")
     if not sdc_out.is_file():
         raise FlowError(f"timing at the {corner} corner wrote no constraints")
+
+    unannotated = parse_unannotated(result.stdout)
+    if unannotated:
+        raise FlowError(f"{unannotated} drivers without parasitics at the {corner} corner")
 
     scale = parse_time_unit(result.stdout)
     return {"setup": parse_worst_slack(result.stdout, "max") * scale,

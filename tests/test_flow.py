@@ -84,6 +84,22 @@ def test_period_read_and_garbled_fails():
         flow.parse_clock_period("ref_clk period 0.0\n", "ref_clk")
 
 
+def test_unannotated_count_read():
+    text = "Found 96 unannotated drivers.\n _4929_/CON\nloaded drivers without parasitics 0\n"
+    assert flow.parse_unannotated(text) == 0
+    text = "unannotated _17_/Y\nunannotated _18_/Y\nloaded drivers without parasitics 2\n"
+    assert flow.parse_unannotated(text) == 2
+
+
+def test_unannotated_missing_twice_or_garbled_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_unannotated("Found 0 unannotated drivers.\n")
+    with pytest.raises(flow.FlowError):
+        flow.parse_unannotated("loaded drivers without parasitics 0\nloaded drivers without parasitics 1\n")
+    with pytest.raises(flow.FlowError):
+        flow.parse_unannotated("loaded drivers without parasitics none\n")
+
+
 # ---------------------------------------------------------------------------
 # Derate
 # ---------------------------------------------------------------------------
