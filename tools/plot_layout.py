@@ -2,9 +2,9 @@
 # ============================================================================
 #  plot_layout.py : routed logic layout to PNG by KLayout
 # ============================================================================
-# Runs under $PYTHON_EXE, whose klayout module draws with the kit's layer
-# properties. The caption goes into the PNG's Description text chunk and is
-# printed, since the view has no room for a title.
+# Runs under $PYTHON_EXE, which has the klayout module. The caption goes into
+# the PNG's Description text chunk and is printed, since the view has no room
+# for a title.
 import argparse
 import struct
 import sys
