@@ -44,8 +44,8 @@ with the top bit of its binary count.
 
 ## 3. Results
 
-The figures below come from the flow bench (`signoff sim signoff/liftring.toml flow`) and
-from `make flow-plot` at commit c45dfd0, which gave the same figures.
+The figures below come from the flow bench (`signoff sim signoff/liftring.toml flow`) at
+commit aff936d and from `make flow-plot` at commit c45dfd0, which gave the same figures.
 
 | figure | slow corner | fast corner | row |
 |---|---|---|---|
@@ -59,7 +59,7 @@ The least hold slack is the removal check of the synchronised reset at a sequenc
 at the fast corner. The flow repairs hold to a margin of 20 ps, because a margin of 50 ps made the clock-tree step
 insert hold buffers until it reached its buffer limit (RSZ-0060).
 
-One run takes 8.6 to 11.5 minutes of wall time on two threads and 11.3 to 15.0
+One run takes 8.2 to 11.5 minutes of wall time on two threads and 11.3 to 15.0
 CPU-minutes, depending on the machine's load. Detailed routing takes about 9 of the
 13 CPU-minutes of the `make flow-plot` run. A larger die (30% utilisation) or a smaller
 one (55%) left the router's first-pass violations and its time unchanged.
