@@ -11,7 +11,7 @@ module fcount (
 );
 
   // Three bits suffice: fb stays below three edges of one kind a ref period
-  // (606 MHz at most), and the counts are taken modulo eight.
+  // (581 MHz at most: code 15 at the rail, ff_cold, N = 14), and the counts are taken modulo eight.
   localparam int BITS = 3;
 
   // ---------------------------------------------------------------------------
