@@ -364,11 +364,14 @@ succeed, slow slips, a pinned control, a stopped fb and rejected writes) and run
 four-state reset test in Icarus (0 unknown outputs). Its figures are the logic rows of
 section 3.
 
-The logic has not been through the kit's OpenROAD flow yet. Its rows (setup and hold slack
-at the slow and fast corners with a 5% derate, routing violations, the reference's timed
-period) stand in signoff/pending, and no routed layout is shown.
+The logic is taken to a routed layout by the kit's stock OpenROAD flow (flow/, bench
+flow), timed with the slow and fast Liberty corners one at a time, a 5% derate and the
+parasitics extracted from the routed layout. The flow bench gave a setup slack of 1.168 ns,
+a hold slack of 0.016 ns (fast corner), no routing violations, a 5% derate and a 4.0 ns
+reference period (flow bench at commit aff936d). The constraints and the crossing between
+the fb and ref domains are described in doc/logic-flow.md.
 
-<!-- routed logic layout (make flow-plot) -->
+![routed control logic, metal 1 to 6 (make flow-plot at commit c45dfd0)](img/layout_logic.png)
 
 ## 11. Sign-off run
 
