@@ -2,8 +2,8 @@
 # ============================================================================
 #  measure.py : command benches model and loop
 # ============================================================================
-import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
+from pfdcp import set_params, with_header  # noqa: E402
 from waves import (load_wrdata, crossings, frequency, counts_between, level_at,  # noqa: E402
                    pair_edges, lock_figures, free_period, correction, correction_turns,
                    lpf_values, comparison_charges, charge_fit, charge_ratio, mean_power,
@@ -18,6 +19,7 @@ from waves import (load_wrdata, crossings, frequency, counts_between, level_at, 
 
 # ---------------------------------------------------------------- loop and stimulus
 
+DECKS      = Path(__file__).resolve().parent / "loop"
 N          = 16             # checked runs: N = 16, 4.0 GHz
 M_BITS     = (0, 1)         # m1 m0: M = 7 + 2*m1 + m0 = 8
 TRIM       = 8              # pump trim code: I_CP = I(ibias)*(8 + TRIM)/16
@@ -26,14 +28,7 @@ T_REF      = 1.0 / F_REF
 F_TARGET   = N * F_REF
 LEAD0      = 0.4e-9         # the phase step of run (i) and loop-full: the reference moves ahead
 LEAD_II    = 40e-12         # the phase step of run (ii)
-KICK       = (0.95, 0.5)    # ring-only runs: ckp, ckn released from these shares of VDD
-R_SRC_REF  = 200            # reference source resistance
-R_SRC      = 1000           # every static or stepped control
-EDGE       = 20e-12         # every driven edge
 RST_AT     = 0.1e-9         # reset released here, as the chip starts
-RST_EDGE   = 100e-12        # rst_n edge (the vco bench's en edge)
-C_CLKROOT  = 20e-15         # clk_out into the clock root
-C_LOGIC_IN = 1e-15          # a logic input (lo, hi, fb into the logic)
 
 # ---------------------------------------------------------------- run lengths (by count)
 
@@ -56,13 +51,6 @@ LAST         = 16           # the lock definition's window
 TMAX_TR      = 2.5e-12      # max step with the ring on transistors (5 ps stops at fb's edge)
 TMAX_BEHAV   = 5e-12        # run (i): same error as at 2 ps within 0.3 ps; 10 ps stops
 
-# rshunt puts 100 pS on every node: the operating point with reset held then converges at
-# ff_cold, where the bank's MOS capacitors (source, drain and bulk on one node) leave it
-# singular; 35 pA on vctrl is 0.04 % of the preset's 100 nA leakage budget. KLU is left
-# out: the whole deck's operating point fails under it at ss_hot (timestep too small), and
-# run (i) is slower with it.
-OPTIONS = ".options method=trap itl1=500 rshunt=1e10 gmin=1e-10\n"
-
 
 def fail(msg):
     print(f"# FAILED: {msg}")
@@ -78,10 +66,6 @@ def note(msg):
 
 # ---------------------------------------------------------------- deck parts
 
-def level(name):
-    return sim.ROOT / "netlist" / f"{name}.sp"
-
-
 def lpf():
     return lpf_values((sim.ROOT / "netlist" / "lpf.sp").read_text())
 
@@ -92,45 +76,23 @@ def check_start(name, v_t0, v_ic):
         raise sim.SimError(f"{name}: vctrl starts at {v_t0:.4f} V, not at its .ic {v_ic:.4f} V")
 
 
-def supplies():
-    return ("Vvco vdd_vco 0 {vdd}\nVcp vdd_cp 0 {vdd}\nVdiv vdd_div 0 {vdd}\n"
-            "Vobuf vdd_obuf 0 {vdd}\nVlog vdd_log 0 {vdd}\n")
+def resolve_includes(text, base):
+    """The deck with every relative .include path made absolute from base, the deck's own
+    folder, since the run writes its copy elsewhere; a file that is not there raises."""
+    def absolute(m):
+        path = Path(m.group(2))
+        if not path.is_absolute():
+            path = (Path(base) / path).resolve()
+        if not path.is_file():
+            raise sim.SimError(f"deck: no file {path} to include")
+        return f'{m.group(1)}"{path}"'
+    return re.sub(r'^(\.include\s+)"?([^"\s]+)"?[ \t]*$', absolute, text, flags=re.M | re.I)
 
 
-def static(name, value_expr):
-    return f"V{name} {name}_s 0 {{{value_expr}}}\nR{name} {name}_s {name} {R_SRC}\n"
-
-
-def stepped(name, t_on, edge=EDGE):
-    return (f"V{name} {name}_s 0 pwl(0 0 {t_on:.6e} 0 {t_on + edge:.6e} {{vdd}})\n"
-            f"R{name} {name}_s {name} {R_SRC}\n")
-
-
-def ref_source(delay):
-    # 250 MHz, mid-edge at delay + 10 ps + k*4 ns at the source
-    return (f"Vref ref_s 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.1e} {EDGE:.1e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})\n"
-            f"Rref ref_s ref {R_SRC_REF}\n")
-
-
-def bus(prefix, code, bits):
-    return "".join(static(f"{prefix}{b}", "vdd" if (code >> b) & 1 else "0") for b in reversed(range(bits)))
-
-
-def controls(code, hold=0):
-    return (bus("band", code, 4) + bus("trim", TRIM, 5) + static("m1", "vdd" if M_BITS[0] else "0")
-            + static("m0", "vdd" if M_BITS[1] else "0") + static("hold", "vdd" if hold else "0")
-            + static("hsel", "0"))
-
-
-def includes(*levels):
-    return sim.header_lines() + "".join(f'.include "{level(x)}"\n' for x in levels)
-
-
-def tran(tstop, tmax, files):
-    s = OPTIONS + f".tran 0.1p {tstop:.6e} 0 {tmax:.1e}\n.control\nset filetype=ascii\nrun\n"
-    for name, vecs in files:
-        s += f"wrdata {name} {' '.join(vecs)}\n"
-    return s + ".endc\n.end\n"
+def loop_deck(name, values):
+    """A deck of benches/loop with its parameters set, the corner's header after its title
+    line and its includes made absolute."""
+    return with_header(resolve_includes(set_params((DECKS / name).read_text(), values), DECKS))
 
 
 # ---------------------------------------------------------------- step (a): the band and its curve
@@ -138,23 +100,12 @@ def tran(tstop, tmax, files):
 CURVE_SHARES = (0.40, 0.55, 0.70)   # the band's table levels in the control window
 
 
-def vco_deck(c, code, v0, tstop):
-    d = "* the VCO at a static control voltage\n" + includes("vco")
-    d += supplies()
-    d += static("en", "vdd") + bus("band", code, 4) + static("vctrl", f"{v0:.6f}")
-    d += "Xvco vctrl en band3 band2 band1 band0 ckp ckn icpb vdd_vco 0 vco\n"
-    d += "* the pump's input diode (16 units of 2 fins at 42 nm) sinks itail_cp\n"
-    d += "Ndcp icpb icpb 0 0 nmos_lvt nfin=32 l=42n\n"
-    d += ("Xd2sd ckp ckn ckd vdd_div 0 d2s\nXdiv2 ckd en ck2 ck2b vdd_div 0 div2\n"
-          "Xd2so ckp ckn cko vdd_obuf 0 d2s\nXobuf cko clk_out vdd_obuf 0 obuf\n"
-          f"Croot clk_out 0 {{{C_CLKROOT}*cscale}}\n")
-    d += f".ic v(ckp)={{{KICK[0]}*vdd}} v(ckn)={{{KICK[1]}*vdd}}\n"
-    d += ".save v(ckp) v(ckn)\n"
-    return d + tran(tstop, TMAX_TR, [("w.dat", ["v(ckp)", "v(ckn)"])])
+def vco_deck(code, v0, tstop):
+    return loop_deck("vco.sp", {"band": code, "vctrl": f"{v0:.6f}", "tstop": tstop, "tmax": TMAX_TR})
 
 
 def vco_freq(c, code, v0, name):
-    sim.run(vco_deck(c, code, v0, T_VCO_SETTLE + T_VCO_COUNT), name, minutes=30)
+    sim.run(vco_deck(code, v0, T_VCO_SETTLE + T_VCO_COUNT), name, minutes=30)
     w = load_wrdata(c["dir"] / name / "w.dat", ["ckp", "ckn"])
     return frequency(crossings(w["t"], w["ckp"] - w["ckn"], 0.0, True), T_VCO_SETTLE)
 
@@ -256,84 +207,32 @@ def step_a(c):
 
 # ---------------------------------------------------------------- the whole loop on transistors
 
-TR_VECS = ["v(ref)", "v(fb)", "v(xl.ckp)", "v(xl.ckn)", "v(vctrl)", "v(xl.xctl.xlpf.{inner})",
-           "i(vvco)", "i(vcp)", "i(vdiv)", "i(vobuf)"]
-TR_NAMES = ["ref", "fb", "ckp", "ckn", "vctrl", "c1", "ivco", "icp", "idiv", "iobuf"]
-PFD_VECS = ["v(xl.xctl.up)", "v(xl.xctl.dn)", "v(xl.xctl.icpb)"]
+# the columns of liftring.sp's w.dat and pfd.dat
+TR_NAMES  = ["ref", "fb", "ckp", "ckn", "vctrl", "c1", "ivco", "icp", "idiv", "iobuf"]
 PFD_NAMES = ["up", "dn", "icpb"]
 
 
-def liftring_deck(code, v0, lead, cycles, vdd):
+def liftring_deck(code, v0, lead, cycles):
     """Every block on transistors (netlist/liftring.sp), started as the chip starts: reset
-    held through the operating point and released at RST_AT, the preset off and the filter
-    charged to v0, the reference held low and the pump off.
-
-    At T_STOP the run pauses and places the reference from fb's edges so far: fb's period P
-    from its edges after T_DRIFT_FROM, and f1, the first fb edge after the pause. With no
-    reference yet, every fb edge has latched DN; one lone reference edge at f1 + P/4 clears
-    it, the pump is enabled at f1 + P/2, and the regular reference starts in phase with fb
-    at f2, so that the PFD pairs each reference edge with the fb edge after it. After
-    K_PUMP cycles, when the pump's legs have settled, a second pause moves the reference
-    `lead` earlier: the phase step. The run then goes on for `cycles` cycles."""
+    held through the operating point and released at RST_AT, the filter charged to v0,
+    the reference held low and the pump off. The deck places the reference from fb's
+    edges at T_STOP, and after K_PUMP cycles in phase moves it `lead` earlier for
+    `cycles` cycles."""
     inner = lpf()["inner"]
-    d = "* liftring on transistors\n" + includes("vco", "loopctl", "liftring")
-    d += supplies()
-    d += ("* the lone edge and the regular reference, in series, both placed at the pause\n"
-          "Vrefa refa 0 pwl(0 0 1 0)\n"
-          f"Vrefb ref_s refa pulse(0 {{vdd}} 1 {EDGE:.1e} {EDGE:.1e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})\n"
-          f"Rref ref_s ref {R_SRC_REF}\n")
-    d += stepped("rst_n", RST_AT, RST_EDGE) + controls(code)
-    d += f"Vpump_en pump_en_s 0 pwl(0 0 1 0)\nRpump_en pump_en_s pump_en {R_SRC}\n"
-    d += ("Xl ref rst_n band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 m1 m0 hold hsel\n"
-          "+ pump_en lo hi fb vctrl clk_out vdd_vco vdd_cp vdd_div vdd_obuf 0 liftring\n")
-    d += (f"Clo lo 0 {{{C_LOGIC_IN}*cscale}}\nChi hi 0 {{{C_LOGIC_IN}*cscale}}\n"
-          f"Cfbl fb 0 {{{C_LOGIC_IN}*cscale}}\nCroot clk_out 0 {{{C_CLKROOT}*cscale}}\n")
-    d += f".ic v(vctrl)={v0:.6f} v(xl.xctl.xlpf.{inner})={v0:.6f}\n"
-    vecs = [v.format(inner=inner) for v in TR_VECS]
-    d += f".save {' '.join(vecs + PFD_VECS)}\n"
-    d += OPTIONS + f".tran 0.1p {T_STOP + (K_PUMP + cycles + 2.5) * T_REF:.6e} 0 {TMAX_TR:.1e}\n"
-    e = EDGE
-    d += f""".control
-set filetype=ascii
-stop when time = {T_STOP:.6e}
-run
-meas tran fb_last when v(fb)={vdd / 2:.6f} rise=last
-meas tran fb_from when v(fb)={vdd / 2:.6f} rise=1 from={T_DRIFT_FROM:.6e}
-let fb_count = floor((fb_last - fb_from)/{T_REF:.6e} + 0.5)
-let fb_period = (fb_last - fb_from)/fb_count
-let f1 = fb_last + fb_period
-let ta0 = f1 + fb_period/4 - {e / 2:.6e}
-let ta1 = ta0 + {e:.6e}
-let ta2 = ta0 + {T_REF / 4:.6e}
-let ta3 = ta2 + {e:.6e}
-let t_pump = f1 + fb_period/2
-let t_pump1 = t_pump + {e:.6e}
-let t_ref0 = f1 + fb_period
-let tb = t_ref0 - {e / 2:.6e}
-let t_edge = t_ref0 + {K_PUMP}*{T_REF:.6e} - {lead:.6e}
-let t_step = t_ref0 + {K_PUMP - 1}*{T_REF:.6e} + {0.7 * T_REF:.6e}
-let tb_step = tb - {lead:.6e}
-alter @vrefa[pwl] = [ 0 0 $&ta0 0 $&ta1 {vdd:.6f} $&ta2 {vdd:.6f} $&ta3 0 ]
-alter @vrefb[pulse] = [ 0 {vdd:.6f} $&tb {e:.1e} {e:.1e} {T_REF / 2 - e:.6e} {T_REF:.6e} ]
-alter @vpump_en[pwl] = [ 0 0 $&t_pump 0 $&t_pump1 {vdd:.6f} ]
-stop when time = $&t_step
-resume
-alter @vrefb[pulse] = [ 0 {vdd:.6f} $&tb_step {e:.1e} {e:.1e} {T_REF / 2 - e:.6e} {T_REF:.6e} ]
-resume
-print fb_period t_pump t_ref0 t_edge t_step
-wrdata w.dat {' '.join(vecs)}
-wrdata pfd.dat {' '.join(PFD_VECS)}
-.endc
-.end
-"""
-    return d
+    text = loop_deck("liftring.sp", {"band": code, "trim": TRIM, "m1": M_BITS[0], "m0": M_BITS[1],
+                                     "vstart": f"{v0:.6f}", "lead": lead, "cycles": cycles,
+                                     "kpump": K_PUMP, "tpause": T_STOP, "tdrift": T_DRIFT_FROM,
+                                     "tmax": TMAX_TR, "tref": T_REF, "trst": RST_AT})
+    if f"v(xl.xctl.xlpf.{inner})" not in text:
+        raise sim.SimError(f"liftring.sp: the filter's inner node is {inner}, which the deck does not save")
+    return text
 
 
 def run_tr(c, a, lead, cycles, name):
     """The whole deck from reset to `cycles` reference cycles after the phase step."""
     vdd = c["vdd"]
     v0 = a["v_ring"]
-    vals = sim.run(liftring_deck(a["code"], v0, lead, cycles, vdd), name,
+    vals = sim.run(liftring_deck(a["code"], v0, lead, cycles), name,
                    minutes=60 if cycles <= CYCLES_II else 24 * 60,
                    need=["fb_period", "t_pump", "t_ref0", "t_edge", "t_step"])
     w = load_wrdata(c["dir"] / name / "w.dat", TR_NAMES)
@@ -393,14 +292,7 @@ def pfd_idle(p, t_when, vdd):
 def ibias_deck(v0):
     """The V-to-I at a held control voltage, its pump copy into the pump's own input
     (pump enabled, both switches off) through a 0 V meter."""
-    d = "* the pump's bias current at the control voltage\n" + includes()
-    d += supplies() + static("en", "vdd") + bus("trim", TRIM, 5) + f"Vvc vctrl 0 {v0:.6f}\n"
-    d += "Xvi vctrl en itail icpb vdd_vco 0 vco_vi\nXbias itail vbp vbn vdd_vco 0 vco_bias\n"
-    d += "Vmeter icpb icpm 0\n"
-    d += "Xcp 0 vdd_cp 0 vdd_cp icpm trim4 trim3 trim2 trim1 trim0 en vctrl vdd_cp 0 cp\n"
-    d += (OPTIONS + ".op\n.control\nrun\n"
-          "let ibias_a = i(vmeter)\nprint ibias_a\n.endc\n.end\n")
-    return d
+    return loop_deck("ibias.sp", {"vctrl": f"{v0:.6f}", "trim": TRIM})
 
 
 def ibias(c, v0):
@@ -412,45 +304,28 @@ def ibias(c, v0):
 
 # ---------------------------------------------------------------- run (i): the settling run
 
-SETTLE_VECS = ["v(ref)", "v(fb)", "v(vctrl)", "v(ph)"]
-
-
-def settle_deck(c, a, td, tstop):
+def settle_deck(a, td, tstop):
+    """loopctl on transistors, ring and dividers behavioural from the band's fit at the lock
+    control, the reference LEAD0 ahead of fb."""
     inner = lpf()["inner"]
     v0 = a["v_set"]
     fit = a["fit"]
-    f0 = np.polyval(fit, v0)
-    k1 = np.polyval(np.polyder(fit), v0)
-    k2 = fit[0]
-    # ref and fb both low at t = 0: the PFD's operating point is then its idle state
-    ref_delay = 1.2e-9
-    t_ref_edge = ref_delay + EDGE / 2
-    ph0 = -F_REF * (t_ref_edge + LEAD0 - td)
-    ph0 -= math.floor(ph0 + 0.5)
-    d = "* run (i): the settling run, ring and dividers behavioural, fitted at the corner\n"
-    d += includes("loopctl")
-    d += f'.include "{sim.ROOT}/benches/behav/vco_ph.sp"\n.include "{sim.ROOT}/benches/behav/div_ph.sp"\n'
-    d += supplies() + ref_source(ref_delay)
-    # out of reset from the start: the bias is settled in the operating point, as it is at
-    # the end of the sequencer's 32-cycle bias settle
-    d += static("rst_n", "vdd") + controls(a["code"]) + static("pump_en", "vdd")
-    d += ("Xctl ref fb rst_n trim4 trim3 trim2 trim1 trim0 hold hsel pump_en lo hi vctrl vbp vbn\n"
-          "+ vdd_vco vdd_cp 0 loopctl\n")
-    # the ring's four stages load the bias lines, held static as the ring is behavioural
-    for k in range(4):
-        d += f"Xsl{k} vdd_vco vbp slp{k} sln{k} vbp vbn vdd_vco 0 vco_stage\n"
-    d += f"Clo lo 0 {{{C_LOGIC_IN}*cscale}}\nChi hi 0 {{{C_LOGIC_IN}*cscale}}\nCfbl fb 0 {{{C_LOGIC_IN}*cscale}}\n"
-    d += (f"Xv vctrl ph 0 vco_ph f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} v0={v0:.6f} n={N} fref={F_REF:.6e}\n"
-          f"Xd ph fb vdd_log 0 div_ph td={td:.6e} fref={F_REF:.6e}\n")
-    d += f".ic v(vctrl)={v0:.6f} v(xctl.xlpf.{inner})={v0:.6f} v(ph)={ph0:.6f}\n"
-    d += f".save {' '.join(SETTLE_VECS)} v(xctl.up) v(xctl.dn)\n"
-    return d + tran(tstop, TMAX_BEHAV, [("w.dat", SETTLE_VECS), ("pfd.dat", ["v(xctl.up)", "v(xctl.dn)"])])
+    text = loop_deck("settle.sp", {"band": a["code"], "trim": TRIM, "vset": f"{v0:.6f}",
+                                   "f0": f"{np.polyval(fit, v0):.6e}",
+                                   "k1": f"{np.polyval(np.polyder(fit), v0):.6e}",
+                                   "k2": f"{fit[0]:.6e}", "n": N, "td": f"{td:.6e}",
+                                   "lead": LEAD0, "tstop": tstop, "tmax": TMAX_BEHAV, "fref": F_REF})
+    if f"v(xctl.xlpf.{inner})" not in text:
+        raise sim.SimError(f"settle.sp: the filter's inner node is {inner}, which the deck does not set")
+    return text
 
 
 def run_i(c, a, td):
     name = "loop_settle"
-    sim.run(settle_deck(c, a, td, T_SETTLE_RUN), name, minutes=60)
+    vals = sim.run(settle_deck(a, td, T_SETTLE_RUN), name, minutes=60, need=["t_end"])
     w = load_wrdata(c["dir"] / name / "w.dat", ["ref", "fb", "vctrl", "ph"])
+    if w["t"][-1] < vals["t_end"] - 1e-12:
+        raise sim.SimError(f"{name}: the run ended at {w['t'][-1] * 1e9:.2f} ns, not at {vals['t_end'] * 1e9:.2f} ns")
     p = load_wrdata(c["dir"] / name / "pfd.dat", ["up", "dn"])
     check_start(name, w["vctrl"][0], a["v_set"])
     if not pfd_idle(p, 0.0, c["vdd"]):
@@ -461,6 +336,7 @@ def run_i(c, a, td):
     np.savetxt(c["dir"] / name / "lock.csv", np.column_stack([lf["te"], lf["pe"], vct]),
                delimiter=",", header="t_s,phase_error_s,vctrl_v", comments="")
     lf["vctrl_end"] = float(np.mean(w["vctrl"][w["t"] >= lf["te"][-LAST]]))
+    lf["t_end"] = vals["t_end"]
     return lf
 
 
@@ -571,7 +447,9 @@ def loop():
     r1 = run_i(c, a, r2["td"])
     note(f"run (i) loop_settle under {c['dir']}: loopctl (PFD, pump, filter, preset, monitor, V-to-I, "
          f"bias) on transistors, ring and dividers behavioural fitted by step (a) scaled to run (ii), "
-         f"{T_SETTLE_RUN * 1e9:.0f} ns from a {LEAD0 * 1e12:.0f} ps reference lead")
+         f"from a {LEAD0 * 1e12:.0f} ps reference lead until its last {LAST} cycles pass the lock test "
+         f"(at most {T_SETTLE_RUN * 1e9:.0f} ns)")
+    sim.emit("run_i_ns", r1["t_end"] * 1e9, "{:.2f}")
     sim.emit("v_lock_v", a["v_set"], "{:.5f}")
     sim.emit("kvco_ghz_per_v", np.polyval(np.polyder(a["fit"]), a["v_set"]) / 1e9, "{:.4f}")
     sim.emit("pe_start_ps", r1["pe"][0] * 1e12, "{:.2f}")

@@ -159,20 +159,59 @@ def test_top_ports_fixed():
 def test_loopctl_in_top_and_settling_run(signoff_env):
     top = (ROOT / "netlist" / "liftring.sp").read_text()
     assert re.search(r"^X\w+ [^\n]*(\n\+[^\n]*)* loopctl\s*$", top, re.M)
-    deck = measure.settle_deck(sim.corner(), dict(v_set=0.33, fit=np.array([1e9, 3e9, 3e9]), code=7),
-                               50e-12, 300e-9)
+    deck = measure.settle_deck(dict(v_set=0.33, fit=np.array([1e9, 3e9, 3e9]), code=7), 50e-12, 300e-9)
     assert f'.include "{ROOT / "netlist" / "loopctl.sp"}"' in deck
     assert re.search(r"^Xctl [^\n]*\n\+[^\n]* loopctl$", deck, re.M)
     for block in ("pfd", "cp", "lpf", "vpreset", "vmon", "vco_vi", "vco_bias"):
         assert not re.search(rf"^X\w+ [^\n]* {block}$", deck, re.M), block
-    whole = measure.liftring_deck(7, 0.33, 40e-12, 17, 0.7)
+    whole = measure.liftring_deck(7, 0.33, 40e-12, 17)
     for level in ("vco", "loopctl", "liftring"):
         assert f'.include "{ROOT / "netlist" / (level + ".sp")}"' in whole
 
 
+def param(deck, name):
+    m = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", deck, re.M)
+    assert m, name
+    return m.group(1)
+
+
 def test_whole_deck_starts_in_reset(signoff_env):
-    deck = measure.liftring_deck(7, 0.33, 40e-12, 17, 0.7)
-    m = re.search(r"^Vrst_n rst_n_s 0 pwl\(0 0 ([0-9.e+-]+) 0 ", deck, re.M)
-    assert m and float(m.group(1)) > 0
-    assert "Vpump_en pump_en_s 0 pwl(0 0 1 0)" in deck
-    assert f"stop when time = {measure.T_STOP:.6e}" in deck
+    deck = measure.liftring_deck(7, 0.33, 40e-12, 17)
+    assert re.search(r"^Vrst_n\s+rst_n_s\s+0\s+pwl\(0 0 \{trst\} 0 ", deck, re.M)
+    assert float(param(deck, "trst")) == measure.RST_AT > 0
+    assert re.search(r"^Vpump_en\s+pump_en_s\s+0\s+pwl\(0 0 1 0\)", deck, re.M)
+    assert float(param(deck, "tpause")) == measure.T_STOP
+    assert "stop when time = $&tpause\nrun\n" in deck
+    assert (param(deck, "lead"), param(deck, "cycles"), param(deck, "vstart")) == ("4e-11", "17", "0.330000")
+
+
+def test_decks_take_the_scripts_values(signoff_env):
+    deck = measure.settle_deck(dict(v_set=0.33, fit=np.array([1e9, 3e9, 3e9]), code=7), 50e-12, 300e-9)
+    assert float(param(deck, "f0")) == pytest.approx(1e9 * 0.33 ** 2 + 3e9 * 0.33 + 3e9, rel=1e-6)
+    assert float(param(deck, "k1")) == pytest.approx(2e9 * 0.33 + 3e9, rel=1e-6)
+    assert float(param(deck, "k2")) == pytest.approx(1e9)
+    assert float(param(deck, "td")) == 50e-12 and float(param(deck, "tstop")) == 300e-9
+    assert float(param(deck, "band")) == 7 and float(param(deck, "lead")) == measure.LEAD0
+    vco = measure.vco_deck(11, 0.3123456, 5e-9)
+    assert (param(vco, "band"), param(vco, "vctrl"), param(vco, "tstop")) == ("11", "0.312346", "5e-09")
+    ibias = measure.ibias_deck(0.31)
+    assert (param(ibias, "vctrl"), param(ibias, "trim")) == ("0.310000", str(measure.TRIM))
+    header = sim.header_lines()
+    for deck in (vco, ibias, measure.liftring_deck(7, 0.33, 40e-12, 17)):
+        title, rest = deck.split("\n", 1)
+        assert title.startswith("* liftring loop") and rest.startswith(header)
+
+
+def test_resolve_includes(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "a.inc").write_text("* a\n")
+    (tmp_path / "sub" / "b.inc").write_text("* b\n")
+    text = ('* deck\n.include ../a.inc\n.include "b.inc"\n'
+            f'.include "{tmp_path / "a.inc"}"\nR1 a b 1k\n')
+    out = measure.resolve_includes(text, tmp_path / "sub")
+    assert out.splitlines() == ["* deck", f'.include "{tmp_path / "a.inc"}"', f'.include "{tmp_path / "sub" / "b.inc"}"',
+                                f'.include "{tmp_path / "a.inc"}"', "R1 a b 1k"]
+    with pytest.raises(sim.SimError):
+        measure.resolve_includes(".include ../missing.inc\n", tmp_path / "sub")
+    with pytest.raises(sim.SimError):
+        measure.resolve_includes(".include b.inc\n", tmp_path)
