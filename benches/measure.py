@@ -322,7 +322,7 @@ def settle_deck(a, td, tstop):
 
 def run_i(c, a, td):
     name = "loop_settle"
-    vals = sim.run(settle_deck(a, td, T_SETTLE_RUN), name, minutes=60, need=["t_end"])
+    vals = sim.run(settle_deck(a, td, T_SETTLE_RUN), name, minutes=60, need=["t_end"], stopped="t_stopped")
     w = load_wrdata(c["dir"] / name / "w.dat", ["ref", "fb", "vctrl", "ph"])
     if w["t"][-1] < vals["t_end"] - 1e-12:
         raise sim.SimError(f"{name}: the run ended at {w['t'][-1] * 1e9:.2f} ns, not at {vals['t_end'] * 1e9:.2f} ns")

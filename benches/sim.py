@@ -80,8 +80,11 @@ def _spiceinit(folder):
     return {"SPICE_USERINIT_DIR": str(folder)}
 
 
-def check_log(log, returncode, where):
-    """Raise SimError unless the ngspice log shows a whole, clean run."""
+def check_log(log, returncode, where, stopped=None):
+    """Raise SimError unless the ngspice log shows a whole, clean run. stopped names a
+    figure that a deck prints only when its .control ends the analysis early on purpose;
+    with it, the analysis need not reach its end, and the caller checks that the waveform
+    reaches the stop."""
     bad = _ERR.search(log)
     if returncode != 0:
         why = log[bad.start():].splitlines()[0].strip() if bad else "no error line in the log"
@@ -89,7 +92,8 @@ def check_log(log, returncode, where):
     if bad:
         raise SimError(f"{where}: {log[bad.start():].splitlines()[0].strip()}")
     if "Total analysis time" not in log and "No. of Data Rows" not in log:
-        raise SimError(f"{where}: the analysis did not reach its end")
+        if not (stopped and re.search(rf"^\s*{re.escape(stopped)}\s*=", log, re.M)):
+            raise SimError(f"{where}: the analysis did not reach its end")
 
 
 def parse_values(log, need=(), may_fail=(), where="log"):
@@ -115,7 +119,7 @@ def parse_values(log, need=(), may_fail=(), where="log"):
     return values
 
 
-def run(deck, name, folder=None, need=(), minutes=30, may_fail=()):
+def run(deck, name, folder=None, need=(), minutes=30, may_fail=(), stopped=None):
     """Write deck to FOLDER/NAME/run.sp, run ngspice -b with one thread, return its figures.
     Each run's CPU time goes to stderr and into CPU_SECONDS."""
     base = Path(folder) if folder else corner()["dir"]
@@ -151,7 +155,7 @@ def run(deck, name, folder=None, need=(), minutes=30, may_fail=()):
         raise SimError(f"{name}: ngspice timed out after {minutes} min ({run_dir})")
     log = log_path.read_text(errors="replace")
     where = f"{name} ({log_path})"
-    check_log(log, proc.returncode, where)
+    check_log(log, proc.returncode, where, stopped)
     return parse_values(log, need, may_fail, where)
 
 

@@ -38,6 +38,19 @@ def test_bad_logs_fail(log, code):
         sim.check_log(log, code, "rc")
 
 
+def test_deliberate_stop():
+    log = "Circuit: * loop\nInitial Transient Solution\nt_stopped = 2.28e-07\n"
+    sim.check_log(log, 0, "loop", stopped="t_stopped")
+    with pytest.raises(sim.SimError):
+        sim.check_log(log, 0, "loop")
+    with pytest.raises(sim.SimError):
+        sim.check_log(log, 0, "loop", stopped="t_stop")
+    with pytest.raises(sim.SimError):
+        sim.check_log(log.replace("t_stopped =", "t_stopped"), 0, "loop", stopped="t_stopped")
+    with pytest.raises(sim.SimError):
+        sim.check_log("Timestep too small; time = 2e-7\n" + log, 0, "loop", stopped="t_stopped")
+
+
 # "name = value" parser
 
 def test_values_parsed():

@@ -157,6 +157,10 @@ if done = 2
   resume
 end
 let t_end = t_next
+if done = 1
+  let t_stopped = t_next
+  print t_stopped
+end
 if done = 2
   let t_end = tstop
 end
