@@ -223,7 +223,7 @@ def stop_deck(phase_error):
     """settle.sp's stop by count around an ideal reference and an fb whose rising edges
     trail it by phase_error (an ngspice expression of time), run for at most 200 ns."""
     text = (measure.DECKS / "settle.sp").read_text()
-    names = ("window", "ppstop", "meanmax", "fdivmax", "fref", "tref", "tdelay", "edge")
+    names = ("window", "hold", "ppstop", "meanmax", "fdivmax", "fref", "tref", "tdelay", "edge")
     params = [line for line in text.splitlines() if re.match(rf"\.param\s+({'|'.join(names)})\s", line)]
     control = text[text.index(".csparam"):text.index("print t_end")]
     return "\n".join(["* stop by count", ".param vdd = 0.7", ".param tstop = 200n"] + params + [
@@ -232,15 +232,23 @@ def stop_deck(phase_error):
         ".tran 0.1p {tstop} 0 1p", control + "print t_end", "wrdata w.dat v(ref) v(fb)", ".endc", ".end", ""])
 
 
-def expected_stop(phase_error, tstop=200e-9, window=16):
-    """The first check (a quarter period before each reference edge, from the first full
-    window on) whose last `window` comparisons move by at most 9 ps with a mean within 100 ps."""
+def window_holds(phase_error, t_check, window=16):
+    """The last `window` comparisons before a check move by at most 9 ps, their mean within
+    100 ps."""
     t0 = 1.2e-9 + 10e-12
+    last = np.floor((t_check - t0) / T_REF)
+    pe = phase_error(t0 + (last - np.arange(window)) * T_REF)
+    return np.ptp(pe) <= 9e-12 and abs(np.mean(pe)) <= 100e-12
+
+
+def expected_stop(phase_error, tstop=200e-9, window=16, hold=8):
+    """The check (a quarter period before each reference edge, from the first full window
+    on) at which the window has held at `hold` checks in a row."""
     t_next = 1.2e-9 + (window + 0.75) * T_REF
+    held = 0
     while t_next < tstop:
-        last = np.floor((t_next - t0) / T_REF)
-        pe = phase_error(t0 + (last - np.arange(window)) * T_REF)
-        if np.ptp(pe) <= 9e-12 and abs(np.mean(pe)) <= 100e-12:
+        held = held + 1 if window_holds(phase_error, t_next, window) else 0
+        if held >= hold:
             return t_next
         t_next += T_REF
     return tstop
@@ -251,20 +259,25 @@ def test_settling_run_stops_once_the_window_holds(tmp_path, sign):
     v = sim.run(stop_deck(f"{sign}*200p*exp(-time/20n)"), "stop", tmp_path, need=("t_end",), minutes=2,
                 stopped="t_stopped")
     t_end = expected_stop(lambda t: sign * 200e-12 * np.exp(-t / 20e-9))
-    assert 90e-9 < t_end < 150e-9
+    assert 110e-9 < t_end < 170e-9
     assert v["t_end"] == pytest.approx(t_end, abs=1e-12)
     w = np.loadtxt(tmp_path / "stop" / "w.dat")
-    assert t_end <= w[-1, 0] < t_end + 2e-12
+    assert t_end - 1e-15 <= w[-1, 0] < t_end + 2e-12
 
 
 def test_settling_run_goes_on_without_lock(tmp_path):
-    # a 12 ps wobble, and a steady 150 ps error: both run to the end
-    for name, error in (("wobble", "6p*sin(2*pi*time/30n)"), ("far", "150p")):
+    # a 12 ps wobble, a steady 150 ps error, and a slow swing whose turn holds the window
+    # at fewer than eight checks in a row: each runs to the end
+    turn = [window_holds(lambda x: 15e-12 * np.sin(2 * np.pi * x / 200e-9), t)
+            for t in np.arange(68e-9, 200e-9, T_REF)]
+    assert "1111" in "".join(str(int(x)) for x in turn) and "1" * 8 not in "".join(str(int(x)) for x in turn)
+    for name, error in (("wobble", "6p*sin(2*pi*time/30n)"), ("far", "150p"),
+                        ("turn", "15p*sin(2*pi*time/200n)")):
         v = sim.run(stop_deck(error), name, tmp_path, need=("t_end",), minutes=2)
         assert v["t_end"] == pytest.approx(200e-9)
         assert np.loadtxt(tmp_path / name / "w.dat")[-1, 0] == pytest.approx(200e-9)
     near = sim.run(stop_deck("90p"), "near", tmp_path, need=("t_end",), minutes=2, stopped="t_stopped")
-    assert near["t_end"] == pytest.approx(1.2e-9 + 16.75 * T_REF, abs=1e-12)
+    assert near["t_end"] == pytest.approx(1.2e-9 + (16.75 + 7) * T_REF, abs=1e-12)
 
 
 def test_settling_run_without_fb_fails(tmp_path):

@@ -14,6 +14,7 @@
 .param tstop   = 320n
 .param tmax    = 5p
 .param window  = 16
+.param hold    = 8
 .param ppstop  = 9p
 .param meanmax = 100p
 .param fdivmax = 1e-3
@@ -94,6 +95,7 @@ Xd  ph     fb  vdd_log  0       div_ph  td={td} fref={fref}
 .csparam tref    = {tref}
 .csparam tstop   = {tstop}
 .csparam window  = {window}
+.csparam hold    = {hold}
 .csparam ppstop  = {ppstop}
 .csparam meanmax = {meanmax}
 .csparam fdivmax = {fdivmax}
@@ -102,12 +104,15 @@ Xd  ph     fb  vdd_log  0       div_ph  td={td} fref={fref}
 .control
 set filetype=ascii
 
-* ---- run until the lock window holds ----
+* ---- run until lock holds ----
 * Each cycle from the first full window on, the last `window` comparisons are taken from
-* ref's and fb's edges and the run stops once they meet the lock test, with ppstop a
-* picosecond inside the definition's 10 ps so that the script's own verdict from the
-* written waveform agrees. A loop that never gets there runs to tstop.
+* ref's and fb's edges, and the run stops once they have met the lock test at `hold`
+* checks in a row. At ss_hot the undershoot's flat trough met it at two checks, 60 ps
+* off the settled error. ppstop is a picosecond inside the definition's 10 ps, so that
+* the script's own verdict from the written waveform agrees. A loop that never gets
+* there runs to tstop.
 let t_next = tcheck
+let held = 0
 let done = 0
 stop when time = $&t_next
 run
@@ -142,6 +147,11 @@ while done = 0
   let pe_mean = pe_sum/window
   let fdiv_err = (fb_last - t_fb)/((window - 1)*tref) - 1
   if found = 1 & pe_max - pe_min <= ppstop & abs(pe_mean) <= meanmax & abs(fdiv_err) <= fdivmax
+    let held = held + 1
+  else
+    let held = 0
+  end
+  if held >= hold
     let done = 1
   else
     let t_next = t_next + tref
