@@ -310,7 +310,7 @@ def settle_deck(a, td, tstop):
     inner = lpf()["inner"]
     v0 = a["v_set"]
     fit = a["fit"]
-    text = loop_deck("settle.sp", {"band": a["code"], "trim": TRIM, "vset": f"{v0:.6f}",
+    text = loop_deck("settle.sp", {"trim": TRIM, "vset": f"{v0:.6f}",
                                    "f0": f"{np.polyval(fit, v0):.6e}",
                                    "k1": f"{np.polyval(np.polyder(fit), v0):.6e}",
                                    "k2": f"{fit[0]:.6e}", "n": N, "td": f"{td:.6e}",

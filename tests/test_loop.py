@@ -191,7 +191,7 @@ def test_decks_take_the_scripts_values(signoff_env):
     assert float(param(deck, "k1")) == pytest.approx(2e9 * 0.33 + 3e9, rel=1e-6)
     assert float(param(deck, "k2")) == pytest.approx(1e9)
     assert float(param(deck, "td")) == 50e-12 and float(param(deck, "tstop")) == 300e-9
-    assert float(param(deck, "band")) == 7 and float(param(deck, "lead")) == measure.LEAD0
+    assert float(param(deck, "lead")) == measure.LEAD0
     vco = measure.vco_deck(11, 0.3123456, 5e-9)
     assert (param(vco, "band"), param(vco, "vctrl"), param(vco, "tstop")) == ("11", "0.312346", "5e-09")
     ibias = measure.ibias_deck(0.31)

@@ -2,7 +2,6 @@
 * ============================================================================
 *  settle.sp : the settling run from a reference lead
 * ============================================================================
-.param band    = 8
 .param trim    = 8
 .param vset    = 0.31
 .param f0      = 4e9
