@@ -38,7 +38,8 @@ T_STOP       = 14e-9        # the pause that places the reference: the V-to-I an
                             # bias settle within 12 ns of reset release (checked at the pump's enable)
 T_DRIFT_FROM = 5e-9         # free-running fb period taken from here to the pause
 BIAS_SETTLED = 1e-3         # icpb moves less than this (V) over the last reference cycle before the pump
-T_SETTLE_RUN = 320e-9       # run (i): settles in 145-217 ns, then the last 16 cycles
+T_SETTLE_RUN = 320e-9       # run (i) at most: the deck stops once the lock test has held at
+                            # eight checks in a row (224 ns at ff_cold, 312 ns at ss_hot)
 CYCLES_II    = 10           # run (ii): cycles after the step (the power's 16 include K_PUMP)
 K_PUMP       = 6            # cycles with the pump on, the reference in phase, before the step:
                             # the pump's legs settle over 8 ns (tt) to 16 ns (ss_hot) after enable
@@ -48,8 +49,10 @@ CHARGE_LO    = 0.80         # charge over I_CP times the summed error: a half or
 CHARGE_HI    = 1.25         # double pump (or a reversed trim bus) falls outside
 T_FULL       = 400e-9       # loop-full: settle plus the last 16 cycles, with margin
 LAST         = 16           # the lock definition's window
-TMAX_TR      = 2.5e-12      # max step with the ring on transistors (5 ps stops at fb's edge)
-TMAX_BEHAV   = 5e-12        # run (i): same error as at 2 ps within 0.3 ps; 10 ps stops
+TMAX_TR      = 2.5e-12      # max step with the ring on transistors: 5 ps stops at fb's edge, and
+                            # 4 ps slows the ring by 0.06 % (2.3 ps of drift a reference cycle)
+TMAX_BEHAV   = 5e-12        # run (i): same error as at 2 ps within 0.3 ps; 7.5 ps moves edges by
+                            # up to 1.3 ps, and 10 ps stops
 
 
 def fail(msg):
