@@ -27,10 +27,14 @@
 .include ../../netlist/liftring.sp
 
 * ---- supplies ----
+* vdd_log has no load here. It stays, and the lines keep their order, because the deck
+* the recorded figures came from had them: reordered, the free-running ring moved by
+* 18 ppm and the pump's offset fit by 0.4 ps.
 Vvco   vdd_vco   0  {vdd}
 Vcp    vdd_cp    0  {vdd}
 Vdiv   vdd_div   0  {vdd}
 Vobuf  vdd_obuf  0  {vdd}
+Vlog   vdd_log   0  {vdd}
 
 * ---- reference ----
 * A lone edge and the regular reference in series, both held off here and placed at
@@ -40,35 +44,35 @@ Vrefb  ref_s  refa  pulse(0 {vdd} 1 {edge} {edge} {tref/2-edge} {tref})
 Rref   ref_s  ref   {rclk}
 
 * ---- controls ----
-Vrst_n    rst_n_s    0  pwl(0 0 {trst} 0 {trst+rstedge} {vdd})
-Vband3    band3_s    0  {int(band/8)%2*vdd}
-Vband2    band2_s    0  {int(band/4)%2*vdd}
-Vband1    band1_s    0  {int(band/2)%2*vdd}
-Vband0    band0_s    0  {int(band)%2*vdd}
-Vtrim4    trim4_s    0  {int(trim/16)%2*vdd}
-Vtrim3    trim3_s    0  {int(trim/8)%2*vdd}
-Vtrim2    trim2_s    0  {int(trim/4)%2*vdd}
-Vtrim1    trim1_s    0  {int(trim/2)%2*vdd}
-Vtrim0    trim0_s    0  {int(trim)%2*vdd}
-Vm1       m1_s       0  {m1*vdd}
-Vm0       m0_s       0  {m0*vdd}
-Vhold     hold_s     0  0
-Vhsel     hsel_s     0  0
-Vpump_en  pump_en_s  0  pwl(0 0 1 0)
+Vrst_n    rst_n_s    0        pwl(0 0 {trst} 0 {trst+rstedge} {vdd})
 Rrst_n    rst_n_s    rst_n    {rsrc}
+Vband3    band3_s    0        {int(band/8)%2*vdd}
 Rband3    band3_s    band3    {rsrc}
+Vband2    band2_s    0        {int(band/4)%2*vdd}
 Rband2    band2_s    band2    {rsrc}
+Vband1    band1_s    0        {int(band/2)%2*vdd}
 Rband1    band1_s    band1    {rsrc}
+Vband0    band0_s    0        {int(band)%2*vdd}
 Rband0    band0_s    band0    {rsrc}
+Vtrim4    trim4_s    0        {int(trim/16)%2*vdd}
 Rtrim4    trim4_s    trim4    {rsrc}
+Vtrim3    trim3_s    0        {int(trim/8)%2*vdd}
 Rtrim3    trim3_s    trim3    {rsrc}
+Vtrim2    trim2_s    0        {int(trim/4)%2*vdd}
 Rtrim2    trim2_s    trim2    {rsrc}
+Vtrim1    trim1_s    0        {int(trim/2)%2*vdd}
 Rtrim1    trim1_s    trim1    {rsrc}
+Vtrim0    trim0_s    0        {int(trim)%2*vdd}
 Rtrim0    trim0_s    trim0    {rsrc}
+Vm1       m1_s       0        {m1*vdd}
 Rm1       m1_s       m1       {rsrc}
+Vm0       m0_s       0        {m0*vdd}
 Rm0       m0_s       m0       {rsrc}
+Vhold     hold_s     0        0
 Rhold     hold_s     hold     {rsrc}
+Vhsel     hsel_s     0        0
 Rhsel     hsel_s     hsel     {rsrc}
+Vpump_en  pump_en_s  0        pwl(0 0 1 0)
 Rpump_en  pump_en_s  pump_en  {rsrc}
 
 * ---- the loop and its loads ----
