@@ -106,8 +106,8 @@ set filetype=ascii
 * ---- run until lock holds ----
 * Each cycle from the first full window on, the last `window` comparisons are taken from
 * ref's and fb's edges, and the run stops once they have met the lock test at `hold`
-* checks in a row. At ss_hot the undershoot's flat trough met it at two checks, 60 ps
-* off the settled error. ppstop is a picosecond inside the definition's 10 ps, so that
+* checks in a row. At ss_hot the undershoot's flat trough met it at two checks, with a
+* mean of -60 ps against the settled -23 ps. ppstop is a picosecond inside the 10 ps, so that
 * the script's own verdict from the written waveform agrees. A loop that never gets
 * there runs to tstop.
 let t_next = tcheck
