@@ -35,7 +35,7 @@ _SLOTS = threading.BoundedSemaphore(JOBS)
 CPU_SECONDS = []        # (run name, ngspice CPU seconds) of every run so far
 _CPU_LOCK = threading.Lock()
 
-_ERR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+_ERR = re.compile(r"^[ \t]*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                   r"interrupted due to error|Timestep too small|no such command|"
                   r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
                   r"^Too (few|many) parameters for subcircuit", re.M)

@@ -38,6 +38,13 @@ def test_bad_logs_fail(log, code):
         sim.check_log(log, code, "rc")
 
 
+def test_error_named_after_blank_lines():
+    with pytest.raises(sim.SimError, match="rc: Error: unknown subckt: xfoo$"):
+        sim.check_log("Circuit: * rc\n\n  \nError: unknown subckt: xfoo\n" + CLEAN_END, 0, "rc")
+    with pytest.raises(sim.SimError, match="rc: ngspice exited 1: Error: unknown subckt: xfoo$"):
+        sim.check_log("Circuit: * rc\n\nError: unknown subckt: xfoo\n", 1, "rc")
+
+
 def test_deliberate_stop():
     log = "Circuit: * loop\nInitial Transient Solution\nt_stopped = 2.28e-07\n"
     sim.check_log(log, 0, "loop", stopped="t_stopped")
