@@ -159,20 +159,129 @@ def test_top_ports_fixed():
 def test_loopctl_in_top_and_settling_run(signoff_env):
     top = (ROOT / "netlist" / "liftring.sp").read_text()
     assert re.search(r"^X\w+ [^\n]*(\n\+[^\n]*)* loopctl\s*$", top, re.M)
-    deck = measure.settle_deck(sim.corner(), dict(v_set=0.33, fit=np.array([1e9, 3e9, 3e9]), code=7),
-                               50e-12, 300e-9)
+    deck = measure.settle_deck(dict(v_set=0.33, fit=np.array([1e9, 3e9, 3e9]), code=7), 50e-12, 300e-9)
     assert f'.include "{ROOT / "netlist" / "loopctl.sp"}"' in deck
     assert re.search(r"^Xctl [^\n]*\n\+[^\n]* loopctl$", deck, re.M)
     for block in ("pfd", "cp", "lpf", "vpreset", "vmon", "vco_vi", "vco_bias"):
         assert not re.search(rf"^X\w+ [^\n]* {block}$", deck, re.M), block
-    whole = measure.liftring_deck(7, 0.33, 40e-12, 17, 0.7)
+    whole = measure.liftring_deck(7, 0.33, 40e-12, 17)
     for level in ("vco", "loopctl", "liftring"):
         assert f'.include "{ROOT / "netlist" / (level + ".sp")}"' in whole
 
 
+def param(deck, name):
+    m = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", deck, re.M)
+    assert m, name
+    return m.group(1)
+
+
 def test_whole_deck_starts_in_reset(signoff_env):
-    deck = measure.liftring_deck(7, 0.33, 40e-12, 17, 0.7)
-    m = re.search(r"^Vrst_n rst_n_s 0 pwl\(0 0 ([0-9.e+-]+) 0 ", deck, re.M)
-    assert m and float(m.group(1)) > 0
-    assert "Vpump_en pump_en_s 0 pwl(0 0 1 0)" in deck
-    assert f"stop when time = {measure.T_STOP:.6e}" in deck
+    deck = measure.liftring_deck(7, 0.33, 40e-12, 17)
+    assert re.search(r"^Vrst_n\s+rst_n_s\s+0\s+pwl\(0 0 \{trst\} 0 ", deck, re.M)
+    assert float(param(deck, "trst")) == measure.RST_AT > 0
+    assert re.search(r"^Vpump_en\s+pump_en_s\s+0\s+pwl\(0 0 1 0\)", deck, re.M)
+    assert float(param(deck, "tpause")) == measure.T_STOP
+    assert "stop when time = $&tpause\nrun\n" in deck
+    assert (param(deck, "lead"), param(deck, "cycles"), param(deck, "vstart")) == ("4e-11", "17", "0.330000")
+
+
+def test_decks_take_the_scripts_values(signoff_env):
+    deck = measure.settle_deck(dict(v_set=0.33, fit=np.array([1e9, 3e9, 3e9]), code=7), 50e-12, 300e-9)
+    assert float(param(deck, "f0")) == pytest.approx(1e9 * 0.33 ** 2 + 3e9 * 0.33 + 3e9, rel=1e-6)
+    assert float(param(deck, "k1")) == pytest.approx(2e9 * 0.33 + 3e9, rel=1e-6)
+    assert float(param(deck, "k2")) == pytest.approx(1e9)
+    assert float(param(deck, "td")) == 50e-12 and float(param(deck, "tstop")) == 300e-9
+    assert float(param(deck, "lead")) == measure.LEAD0
+    vco = measure.vco_deck(11, 0.3123456, 5e-9)
+    assert (param(vco, "band"), param(vco, "vctrl"), param(vco, "tstop")) == ("11", "0.312346", "5e-09")
+    ibias = measure.ibias_deck(0.31)
+    assert (param(ibias, "vctrl"), param(ibias, "trim")) == ("0.310000", str(measure.TRIM))
+    header = sim.header_lines()
+    for deck in (vco, ibias, measure.liftring_deck(7, 0.33, 40e-12, 17)):
+        title, rest = deck.split("\n", 1)
+        assert title.startswith("* liftring loop") and rest.startswith(header)
+
+
+def test_resolve_includes(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "a.inc").write_text("* a\n")
+    (tmp_path / "sub" / "b.inc").write_text("* b\n")
+    text = ('* deck\n.include ../a.inc\n.include "b.inc"\n'
+            f'.include "{tmp_path / "a.inc"}"\nR1 a b 1k\n')
+    out = measure.resolve_includes(text, tmp_path / "sub")
+    assert out.splitlines() == ["* deck", f'.include "{tmp_path / "a.inc"}"', f'.include "{tmp_path / "sub" / "b.inc"}"',
+                                f'.include "{tmp_path / "a.inc"}"', "R1 a b 1k"]
+    with pytest.raises(sim.SimError):
+        measure.resolve_includes(".include ../missing.inc\n", tmp_path / "sub")
+    with pytest.raises(sim.SimError):
+        measure.resolve_includes(".include b.inc\n", tmp_path)
+
+
+# ---------------------------------------------------------------- the settling run's stop
+
+def stop_deck(phase_error):
+    """settle.sp's stop by count around an ideal reference and an fb whose rising edges
+    trail it by phase_error (an ngspice expression of time), run for at most 200 ns."""
+    text = (measure.DECKS / "settle.sp").read_text()
+    names = ("window", "hold", "ppstop", "meanmax", "fdivmax", "fref", "tref", "tdelay", "edge")
+    params = [line for line in text.splitlines() if re.match(rf"\.param\s+({'|'.join(names)})\s", line)]
+    control = text[text.index(".csparam"):text.index("print t_end")]
+    return "\n".join(["* stop by count", ".param vdd = 0.7", ".param tstop = 200n"] + params + [
+        "Vref ref 0 pulse(0 {vdd} {tdelay} {edge} {edge} {tref/2-edge} {tref})",
+        "Bfb fb 0 V = {vdd/2*(1 + tanh(30*sin(2*pi*fref*(time - tdelay - edge/2 - (" + phase_error + ")))))}",
+        ".tran 0.1p {tstop} 0 1p", control + "print t_end", "wrdata w.dat v(ref) v(fb)", ".endc", ".end", ""])
+
+
+def window_holds(phase_error, t_check, window=16):
+    """The last `window` comparisons before a check move by at most 9 ps, their mean within
+    100 ps."""
+    t0 = 1.2e-9 + 10e-12
+    last = np.floor((t_check - t0) / T_REF)
+    pe = phase_error(t0 + (last - np.arange(window)) * T_REF)
+    return np.ptp(pe) <= 9e-12 and abs(np.mean(pe)) <= 100e-12
+
+
+def expected_stop(phase_error, tstop=200e-9, window=16, hold=8):
+    """The check (a quarter period before each reference edge, from the first full window
+    on) at which the window has held at `hold` checks in a row."""
+    t_next = 1.2e-9 + (window + 0.75) * T_REF
+    held = 0
+    while t_next < tstop:
+        held = held + 1 if window_holds(phase_error, t_next, window) else 0
+        if held >= hold:
+            return t_next
+        t_next += T_REF
+    return tstop
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_run_stops_once_the_window_holds(tmp_path, sign):
+    v = sim.run(stop_deck(f"{sign}*200p*exp(-time/20n)"), "stop", tmp_path, need=("t_end",), minutes=2,
+                stopped="t_stopped")
+    t_end = expected_stop(lambda t: sign * 200e-12 * np.exp(-t / 20e-9))
+    assert 110e-9 < t_end < 170e-9
+    assert v["t_end"] == pytest.approx(t_end, abs=1e-12)
+    w = np.loadtxt(tmp_path / "stop" / "w.dat")
+    assert t_end - 1e-15 <= w[-1, 0] < t_end + 2e-12
+
+
+def test_settling_run_goes_on_without_lock(tmp_path):
+    # a 12 ps wobble, a steady 150 ps error, and a slow swing whose turn holds the window
+    # at fewer than eight checks in a row: each runs to the end
+    turn = [window_holds(lambda x: 15e-12 * np.sin(2 * np.pi * x / 200e-9), t)
+            for t in np.arange(68e-9, 200e-9, T_REF)]
+    assert "1111" in "".join(str(int(x)) for x in turn) and "1" * 8 not in "".join(str(int(x)) for x in turn)
+    for name, error in (("wobble", "6p*sin(2*pi*time/30n)"), ("far", "150p"),
+                        ("turn", "15p*sin(2*pi*time/200n)")):
+        v = sim.run(stop_deck(error), name, tmp_path, need=("t_end",), minutes=2)
+        assert v["t_end"] == pytest.approx(200e-9)
+        assert np.loadtxt(tmp_path / name / "w.dat")[-1, 0] == pytest.approx(200e-9)
+    near = sim.run(stop_deck("90p"), "near", tmp_path, need=("t_end",), minutes=2, stopped="t_stopped")
+    assert near["t_end"] == pytest.approx(1.2e-9 + (16.75 + 7) * T_REF, abs=1e-12)
+
+
+def test_settling_run_without_fb_fails(tmp_path):
+    deck = stop_deck("0").replace("Bfb fb 0 V = ", "Bfb fb 0 V = 0*")
+    with pytest.raises(sim.SimError):
+        v = sim.run(deck, "nofb", tmp_path, need=("t_end",), minutes=2, stopped="t_stopped")
+        assert v["t_end"] < 200e-9
