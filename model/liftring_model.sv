@@ -525,7 +525,7 @@ module liftring_model (
     t = now();
     advance(t);
     add_noise();
-    if (!resetting) up = 1'b1;
+    if (!resetting && pump_en) up = 1'b1;
     if (up && dn && !resetting) begin
       resetting = 1'b1;
       rst_due = t + t_rst;
@@ -541,6 +541,14 @@ module liftring_model (
       ref_waiting = 1'b1;
     end
     t_ref_last = t;
+  end
+
+  // pump_en = 0 holds both flip-flops reset, as in the transistor PFD, so the first
+  // comparison after the loop closes pairs the first edges that follow the enable.
+  always @(negedge pump_en) begin
+    advance(now());
+    up = 1'b0;
+    dn = 1'b0;
   end
 
   always @(rst_sched) begin
@@ -559,7 +567,7 @@ module liftring_model (
     advance(t);
     fb_clk = 1'b1;
     t_fb_last = t;
-    if (!resetting) dn = 1'b1;
+    if (!resetting && pump_en) dn = 1'b1;
     if (up && dn && !resetting) begin
       resetting = 1'b1;
       rst_due = t + t_rst;

@@ -4,12 +4,13 @@
 * The control part of the loop: the one text that the top and the loop bench's
 * settling run both instantiate. vbp and vbn leave for the ring stages; the pump's
 * bias is the V-to-I's tail copy (bandwidth by ratio). rst_n enables the V-to-I and
-* the window monitor.
+* the window monitor. pump_en also holds the PFD reset while the pump is off, so the
+* first comparison after the loop closes starts from the idle state.
 .subckt loopctl ref fb rst_n trim4 trim3 trim2 trim1 trim0 hold hsel pump_en lo hi
 + vctrl vbp vbn vdd_vco vdd_cp vss
 
 * phase detector and pump
-Xpfd ref fb up upb dn dnb vdd_cp vss pfd
+Xpfd ref fb up upb dn dnb pump_en vdd_cp vss pfd
 Xcp  up upb dn dnb icpb trim4 trim3 trim2 trim1 trim0 pump_en vctrl vdd_cp vss cp
 
 * control node

@@ -45,7 +45,7 @@ vref   refx   0  pulse(0 {vdd} {tfirst-edge/2} {edge} {edge} {tref/2-edge} {tref
 Rref@   refx     ref@     {rclk}
 vfb@    fbx@     0        pwl(@fbpwl@)
 Rfb@    fbx@     fb@      {rclk}
-Xpfd@   ref@     fb@      up@  upb@  dn@  dnb@  vdd  0  pfd@
+Xpfd@   ref@     fb@      up@  upb@  dn@  dnb@  en   vdd  0  pfd@
 Xcp@    up@      upb@     dn@  dnb@  icp@  trim4  trim3  trim2  trim1  trim0  en  vctrl@  vdd  0  cp@
 vq@     vctrl@   vf@      0
 Xlpf@   vf@      0        lpf
