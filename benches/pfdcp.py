@@ -33,6 +33,14 @@ TMAX_LOCK  = 20e-12         # 30 ps stops on "timestep too small" at an edge
 GROUP      = 1              # seeds a deck in run A
 EDGE       = 20e-12
 
+# ---- start from the pump's enable ----
+START_OFFSET = 400e-12      # fb after ref at the first comparison, as in the loop bench's step
+
+# ---- acquisition ripple at the top trim ----
+RIPPLE_TRIM   = 31
+RIPPLE_PULSES = 4           # full-period pulses in a row, as in a cycle slip
+RIPPLE_GAP    = 300e-12     # each pulse ends this long before the next reference edge
+
 # ---- window and monitor ----
 WINDOW_TRIMS = (0, 8, 31)
 F_TARGET     = 16 * F_REF   # 4 GHz
@@ -134,6 +142,40 @@ def net_charge(t, i, t0, t1):
     if not np.all(np.isfinite(ii)):
         raise BenchError("charge window holds a non-finite current")
     return float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
+
+
+def comparison_offset(t, i, t0, t1, i_cp):
+    """The phase (s, fb after ref positive) that the charge of i over [t0, t1] stands for,
+    at a pump current i_cp."""
+    if not (math.isfinite(i_cp) and i_cp > 0):
+        raise BenchError(f"pump current {i_cp!r} A")
+    return net_charge(t, i, t0, t1) / i_cp
+
+
+def rising_edges(t, x, level):
+    """Times at which x rises through level, linear between samples."""
+    t = np.asarray(t, float)
+    y = np.asarray(x, float) - level
+    if len(t) < 2 or len(y) != len(t) or not np.all(np.isfinite(y)):
+        raise BenchError("edge search on a missing or garbled wave")
+    k = np.where((y[:-1] < 0) & (y[1:] >= 0))[0]
+    return [float(t[i] - y[i] * (t[i + 1] - t[i]) / (y[i + 1] - y[i])) for i in k]
+
+
+def samples_above(t, x, level, times):
+    """How many of the sample times find x above level (linear between points)."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if len(t) < 2 or len(x) != len(t) or not np.all(np.isfinite(x)):
+        raise BenchError("sampled wave missing or garbled")
+    if any(not t[0] <= u <= t[-1] for u in times):
+        raise BenchError("a sample time outside the run")
+    return int(sum(np.interp(u, t, x) > level for u in times))
+
+
+def mean_level(t, x, t0, t1):
+    """Time average of x over [t0, t1]."""
+    return net_charge(t, x, t0, t1) / (t1 - t0)
 
 
 def zero_charge_offset(offsets, charges):
@@ -318,6 +360,62 @@ def vmon_run(c, folder, netlist):
     return v_lo, v_hi
 
 
+def start_run(c, folder):
+    """The first comparison after the pump's enable, with a stray fb edge while the pump
+    was off: its charge over I_CP against the applied offset."""
+    t_first = 1e-9
+    t_cmp = t_first + 3 * T_REF
+    values = {"tref": T_REF, "tfirst": t_first, "toff": START_OFFSET, "trim": TRIM_LOCK,
+              "tstop": t_cmp + 0.875 * T_REF}
+    sim.run(with_header(set_params(deck("start.sp"), values)), "start", folder)
+    w = sim.read_raw_ascii(Path(folder) / "start" / "start.raw")
+    t = w["time"]
+    t_en = rising_edges(t, w["v(pump_en)"], 0.5 * c["vdd"])
+    if len(t_en) != 1 or not t_first + 2 * T_REF < t_en[0] < t_cmp:
+        raise BenchError(f"start: the pump's enable rises at {t_en} s, once between the third and "
+                         f"fourth reference edges expected")
+    t_en = t_en[0]
+    v0 = w["v(vctrl)"][0]
+    if abs(v0 - 0.5 * c["vdd"]) > 1e-3:
+        raise BenchError(f"start: vctrl starts at {v0:.4f} V, not at mid-window")
+    # the pump's bias current after the comparison, scaled to I_CP by the trim
+    i_cp = abs(mean_level(t, w["i(vib)"], t_cmp + 0.5 * T_REF, t_cmp + 0.75 * T_REF)) * (8 + TRIM_LOCK) / 16
+    first = comparison_offset(t, w["i(vq)"], t_en, t_cmp + 0.5 * T_REF, i_cp)
+    dn_at_enable = max(0.0, float(np.interp(t_en, t, w["v(dn)"])) / c["vdd"])
+    note(f"start: DN at the pump's enable {100 * dn_at_enable:.0f}% VDD; the first comparison's "
+         f"charge stands for {1e12 * first:+.2f} ps at I_CP {1e6 * i_cp:.2f} uA "
+         f"(fb {1e12 * START_OFFSET:.0f} ps after ref, one stray fb edge while the pump was off)")
+    return abs(first - START_OFFSET)
+
+
+def ripple_case(c, folder, upper):
+    """Full-period pulses from a lock point at a window end, toward the nearer trip: the
+    extreme of vctrl (% VDD) and the reference edges at which the monitor flags."""
+    gap = T_REF - RIPPLE_GAP
+    share = sim.VWIN_HI if upper else sim.VWIN_LO
+    values = {"tref": T_REF, "tgap": RIPPLE_GAP, "dref": 0.0 if upper else gap,
+              "dfb": gap if upper else 0.0, "pulses": RIPPLE_PULSES, "trim": RIPPLE_TRIM,
+              "vlock": share * c["vdd"]}
+    name = "ripple_hi" if upper else "ripple_lo"
+    sim.run(with_header(set_params(deck("ripple.sp"), values)), name, folder)
+    w = sim.read_raw_ascii(Path(folder) / name / "ripple.raw")
+    t, v = w["time"], w["v(vctrl)"]
+    if abs(v[0] - share * c["vdd"]) > 1e-3:
+        raise BenchError(f"{name}: vctrl starts at {v[0]:.4f} V, not at {share:.2f} VDD")
+    edges = rising_edges(t, w["v(ref)"], 0.5 * c["vdd"])
+    if len(edges) < RIPPLE_PULSES:
+        raise BenchError(f"{name}: {len(edges)} reference edges in the run")
+    extreme = (np.max(v) if upper else np.min(v)) / c["vdd"]
+    flag = w["v(hi)"] if upper else w["v(lo)"]
+    flagged = samples_above(t, flag, 0.5 * c["vdd"], edges)
+    first = (np.max if upper else np.min)(v[t < edges[1]]) / c["vdd"]
+    note(f"{name}: lock point {100 * share:.0f}% VDD, trim {RIPPLE_TRIM}, {RIPPLE_PULSES} "
+         f"{'UP' if upper else 'DN'} pulses of {1e9 * gap:.1f} ns: vctrl reaches "
+         f"{100 * first:.1f}% VDD in the first and {100 * extreme:.1f}% VDD in all; the monitor's "
+         f"{'hi' if upper else 'lo'} is high at {flagged} of {len(edges)} reference edges")
+    return 100.0 * extreme, flagged
+
+
 def ring_gain(c, folder):
     """The band search's pick for 4 GHz and the gain there, from codes 0 and 15 at the
     preset, then the likely band up the window in small steps with the next code at the
@@ -456,20 +554,27 @@ def main():
              f"vtsigma {c['vtsigma']}; seeds {', '.join(map(str, SEEDS))}")
         dvt_run(c, folder)
         judged = c["name"] == JUDGED
-        tasks = [lambda: window_run(c, folder), lambda: vmon_run(c, folder, netlist)]
+        tasks = [lambda: window_run(c, folder), lambda: vmon_run(c, folder, netlist),
+                 lambda: start_run(c, folder)]
         if judged:
-            tasks.append(lambda: ring_gain(c, folder))
+            tasks += [lambda: ring_gain(c, folder), lambda: ripple_case(c, folder, True),
+                      lambda: ripple_case(c, folder, False)]
         results = sim.run_all(tasks)
         sim.emit("window_dev_pct", results[0], "{:.3f}")
         sim.emit("vmon_lo_pct", results[1][0], "{:.3f}")
         sim.emit("vmon_hi_pct", results[1][1], "{:.3f}")
+        sim.emit("start_err_ps", 1e12 * results[2], "{:.3f}")
         if not judged:
             note(f"static phase error and spur: the seeded lock runs run at {JUDGED} only, "
                  f"where their rows are judged")
             sim.cpu_note("pfdcp")
             return 0
 
-        band, v_lock, k_vco = results[2]
+        band, v_lock, k_vco = results[3]
+        sim.emit("ripple_hi_peak_pct", results[4][0], "{:.3f}")
+        sim.emit("ripple_hi_flags", results[4][1], "{:d}")
+        sim.emit("ripple_lo_peak_pct", results[5][0], "{:.3f}")
+        sim.emit("ripple_lo_flags", results[5][1], "{:d}")
         zero, ripple, rest = lock_runs(c, folder, netlist, v_lock)
         final = {s: zero[s] - rest[s] for s in SEEDS}
         s_spe, spe = worst({s: abs(z) for s, z in final.items()}, max)

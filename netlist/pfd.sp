@@ -103,13 +103,13 @@ Nrp2  rst  qd  vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15
 Nrn1  rst  qu  rs1  vss  nmos_lvt  nfin=2  l=21n  asej=9.18e-16   adej=1.836e-15  psej=3.4e-08   pdej=1.22e-07  $ NAND2 series pull-down, the q_up input
 Nrn2  rs1  qd  vss  vss  nmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=9.18e-16   psej=1.22e-07  pdej=3.4e-08   $ NAND2 series pull-down, the q_dn input
 * The delay keeps up and dn on long enough for the pump to reach full current.
-Ndp1  rd1  rst  vdd  vdd  pmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay stage, long gate for delay per stage
-Ndn1  rd1  rst  rde  vss  nmos_lvt  nfin=1  l=42n  asej=4.59e-16   adej=9.18e-16   psej=3.4e-08   pdej=9.5e-08   $ delay stage, footed by Nden (enable)
+Ndp1  rd1  rst  vdd  vdd  pmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter, long gate for delay per stage
+Ndn1  rd1  rst  vss  vss  nmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
 Ndp2  rd2  rd1  vdd  vdd  pmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
 Ndn2  rd2  rd1  vss  vss  nmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
 Ndp3  rd3  rd2  vdd  vdd  pmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
 Ndn3  rd3  rd2  vss  vss  nmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
-Ndp4  rb   rd3  vdd  vdd  pmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives both flip-flops' reset inputs (10 gates)
+Ndp4  rb   rd3  rbp  vdd  pmos_lvt  nfin=3  l=21n  asej=1.377e-15  adej=2.754e-15  psej=3.4e-08   pdej=1.49e-07  $ drives both flip-flops' reset inputs (10 gates), under the enable device Nep4
 Ndn4  rb   rd3  vss  vss  nmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ drives the reset fan-out
 
 * ---- up and upb drivers ----
@@ -142,7 +142,8 @@ Cw2    rs1   vss  {wires*cwire}
 Cw3    rd1   vss  {wires*cwire}
 Cw4    rd2   vss  {wires*cwire}
 Cw5    rd3   vss  {wires*cwire}
-Cw13   rde   vss  {wires*cwire}
+Cw13   rbp   vss  {wires*cwire}
+Cw14   enb   vss  {wires*cwire}
 Cw6    rb    vss  {wires*cwire}
 Cw7    qu    vss  {wires*cwire}
 Cw8    qd    vss  {wires*cwire}
@@ -152,9 +153,12 @@ Cw11   dn    vss  {wires*cwire}
 Cw12   dnb   vss  {wires*cwire}
 
 * ---- enable ----
-* The reset chain's first stage is a NAND of rst and en, so en = 0 holds rb low and both
-* flip-flops reset. Its en devices act on rd1's falling edge, which ends a reset, never on
-* the edge that starts one, so the reset pulse and the up/dn match keep their timing.
-Ndpe  rd1  en  vdd  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08  $ holds rd1 high while en = 0; one fin adds little drain load
-Nden  rde  en  vss  vss  nmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=1.836e-15  psej=1.76e-07  pdej=3.4e-08  $ enable foot, 4 fins at minimum length so it adds little to the release edge
+* The reset chain's last stage is a NOR of rd3 and enb, so en = 0 holds rb low and both
+* flip-flops reset. Its enable devices act on rb's rising edge, which ends a reset, and
+* add one small drain to rb's falling edge, so the reset pulse and the up/dn match keep
+* their timing.
+Neip  enb  en   vdd  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08  pdej=9.5e-08  $ enable inverter, static
+Nein  enb  en   vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08  pdej=9.5e-08  $ enable inverter, static
+Nep4  rbp  enb  vdd  vdd  pmos_lvt  nfin=6  l=21n  asej=5.508e-15  adej=2.754e-15  psej=2.3e-07  pdej=3.4e-08  $ in series with Ndp4, twice as wide, so the release edge slows little
+Nen4  rb   enb  vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08  pdej=9.5e-08  $ holds rb low while en = 0; one fin loads rb's falling edge little
 .ends pfd

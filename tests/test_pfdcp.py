@@ -319,3 +319,60 @@ def test_band_confirmed():
     assert pfdcp.band_confirmed({0: 2e9, 15: 3.9e9}, 15, 4e9)
     assert pfdcp.band_confirmed({0: 4.2e9, 1: 4.3e9, 15: 9e9}, 0, 4e9)
 
+
+
+# ---- the start and ripple runs ----
+
+def test_rising_edges_of_a_ramped_clock():
+    t = np.linspace(0.0, 10e-9, 10001)
+    x = 0.7 * ((t >= 1e-9) & (((t - 1e-9) % 4e-9) < 2e-9))     # rises at 1, 5 and 9 ns
+    edges = pfdcp.rising_edges(t, x, 0.35)
+    assert edges == pytest.approx([1e-9, 5e-9, 9e-9], abs=2e-12)
+    assert pfdcp.rising_edges(t, 0.7 - x, 0.35) == pytest.approx([3e-9, 7e-9], abs=2e-12)
+
+
+def test_rising_edges_garbled_fails():
+    with pytest.raises(BenchError):
+        pfdcp.rising_edges([0.0, 1.0], [0.0, float("nan")], 0.5)
+    with pytest.raises(BenchError):
+        pfdcp.rising_edges([0.0], [0.0], 0.5)
+
+
+def test_comparison_offset_of_an_up_pulse_and_a_dn_pulse():
+    t = np.linspace(0.0, 4e-9, 4001)
+    up = np.where((t >= 1e-9) & (t < 1.4e-9), 40e-6, 0.0)
+    dn = np.where((t >= 1e-9) & (t < 1.2e-9), -40e-6, 0.0)
+    assert pfdcp.comparison_offset(t, up, 0.5e-9, 3e-9, 40e-6) == pytest.approx(400e-12, rel=1e-2)
+    assert pfdcp.comparison_offset(t, dn, 0.5e-9, 3e-9, 40e-6) == pytest.approx(-200e-12, rel=1e-2)
+    assert pfdcp.comparison_offset(t, up, 0.5e-9, 3e-9, 80e-6) == pytest.approx(200e-12, rel=1e-2)
+
+
+def test_comparison_offset_without_a_current_fails():
+    t = np.linspace(0.0, 4e-9, 11)
+    for i_cp in (0.0, -40e-6, float("nan")):
+        with pytest.raises(BenchError):
+            pfdcp.comparison_offset(t, np.zeros(11), 0.0, 1e-9, i_cp)
+    with pytest.raises(BenchError):
+        pfdcp.comparison_offset(t, np.zeros(11), 0.0, 5e-9, 40e-6)
+
+
+def test_mean_level_of_a_ramp():
+    t = np.linspace(0.0, 1e-9, 101)
+    assert pfdcp.mean_level(t, 2.0 * t / 1e-9, 0.0, 1e-9) == pytest.approx(1.0)
+    assert pfdcp.mean_level(t, 2.0 * t / 1e-9, 0.5e-9, 1e-9) == pytest.approx(1.5)
+
+
+def test_samples_above_counts_each_time():
+    t = np.linspace(0.0, 4.0, 401)
+    x = np.where(t > 1.5, 1.0, 0.0)
+    assert pfdcp.samples_above(t, x, 0.5, [1.0, 2.0, 3.0]) == 2
+    assert pfdcp.samples_above(t, -x, -0.5, [1.0, 2.0, 3.0]) == 1
+    assert pfdcp.samples_above(t, x, 0.5, []) == 0
+
+
+def test_samples_above_outside_or_garbled_fails():
+    t = np.linspace(0.0, 4.0, 5)
+    with pytest.raises(BenchError):
+        pfdcp.samples_above(t, np.zeros(5), 0.5, [5.0])
+    with pytest.raises(BenchError):
+        pfdcp.samples_above(t, np.array([0, 1, np.nan, 0, 0.0]), 0.5, [1.0])
