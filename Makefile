@@ -125,9 +125,10 @@ wire-loads: build
 	  --out doc/wire-loads.md
 
 # Each block's shortest bench once at the crossings of the corners (slow and cold, fast and
-# hot at low supply, passives against transistors), two runs at a time: doc/crossings.md.
-# Exits 1 when a run fails or a row is missed, after writing the document.
-CROSSING_BENCHES ?= vco
+# hot at low supply, passives against transistors), two cases at a time with one ngspice
+# run each: doc/crossings.md. Exits 1 when a run fails or a row is missed, after writing
+# the document.
+CROSSING_BENCHES ?= vco model pfdcp
 .PHONY: crossings
 crossings: build
-	$(PY) tools/crossings.py $(CROSSING_BENCHES)
+	LIFTRING_JOBS=1 $(PY) tools/crossings.py $(CROSSING_BENCHES)
