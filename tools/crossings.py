@@ -111,7 +111,7 @@ def commit():
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def write_document(results, out):
+def write_document(results, out, note=None):
     describe = {c[0]: c for c in CASES}
     commits = ", ".join(sorted({r["commit"] for r in results}))
     lines = [
@@ -126,6 +126,12 @@ def write_document(results, out):
         "`signoff sim --corner C --at NAME=VALUE`, so the locked limits are untouched.",
         "",
     ]
+    if note:
+        lines += [note, ""]
+    if any(r["bench"] == "pfdcp" for r in results):
+        lines += ["The pfdcp bench runs its seeded lock runs (static phase error and spur) at the slow "
+                  "corner alone, where those rows are judged, so at the fast crossings they read "
+                  "\"not measured\".", ""]
     if any(r["bench"] == "vco" for r in results):
         lines += ["The vco bench's rows already reach ss_hot at −40 °C in CI, because they run every "
                   "corner at both temperature ends, so its slow and cold case repeats that condition.", ""]
@@ -159,6 +165,13 @@ def write_document(results, out):
     for r in results:
         lines.append(f"| {r['bench']} | {r['case']} | {r['commit']} | {r['date']} | {relative(r['folder'])} | "
                      f"{r['exit']} | {r['cpu_min']:.1f} |")
+    missed = [(r["bench"], r["case"], row["row"]) for r in results for row in r["rows"]
+              if row["verdict"].startswith("missed")]
+    if missed:
+        lines += ["", "## 5. Missed", "", "The rows below were missed. Each stands in the pending list "
+                  "with its best figure, and the attempts at it are recorded with the crossings' "
+                  "attempts.", "", "| bench | case | row |", "|---|---|---|"]
+        lines += [f"| {bench} | {case} | {row} |" for bench, case, row in missed]
     lines.append("")
     Path(out).write_text("\n".join(lines))
 
@@ -171,6 +184,7 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/crossings")
     parser.add_argument("--out", default="doc/crossings.md")
     parser.add_argument("--no-run", action="store_true", help="write the document from the last runs")
+    parser.add_argument("--note", help="a paragraph on the runs, placed after the introduction")
     args = parser.parse_args(argv)
 
     out_root = ROOT / args.runs
@@ -183,7 +197,7 @@ def main(argv=None):
                                                          not args.no_run, stamp), jobs))
         except CrossingError as err:
             sys.exit(f"crossings: {err}")
-    write_document(results, ROOT / args.out)
+    write_document(results, ROOT / args.out, args.note)
 
     failed = [f"{r['bench']} {r['case']}" for r in results if r["error"]]
     missed = [f"{r['bench']} {r['case']} {row['row']}" for r in results for row in r["rows"] if not row["met"]]

@@ -1,0 +1,43 @@
+# Crossings: slow transistors against small passives
+
+At ss, 0.665 V and 125 °C with every R and C ×0.8 (the crossing slow_passives), the vco
+bench misses vco_band_overlap and the model bench misses loop_bandwidth_min and
+lock_time. Every other crossing meets every row (the crossings record, sections 2 and
+5). The case stays in the pending list with its best figure.
+
+## 1. Cause
+
+The crossings' runs after the bias chain's scaling give the figures below (vco bench,
+run vco_slow_passives; model bench, run model_slow_passives). The ss_hot column is CI's
+run of commit f16c9f5 at 125 °C, where R is ×1.2 and the same transistors carry two
+thirds of the current.
+
+| figure | slow_passives | ss_hot, 125 °C |
+|---|---|---|
+| span of a band over the window, codes 0 to 15 | 8.2 to 8.8% | 16.3 to 17.4% |
+| largest step between codes (codes 14 and 15) | 7.29% | 7.37% |
+| least overlap (codes 14 and 15) | 0.87% | 8.39% |
+| code 15 at the window top, and with vctrl at VDD | 6.87, 6.98 GHz | 6.47, 6.71 GHz |
+| least loop bandwidth, and its trim | 6.11 MHz (N = 20, trim 31) | 9.54 MHz (trim 18) |
+
+Every current of the V-to-I is set by a resistor, so R ×0.8 raises the ring's current
+by 1.25 against tt and 1.5 against ss_hot. At ss and 125 °C the ring's frequency then
+rises only weakly with its current (e = d ln f / d ln I falls), at every code and not
+only near the fastest: code 0 spans 8.8% at 3.0 to 3.3 GHz, far below the ring's
+highest frequency. The earlier note named the ring's speed ceiling; the new runs show
+that it is the stage's operating point at high current, not the frequency, that
+flattens the curve. Each band's span falls to about the largest step of the bank, so
+the overlap at the fast end nearly vanishes. The loop bandwidth by ratio follows
+x·e·R/R_VI, and with e halved the pump trim would need about 3.2× of the base current
+against the 2.44× that trim 31 gives.
+
+## 2. Attempts
+
+Each attempt changes the V-to-I in a scratch copy of the project at the commit named in
+the table. The committed netlist stays as it is until an attempt meets every row at every
+corner. The table lists what was tried, the figures and the runs.
+
+| attempt | what was tried | figure | run |
+|---|---|---|---|
+| 1 | every V-to-I current ×0.85 (R_VI and R_0 ×1.176) | spans 10.8 to 11.1% at codes 12 to 15, overlap of codes 14 and 15 3.27%; not carried further, because f_c follows x·e·R/R_VI and R_VI ×1.176 takes back most of the gain in e (about +9% by arithmetic, 6.1 to about 6.6 MHz) | the vco bench's deck of codes 15 to 12 at slow_passives, rerun alone with the changed V-to-I (commit 4aaee4d) |
+| 2 | the offset current I_0 ×0.67 (R_0 ×1.5, R_VI kept), so the ring runs at a lower current and each band's current spans a larger ratio | vco bench at slow_passives: every row met, overlap 5.13%, f_lo 2.85 GHz, f_hi 6.78 GHz. Model bench at slow_passives: bandwidth 8.32 to 10.16 MHz (trims 30 and 31), lock within 2.49 to 2.51 µs, no assertion, but the bench exits 1 because the jitter budget's pump-noise fit misses its check at 10 MHz by 10.4% (limit 10%; 5.6% with today's R_0), so its rows read "not measured" | signoff sim vco and model at ss_hot with rscale 0.8, cscale 0.8 and 125 °C (commit 4aaee4d with R_0 ×1.5) |
