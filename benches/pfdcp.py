@@ -463,7 +463,7 @@ def fb_pwl(edges, vdd, t_end):
     return " ".join(f"{t:.6e} {level * vdd:.6g}" for t, level in pts)
 
 
-def lock_deck(c, subckts, v_lock, schedule, cycles):
+def lock_deck(c, subckts, v_lock, schedule, cycles, tmax=TMAX_LOCK):
     """schedule: {seed: [fb offset of each reference cycle]}, one copy a seed"""
     t_first = 0.5 * T_REF + 0.5e-9   # the first counted comparison opens half a period before it
     t_stop = t_first + (cycles + 0.5) * T_REF
@@ -475,8 +475,25 @@ def lock_deck(c, subckts, v_lock, schedule, cycles):
         return {"fbpwl": fb_pwl(edges, c["vdd"], t_stop)}
 
     text = set_params(deck("lock.sp"), {"tfirst": t_first, "vlock": v_lock, "trim": TRIM_LOCK,
-                                        "tstop": t_stop, "tmax": TMAX_LOCK})
+                                        "tstop": t_stop, "tmax": tmax})
     return with_header(copies(text, tuple(schedule), fill)), t_first
+
+
+def run_lock(make, name, folder):
+    """Run the lock deck that make(tmax) writes. On "timestep too small" the deck runs once
+    more at half the step, because at ss and -40 C one seed stopped on it at an edge with
+    20 ps; the retry is printed."""
+    text, t_first = make(TMAX_LOCK)
+    try:
+        sim.run(text, name, folder)
+    except sim.SimError as err:
+        if "timestep too small" not in str(err).lower():
+            raise
+        note(f"{name}: timestep too small at a {1e12 * TMAX_LOCK:.0f} ps step, run again at "
+             f"{0.5e12 * TMAX_LOCK:.0f} ps")
+        text, t_first = make(0.5 * TMAX_LOCK)
+        sim.run(text, name, folder)
+    return t_first
 
 
 def check_start(w, seeds, v_lock):
@@ -496,8 +513,8 @@ def lock_a(c, folder, netlist, v_lock, seeds, name):
     plan = [0.0] * WARM
     for off in OFFSETS:
         plan += [off] * (SETTLE + COUNT)
-    text, t_first = lock_deck(c, subckts, v_lock, {s: plan for s in seeds}, len(plan))
-    sim.run(text, name, folder)
+    t_first = run_lock(lambda tmax: lock_deck(c, subckts, v_lock, {s: plan for s in seeds},
+                                              len(plan), tmax), name, folder)
     w = sim.read_raw_ascii(Path(folder) / name / "lock.raw")
     check_start(w, seeds, v_lock)
     t = w["time"]
@@ -517,9 +534,9 @@ def lock_b(c, folder, netlist, v_lock, seed, zero, slope):
     """One seed at its zero-charge offset: the ripple there, and the charge left, as an
     offset (a Newton step, because the charge bends between run A's offsets)."""
     subckts = mismatch_subckts(netlist, (seed,), LOCK_CELLS, c["vtsigma"])
-    text, t_first = lock_deck(c, subckts, v_lock, {seed: [zero] * (WARM + RIPPLE)}, WARM + RIPPLE)
     name = f"lock_b{seed}"
-    sim.run(text, name, folder)
+    t_first = run_lock(lambda tmax: lock_deck(c, subckts, v_lock, {seed: [zero] * (WARM + RIPPLE)},
+                                              WARM + RIPPLE, tmax), name, folder)
     w = sim.read_raw_ascii(Path(folder) / name / "lock.raw")
     check_start(w, (seed,), v_lock)
     t = w["time"]

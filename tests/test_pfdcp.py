@@ -376,3 +376,34 @@ def test_samples_above_outside_or_garbled_fails():
         pfdcp.samples_above(t, np.zeros(5), 0.5, [5.0])
     with pytest.raises(BenchError):
         pfdcp.samples_above(t, np.array([0, 1, np.nan, 0, 0.0]), 0.5, [1.0])
+
+
+def test_run_lock_retries_once_at_half_the_step(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(text, name, folder):
+        calls.append(text)
+        if len(calls) == 1:
+            raise pfdcp.sim.SimError(f"{name}: ngspice exited 1: Timestep too small; time = 2.7e-09")
+        return {}
+
+    monkeypatch.setattr(pfdcp.sim, "run", fake_run)
+    t_first = pfdcp.run_lock(lambda tmax: (f"tmax {tmax:.3g}", 1e-9), "lock_a0", tmp_path)
+    assert calls == [f"tmax {pfdcp.TMAX_LOCK:.3g}", f"tmax {0.5 * pfdcp.TMAX_LOCK:.3g}"]
+    assert t_first == 1e-9
+
+
+def test_run_lock_other_errors_and_a_second_stop_fail(monkeypatch, tmp_path):
+    def other(text, name, folder):
+        raise pfdcp.sim.SimError("no raw file")
+
+    monkeypatch.setattr(pfdcp.sim, "run", other)
+    with pytest.raises(pfdcp.sim.SimError):
+        pfdcp.run_lock(lambda tmax: ("deck", 1e-9), "lock_a0", tmp_path)
+
+    def always(text, name, folder):
+        raise pfdcp.sim.SimError("Timestep too small")
+
+    monkeypatch.setattr(pfdcp.sim, "run", always)
+    with pytest.raises(pfdcp.sim.SimError):
+        pfdcp.run_lock(lambda tmax: ("deck", 1e-9), "lock_a0", tmp_path)

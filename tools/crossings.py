@@ -185,6 +185,8 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/crossings.md")
     parser.add_argument("--no-run", action="store_true", help="write the document from the last runs")
     parser.add_argument("--note", help="a paragraph on the runs, placed after the introduction")
+    parser.add_argument("--cases", nargs="+", choices=[c[0] for c in CASES],
+                        help="run these cases only, and write the document from every case's last run")
     args = parser.parse_args(argv)
 
     out_root = ROOT / args.runs
@@ -194,7 +196,8 @@ def main(argv=None):
     with ThreadPoolExecutor(args.jobs) as pool:
         try:
             results = list(pool.map(lambda job: run_case(job[0], job[1], out_root, args.config,
-                                                         not args.no_run, stamp), jobs))
+                                                         not args.no_run and (not args.cases or job[1][0] in args.cases),
+                                                         stamp), jobs))
         except CrossingError as err:
             sys.exit(f"crossings: {err}")
     write_document(results, ROOT / args.out, args.note)
