@@ -1,11 +1,14 @@
-# Crossings: slow transistors against small passives
+# Crossings: missed rows
 
-At ss, 0.665 V and 125 °C with every R and C ×0.8 (the crossing slow_passives), the vco
-bench misses vco_band_overlap and the model bench misses loop_bandwidth_min and
-lock_time. Every other crossing meets every row (the crossings record, sections 2 and
-5). The case stays in the pending list with its best figure.
+Two crossings miss rows (the crossings record, sections 2 and 5). At ss, 0.665 V and
+125 °C with every R and C ×0.8 (slow_passives), the vco bench misses vco_band_overlap and
+the model bench misses loop_bandwidth_min and lock_time. At ss, 0.665 V and −40 °C with
+every R and C ×1.2 (slow_cold), the pfdcp bench misses static_phase_error. Both cases
+stay in the pending list with their best figures.
 
-## 1. Cause
+## Slow transistors against small passives
+
+### 1. Cause
 
 The crossings' runs after the bias chain's scaling give the figures below (vco bench,
 run vco_slow_passives; model bench, run model_slow_passives). The ss_hot column is CI's
@@ -31,7 +34,7 @@ the overlap at the fast end nearly vanishes. The loop bandwidth by ratio follows
 x·e·R/R_VI, and with e halved the pump trim would need about 3.2× of the base current
 against the 2.44× that trim 31 gives.
 
-## 2. Attempts
+### 2. Attempts
 
 Each attempt changes the V-to-I in a scratch copy of the project at the commit named in
 the table. The committed netlist stays as it is until an attempt meets every row at every
@@ -41,3 +44,24 @@ corner. The table lists what was tried, the figures and the runs.
 |---|---|---|---|
 | 1 | every V-to-I current ×0.85 (R_VI and R_0 ×1.176) | spans 10.8 to 11.1% at codes 12 to 15, overlap of codes 14 and 15 3.27%; not carried further, because f_c follows x·e·R/R_VI and R_VI ×1.176 takes back most of the gain in e (about +9% by arithmetic, 6.1 to about 6.6 MHz) | the vco bench's deck of codes 15 to 12 at slow_passives, rerun alone with the changed V-to-I (commit 4aaee4d) |
 | 2 | the offset current I_0 ×0.67 (R_0 ×1.5, R_VI kept), so the ring runs at a lower current and each band's current spans a larger ratio | vco bench at slow_passives: every row met, overlap 5.13%, f_lo 2.85 GHz, f_hi 6.78 GHz. Model bench at slow_passives: bandwidth 8.32 to 10.16 MHz (trims 30 and 31), lock within 2.49 to 2.51 µs, no assertion, but the bench exits 1 because the jitter budget's pump-noise fit misses its check at 10 MHz by 10.4% (limit 10%; 5.6% with today's R_0), so its rows read "not measured" | signoff sim vco and model at ss_hot with rscale 0.8, cscale 0.8 and 125 °C (commit 4aaee4d with R_0 ×1.5) |
+
+## Slow and cold: static phase error
+
+### 1. Figures
+
+The pfdcp bench at slow_cold (run pfdcp_slow_cold) gives a static phase error of
++113.1 ps for seed 12 against the row's 100 ps. The other fifteen seeds lie between
+−75.2 and +50.5 ps, and the spur (−53.8 dBc), pump window (3.86%) and monitor trips are
+met. At this crossing ten of the sixteen run A decks and six of the run B decks stopped
+on "timestep too small" at a 20 ps step and ran again at 10 ps.
+
+### 2. Cause
+
+The charge per comparison of seed 12 (run A) moves by 2.55 fC from fb 100 ps early to
+fb on time, and by only 1.50 fC from there to fb 100 ps late, where I_CP × 100 ps is
+3.3 fC. At ss and −40 °C the UP source delivers about half its current in the added
+part of a short pulse, so the charge that mismatch leaves in the reset pulse takes a
+larger offset to cancel. Seed 12 was one of the decks that ran at 20 ps. Rerun alone at
+10 ps, its run A zero moves from +103.1 to +95.8 ps, so the bench's step also carries
+about 7 ps of this figure. No mend was tried. A longer reset pulse would give the UP
+source time to settle but adds mismatch charge at ss_hot, where the row holds 88.6 ps.
