@@ -403,7 +403,7 @@ def ripple_case(c, folder, upper):
     if abs(v[0] - share * c["vdd"]) > 1e-3:
         raise BenchError(f"{name}: vctrl starts at {v[0]:.4f} V, not at {share:.2f} VDD")
     edges = rising_edges(t, w["v(ref)"], 0.5 * c["vdd"])
-    if len(edges) < RIPPLE_PULSES:
+    if len(edges) < max(2, RIPPLE_PULSES):
         raise BenchError(f"{name}: {len(edges)} reference edges in the run")
     extreme = (np.max(v) if upper else np.min(v)) / c["vdd"]
     flag = w["v(hi)"] if upper else w["v(lo)"]

@@ -34,6 +34,25 @@ Both trip points are passed in the first pulse, and vctrl stops only at the pump
 compliance. Between pulses vctrl falls back by about 6% VDD, which is not enough to
 clear the flag before the next edge.
 
+Shorter pulses show where the flag starts to reach the synchroniser. The same deck was
+run outside the bench at ss_hot with one pulse of each width from the same lock points.
+An UP pulse starts at a reference edge, so the next sample comes a period later, after
+vctrl has relaxed for the rest of the period. A DN pulse ends at a reference edge, which
+samples the flag at vctrl's extreme. The table gives vctrl's extreme and the samples that
+find the flag.
+
+| pulse | window top: vctrl | hi sampled | window bottom: vctrl | lo sampled |
+|---|---|---|---|---|
+| 0.5 ns | 83.9% VDD | no | 20.0% VDD | no |
+| 1.0 ns | 92.0% VDD | at the next edge | 12.1% VDD | at the edge that ends the pulse |
+| 1.5 ns | 95.3% VDD | at the next edge | 7.6% VDD | at that edge and the next |
+| 2.0 ns | 96.5% VDD | at the next edge | not run | |
+| 3.0 ns | 97.1% VDD | at the next edge | not run | |
+
+A phase error of half a nanosecond at a window end is not sampled. From about a quarter
+period on, every such pulse is sampled once, and from about 1.5 ns a DN pulse is sampled
+twice.
+
 ## 3. Verdict
 
 The architecture gives no limit on the ripple's peak, so the figures are printed
