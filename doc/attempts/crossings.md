@@ -43,7 +43,7 @@ corner. The table lists what was tried, the figures and the runs.
 | attempt | what was tried | figure | run |
 |---|---|---|---|
 | 1 | every V-to-I current ×0.85 (R_VI and R_0 ×1.176) | spans 10.8 to 11.1% at codes 12 to 15, overlap of codes 14 and 15 3.27%; not carried further, because f_c follows x·e·R/R_VI and R_VI ×1.176 takes back most of the gain in e (about +9% by arithmetic, 6.1 to about 6.6 MHz) | the vco bench's deck of codes 15 to 12 at slow_passives, rerun alone with the changed V-to-I (commit 4aaee4d) |
-| 2 | the offset current I_0 ×0.67 (R_0 ×1.5, R_VI kept), so the ring runs at a lower current and each band's current spans a larger ratio | at slow_passives, vco bench: every row met, overlap 5.13%, f_lo 2.85 GHz, f_hi 6.78 GHz; model bench: bandwidth 8.32 to 10.16 MHz (trims 30 and 31), lock within 2.49 to 2.51 µs, no assertion, but the bench exits 1 because the jitter budget's fit of the pump's noise misses its check at 10 MHz by 10.4% (limit 10%, 5.6% with today's R_0), so its rows read "not measured". At the corners: vco bench at ss_hot, every row met at both ends (f_hi 6.31 GHz, least overlap 15.5%); model bench at tt, every row met, but the bandwidth falls to 8.34 to 8.73 MHz (trim 4, from 9.80 to 10.05 at trim 8) and random jitter rises to 3.65 ps (from 2.82); at ff_cold every row met (8.43 to 8.64 MHz, trim 2, 3.11 ps); at ss_hot the jitter budget's fit fails as at slow_passives, so no row can be read. Not adopted: the rows at ss_hot cannot be shown, and the jitter row at tt keeps 0.35 ps of margin | signoff sim vco and model at slow_passives, vco at ss_hot, model at tt, ss_hot and ff_cold (commit 4aaee4d with R_0 ×1.5) |
+| 2 | the offset current I_0 ×0.67 (R_0 ×1.5, R_VI kept), so the ring runs at a lower current and each band's current spans a larger ratio | at slow_passives, vco bench: every row met, overlap 5.13%, f_lo 2.85 GHz, f_hi 6.78 GHz; model bench: bandwidth 8.32 to 10.16 MHz (trims 30 and 31), lock within 2.49 to 2.51 µs, no assertion, but the bench exits 1 because the jitter budget's fit of the pump's noise misses its check at 10 MHz by 10.4% (limit 10%, 5.6% with today's R_0), so its rows read "not measured". At the corners: vco bench at every corner, every row met at both temperature ends (least overlap 15.5% at ss_hot 125 °C, least f_hi 6.31 GHz there, f_lo at most 2.42 GHz); model bench at tt, every row met, but the bandwidth falls to 8.34 to 8.73 MHz (trim 4, from 9.80 to 10.05 at trim 8) and random jitter rises to 3.65 ps (from 2.82); at ff_cold every row met (8.43 to 8.64 MHz, trim 2, 3.11 ps); at ss_hot the jitter budget's fit fails as at slow_passives, so no row can be read. Not adopted: the rows at ss_hot cannot be shown, and the jitter row at tt keeps 0.35 ps of margin | signoff sim vco and model at slow_passives, and at tt, ss_hot and ff_cold (commit 4aaee4d with R_0 ×1.5) |
 
 ## Slow and cold: static phase error
 
