@@ -1,7 +1,7 @@
 * ============================================================================
 *  pfd.sp : tristate phase-frequency detector, NAND reset
 * ============================================================================
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb up upb dn dnb en vdd vss
 * Static logic throughout, so no node has to hold across a 4 ns reference period
 * at 125 C.
 
@@ -109,7 +109,7 @@ Ndp2  rd2  rd1  vdd  vdd  pmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16
 Ndn2  rd2  rd1  vss  vss  nmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
 Ndp3  rd3  rd2  vdd  vdd  pmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
 Ndn3  rd3  rd2  vss  vss  nmos_lvt  nfin=1  l=42n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ delay inverter
-Ndp4  rb   rd3  vdd  vdd  pmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives both flip-flops' reset inputs (10 gates)
+Ndp4  rb   rd3  rbp  vdd  pmos_lvt  nfin=3  l=21n  asej=1.377e-15  adej=2.754e-15  psej=3.4e-08   pdej=1.49e-07  $ drives both flip-flops' reset inputs (10 gates), under the enable device Nep4
 Ndn4  rb   rd3  vss  vss  nmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ drives the reset fan-out
 
 * ---- up and upb drivers ----
@@ -142,6 +142,8 @@ Cw2    rs1   vss  {wires*cwire}
 Cw3    rd1   vss  {wires*cwire}
 Cw4    rd2   vss  {wires*cwire}
 Cw5    rd3   vss  {wires*cwire}
+Cw13   rbp   vss  {wires*cwire}
+Cw14   enb   vss  {wires*cwire}
 Cw6    rb    vss  {wires*cwire}
 Cw7    qu    vss  {wires*cwire}
 Cw8    qd    vss  {wires*cwire}
@@ -149,4 +151,14 @@ Cw9    up    vss  {wires*cwire}
 Cw10   upb   vss  {wires*cwire}
 Cw11   dn    vss  {wires*cwire}
 Cw12   dnb   vss  {wires*cwire}
+
+* ---- enable ----
+* The reset chain's last stage is a NOR of rd3 and enb, so en = 0 holds rb low and both
+* flip-flops reset. Its enable devices act on rb's rising edge, which ends a reset, and
+* add one small drain to rb's falling edge, so the reset pulse and the up/dn match keep
+* their timing.
+Neip  enb  en   vdd  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08  pdej=9.5e-08  $ enable inverter, static
+Nein  enb  en   vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08  pdej=9.5e-08  $ enable inverter, static
+Nep4  rbp  enb  vdd  vdd  pmos_lvt  nfin=6  l=21n  asej=5.508e-15  adej=2.754e-15  psej=2.3e-07  pdej=3.4e-08  $ in series with Ndp4, twice as wide, so the release edge slows little
+Nen4  rb   enb  vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08  pdej=9.5e-08  $ holds rb low while en = 0; one fin loads rb's falling edge little
 .ends pfd

@@ -112,9 +112,11 @@ run
 
 * ---- reference placement ----
 * fb's period comes from its free-running edges since tdrift, and f1 is the first fb
-* edge after the pause. Every fb edge so far has latched DN, so one lone reference edge
-* at f1 + P/4 clears it, the pump is enabled at f1 + P/2, and the regular reference
-* starts in phase with fb one period after f1.
+* edge after the pause. The PFD is held reset until the pump's enable, so fb's edges so
+* far leave no state. One lone reference edge comes at f1 + P/4 (it cleared a latched DN
+* before the PFD had its enable, and is kept so the run matches its recorded figures),
+* the pump is enabled at f1 + P/2, and the regular reference starts in phase with fb one
+* period after f1.
 meas tran fb_last when v(fb)=$&vhalf rise=last
 meas tran fb_from when v(fb)=$&vhalf rise=1 from=$&tdrift
 let fb_count  = floor((fb_last - fb_from)/tref + 0.5)

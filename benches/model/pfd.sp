@@ -39,7 +39,7 @@ Vfb     fbx     0      pwl(0 0 0.99n 0 1.01n {vdd} 1.74n {vdd} 1.76n 0 2.54n 0 2
 Rfb     fbx     fb     {rclk}
 
 * ---- PFD into the pump ----
-Xpfd    ref     fb     up     upb   dn    dnb    vdd  0  pfd
+Xpfd    ref     fb     up     upb   dn    dnb    en     vdd  0  pfd
 Xcp     up      upb    dn     dnb   icpb  trim4  trim3  trim2  trim1  trim0  en  vctrl  vdd  0  cp
 
 * rshunt and gmin: the operating point converges at ff and -40 C

@@ -27,7 +27,7 @@ The table gives each block's ports in order.
 
 | block | ports (in order) | notes |
 |---|---|---|
-| pfd | ref fb up upb dn dnb vdd vss | up: 1 while ref leads; dn: 1 while fb leads; upb/dnb their complements for the pump's switches |
+| pfd | ref fb up upb dn dnb en vdd vss | up: 1 while ref leads; dn: 1 while fb leads; upb/dnb their complements for the pump's switches; en = 0 holds both flip-flops reset (loopctl ties it to pump_en) |
 | cp | up upb dn dnb ibias trim4 trim3 trim2 trim1 trim0 en vctrl vdd vss | ibias: current **into** the pump from vco_vi (an NMOS diode to vss inside cp); I_CP = I(ibias)·(8 + trim)/16, trim 0..31: code 0 still pumps at half, code 8 at 1.0×, code 31 at 2.44×; en=0 stops both sources, vctrl untouched |
 | lpf | vctrl vss | R = 7.3 kΩ·rscale in series with C1 = 13 pF·cscale, C2 = 0.37 pF·cscale across (starting values; refitted to the measured K_VCO) |
 | vpreset | hold hsel vctrl vdd vss | hold=1: vctrl held at 0.4·VDD (hsel=0) or 0.7·VDD (hsel=1, for the gain measurement) through a transmission gate from a resistive divider, source resistance ≤ R/10; hold=0: divider off, gate off |
