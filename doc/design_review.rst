@@ -205,8 +205,9 @@ first closed loop.
      - A trim of 0.5–1.44× cannot reach about 10 MHz at ss_hot N = 18 or ff_cold N = 14.
      - high
      - Five trim bits, 0.5–2.44× of the base current.
-     - Bandwidth rows; the pump window at the top code (pfdcp bench, row pump_window). The
-       ripple against vmon at the top code is not run yet (pending).
+     - Bandwidth rows; the pump window at the top code (pfdcp bench, row pump_window); the
+       acquisition ripple against vmon at trim 31 and ss_hot, printed by the pfdcp bench
+       (doc/acquisition-ripple.md).
    * - RL-7
      - A gain interpolated from four table points errs by +11% and −18% at ss_hot, where the
        tuning curve bends at the lock point.
@@ -223,5 +224,7 @@ first closed loop.
        for 2 ns after the pump's enable, so the step was 606 ps, not 400 ps.
      - medium
      - Every transistor run that judges a phase step starts from a known PFD state, and the
-       record is the make target's own run.
-     - doc/loop-full.md.
+       record is the make target's own run. The PFD's enable, tied to pump_en, holds both
+       flip-flops reset while the pump is off, so the chip starts from that state too.
+     - doc/loop-full.md; row pfd_start_error (pfdcp bench, a stray fb edge while the pump
+       is off, at every corner).

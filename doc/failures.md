@@ -48,7 +48,7 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 8. **ss_hot, whole deck:** the starting DC solution does not converge with the ring kicked and out of reset (rshunt, gmin, itl1 = 1000 tried). Fixed by item 9.
 
 9. **The whole deck's operating point failed at ss_hot and ff_cold** (singular matrix inside the bank's MOS capacitors). Fix: reset held through the operating point and released in the transient, with `rshunt=1e10 gmin=1e-10` as in the vco bench; ss_hot converges by source stepping.
-10. **The PFD held DN at the pump's enable** (the whole loop started from 606 ps, not 400 ps). Cause: nothing resets the tristate PFD while the pump is off; the first fb edge came before any reference edge and latched DN, and the PFD then paired each reference edge with the fb edge before it. Fix (bench): one lone reference edge clears DN before the pump's enable, and the bench checks that UP and DN are both low there.
+10. **The PFD held DN at the pump's enable** (the whole loop started from 606 ps, not 400 ps). Cause: nothing resets the tristate PFD while the pump is off; the first fb edge came before any reference edge and latched DN, and the PFD then paired each reference edge with the fb edge before it. Fix (bench): one lone reference edge clears DN before the pump's enable, and the bench checks that UP and DN are both low there. Fix (design): the PFD's enable, tied to pump_en, holds both flip-flops reset while the pump is off (section 11, item 6; row pfd_start_error).
 11. **Run (ii) read 4.5 fC against about 5.8 fC.** Cause: the pump's UP current arrives slowly after pump_en (at tt the first comparison moved about 0 fC, the second 72% of I_CP times its error, the third 99%; at ss_hot full current came at about the fifth). Fix (bench): the reference runs in phase for six cycles before the step, and the charge check fits the pump's offset. The slow UP turn-on itself is open (section 11).
 12. **Bench bugs:** a brace in the control language, a wrong node path, a printed vector the runner cannot parse, and charge windows past the end of the run. Each cost a run and was fixed.
 
@@ -107,9 +107,22 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 4. **The model bench's bias run stopped at ff_cold with the scaled chain** ("timestep too small" at en, 0.975 ns). The run is close to a convergence failure with either chain: it passes or fails with the fin count of single devices, and passes with the models' gate tunnelling turned off. Fix (bench, numerical): the enable ramps over 5 ns, and the settle is taken from the ramp's middle. A first mend that reran the deck after a solver stop printed ngspice's message, and signoff voided the whole bench on it, as it must.
 5. **The control step's fit at the fast edge.** With the scaled chain the control path is almost a pure delay, and the single-load vco bench at ss_hot 125 °C fitted its pole at the 1 ps end of the range and stopped. Fix: a pole at the fast end stands (its lag at 12 MHz is 0.004°), one at the slow end still fails.
 
-## 11. Open
+## 11. Plain decks, the PFD's enable and the logic's flow
 
-1. **Nothing resets the PFD while pump_en = 0** (section 4, item 10), so the first comparison after the loop closes can be lost on the chip. The mend is a PFD reset held while the pump is off, an enable port on pfd and loopctl (for example an AOI21 in place of the reset NAND).
-2. **The pump's slow UP current after pump_en** (section 4, item 11) is the pump's bias settling after the V-to-I's enable, not pump_en: icpb settles within 1 mV at 29 ns (tt), 33 ns (ss_hot) and 15 ns (ff_cold), and vbp inside the pump at 36, 43 and 59 ns (a cp, V-to-I, PFD and filter deck). The sequencer's 128 ns bias settle covers it. The loop bench enables its pump earlier and lets it settle over six reference cycles before the step.
-3. **Passives against transistors at the slow corner** (section 8, item 2).
+1. **A number moved by its written form.** The model bench's first plain decks passed the .tran step and the PWL times as .param values, and at tt kvco_n14 moved from 3.08865 to 3.08864 GHz/V and bw_n14 from 9.79551 to 9.79549 MHz. The vco bench at tt −40 °C moved its start-up from 1.085 to 1.188 ns and the fitted control pole from 120731 to 7977 MHz. Cause: ngspice reads a parameter put back as `2.800000000000000e-01` one unit in the last binary digit away from a typed `0.28`, and the ring starts from a balanced operating point whose microvolt imbalance (−1.24 against −0.62 µV) sets how long it takes to start. Fix: the model bench writes its .tran numbers and PWL points as text in their former format, and every model run is bit-identical to CI's run of commit f16c9f5. The vco bench keeps its parameters, and the moved figures stand with this cause (vco_startup 1.19 ns against 64 ns; vi_lag_deg, the judged figure, 0.086° against 3°). The start-up at −40 °C rests on that imbalance, so a defined small kick would make it repeatable.
+2. **A .meas beside a .control block ran the transient twice** in batch mode (the divider chain's runs took 40–46 s instead of about 20 s). Fix: the measures sit inside the .control block and read their window through .csparam.
+3. **A .nodeset on a port of div2** (xdv2.q, xdv2.qb) named nodes that do not exist. ngspice had only warned; with values filled from parameters it stopped on a syntax error. Fix: those lines are left out, as they had been in effect.
+4. **A reordered whole-loop deck moved run (ii)** (f_free +18 ppm, the pump's offset fit from −0.470 to −0.868 ps at tt). Cause: another matrix order changes the round-off and the time steps. Fix: the plain deck keeps the former order and its unloaded supply, and run (ii) then equals CI's at tt and ss_hot. At ff_cold the filter's .ic, now a parameter, lands the operating point slightly elsewhere (correction_8 −46.34 to −46.13 ps).
+5. **Run (i)'s first stop by count stopped in the undershoot.** At ss_hot the flat trough meets the lock test at 133 ns with a mean of −60 ps against −23 ps settled. Fix: the test must hold at eight checks in a row. The settling run now ends at 248, 312 and 224 ns (tt, ss_hot, ff_cold) and not at 320 ns.
+6. **The PFD's first enable lengthened the reset pulse** (a NAND at the first delay stage: +1.4 ps at tt, +2.1 ps at ss_hot, and the static phase error at ss_hot from 88.59 to 90.05 ps). Cause: the enable device's drain loaded the slow first stage on the edge that starts a reset. Fix: a NOR at the reset chain's last stage (+0.5 ps at tt, static phase error 88.60 ps).
+7. **pfdcp lock runs at ss, 0.665 V, −40 °C stopped** on "timestep too small" at a 20 ps step (the PFD without its enable does the same). Fix: one retry at 10 ps, printed.
+8. **The flow's crossing constraint named registers** and missed bit 2 of a Gray count, which synthesis had merged with the binary count's top bit, so that bit was timed as an ordinary fb-to-ref path. Fix: the maximum delay is written between the two clocks.
+9. **A hold margin of 50 ps stopped the flow** (658 hold buffers at the clock tree step, RSZ-0060). Fix: 20 ps. The least hold slack is 16 ps at the fast corner.
+10. **The flow bench's parasitics check counted drivers of empty nets** (96, unused half-adder outputs and the tree's dummy loads). Fix: only drivers whose net has a load count, and ports always.
+
+## 12. Open
+
+1. **The pump's slow UP current after pump_en** (section 4, item 11) is the pump's bias settling after the V-to-I's enable, not pump_en: icpb settles within 1 mV at 29 ns (tt), 33 ns (ss_hot) and 15 ns (ff_cold), and vbp inside the pump at 36, 43 and 59 ns (a cp, V-to-I, PFD and filter deck). The sequencer's 128 ns bias settle covers it. The loop bench enables its pump earlier and lets it settle over six reference cycles before the step.
+2. **Passives against transistors at the slow corner** (section 8, item 2). The crossings after the bias chain's scaling show the cause to be the ring's gain e at the high current that small resistors set, not its speed ceiling (doc/attempts/crossings.md).
+3. **Static phase error at ss, 0.665 V, −40 °C with R and C ×1.2**: 113.1 ps for seed 12 (doc/attempts/crossings.md).
 
