@@ -5,9 +5,9 @@
 * enable inverter
 Nenp  enb  en  vdd  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ logic inverter, static
 Nenn  enb  en  vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ logic inverter, static
-* Every branch runs at eight times the current its function needs, with resistors at an
-* eighth, because the chain's thermal noise referred to vctrl falls as the square root of
-* the current. The pump copy keeps its absolute current.
+* Every branch runs at eight times its first design's current, with resistors at an
+* eighth, because the chain's noise referred to vctrl falls with the current (its thermal
+* part as one over the square root). The pump copy keeps its absolute current.
 
 * OTA bias, about 32 uA
 Rb  vdd  rb  {12.5k*rscale}  $ OTA bias: (VDD - VGS)/12.5 k, about 32 uA

@@ -61,6 +61,7 @@ module seq #(
   logic                    expired;
   logic                    searching, measuring;
   logic [3:0]              band_cal;
+  logic                    pump_on;
 
   assign expired        = timeout == TIMEOUT_BITS'(TIMEOUT_CYCLES - 1);
   assign lockdet_enable = state == CLOSED && !recal;
@@ -82,7 +83,7 @@ module seq #(
       band_cal     <= 4'b1000;
       trim         <= 5'd8;
       hold         <= 1'b1;
-      pump_en      <= 1'b0;
+      pump_on      <= 1'b0;
       cal_done     <= 1'b0;
       cal_fail     <= 1'b0;
     end else begin
@@ -103,7 +104,7 @@ module seq #(
         timeout     <= '0;
         band_cal    <= 4'b1000;
         hold        <= 1'b1;
-        pump_en     <= 1'b0;
+        pump_on     <= 1'b0;
         cal_done    <= 1'b0;
         cal_fail    <= 1'b0;
       end else begin
@@ -139,7 +140,7 @@ module seq #(
                 state    <= CLOSED;
                 trim     <= trim_override ? trim_value : gain_code;
                 hold     <= 1'b0;
-                pump_en  <= 1'b1;
+                pump_on  <= 1'b1;
                 cal_done <= 1'b1;
               end
             end
@@ -151,7 +152,7 @@ module seq #(
                 || expired) begin
               state    <= FAILED;
               hold     <= 1'b1;
-              pump_en  <= 1'b0;
+              pump_on  <= 1'b0;
               cal_done <= 1'b0;
               cal_fail <= 1'b1;
             end else if ((pinned_lo || pinned_hi) && !band_override) begin
@@ -159,7 +160,7 @@ module seq #(
               full_search <= 1'b0;
               band_cal    <= pinned_lo ? band - 1'b1 : band + 1'b1;
               hold        <= 1'b1;
-              pump_en     <= 1'b0;
+              pump_on     <= 1'b0;
               cal_done    <= 1'b0;
             end else if (lol && auto_recal) begin
               state       <= BIAS;
@@ -167,14 +168,14 @@ module seq #(
               band_cal    <= 4'b1000;
               timeout     <= '0;
               hold        <= 1'b1;
-              pump_en     <= 1'b0;
+              pump_on     <= 1'b0;
               cal_done    <= 1'b0;
             end
 
           // open, preset held, until a new calibration is asked for
           FAILED: begin
             hold    <= 1'b1;
-            pump_en <= 1'b0;
+            pump_on <= 1'b0;
           end
 
           default: state <= FAILED;
@@ -193,5 +194,15 @@ module seq #(
       band <= band_override ? band_value : searching ? search_trial : band_cal;
       hsel <= measuring && gain_hsel;
     end
+
+  // ---------------------------------------------------------------------------
+  // Pump enable
+  // ---------------------------------------------------------------------------
+  // Released on ref's falling edge, half a period from the reference edges, so
+  // the first comparison after the PFD leaves reset pairs the nearest ref and fb
+  // edges. On ref's rising edge the PFD would still be held when that edge came.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) pump_en <= 1'b0;
+    else        pump_en <= pump_on;
 
 endmodule

@@ -157,7 +157,9 @@ module tb_logic;
   int    cases    = 0;
   int    case_errors;
   int    monitor_errors = 0;
+  int    enable_errors  = 0;
   int    monitor_start;
+  int    enable_start;
   int    asserts_start;
   bit    forced;
   string case_name;
@@ -166,6 +168,7 @@ module tb_logic;
     case_name     = name;
     case_errors   = 0;
     monitor_start = monitor_errors;
+    enable_start  = enable_errors;
     asserts_start = dut.assert_failures;
     forced        = 0;
     $display("case %s", name);
@@ -185,6 +188,8 @@ module tb_logic;
   task automatic end_case();
     check(monitor_errors == monitor_start,
           $sformatf("%0d lock-rule mismatches", monitor_errors - monitor_start));
+    check(enable_errors == enable_start,
+          $sformatf("pump_en moved %0d times off ref's falling edge", enable_errors - enable_start));
     // A case that forces fb or vmon on the logic's side leaves the model's loop
     // running on its own, so the model's checker no longer describes it.
     if (!forced)
@@ -250,6 +255,11 @@ module tb_logic;
       clean_run   = 0;
     end
   end
+
+  // ---------------------------------------------------------------------------
+  // Pump enable on ref's falling edge only
+  // ---------------------------------------------------------------------------
+  always @(`PLL_CTRL.pump_en) if (rst_n === 1'b1 && ref_clk !== 1'b0) enable_errors++;
 
   // ---------------------------------------------------------------------------
   // Frequency seen by the model during the gain counts

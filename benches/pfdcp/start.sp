@@ -18,10 +18,10 @@
 * ---- edges ----
 * fb follows ref by toff, but one stray fb edge half a period early (a divider that
 * starts while the pump is off) leaves a running PFD one comparison behind. The
-* pump's enable comes half a nanosecond after a reference edge, as from the
-* sequencer's flip-flop, and the first reference edge after it opens the comparison.
+* pump's enable comes on the reference's falling edge, as the sequencer's output
+* register gives it, and the first reference edge after it opens the comparison.
 .param tstray  = {tfirst+1.5*tref+toff}
-.param ten     = {tfirst+2*tref+0.5n}
+.param ten     = {tfirst+2.5*tref}
 .param tcmp    = {tfirst+3*tref}
 
 * ---- supplies and controls ----
