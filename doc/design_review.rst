@@ -228,3 +228,62 @@ first closed loop.
        flip-flops reset while the pump is off, so the chip starts from that state too.
      - doc/loop-full.md; row pfd_start_error (pfdcp bench, a stray fb edge while the pump
        is off, at every corner).
+
+1.4 Review of the layout step
+-----------------------------
+
+The fourth table holds the findings of a review of the bias chain at eight times its
+current, the PFD's enable, the jitter budget's method and the plain decks. The review read
+the netlists, the model's PFD, the budget and the decks, and ran small decks of its own; it
+ran no bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LS-1
+     - The sequencer raised pump_en on ref's rising edge, so the PFD left reset just after
+       that edge and swallowed it. With fb 0.4 ns late the first fb edge then set DN for
+       3.7 ns, and the start run passed only because it enabled 0.5 ns after ref.
+     - medium
+     - pump_en is registered on ref's falling edge, half a period from the reference edges,
+       and the start run enables there too.
+     - Row pfd_start_error (20.3 ps at tt with the falling-edge enable); a logic bench check
+       in every case that pump_en moves on ref's falling edge only (a rising-edge register
+       fails it in 25 places).
+   * - LS-2
+     - The budget refers only the tail current's noise to vctrl; the replica's own noise on
+       vbp (about 9 nV/√Hz at 10 MHz referred to vctrl at tt, 16 at ss_hot) is left out.
+     - low
+     - Refer a weighted sum of tail current and vbp, with weights from two small steps.
+     - Open (signoff/pending, jitter_budget_terms).
+   * - LS-3
+     - The stage's own tail device is counted in the stage's .noise and again in the bias
+       chain's (10.0 of 31.2 nV/√Hz at 10 MHz). At tt LS-2 and LS-3 roughly cancel.
+     - low
+     - Take the bias chain's current as the mean of the four tails, or leave out the one
+       measured.
+     - Open (signoff/pending, jitter_budget_terms).
+   * - LS-4
+     - benches/model/ring.sp, ring_div.sp and benches/noise/kicks.sp instantiate vco
+       without including it, so they do not run by themselves in ngspice.
+     - low
+     - The decks include netlist/vco.sp themselves and the scripts stop adding it.
+     - Open (signoff/pending, decks_include_vco).
+   * - LS-5
+     - The V-to-I's follower loop peaks about 1 dB more than before the scaling (5.4 dB at
+       11 GHz at ff_cold, about 30° of margin), since its amplifier's load did not scale
+       with its transconductance.
+     - low
+     - None needed for the rows (far above the loop's bandwidth); recorded.
+     - vco bench's control step (row vco_control_lag) at every corner.
+   * - LS-6
+     - The V-to-I's header gave the noise's fall with current as the square root.
+     - low
+     - Reworded.
+     - Reading.
