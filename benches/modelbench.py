@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import plaindeck  # noqa: E402
 import sim  # noqa: E402
 from waves import crossings, load_wrdata  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -405,9 +406,9 @@ def set_tran(text, stop, step=None):
     return pattern.sub(f".tran {first} {stop:.6e} 0 {largest}", text)
 
 
-def model_deck(name, values, sources=None, tran=None, vco=False):
+def model_deck(name, values, sources=None, tran=None):
     """A deck of benches/model with its parameters, PWL sources and .tran card (stop, step)
-    set, and the corner's header (and the vco level with vco) after its title line."""
+    set, and the corner's header after its title line."""
     # pfdcp imports this module, so its helper is imported at call time
     from pfdcp import set_params
     text = set_params((DECKS / name).read_text(), values)
@@ -415,11 +416,7 @@ def model_deck(name, values, sources=None, tran=None, vco=False):
         text = set_pwl(text, source, points)
     if tran is not None:
         text = set_tran(text, *tran)
-    title, rest = text.split("\n", 1)
-    head = sim.header_lines()
-    if vco:
-        head += f'.include "{ROOT}/netlist/vco.sp"\n'
-    return title + "\n" + head + rest
+    return plaindeck.with_header(text)
 
 
 def ring_deck(vctrl_pts, band_pts, tstop, tmax, divider=False):
@@ -427,8 +424,7 @@ def ring_deck(vctrl_pts, band_pts, tstop, tmax, divider=False):
     (ring_div.sp) for divider, over the given schedule of control and band levels."""
     sources = {"vvc": vctrl_pts}
     sources.update({f"v{name}": pts for name, pts in zip(("band3", "band2", "band1", "band0"), band_pts)})
-    return model_deck("ring_div.sp" if divider else "ring.sp", {"rsrc": R_SRC}, sources, (tstop, tmax),
-                      vco=True)
+    return model_deck("ring_div.sp" if divider else "ring.sp", {"rsrc": R_SRC}, sources, (tstop, tmax))
 
 
 def level_schedule(levels, vdd, start, settle_each=SETTLE, warm=None):

@@ -16,6 +16,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import plaindeck  # noqa: E402
 import sim  # noqa: E402
 from waves import load_wrdata, crossings  # noqa: E402
 
@@ -239,8 +240,7 @@ def deck(name, values):
             lines[k] = f".param {m.group(1):<8} = {left.pop(m.group(1)):.9g}{m.group(2)}"
     if left:
         raise BudgetError(f"{name}: no parameter {', '.join(left)}")
-    head = sim.header_lines() + f'.include "{ROOT}/netlist/vco.sp"\n'
-    return lines[0] + "\n" + head + "\n".join(lines[1:]) + "\n"
+    return plaindeck.with_header("\n".join(lines) + "\n")
 
 
 def band_bits(code, prefix, width):

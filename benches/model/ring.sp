@@ -2,6 +2,7 @@
 * ============================================================================
 *  ring.sp : ring frequency over control and band levels
 * ============================================================================
+.include "../../netlist/vco.sp"
 .param rsrc    = 1k
 
 * ---- supplies and controls ----

@@ -2,6 +2,7 @@
 * ============================================================================
 *  ring_div.sp : ring and divider over control and band levels
 * ============================================================================
+.include "../../netlist/vco.sp"
 .param rsrc    = 1k
 
 * ---- supplies and controls ----

@@ -1,6 +1,7 @@
 * ============================================================================
 *  kicks.sp : ring at its lock point, charge kicks into ckp
 * ============================================================================
+.include "../../netlist/vco.sp"
 .param vctrl_v  = 0.30      $ lock point at N = 16, V
 .param band3_b  = 1
 .param band2_b  = 0
