@@ -274,7 +274,7 @@ ran no bench.
        without including it, so they do not run by themselves in ngspice.
      - low
      - The decks include netlist/vco.sp themselves and the scripts stop adding it.
-     - Open (signoff/pending, decks_include_vco).
+     - Model bench at tt, every ring figure as before the change.
    * - LS-5
      - The V-to-I's follower loop peaks about 1 dB more than before the scaling (5.4 dB at
        11 GHz at ff_cold, about 30° of margin), since its amplifier's load did not scale
