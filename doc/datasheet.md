@@ -53,7 +53,7 @@ outputs go to it.
 | trim4..trim0 | in | pump current I_CP = I(ibias) · (8 + trim)/16, trim 0..31 (0.5–2.44×) |
 | m1, m0 | in | counter ratio M = 7 + m, N = 2M |
 | hold, hsel | in | preset: hold = 1 holds vctrl at 0.40 VDD (hsel = 0) or 0.70 VDD (hsel = 1) |
-| pump_en | in | charge pump enable |
+| pump_en | in | charge pump enable; also holds the PFD reset while 0 |
 | lo, hi | out | window monitor flags |
 | fb | out | divided clock, f_VCO / N |
 | vctrl | analog | control node, for observation only |
@@ -83,7 +83,7 @@ has the ports below. The analog controls are driven from flops.
 | trim | out | 5 | pump current (8 + trim)/16 of the nominal copy |
 | m_sel | out | 2 | counter ratio M = 7 + m_sel, N = 2M |
 | hold, hsel | out | 1, 1 | preset: hold = 1 holds vctrl at 0.40 VDD (hsel = 0) or 0.70 VDD (hsel = 1) |
-| pump_en | out | 1 | charge pump enable |
+| pump_en | out | 1 | charge pump enable, changed on ref_clk's falling edge so that the PFD leaves reset half a period from the reference edges |
 | lock | out | 1 | lock detector state |
 | lol_irq | out | 1 | loss-of-lock flag, cleared by writing 1 to STATUS bit 1 |
 | cal_done, cal_fail | out | 1, 1 | calibration finished and loop closed; calibration failed |

@@ -119,6 +119,7 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 8. **The flow's crossing constraint named registers** and missed bit 2 of a Gray count, which synthesis had merged with the binary count's top bit, so that bit was timed as an ordinary fb-to-ref path. Fix: the maximum delay is written between the two clocks.
 9. **A hold margin of 50 ps stopped the flow** (658 hold buffers at the clock tree step, RSZ-0060). Fix: 20 ps. The least hold slack is 16 ps at the fast corner.
 10. **The flow bench's parasitics check counted drivers of empty nets** (96, unused half-adder outputs and the tree's dummy loads). Fix: only drivers whose net has a load count, and ports always.
+11. **The PFD's enable swallowed the first reference edge.** The sequencer raised pump_en on ref's rising edge, so the PFD left reset just after that edge. With fb 0.4 ns late, the first fb edge then set DN for 3.7 ns (a scratch deck of the review of the layout step), and the model's cold start at tt, N = 16, locked 24 ns later than before the enable (2.4968 against 2.4728 µs, model bench at commit 89fee22). The start run had passed because it enabled 0.5 ns after ref. Fix: pump_en is registered on ref's falling edge, and the start run enables there (pfd_start_error 20.3 ps at tt; the model's lock at N = 16 back at 2.4728 µs).
 
 ## 12. Open
 
