@@ -235,3 +235,12 @@ def test_main_fails_on_a_garbled_report(build, tmp_path):
         dt.main([str(build), "--run", "a test run", "--config", str(CONFIG), "--doc", str(doc)])
     assert "not JSON" in str(stop.value)
     assert doc.read_text() == "\n".join([BEGIN.format("rows"), END.format("rows")])
+
+
+def test_cpu_of_the_flow_bench(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("setup_slack_ns = 0.8648\nflow_cpu_min = 12.58\n")
+    assert dt.cpu_minutes(log) == 12.58
+    log.write_text("setup_slack_ns = 0.8648\nflow_cpu_min = twelve\n")
+    with pytest.raises(dt.DatasheetError, match="no CPU line"):
+        dt.cpu_minutes(log)

@@ -354,10 +354,13 @@ def log_table(build, bench, figures, vdd):
 
 CPU_LINE = re.compile(r"^(?P<bench>[\w ]+): note: ngspice CPU (?P<ngspice>[\d.]+) s .*?"
                       r"in all (?P<total>[\d.]+) min\s*$")
+# the flow bench prints its own CPU (every process of the flow) as a figure
+FLOW_CPU_LINE = re.compile(r"^flow_cpu_min = (?P<total>[\d.]+)\s*$")
 
 
 def cpu_minutes(log):
-    lines = [m for m in map(CPU_LINE.match, log.read_text().splitlines()) if m]
+    text = log.read_text().splitlines()
+    lines = [m for m in map(CPU_LINE.match, text) if m] or [m for m in map(FLOW_CPU_LINE.match, text) if m]
     if not lines:
         raise DatasheetError(f"{log}: no CPU line")
     return float(lines[-1]["total"])
