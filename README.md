@@ -28,28 +28,29 @@ synthesisable SystemVerilog logic and a real-number SystemVerilog model of the l
 
 The table gives each row of the specification with its worst figure over the corners that
 judge it. Every figure is from the schematic with junction areas, in the doubled-wire view
-that stands in for layout, from CI's run of commit f16c9f5 on a clean clone. That run took
-44 minutes and 164.6 CPU-minutes on 8 cores and ended SIGNOFF OPEN, with 26 of 31 rows met,
-the logic's flow rows pending and the three faults caught (section 2).
+that stands in for layout, from CI's run of commit e76f45e on a clean clone. That run took
+40 minutes and 191.3 CPU-minutes on 8 cores and ended SIGNOFF PASS, with 32 of 32 rows met
+and the four faults caught (section 2).
 
 | row | limit | worst figure | source |
 |---|---|---|---|
 | vco_range_low, vco_range_high | ≤ 3.5 GHz, ≥ 5.0 GHz | 2.67 GHz, 6.47 GHz | vco bench, every corner at −40 and 125 °C |
 | vco_band_overlap, vco_band_order | ≥ 3%, ≥ 1% | 8.39%, 3.61% | vco bench |
 | divider_margin | ≥ 10% | 91.9% | vco bench |
-| ref_spur, static_phase_error | ≤ −35 dBc, ≤ 100 ps | −55.1 dBc, 88.6 ps | pfdcp bench, ss_hot, worst of 16 mismatch seeds |
+| ref_spur, static_phase_error | ≤ −35 dBc, ≤ 100 ps | −54.8 dBc, 88.6 ps | pfdcp bench, ss_hot, worst of 16 mismatch seeds |
 | pump_window | ≤ 10% | 4.60% | pfdcp bench, bias held at its mid-window copy |
 | loop_bandwidth_min, loop_bandwidth_max | 8–12 MHz | 9.29–10.14 MHz | model bench, every N after the logic's trim |
 | phase_margin | ≥ 55° | 61.7° | model bench |
-| lock_time | ≤ 3 µs | 2.509 µs | model bench, cold start with band search and trim |
+| lock_time | ≤ 3 µs | 2.493 µs | model bench, cold start with band search and trim |
 | model_assertions | 0 | 0 | model bench |
 | random_jitter | ≤ 4 ps | 2.82 ps at tt (3.18 ps at ss_hot) | estimate from device noise: the jitter budget in the model bench |
 | lock_transistors_typical, lock_transistors_every_corner | locked | locked at tt, ss_hot, ff_cold | loop bench (two-run form) |
 | power | ≤ 20 mW | 2.23 mW | loop bench, every block on transistors, tt |
-| model_agreement | ≤ 20% | 3.1% | loop bench, model against the settling run |
+| model_agreement | ≤ 20% | 3.6% | loop bench, model against the settling run |
 | jitter_fom (stretch) | ≤ −218 dB | −227.5 dB | estimate: budget's jitter with the loop run's power |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 8, 0 | 0 failures in 29 cases, 0 unknown outputs | logic bench (Verilator around the model; Icarus reset test) |
-| the logic's flow rows | | not built yet | signoff/pending |
+| logic_setup_slack, logic_hold_slack | ≥ 0 ns | 0.865 ns, 0.020 ns | flow bench, slow and fast Liberty corners, 5% derate, routed |
+| logic_route_violations, logic_derate, logic_ref_period | 0, ≥ 5%, ≤ 4 ns | 0, 5%, 4.0 ns | flow bench |
 
 The whole loop on transistors at tt (`make loop-full`) locks from a 0.4 ns step in 192 ns,
 and the model follows it within 3.0% of the step (doc/loop-full.md, run before the doubled
@@ -73,13 +74,13 @@ CI (`bash .ci/run`) installs what the tests use and runs `make test`: the tests 
 project's own measurements, the pending list, then the whole sign-off. It prints each
 bench run's CPU-minutes and the whole run's at the end.
 
-CI's run of commit f16c9f5 on a clean clone (8 cores, empty HOME, 2026-12-21) passed 274
-tests and ended SIGNOFF OPEN: 26 of 31 spec items passed, the five others (the logic's
-flow rows) stand in signoff/pending, and the three faults were caught. It took 44 minutes
-and 164.6 CPU-minutes, with the single-load run of the whole configuration beside it on the
-same cores. That is within the budget's 200 CPU-minutes and over the 150 aimed at
-(signoff/pending, ci_cpu_budget). A corner of the loop bench costs about 22 CPU-minutes, a
-run of the vco bench about 6.5, and a corner of the model bench about 6.5.
+CI's run of commit e76f45e on a clean clone (8 cores, empty HOME, 2026-12-21, nothing else
+running) passed 380 tests and ended SIGNOFF PASS: 32 of 32 spec items passed and the four
+faults were caught. It took 40 minutes and 191.3 CPU-minutes. That is within the budget's
+200 CPU-minutes and over the 150 aimed at (signoff/pending, ci_cpu_budget). A corner of
+the loop bench costs about 24 CPU-minutes, a run of the vco bench about 6.8, a corner of
+the model bench about 6.3, and the logic's flow about 13. signoff/pending also lists two
+crossings, run outside CI, that miss rows (doc/crossings.md).
 
 ## 3. Use
 

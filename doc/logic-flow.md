@@ -44,13 +44,16 @@ with the top bit of its binary count.
 
 ## 3. Results
 
-The figures below come from the flow bench (`signoff sim signoff/liftring.toml flow`) at
-commit aff936d and from `make flow-plot` at commit c45dfd0, which gave the same figures.
+The figures below come from the flow bench in CI's run of commit e76f45e. pump_en is
+registered on ref's falling edge there, so its path is half a period long and the least
+setup slack fell from 1.168 ns (flow bench at commit aff936d, pump_en on the rising edge)
+to 0.865 ns. The routed layout in doc/img was drawn by `make flow-plot` at commit c45dfd0,
+before that register.
 
 | figure | slow corner | fast corner | row |
 |---|---|---|---|
-| setup slack | 1.168 ns | 1.332 ns | logic_setup_slack |
-| hold slack | 0.064 ns | 0.016 ns | logic_hold_slack |
+| setup slack | 0.865 ns | 1.026 ns | logic_setup_slack |
+| hold slack | 0.064 ns | 0.020 ns | logic_hold_slack |
 | route violations | 0 | | logic_route_violations |
 | derate applied | 5% | 5% | logic_derate |
 | ref_clk period | 4.0 ns | 4.0 ns | logic_ref_period |

@@ -14,6 +14,7 @@ The table lists each attempt with its figure and the run that gave it.
 | 1 | vco bench: band segments sized from the group before, the divider's limit searched from a start point, the counters on KLU, one run a counter state kept; loop bench: ngspice runs one at a time; model bench at most two at a time | 159.1 CPU-minutes (vco 37.4 over six runs, loop about 83 over three corners, model 13.6 plus builds, faults and logic the rest); 174.4 in a second run of the same benches | CI of commits fa71e49 and e3a824d |
 | 2 | loop bench: step (a) taken from the model bench's block measurements at N = 16 only, plus one ring run; model bench: pump, preset and monitor in DC decks of their own; Verilator at -Og in one file; tried and dropped: KLU on the loop and ring decks, four counter states a run | about 8.5 CPU-minutes saved, so about 151 to 166 for the same benches; estimated from the bench runs of section 2, the whole CI was not run | section 2 |
 | 3 | the layout step's additions measured: the pfdcp bench (about 5 CPU-minutes over three corners) and its fault, the jitter budget in the model bench (about 1.5 a corner, again in the fault lpf_half_r) and in the loop bench at tt | 164.6 CPU-minutes, with the single-load run of the whole configuration beside CI on the same 8 cores; 179.4 for the run before, likewise | CI of commits f16c9f5 and e98f8df |
+| 4 | loop bench: run (i) stops by count once the lock test has held at eight checks in a row (248, 312 and 224 ns at tt, ss_hot and ff_cold, against 320); vco bench: the divider's limit searched at M = 10 first and the counter's recovery decks started by source stepping; model bench: larger steps in lock_n16 and a Verilator build at -O0 tried and dropped (section 6); then the logic's flow and its fault added | 191.3 CPU-minutes with nothing else running (loop 71.9 over three corners against 74.2, vco 40.2 over six runs against 42.8, model 19.4, pfdcp 5.4, logic 0.8, flow 12.9; faults 39.1, of which the flow's 14.2 and lpf_half_r's 19.7); without the flow and its fault, 164.3 | CI of commit e76f45e |
 
 ## 2. Attempt 2, bench by bench
 
@@ -131,3 +132,23 @@ at a shorter bench.
 
 The vco bench is about 6 a run, six runs. Its ring runs are set by the number of time
 points, and its 47 counter states run one a run, since four a run cost as much.
+
+## 6. Attempt 4 and the reach of the aim
+
+The settling run's stop by count saved about 4 CPU-minutes over the three corners, and the
+vco bench's two changes about 2.6 over six runs, from CI's run of commit e76f45e against
+CI's run of commit f16c9f5. Two cuts to the model bench were measured and dropped: lock_n16
+at 50 steps a cycle in place of 100 took 40.3 s against 64.9 s but moved the fitted control
+pole from 9.48 to 5.65 GHz and the divider's delay by 1.3 ps, and a Verilator build at -O0
+saved 2.6 s a build but slowed each model run from 0.5 to about 4.3 s. Two cuts to the loop
+bench were measured and dropped: run (ii) at a 4 ps step ran the ring 620 ppm slow
+(correction_8 from −63.1 to −83.4 ps), and run (i) at 7.5 ps moved edges by up to 1.3 ps.
+
+The aim of 150 is out of reach with what the rows and faults ask. The loop bench is 72
+CPU-minutes, because lock_transistors_every_corner runs it at three corners and run (ii)'s
+16 reference cycles of the whole loop on transistors need a 2.5 ps step. The vco bench is 40,
+six runs of rows judged at both temperature ends of every corner. The logic's flow runs
+twice (the bench and its fault, 27 together), and lpf_half_r reruns the model bench at the
+three corners that judge loop_bandwidth_min (20). These four alone are 159. The run stays
+within the architecture's 200 CPU-minutes, so on two cores it ends in about 96 minutes.
+
