@@ -127,8 +127,9 @@ The repository is laid out as the table shows.
 | netlist/ | one subcircuit a file: the leaf blocks and the levels above them (loopctl, vco with ring, liftring) |
 | rtl/ | the control logic (liftring_ctrl and its modules) |
 | model/ | the real-number loop model, its checker, the logic closed around it, and the jitter budget |
-| benches/ | the command benches (vco, pfdcp, model, loop, logic), their decks and their measuring functions |
+| benches/ | the command benches (vco, pfdcp, model, loop, logic), their plain ngspice decks (one folder a bench) and their measuring functions |
+| flow/ | the logic's flow: configuration and constraints for the kit's stock OpenROAD flow, and the flow bench's script |
 | signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
-| doc/ | datasheet, registers, interfaces, review table, failures, loop records, junction areas, plots |
-| tools/ | plot generators, the junction-area tool, the wire-load and crossings tables |
+| doc/ | datasheet, registers, interfaces, review table, failures, attempts at missed limits, loop and flow records, junction areas, crossings, wire loads, plots |
+| tools/ | plot generators, the junction-area tool, the wire-load, crossings and datasheet tables |
 | tests/ | tests of the measuring functions, cases, faults |
