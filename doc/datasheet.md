@@ -373,7 +373,7 @@ parasitics extracted from the routed layout. The flow bench gave a setup slack o
 and a 4.0 ns reference period. The constraints and the crossing between
 the fb and ref domains are described in doc/logic-flow.md.
 
-![routed control logic, metal 1 to 6 (make flow-plot at commit c45dfd0)](img/layout_logic.png)
+![routed control logic, metal 1 to 6 (make flow-plot at commit 3849290)](img/layout_logic.png)
 
 ## 11. Sign-off run
 

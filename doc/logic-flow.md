@@ -47,8 +47,8 @@ with the top bit of its binary count.
 The figures below come from the flow bench in CI's run of commit e76f45e. pump_en is
 registered on ref's falling edge there, so its path is half a period long and the least
 setup slack fell from 1.168 ns (flow bench at commit aff936d, pump_en on the rising edge)
-to 0.865 ns. The routed layout in doc/img was drawn by `make flow-plot` at commit c45dfd0,
-before that register.
+to 0.865 ns. The routed layout in doc/img was drawn by `make flow-plot` at commit 3849290,
+whose logic is that of e76f45e.
 
 | figure | slow corner | fast corner | row |
 |---|---|---|---|
