@@ -152,3 +152,6 @@ twice (the bench and its fault, 27 together), and lpf_half_r reruns the model be
 three corners that judge loop_bandwidth_min (20). These four alone are 159. The run stays
 within the architecture's 200 CPU-minutes, so on two cores it ends in about 96 minutes.
 
+CI's run of commit 2853bf5, whose benches are those of e76f45e, took 197.1 CPU-minutes and 43
+minutes with nothing else running, so the same run moves by about 3% between runs and the
+margin to the architecture's 200 is small.
