@@ -25,6 +25,7 @@ UNREACHABLE = {"too_slow": 0.45, "too_fast": 2.0}
 # Every case the bench must run, by group; a run that misses one fails.
 GAPS = ("ref_gap_20ns_high", "ref_gap_1000ns_low", "ref_gap_10000ns_high")
 RESTARTS = ("restart_n14_at_100", "restart_n20_at_200")
+REPEATS = ("restart_n20_at_37", "restart_n20_at_333", "reset_in_search_n16")
 SPECIAL = ("slow_slip_pinned", "slip_in_window_slow", "slip_in_window_fast", "three_losses",
            "pinned_control", "acquisition_pulse", "n_change_auto_recal", "fb_stopped",
            "fb_on_sampling_edge", "bad_and_same_writes", "lock_count_128", "overrides",
@@ -63,7 +64,7 @@ def expected_cases(group, corner):
         names = [f"cold_start_n{n}_{corner}" for n in (14, 16, 18, 20)]
         if corner == "tt":
             names.append("cold_start_phases_tt")
-        names += [f"{name}_{corner}" for name in RESTARTS + GAPS]
+        names += [f"{name}_{corner}" for name in RESTARTS + REPEATS + GAPS]
         return names
     if group == "special":
         return list(SPECIAL)

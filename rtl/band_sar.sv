@@ -20,6 +20,12 @@ module band_sar #(
 
   // Both fb edges are counted, so a period is two counts and the threshold is
   // twice the window: half-period resolution keeps the window short.
+  //
+  // A count reads either integer next to its mean, set by fb's phase at the
+  // window start. A trial band less than one count (1.6%) below the target can
+  // therefore be kept by one search and dropped by the next, which then ends one
+  // band lower. Both bands reach the target, because the band below then needs
+  // at most one band step (under 10%) and one count above the held point.
   localparam logic [SUM_BITS-1:0] THRESHOLD = SUM_BITS'(2 * WINDOW);
 
   typedef enum logic [1:0] {IDLE, SETTLING, COUNTING} state_t;

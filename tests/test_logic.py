@@ -109,6 +109,7 @@ def test_case_list_per_group():
     cold_ff = logic.expected_cases("cold", "ff_cold")
     assert "cold_start_phases_tt" in cold_tt and len(cold_tt) == len(cold_ff) + 1
     assert "restart_n20_at_200_ff_cold" in cold_ff
+    assert "restart_n20_at_333_tt" in cold_tt and "reset_in_search_n16_ff_cold" in cold_ff
     assert "ref_gap_10000ns_high_ff_cold" in cold_ff
     assert logic.expected_cases("too_slow", "tt") == ["unreachable_above_band_15"]
     assert "slip_in_window_slow" in logic.expected_cases("special", "tt")

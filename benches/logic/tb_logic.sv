@@ -422,6 +422,27 @@ module tb_logic;
   end
 
   // ---------------------------------------------------------------------------
+  // Band search trials: code and count of each, for the latest search
+  // ---------------------------------------------------------------------------
+  localparam int TRIALS = 4;
+
+  int search_code  [TRIALS];
+  int search_count [TRIALS];
+  int search_steps = 0;
+  int threshold    = 0;
+
+  always @(posedge ref_clk) begin
+    if (`PLL_CTRL.u_seq.search_start) search_steps = 0;
+    if (`PLL_CTRL.u_band_sar.state == `PLL_CTRL.u_band_sar.COUNTING
+        && int'(`PLL_CTRL.u_band_sar.timer) == `PLL_CTRL.u_band_sar.WINDOW - 1 && search_steps < TRIALS) begin
+      search_code[search_steps]  = int'(`PLL_CTRL.u_band_sar.trial);
+      search_count[search_steps] = int'(`PLL_CTRL.u_band_sar.sum_next);
+      threshold                  = int'(`PLL_CTRL.u_band_sar.THRESHOLD);
+      search_steps++;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
   // Helpers
   // ---------------------------------------------------------------------------
   real t_release;
@@ -442,6 +463,13 @@ module tb_logic;
     generation++;
     rst_n     = 1'b1;
     t_release = $realtime;
+  endtask
+
+  // power-up state: reset asserted, filter discharged
+  task automatic discharge();
+    rst_n = 1'bx;
+    #(1.0) rst_n = 1'b0;
+    `PLL_MODEL.start_state();
   endtask
 
   task automatic cycles(input int n);
@@ -477,6 +505,9 @@ module tb_logic;
 
   int band_at [21];
   int trim_at [21];
+  int clean_steps [21];
+  int clean_code  [21][TRIALS];
+  int clean_count [21][TRIALS];
 
   // ---------------------------------------------------------------------------
   // Cold starts at every N with the trim the rule computes (RL-5)
@@ -502,6 +533,9 @@ module tb_logic;
     if (lock) begin
       band_at[n] = `PLL_CTRL.band;
       trim_at[n] = `PLL_CTRL.trim;
+      clean_steps[n] = search_steps;
+      clean_code[n]  = search_code;
+      clean_count[n] = search_count;
     end
 
     // RL-5: trim against the model's own gain between the preset levels
@@ -547,6 +581,195 @@ module tb_logic;
 
 
   // ---------------------------------------------------------------------------
+  // Band after a restart (RR-3)
+  // ---------------------------------------------------------------------------
+  // A trial whose mean count lies within one count below the threshold reads
+  // either side of it by fb's phase at the window start, so two searches at one
+  // frequency may part there. They must then pick that trial's band and the one
+  // below, from counts of exactly threshold - 1 and threshold. The reason is
+  // empty when two searches agree or part by that rule.
+  function automatic string search_rule(
+      input int steps_a, input int code_a [TRIALS], input int count_a [TRIALS], input int band_a,
+      input int steps_b, input int code_b [TRIALS], input int count_b [TRIALS], input int band_b,
+      input int limit, output bit boundary);
+    bit keep_a, keep_b;
+    boundary = 0;
+    if (steps_a != TRIALS || steps_b != TRIALS)
+      return $sformatf("%0d and %0d trials recorded", steps_a, steps_b);
+    for (int k = 0; k < TRIALS; k++) begin
+      if (code_a[k] != code_b[k])
+        return $sformatf("trial %0d on codes %0d and %0d", k + 1, code_a[k], code_b[k]);
+      keep_a = count_a[k] < limit;
+      keep_b = count_b[k] < limit;
+      if (keep_a != keep_b) begin
+        if (count_a[k] + count_b[k] != 2 * limit - 1)
+          return $sformatf("code %0d parted on counts %0d and %0d of %0d", code_a[k], count_a[k],
+                           count_b[k], limit);
+        if (band_a != (keep_a ? code_a[k] : code_a[k] - 1) || band_b != (keep_b ? code_b[k] : code_b[k] - 1))
+          return $sformatf("bands %0d and %0d after parting at code %0d", band_a, band_b, code_a[k]);
+        boundary = 1;
+        return "";
+      end
+    end
+    if (band_a != band_b) return $sformatf("bands %0d and %0d from the same decisions", band_a, band_b);
+    return "";
+  endfunction
+
+  function automatic string search_trace(input int code [TRIALS], input int count [TRIALS]);
+    string text;
+    text = "";
+    for (int k = 0; k < TRIALS; k++) text = {text, $sformatf(" %0d:%0d", code[k], count[k])};
+    return text;
+  endfunction
+
+  // the rule against known answers: the tt searches at N = 20, and each way to break it
+  task automatic check_search_rule();
+    int code_hi [TRIALS] = '{8, 12, 14, 13};
+    int code_lo [TRIALS] = '{8, 12, 10, 11};
+    int kept    [TRIALS] = '{50, 63, 73, 68};
+    int dropped [TRIALS] = '{50, 64, 56, 59};
+    int far     [TRIALS] = '{50, 65, 56, 59};
+    bit boundary;
+    string why;
+    why = search_rule(TRIALS, code_hi, kept, 12, TRIALS, code_lo, dropped, 11, 64, boundary);
+    check(why == "" && boundary, {"rule: 63 and 64 at code 12 refused: ", why});
+    why = search_rule(TRIALS, code_lo, dropped, 11, TRIALS, code_hi, kept, 12, 64, boundary);
+    check(why == "" && boundary, {"rule: the same, in the other order, refused: ", why});
+    why = search_rule(TRIALS, code_hi, kept, 12, TRIALS, code_hi, kept, 12, 64, boundary);
+    check(why == "" && !boundary, "rule: equal searches not taken as agreeing");
+    why = search_rule(TRIALS, code_hi, kept, 12, TRIALS, code_lo, far, 11, 64, boundary);
+    check(why != "", "rule: counts 63 and 65 accepted");
+    why = search_rule(TRIALS, code_hi, kept, 12, TRIALS, code_lo, dropped, 10, 64, boundary);
+    check(why != "", "rule: bands 12 and 10 accepted");
+    why = search_rule(TRIALS, code_hi, kept, 11, TRIALS, code_lo, dropped, 12, 64, boundary);
+    check(why != "", "rule: the kept trial's band given to the other search accepted");
+    why = search_rule(TRIALS - 1, code_hi, kept, 12, TRIALS, code_lo, dropped, 11, 64, boundary);
+    check(why != "", "rule: a search of three trials accepted");
+  endtask
+
+  // the trim against the model's own gain during the latest gain count (RL-5)
+  task automatic check_trim_rule();
+    real e, fc;
+    e  = (f_lo_n > 0 && f_hi_n > 0) ? $ln((f_hi_sum / f_hi_n) / (f_lo_sum / f_lo_n)) / $ln(I_RATIO) : 0.0;
+    fc = (8.0 + real'(`PLL_CTRL.trim)) * e / RULE;
+    if (RULE / e - 8.0 >= 0.0 && RULE / e - 8.0 <= 31.0)
+      check(magnitude(fc - 1.0) <= RULE_TOL,
+            $sformatf("trim %0d for e %0.3f: f_c x%0.3f of the rule's", `PLL_CTRL.trim, e, fc));
+    note($sformatf("band %0d trim %0d e %0.3f f_c x%0.3f of the rule's", `PLL_CTRL.band, `PLL_CTRL.trim, e, fc));
+  endtask
+
+  // verdict on two searches, with every trial's count against the threshold
+  task automatic judge_searches(input string what, input int steps_a, input int code_a [TRIALS],
+                                input int count_a [TRIALS], input int band_a);
+    bit boundary;
+    string why;
+    note($sformatf("clean start:%s, band %0d (code:count, threshold %0d)", search_trace(code_a, count_a),
+                   band_a, threshold));
+    note($sformatf("%s:%s, band %0d", what, search_trace(search_code, search_count), `PLL_CTRL.band));
+    why = search_rule(steps_a, code_a, count_a, band_a, search_steps, search_code, search_count,
+                      int'(`PLL_CTRL.band), threshold, boundary);
+    check(why == "", {"band differs from the clean start's outside the count's resolution: ", why});
+    if (boundary)
+      note($sformatf("bands %0d and %0d: the search parted where a count lay one below the threshold",
+                     band_a, `PLL_CTRL.band));
+  endtask
+
+  // N written 37 or 333 cycles after the release (band search, or the preset's
+  // step back from the gain count's high level), against the clean start at N
+  task automatic case_restart_band(input int n, input int after);
+    int waited;
+    real t_write;
+    string phase;
+    begin_case($sformatf("restart_n%0d_at_%0d_%s", n, after, corner));
+    discharge();
+    restart();
+    cycles(after);
+    phase = `PLL_CTRL.u_seq.state.name();
+    t_write = $realtime;
+    apb_write(4'h0, 8'(n));
+    f_lo_sum = 0.0; f_hi_sum = 0.0; f_lo_n = 0; f_hi_n = 0;
+    wait_lock(int'(2.0 * LOCK_MAX / T_REF), waited);
+    check(lock && !cal_fail && $realtime - t_write <= LOCK_MAX,
+          $sformatf("lock %b cal_fail %b %0.3f us after the write", lock, cal_fail, ($realtime - t_write) / 1.0e6));
+    check(band_at[n] >= 0, "no clean start at this N");
+    if (band_at[n] >= 0) judge_searches($sformatf("N written in %s", phase), clean_steps[n], clean_code[n],
+                                        clean_count[n], band_at[n]);
+    check_trim_rule();
+    note($sformatf("band %0d trim %0d vctrl %0.3f VDD, lock %0.3f us after the write", `PLL_CTRL.band,
+                   `PLL_CTRL.trim, `PLL_MODEL.vctrl / `PLL_MODEL.vdd, ($realtime - t_write) / 1.0e6));
+    if (lock) begin
+      cycles(250);
+      check(lock && !lol_irq, "lock not held for 1 us, or lol");
+    end
+    end_case();
+  endtask
+
+  // The band below a trial that lies one count under the threshold must reach
+  // the target inside the control window: the highest control it needs, over
+  // every band of the parameter set
+  task automatic check_band_below();
+    real target, low, high, mid, worst;
+    int  worst_band;
+    worst = 0.0;
+    worst_band = -1;
+    for (int k = 0; k < 15; k++) begin
+      target = `PLL_MODEL.vco_freq(k + 1, `PLL_MODEL.pre_lo_v) * threshold / (threshold - 1);
+      low  = 0.0;
+      high = `PLL_MODEL.vdd;
+      if (`PLL_MODEL.vco_freq(k, high) < target) low = high;
+      else
+        for (int i = 0; i < 40; i++) begin
+          mid = 0.5 * (low + high);
+          if (`PLL_MODEL.vco_freq(k, mid) < target) low = mid; else high = mid;
+        end
+      if (low / `PLL_MODEL.vdd > worst) begin
+        worst = low / `PLL_MODEL.vdd;
+        worst_band = k;
+      end
+    end
+    check(threshold > 1 && worst > 0.0 && worst <= 0.7,
+          $sformatf("band %0d needs %0.3f VDD one count and a step above the preset", worst_band, worst));
+    note($sformatf("band below a trial one count under the threshold: at most %0.3f VDD (band %0d)",
+                   worst, worst_band));
+  endtask
+
+  // Reset asserted in the first band search from a discharged filter, against a
+  // clean start from the same state: power-up, as the chip sees it
+  task automatic case_reset_in_search(input int n, input int after);
+    int  waited, steps, code [TRIALS], count [TRIALS], band;
+    real lock_us, v_lock;
+    begin_case($sformatf("reset_in_search_n%0d_%s", n, corner));
+    check_search_rule();
+
+    discharge();
+    cold_start(n, lock_us);
+    steps = search_steps; code = search_code; count = search_count;
+    band = int'(`PLL_CTRL.band);
+    v_lock = `PLL_MODEL.vctrl / `PLL_MODEL.vdd;
+    check(lock && !cal_fail && lock_us <= LOCK_MAX / 1.0e6,
+          $sformatf("clean start: lock %b cal_fail %b at %0.3f us", lock, cal_fail, lock_us));
+
+    discharge();
+    restart();
+    if (n != 16) apb_write(4'h0, 8'(n));
+    cycles(after);
+    check(`PLL_CTRL.u_seq.state == `PLL_CTRL.u_seq.SEARCH, "reset not in the band search");
+    cold_start(n, lock_us);
+    check(lock && !cal_fail && lock_us <= LOCK_MAX / 1.0e6,
+          $sformatf("after the reset: lock %b cal_fail %b at %0.3f us", lock, cal_fail, lock_us));
+    judge_searches($sformatf("reset %0d cycles after the release", after), steps, code, count, band);
+    check_trim_rule();
+    check_band_below();
+    note($sformatf("clean start band %0d at %0.3f VDD, after the reset band %0d trim %0d at %0.3f VDD, lock %0.3f us after the release",
+                   band, v_lock, `PLL_CTRL.band, `PLL_CTRL.trim, `PLL_MODEL.vctrl / `PLL_MODEL.vdd, lock_us));
+    if (lock) begin
+      cycles(250);
+      check(lock && !lol_irq, "lock not held for 1 us, or lol");
+    end
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
   // A new N while the band search or the gain count runs (RB-3)
   // ---------------------------------------------------------------------------
   // The calibration restarts from idle and must end in the band and trim of an
@@ -561,11 +784,17 @@ module tb_logic;
     apb_write(4'h0, 8'(n));
     wait_lock(int'(2.0 * LOCK_MAX / T_REF), waited);
     check(lock && !cal_fail, $sformatf("lock %b cal_fail %b", lock, cal_fail));
-    // the gain count's noise moves the trim by a code between runs
-    check(band_at[n] >= 0 && `PLL_CTRL.band == band_at[n] && `PLL_CTRL.trim >= trim_at[n] - 1
-          && `PLL_CTRL.trim <= trim_at[n] + 1,
-          $sformatf("band %0d trim %0d, uninterrupted %0d %0d", `PLL_CTRL.band, `PLL_CTRL.trim,
-                    band_at[n], trim_at[n]));
+    // The gain count's noise moves the trim by a code between runs. A band
+    // picked by the count's resolution (RR-3) has its own trim, judged by the rule.
+    check(band_at[n] >= 0, "no clean start at this N");
+    if (band_at[n] >= 0) judge_searches($sformatf("N written in %s", phase), clean_steps[n], clean_code[n],
+                                        clean_count[n], band_at[n]);
+    if (`PLL_CTRL.band == band_at[n])
+      check(`PLL_CTRL.trim >= trim_at[n] - 1 && `PLL_CTRL.trim <= trim_at[n] + 1,
+            $sformatf("band %0d trim %0d, uninterrupted %0d %0d", `PLL_CTRL.band, `PLL_CTRL.trim,
+                      band_at[n], trim_at[n]));
+    else
+      check_trim_rule();
     if (lock) begin
       cycles(250);
       check(lock && !lol_irq, "lock not held for 1 us, or lol");
@@ -1171,6 +1400,9 @@ module tb_logic;
       if (corner == "tt") case_phases();
       case_restart(14, 100);
       case_restart(20, 200);
+      case_restart_band(20, 37);
+      case_restart_band(20, 333);
+      case_reset_in_search(16, 100);
       case_gap(20.0, 1'b1);
       case_gap(1000.0, 1'b0);
       case_gap(10000.0, 1'b1);
