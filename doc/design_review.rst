@@ -466,3 +466,32 @@ between the corners and for spread spectrum and fractional-N.
      - medium
      - The figures corrected and the position error budgeted at 1.5 ps rms.
      - Pending (the spread-spectrum step is not built).
+
+1.7 Review of the repairs
+-------------------------
+
+The seventh table holds the findings of the review of the complete build's repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR-3
+     - A reset in the band search at ff_cold settles in band 8 where a clean start picks 9,
+       and N = 20 written 37 or 333 reference cycles after the release at tt settles in
+       band 11 where a clean start picks 12.
+     - low
+     - No change to the logic. The two searches part at one trial whose mean count lies
+       less than one count below the threshold (63.79 for band 9 at ff_cold, N = 16, and
+       63.20 for band 12 at tt, N = 20), and fb's phase at the window start decides between
+       63 and 64. The preset had settled within 0.4 mV. Either band locks inside the
+       control window within 2.484 µs of the release or the write, so the rule is stated in
+       the register description and in band_sar.
+     - Logic bench cases restart_n20_at_37, restart_n20_at_333 and reset_in_search_n16 at
+       the three parameter sets, which accept a different band only by that rule, and
+       check that the band below reaches the target inside the window.

@@ -736,8 +736,8 @@ module tb_logic;
   // Reset asserted in the first band search from a discharged filter, against a
   // clean start from the same state: power-up, as the chip sees it
   task automatic case_reset_in_search(input int n, input int after);
-    int  waited, steps, code [TRIALS], count [TRIALS], band;
-    real lock_us, v_lock;
+    int  steps, code [TRIALS], count [TRIALS], band;
+    real lock_us, clean_us, v_lock;
     begin_case($sformatf("reset_in_search_n%0d_%s", n, corner));
     check_search_rule();
 
@@ -745,6 +745,7 @@ module tb_logic;
     cold_start(n, lock_us);
     steps = search_steps; code = search_code; count = search_count;
     band = int'(`PLL_CTRL.band);
+    clean_us = lock_us;
     v_lock = `PLL_MODEL.vctrl / `PLL_MODEL.vdd;
     check(lock && !cal_fail && lock_us <= LOCK_MAX / 1.0e6,
           $sformatf("clean start: lock %b cal_fail %b at %0.3f us", lock, cal_fail, lock_us));
@@ -760,8 +761,8 @@ module tb_logic;
     judge_searches($sformatf("reset %0d cycles after the release", after), steps, code, count, band);
     check_trim_rule();
     check_band_below();
-    note($sformatf("clean start band %0d at %0.3f VDD, after the reset band %0d trim %0d at %0.3f VDD, lock %0.3f us after the release",
-                   band, v_lock, `PLL_CTRL.band, `PLL_CTRL.trim, `PLL_MODEL.vctrl / `PLL_MODEL.vdd, lock_us));
+    note($sformatf("clean start band %0d at %0.3f VDD, lock %0.3f us; after the reset band %0d trim %0d at %0.3f VDD, lock %0.3f us after the release",
+                   band, v_lock, clean_us, `PLL_CTRL.band, `PLL_CTRL.trim, `PLL_MODEL.vctrl / `PLL_MODEL.vdd, lock_us));
     if (lock) begin
       cycles(250);
       check(lock && !lol_irq, "lock not held for 1 us, or lol");

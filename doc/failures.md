@@ -63,6 +63,7 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 6. **Lost reference declared at a cycle slip.** The first detector sampled a toggle of ref's rising edges on fb's falling edge, so an fb period without a rising edge (a slip of a fast fb, or a missing fb edge where a forced fb took over) read as a lost reference and cleared pump_en. Fix: both ref edges in a Gray count (three bits of rising edges and a toggle of falling ones) sampled on fb's rising edge, so every fb period between ref/2 and eight ref periods sees a change.
 7. **Lock 0.4 µs late at cold start** (2.48 µs became 2.84–2.95 µs in the logic bench at tt) with the first drift rule, which restarted the clean count at every sign change of the phase after 32 or 64 cycles on one side. Cause: the loop's settling tail crosses zero phase once about 105 cycles after the loop closes. Fix: the rule acts only after a slip from lock, which the drifting loop of the slip case always shows.
 8. **Testbench bug:** in a two-state simulator rst_n = X is 0, so the first restart gave no reset edge and the fb-domain flops left time zero unreset. Fix: rst_n starts at 1.
+9. **Band after a restart differed from a clean start's** (band 8 for 9 at ff_cold, N = 16, after a reset in the search, and 11 for 12 at tt, N = 20, after a write of N). Cause: the count's resolution, not the restart. The trial band lay less than one count below the threshold (mean 63.79 and 63.20 of 64), and fb's phase at the window start, which follows the ring's history since it started, set the count to 63 or 64. A clean start at tt released 0.1 or 0.3 ns after ref also picks band 11 (a traced logic-bench run at commit ff5839c). Fix: none in the logic, because any count window has such a boundary and both bands lock inside the control window. The rule is stated in the register description, and the logic bench accepts a different band only at a trial read as 63 and 64.
 
 ## 6. Loop model (model/) and its bench
 

@@ -65,6 +65,34 @@ because both fb edges are counted. One count is 1.6% of the frequency, against a
 band step of 3.7%. Code 0 is never counted in the search, so a correct band 0 is never
 failed.
 
+A count reads one of the two integers next to its mean, 64 · f_trial / (N · f_ref), and
+fb's phase at the start of the window decides which. A trial band whose frequency at
+0.40 VDD lies less than one count below the target can therefore be kept by one search and
+dropped by another, and the second search then ends one band lower. Every other trial is
+decided alike by every search, because a band step is larger than one count. The phase at
+the window start follows from the whole history since the ring started (the phase of the
+reset release against ref, the filter's charge at the release, and a new calibration that
+leaves the ring running), so neither pick is the wrong one, and the two picks are accepted
+as equal. The band below needs at most one step and one count above the held point to
+reach the target. In the model's parameter sets that takes at most 0.597 VDD at tt, 0.681
+VDD at ss_hot and 0.564 VDD at ff_cold (band 14 in each), inside the control window.
+
+The model's parameter sets hold two such boundaries, listed in the table below from the
+logic bench at commit f2f03dd (cases restart_n20_at_37_tt and reset_in_search_n16_ff_cold,
+and the cold starts).
+
+| set | N | trial band | mean count | below 64 | picks | lock point | lock |
+|---|---|---|---|---|---|---|---|
+| tt | 20 | 12 | 63.20 | 0.80 (1.25%) | 12 or 11 | 0.419 or 0.531 VDD | 2.483 µs, and 2.484 µs after the write |
+| ff_cold | 16 | 9 | 63.79 | 0.21 (0.33%) | 9 or 8 | 0.403 or 0.475 VDD | 2.479 µs for both |
+
+Both picks lock within the 3 µs of the lock-time row, with the trim that the gain rule
+gives for the band picked. The nearest trial to a third boundary is band 6 at tt for
+N = 14, 0.10 count above 64, which every search drops. The settling of the preset after a
+restart moves a count by much less than one. With N written 333 cycles after the release,
+as the preset steps back from 0.70 VDD, vctrl sat 0.4 mV above its settled level at the
+second trial, 0.03 count (a traced logic-bench run at commit ff5839c).
+
 While the loop is closed, vmon is synchronised to ref and acted on only after 32
 consecutive cycles at one window end. In a middle band the band then moves one code toward
 that end (down for vmon_lo), the gain is measured again and the loop is closed again. A
