@@ -78,7 +78,7 @@ reach the target. In the model's parameter sets that takes at most 0.597 VDD at 
 VDD at ss_hot and 0.564 VDD at ff_cold (band 14 in each), inside the control window.
 
 The model's parameter sets hold two such boundaries, listed in the table below from the
-logic bench at commit f2f03dd (cases restart_n20_at_37_tt and reset_in_search_n16_ff_cold,
+logic bench at commit 6295e2d (cases restart_n20_at_37_tt and reset_in_search_n16_ff_cold,
 and the cold starts).
 
 | set | N | trial band | mean count | below 64 | picks | lock point | lock |
