@@ -52,6 +52,13 @@ FIT_AFTER    = 6            # comparisons after the step in the pump's offset fi
 CHARGE_LO    = 0.80         # charge over I_CP times the summed error: a half or
 CHARGE_HI    = 1.25         # double pump (or a reversed trim bus) falls outside
 GAIN_RES_MAX = 0.03         # the ring's gain in run (ii) is judged only this finely resolved
+HOLD_LAST    = 4            # run (ii)'s last comparisons judged for the hold. Near f_c = 10 MHz the step's
+                            # error crosses its final value at the 7th or 8th comparison (9th at 8 MHz);
+                            # before that the loop is still taking up the step. Not the definition's 16,
+                            # because run (ii) stops 10 cycles after the step
+PP_MAX       = 10e-12       # the lock definition's bounds: peak to peak,
+MEAN_MAX     = 100e-12      # mean phase error
+FERR_MAX     = 1e-3         # and divided frequency against F_REF
 T_FULL       = 400e-9       # loop-full: settle plus the last 16 cycles, with margin
 LAST         = 16           # the lock definition's window
 TMAX_TR      = 2.5e-12      # max step with the ring on transistors: 5 ps stops at fb's edge, and
@@ -502,10 +509,36 @@ def charge_ok(ratio):
     return int(CHARGE_LO <= ratio <= CHARGE_HI)
 
 
-def locked_verdict(settled, count_ok, turns, charge):
-    """The loop's locked figure: run (i) locks, and run (ii) shows the right count, the
-    turn of the corrected error and the charge within its band."""
-    parts = (settled, count_ok, turns, charge)
+def hold_figures(te, pe, step, count=HOLD_LAST):
+    """The lock definition's three bounds over run (ii)'s last `count` comparisons, every one
+    after the step: the phase error's peak to peak and mean, and fb's mean period over them
+    as a divided-frequency error. Each fb edge is its reference edge plus its error."""
+    te = np.asarray(te, dtype=float)
+    pe = np.asarray(pe, dtype=float)
+    if count < 3 or len(te) != len(pe) or step < 0:
+        raise sim.SimError(f"hold: {len(te)} edges and {len(pe)} errors, step {step}, window {count}")
+    after = len(pe) - step - 1
+    if after < count:
+        raise sim.SimError(f"hold: {after} comparisons after the step, {count} needed")
+    t_win, e_win = te[-count:], pe[-count:]
+    if not (np.all(np.isfinite(t_win)) and np.all(np.isfinite(e_win))):
+        raise sim.SimError("hold: an edge or an error that is not a number")
+    fb = t_win + e_win
+    if np.any(np.diff(fb) <= 0):
+        raise sim.SimError("hold: fb edges out of order")
+
+    pp = float(e_win.max() - e_win.min())
+    mean = float(e_win.mean())
+    ferr = float((count - 1) / (fb[-1] - fb[0]) / F_REF - 1)
+    held = int(pp <= PP_MAX and abs(mean) <= MEAN_MAX and abs(ferr) <= FERR_MAX)
+    return dict(pp=pp, mean=mean, ferr=ferr, held=held, first=after - count + 1)
+
+
+def locked_verdict(settled, count_ok, turns, charge, hold):
+    """The loop's locked figure: run (i) settles and locks, and run (ii) on transistors shows
+    the right count, the turn of the corrected error, the charge within its band and the
+    hold over its last comparisons."""
+    parts = (settled, count_ok, turns, charge, hold)
     if any(p not in (0, 1) for p in parts):
         raise sim.SimError(f"locked: parts {parts} are not each 0 or 1")
     return int(all(parts))
@@ -605,6 +638,7 @@ def loop():
     note(f"run (ii) loop_tr: the pump enabled at {r2['t_pump'] * 1e9:.2f} ns with the PFD idle, the reference "
          f"in phase with fb for {K_PUMP} cycles, then {LEAD_II * 1e12:.0f} ps earlier for {CYCLES_II} cycles")
     print("# ring cycles per fb period: " + " ".join(str(k) for k in r2["counts"]))
+    print("# phase error from the step (ps): " + " ".join(f"{x * 1e12:.2f}" for x in r2["pe"][r2["step"]:]))
     print("# phase error from the step, less drift (ps): " + " ".join(f"{x * 1e12:.2f}" for x in cf["delta"]))
     sim.emit("count_ok", r2["count_ok"], "{:d}")
     sim.emit("pe_before_step_ps", r2["pe"][r2["step"] - 1] * 1e12, "{:.2f}")
@@ -625,6 +659,16 @@ def loop():
     sim.emit("charge_ok", charge, "{:d}")
     note(f"run (ii) loop_tr: power over its last {LAST} reference cycles")
     emit_power(r2["pw"])
+
+    hold = hold_figures(r2["te"], r2["pe"], r2["step"])
+    note(f"run (ii) loop_tr: the hold, the lock definition's bounds ({PP_MAX * 1e12:.0f} ps peak to peak, "
+         f"{MEAN_MAX * 1e12:.0f} ps mean, {FERR_MAX * 100:.1f}% on fb) over comparisons {hold['first']} to "
+         f"{hold['first'] + HOLD_LAST - 1} after the step, the last {HOLD_LAST} of the run and not the "
+         f"definition's {LAST} cycles; raw errors, no drift taken out")
+    sim.emit("hold_pp_ps", hold["pp"] * 1e12, "{:.3f}")
+    sim.emit("hold_mean_ps", hold["mean"] * 1e12, "{:.3f}")
+    sim.emit("hold_ferr_ppm", hold["ferr"] * 1e6, "{:.1f}")
+    sim.emit("hold_ii", hold["held"], "{:d}")
 
     # the ring's gain in run (ii): fb periods from the free run on against their controls
     params = a["params"]
@@ -663,8 +707,10 @@ def loop():
     sim.emit("settle_ns", r1["settle"] * 1e9, "{:.2f}")
     sim.emit("vctrl_lock_v", r1["vctrl_end"], "{:.5f}")
 
-    note("locked: run (i) locks, and run (ii) shows the right count, the turn and the charge")
-    sim.emit("locked", locked_verdict(r1["locked"], r2["count_ok"], cf["turns"], charge), "{:d}")
+    note(f"locked: the settling from the {LEAD0 * 1e9:.1f} ns lead rests on run (i) loop_settle (its last {LAST} "
+         f"cycles); the hold on transistors rests on run (ii) loop_tr (hold_ii, its last {HOLD_LAST} "
+         f"comparisons), with its count, turn and charge")
+    sim.emit("locked", locked_verdict(r1["locked"], r2["count_ok"], cf["turns"], charge, hold["held"]), "{:d}")
 
     # the model against run (ii)'s transistors, from its state a quarter period before the step
     k = r2["step"]

@@ -302,14 +302,97 @@ def test_charge_ok_both_bounds():
 
 
 def test_locked_verdict_needs_every_part():
-    assert measure.locked_verdict(1, 1, 1, 1) == 1
-    for k in range(4):
-        parts = [1, 1, 1, 1]
+    assert measure.locked_verdict(1, 1, 1, 1, 1) == 1
+    for k in range(5):
+        parts = [1, 1, 1, 1, 1]
         parts[k] = 0
         assert measure.locked_verdict(*parts) == 0, k
-    for bad in ((1, 1, 1, 2), (1, None, 1, 1), (1, 1, -1, 1)):
+    for bad in ((1, 1, 1, 2, 1), (1, None, 1, 1, 1), (1, 1, -1, 1, 1), (1, 1, 1, 1, None)):
         with pytest.raises(sim.SimError):
             measure.locked_verdict(*bad)
+
+
+def hold_run(errors, period=T_REF, before=(60e-12, 30e-12, 12e-12), t0=100e-9):
+    """Reference edges `period` apart, the step's comparison first, then `before` and
+    `errors`. Returns (te, pe, step)."""
+    pe = np.array([40e-12, *before, *errors])
+    te = t0 + period * np.arange(len(pe))
+    return te, pe, 0
+
+
+def test_hold_known_answer():
+    # the error falls 1.5 ps a cycle over the window: fb 1.5 ps a period short of T_REF
+    te, pe, step = hold_run([2e-12, 0.5e-12, -1e-12, -2.5e-12])
+    h = measure.hold_figures(te, pe, step, 4)
+    assert h["pp"] == pytest.approx(4.5e-12, abs=1e-16)
+    assert h["mean"] == pytest.approx(-0.25e-12, abs=1e-16)
+    assert h["ferr"] == pytest.approx(T_REF / (T_REF - 1.5e-12) - 1, rel=1e-6)
+    assert h["ferr"] == pytest.approx(375e-6, rel=1e-3)
+    assert h["held"] == 1 and h["first"] == 4
+    # the step's 40 ps and the errors before the window stay out
+    h3 = measure.hold_figures(te, pe, step, 3)
+    assert h3["pp"] == pytest.approx(3e-12, abs=1e-16) and h3["first"] == 5
+
+
+def test_hold_mixed_signs_both_orders():
+    errors = [3e-12, -6e-12, 2e-12, 1e-12]
+    for order in (errors, errors[::-1]):
+        h = measure.hold_figures(*hold_run(order), 4)
+        assert h["pp"] == pytest.approx(9e-12, abs=1e-16)
+        assert h["mean"] == pytest.approx(0.0, abs=1e-16)
+        assert h["held"] == 1
+    # a negative mean beyond a positive peak: the mean keeps its sign
+    h = measure.hold_figures(*hold_run([-7e-12, 2e-12, -7e-12, -4e-12]), 4)
+    assert h["mean"] == pytest.approx(-4e-12, abs=1e-16)
+    assert h["pp"] == pytest.approx(9e-12, abs=1e-16)
+
+
+def test_hold_frequency_off_by_0p2_pct_fails():
+    # fb follows a reference 0.2 % slow: no phase error, the divided frequency off
+    te, pe, step = hold_run([0.0] * 4, period=T_REF * 1.002)
+    h = measure.hold_figures(te, pe, step, 4)
+    assert h["pp"] == 0.0 and h["ferr"] == pytest.approx(1 / 1.002 - 1, rel=1e-6)
+    assert h["held"] == 0
+    h = measure.hold_figures(*hold_run([0.0] * 4, period=T_REF / 1.002), 4)
+    assert h["ferr"] == pytest.approx(0.002, rel=1e-6) and h["held"] == 0
+    # 0.05 % passes
+    assert measure.hold_figures(*hold_run([0.0] * 4, period=T_REF * 1.0005), 4)["held"] == 1
+
+
+def test_hold_mean_beyond_100_ps_fails():
+    h = measure.hold_figures(*hold_run([-120e-12] * 4), 4)
+    assert h["mean"] == pytest.approx(-120e-12, abs=1e-16) and h["pp"] == 0.0
+    assert h["held"] == 0
+    assert measure.hold_figures(*hold_run([120e-12] * 4), 4)["held"] == 0
+    assert measure.hold_figures(*hold_run([-95e-12] * 4), 4)["held"] == 1
+
+
+def test_hold_12_ps_peak_to_peak_fails():
+    h = measure.hold_figures(*hold_run([4e-12, -8e-12, 4e-12, 0.0]), 4)
+    assert h["pp"] == pytest.approx(12e-12, abs=1e-16)
+    assert abs(h["ferr"]) < 1e-3 and abs(h["mean"]) < 100e-12
+    assert h["held"] == 0
+
+
+def test_hold_garbled_inputs_fail():
+    te, pe, step = hold_run([2e-12, 0.5e-12, -1e-12, -2.5e-12])
+    bad_pe = pe.copy()
+    bad_pe[-2] = float("nan")
+    bad_te = te.copy()
+    bad_te[-1] = float("nan")
+    cases = [
+        (te, bad_pe, step, 4),                  # a NaN error
+        (bad_te, pe, step, 4),                  # a NaN edge
+        ([], [], 0, 4),                         # nothing
+        (te, pe, step, 8),                      # fewer comparisons after the step than the window
+        (te, pe, len(pe) - 3, 4),               # the step inside the window
+        (te[:-1], pe, step, 4),                 # edges and errors of different lengths
+        (te, pe, step, 2),                      # a window too short for a frequency
+        (te[::-1], pe, step, 4),                # fb edges out of order
+    ]
+    for args in cases:
+        with pytest.raises(sim.SimError):
+            measure.hold_figures(*args)
 
 
 def test_worse_agreement_either_order():

@@ -128,6 +128,18 @@ The next table holds the loop bench's mutations.
 | measure.charge_ok | upper bound dropped (a double pump passes) | test_charge_ok_both_bounds |
 | measure.charge_ok | lower bound dropped (a half pump passes) | test_charge_ok_both_bounds |
 | measure.locked_verdict | the charge check left out | test_locked_verdict_needs_every_part |
+| measure.locked_verdict | run (ii)'s hold left out | test_locked_verdict_needs_every_part |
+| measure.hold_figures | peak to peak taken end to end | test_hold_mixed_signs_both_orders, test_hold_12_ps_peak_to_peak_fails |
+| measure.hold_figures | peak to peak as the largest magnitude | test_hold_known_answer, test_hold_mixed_signs_both_orders |
+| measure.hold_figures | mean of the magnitudes | test_hold_known_answer, test_hold_mixed_signs_both_orders |
+| measure.hold_figures | abs() dropped from the mean's bound (a -120 ps mean passes) | test_hold_mean_beyond_100_ps_fails |
+| measure.hold_figures | frequency bound dropped | test_hold_frequency_off_by_0p2_pct_fails |
+| measure.hold_figures | peak-to-peak bound dropped | test_hold_12_ps_peak_to_peak_fails |
+| measure.hold_figures | window from the step on, not the last comparisons | test_hold_known_answer |
+| measure.hold_figures | frequency from the errors' drift alone, not fb's edges | test_hold_frequency_off_by_0p2_pct_fails |
+| measure.hold_figures | frequency error as period over T_REF (sign reversed) | test_hold_known_answer |
+| measure.hold_figures | too few comparisons after the step accepted | test_hold_garbled_inputs_fail |
+| measure.hold_figures | a NaN edge or error accepted | test_hold_garbled_inputs_fail |
 | measure.worse_agreement | min in place of max | test_worse_agreement_either_order |
 | measure.worse_agreement | run (i)'s gap alone | test_worse_agreement_either_order |
 | measure.agree_corrected_pct | the model's own drift taken out as well | test_agree_corrected_takes_out_the_transistors_drift |
