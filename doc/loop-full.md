@@ -16,14 +16,15 @@ The bench has five parts, each printed under a comment line that names its run f
 | part | run | what is on transistors | what it gives |
 |---|---|---|---|
 | step (a) | the model bench's block runs at N = 16, the logic's cold start on the model (model/pll), then vco_v&lt;0.1 mV&gt; | the block measurements, the band's curve, one ring run with the loop's own loads at a static control | band and trim as the logic picks them, the curve scaled to the loop's loads |
-| run (ii) | loop_tr | every block (`netlist/liftring.sp`) | count, correction, charge, power |
+| run (ii) | loop_tr | every block (`netlist/liftring.sp`) | count, correction, charge, hold, power |
 | pump bias | loop_ibias | V-to-I, replica bias, pump input | I(ibias) at run (ii)'s control |
 | run (i) | loop_settle | everything in `loopctl`; ring and dividers behavioural, fitted by step (a) and scaled by run (ii)'s free-running frequency | lock from a 0.4 ns reference lead |
 | model | model/alone_ii, model/alone_i | the model bench's block measurements at the corner | the model's phase error from run (ii)'s state at the step (agree_ii_pct) and from run (i)'s start (agree_i_pct); agree_pct is the worse |
 
 `locked` is 1 when run (i) locks by the specification's definition and run (ii) shows 16
-ring cycles in every fb period, the turn of the corrected error and the charge within
-its band (section 4). `make loop-full` runs the whole loop on transistors from the same
+ring cycles in every fb period, the turn of the corrected error, the charge within its
+band and the hold over its last four comparisons (section 4). The settling from the 0.4 ns
+lead therefore rests on run (i), and the hold on transistors on run (ii). `make loop-full` runs the whole loop on transistors from the same
 start as run (ii) with a 0.4 ns step and 100 reference cycles after it, and compares the
 model with it from the state at the step.
 
@@ -70,7 +71,7 @@ The same holds on the chip: the PFD's state at `pump_en` depends on which input 
 last unpaired edge. A start that the bench can judge needs the reference to lead the first
 fb edge it is compared with while the PFD is idle, which the lone edge above gives.
 
-## 4. Correction and charge in run (ii)
+## 4. Correction, charge and hold in run (ii)
 
 Run (ii) judges the correction by its size. From the step on, the phase error less the
 drift that fb's free-running period (measured before the first pause) would give must be
@@ -94,6 +95,24 @@ and the pump reached its full current only at the fifth. The pump's UP legs take
 gate bias from the replica amplifier's output, which the legs' gate charge disturbs at the
 enable and which the amplifier restores slowly. The bench therefore lets the pump settle
 before the step.
+
+Run (ii) also judges the hold. Over its last four comparisons (the seventh to the tenth
+after the step) the raw phase error must move by at most 10 ps peak to peak with its mean
+within 100 ps, and fb's mean period over them must lie within 0.1% of 4 ns. These are the
+lock definition's three bounds, taken over four cycles in place of its 16, because run (ii)
+stops ten cycles after the step and is not lengthened (it is the bench's costliest part).
+The window follows from the loop's dynamics. With f_c near 10 MHz and the filter's zero at
+1.68 MHz (tt), a sampled linear model of the loop puts the step's error across its final
+value at the seventh or eighth comparison (the ninth at f_c = 8 MHz), and the comparisons
+before that are the correction itself, which the turn and the charge check judge. The
+bench prints the window's figures as hold_pp_ps, hold_mean_ps and hold_ferr_ppm, and
+hold_ii is 1 when all three bounds are met.
+
+Four cycles test a slow drift more loosely than 16 do. A steady ramp of 3.3 ps a cycle
+meets the peak-to-peak bound over four comparisons (and the frequency bound, at 830 ppm),
+where 16 cycles allow 0.67 ps a cycle. The definition's own 16-cycle test is therefore
+met in run (i), and run (ii) shows that the transistor loop holds the corrected error
+within the same bounds over the cycles it has.
 
 ## 5. Results
 
