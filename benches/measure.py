@@ -52,8 +52,8 @@ FIT_AFTER    = 6            # comparisons after the step in the pump's offset fi
 CHARGE_LO    = 0.80         # charge over I_CP times the summed error: a half or
 CHARGE_HI    = 1.25         # double pump (or a reversed trim bus) falls outside
 GAIN_RES_MAX = 0.03         # the ring's gain in run (ii) is judged only this finely resolved
-HOLD_LAST    = 4            # run (ii)'s last comparisons judged for the hold. Near f_c = 10 MHz the step's
-                            # error crosses its final value at the 7th or 8th comparison (9th at 8 MHz);
+HOLD_LAST    = 4            # run (ii)'s last comparisons judged for the hold. At f_c = 10 MHz the step's
+                            # error passes its final value by the 7th or 8th comparison (10th at 8 MHz);
                             # before that the loop is still taking up the step. Not the definition's 16,
                             # because run (ii) stops 10 cycles after the step
 PP_MAX       = 10e-12       # the lock definition's bounds: peak to peak,

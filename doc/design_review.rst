@@ -491,5 +491,7 @@ the loop bench answers.
        (10 ps peak to peak, mean within 100 ps, fb within 0.1%), four cycles in place of 16,
        and the result is part of locked. Run (ii) is not lengthened.
      - Rows lock_transistors_typical and lock_transistors_every_corner (loop bench, figures
-       hold_pp_ps, hold_mean_ps, hold_ferr_ppm and hold_ii beside locked);
-       tests/test_loop.py (hold tests).
+       hold_pp_ps, hold_mean_ps, hold_ferr_ppm and hold_ii beside locked): 5.66, 4.97 and
+       4.97 ps peak to peak at tt, ss_hot and ff_cold, hold_ii = 1 at every corner (runs of
+       commit d4d53c4, The closed loop on transistors, section 5); tests/test_loop.py
+       (hold tests).

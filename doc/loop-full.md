@@ -24,9 +24,9 @@ The bench has five parts, each printed under a comment line that names its run f
 `locked` is 1 when run (i) locks by the specification's definition and run (ii) shows 16
 ring cycles in every fb period, the turn of the corrected error, the charge within its
 band and the hold over its last four comparisons (section 4). The settling from the 0.4 ns
-lead therefore rests on run (i), and the hold on transistors on run (ii). `make loop-full` runs the whole loop on transistors from the same
-start as run (ii) with a 0.4 ns step and 100 reference cycles after it, and compares the
-model with it from the state at the step.
+lead therefore rests on run (i), and the hold on transistors on run (ii). `make loop-full`
+runs the whole loop on transistors from the same start as run (ii) with a 0.4 ns step and
+100 reference cycles after it, and compares the model with it from the state at the step.
 
 ## 2. The start
 
@@ -101,56 +101,91 @@ after the step) the raw phase error must move by at most 10 ps peak to peak with
 within 100 ps, and fb's mean period over them must lie within 0.1% of 4 ns. These are the
 lock definition's three bounds, taken over four cycles in place of its 16, because run (ii)
 stops ten cycles after the step and is not lengthened (it is the bench's costliest part).
-The window follows from the loop's dynamics. With f_c near 10 MHz and the filter's zero at
-1.68 MHz (tt), a sampled linear model of the loop puts the step's error across its final
-value at the seventh or eighth comparison (the ninth at f_c = 8 MHz), and the comparisons
-before that are the correction itself, which the turn and the charge check judge. The
+The window follows from the loop's dynamics. A sampled linear model of the loop (the
+pump's pulses into R, C1 and C2 of `netlist/lpf.sp` at each corner's scale, a linear ring
+whose gain gives f_c, the 40 ps step on top of 27.5 ps left by the enable) was worked for
+this choice and is not part of the bench. At f_c = 10 MHz it puts the first comparison
+past the error's final value at the seventh (ff_cold) or the eighth (tt, ss_hot), and at
+the tenth for a loop at 8 MHz. The comparisons before that are the correction itself,
+which the turn and the charge check judge. The
 bench prints the window's figures as hold_pp_ps, hold_mean_ps and hold_ferr_ppm, and
 hold_ii is 1 when all three bounds are met.
 
 Four cycles test a slow drift more loosely than 16 do. A steady ramp of 3.3 ps a cycle
 meets the peak-to-peak bound over four comparisons (and the frequency bound, at 830 ppm),
-where 16 cycles allow 0.67 ps a cycle. The definition's own 16-cycle test is therefore
-met in run (i), and run (ii) shows that the transistor loop holds the corrected error
-within the same bounds over the cycles it has.
+where 16 cycles allow 0.67 ps a cycle. The definition's own 16-cycle test is the one that run
+(i) meets, and run (ii) shows that the transistor loop holds its error within the same
+bounds over the cycles it has.
 
 ## 5. Results
 
-The loop bench at each corner (`signoff sim signoff/liftring.toml loop --corner C`, the
-two-run form, N = 16, netlists of the loop branch after the junction areas and the
-five-bit trim) gave the figures below. Each run's folder is
-`build/signoff/liftring.sim.loop/spec/loop/C`.
+The loop bench ran at each corner on commit d4d53c4 with
+`signoff sim signoff/liftring.toml -D wires=2 loop --corner C` (the two-run form, N = 16,
+the doubled-wire view, the band and trim that the logic picks), at most two corners at
+once, one ngspice run each. Each run's folder is
+`build/signoff/liftring-w2.sim.loop/spec/loop/C`. The table gives the figures that the
+bench printed.
 
 | run | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| step (a) | band | 8 | 8 | 8 |
-| run (ii) | control at the start (V) | 0.3072 | 0.3073 | 0.3474 |
-| run (ii) | free-running fb frequency error (ppm) | −43 | +124 | −28 |
+| step (a) | band, trim (the logic's cold start) | 8, 8 | 8, 18 | 8, 4 |
+| run (ii) | control at the start (V) | 0.3094 | 0.3115 | 0.3490 |
+| run (ii) | free-running fb period (ps) | 4000.222 | 4000.257 | 4000.142 |
 | run (ii) | ring cycles in every fb period | 16 | 16 | 16 |
-| run (ii) | error before the step (ps) | 21.0 | 26.7 | 1.7 |
-| run (ii) | error at the step (ps) | 56.1 | 63.1 | 42.0 |
-| run (ii) | error less drift, eighth comparison after the step (ps) | −57.5 | −58.9 | −45.1 |
-| run (ii) | pump current from the charge fit (µA) | 37.4 | 30.7 | 51.4 |
-| run (ii) | pump offset from the fit (ps) | −0.2 | −12.0 | 1.4 |
-| loop_ibias | I_CP at trim 8 (µA) | 37.6 | 30.9 | 51.5 |
-| run (ii) | charge ratio (0.80 to 1.25) | 0.996 | 0.994 | 1.000 |
-| run (ii) | power, last 16 cycles (mW) | 1.773 | 1.293 | 2.600 |
-| run (i) | start error (ps) | 395.5 | 398.4 | 391.1 |
-| run (i) | settled within ±10 ps (ns) | 177 | 217 | 145 |
-| run (i) | last 16 cycles: mean, peak to peak (ps) | −3.9, 2.8 | −21.8, 6.2 | 0.07, 1.3 |
-| run (i) | divided frequency error (ppm) | −47 | −103 | −22 |
-| model | agree_pct against run (i) (%) | 3.33 | 2.21 | 4.48 |
+| run (ii) | error before the step, at the step (ps) | 26.00, 60.09 | 33.55, 64.92 | 1.32, 41.43 |
+| run (ii) | error less drift, eighth comparison after the step (ps) | −62.16 | −75.71 | −42.99 |
+| run (ii) | pump current from the charge fit (µA) | 37.51 | 50.62 | 38.55 |
+| loop_ibias | I_CP at the logic's trim (µA) | 37.79 | 50.70 | 38.74 |
+| run (ii) | charge ratio (0.80 to 1.25) | 0.994 | 1.001 | 0.996 |
+| run (ii), step (a) | pump offset, from the charge fit and in the model (ps) | −0.87, −1.04 | −8.28, −10.38 | 0.67, 0.76 |
+| run (ii) | ring gain over the model's K_VCO (resolution) | 1.006 (0.3%) | 1.037 (0.3%) | 1.005 (1.0%) |
+| run (ii) | power, last 16 cycles (mW) | 2.232 | 1.648 | 3.259 |
+| run (ii) | hold, comparisons 7 to 10: peak to peak, mean (ps) | 5.66, −0.94 | 4.97, −9.13 | 4.97, −0.92 |
+| run (ii) | hold, divided frequency error (ppm) | +472 | +414 | +415 |
+| run (ii) | hold_ii | 1 | 1 | 1 |
+| run (i) | control for lock (V) | 0.30949 | 0.31165 | 0.34899 |
+| run (i) | start error (ps) | 395.7 | 397.4 | 393.5 |
+| run (i) | settled within ±10 ps (ns) | 153 | 129 | 153 |
+| run (i) | last 16 cycles: mean, peak to peak (ps) | −9.74, 6.03 | −21.72, 6.94 | −3.42, 4.27 |
+| run (i) | divided frequency error (ppm) | −100 | −116 | −71 |
+| run (i) | locked_settle | 1 | 1 | 1 |
+| model | agree_ii_pct, agree_i_pct (%) | 1.54, 1.65 | 8.19, 1.78 | 0.97, 3.51 |
+| model | agree_pct, the worse (%) | 1.65 | 8.19 | 3.51 |
 | both | locked | 1 | 1 | 1 |
 
-At ff_cold the first runs printed locked = 1 and then failed, because the model bench's own
-ring sweep found band 5 at 0.2·VDD unsettled (periods spread by 5.3%). Once the model bench
-started every table run at the preset, the sweep settled, and CI's run of commit fa71e49
-gave agree_pct = 4.48% at ff_cold (3.44% at tt and 2.27% at ss_hot, against the figures
-above from the runs before the last model change).
+Run (ii)'s last four comparisons, the hold window, are given below as the bench prints
+them, raw and less the drift. The second form is taken from the error at the step, as the
+turn and the charge check take it, so it reads the correction and not the distance from
+lock. The hold judges the raw errors.
 
-The error before the step is what the pump's enable left (section 4): at tt the first
-comparisons after the enable moved the loop about 20 ps, which was still decaying at the
-step. The correction figures are taken relative to the error at the step and the drift.
+| corner | form | 7th | 8th | 9th | 10th |
+|---|---|---|---|---|---|
+| tt | raw (ps) | 2.17 | −0.30 | −2.12 | −3.49 |
+| tt | less drift (ps) | −59.47 | −62.16 | −64.20 | −65.80 |
+| ss_hot | raw (ps) | −6.29 | −8.73 | −10.26 | −11.26 |
+| ss_hot | less drift (ps) | −73.02 | −75.71 | −77.50 | −78.76 |
+| ff_cold | raw (ps) | 1.77 | −0.43 | −1.82 | −3.20 |
+| ff_cold | less drift (ps) | −40.65 | −42.99 | −44.53 | −46.05 |
+
+The raw error crosses the pump's offset from the charge fit, the loop's final value,
+between the seventh and the eighth comparison at ss_hot and ff_cold and between the eighth
+and the ninth at tt, close to where the linear model of section 4 puts it. Over the window
+it still falls by 1.0 to 2.5 ps a comparison, 5.0 to 5.7 ps over the four against the
+bound of 10 ps. The divided frequency's error of 414 to 472 ppm is the same fall read as
+fb's period. The fall is the loop's undershoot, which the linear model takes to its
+lowest point near the fifteenth comparison, 6 to 10 ps past the final value, before the
+error returns at the pace of the filter's zero. In that model a 16-cycle window from the
+seventh comparison reads about 9 ps peak to peak. CI does not follow the undershoot on
+transistors. At tt the whole loop of section 8 (commit a0f62bf) follows a 0.4 ns step
+over 100 cycles and meets the definition's 16-cycle test with 0.92 ps peak to peak.
+
+The error before the step is what the pump's enable left (section 4). At tt the
+comparisons after the first in phase read 14.3, 28.3, 35.5, 32.5 and 26.0 ps, so the
+loop was still taking up the enable's disturbance at the step. The correction figures are
+therefore taken relative to the error at the step and the drift.
+
+The figures of the older build (trim 8 at every corner, before the logic's operating
+point, 1.773 mW at tt) are replaced by these.
 
 ## 6. The reversed trim bus
 
@@ -238,23 +273,24 @@ doubled wires: 192 ns, 1.771 mW, 3.02%) is replaced by it.
 
 ## 9. Cost
 
-The runs of the loop bench are single-threaded ngspice processes, one at a time.
-
-The loop bench at tt (the run of section 5) took 28 minutes of one core, as the table
-below breaks it down (from the run folders' times). That is above the 20 minutes a corner
-that the sign-off budget allows the loop bench.
+The runs of the loop bench are single-threaded ngspice processes, one at a time. The table
+breaks down the tt run of section 5 from its log's CPU lines.
 
 | part | time (min) |
 |---|---|
-| step (a), six ring runs | 0.8 |
-| run (ii), 88 ns of the whole deck at 2.5 ps | 13.4 |
-| run (i), 320 ns with the ring behavioural | 7.4 |
-| the model bench's block measurements at the corner | 5.8 |
-| the model's build and run | 0.7 |
+| the model bench's block measurements at the corner, step (a)'s ring run | 2.0 |
+| run (ii), about 87 ns of the whole deck at 2.5 ps | 7.9 |
+| run (i), 248 ns with the ring behavioural | 3.7 |
+| the jitter budget (tt only) | 0.9 |
+| the model's and the logic's runs, the pump bias run, the script | 0.2 |
+| in all | 14.7 |
 
-The whole deck costs about 9.1 s of one core for each simulated ns at tt. At ss_hot the
-bench took 31.6 minutes. At ff_cold its own runs took 22 minutes, and the model bench's
-measurements ran 15 minutes more before they failed (section 5).
+The ss_hot and ff_cold runs took 14.3 and 14.1 minutes (run (ii) 8.8 and 7.6). A run of
+the same tt figures on the commit before took 16.8 minutes (run (ii) 9.0) beside other
+runs. The hold adds no simulation, since it reads run (ii)'s edges. The budget's yardstick
+(the vco bench at tt and −40 °C) was not run with these, so they give the bench's shares
+more than its cost on another machine. The older build's record (28 minutes at tt, 13.4 of
+them run (ii)) is replaced by these.
 
 ## 10. The operating point, the model against transistors and the ring's gain
 
@@ -274,7 +310,7 @@ The model is compared with the transistors twice, and agree_pct is the worse of 
 | agree_i_pct | run (i)'s lock control and start error (model/alone_i) | run (i), whose ring is fitted from step (a) | run (i)'s start error |
 
 In the run (ii) comparison the model starts at run (ii)'s free-running frequency (section
-10), and both trajectories are taken less their error at the step and run (ii)'s
+11), and both trajectories are taken less their error at the step and run (ii)'s
 free-running drift, as the charge check does (section 4). Run (ii) is not lengthened. The model runs are short, so Icarus runs them,
 and the bench's one Verilator build serves the logic's cold start.
 
@@ -293,38 +329,17 @@ lock point (step (a)) is printed as ring_gain_ratio only when the fit resolves t
 to 3%. Otherwise the bench prints the resolution (ring_gain_res_pct) and the step that
 would resolve it.
 
-## 11. Results at the logic's operating point
+## 11. The model's start in the run (ii) comparison
 
-The loop bench ran at each corner (`signoff sim signoff/liftring.toml loop --corner C`,
-three at once beside other work, one ngspice run each). The tt and ss_hot runs are of
-commit a34c2c0 and the ff_cold run of commit 32350f2, which adds only the model's guard
-against a wait back in time. The run (ii) comparison was changed after those runs (commit
-e58c4b4, below), so its figures in the last row were recomputed with the final functions
-from the same runs' phase errors and parameter files, with the model run again from the
-moved start. They were not printed by a bench run.
-
-| run | figure | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| step (a) | band, trim (logic's cold start) | 8, 8 | 8, 18 | 8, 4 |
-| run (ii) | error before the step, at the step (ps) | 27.5, 61.0 | 33.5, 64.8 | 2.3, 42.2 |
-| run (ii) | pump offset from the charge fit (ps) | −0.84 | −8.17 | 0.69 |
-| step (a) | the model's pump offset (ps) | −1.04 | −9.67 | 0.68 |
-| loop_ibias | I_CP at the logic's trim (µA) | 37.8 | 50.7 | 38.7 |
-| run (ii) | charge ratio (0.80 to 1.25) | 0.995 | 1.001 | 0.996 |
-| run (ii) | ring gain over the model's K_VCO (resolution) | 1.008 (0.4%) | 1.037 (0.3%) | 0.994 (1.1%) |
-| run (ii) | power, last 16 cycles (mW) | 2.232 | 1.648 | 3.259 |
-| run (i) | settled within ±10 ps (ns) | 153 | 129 | 153 |
-| run (i) | last 16 cycles: mean, peak to peak (ps) | −9.3, 5.7 | −21.6, 6.9 | −3.4, 4.3 |
-| both | locked | 1 | 1 | 1 |
-| model | agree_i_pct, against run (i) (%) | 1.66 | 2.40 | 3.49 |
-| model | agree_ii_pct as the runs printed it, each run's own drift out (%) | 3.46 | 20.37 | 67.76 |
-| model | agree_ii_pct, model at run (ii)'s frequency, run (ii)'s drift out of both (%, recomputed) | 0.81 | 14.05 | 1.27 |
+The figures at the logic's operating point are those of section 5.
 
 The model's band table carries the model bench's loads and not the loop's, so at run
-(ii)'s starting control the model's fb period is 3999.89, 3999.74 and 4004.13 ps against
-the ring's 4000.20, 3999.36 and 4000.14 ps (tt, ss_hot, ff_cold). Started at the same
-vctrl, the model drifted 0.4 ps a cycle from the transistors at ff_cold, and taking each
-run's own open-loop drift out counted drift that the closed loop corrects. The model is
-therefore started with vctrl and C1 moved together by the control that gives its ring run
-(ii)'s free-running period (−0.08, +0.16 and +0.97 mV), as run (i)'s fit is scaled through
-the same frequency, and run (ii)'s drift is taken out of both trajectories.
+(ii)'s starting control the model's fb period is 3999.894, 3999.740 and 4004.134 ps against
+the ring's 4000.222, 4000.257 and 4000.142 ps (tt, ss_hot, ff_cold, the runs of section 5).
+Started at the same vctrl, the model drifted 0.4 ps a cycle from the transistors at
+ff_cold, and taking each run's own open-loop drift out counted drift that the closed loop
+corrects. The model is therefore started with vctrl and C1 moved together by the control
+that gives its ring run (ii)'s free-running period (−0.09, −0.22 and +0.98 mV), as run
+(i)'s fit is scaled through the same frequency, and run (ii)'s drift is taken out of both
+trajectories. With the earlier form the runs of commits a34c2c0 (tt, ss_hot) and 32350f2
+(ff_cold) printed agree_ii_pct of 3.46, 20.37 and 67.76%.
