@@ -138,7 +138,7 @@ bench printed.
 | loop_ibias | I_CP at the logic's trim (µA) | 37.79 | 50.70 | 38.74 |
 | run (ii) | charge ratio (0.80 to 1.25) | 0.994 | 1.001 | 0.996 |
 | run (ii), step (a) | pump offset, from the charge fit and in the model (ps) | −0.87, −1.04 | −8.28, −10.38 | 0.67, 0.76 |
-| run (ii) | ring gain over the model's K_VCO (resolution) | 1.006 (0.3%) | 1.037 (0.3%) | 1.005 (1.0%) |
+| run (ii) | ring gain over the model's K_VCO (resolution) | 1.006 (0.3%) | 1.037 (0.3%) | 1.004 (1.0%) |
 | run (ii) | power, last 16 cycles (mW) | 2.232 | 1.648 | 3.259 |
 | run (ii) | hold, comparisons 7 to 10: peak to peak, mean (ps) | 5.66, −0.94 | 4.97, −9.13 | 4.97, −0.92 |
 | run (ii) | hold, divided frequency error (ppm) | +472 | +414 | +415 |
