@@ -172,12 +172,17 @@ between the seventh and the eighth comparison at ss_hot and ff_cold and between 
 and the ninth at tt, close to where the linear model of section 4 puts it. Over the window
 it still falls by 1.0 to 2.5 ps a comparison, 5.0 to 5.7 ps over the four against the
 bound of 10 ps. The divided frequency's error of 414 to 472 ppm is the same fall read as
-fb's period. The fall is the loop's undershoot, which the linear model takes to its
-lowest point near the fifteenth comparison, 6 to 10 ps past the final value, before the
-error returns at the pace of the filter's zero. In that model a 16-cycle window from the
-seventh comparison reads about 9 ps peak to peak. CI does not follow the undershoot on
-transistors. At tt the whole loop of section 8 (commit a0f62bf) follows a 0.4 ns step
-over 100 cycles and meets the definition's 16-cycle test with 0.92 ps peak to peak.
+fb's period. The fall is the loop's undershoot, which then returns at the pace of the
+filter's zero. The loop model was started from run (ii)'s state at the step, as for
+agree_ii_pct, and run for 31 comparisons with the parameter files of these runs (Icarus,
+outside the bench). It reaches its lowest point at the fifteenth or sixteenth comparison,
+and over the definition's 16 cycles from the seventh comparison it reads 8.29, 7.78 and
+7.48 ps peak to peak (tt, ss_hot, ff_cold), within the bound by 1.7 to 2.5 ps. At ss_hot
+the model departs from run (ii) by up to 8.19% of the step (3.3 ps), more than the 2.2 ps
+left there, so these figures support the short window but do not stand in for 16 cycles
+on transistors. CI does not follow the undershoot on transistors. At tt the whole loop of
+section 8 (commit a0f62bf) follows a 0.4 ns step over 100 cycles and meets the
+definition's 16-cycle test with 0.92 ps peak to peak.
 
 The error before the step is what the pump's enable left (section 4). At tt the
 comparisons after the first in phase read 14.3, 28.3, 35.5, 32.5 and 26.0 ps, so the
