@@ -25,11 +25,21 @@ UNREACHABLE = {"too_slow": 0.45, "too_fast": 2.0}
 # Every case the bench must run, by group; a run that misses one fails.
 GAPS = ("ref_gap_20ns_high", "ref_gap_1000ns_low", "ref_gap_10000ns_high")
 RESTARTS = ("restart_n14_at_100", "restart_n20_at_200")
-SPECIAL = ("slow_slip_pinned", "slip_in_window_slow", "slip_in_window_fast", "three_losses",
+SPECIAL = ("slow_slip_pinned", "slip_in_window_slow", "slip_in_window_fast", "held_slip_slow",
+           "held_slip_reversal", "three_losses",
            "pinned_control", "acquisition_pulse", "n_change_auto_recal", "fb_stopped",
            "fb_on_sampling_edge", "bad_and_same_writes", "lock_count_128", "overrides",
            "ref_gap_outside_window", "ref_gap_in_calibration", "band_search_every_code",
            "trim_rule")
+
+# Cases that fail against the design as it stands and stay in the bench, printed
+# with their reason and not counted as failures.
+LISTED_MISSES = {
+    "held_slip_slow": "a loop 0.3% off holds one sign of phase error for 167 cycles, longer "
+                      "than the lock detector waits after a traverse (112), so lock rises between slips",
+    "held_slip_reversal": "a closure transient that turns the phase round makes its crossing back "
+                          "look like a settling loop's, so lock can rise once before the first slip",
+}
 
 VERDICT = re.compile(r"^verdict (\S+) (pass|FAIL)\b")
 FIGURE = re.compile(r"^(\w+) = (-?\d+)\s*$")
@@ -64,6 +74,7 @@ def expected_cases(group, corner):
         if corner == "tt":
             names.append("cold_start_phases_tt")
         names += [f"{name}_{corner}" for name in RESTARTS + GAPS]
+        names.append(f"held_slip_{corner}")
         return names
     if group == "special":
         return list(SPECIAL)
@@ -80,6 +91,15 @@ def case_list_misses(ran, expected):
     extra = [name for name in ran if name not in expected]
     extra += sorted({name for name in ran if ran.count(name) > 1})
     return missing, extra
+
+
+def split_misses(cases, listed):
+    """Failed cases counted as failures, listed misses that failed, and listed misses
+    that passed, from [(name, passed)]."""
+    failed = [name for name, passed in cases if not passed and name not in listed]
+    listed_failed = [name for name, passed in cases if not passed and name in listed]
+    listed_passed = [name for name, passed in cases if passed and name in listed]
+    return failed, listed_failed, listed_passed
 
 
 def parse_figure(text, name):
@@ -199,9 +219,13 @@ def main():
         raise BenchError("reset test ended early")
     unknown = parse_figure(text, "unknown_outputs")
 
-    missed = [name for name, passed in cases if not passed]
+    missed, listed_failed, listed_passed = split_misses(cases, LISTED_MISSES)
     for name in missed:
         print(f"# missed: {name}")
+    for name in listed_failed:
+        print(f"# listed miss: {name} ({LISTED_MISSES[name]})")
+    for name in listed_passed:
+        print(f"# listed miss now passes: {name}")
     print(f"failures = {len(missed)}")
     print(f"cases = {len(cases)}")
     print(f"unknown_outputs = {unknown}")

@@ -112,5 +112,34 @@ def test_case_list_per_group():
     assert "ref_gap_10000ns_high_ff_cold" in cold_ff
     assert logic.expected_cases("too_slow", "tt") == ["unreachable_above_band_15"]
     assert "slip_in_window_slow" in logic.expected_cases("special", "tt")
+    assert "held_slip_ss_hot" in logic.expected_cases("cold", "ss_hot")
+    assert "held_slip_tt" not in cold_ff and "held_slip_ff_cold" in cold_ff
+    assert "held_slip_slow" in logic.expected_cases("special", "tt")
     with pytest.raises(logic.BenchError):
         logic.expected_cases("warm", "tt")
+
+
+# ---------------------------------------------------------------------------
+# Listed misses
+# ---------------------------------------------------------------------------
+LISTED = {"slow": "known reason"}
+
+
+def test_listed_miss_not_counted():
+    cases = [("a", True), ("slow", False), ("b", False)]
+    assert logic.split_misses(cases, LISTED) == (["b"], ["slow"], [])
+
+
+def test_unlisted_failures_counted_in_either_order():
+    cases = [("b", False), ("slow", True), ("a", False)]
+    assert logic.split_misses(cases, LISTED) == (["b", "a"], [], ["slow"])
+
+
+def test_nothing_listed_counts_every_failure():
+    cases = [("slow", False), ("a", False)]
+    assert logic.split_misses(cases, {}) == (["slow", "a"], [], [])
+
+
+def test_bench_lists_its_own_misses_by_case_name():
+    special = logic.expected_cases("special", "tt")
+    assert set(logic.LISTED_MISSES) <= set(special)

@@ -318,14 +318,29 @@ module tb_logic;
   // Lock-rule monitor
   // ---------------------------------------------------------------------------
   // Sampled between edges, so the values are those the next rising edge sees:
-  // lock after 128 consecutive cycles of one fb edge inside the window, loss
-  // of lock from lock only.
-  bit expect_lock = 0;
-  bit expect_lol  = 0;
-  int clean_run   = 0;
+  // lock after 128 consecutive cycles of one fb edge inside the window, and
+  // SETTLE cycles after a traverse (a flip of late with one fb edge that ends
+  // a run begun at a slip or at the closure) unless a crossing more than BACK
+  // cycles after it withdrew it; loss of lock from lock only.
+  localparam int OPEN   = 3;
+  localparam int SETTLE = 112;
+  localparam int BACK   = 3;
 
-  always @(negedge ref_clk) if (rst_n === 1'b1) begin
-    bit clean, enabled, pinned;
+  bit expect_lock  = 0;
+  bit expect_lol   = 0;
+  int clean_run    = 0;
+  bit late_seen    = 0;
+  bit run_origin   = 1;
+  int settle_count = 0;
+  int open_count   = 0;
+
+  always @(negedge ref_clk) if (`PLL_CTRL.u_lockdet.rst_n !== 1'b1) begin
+    late_seen    = 0;
+    run_origin   = 1;
+    settle_count = 0;
+    open_count   = 0;
+  end else if (rst_n === 1'b1) begin
+    bit clean, enabled, pinned, flip, crossing, traverse, settled, fresh;
 
     if (`PLL_CTRL.lock !== expect_lock || `PLL_CTRL.u_lockdet.lol !== expect_lol) begin
       monitor_errors++;
@@ -336,21 +351,40 @@ module tb_logic;
     end
     if (cal_fail && lock) monitor_errors++;
 
-    enabled    = `PLL_CTRL.u_lockdet.enable;
-    clean      = `PLL_CTRL.rises == 3'd1 && !`PLL_CTRL.u_lockdet.lo_now && !`PLL_CTRL.u_lockdet.hi_now
-                 && !(`PLL_CTRL.u_lockdet.traverse && `PLL_CTRL.u_lockdet.slipped);
-    pinned     = `PLL_CTRL.u_lockdet.pinned_lo || `PLL_CTRL.u_lockdet.pinned_hi;
+    enabled  = `PLL_CTRL.u_lockdet.enable;
+    flip     = `PLL_CTRL.late != late_seen;
+    fresh    = open_count < OPEN;
+    crossing = flip && `PLL_CTRL.rises == 3'd1 && !fresh;
+    traverse = crossing && run_origin;
+    settled  = settle_count == SETTLE && !traverse;
+    clean    = `PLL_CTRL.rises == 3'd1 && !`PLL_CTRL.u_lockdet.lo_now && !`PLL_CTRL.u_lockdet.hi_now;
+    pinned   = `PLL_CTRL.u_lockdet.pinned_lo || `PLL_CTRL.u_lockdet.pinned_hi;
     expect_lol = 0;
     if (!enabled) begin
       expect_lock = 0;
       clean_run   = 0;
     end else if (!expect_lock) begin
-      clean_run = clean ? clean_run + 1 : 0;
-      if (clean_run == 128) expect_lock = 1;
+      if (!clean)               clean_run = 0;
+      else if (clean_run < 128) clean_run++;
+      if (clean_run == 128 && settled) expect_lock = 1;
     end else if (`PLL_CTRL.rises != 3'd1 || pinned) begin
       expect_lock = 0;
       expect_lol  = 1;
       clean_run   = 0;
+    end
+
+    // traverse state for the next edge
+    late_seen = `PLL_CTRL.late;
+    if (!enabled)   open_count = 0;
+    else if (fresh) open_count++;
+    if (!enabled || fresh) begin
+      run_origin   = 1;
+      settle_count = 0;
+    end else begin
+      if (flip) run_origin = !crossing;
+      if (traverse)                              settle_count = 0;
+      else if (crossing && settle_count >= BACK) settle_count = SETTLE;
+      else if (settle_count < SETTLE)            settle_count++;
     end
   end
 
@@ -814,6 +848,151 @@ module tb_logic;
     end_case();
   endtask
 
+  // ---------------------------------------------------------------------------
+  // Control held in the closed loop (RR-4)
+  // ---------------------------------------------------------------------------
+  // From the loop's closure the control is held at a share of VDD and every
+  // band is scaled so that the ring runs at ratio times N f_ref there. At 0.5%
+  // off the loop slips once in 200 cycles. Each release phase gives another
+  // phase at the closure. Every lock assertion is judged against the lock
+  // definition, and none may come.
+  real ring_table [16][40];
+  bit  ring_saved = 0;
+  real held_v     = 0.0;
+  real rise_pe    = 0.0;
+
+  always @(posedge lock) rise_pe = fb_pe;
+
+  // every band's frequency times factor, from the parameter set's table
+  task automatic scale_ring(input real factor);
+    if (!ring_saved) begin
+      for (int c = 0; c < 16; c++)
+        for (int i = 0; i < `PLL_MODEL.vco_nv[c]; i++) ring_table[c][i] = `PLL_MODEL.vco_f[c][i];
+      ring_saved = 1;
+    end
+    for (int c = 0; c < 16; c++)
+      for (int i = 0; i < `PLL_MODEL.vco_nv[c]; i++) `PLL_MODEL.vco_f[c][i] = ring_table[c][i] * factor;
+  endtask
+
+  // one closure, watched for observe cycles or until cal_fail
+  task automatic held_slip(input real level, input real ratio, input real phase, input int observe,
+                           output int rises, output real worst_pe, output int ended);
+    int n_div, waited;
+    real f_held;
+    bit lock_was;
+    release_phase = phase;
+    restart();
+    forced = 1;
+    wait (!`PLL_CTRL.hold || cal_fail);
+
+    held_v = level * `PLL_MODEL.vdd;
+    n_div  = 2 * (7 + `PLL_CTRL.m_sel);
+    scale_ring(1.0);
+    f_held = `PLL_MODEL.vco_freq(`PLL_CTRL.band, held_v);
+    scale_ring(n_div * 1.0e12 / T_REF * ratio / f_held);
+    force `PLL_MODEL.vctrl = held_v;
+
+    rises = 0; worst_pe = 0.0; lock_was = 0; waited = 0;
+    while (!cal_fail && waited < observe) begin
+      @(negedge ref_clk);
+      waited++;
+      if (lock && !lock_was) begin
+        rises++;
+        if (magnitude(rise_pe) > magnitude(worst_pe)) worst_pe = rise_pe;
+      end
+      lock_was = lock;
+    end
+    ended = cal_fail ? waited : -1;
+    release `PLL_MODEL.vctrl;
+    scale_ring(1.0);
+    release_phase = 1234.0;
+  endtask
+
+  // 0.70, 0.75 and 0.80 VDD, 0.5% slow and fast, two release phases each; one
+  // closure runs on until the time-out ends it
+  task automatic case_held_slip();
+    real levels [3] = '{0.70, 0.75, 0.80};
+    real ratios [2] = '{0.995, 1.005};
+    int rises, ended, total, observe, point;
+    real worst, phase;
+    begin_case($sformatf("held_slip_%s", corner));
+    total = 0;
+    point = 0;
+    foreach (levels[i]) foreach (ratios[j]) for (int k = 0; k < 2; k++) begin
+      phase   = real'((300 + 700 * point) % 4000);
+      observe = point == 4 ? 2100 : 600;
+      held_slip(levels[i], ratios[j], phase, observe, rises, worst, ended);
+      total += rises;
+      check(rises == 0, $sformatf("%0.2f VDD, ring %0.3f: %0d lock rises, worst phase error %0.1f ps",
+                                  levels[i], ratios[j], rises, worst));
+      if (observe > 600)
+        check(ended > 0, $sformatf("%0.2f VDD, ring %0.3f: no cal_fail within %0d cycles", levels[i],
+                                   ratios[j], observe));
+      note($sformatf("%0.2f VDD, ring %0.3f, release %0.1f ns: band %0d, %0d lock rises, cal_fail %0d cycles after the closure",
+                     levels[i], ratios[j], phase / 1000.0, `PLL_CTRL.band, rises, ended));
+      point++;
+    end
+    note($sformatf("%0d lock rises in %0d closures", total, point));
+    end_case();
+  endtask
+
+  // Listed miss: a loop 0.3% off holds one sign for 167 cycles, longer than
+  // the lock detector waits after a traverse, so lock rises between slips.
+  task automatic case_held_slip_slow();
+    int rises, ended;
+    real worst;
+    begin_case("held_slip_slow");
+    held_slip(0.75, 0.997, 1300.0, 600, rises, worst, ended);
+    check(rises == 0, $sformatf("0.75 VDD, ring 0.997: %0d lock rises, worst phase error %0.1f ps", rises, worst));
+    end_case();
+  endtask
+
+  // Listed miss: a closure transient that turns the phase round. The ring runs
+  // 1% slow until the phase error crosses zero, then 0.5% fast, so the loop
+  // crosses back about 45 cycles later and slips 100 cycles after that.
+  task automatic case_held_slip_reversal();
+    int n_div, waited, rises;
+    real f_held, worst;
+    bit lock_was, late_was;
+    begin_case("held_slip_reversal");
+    restart();
+    forced = 1;
+    wait (!`PLL_CTRL.hold || cal_fail);
+    held_v = 0.75 * `PLL_MODEL.vdd;
+    n_div  = 2 * (7 + `PLL_CTRL.m_sel);
+    scale_ring(1.0);
+    f_held = `PLL_MODEL.vco_freq(`PLL_CTRL.band, held_v);
+    scale_ring(n_div * 1.0e12 / T_REF * 0.99 / f_held);
+    force `PLL_MODEL.vctrl = held_v;
+
+    waited   = 0;
+    late_was = 1'b1;
+    rises    = 0;
+    worst    = 0.0;
+    lock_was = 0;
+    while (waited < 300) begin
+      @(negedge ref_clk);
+      waited++;
+      if (waited > 4 && `PLL_CTRL.late && !late_was && `PLL_CTRL.rises == 3'd1) break;
+      late_was = `PLL_CTRL.late;
+    end
+    cycles(15);
+    scale_ring(n_div * 1.0e12 / T_REF * 1.005 / f_held);
+    for (int k = 0; k < 600; k++) begin
+      @(negedge ref_clk);
+      if (lock && !lock_was) begin
+        rises++;
+        if (magnitude(rise_pe) > magnitude(worst)) worst = rise_pe;
+      end
+      lock_was = lock;
+    end
+    check(rises == 0, $sformatf("crossing %0d cycles after the closure, then 0.5%% fast: %0d lock rises, worst phase error %0.1f ps",
+                                waited, rises, worst));
+    release `PLL_MODEL.vctrl;
+    scale_ring(1.0);
+    end_case();
+  endtask
+
   // RB-5: losses within one calibration, auto_recal off: the first leaves the
   // loop closed, the second searches the band again, the third fails
   task automatic case_losses();
@@ -1116,7 +1295,8 @@ module tb_logic;
   // ---------------------------------------------------------------------------
   // Run
   // ---------------------------------------------------------------------------
-  string special [16] = '{"slow_slip_pinned", "slip_in_window_slow", "slip_in_window_fast",
+  string special [18] = '{"slow_slip_pinned", "slip_in_window_slow", "slip_in_window_fast",
+                           "held_slip_slow", "held_slip_reversal",
                            "three_losses", "pinned_control", "acquisition_pulse",
                            "n_change_auto_recal", "fb_stopped", "fb_on_sampling_edge",
                            "bad_and_same_writes", "lock_count_128", "overrides",
@@ -1141,6 +1321,9 @@ module tb_logic;
       "overrides":              case_overrides();
       "band_search_every_code": case_band_search();
       "trim_rule":              case_trim_rule();
+      "held_slip":              case_held_slip();
+      "held_slip_slow":         case_held_slip_slow();
+      "held_slip_reversal":     case_held_slip_reversal();
       default: begin
         $display("verdict %s FAIL (no such case)", name);
         failures++;
@@ -1176,6 +1359,7 @@ module tb_logic;
       case_gap(10000.0, 1'b1);
       $display("  worst reference gap: pump_en off on fb rise %0d after the last reference edge, at most %0.2f ns after the last rise",
                int'(gap_worst_periods), gap_worst_ns);
+      case_held_slip();
     end else begin
       foreach (special[i]) run_case(special[i]);
     end
