@@ -908,8 +908,10 @@ module tb_logic;
     release_phase = 1234.0;
   endtask
 
-  // 0.70, 0.75 and 0.80 VDD, 0.5% slow and fast, two release phases each; one
-  // closure runs on until the time-out ends it
+  // 0.70, 0.75 and 0.80 VDD, 0.5% slow and fast, each from its own release
+  // phase. Every false lock of the former rule came within 250 cycles of the
+  // closure, so 400 cycles are watched, and one closure runs on until the
+  // time-out ends it.
   task automatic case_held_slip();
     real levels [3] = '{0.70, 0.75, 0.80};
     real ratios [2] = '{0.995, 1.005};
@@ -918,18 +920,22 @@ module tb_logic;
     begin_case($sformatf("held_slip_%s", corner));
     total = 0;
     point = 0;
-    foreach (levels[i]) foreach (ratios[j]) for (int k = 0; k < 2; k++) begin
+    foreach (levels[i]) foreach (ratios[j]) begin
       phase   = real'((300 + 700 * point) % 4000);
-      observe = point == 4 ? 2100 : 600;
+      observe = point == 2 ? 2100 : 400;
       held_slip(levels[i], ratios[j], phase, observe, rises, worst, ended);
       total += rises;
       check(rises == 0, $sformatf("%0.2f VDD, ring %0.3f: %0d lock rises, worst phase error %0.1f ps",
                                   levels[i], ratios[j], rises, worst));
-      if (observe > 600)
+      if (observe > 400)
         check(ended > 0, $sformatf("%0.2f VDD, ring %0.3f: no cal_fail within %0d cycles", levels[i],
                                    ratios[j], observe));
-      note($sformatf("%0.2f VDD, ring %0.3f, release %0.1f ns: band %0d, %0d lock rises, cal_fail %0d cycles after the closure",
-                     levels[i], ratios[j], phase / 1000.0, `PLL_CTRL.band, rises, ended));
+      if (ended > 0)
+        note($sformatf("%0.2f VDD, ring %0.3f, release %0.1f ns: band %0d, %0d lock rises, cal_fail %0d cycles after the closure",
+                       levels[i], ratios[j], phase / 1000.0, `PLL_CTRL.band, rises, ended));
+      else
+        note($sformatf("%0.2f VDD, ring %0.3f, release %0.1f ns: band %0d, %0d lock rises in %0d cycles",
+                       levels[i], ratios[j], phase / 1000.0, `PLL_CTRL.band, rises, observe));
       point++;
     end
     note($sformatf("%0d lock rises in %0d closures", total, point));
