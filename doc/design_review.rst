@@ -466,3 +466,32 @@ between the corners and for spread spectrum and fractional-N.
      - medium
      - The figures corrected and the position error budgeted at 1.5 ps rms.
      - Pending (the spread-spectrum step is not built).
+
+1.7 Review of the repairs
+-------------------------
+
+The seventh table holds the findings of the review of the complete build's repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR-4
+     - At tt, with vctrl held at 0.75 VDD and the reference 0.5% off, lock rose once with a
+       1311 ps phase error. The drift rule acted only after a slip from lock, so the first
+       closure on a slipping loop locked between two slips (16 of 16 closures at 0.70 and
+       0.75 VDD at each parameter set).
+     - high
+     - A zero crossing that ends a run begun at a slip or at the closure holds lock off for
+       112 cycles, unless the sign comes back more than three cycles later. Every loop
+       0.45% or more off frequency is blocked. Slower slips and a closure transient that
+       turns the phase round stay as listed misses. The model's noiseless cold start at tt,
+       N = 16, locks at 2.909 µs (2.473 µs before).
+     - Logic bench, case held_slip at the three parameter sets (control held at 0.70, 0.75
+       and 0.80 VDD, 0.5% slow and fast); listed misses held_slip_slow and
+       held_slip_reversal; row lock_time (model bench).

@@ -63,6 +63,7 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 6. **Lost reference declared at a cycle slip.** The first detector sampled a toggle of ref's rising edges on fb's falling edge, so an fb period without a rising edge (a slip of a fast fb, or a missing fb edge where a forced fb took over) read as a lost reference and cleared pump_en. Fix: both ref edges in a Gray count (three bits of rising edges and a toggle of falling ones) sampled on fb's rising edge, so every fb period between ref/2 and eight ref periods sees a change.
 7. **Lock 0.4 µs late at cold start** (2.48 µs became 2.84–2.95 µs in the logic bench at tt) with the first drift rule, which restarted the clean count at every sign change of the phase after 32 or 64 cycles on one side. Cause: the loop's settling tail crosses zero phase once about 105 cycles after the loop closes. Fix: the rule acts only after a slip from lock, which the drifting loop of the slip case always shows.
 8. **Testbench bug:** in a two-state simulator rst_n = X is 0, so the first restart gave no reset edge and the fb-domain flops left time zero unreset. Fix: rst_n starts at 1.
+9. **Lock on a slipping loop at its first closure.** With the control held from the closure at 0.70 or 0.75 VDD and the ring 0.5% off N·f_ref, lock rose once at every closure tried (16 of 16 at each parameter set, with 0.56 to 1.80 ns of phase error, in the logic bench at commit ff5839c with the held-control case added). Cause: the drift rule of item 7 acted only after a slip from lock, and a loop slipping once in 200 cycles passes 199 clean cycles between slips. Fix: a zero crossing that ends a run begun at a slip or at the closure holds lock off for 112 cycles, unless the sign comes back more than three cycles later, as jitter brings it back in a settled loop. The first three cycles after the closure are not counted. A first version counted them and locked once in 288 closures, at ff_cold, on a sign left from before the closure. A settling loop whose first crossing comes late and whose sign stays now locks 112 cycles after that crossing, so the model's noiseless cold start at tt with N = 16 takes 2.909 µs against 2.473 µs (model bench at commits de553b3 and ff5839c). Slips slower than 0.45%, and a closure transient that turns the phase round, can still raise lock (listed misses held_slip_slow and held_slip_reversal, described under lock and loss of lock in the control logic's description).
 
 ## 6. Loop model (model/) and its bench
 

@@ -54,7 +54,7 @@ calibration. Cycles are reference periods of 4 ns.
 | gain, high | 1 | 1 | 0 | 18 + 128 | picked band at 0.70 VDD, after 16 cycles for the preset's step and the sampler's 2 |
 | gain, low | 1 | 0 | 0 | 18 + 128 | the same count back at 0.40 VDD |
 | trim | 1 | 0 | 0 | 9 | check and division |
-| closed | 0 | 0 | 1 | to lock | pump_en on ref's falling edge, lock after 128 clean cycles |
+| closed | 0 | 0 | 1 | to lock | pump_en on ref's falling edge, lock after 128 clean cycles (section 5) |
 
 The loop is closed about 490 cycles (1.96 µs) after the release of reset. The high
 level is counted first, so the loop closes from the 0.40 VDD preset with C1 settled back
@@ -148,18 +148,69 @@ calibration only with auto_recal = 1, the second starts a band search and the th
 cal_fail. The count is cleared by a calibration requested by a write, and by a lock held
 for 1024 cycles.
 
-A loop that cannot reach its frequency (the control held inside the window by the ring's
-current limit) slips once in about 1/error cycles and keeps exactly one fb edge a cycle in
-between, which a count of 128 cycles passes for an error of up to 0.78%. After a slip from
-lock the sign of the phase error is therefore also watched. fb's rising count is sampled on
-ref's rising edge as well as on its falling edge, and the two samples tell whether the fb
-edge came before or after ref's rising edge. A change of that sign after at least 64 cycles
-on one side is a loop drifting through zero phase, and the count of clean cycles restarts
-there. A loop 0.5% off frequency drifts from one side to zero in 100 cycles and slips 100
-cycles later, so it never regains lock, and the time-out then sets cal_fail. A drift slower
-than one slip in 256 cycles (0.39%) can still be locked between slips, and the loss count
-ends it. The rule waits for a slip from lock because the settling tail after a calibration
-can cross zero phase in the same way.
+A loop that cannot reach its frequency (the control held inside the window, for example by
+the ring's current limit) slips once in about 1/e cycles for a frequency error e and keeps
+exactly one fb edge a cycle in between, which a count of 128 cycles passes for e up to
+0.78%. The sign of the phase error is therefore watched as well. fb's rising count is
+sampled on ref's rising edge as well as on its falling edge, and the two samples tell
+whether the fb edge came before or after ref's rising edge (late). A change of late in a
+cycle with exactly one fb edge is a crossing of zero phase. A slip changes late in a cycle
+with no fb edge or two. Between two slips such a loop crosses zero once, after 1/(2e) cycles
+on one side, and then moves e·T_ref a cycle away from zero until it slips again.
+
+A crossing that ends a run of late begun at a slip or at the loop's closure is a traverse,
+and lock is held off for 112 cycles after it. The first three cycles after the closure are
+not counted, because late still shows the fb edges from before it. Every loop with e of
+0.45% or more slips or crosses zero again within 112 cycles of each traverse, so lock never
+rises on it, whatever its phase at the closure.
+
+A settling loop also reaches zero phase, 50 to 130 cycles after the closure in the model.
+Its run toward zero mostly began at a fast first crossing, so that crossing is no traverse,
+and jitter around zero brings late back within a few cycles. A crossing more than three
+cycles after a traverse therefore withdraws it. A loop slipping at 0.45% is at least 72 ps
+past zero by then, which a few ps of jitter cannot undo. Where neither exemption applies,
+as in the model's noiseless cold starts, lock comes 112 cycles after the loop's first
+crossing and not 128 cycles after the closure. At tt with N = 16 that is 2.909 µs against
+2.473 µs with the former rule (model bench, commit de553b3).
+
+The logic sees only the sign of the phase error, so two kinds of slipping loop can still
+raise lock. The logic bench keeps a case of each as a listed miss:
+- A loop slipping more slowly than 0.45% holds one sign for more than 112 cycles after its
+  crossing, as a settled loop does. Lock rises between two slips and falls at the next one
+  (held_slip_slow, 0.3%). The second loss within one calibration searches the band again
+  and the third sets cal_fail. Below 0.044% lock is held for 1024 cycles between slips,
+  which clears the loss count and the time-out, so nothing ends that state. Below 0.022%
+  the phase error at the rise is within 100 ps.
+- A closure transient that turns the phase round before the first slip (the ring below its
+  target when the loop closes and 0.5% above it once the control is held) makes the
+  crossing back look like a settling loop's, and lock can rise once before that slip
+  (held_slip_reversal).
+
+The table below gives the lock assertions with the control held from the closure and every
+band scaled so that the ring runs 0.5% off N·f_ref at the held level, in the logic bench at
+commit f7de295 (case held_slip, six closures at each parameter set). At 0.80 VDD the window
+monitor's upper threshold (0.794 VDD) is passed, so the band is moved and the calibration
+then fails. The last column is the same case run with the lock detector of commit ff5839c,
+which watched the sign only after a slip from lock.
+
+| parameter set | closures (0.70, 0.75, 0.80 VDD, 0.5% slow and fast) | lock assertions | former rule |
+|---|---|---|---|
+| tt | 6 | 0 | 4, phase error 0.61–1.42 ns |
+| ss_hot | 6 | 0 | 4, phase error 0.60–1.95 ns |
+| ff_cold | 6 | 0 | 4, phase error 0.62–1.56 ns |
+
+A wider sweep of the same case, run once outside the bench with 16 release phases at 0.70,
+0.75, 0.79 and 0.80 VDD in both directions, gave no lock assertion in 384 closures at the
+three parameter sets. The next table gives the rule's reach in that sweep at tt and
+0.75 VDD, over 16 closures of 1600 cycles for each frequency error.
+
+| frequency error | lock assertions | phase error at the rise |
+|---|---|---|
+| 5%, 2%, 1%, 0.45% | 0 | none |
+| 0.4% | 32 | 1.85–1.89 ns |
+| 0.3% | 32 | 0.40–1.94 ns |
+| 0.2% | 32 | 0.93–1.84 ns |
+| 0.1% | 32 | 1.46–1.96 ns |
 
 fb is counted by two three-bit Gray counters in the fb domain (rising and falling edges)
 with an asynchronous reset. Each is sampled on ref's falling edge through two flops, and
@@ -198,7 +249,7 @@ model's parameter sets, from the logic bench at commit 62ec567.
 When the reference returns, the detector sees its edges within two fb periods and releases
 the clears. Two reference cycles later the sequencer takes the window monitor's state. With
 vctrl inside the window the loop closes again from the PFD's idle state, with pump_en raised
-on ref's falling edge and no band search, and lock is acquired again in 128 clean cycles.
+on ref's falling edge and no band search, and lock is acquired again as after any closure.
 With vctrl outside the window a band search is started first. A count of eight rising edges
 between two fb rising edges reads as no edge, so an fb period of 7.5 to 8.5 reference periods
 (the ring stalled) is also taken for a lost reference.

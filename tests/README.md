@@ -148,3 +148,13 @@ The next table holds the loop bench's mutations.
 | model: parameter file | cp_offset missing accepted | test_model_without_pump_offset_fails |
 | model: PFD reset | the late source's wait taken back in time when the reset's delay was rounded past it | test_model_sub_picosecond_offset_in_verilator |
 | measure.loop | run (i)'s gap passed twice to worse_agreement, or a run's figure wired to the wrong function argument | miss: loop() runs only in the loop bench, which no test calls |
+
+### Logic bench
+
+The next table holds the logic bench's mutations.
+
+| code | mutation | caught by |
+|---|---|---|
+| logic.split_misses | a failed case that is not listed left uncounted | test_listed_miss_not_counted |
+| logic.split_misses | a listed miss counted as a failure | test_listed_miss_not_counted |
+| logic.expected_cases | the held-control case left out of a parameter set | test_case_list_per_group |
