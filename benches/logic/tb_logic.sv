@@ -851,11 +851,14 @@ module tb_logic;
   // ---------------------------------------------------------------------------
   // Control held in the closed loop (RR-4)
   // ---------------------------------------------------------------------------
-  // From the loop's closure the control is held at a share of VDD and every
-  // band is scaled so that the ring runs at ratio times N f_ref there. At 0.5%
-  // off the loop slips once in 200 cycles. Each release phase gives another
-  // phase at the closure. Every lock assertion is judged against the lock
-  // definition, and none may come.
+  // From the loop's closure every band runs at its frequency at a held share
+  // of VDD, scaled so that the ring runs at ratio times N f_ref in the band in
+  // use, and vmon is forced as the monitor would see that level. The tables
+  // are flattened instead of forcing vctrl, because a forced real in the
+  // model's step slows every case of the bench by a third. At 0.5% off the
+  // loop slips once in 200 cycles. Each release phase gives another phase at
+  // the closure. Every lock assertion is judged against the lock definition,
+  // and none may come.
   real ring_table [16][40];
   bit  ring_saved = 0;
   real held_v     = 0.0;
@@ -874,11 +877,30 @@ module tb_logic;
       for (int i = 0; i < `PLL_MODEL.vco_nv[c]; i++) `PLL_MODEL.vco_f[c][i] = ring_table[c][i] * factor;
   endtask
 
+  // every band at its frequency at control v times factor, whatever vctrl does
+  task automatic pin_ring(input real v, input real factor);
+    real f [16];
+    scale_ring(1.0);
+    for (int c = 0; c < 16; c++) f[c] = `PLL_MODEL.vco_freq(c, v) * factor;
+    for (int c = 0; c < 16; c++)
+      for (int i = 0; i < `PLL_MODEL.vco_nv[c]; i++) `PLL_MODEL.vco_f[c][i] = f[c];
+  endtask
+
+  // the ring at ratio times N f_ref in the band in use, with the control held at v
+  task automatic hold_control(input real v, input real ratio);
+    int n_div;
+    real f_held;
+    n_div = 2 * (7 + `PLL_CTRL.m_sel);
+    scale_ring(1.0);
+    f_held = `PLL_MODEL.vco_freq(`PLL_CTRL.band, v);
+    pin_ring(v, n_div * 1.0e12 / T_REF * ratio / f_held);
+    force_vmon(v < `PLL_MODEL.vmon_lo_v, v > `PLL_MODEL.vmon_hi_v);
+  endtask
+
   // one closure, watched for observe cycles or until cal_fail
   task automatic held_slip(input real level, input real ratio, input real phase, input int observe,
                            output int rises, output real worst_pe, output int ended);
-    int n_div, waited;
-    real f_held;
+    int waited;
     bit lock_was;
     release_phase = phase;
     restart();
@@ -886,11 +908,7 @@ module tb_logic;
     wait (!`PLL_CTRL.hold || cal_fail);
 
     held_v = level * `PLL_MODEL.vdd;
-    n_div  = 2 * (7 + `PLL_CTRL.m_sel);
-    scale_ring(1.0);
-    f_held = `PLL_MODEL.vco_freq(`PLL_CTRL.band, held_v);
-    scale_ring(n_div * 1.0e12 / T_REF * ratio / f_held);
-    force `PLL_MODEL.vctrl = held_v;
+    hold_control(held_v, ratio);
 
     rises = 0; worst_pe = 0.0; lock_was = 0; waited = 0;
     while (!cal_fail && waited < observe) begin
@@ -903,7 +921,7 @@ module tb_logic;
       lock_was = lock;
     end
     ended = cal_fail ? waited : -1;
-    release `PLL_MODEL.vctrl;
+    release_all();
     scale_ring(1.0);
     release_phase = 1234.0;
   endtask
@@ -957,19 +975,15 @@ module tb_logic;
   // 1% slow until the phase error crosses zero, then 0.5% fast, so the loop
   // crosses back about 45 cycles later and slips 100 cycles after that.
   task automatic case_held_slip_reversal();
-    int n_div, waited, rises;
-    real f_held, worst;
+    int waited, rises;
+    real worst;
     bit lock_was, late_was;
     begin_case("held_slip_reversal");
     restart();
     forced = 1;
     wait (!`PLL_CTRL.hold || cal_fail);
     held_v = 0.75 * `PLL_MODEL.vdd;
-    n_div  = 2 * (7 + `PLL_CTRL.m_sel);
-    scale_ring(1.0);
-    f_held = `PLL_MODEL.vco_freq(`PLL_CTRL.band, held_v);
-    scale_ring(n_div * 1.0e12 / T_REF * 0.99 / f_held);
-    force `PLL_MODEL.vctrl = held_v;
+    hold_control(held_v, 0.99);
 
     waited   = 0;
     late_was = 1'b1;
@@ -983,7 +997,7 @@ module tb_logic;
       late_was = `PLL_CTRL.late;
     end
     cycles(15);
-    scale_ring(n_div * 1.0e12 / T_REF * 1.005 / f_held);
+    hold_control(held_v, 1.005);
     for (int k = 0; k < 600; k++) begin
       @(negedge ref_clk);
       if (lock && !lock_was) begin
@@ -994,7 +1008,6 @@ module tb_logic;
     end
     check(rises == 0, $sformatf("crossing %0d cycles after the closure, then 0.5%% fast: %0d lock rises, worst phase error %0.1f ps",
                                 waited, rises, worst));
-    release `PLL_MODEL.vctrl;
     scale_ring(1.0);
     end_case();
   endtask
