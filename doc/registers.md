@@ -186,31 +186,32 @@ raise lock. The logic bench keeps a case of each as a listed miss:
   crossing back look like a settling loop's, and lock can rise once before that slip
   (held_slip_reversal).
 
-The table below gives the lock assertions with the control held from the closure and every
-band scaled so that the ring runs 0.5% off N·f_ref at the held level, in the logic bench at
-commit f7de295 (case held_slip, six closures at each parameter set). At 0.80 VDD the window
-monitor's upper threshold (0.794 VDD) is passed, so the band is moved and the calibration
-then fails. The last column is the same case run with the lock detector of commit ff5839c,
-which watched the sign only after a slip from lock.
+The table below gives the lock assertions with the control held from the closure, in the
+logic bench at commit 7800428 (case held_slip, six closures at each parameter set). Every
+band then runs at its frequency at the held level whatever vctrl does, scaled so that the
+ring runs 0.5% off N·f_ref in the band in use, and vmon reads as at that level. At 0.80 VDD
+the window monitor's upper threshold (0.794 VDD) is passed, so the band is moved and the
+calibration then fails. The last column is the same case run with the lock detector of
+commit ff5839c, which watched the sign only after a slip from lock.
 
 | parameter set | closures (0.70, 0.75, 0.80 VDD, 0.5% slow and fast) | lock assertions | former rule |
 |---|---|---|---|
-| tt | 6 | 0 | 4, phase error 0.61–1.42 ns |
-| ss_hot | 6 | 0 | 4, phase error 0.60–1.95 ns |
-| ff_cold | 6 | 0 | 4, phase error 0.62–1.56 ns |
+| tt | 6 | 0 | 4, phase error 0.61–1.52 ns |
+| ss_hot | 6 | 0 | 4, phase error 0.62–0.97 ns |
+| ff_cold | 6 | 0 | 4, phase error 0.63–1.67 ns |
 
 A wider sweep of the same case, run once outside the bench with 16 release phases at 0.70,
 0.75, 0.79 and 0.80 VDD in both directions, gave no lock assertion in 384 closures at the
-three parameter sets. The next table gives the rule's reach in that sweep at tt and
-0.75 VDD, over 16 closures of 1600 cycles for each frequency error.
+three parameter sets (commit 7800428). The next table gives the rule's reach in that sweep
+at tt and 0.75 VDD, over 16 closures of 1600 cycles for each frequency error.
 
 | frequency error | lock assertions | phase error at the rise |
 |---|---|---|
 | 5%, 2%, 1%, 0.45% | 0 | none |
-| 0.4% | 32 | 1.85–1.89 ns |
-| 0.3% | 32 | 0.40–1.94 ns |
-| 0.2% | 32 | 0.93–1.84 ns |
-| 0.1% | 32 | 1.46–1.96 ns |
+| 0.4% | 32 | 1.84–1.89 ns |
+| 0.3% | 32 | 0.42–1.94 ns |
+| 0.2% | 32 | 0.95–1.91 ns |
+| 0.1% | 32 | 1.46–1.86 ns |
 
 fb is counted by two three-bit Gray counters in the fb domain (rising and falling edges)
 with an asynchronous reset. Each is sampled on ref's falling edge through two flops, and
