@@ -518,3 +518,17 @@ The seventh table holds the findings of the review of the complete build's repai
      - Logic bench cases restart_n20_at_37, restart_n20_at_333 and reset_in_search_n16 at
        the three parameter sets, which accept a different band only by that rule, and
        check that the band below reaches the target inside the window.
+   * - RR-4
+     - At tt, with vctrl held at 0.75 VDD and the reference 0.5% off, lock rose once with a
+       1311 ps phase error. The drift rule acted only after a slip from lock, so the first
+       closure on a slipping loop locked between two slips (16 of 16 closures at 0.70 and
+       0.75 VDD at each parameter set).
+     - high
+     - A zero crossing that ends a run begun at a slip or at the closure holds lock off for
+       112 cycles, unless the sign comes back more than three cycles later. Every loop
+       0.45% or more off frequency is blocked. Slower slips and a closure transient that
+       turns the phase round stay as listed misses. The model's noiseless cold start at tt,
+       N = 16, locks at 2.909 µs (2.473 µs before).
+     - Logic bench, case held_slip at the three parameter sets (control held at 0.70, 0.75
+       and 0.80 VDD, 0.5% slow and fast); listed misses held_slip_slow and
+       held_slip_reversal; row lock_time (model bench).

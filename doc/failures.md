@@ -64,6 +64,7 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 7. **Lock 0.4 µs late at cold start** (2.48 µs became 2.84–2.95 µs in the logic bench at tt) with the first drift rule, which restarted the clean count at every sign change of the phase after 32 or 64 cycles on one side. Cause: the loop's settling tail crosses zero phase once about 105 cycles after the loop closes. Fix: the rule acts only after a slip from lock, which the drifting loop of the slip case always shows.
 8. **Testbench bug:** in a two-state simulator rst_n = X is 0, so the first restart gave no reset edge and the fb-domain flops left time zero unreset. Fix: rst_n starts at 1.
 9. **Band after a restart differed from a clean start's** (band 8 for 9 at ff_cold, N = 16, after a reset in the search, and 11 for 12 at tt, N = 20, after a write of N). Cause: the count's resolution, not the restart. The trial band lay less than one count below the threshold (mean 63.79 and 63.20 of 64), and fb's phase at the window start, which follows the ring's history since it started, set the count to 63 or 64. A clean start at tt released 0.1 or 0.3 ns after ref also picks band 11 (a traced logic-bench run at commit ff5839c). Fix: none in the logic, because any count window has such a boundary and both bands lock inside the control window. The rule is stated in the register description, and the logic bench accepts a different band only at a trial read as 63 and 64.
+10. **Lock on a slipping loop at its first closure.** With the control held from the closure at 0.70 or 0.75 VDD and the ring 0.5% off N·f_ref, lock rose once at every closure tried (16 of 16 at each parameter set, with 0.56 to 1.80 ns of phase error, in the logic bench at commit ff5839c with the held-control case added). Cause: the drift rule of item 7 acted only after a slip from lock, and a loop slipping once in 200 cycles passes 199 clean cycles between slips. Fix: a zero crossing that ends a run begun at a slip or at the closure holds lock off for 112 cycles, unless the sign comes back more than three cycles later, as jitter brings it back in a settled loop. The first three cycles after the closure are not counted. A first version counted them and locked once in 288 closures, at ff_cold, on a sign left from before the closure. A settling loop whose first crossing comes late and whose sign stays now locks 112 cycles after that crossing, so the model's noiseless cold start at tt with N = 16 takes 2.909 µs against 2.473 µs (model bench at commits de553b3 and ff5839c). Slips slower than 0.45%, and a closure transient that turns the phase round, can still raise lock (listed misses held_slip_slow and held_slip_reversal, described under lock and loss of lock in the control logic's description).
 
 ## 6. Loop model (model/) and its bench
 
