@@ -490,7 +490,7 @@ The seventh table holds the findings of the review of the complete build's repai
      - The budget is 50 yardsticks, the yardstick being the vco bench at tt and −40 °C in the
        same run; .ci/run prints it with the ratio, and fails without it.
      - .ci/run's yardstick line; doc/attempts/ci_cpu_budget.md, section 9 (26.3 in CI's run
-       of commit 246e68b, 31.3 in the run of commit ff5839c).
+       of commit 246e68b, 31.3 in the run of commit ff5839c, 30.9 in CI's run of commit 87ecbae).
    * - RR-2
      - Run (ii) ends ten comparisons after the step with its error still moving (tt −0.30,
        −2.12, −3.49 ps; ss_hot −10.26, −11.26 ps), so the hold in locked at every corner

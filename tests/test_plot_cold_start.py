@@ -93,3 +93,21 @@ def test_param(tmp_path):
     assert pcs.param(path, "vdd") == 0.665
     with pytest.raises(pcs.PlotError, match="no parameter"):
         pcs.param(path, "t_rst")
+
+
+def test_noiseless_params_drop_the_budget_noise(tmp_path):
+    source = tmp_path / "model.params"
+    source.write_text("# header\nvdd 0.7\nvco_pn_hz 9840.4\nkvco 1.2e10\ncp_in_a2hz 3.3e-24\n"
+                      "noise_seed 20261221\n")
+    out = pcs.noiseless_params(source, tmp_path / "quiet.params")
+    text = out.read_text()
+    assert "vdd 0.7" in text and "kvco 1.2e10" in text and "# header" in text
+    assert "vco_pn_hz" not in text and "cp_in_a2hz" not in text and "noise_seed" not in text
+
+
+def test_parameter_count():
+    assert pcs.parameter_count("liftring_model: 268 parameters from /x/model.params\n" + COLD, "log") == 268
+    with pytest.raises(pcs.PlotError, match="0 parameter-count"):
+        pcs.parameter_count(COLD, "log")
+    with pytest.raises(pcs.PlotError, match="2 parameter-count"):
+        pcs.parameter_count("liftring_model: 268 parameters from a\nliftring_model: 271 parameters from b\n", "log")

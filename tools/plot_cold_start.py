@@ -62,6 +62,27 @@ def cold_line(text, where):
             "band": int(m["band"]), "trim": int(m["trim"])}
 
 
+# the jitter budget's noise, written into the parameter file after the bench's cold starts
+NOISE_KEYS = ("vco_pn_hz", "cp_in_a2hz", "noise_seed")
+COUNT = re.compile(r"^liftring_model: (\d+) parameters from ", re.M)
+
+
+def noiseless_params(source, target):
+    """The parameter file as the bench's cold starts read it: the budget's noise removed, and
+    the count of parameters checked against the one the bench's run printed."""
+    lines = [line for line in Path(source).read_text().splitlines()
+             if not (line.split() and line.split()[0] in NOISE_KEYS)]
+    Path(target).write_text("\n".join(lines) + "\n")
+    return target
+
+
+def parameter_count(text, where):
+    found = COUNT.findall(text)
+    if len(found) != 1:
+        raise PlotError(f"{where}: {len(found)} parameter-count lines, not one")
+    return int(found[0])
+
+
 def param(path, name):
     for line in Path(path).read_text().splitlines():
         parts = line.split()
@@ -176,9 +197,16 @@ def main(argv=None):
         for path in (params, bench_log):
             if not path.is_file():
                 raise PlotError(f"no {path}")
-        bench = cold_line(bench_log.read_text(), bench_log)
-        text, trace_file = run_model(params.resolve(), Path(args.work))
-        again = cold_line(text, Path(args.work) / "run.log")
+        bench_text = bench_log.read_text()
+        bench = cold_line(bench_text, bench_log)
+        work = Path(args.work)
+        work.mkdir(parents=True, exist_ok=True)
+        quiet = noiseless_params(params, work / "model_noiseless.params")
+        text, trace_file = run_model(quiet.resolve(), work)
+        if parameter_count(text, work / "run.log") != parameter_count(bench_text, bench_log):
+            raise PlotError(f"the traced run read {parameter_count(text, work / 'run.log')} parameters, "
+                            f"the model bench's {parameter_count(bench_text, bench_log)}")
+        again = cold_line(text, work / "run.log")
         if again != bench:
             raise PlotError(f"the traced run differs from the model bench's: {again} against {bench}")
         if not bench["locked"]:

@@ -28,8 +28,8 @@ synthesisable SystemVerilog logic and a real-number SystemVerilog model of the l
 
 The table gives each row of the specification with its worst figure over the corners that
 judge it. Every figure is from the schematic with junction areas, in the doubled-wire view
-that stands in for layout, from CI's run of commit 246e68b on a clean clone. That run took
-62 minutes and 268.3 CPU-minutes on 8 cores and ended SIGNOFF PASS, with 37 of 37 rows met
+that stands in for layout, from CI's run of commit 87ecbae on a clean clone. That run took
+32 minutes and 139.1 CPU-minutes (30.9 yardsticks) on 8 cores and ended SIGNOFF PASS, with 37 of 37 rows met
 and the five faults caught (section 2).
 
 | row | limit | worst figure | source |
@@ -41,15 +41,15 @@ and the five faults caught (section 2).
 | pump_window | ≤ 10% | 4.60% | pfdcp bench, bias held at its mid-window copy |
 | loop_bandwidth_min, loop_bandwidth_max | 8–12 MHz | 9.29–10.13 MHz | model bench, every N after the logic's trim |
 | phase_margin | ≥ 55° | 61.7° | model bench |
-| lock_time | ≤ 3 µs | 2.493 µs | model bench, cold start with band search and trim |
+| lock_time | ≤ 3 µs | 2.909 µs | model bench, noiseless cold start with band search and trim |
 | model_assertions | 0 | 0 | model bench |
 | random_jitter | ≤ 4 ps | 2.80 ps at tt (3.20 ps at ss_hot) | estimate from device noise: the jitter budget in the model bench |
 | lock_transistors_typical, lock_transistors_every_corner | locked | locked at tt, ss_hot, ff_cold | loop bench (two-run form) |
 | power | ≤ 20 mW | 2.23 mW | loop bench, every block on transistors, tt |
 | model_agreement | ≤ 20% | 8.2% | loop bench, model against both transistor runs, the worse one (run (ii) at ss_hot) |
 | jitter_fom (stretch) | ≤ −218 dB | −227.6 dB | estimate: budget's jitter with the loop run's power |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 8, 0 | 0 failures in 48 cases, 0 unknown outputs | logic bench (Verilator around the model; Icarus reset test) |
-| logic_setup_slack, logic_hold_slack | ≥ 0 ns | 0.862 ns, 0.020 ns | flow bench, slow and fast Liberty corners, 5% derate, routed |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 8, 0 | 0 failures in 62 cases, 0 unknown outputs | logic bench (Verilator around the model; Icarus reset test) |
+| logic_setup_slack, logic_hold_slack | ≥ 0 ns | 0.851 ns, 0.019 ns | flow bench, slow and fast Liberty corners, 5% derate, routed |
 | logic_route_violations, logic_derate, logic_ref_period | 0, ≥ 5%, ≤ 4 ns | 0, 5%, 4.0 ns | flow bench |
 
 The whole loop on transistors at tt (`make loop-full`) locks from a 0.4 ns step in 192 ns,
@@ -79,15 +79,17 @@ CI's CPU budget is read against a yardstick from the same run, the vco bench at 
 at most 50 yardsticks, which is the architecture's 200 CPU-minutes where the yardstick
 takes 4. CI fails when the yardstick's CPU line is missing or cannot be read.
 
-CI's run of commit 246e68b on a clean clone (8 cores, empty HOME, 2026-12-22, nothing else
-running) passed 494 tests and ended SIGNOFF PASS: 37 of 37 spec items passed and the five
-faults were caught. It took 62 minutes and 268.3 CPU-minutes, with a yardstick of 10.2, so
-26.3 yardsticks. A clean-clone CI run of commit ff5839c on another machine, with an empty
+CI's run of commit 87ecbae on a clean clone (8 cores, empty HOME, 2026-12-22, nothing else
+running) passed 504 tests and ended SIGNOFF PASS: 37 of 37 spec items passed and the five
+faults were caught. It took 32 minutes and 139.1 CPU-minutes, with a yardstick of 4.5, so
+30.9 yardsticks. CI's run of commit 246e68b, on a slower machine, took 62 minutes and 268.3
+CPU-minutes, with a yardstick of 10.2, so 26.3 yardsticks. A clean-clone CI run of commit ff5839c on another machine, with an empty
 HOME and nothing else running, ended SIGNOFF PASS in 26 minutes and 109.5 CPU-minutes, with
 a yardstick of 3.5, so 31.3 yardsticks (the design review's "Review of the repairs").
 doc/attempts/ci_cpu_budget.md keeps the earlier absolute figures as they were read.
-signoff/pending lists two crossings, run outside CI, that miss rows (doc/crossings.md), the
-published flicker case, and the next steps' parts.
+signoff/pending lists two crossings, run outside CI, that miss rows (doc/crossings.md), lock
+on a loop that slips more slowly than 0.45% (the lock detector sees only the sign of the
+phase error), the published flicker case, and the next steps' parts.
 
 ## 3. Use
 
@@ -99,8 +101,8 @@ the repository's root.
 
 | command | what it does | time |
 |---|---|---|
-| `bash .ci/run` | installs what the tests use and runs `make test`: the tests of the measuring functions (`make unit`), the pending list and the whole sign-off, with each bench run's CPU-minutes | 62 min and 268.3 CPU-minutes on 8 cores, 26.3 yardsticks (section 2) |
-| `make sim` | the main job: the model bench, then the closed loop on transistors at the typical corner, its rows and figures printed | about 32 CPU-minutes (the loop bench at tt in CI's run of commit 246e68b) |
+| `bash .ci/run` | installs what the tests use and runs `make test`: the tests of the measuring functions (`make unit`), the pending list and the whole sign-off, with each bench run's CPU-minutes | 32 min and 139.1 CPU-minutes on 8 cores, 30.9 yardsticks (section 2) |
+| `make sim` | the main job: the model bench, then the closed loop on transistors at the typical corner, its rows and figures printed | about 18 CPU-minutes (the loop bench at tt in CI's run of commit 87ecbae) |
 
 `make sim` exits 0 when every row of the loop bench is met at that corner. It prints the
 first figures and the rows (`signoff sim` judges one bench and says "Not a sign-off"), and

@@ -271,9 +271,11 @@ Attempts 1 to 6 predate the yardstick, and their vco folders were not kept.
 |---|---|---|---|---|
 | CI of commit 246e68b, 62 minutes | the machine the build was made on | 268.3 | 10.2 | 26.3 |
 | CI of commit ff5839c, 26 minutes | another machine, at the review of the repairs | 109.5 | 3.5 | 31.3 |
+| CI of commit 87ecbae, 32 minutes | the machine of this build, after the review's repairs (RR-1 to RR-4) | 139.1 | 4.5 | 30.9 |
 
 The same commit's benches read 2.5 to 3 times their CPU on the slower machine, and the
-ratio moved by less than a fifth between the two. The review of the repairs gives 25.5 for
+ratio moved by less than a fifth between the two. The run of 87ecbae adds the lock detector's
+held-slip cases and the band-restart cases to the logic bench (1.5 CPU-minutes in all). The review of the repairs gives 25.5 for
 the run of 246e68b, from a yardstick of 10.5; the command log of that run gives 10.2. Both
 runs are within 50 yardsticks, so the row leaves the pending list. The architecture's 200
 CPU-minutes on a machine of the stated speed still stands, and no bench is lengthened
