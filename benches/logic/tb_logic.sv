@@ -510,6 +510,14 @@ module tb_logic;
     repeat (n) @(posedge ref_clk);
   endtask
 
+  // once locked, lock must hold for 1 us with no loss
+  task automatic hold_one_us();
+    if (lock) begin
+      cycles(250);
+      check(lock && !lol_irq, "lock not held for 1 us, or lol");
+    end
+  endtask
+
   // wait for lock or a failure, at most limit cycles; the cycles waited
   task automatic wait_lock(input int limit, output int waited);
     waited = 0;
@@ -731,10 +739,7 @@ module tb_logic;
     check_trim_rule();
     note($sformatf("band %0d trim %0d vctrl %0.3f VDD, lock %0.3f us after the write", `PLL_CTRL.band,
                    `PLL_CTRL.trim, `PLL_MODEL.vctrl / `PLL_MODEL.vdd, ($realtime - t_write) / 1.0e6));
-    if (lock) begin
-      cycles(250);
-      check(lock && !lol_irq, "lock not held for 1 us, or lol");
-    end
+    hold_one_us();
     end_case();
   endtask
 
@@ -797,10 +802,7 @@ module tb_logic;
     check_band_below();
     note($sformatf("clean start band %0d at %0.3f VDD, lock %0.3f us; after the reset band %0d trim %0d at %0.3f VDD, lock %0.3f us after the release",
                    band, v_lock, clean_us, `PLL_CTRL.band, `PLL_CTRL.trim, `PLL_MODEL.vctrl / `PLL_MODEL.vdd, lock_us));
-    if (lock) begin
-      cycles(250);
-      check(lock && !lol_irq, "lock not held for 1 us, or lol");
-    end
+    hold_one_us();
     end_case();
   endtask
 
@@ -830,10 +832,7 @@ module tb_logic;
                       band_at[n], trim_at[n]));
     else
       check_trim_rule();
-    if (lock) begin
-      cycles(250);
-      check(lock && !lol_irq, "lock not held for 1 us, or lol");
-    end
+    hold_one_us();
     note($sformatf("N %0d written in %s: band %0d trim %0d, lock %0.3f us after the release",
                    n, phase, `PLL_CTRL.band, `PLL_CTRL.trim, ($realtime - t_release) / 1.0e6));
     end_case();
