@@ -272,6 +272,7 @@ Attempts 1 to 6 predate the yardstick, and their vco folders were not kept.
 | CI of commit 246e68b, 62 minutes | the machine the build was made on | 268.3 | 10.2 | 26.3 |
 | CI of commit ff5839c, 26 minutes | another machine, at the review of the repairs | 109.5 | 3.5 | 31.3 |
 | CI of commit 87ecbae, 32 minutes | the machine of this build, after the review's repairs (RR-1 to RR-4) | 139.1 | 4.5 | 30.9 |
+| CI of commit 5f6d18e, 30 minutes | the same machine, the logic bench's hold task merged | 131.8 | 4.4 | 30.0 |
 
 The same commit's benches read 2.5 to 3 times their CPU on the slower machine, and the
 ratio moved by less than a fifth between the two. The run of 87ecbae adds the lock detector's
