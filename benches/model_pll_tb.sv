@@ -22,6 +22,7 @@ module model_pll_tb;
   int  n, n_next, lock_cycles, locked_cycles;
   bit  got;
   real t_release, t_lock, t_write;
+  real drift_time, drift_step;
 
   liftring_pll u_pll (.*);
 
@@ -61,8 +62,27 @@ module model_pll_tb;
              u_pll.u_model.f_vco, u_pll.u_model.pe, cal_done, cal_fail);
   endtask
 
+  // The tables move to the other temperature end over drift_time, then stay there for
+  // locked_cycles more; lock must hold and the sequencer must never take hold again.
+  task automatic drift_run();
+    int cycles, lost, recal;
+    cycles = int'(drift_time / (T_REF * PS)) + locked_cycles;
+    lost = -1;
+    recal = -1;
+    u_pll.u_model.drift_begin(drift_time, drift_step);
+    for (int k = 0; k < cycles; k++) begin
+      @(posedge ref_clk);
+      #1;
+      if (lost < 0 && lock !== 1'b1) lost = k;
+      if (recal < 0 && u_pll.hold !== 1'b0) recal = k;
+    end
+    $display("run drift cycles:%0d lost_at:%0d recal_at:%0d band:%0d trim:%0d vctrl:%.6e f_vco:%.6e pe:%.6e",
+             cycles, lost, recal, u_pll.band, u_pll.trim, u_pll.u_model.vctrl, u_pll.u_model.f_vco,
+             u_pll.u_model.pe);
+  endtask
+
   // ==========================================================================
-  //  Cold start at N, then the change to n_next
+  //  Cold start at N, then the change to n_next or the drift
   // ==========================================================================
   initial begin
     if (!$value$plusargs("n=%d", n)) $fatal(1, "no +n");
@@ -80,7 +100,11 @@ module model_pll_tb;
     wait_lock(lock_cycles, got, t_lock);
     report("cold", got, t_release, t_lock);
 
-    if (got) begin
+    if (got && $value$plusargs("drift_time=%f", drift_time)) begin
+      if (!$value$plusargs("drift_step=%f", drift_step)) $fatal(1, "no +drift_step");
+      repeat (locked_cycles) @(posedge ref_clk);
+      drift_run();
+    end else if (got) begin
       repeat (locked_cycles) @(posedge ref_clk);
       @(negedge ref_clk);
       t_write = $realtime * PS;

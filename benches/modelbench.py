@@ -460,9 +460,9 @@ def set_tran(text, stop, step=None):
     return pattern.sub(f".tran {first} {stop:.6e} 0 {largest}", text)
 
 
-def model_deck(name, values, sources=None, tran=None):
+def model_deck(name, values, sources=None, tran=None, temp=None):
     """A deck of benches/model with its parameters, PWL sources and .tran card (stop, step)
-    set, and the corner's header after its title line."""
+    set, and the corner's header after its title line (at temperature temp, C, if given)."""
     # pfdcp imports this module, so its helper is imported at call time
     from pfdcp import set_params
     text = set_params((DECKS / name).read_text(), values)
@@ -470,10 +470,10 @@ def model_deck(name, values, sources=None, tran=None):
         text = set_pwl(text, source, points)
     if tran is not None:
         text = set_tran(text, *tran)
-    return plaindeck.with_header(text)
+    return plaindeck.with_header(text, temp=temp)
 
 
-def ring_deck(vctrl_pts, band_pts, tstop, tmax, divider=None):
+def ring_deck(vctrl_pts, band_pts, tstop, tmax, divider=None, temp=None):
     """The ring with its real loads (benches/model/ring.sp) over the given schedule of
     control and band levels. divider: with the divider at M = 8 (ring_div.sp), the run's
     stop by count as {t_gain, t_from, t_fb, t_look}; it runs on from t_gain until fb has
@@ -481,12 +481,12 @@ def ring_deck(vctrl_pts, band_pts, tstop, tmax, divider=None):
     sources = {"vvc": vctrl_pts}
     sources.update({f"v{name}": pts for name, pts in zip(("band3", "band2", "band1", "band0"), band_pts)})
     if divider is None:
-        return model_deck("ring.sp", {"rsrc": R_SRC}, sources, (tstop, tmax))
+        return model_deck("ring.sp", {"rsrc": R_SRC}, sources, (tstop, tmax), temp)
     if not 0 < divider["t_from"] < divider["t_gain"] <= tstop or not divider["t_look"] > 0 < divider["t_fb"]:
         raise BenchError(f"ring deck: no stop by count in {divider} up to {tstop:.4g} s")
     values = {"rsrc": R_SRC, "t_end": tstop}
     values.update({k: divider[k] for k in ("t_gain", "t_from", "t_fb", "t_look")})
-    return model_deck("ring_div.sp", values, sources, (tstop, tmax))
+    return model_deck("ring_div.sp", values, sources, (tstop, tmax), temp)
 
 
 def level_schedule(levels, vdd, start, settle_each=SETTLE, warm=None):
@@ -538,7 +538,7 @@ def ring_levels(c, name, levels, folder, slow, fast, start, settle=SETTLE, warm=
         tmax = 1.0 / (STEPS * fast * max(f for _, _, f in todo))
         vpts, bpts, segs, tstop = level_schedule(plan, vdd, start, settle,
                                                  todo[0][0] if warm else None)
-        sim.run(ring_deck(vpts, bpts, tstop, tmax), run, folder)
+        sim.run(ring_deck(vpts, bpts, tstop, tmax, temp=c.get("deck_temp")), run, folder)
         w = load_wrdata(Path(folder) / run / "w.dat", ["ckp", "ckn"])
         tc = crossings(w["t"], w["ckp"] - w["ckn"], 0.0, True)
         again, why = [], []
@@ -662,10 +662,11 @@ def lock_points_run(c, name, points, folder, start, divider):
         n, f = points[-1][0], points[-1][3]
         stop = {"t_gain": t, "t_from": start, "t_fb": 1.02 * n / f, "t_look": 0.1 * n / f}
         t_end = max(t, start + (DIV_FB_EDGES + 0.3) * n / f)
-        vals = sim.run(ring_deck(vpts, bpts, t_end, tmax, divider=stop), name, folder, stopped="t_stopped")
+        vals = sim.run(ring_deck(vpts, bpts, t_end, tmax, divider=stop, temp=c.get("deck_temp")), name,
+                       folder, stopped="t_stopped")
         t_end = vals.get("t_stopped", t_end)
     else:
-        sim.run(ring_deck(vpts, bpts, t, tmax), name, folder)
+        sim.run(ring_deck(vpts, bpts, t, tmax, temp=c.get("deck_temp")), name, folder)
         t_end = t
     names = ["ckp", "ckn", "fb"] if divider else ["ckp", "ckn"]
     w = load_wrdata(Path(folder) / name / "w.dat", names)
@@ -716,13 +717,13 @@ def lock_runs(c, points, folder, start, pool):
     return gains, pole, delay, t_div
 
 
-def pump_deck(trims):
+def pump_deck(trims, temp=None):
     """DC runs: UP and DN currents at each of four trims over the control range, with the
     V-to-I's bias (benches/model/pump.sp)."""
     if len(trims) != 4:
         raise BenchError(f"the pump deck runs four trims, not {len(trims)}")
     names = ("trim_lo", "trim_nom", "trim_mid", "trim_hi")
-    return model_deck("pump.sp", dict(zip(names, trims)))
+    return model_deck("pump.sp", dict(zip(names, trims)), temp=temp)
 
 
 def read_dc(path, columns=1):
@@ -743,13 +744,11 @@ def zero_crossing(x, y):
     return x0, (y[k + 1] - y[k]) / (x[k + 1] - x[k])
 
 
-def pump_runs(c, folder):
-    """The pump, the preset and the monitor, each in a DC deck of its own (runs dc,
-    dc_preset, dc_vmon): a sweep then solves only the block it measures."""
+def pump_table(c, folder):
+    """UP and DN currents at each trim of PUMP_TRIMS over PUMP_SHARES of VDD (run dc):
+    (trims, {trim: (v, i_up, i_dn)}), both currents positive."""
     trims = PUMP_TRIMS
-    sim.run(pump_deck(trims), "dc", folder)
-    sim.run(model_deck("preset.sp", {}), "dc_preset", folder)
-    sim.run(model_deck("vmon.sp", {}), "dc_vmon", folder)
+    sim.run(pump_deck(trims, c.get("deck_temp")), "dc", folder)
     d = Path(folder) / "dc"
     pump = {}
     for code in trims:
@@ -761,6 +760,15 @@ def pump_runs(c, folder):
         pump[code] = (v, i_up, -i_dn)
         if not (np.all(i_up > 0) and np.all(-i_dn > 0)):
             raise BenchError(f"pump at trim {code}: a current of the wrong sign")
+    return trims, pump
+
+
+def pump_runs(c, folder):
+    """The pump, the preset and the monitor, each in a DC deck of its own (runs dc,
+    dc_preset, dc_vmon): a sweep then solves only the block it measures."""
+    trims, pump = pump_table(c, folder)
+    sim.run(model_deck("preset.sp", {}), "dc_preset", folder)
+    sim.run(model_deck("vmon.sp", {}), "dc_vmon", folder)
     d = Path(folder) / "dc_preset"
     v, (i_pre,) = read_dc(d / "pre_lo.dat")
     # the source's current is the preset's output, falling as the node rises past the level
@@ -1031,16 +1039,7 @@ def measure(c, folder, n_list=N_LIST):
               "vmon_lo_v": mon["vmon_lo_v"], "vmon_hi_v": mon["vmon_hi_v"],
               "vco_pole_hz": pole, "vco_delay": delay,
               "t_ring_start": t_start, "t_bias_start": t_bias, "t_div": t_div}
-    params["cp_nt"] = len(trims)
-    params["cp_nv"] = len(PUMP_SHARES)
-    v = pump[trims[0]][0]
-    for j, x in enumerate(v):
-        params[f"cp_v_{j}"] = x
-    for k, code in enumerate(trims):
-        params[f"cp_trim_{k}"] = code
-        for j in range(len(v)):
-            params[f"cp_up_{k}_{j}"] = pump[code][1][j]
-            params[f"cp_dn_{k}_{j}"] = pump[code][2][j]
+    pump_params(params, trims, pump)
     # the band table, with each lock point's two step levels in its band
     lock = {}
     steps = []
@@ -1052,6 +1051,20 @@ def measure(c, folder, n_list=N_LIST):
     extra = {"f_pre": f_pre, "pump": pump, "trims": trims, "lock": lock, "table": table,
              "steps": steps}
     return params, extra
+
+
+def pump_params(params, trims, pump):
+    """The pump table into params: {trim: (v, i_up, i_dn)} at the trims given."""
+    params["cp_nt"] = len(trims)
+    params["cp_nv"] = len(PUMP_SHARES)
+    v = pump[trims[0]][0]
+    for j, x in enumerate(v):
+        params[f"cp_v_{j}"] = x
+    for k, code in enumerate(trims):
+        params[f"cp_trim_{k}"] = code
+        for j in range(len(v)):
+            params[f"cp_up_{k}_{j}"] = pump[code][1][j]
+            params[f"cp_dn_{k}_{j}"] = pump[code][2][j]
 
 
 def table_params(params, table, steps, vdd):
@@ -1219,12 +1232,23 @@ def main():
         if 16 not in loops:
             raise BenchError("no lock at N = 16: the jitter budget has no loop")
         loop16, band16, trim16, v16 = loops[16]
+        noiseless = dict(params)
         noise = budget.report(c, folder / "budget", band16, v16, trim16, loop16, params, open_loop)
         params.update(budget.model_params(noise))
         write_params(params_file, params, header)
         note(f"model.params in {folder} now holds the budget's noise: vco_pn_hz, cp_in_a2hz, noise_seed")
         if len(bw) != len(N_LIST):
             raise BenchError(f"bandwidth for {len(bw)} of {len(N_LIST)} divide ratios")
+
+        # the trim held while the temperature moves between its ends, noiseless as the
+        # cold starts above
+        import drift
+        binary = build("model_pll_tb", sorted((ROOT / "rtl").glob("*.sv")) + MODEL_SV + [PLL_TB],
+                       Path(folder) / "pll")
+        rows = drift.check(c, folder, noiseless, extra, binary)
+        note("worst over both directions and every N (the drift rows)")
+        for name, value in rows.items():
+            sim.emit(name, value, "{:d}" if name == "drift_failures" else "{:.6g}")
     except (BenchError, sim.SimError) as e:
         print(f"# FAILED: {e}")
         print(f"model bench: {e}", file=sys.stderr)

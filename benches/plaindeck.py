@@ -41,15 +41,18 @@ def set_params(text, values):
     return out
 
 
-def with_header(text, root=sim.ROOT):
+def with_header(text, root=sim.ROOT, temp=None):
     """The deck with signoff's models and cells and the window levels after its title,
     and its includes of project files ("../../netlist/...", relative to the deck's own
-    folder) made absolute, because the run's copy lives elsewhere."""
+    folder) made absolute, because the run's copy lives elsewhere. temp: a temperature
+    (C) that replaces the corner's, the process and supply staying the corner's."""
     if "\n" not in text:
         raise sim.SimError("deck: no line after the title")
     title, rest = text.split("\n", 1)
     rest = _INCLUDE_UP.sub(lambda m: m.group(1) + str(Path(root)) + "/", rest)
-    return title + "\n" + sim.header_lines() + rest
+    # ngspice takes the last .temp card, so this one follows the corner's header
+    moved = "" if temp is None else f".temp {float(temp):g}\n"
+    return title + "\n" + sim.header_lines() + moved + rest
 
 
 def number(x, digits):

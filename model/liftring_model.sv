@@ -33,11 +33,13 @@ module liftring_model (
   real t_rst;                          // reset pulse: both sources on, s
   real cp_offset;                      // pump's timing offset: charge follows (error - cp_offset), s
   bit  cp_offset_read;
-  int  cp_nt, cp_nv;
-  real cp_trim [NT_MAX];               // trim codes measured
-  real cp_v    [NP_MAX];               // control voltages measured, V
-  real cp_up   [NT_MAX][NP_MAX];       // UP current, A
-  real cp_dn   [NT_MAX][NP_MAX];       // DN current, A
+  // Tables come in two sets: 0 from +model_params, 1 from +model_drift (the other
+  // temperature end). The loop runs on set 0 until drift_begin moves it to set 1.
+  int  cp_nt [2], cp_nv [2];
+  real cp_trim [2][NT_MAX];            // trim codes measured
+  real cp_v    [2][NP_MAX];            // control voltages measured, V
+  real cp_up   [2][NT_MAX][NP_MAX];    // UP current, A
+  real cp_dn   [2][NT_MAX][NP_MAX];    // DN current, A
 
   // filter, already scaled by the corner
   real r_lpf, c1_lpf, c2_lpf;
@@ -47,9 +49,9 @@ module liftring_model (
   real vmon_lo_v, vmon_hi_v;
 
   // VCO: f(band, vctrl) by band, then the control path
-  int  vco_nv [16];
-  real vco_v  [16][NV_MAX];
-  real vco_f  [16][NV_MAX];
+  int  vco_nv [2][16];
+  real vco_v  [2][16][NV_MAX];
+  real vco_f  [2][16][NV_MAX];
   real vco_pole_hz;                    // V-to-I and replica-bias pole
   real vco_delay;                      // and its pure delay, s
 
@@ -92,7 +94,12 @@ module liftring_model (
   real hist_v [HIST];
   int  hist_k;
 
-  real h_max = 5.0e-12;                // integration step, s
+  localparam real H_FINE = 5.0e-12;    // integration step, s
+  real h_max = H_FINE;                 // the drift's move may raise it
+
+  // temperature drift: the tables move linearly from set 0 to set 1
+  bit  drift_loaded;
+  real drift_t0, drift_len;            // start and length of the move, s (t0 < 0: none)
   bit  alone;                          // started from a given state (+model_vctrl0)
 
   initial begin
@@ -103,6 +110,7 @@ module liftring_model (
     phase = 0.0; t_last = 0.0; t_release = -1.0; t_ref_last = -1.0; t_fb_last = -1.0;
     ref_waiting = 1'b0; f_vco = 0.0; i_up = 0.0; i_dn = 0.0; hist_k = 0;
     load_params();
+    load_drift();
     // the inputs settle at time zero: start a femtosecond later
     #0.001;
     n_div = 2 * (7 + m_sel);
@@ -146,19 +154,64 @@ module liftring_model (
     assert_failures++;
   endtask
 
+  task automatic clear_tables(input int set);
+    cp_nt[set] = 0;
+    cp_nv[set] = 0;
+    for (int c = 0; c < 16; c++) vco_nv[set][c] = 0;
+  endtask
+
+  // one band-table or pump-table entry into a set; taken is 0 for any other name
+  task automatic table_entry(input int set, input string name, input real value, output bit taken);
+    bit ok;
+    int a, b;
+    taken = 1'b1;
+    if (name == "cp_nt") begin cp_nt[set] = int'(value); return; end
+    if (name == "cp_nv") begin cp_nv[set] = int'(value); return; end
+    split_one(name, "cp_trim_", ok, a);
+    if (ok && a >= 0 && a < NT_MAX) begin cp_trim[set][a] = value; return; end
+    split_one(name, "cp_v_", ok, a);
+    if (ok && a >= 0 && a < NP_MAX) begin cp_v[set][a] = value; return; end
+    split_idx(name, "cp_up_", ok, a, b);
+    if (ok && a >= 0 && a < NT_MAX && b >= 0 && b < NP_MAX) begin cp_up[set][a][b] = value; return; end
+    split_idx(name, "cp_dn_", ok, a, b);
+    if (ok && a >= 0 && a < NT_MAX && b >= 0 && b < NP_MAX) begin cp_dn[set][a][b] = value; return; end
+    split_one(name, "vco_nv_", ok, a);
+    if (ok && a >= 0 && a < 16) begin vco_nv[set][a] = int'(value); return; end
+    split_idx(name, "vco_v_", ok, a, b);
+    if (ok && a >= 0 && a < 16 && b >= 0 && b < NV_MAX) begin vco_v[set][a][b] = value; return; end
+    split_idx(name, "vco_f_", ok, a, b);
+    if (ok && a >= 0 && a < 16 && b >= 0 && b < NV_MAX) begin vco_f[set][a][b] = value; return; end
+    taken = 1'b0;
+  endtask
+
+  task automatic check_tables(input int set);
+    if (cp_nt[set] < 1 || cp_nt[set] > NT_MAX || cp_nv[set] < 2 || cp_nv[set] > NP_MAX)
+      bad_param("pump table size");
+    for (int k = 1; k < cp_nt[set] && k < NT_MAX; k++)
+      if (cp_trim[set][k] <= cp_trim[set][k - 1]) bad_param("pump trims not rising");
+    for (int k = 1; k < cp_nv[set] && k < NP_MAX; k++)
+      if (cp_v[set][k] <= cp_v[set][k - 1]) bad_param("pump voltages not rising");
+    for (int c = 0; c < 16; c++) begin
+      if (vco_nv[set][c] < 2 || vco_nv[set][c] > NV_MAX) bad_param($sformatf("band %0d table size", c));
+      else
+        for (int k = 1; k < vco_nv[set][c]; k++)
+          if (vco_v[set][c][k] <= vco_v[set][c][k - 1]) bad_param($sformatf("band %0d voltages not rising", c));
+    end
+  endtask
+
   task automatic load_params();
     string fname, line, name;
     real value;
-    int fd, got, a, b;
-    bit ok;
+    int fd, got;
+    bit taken;
 
-    vdd = 0.0; f_ref = 0.0; t_rst = -1.0; cp_nt = 0; cp_nv = 0;
+    vdd = 0.0; f_ref = 0.0; t_rst = -1.0;
     cp_offset = 0.0; cp_offset_read = 1'b0;
     r_lpf = 0.0; c1_lpf = 0.0; c2_lpf = 0.0;
     pre_lo_v = -1.0; pre_hi_v = -1.0; pre_r = 0.0; vmon_lo_v = -1.0; vmon_hi_v = -1.0;
     vco_pole_hz = 0.0; vco_delay = -1.0; t_ring_start = -1.0; t_bias_start = -1.0; t_div = -1.0;
     vco_pn_hz = 0.0; cp_in_a2hz = 0.0; noise_seed = 1;
-    for (int c = 0; c < 16; c++) vco_nv[c] = 0;
+    clear_tables(0);
 
     if (!$value$plusargs("model_params=%s", fname))
       $fatal(1, "liftring_model: no +model_params=FILE");
@@ -180,8 +233,6 @@ module liftring_model (
       else if (name == "f_ref")             f_ref = value;
       else if (name == "t_rst")             t_rst = value;
       else if (name == "cp_offset")         begin cp_offset = value; cp_offset_read = 1'b1; end
-      else if (name == "cp_nt")             cp_nt = int'(value);
-      else if (name == "cp_nv")             cp_nv = int'(value);
       else if (name == "r_lpf")             r_lpf = value;
       else if (name == "c1_lpf")            c1_lpf = value;
       else if (name == "c2_lpf")            c2_lpf = value;
@@ -199,21 +250,8 @@ module liftring_model (
       else if (name == "cp_in_a2hz")        cp_in_a2hz = value;
       else if (name == "noise_seed")        noise_seed = int'(value);
       else begin
-        split_one(name, "cp_trim_", ok, a);
-        if (ok && a >= 0 && a < NT_MAX) begin cp_trim[a] = value; continue; end
-        split_one(name, "cp_v_", ok, a);
-        if (ok && a >= 0 && a < NP_MAX) begin cp_v[a] = value; continue; end
-        split_idx(name, "cp_up_", ok, a, b);
-        if (ok && a >= 0 && a < NT_MAX && b >= 0 && b < NP_MAX) begin cp_up[a][b] = value; continue; end
-        split_idx(name, "cp_dn_", ok, a, b);
-        if (ok && a >= 0 && a < NT_MAX && b >= 0 && b < NP_MAX) begin cp_dn[a][b] = value; continue; end
-        split_one(name, "vco_nv_", ok, a);
-        if (ok && a >= 0 && a < 16) begin vco_nv[a] = int'(value); continue; end
-        split_idx(name, "vco_v_", ok, a, b);
-        if (ok && a >= 0 && a < 16 && b >= 0 && b < NV_MAX) begin vco_v[a][b] = value; continue; end
-        split_idx(name, "vco_f_", ok, a, b);
-        if (ok && a >= 0 && a < 16 && b >= 0 && b < NV_MAX) begin vco_f[a][b] = value; continue; end
-        bad_param({"unknown name ", name});
+        table_entry(0, name, value, taken);
+        if (!taken) bad_param({"unknown name ", name});
       end
     end
     $fclose(fd);
@@ -232,17 +270,7 @@ module liftring_model (
     if (t_div < 0.0)                    bad_param("divider delay missing");
     if (vco_pn_hz < 0.0 || cp_in_a2hz < 0.0) bad_param("negative noise");
     if (noise_seed <= 0)                bad_param("noise seed must be positive");
-    if (cp_nt < 1 || cp_nt > NT_MAX || cp_nv < 2 || cp_nv > NP_MAX) bad_param("pump table size");
-    for (int k = 1; k < cp_nt && k < NT_MAX; k++)
-      if (cp_trim[k] <= cp_trim[k - 1]) bad_param("pump trims not rising");
-    for (int k = 1; k < cp_nv && k < NP_MAX; k++)
-      if (cp_v[k] <= cp_v[k - 1]) bad_param("pump voltages not rising");
-    for (int c = 0; c < 16; c++) begin
-      if (vco_nv[c] < 2 || vco_nv[c] > NV_MAX) bad_param($sformatf("band %0d table size", c));
-      else
-        for (int k = 1; k < vco_nv[c]; k++)
-          if (vco_v[c][k] <= vco_v[c][k - 1]) bad_param($sformatf("band %0d voltages not rising", c));
-    end
+    check_tables(0);
     if (assert_failures != 0)
       $fatal(1, "liftring_model: %0d faults in %s", assert_failures, fname);
     rng_state = noise_seed;
@@ -252,45 +280,119 @@ module liftring_model (
                vco_pn_hz, cp_in_a2hz, noise_seed);
   endtask
 
+  // the other temperature end's band and pump tables (+model_drift=FILE), nothing else
+  task automatic load_drift();
+    string fname, line, name;
+    real value;
+    int fd, got, count;
+    bit taken;
+    drift_loaded = 1'b0;
+    drift_t0 = -1.0;
+    drift_len = 0.0;
+    clear_tables(1);
+    if (!$value$plusargs("model_drift=%s", fname)) return;
+    fd = $fopen(fname, "r");
+    if (fd == 0) $fatal(1, "liftring_model: cannot open %s", fname);
+    count = 0;
+    while (!$feof(fd)) begin
+      line = "";
+      if ($fgets(line, fd) == 0) break;
+      name = "";
+      got = $sscanf(line, "%s %f", name, value);
+      if (got < 1 || name.len() == 0 || name[0] == "#") continue;
+      if (got != 2) begin
+        bad_param({"no value: ", line});
+        continue;
+      end
+      count++;
+      table_entry(1, name, value, taken);
+      if (!taken) bad_param({"not a band or pump table entry: ", name});
+    end
+    $fclose(fd);
+    check_tables(1);
+    if (cp_nt[1] != cp_nt[0]) bad_param("the drift's pump table has other trims");
+    for (int k = 0; k < cp_nt[0] && k < NT_MAX; k++)
+      if (cp_trim[1][k] != cp_trim[0][k]) bad_param("the drift's pump table has other trims");
+    if (assert_failures != 0)
+      $fatal(1, "liftring_model: %0d faults in %s", assert_failures, fname);
+    drift_loaded = 1'b1;
+    $display("liftring_model: drift tables, %0d entries from %s", count, fname);
+  endtask
+
+  // Called by a testbench: the tables move to set 1 over len seconds from now, at a
+  // step of h. A coarser step serves the long move, because every pump edge is an event
+  // of its own and the ring's phase is integrated exactly for a linear frequency.
+  task automatic drift_begin(input real len, input real h);
+    if (!drift_loaded) $fatal(1, "liftring_model: drift_begin with no +model_drift tables");
+    if (!(len > 0.0) || !(h > 0.0)) $fatal(1, "liftring_model: drift_begin(%g, %g)", len, h);
+    advance(now());
+    drift_t0 = now();
+    drift_len = len;
+    h_max = h;
+  endtask
+
   // ==========================================================================
   //  Tables
   // ==========================================================================
+  // share of the move done at time t
+  function automatic real drift_share(input real t);
+    if (drift_t0 < 0.0 || t <= drift_t0) return 0.0;
+    if (t >= drift_t0 + drift_len) return 1.0;
+    return (t - drift_t0) / drift_len;
+  endfunction
+
   // VCO frequency, piecewise linear in vctrl, held flat past the table's ends
-  function automatic real vco_freq(input int code, input real v);
+  function automatic real table_freq(input int set, input int code, input real v);
     int n, k;
     real x;
-    n = vco_nv[code];
-    if (v <= vco_v[code][0]) return vco_f[code][0];
-    if (v >= vco_v[code][n - 1]) return vco_f[code][n - 1];
+    n = vco_nv[set][code];
+    if (v <= vco_v[set][code][0]) return vco_f[set][code][0];
+    if (v >= vco_v[set][code][n - 1]) return vco_f[set][code][n - 1];
     k = 0;
-    while (k < n - 2 && v > vco_v[code][k + 1]) k++;
-    x = (v - vco_v[code][k]) / (vco_v[code][k + 1] - vco_v[code][k]);
-    return vco_f[code][k] + x * (vco_f[code][k + 1] - vco_f[code][k]);
+    while (k < n - 2 && v > vco_v[set][code][k + 1]) k++;
+    x = (v - vco_v[set][code][k]) / (vco_v[set][code][k + 1] - vco_v[set][code][k]);
+    return vco_f[set][code][k] + x * (vco_f[set][code][k + 1] - vco_f[set][code][k]);
   endfunction
 
   // pump current (dir 1: UP, 0: DN), bilinear in trim and vctrl
-  function automatic real pump_row(input int dir, input int kt, input real v);
-    int k;
+  function automatic real pump_row(input int set, input int dir, input int kt, input real v);
+    int k, n;
     real x, a, b;
-    if (v <= cp_v[0]) return dir ? cp_up[kt][0] : cp_dn[kt][0];
-    if (v >= cp_v[cp_nv - 1]) return dir ? cp_up[kt][cp_nv - 1] : cp_dn[kt][cp_nv - 1];
+    n = cp_nv[set];
+    if (v <= cp_v[set][0]) return dir ? cp_up[set][kt][0] : cp_dn[set][kt][0];
+    if (v >= cp_v[set][n - 1]) return dir ? cp_up[set][kt][n - 1] : cp_dn[set][kt][n - 1];
     k = 0;
-    while (k < cp_nv - 2 && v > cp_v[k + 1]) k++;
-    x = (v - cp_v[k]) / (cp_v[k + 1] - cp_v[k]);
-    a = dir ? cp_up[kt][k] : cp_dn[kt][k];
-    b = dir ? cp_up[kt][k + 1] : cp_dn[kt][k + 1];
+    while (k < n - 2 && v > cp_v[set][k + 1]) k++;
+    x = (v - cp_v[set][k]) / (cp_v[set][k + 1] - cp_v[set][k]);
+    a = dir ? cp_up[set][kt][k] : cp_dn[set][kt][k];
+    b = dir ? cp_up[set][kt][k + 1] : cp_dn[set][kt][k + 1];
     return a + x * (b - a);
   endfunction
 
-  function automatic real pump_current(input int dir, input int code, input real v);
+  function automatic real table_pump(input int set, input int dir, input int code, input real v);
     int k;
     real t, x;
     t = code;
-    if (cp_nt == 1) return pump_row(dir, 0, v) * (8.0 + t) / (8.0 + cp_trim[0]);
+    if (cp_nt[set] == 1) return pump_row(set, dir, 0, v) * (8.0 + t) / (8.0 + cp_trim[set][0]);
     k = 0;
-    while (k < cp_nt - 2 && t > cp_trim[k + 1]) k++;
-    x = (t - cp_trim[k]) / (cp_trim[k + 1] - cp_trim[k]);
-    return pump_row(dir, k, v) + x * (pump_row(dir, k + 1, v) - pump_row(dir, k, v));
+    while (k < cp_nt[set] - 2 && t > cp_trim[set][k + 1]) k++;
+    x = (t - cp_trim[set][k]) / (cp_trim[set][k + 1] - cp_trim[set][k]);
+    return pump_row(set, dir, k, v) + x * (pump_row(set, dir, k + 1, v) - pump_row(set, dir, k, v));
+  endfunction
+
+  // the tables as the temperature has moved them by time t_last
+  function automatic real vco_freq(input int code, input real v);
+    real w;
+    w = drift_share(t_last);
+    if (w == 0.0) return table_freq(0, code, v);
+    return (1.0 - w) * table_freq(0, code, v) + w * table_freq(1, code, v);
+  endfunction
+
+  function automatic real pump_current(input int dir, input int code, input real v);
+    real w;
+    w = drift_share(t_last);
+    if (w == 0.0) return table_pump(0, dir, code, v);
+    return (1.0 - w) * table_pump(0, dir, code, v) + w * table_pump(1, dir, code, v);
   endfunction
 
   // control voltage as the ring saw it vco_delay ago
@@ -465,9 +567,19 @@ module liftring_model (
     return $realtime * PS;
   endfunction
 
+  // With a coarse step, the wait ends short of the count's end and fine steps cross it,
+  // so that the fb edge, t_div after the crossing, is never due in the past.
+  function automatic real next_wait();
+    real t_count;
+    if (h_max <= H_FINE || f_vco <= 0.0) return h_max;
+    t_count = (n_div - phase) / f_vco;
+    if (t_count - H_FINE >= h_max) return h_max;
+    return (t_count > 2.0 * H_FINE) ? t_count - H_FINE : H_FINE;
+  endfunction
+
   // time step
   always begin
-    #(h_max / PS);
+    #(next_wait() / PS);
     advance(now());
   end
 

@@ -1,0 +1,315 @@
+# ============================================================================
+#  drift.py : loop bandwidth after a temperature move, trim held
+# ============================================================================
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+
+import modelbench as mb
+import sim
+
+ENDS = (-40.0, 125.0)
+END_NAMES = {-40.0: "cold", 125.0: "hot"}
+PRE_SHARES = (0.40, 0.70)       # every code: the search's level and the gain count's upper one
+DRIFT_TIME = 1.0e-3             # the move, in model time
+DRIFT_STEP = 250e-12            # the model's step during it, a tenth of R C2
+END_SLOW = 0.80                 # ring guesses at another temperature, from the corner's table
+END_FAST = 1.30
+
+
+class End:
+    """One temperature end at the corner's process and supply: its band table
+    {(code, share): f}, pump table and gains at lock points {(code, n): (v, k, f_minus,
+    f_plus)}. At the corner's own temperature it starts from the main measurement."""
+
+    def __init__(self, c, temp, folder):
+        self.temp = temp
+        self.name = END_NAMES[temp]
+        self.own = abs(temp - c["temp"]) < 1e-9
+        self.c = dict(c, deck_temp=None if self.own else temp)
+        self.folder = Path(folder) / f"at_{self.name}"
+        self.table, self.gains = {}, {}
+        self.trims, self.pump = None, None
+        self.runs = 0
+
+    def run_name(self, kind):
+        self.runs += 1
+        return f"{kind}{self.runs}"
+
+
+# ==========================================================================
+#  Figures (pure functions, tested in tests/test_drift.py)
+# ==========================================================================
+
+def band_points(table, code, vdd):
+    """[(v, f)] of one code from a flat table {(code, share): f}."""
+    return sorted((share * vdd, f) for (k, share), f in table.items() if k == code)
+
+
+def nested(table):
+    """{code: {share: f}} from a flat table, every code present."""
+    out = {code: {} for code in range(16)}
+    for (code, share), f in table.items():
+        out[code][share] = f
+    return out
+
+
+def linear_guess(table, code, share):
+    """Frequency guess at a share from the code's two PRE_SHARES levels, linear in the
+    share and never below half the lower one."""
+    lo, hi = (table[(code, s)] for s in PRE_SHARES)
+    f = lo + (share - PRE_SHARES[0]) * (hi - lo) / (PRE_SHARES[1] - PRE_SHARES[0])
+    return max(f, 0.5 * lo)
+
+
+def drift_failures(fields):
+    """Failed checks of one drift run: no lock at the start, lock lost or a new
+    calibration during the move, and the run's assertion count. An absent or garbled
+    line raises."""
+    count = fields.get("end", {}).get("assert_failures")
+    if count is None or not math.isfinite(count) or count < 0 or count != int(count):
+        raise mb.BenchError(f"no assertion count in the run's log ({count})")
+    if fields.get("cold", {}).get("locked", 0) != 1:
+        return int(count) + 1
+    drift = fields.get("drift")
+    if drift is None or not {"cycles", "lost_at", "recal_at"} <= set(drift):
+        raise mb.BenchError("the run locked but printed no drift line")
+    if not drift["cycles"] > 0:
+        raise mb.BenchError(f"a drift of {drift['cycles']} cycles")
+    return int(count) + (drift["lost_at"] >= 0) + (drift["recal_at"] >= 0)
+
+
+def drift_rows(cases):
+    """The rows from {case: {"bw": Hz or None, "pm": deg or None, "failures": count}}:
+    least and greatest bandwidth and least margin over the cases that have them, and the
+    failures summed, with one more for each case without a bandwidth."""
+    if not cases:
+        raise mb.BenchError("no drift cases")
+    bw = {k: v["bw"] for k, v in cases.items() if v["bw"] is not None}
+    pm = {k: v["pm"] for k, v in cases.items() if v["pm"] is not None}
+    failures = 0
+    for k, v in cases.items():
+        n = v["failures"]
+        if not isinstance(n, int) or n < 0:
+            raise mb.BenchError(f"{k}: {n} is not a count of failures")
+        failures += n + (v["bw"] is None)
+    out = {"drift_failures": failures}
+    if bw:
+        out["bw_drift_min_mhz"] = mb.worst(bw, min)[1] * 1e-6
+        out["bw_drift_max_mhz"] = mb.worst(bw, max)[1] * 1e-6
+        out["pm_drift_min_deg"] = mb.worst(pm, min)[1]
+    return out
+
+
+# ==========================================================================
+#  Measurements at one end
+# ==========================================================================
+
+def ring_runs(end, levels, kind, slow, fast, pool):
+    """levels [(code, share, f_guess)] not yet in the end's table, PARALLEL runs."""
+    rest = sorted((x for x in levels if (x[0], x[1]) not in end.table), key=lambda x: x[2])
+    if not rest:
+        return
+    end.folder.mkdir(parents=True, exist_ok=True)
+    size = math.ceil(len(rest) / mb.PARALLEL)
+    jobs = [pool.submit(mb.ring_levels, end.c, end.run_name(kind), rest[k * size:(k + 1) * size],
+                        end.folder, slow, fast, mb.START, mb.SETTLE, True)
+            for k in range(mb.PARALLEL) if rest[k * size:(k + 1) * size]]
+    for j in jobs:
+        end.table.update(j.result()[0])
+
+
+def measure_pre(end, guess, pool):
+    """Every code at PRE_SHARES, guessed from the corner's own table."""
+    levels = [(code, s, guess[(code, s)]) for code in range(16) for s in PRE_SHARES]
+    ring_runs(end, levels, "ring_pre", END_SLOW, END_FAST, pool)
+
+
+def measure_sweep(end, codes, pool):
+    """The codes over the model bench's SHARES."""
+    levels = [(code, s, linear_guess(end.table, code, s)) for code in sorted(codes) for s in mb.SHARES]
+    ring_runs(end, levels, "ring_sweep", END_SLOW, END_FAST, pool)
+
+
+def lock_point(end, code, n, vdd):
+    return mb.control_for(band_points(end.table, code, vdd), n * mb.F_REF)
+
+
+def measure_gains(end, wanted, vdd):
+    """Gains at the lock points of wanted [(code, n)] not yet measured; a code that does
+    not reach N x f_ref at this end is left out."""
+    points = []
+    for code, n in sorted(set(wanted)):
+        if (code, n) in end.gains:
+            continue
+        v = lock_point(end, code, n, vdd)
+        if v is not None:
+            points.append((code, n, v))
+    if not points:
+        return
+    end.folder.mkdir(parents=True, exist_ok=True)
+    # lock_points_run keys its results by the first field: the index here
+    runs = [(i, code, v, n * mb.F_REF) for i, (code, n, v) in enumerate(points)]
+    out = mb.lock_points_run(end.c, end.run_name("lock"), runs, end.folder, mb.START, False)[0]
+    for i, (code, n, v) in enumerate(points):
+        k, f_minus, f_plus = out[i]
+        end.gains[(code, n)] = (v, k, f_minus, f_plus)
+
+
+def own_end(end, extra):
+    """The corner's own measurement as this end's tables."""
+    end.table = {(code, s): f for code, row in extra["table"].items() for s, f in row.items()}
+    end.trims, end.pump = extra["trims"], extra["pump"]
+    for n, lk in extra["lock"].items():
+        for code, v, f_minus, f_plus in extra["steps"]:
+            if code == lk["band"] and abs(v - lk["v"]) < 1e-9:
+                end.gains[(code, n)] = (v, lk["kvco"], f_minus, f_plus)
+    if not end.gains:
+        raise mb.BenchError("no gain at the corner's own lock points")
+
+
+def end_params(end, base, vdd):
+    """The model's parameters at this end: base with its band and pump tables replaced."""
+    params = dict(base)
+    steps = [(code, v, f_minus, f_plus) for (code, n), (v, k, f_minus, f_plus) in end.gains.items()]
+    mb.table_params(params, nested(end.table), steps, vdd)
+    mb.pump_params(params, end.trims, end.pump)
+    return params
+
+
+def table_only(params):
+    return {k: v for k, v in params.items()
+            if k.startswith(("vco_nv_", "vco_v_", "vco_f_", "cp_trim_", "cp_v_", "cp_up_", "cp_dn_"))
+            or k in ("cp_nt", "cp_nv")}
+
+
+# ==========================================================================
+#  The check
+# ==========================================================================
+
+def loop_at(end, code, n, trim, base):
+    """The loop (modelbench's dict) in band code at N at this end with trim held, or None
+    when the band does not reach N x f_ref here."""
+    if (code, n) not in end.gains:
+        return None
+    v, k, _, _ = end.gains[(code, n)]
+    icp = mb.pump_at({"trims": end.trims, "pump": end.pump}, trim, v)
+    return {"icp": icp, "kvco": k, "n": n, "r": base["r_lpf"], "c1": base["c1_lpf"],
+            "c2": base["c2_lpf"], "pole": base["vco_pole_hz"], "delay": base["vco_delay"],
+            "t_div": base["t_div"]}
+
+
+def model_case(binary, folder, params_file, table_file, n, name):
+    log = Path(folder) / f"{name}.log"
+    text = mb.run_cmd([binary, f"+model_params={params_file}", f"+model_drift={table_file}",
+                       f"+n={n}", f"+n_next={mb.N_CHANGE[n]}", f"+lock_cycles={mb.LOCK_CYCLES_MAX}",
+                       f"+locked_cycles={mb.LOCKED_CYCLES}", f"+drift_time={DRIFT_TIME:.6e}",
+                       f"+drift_step={DRIFT_STEP:.6e}"], log, folder)
+    return mb.parse_run_log(text), log
+
+
+def check(c, folder, base, extra, binary):
+    """Both directions between the temperature ends at every N: the logic calibrates the
+    model at one end, the tables then move to the other over DRIFT_TIME. Returns the rows'
+    figures and the cases."""
+    vdd = c["vdd"]
+    folder = Path(folder) / "drift"
+    folder.mkdir(parents=True, exist_ok=True)
+    ends = {t: End(c, t, folder) for t in ENDS}
+    own_table = {(code, s): f for code, row in extra["table"].items() for s, f in row.items()}
+    others = [e for e in ends.values() if not e.own]
+    for e in ends.values():
+        if e.own:
+            own_end(e, extra)
+    mb.note("drift: the band and pump tables at " + " and ".join(f"{e.temp:g} C" for e in others)
+            + f" at the corner's process and supply, under {folder}")
+
+    with ThreadPoolExecutor(mb.PARALLEL) as pool:
+        for e in others:
+            measure_pre(e, own_table, pool)
+        pumps = {e.temp: pool.submit(mb.pump_table, e.c, e.folder) for e in others}
+        for t, job in pumps.items():
+            ends[t].trims, ends[t].pump = job.result()
+
+        # the bands the search picks at each end, swept and measured at both
+        picks = {t: {n: mb.sar_band({code: e.table[(code, 0.40)] for code in range(16)}, n * mb.F_REF)
+                     for n in mb.N_LIST} for t, e in ends.items()}
+        codes = {p for t in ENDS for p in picks[t].values()}
+        for e in ends.values():
+            measure_sweep(e, codes, pool)
+        for e in ends.values():
+            measure_gains(e, [(picks[t][n], n) for t in ENDS for n in mb.N_LIST], vdd)
+
+        # the model runs, again once with the bands the logic picked against the prediction
+        cases = {}
+        for attempt in range(2):
+            files = {}
+            for t, e in ends.items():
+                p = end_params(e, base, vdd)
+                files[t] = (folder / f"{e.name}.params", folder / f"{e.name}.table")
+                mb.write_params(files[t][0], p, [f"generated by benches/drift.py at corner {c['name']}, "
+                                                 f"{e.temp:g} C"])
+                mb.write_params(files[t][1], table_only(p), [f"band and pump tables at {e.temp:g} C, "
+                                                             f"corner {c['name']}"])
+            todo = [(a, b, n) for a in ENDS for b in ENDS if a != b for n in mb.N_LIST
+                    if (a, b, n) not in cases]
+            jobs = {k: pool.submit(model_case, binary, folder, files[k[0]][0], files[k[1]][1], k[2],
+                                   f"{END_NAMES[k[0]]}_to_{END_NAMES[k[1]]}_n{k[2]}") for k in todo}
+            for k, j in jobs.items():
+                cases[k] = j.result()
+            unswept = set()
+            for (a, b, n), (fields, log) in cases.items():
+                cold = fields.get("cold", {})
+                if cold.get("locked", 0) == 1 and (int(cold["band"]), 0.55) not in ends[a].table:
+                    unswept.add(int(cold["band"]))
+            if not unswept:
+                break
+            if attempt == 1:
+                raise mb.BenchError(f"drift: bands {sorted(unswept)} picked again outside the sweep")
+            mb.note(f"drift: the logic picked bands {sorted(unswept)}; swept and run again")
+            for e in ends.values():
+                measure_sweep(e, unswept, pool)
+            cases = {k: v for k, v in cases.items() if int(v[0].get("cold", {}).get("band", -1)) not in unswept}
+
+        # gains where the logic's bands lock at either end
+        wanted = {t: [] for t in ENDS}
+        for (a, b, n), (fields, log) in cases.items():
+            cold = fields.get("cold", {})
+            if cold.get("locked", 0) == 1:
+                wanted[a].append((int(cold["band"]), n))
+                wanted[b].append((int(cold["band"]), n))
+        for t, e in ends.items():
+            measure_gains(e, wanted[t], vdd)
+
+    figures = {}
+    for (a, b, n), (fields, log) in sorted(cases.items()):
+        key = f"{END_NAMES[a]}_{END_NAMES[b]}_n{n}"
+        fails = drift_failures(fields)
+        cold = fields.get("cold", {})
+        bw = pm = None
+        if cold.get("locked", 0) == 1:
+            band, trim = int(cold["band"]), int(cold["trim"])
+            before, after = loop_at(ends[a], band, n, trim, base), loop_at(ends[b], band, n, trim, base)
+            if before is not None:
+                sim.emit(f"drift_{key}_bw_cal_mhz", mb.unity_gain(before)[0] * 1e-6)
+                sim.emit(f"drift_{key}_kvco_cal_ghz_per_v", before["kvco"] * 1e-9)
+                sim.emit(f"drift_{key}_icp_cal_ua", before["icp"] * 1e6)
+            if after is not None:
+                bw, pm = mb.unity_gain(after)
+                sim.emit(f"drift_{key}_bw_mhz", bw * 1e-6)
+                sim.emit(f"drift_{key}_pm_deg", pm)
+                sim.emit(f"drift_{key}_kvco_ghz_per_v", after["kvco"] * 1e-9)
+                sim.emit(f"drift_{key}_icp_ua", after["icp"] * 1e6)
+                sim.emit(f"drift_{key}_vctrl_v", ends[b].gains[(band, n)][0])
+            else:
+                mb.note(f"drift {key}: band {band} does not reach {n * mb.F_REF / 1e9:g} GHz at "
+                        f"{b:g} C")
+            sim.emit(f"drift_{key}_band", band, "{:d}")
+            sim.emit(f"drift_{key}_trim", trim, "{:d}")
+        else:
+            mb.note(f"drift {key}: the cold start at {a:g} C did not lock ({log})")
+        sim.emit(f"drift_{key}_failures", fails, "{:d}")
+        figures[key] = {"bw": bw, "pm": pm, "failures": fails}
+    return drift_rows(figures)
+

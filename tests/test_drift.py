@@ -1,0 +1,181 @@
+# ============================================================================
+#  test_drift.py : the drift check's figures and the model's move
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import drift  # noqa: E402
+import modelbench as mb  # noqa: E402
+import plaindeck  # noqa: E402
+import sim  # noqa: E402
+
+
+# ---- one run's failures ----
+
+def fields(locked=1, cycles=250200, lost=-1, recal=-1, count=0, drift_line=True):
+    out = {"cold": {"locked": locked, "band": 8, "trim": 9}, "end": {"assert_failures": count}}
+    if drift_line:
+        out["drift"] = {"cycles": cycles, "lost_at": lost, "recal_at": recal}
+    return out
+
+
+def test_drift_failures_counts_each_fault():
+    assert drift.drift_failures(fields()) == 0
+    assert drift.drift_failures(fields(lost=1200)) == 1
+    assert drift.drift_failures(fields(recal=0)) == 1
+    assert drift.drift_failures(fields(lost=5, recal=7, count=2)) == 4
+    assert drift.drift_failures(fields(locked=0, drift_line=False)) == 1
+    assert drift.drift_failures(fields(locked=0, drift_line=False, count=3)) == 4
+
+
+@pytest.mark.parametrize("bad", [
+    fields(drift_line=False),                                   # locked, no drift line
+    fields(cycles=0),                                           # no move at all
+    {"cold": {"locked": 1}, "drift": {"cycles": 5, "lost_at": -1, "recal_at": -1}},   # no count
+    fields(count=-1),
+    fields(count=1.5),
+])
+def test_drift_failures_garbled(bad):
+    with pytest.raises(mb.BenchError):
+        drift.drift_failures(bad)
+
+
+# ---- the rows ----
+
+def test_drift_rows_worst_in_both_orders():
+    a = {"bw": 7.9e6, "pm": 61.0, "failures": 0}
+    b = {"bw": 12.4e6, "pm": 56.5, "failures": 0}
+    for cases in ({"x": a, "y": b}, {"y": b, "x": a}):
+        rows = drift.drift_rows(cases)
+        assert rows["bw_drift_min_mhz"] == pytest.approx(7.9)
+        assert rows["bw_drift_max_mhz"] == pytest.approx(12.4)
+        assert rows["pm_drift_min_deg"] == pytest.approx(56.5)
+        assert rows["drift_failures"] == 0
+
+
+def test_drift_rows_count_a_case_without_bandwidth():
+    rows = drift.drift_rows({"x": {"bw": 10e6, "pm": 60.0, "failures": 1},
+                             "y": {"bw": None, "pm": None, "failures": 2}})
+    assert rows["drift_failures"] == 4
+    assert rows["bw_drift_min_mhz"] == pytest.approx(10.0)
+    rows = drift.drift_rows({"y": {"bw": None, "pm": None, "failures": 0}})
+    assert rows == {"drift_failures": 1}
+
+
+@pytest.mark.parametrize("bad", [{}, {"x": {"bw": 10e6, "pm": 60.0, "failures": -1}},
+                                 {"x": {"bw": float("nan"), "pm": 60.0, "failures": 0}}])
+def test_drift_rows_bad(bad):
+    with pytest.raises(mb.BenchError):
+        drift.drift_rows(bad)
+
+
+# ---- tables ----
+
+def test_linear_guess_through_the_two_levels():
+    table = {(5, 0.40): 3.0e9, (5, 0.70): 3.6e9}
+    assert drift.linear_guess(table, 5, 0.55) == pytest.approx(3.3e9)
+    assert drift.linear_guess(table, 5, 0.85) == pytest.approx(3.9e9)
+    assert drift.linear_guess(table, 5, 0.20) == pytest.approx(2.6e9)
+    falling = {(5, 0.40): 3.0e9, (5, 0.70): 1.0e9}
+    assert drift.linear_guess(falling, 5, 0.85) == pytest.approx(1.5e9)
+
+
+def test_nested_and_band_points():
+    table = {(3, 0.70): 4.2e9, (3, 0.40): 3.9e9, (4, 0.40): 4.1e9}
+    n = drift.nested(table)
+    assert set(n) == set(range(16)) and n[3] == {0.40: 3.9e9, 0.70: 4.2e9} and n[0] == {}
+    assert drift.band_points(table, 3, 0.7) == [(pytest.approx(0.28), 3.9e9), (pytest.approx(0.49), 4.2e9)]
+
+
+def test_table_only_keeps_the_tables():
+    p = {"vdd": 0.7, "cp_nt": 4, "cp_nv": 9, "cp_offset": 1e-12, "cp_in_a2hz": 1e-22, "cp_v_0": 0.07,
+         "cp_up_0_0": 1e-5, "cp_trim_1": 8, "vco_nv_3": 2, "vco_v_3_0": 0.28, "vco_f_3_1": 4e9,
+         "vco_pole_hz": 8e9, "vco_delay": 1e-12}
+    assert set(drift.table_only(p)) == {"cp_nt", "cp_nv", "cp_v_0", "cp_up_0_0", "cp_trim_1",
+                                        "vco_nv_3", "vco_v_3_0", "vco_f_3_1"}
+
+
+def test_header_takes_the_temperature(monkeypatch):
+    monkeypatch.setattr(sim, "header_lines", lambda: '.include "h.spice"\n')
+    text = plaindeck.with_header("title\nR1 a 0 1k\n.end\n", temp=-40)
+    assert text.splitlines()[:3] == ["title", '.include "h.spice"', ".temp -40"]
+    assert ".temp" not in plaindeck.with_header("title\nR1 a 0 1k\n.end\n")
+
+
+# ---- the model's move between two tables (Verilator) ----
+
+@pytest.fixture(scope="module")
+def pll(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pll")
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + mb.MODEL_SV + [mb.PLL_TB]
+    return mb.build("model_pll_tb", sources, folder), folder
+
+
+def tt_params(folder):
+    params = mb.read_params(ROOT / "tests" / "cases" / "model_tt.params")
+    for k in ("vco_pn_hz", "cp_in_a2hz", "noise_seed"):
+        params.pop(k, None)
+    path = folder / "tt.params"
+    mb.write_params(path, params, ["tt parameters without noise"])
+    return params, path
+
+
+def band_freq(params, band, v):
+    n = int(params[f"vco_nv_{band}"])
+    vs = [params[f"vco_v_{band}_{j}"] for j in range(n)]
+    fs = [params[f"vco_f_{band}_{j}"] for j in range(n)]
+    import numpy as np
+    return float(np.interp(v, vs, fs))
+
+
+def run(pll, params_file, table, name, step, time=20e-6):
+    binary, folder = pll
+    table_file = folder / f"{name}.table"
+    mb.write_params(table_file, table, ["test table"])
+    text = mb.run_cmd([binary, f"+model_params={params_file}", f"+model_drift={table_file}", "+n=16",
+                       "+n_next=14", "+lock_cycles=2500", "+locked_cycles=200", f"+drift_time={time}",
+                       f"+drift_step={step}"], folder / f"{name}.log", folder)
+    return mb.parse_run_log(text)
+
+
+def test_model_follows_a_slower_ring(pll):
+    # every band 2% slower at the other end: the loop holds lock and its control rises
+    # by 2% of the frequency over the band's gain there
+    params, path = tt_params(pll[1])
+    table = drift.table_only(params)
+    for k in [k for k in table if k.startswith("vco_f_")]:
+        table[k] *= 0.98
+    fine = run(pll, path, table, "slow_fine", 5e-12)
+    coarse = run(pll, path, table, "slow_coarse", drift.DRIFT_STEP)
+    for f in (fine, coarse):
+        assert drift.drift_failures(f) == 0
+        assert f["drift"]["band"] == f["cold"]["band"]
+    band, v0 = int(fine["cold"]["band"]), fine["cold"]["vctrl"]
+    gain = (band_freq(params, band, v0 + 0.01) - band_freq(params, band, v0 - 0.01)) / 0.02
+    assert fine["drift"]["vctrl"] - v0 == pytest.approx(0.02 * 4e9 / (0.98 * gain), rel=0.15)
+    assert coarse["drift"]["vctrl"] == pytest.approx(fine["drift"]["vctrl"], abs=0.5e-3)
+
+
+def test_model_loses_lock_on_a_ring_that_cannot_reach(pll):
+    # every band at a third of its frequency: no lock holds through the move
+    params, path = tt_params(pll[1])
+    table = drift.table_only(params)
+    for k in [k for k in table if k.startswith("vco_f_")]:
+        table[k] /= 3.0
+    assert drift.drift_failures(run(pll, path, table, "slow_third", drift.DRIFT_STEP)) >= 1
+
+
+def test_model_refuses_a_garbled_table(pll):
+    params, path = tt_params(pll[1])
+    table = drift.table_only(params)
+    table["vco_pole_hz"] = 8e9
+    with pytest.raises(mb.BenchError):
+        run(pll, path, table, "garbled", drift.DRIFT_STEP)
+    table = drift.table_only(params)
+    table["cp_trim_1"] = 9
+    with pytest.raises(mb.BenchError):
+        run(pll, path, table, "other_trims", drift.DRIFT_STEP)
