@@ -12,8 +12,10 @@ import sim
 ENDS = (-40.0, 125.0)
 END_NAMES = {-40.0: "cold", 125.0: "hot"}
 PRE_SHARES = (0.40, 0.70)       # every code: the search's level and the gain count's upper one
+SWEEP_SHARES = (0.55, 0.20)     # and the picked bands, whose lock points move down when warmed
 DRIFT_TIME = 1.0e-3             # the move, in model time
 DRIFT_STEP = 250e-12            # the model's step during it, a tenth of R C2
+COUNT_STEP = 2.0 / 64           # two counts of the search's 64-cycle window
 END_SLOW = 0.80                 # ring guesses at another temperature, from the corner's table
 END_FAST = 1.30
 
@@ -61,6 +63,20 @@ def linear_guess(table, code, share):
     lo, hi = (table[(code, s)] for s in PRE_SHARES)
     f = lo + (share - PRE_SHARES[0]) * (hi - lo) / (PRE_SHARES[1] - PRE_SHARES[0])
     return max(f, 0.5 * lo)
+
+
+def likely_picks(f_pre, n_list=None, near=COUNT_STEP):
+    """The bands the search picks for every N from the frequencies at the preset, and the
+    band above where its frequency lies within near of the target: the logic counts
+    64 reference cycles, so it may keep that bit too."""
+    out = set()
+    for n in n_list or mb.N_LIST:
+        target = n * mb.F_REF
+        code = mb.sar_band(f_pre, target)
+        out.add(code)
+        if code < 15 and f_pre[code + 1] < target * (1.0 + near):
+            out.add(code + 1)
+    return out
 
 
 def drift_failures(fields):
@@ -127,8 +143,8 @@ def measure_pre(end, guess, pool):
 
 
 def measure_sweep(end, codes, pool):
-    """The codes over the model bench's SHARES."""
-    levels = [(code, s, linear_guess(end.table, code, s)) for code in sorted(codes) for s in mb.SHARES]
+    """The codes at SWEEP_SHARES; the gains at their lock points are measured on their own."""
+    levels = [(code, s, linear_guess(end.table, code, s)) for code in sorted(codes) for s in SWEEP_SHARES]
     ring_runs(end, levels, "ring_sweep", END_SLOW, END_FAST, pool)
 
 
@@ -232,14 +248,12 @@ def check(c, folder, base, extra, binary):
         for t, job in pumps.items():
             ends[t].trims, ends[t].pump = job.result()
 
-        # the bands the search picks at each end, swept and measured at both
-        picks = {t: {n: mb.sar_band({code: e.table[(code, 0.40)] for code in range(16)}, n * mb.F_REF)
-                     for n in mb.N_LIST} for t, e in ends.items()}
-        codes = {p for t in ENDS for p in picks[t].values()}
+        # the bands the search picks at each end, swept at both
+        codes = set()
+        for e in ends.values():
+            codes |= likely_picks({code: e.table[(code, 0.40)] for code in range(16)})
         for e in ends.values():
             measure_sweep(e, codes, pool)
-        for e in ends.values():
-            measure_gains(e, [(picks[t][n], n) for t in ENDS for n in mb.N_LIST], vdd)
 
         # the model runs, again once with the bands the logic picked against the prediction
         cases = {}
@@ -261,7 +275,7 @@ def check(c, folder, base, extra, binary):
             unswept = set()
             for (a, b, n), (fields, log) in cases.items():
                 cold = fields.get("cold", {})
-                if cold.get("locked", 0) == 1 and (int(cold["band"]), 0.55) not in ends[a].table:
+                if cold.get("locked", 0) == 1 and (int(cold["band"]), SWEEP_SHARES[0]) not in ends[a].table:
                     unswept.add(int(cold["band"]))
             if not unswept:
                 break

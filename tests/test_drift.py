@@ -179,3 +179,13 @@ def test_model_refuses_a_garbled_table(pll):
     table["cp_trim_1"] = 9
     with pytest.raises(mb.BenchError):
         run(pll, path, table, "other_trims", drift.DRIFT_STEP)
+
+
+def test_likely_picks_adds_the_band_within_a_count():
+    f_pre = {code: 3.0e9 * 1.06 ** code for code in range(16)}
+    # 4 GHz: the search keeps code 4 (3.79 GHz); code 5 (4.01 GHz) lies within 3% above
+    assert drift.likely_picks(f_pre, [16]) == {4, 5}
+    # 3.5 GHz: code 2 (3.37 GHz) kept; code 3 (3.57 GHz) is 2.1% above, within two counts
+    assert drift.likely_picks(f_pre, [14]) == {2, 3}
+    assert drift.likely_picks(f_pre, [14], near=0.01) == {2}
+    assert drift.likely_picks(f_pre, [14, 16], near=0.01) == {2, 4, 5}
