@@ -12,7 +12,8 @@ import sim
 ENDS = (-40.0, 125.0)
 END_NAMES = {-40.0: "cold", 125.0: "hot"}
 PRE_SHARES = (0.40, 0.70)       # every code: the search's level and the gain count's upper one
-SWEEP_SHARES = (0.55, 0.20)     # and the picked bands, whose lock points move down when warmed
+SWEEP_SHARES = (0.55, 0.30, 0.20)   # and the picked bands, whose lock points move down when
+                                    # warmed, with the window's lower end among them
 DRIFT_TIME = 1.0e-3             # the move, in model time
 DRIFT_STEP = 250e-12            # the model's step during it, a tenth of R C2
 COUNT_STEP = 2.0 / 64           # two counts of the search's 64-cycle window
@@ -23,7 +24,8 @@ END_FAST = 1.30
 class End:
     """One temperature end at the corner's process and supply: its band table
     {(code, share): f}, pump table and gains at lock points {(code, n): (v, k, f_minus,
-    f_plus)}. At the corner's own temperature it starts from the main measurement."""
+    f_plus, v_lock)}, the step centred on v. At the corner's own temperature it starts
+    from the main measurement."""
 
     def __init__(self, c, temp, folder):
         self.temp = temp
@@ -152,9 +154,20 @@ def lock_point(end, code, n, vdd):
     return mb.control_for(band_points(end.table, code, vdd), n * mb.F_REF)
 
 
+def step_lock_point(v, f_minus, f_plus, target, step=None):
+    """The control voltage for target from a gain step of 2 step across v (linear through
+    its two frequencies), and whether it lies within the step."""
+    step = mb.GAIN_STEP if step is None else step
+    if not f_plus > f_minus:
+        raise mb.BenchError(f"no gain across the step at {v:.4f} V")
+    at = v - step + 2 * step * (target - f_minus) / (f_plus - f_minus)
+    return at, abs(at - v) <= step
+
+
 def measure_gains(end, wanted, vdd):
-    """Gains at the lock points of wanted [(code, n)] not yet measured; a code that does
-    not reach N x f_ref at this end is left out."""
+    """Gains at the lock points of wanted [(code, n)] not yet measured, the point taken
+    from the band's levels and measured again where the step shows the lock point outside
+    it; a code that does not reach N x f_ref at this end is left out."""
     points = []
     for code, n in sorted(set(wanted)):
         if (code, n) in end.gains:
@@ -162,15 +175,21 @@ def measure_gains(end, wanted, vdd):
         v = lock_point(end, code, n, vdd)
         if v is not None:
             points.append((code, n, v))
-    if not points:
-        return
     end.folder.mkdir(parents=True, exist_ok=True)
-    # lock_points_run keys its results by the first field: the index here
-    runs = [(i, code, v, n * mb.F_REF) for i, (code, n, v) in enumerate(points)]
-    out = mb.lock_points_run(end.c, end.run_name("lock"), runs, end.folder, mb.START, False)[0]
-    for i, (code, n, v) in enumerate(points):
-        k, f_minus, f_plus = out[i]
-        end.gains[(code, n)] = (v, k, f_minus, f_plus)
+    for attempt in range(2):
+        if not points:
+            return
+        # lock_points_run keys its results by the first field: the index here
+        runs = [(i, code, v, n * mb.F_REF) for i, (code, n, v) in enumerate(points)]
+        out = mb.lock_points_run(end.c, end.run_name("lock"), runs, end.folder, mb.START, False)[0]
+        again = []
+        for i, (code, n, v) in enumerate(points):
+            k, f_minus, f_plus = out[i]
+            at, inside = step_lock_point(v, f_minus, f_plus, n * mb.F_REF)
+            end.gains[(code, n)] = (v, k, f_minus, f_plus, at)
+            if not inside and attempt == 0:
+                again.append((code, n, at))
+        points = again
 
 
 def own_end(end, extra):
@@ -180,7 +199,7 @@ def own_end(end, extra):
     for n, lk in extra["lock"].items():
         for code, v, f_minus, f_plus in extra["steps"]:
             if code == lk["band"] and abs(v - lk["v"]) < 1e-9:
-                end.gains[(code, n)] = (v, lk["kvco"], f_minus, f_plus)
+                end.gains[(code, n)] = (v, lk["kvco"], f_minus, f_plus, v)
     if not end.gains:
         raise mb.BenchError("no gain at the corner's own lock points")
 
@@ -188,7 +207,7 @@ def own_end(end, extra):
 def end_params(end, base, vdd):
     """The model's parameters at this end: base with its band and pump tables replaced."""
     params = dict(base)
-    steps = [(code, v, f_minus, f_plus) for (code, n), (v, k, f_minus, f_plus) in end.gains.items()]
+    steps = [(code, v, f_minus, f_plus) for (code, n), (v, k, f_minus, f_plus, _) in end.gains.items()]
     mb.table_params(params, nested(end.table), steps, vdd)
     mb.pump_params(params, end.trims, end.pump)
     return params
@@ -209,7 +228,7 @@ def loop_at(end, code, n, trim, base):
     when the band does not reach N x f_ref here."""
     if (code, n) not in end.gains:
         return None
-    v, k, _, _ = end.gains[(code, n)]
+    _, k, _, _, v = end.gains[(code, n)]
     icp = mb.pump_at({"trims": end.trims, "pump": end.pump}, trim, v)
     return {"icp": icp, "kvco": k, "n": n, "r": base["r_lpf"], "c1": base["c1_lpf"],
             "c2": base["c2_lpf"], "pole": base["vco_pole_hz"], "delay": base["vco_delay"],
@@ -315,7 +334,7 @@ def check(c, folder, base, extra, binary):
                 sim.emit(f"drift_{key}_pm_deg", pm)
                 sim.emit(f"drift_{key}_kvco_ghz_per_v", after["kvco"] * 1e-9)
                 sim.emit(f"drift_{key}_icp_ua", after["icp"] * 1e6)
-                sim.emit(f"drift_{key}_vctrl_v", ends[b].gains[(band, n)][0])
+                sim.emit(f"drift_{key}_vctrl_v", ends[b].gains[(band, n)][4])
             else:
                 mb.note(f"drift {key}: band {band} does not reach {n * mb.F_REF / 1e9:g} GHz at "
                         f"{b:g} C")

@@ -251,3 +251,19 @@ def test_cpu_of_the_flow_bench(tmp_path):
     log.write_text("setup_slack_ns = 0.8648\nflow_cpu_min = twelve\n")
     with pytest.raises(dt.DatasheetError, match="no CPU line"):
         dt.cpu_minutes(log)
+
+
+def test_drift_cells(tmp_path):
+    lines = ["drift_failures = 3"]
+    for n, bw in zip(dt.N_ALL, (7.4, None, 7.01, 7.27)):
+        lines.append(f"drift_cold_hot_n{n}_failures = 0")
+        lines.append(f"drift_cold_hot_n{n}_bw_cal_mhz = 9.5")
+        if bw is not None:
+            lines.append(f"drift_cold_hot_n{n}_bw_mhz = {bw}")
+    log = tmp_path / "command.log"
+    log.write_text("\n".join(lines) + "\n")
+    g = dt.Log(log, 0.7)
+    assert dt.drift_cells(g, "cold_hot", "bw_mhz", 2) == "7.40, —, 7.01, 7.27"
+    assert dt.drift_cells(g, "cold_hot", "bw_cal_mhz", 1) == "9.5, 9.5, 9.5, 9.5"
+    with pytest.raises(dt.DatasheetError):
+        dt.drift_cells(g, "hot_cold", "bw_mhz", 2)

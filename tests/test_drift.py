@@ -189,3 +189,15 @@ def test_likely_picks_adds_the_band_within_a_count():
     assert drift.likely_picks(f_pre, [14]) == {2, 3}
     assert drift.likely_picks(f_pre, [14], near=0.01) == {2}
     assert drift.likely_picks(f_pre, [14, 16], near=0.01) == {2, 4, 5}
+
+
+def test_step_lock_point():
+    # 4.00 GHz between 3.98 at v - 10 mV and 4.06 at v + 10 mV: 5 mV below v
+    at, inside = drift.step_lock_point(0.300, 3.98e9, 4.06e9, 4.0e9)
+    assert at == pytest.approx(0.295) and inside
+    at, inside = drift.step_lock_point(0.300, 4.02e9, 4.06e9, 4.0e9)
+    assert at == pytest.approx(0.280) and not inside
+    at, inside = drift.step_lock_point(0.300, 3.90e9, 3.94e9, 4.0e9)
+    assert at == pytest.approx(0.340) and not inside
+    with pytest.raises(mb.BenchError):
+        drift.step_lock_point(0.300, 4.06e9, 3.98e9, 4.0e9)

@@ -288,6 +288,28 @@ MODEL_TABLE = [
     ("preset source resistance", lambda g: f"{fixed(g['preset_r_ohm'], 0)} Ω"),
 ]
 
+def drift_cells(g, move, what, places):
+    """One figure of a drift case at every N, a dash where the band no longer reaches
+    N x f_ref; a case that the run never judged stops the table."""
+    cells = []
+    for n in N_ALL:
+        if f"drift_{move}_n{n}_failures" not in g:
+            raise DatasheetError(f"{g.path}: no drift case {move}, N = {n}")
+        key = f"drift_{move}_n{n}_{what}"
+        cells.append(fixed(g[key], places) if key in g else "—")
+    return ", ".join(cells)
+
+
+DRIFT_TABLE = [
+    ("calibrated at −40 °C, f_c there (MHz)", lambda g: drift_cells(g, "cold_hot", "bw_cal_mhz", 2)),
+    ("the same part at 125 °C (MHz)", lambda g: drift_cells(g, "cold_hot", "bw_mhz", 2)),
+    ("its phase margin at 125 °C (°)", lambda g: drift_cells(g, "cold_hot", "pm_deg", 1)),
+    ("calibrated at 125 °C, f_c there (MHz)", lambda g: drift_cells(g, "hot_cold", "bw_cal_mhz", 2)),
+    ("the same part at −40 °C (MHz)", lambda g: drift_cells(g, "hot_cold", "bw_mhz", 2)),
+    ("its phase margin at −40 °C (°)", lambda g: drift_cells(g, "hot_cold", "pm_deg", 1)),
+    ("failed checks over the eight moves", lambda g: str(int(g["drift_failures"]))),
+]
+
 JITTER_TABLE = [
     ("ring, own devices", lambda g: f"{fixed(g['rj_ring_ps'], 2)} ps"),
     ("ring's bias chain", lambda g: f"{fixed(g['rj_vco_bias_ps'], 2)} ps"),
@@ -415,6 +437,8 @@ def tables(build, config, run_name):
                      f"{run_name}. {both_temps}", ""] + rows_table(run, own),
         "model": [f"The model bench gives these figures at each corner, from {run_name}.", ""]
         + log_table(build, "model", MODEL_TABLE, vdd),
+        "drift": [f"The model bench gives these figures at each corner for N = 14, 16, 18 and 20, "
+                  f"from {run_name}.", ""] + log_table(build, "model", DRIFT_TABLE, vdd),
         "loop": [f"The loop bench gives these figures at each corner, from {run_name}.", ""]
         + log_table(build, "loop", LOOP_TABLE, vdd),
         "vco": [f"The vco bench gives these figures at each corner and temperature end, from "
