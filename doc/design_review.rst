@@ -371,8 +371,13 @@ against the model and the logic.
    * - RB-8
      - The bandwidth leaves 8–12 MHz when the temperature moves after calibration.
      - high
-     - Margin between the corners, the next step.
-     - Pending (signoff/pending, bandwidth_after_drift).
+     - The model bench measures the ring's gain and the pump's current at both
+       temperature ends and moves a calibrated model between them, both directions at
+       every N. The circuit that holds the bandwidth is not built yet.
+     - Rows bandwidth_after_drift_min, bandwidth_after_drift_max,
+       phase_margin_after_drift and lock_through_drift (model bench, every corner),
+       unmet and pending (6.8–7.7 MHz after warming, 14.2–15.0 MHz after cooling;
+       doc/attempts/bandwidth_after_drift.md).
    * - RB-9
      - The flicker noise rests on the models' default coefficients, one to two orders
        below published FinFET figures.
@@ -455,7 +460,11 @@ between the corners and for spread spectrum and fractional-N.
        e_cold/e_hot within about 1.42–2.0.
      - medium
      - e is measured at both temperature ends of each corner before a way is chosen.
-     - Pending (signoff/pending, bandwidth_after_drift).
+       The loop gain falls to 0.73–0.79 of its calibrated value in a part calibrated
+       cold and warmed, and rises 1.38–1.50 times in one calibrated hot and cooled, so a
+       pump factor of about 1.3–1.55 from −40 to 125 °C would hold both, and one
+       proportional to absolute temperature (×1.71) would not.
+     - Drift check in the model bench (datasheet, section 4.1); the rows stay pending.
    * - SS-6
      - In the new modes a check of fb against f_ref cannot see a lost rotator step.
      - medium
