@@ -406,8 +406,11 @@ against the model and the logic.
      - The ring's tails leave saturation at high current (ss, 125 °C, R ×0.8), which sets
        the first crossing's 0.87% overlap.
      - high
-     - Margin between the corners, the next step.
-     - Pending (signoff/pending, crossings).
+     - Not fixed yet. The tail's drain sits at VDD less the input device's V_GS, so only
+       a lower V_GS on the input pair with a lower mirror ratio gives it headroom. The best
+       attempt meets every row at the crossing but lifts tt's gain and its jitter (3.15
+       against 2.80 ps), so a quieter V-to-I must come first.
+     - Pending (signoff/pending, crossings; doc/attempts/crossings.md, attempts 3–6).
    * - RB-13
      - ``make loop-full`` stopped at the loop bench's 90 minutes; the README gave two CPU
        figures for one CI; the counter's ratio check passed a counter that loads M

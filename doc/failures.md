@@ -138,3 +138,8 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 4. **The droop deck stopped at ff_cold** on "timestep too small" at node rst_n, at 20 and at 10 ps, once its pump stop moved from 12 to 14 ns (the logic's measured stop, because DN slows the ring). A 1 fF load on rst_n or a gear integrator did not help. Fix: a second retry at 5 ps, which runs.
 
 5. **A run (i) that stops on "timestep too small" restarts at every check.** The deck's lock-test loop resumes the analysis after each check, and after an abort each resume starts again from zero. A scratch run at 100 ps restarted 34 times in 410 CPU seconds before it was stopped. The bench reports the error only when the loop reaches tstop or the run's 60-minute limit, so a failing run (i) can cost far more than a passing one.
+
+6. **The bandwidth leaves its rows when the temperature moves after calibration** (design review, RB-8). The model bench's drift check, which calibrates the model at one temperature end and moves its band and pump tables to the other, gives 6.82–7.65 MHz after warming and 14.21–15.02 MHz after cooling (section 4.1 of the datasheet). Cause: the pump copies the ring's current, so f_c keeps the temperature dependence of e, and the lock point moves within the band. A pump reference that follows the ring's gain holds it only with the trim fixed, because the gain count carries the calibration's temperature into the trim (doc/attempts/bandwidth_after_drift.md). Not yet fixed.
+7. **A band calibrated cold can leave the control window when warmed.** At tt, N = 16, band 9 locks at 0.405 VDD at −40 °C and at 0.2995 VDD at 125 °C (model bench's drift check, row lock_through_drift), because the ring runs about 10% faster at the window's lower end when hot and the band search places the lock point at 0.40–0.50 VDD. Not yet fixed.
+8. **Ring tails in triode at high current** (design review, RB-12). At ss, 0.665 V, 125 °C with R ×0.8 the input pair needs 0.57 V of V_GS at the full tail current, which leaves the tail 0.095 V against a V_DSAT of 0.233 V, so the ring's current rises only ×1.15 while the V-to-I's rises ×1.57 and the bands span 8.2–8.8% against a 7.3% step. Wider input pairs and a lower tail ratio restore the span (5.7% overlap), but the same change lifts the gain at tt, where the tail compressed slightly, and random jitter rises from 2.80 to 3.15 ps (doc/attempts/crossings.md, attempt 6). Not yet fixed: the V-to-I's noise must fall first.
+9. **The V-to-I's clamp conducts inside the window when hot.** With vlim at 0.8 VDD the clamp took 4.5% of itail and 43% of its slope at 0.7 VDD and 125 °C, where a band's gain fell to 1/1.8 of its cold value. With vlim at 0.95 VDD it takes 0.8% and 12–13%, and an lvt clamp input, better still, stopped the model bench's bias start-up deck at ff_cold (doc/attempts/bandwidth_after_drift.md, attempts 1 and 2). Not adopted yet, since no drift case locks high enough in the window to gain from it.

@@ -40,4 +40,24 @@ calibrated cold at tt would reach about 13.1 MHz when warmed.
 
 ## 3. Attempts
 
-No attempt is recorded yet.
+Each attempt changes the V-to-I in a copy of the project on its own line of history, kept
+in the repository's history but not in the product. The scratch decks of attempt 3 measured
+the lock points, the ring's gain there (a ±10 mV step, iterated to within 3 mV of N × f_ref)
+and the pump's current at a fixed trim, from the bands the search picks on the vco tables of
+CI's run of commit 87ecbae. They agree with the model bench's f_c within 1–4% at the three
+corners. The table lists what was tried, the figures and the runs.
+
+| attempt | what was tried | figure | run |
+|---|---|---|---|
+| 1 | the V-to-I's clamp knee above the window (vlim 0.90 VDD, lvt clamp input), because at 125 °C the clamp took 43% of the current's slope at 0.7 VDD, where a band's gain then fell to 1/1.8 of its cold value | the clamp takes 7% of the slope there, and the gain at the window's top falls to 1/1.55 of its cold value. The model bench at ff_cold stopped in its bias start-up deck ("timestep too small" at en). Below 0.6 VDD, where every drift case locks, nothing moves | vco bench at tt, model bench at ss_hot and ff_cold, commit ee2045a |
+| 2 | vlim 0.95 VDD with the matched slvt clamp pair | the clamp takes 0.8% of the current and 12–13% of the slope at 0.7 VDD and 125 °C. Every model row met at every corner (tt 9.23–10.04 MHz, 63.5°, 2.89 µs, 2.85 ps; ss_hot 9.25–9.71 MHz, 62.6°, 2.84 µs, 3.25 ps; ff_cold 9.29–9.49 MHz, 61.7°, 2.48 µs, 2.47 ps), the vco bench at tt (divider_at_rail 113.0%) and the pfdcp bench at tt and ss_hot (static phase error 83.7 ps). The drift at the lock points is unchanged, so the rows stay unmet. Not adopted on its own | vco bench at tt, model bench at every corner, pfdcp bench at tt and ss_hot, commit 333dc42 |
+| 3 | a pump reference that follows the ring's gain (attempt 2 plus copies of g1 in slvt, 31 fins, lvt, 31 fins, and rvt, 294 fins, the last two in weak inversion, and of g0, 10 fins), so that I_CP·K/f varies 3–9% over the lock points at one temperature and is flat from −40 to 125 °C | with the trim set from the measured gain, as today, the model bench at ss_hot misses loop_bandwidth_max (12.92–13.32 MHz), because the gain count then carries the ring's temperature into the trim (ln(f(0.7 VDD)/f(0.4 VDD)) is 1.64–1.67 times larger cold than hot). With the trim held at code 8 (the rule's output replaced by a constant in the copy): tt 9.98–10.35 MHz, 63.2°, 2.89 µs, 2.78 ps; ss_hot 8.87–9.15 MHz, 63.3°, 2.87 µs, 3.27 ps; ff_cold 10.47–10.91 MHz, 61.7°, 2.48 µs, 2.34 ps; pfdcp rows met at tt and ss_hot (spur −55.3 dBc, static phase error 58.9 ps); vco rows met at tt. By the scratch decks the drift then stays within 0.993–1.015 of the calibrated f_c in both directions at every corner, with 61.7–63.6° of margin. The model bench's drift check was not run on it, nor the loop and logic benches. Not adopted: it needs the trim fixed, which gives up the measured trim of the review of the first loop (RL-5), and the rvt copy's current rests on the difference of two flavours' thresholds in weak inversion, which the kit's corners move together, so an independent shift of one flavour would move f_c directly | model bench at every corner, pfdcp bench at tt and ss_hot, vco bench at tt, commit e2441f6, in copies with the trim held |
+
+## 4. Status
+
+The rows stay unmet with the figures of section 1. Attempt 3 shows that a pump which
+follows the ring's gain through temperature holds the bandwidth, once the trim is fixed.
+What is still open is a temperature factor built from matched devices of one flavour (a
+current proportional to absolute temperature, blended with a resistor-defined one and
+multiplied into the pump's copy), and the logic's trim held at a register value with the
+gain count kept as a check.

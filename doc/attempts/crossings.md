@@ -45,6 +45,47 @@ corner. The table lists what was tried, the figures and the runs.
 | 1 | every V-to-I current ×0.85 (R_VI and R_0 ×1.176) | spans 10.8 to 11.1% at codes 12 to 15, overlap of codes 14 and 15 3.27%; not carried further, because f_c follows x·e·R/R_VI and R_VI ×1.176 takes back most of the gain in e (about +9% by arithmetic, 6.1 to about 6.6 MHz) | the vco bench's deck of codes 15 to 12 at slow_passives, rerun alone with the changed V-to-I (commit 4aaee4d) |
 | 2 | the offset current I_0 ×0.67 (R_0 ×1.5, R_VI kept), so the ring runs at a lower current and each band's current spans a larger ratio | at slow_passives, vco bench: every row met, overlap 5.13%, f_lo 2.85 GHz, f_hi 6.78 GHz; model bench: bandwidth 8.32 to 10.16 MHz (trims 30 and 31), lock within 2.49 to 2.51 µs, no assertion, but the bench exits 1 because the jitter budget's fit of the pump's noise misses its check at 10 MHz by 10.4% (limit 10%, 5.6% with today's R_0), so its rows read "not measured". At the corners: vco bench at every corner, every row met at both temperature ends (least overlap 15.5% at ss_hot 125 °C, least f_hi 6.31 GHz there, f_lo at most 2.42 GHz); model bench at tt, every row met, but the bandwidth falls to 8.34 to 8.73 MHz (trim 4, from 9.80 to 10.05 at trim 8) and random jitter rises to 3.65 ps (from 2.82); at ff_cold every row met (8.43 to 8.64 MHz, trim 2, 3.11 ps); at ss_hot the jitter budget's fit fails as at slow_passives, so no row can be read. Not adopted: the rows at ss_hot cannot be shown, and the jitter row at tt keeps 0.35 ps of margin | signoff sim vco and model at slow_passives, and at tt, ss_hot and ff_cold (commit 4aaee4d with R_0 ×1.5) |
 
+### 3. The tails against their saturation voltage
+
+A DC deck of the V-to-I, the replica bias and one stage, at slow_passives with vctrl at
+0.7 VDD, gives the figures below. The stage is read switched (one input at VDD, the other
+at vbp), as it is for most of a cycle, and balanced (both inputs at 0.5 V). The deck was
+run outside the project, on the committed netlists and on two of the attempts below.
+
+| netlist | itail | tail node, switched | V_DSAT | stage current over k·itail | tail node, balanced |
+|---|---|---|---|---|---|
+| committed (k = 1.5) | 559.4 µA | 0.095 V | 0.233 V | 0.561 | 0.112 V |
+| attempt 6 (k = 4/3) | 566.5 µA | 0.113 V | 0.223 V | 0.655 | 0.136 V |
+| attempt 5 (k = 1) | 596.0 µA | 0.153 V | 0.163 V | 0.877 | 0.188 V |
+
+Across the window the committed ring's current rises ×1.152 while the V-to-I's rises
+×1.567. One input device carries the whole tail current for most of a cycle, so the tail's
+drain sits at VDD less that device's V_GS (0.57 V for the 32-fin slvt pair at 0.47 mA).
+More tail fins lower V_DSAT, but the node falls about as much (192 fins: V_DSAT 0.183 V,
+node 0.075 V), and another tail flavour moves vbn, not V_DSAT. Only a lower V_GS on the
+input pair, with a lower mirror ratio, opens the gap. Measured against the V-to-I's current,
+e is the ring's own (0.6–0.75) times how far the ring's current follows itail, and that
+factor averages 0.28 at slow_passives against 0.64 at tt. The bank's step is a capacitance
+ratio and does not move with the current, so the overlap is set by that factor where the
+tail has least headroom. The tail compresses a little at tt too (0.77 at the lock point),
+which holds tt's K_VCO, and with it the share of the V-to-I's noise that reaches the ring,
+down. Every variant that reaches 8 MHz at slow_passives within trim 31 also raises tt's
+gain by 1.13–1.44 times.
+
+### 4. Attempts at the tails
+
+Each attempt changes the ring stage and the replica bias, with the V-to-I as committed, on
+its own line of history, kept in the repository's history but not in the product. The
+table lists what was tried, the figures and the runs (slow_passives is `--corner ss_hot
+--at rscale=0.8 --at cscale=0.8 --at temp=125`).
+
+| attempt | what was tried | figure | run |
+|---|---|---|---|
+| 3 | tail of 192 fins, bias diode of 128, input pair of 48 fins at 21 nm, replica scaled | overlap 11.31%, but f_lo 3.898 GHz misses its row (3.5) and f_hi is 9.69 GHz; the model bench found bandwidths for three of four divide ratios (the ring no longer reaches 3.5 GHz) | vco and model benches at slow_passives, commit 98c36ae |
+| 4 | tail of 144 fins at 4/3 of a 108-fin diode, input pair of 48 fins at 42 nm, replica scaled | overlap 9.58%, f_lo 3.317 GHz, f_hi 7.950 GHz, then the vco bench stopped in its divider-limit deck (no operating point at the ring's levels, a deck without the ring); model bench: loop_bandwidth_max missed, 13.44 MHz (N = 14, band 0, trim 19) | vco and model benches at slow_passives, commit 0bef2b8 |
+| 5 | tails equal to a 192-fin diode (k = 1), input pair of 64 fins | every vco row met at slow_passives (overlap 19.93%, f_lo 2.962 GHz, f_hi 7.695 GHz); model bench at tt: random jitter 3.92 ps against 2.80 ps (ring 1.94, bias chain 3.12, pump 0.90, R 1.02 ps), K_VCO at N = 16 5.20 GHz/V against 3.72, bandwidth 8.63–8.80 MHz at trim 2 | vco bench at slow_passives, model bench at tt, commit 136b9c1 |
+| 6 | tails of 96 fins at 4/3 of a 72-fin diode, input pair of 40 fins, replica scaled | at slow_passives every vco row met (overlap 5.73%, spans 13.2–14.2% against a 7.17% step, f_lo 3.118 GHz, f_hi 7.331 GHz) and every model row met (9.76–11.38 MHz at trim 27, 61.3°, 2.61 µs, 2.22 ps); the vco bench met every row at every corner and both temperature ends (least overlap 15.92, 14.80, 15.93% at tt, ss_hot, ff_cold); model bench at tt met with random jitter 3.15 ps against 2.80 ps (8.90–9.61 MHz, 2.92 µs, K_VCO 4.73 GHz/V), at ff_cold met (8.77–8.92 MHz, 2.87 ps); pfdcp at ss_hot met (spur −45.77 dBc, static phase error 84.9 ps); the model bench at ss_hot stopped on the jitter budget's fit of the pump's noise (−10.04% at 10 MHz, limit 10%; CI's run of today's design reads −9.87% there), so no ss_hot model row could be read. Not adopted: tt's jitter margin falls from 1.20 to 0.85 ps, and the ss_hot model rows are not shown | vco bench at slow_passives and every corner, model bench at slow_passives, tt, ff_cold and ss_hot, pfdcp bench at ss_hot, commit 4afd633 |
+
 ## Slow and cold: static phase error
 
 ### 1. Figures
@@ -69,7 +110,9 @@ source time to settle but adds mismatch charge at ss_hot, where the row holds 88
 ## Status
 
 No attempt has mended the slow_passives crossing while keeping every corner row
-readable and met. The best figures stand as measured with today's design: overlap 0.87%,
+readable and met. Attempt 6 meets every row at the crossing and every vco row at every
+corner; it waits for a quieter V-to-I, so that tt's jitter keeps its margin, and for a
+pump-noise fit that holds at ss_hot. The best figures stand as measured with today's design: overlap 0.87%,
 least bandwidth 6.11 MHz and lock time 4.16 µs (runs vco_slow_passives and
 model_slow_passives). The slow_cold static phase error stands at 113.1 ps (run
 pfdcp_slow_cold), with no attempt yet.
