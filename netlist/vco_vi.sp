@@ -14,10 +14,10 @@ Rb  vdd  rb  {12.5k*rscale}  $ OTA bias: (VDD - VGS)/12.5 k, about 32 uA
 Nbsw   rb  en   bd   vss  nmos_lvt  nfin=16  l=21n  asej=1.469e-14  adej=1.469e-14  psej=5e-07    pdej=5e-07    $ switch, small drop at 32 uA
 Nbd    bd  bd   vss  vss  nmos_lvt  nfin=16  l=84n  asej=1.469e-14  adej=1.469e-14  psej=5e-07    pdej=5e-07    $ bias diode, long L for matching to the OTA tails
 Nboff  bd  enb  vss  vss  nmos_lvt  nfin=1   l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08  pdej=9.5e-08  $ holds the tails off when en = 0
-* references, vlim = 0.9 VDD and dh = 0.5 VDD
-Rd1  vdd   vlim  {5k*rscale}   $ divider, 14 uA in all: vlim = 0.9 VDD
-Rd2  vlim  dh    {20k*rscale}  $ divider: dh = 0.5 VDD
-Rd3  dh    dl    {25k*rscale}  $ divider, lower half
+* references, vlim = 0.95 VDD and dh = 0.5 VDD
+Rd1  vdd   vlim  {2.5k*rscale}   $ divider, 14 uA in all: vlim = 0.95 VDD
+Rd2  vlim  dh    {22.5k*rscale}  $ divider: dh = 0.5 VDD
+Rd3  dh    dl    {25k*rscale}    $ divider, lower half
 Ndsw  dl  en  vss  vss  nmos_lvt  nfin=16  l=21n  asej=1.469e-14  adej=1.469e-14  psej=5e-07  pdej=5e-07  $ divider off when en = 0; Ron << 25 k
 
 * ---- gain path, s1 = vctrl across R_VI ----
@@ -29,14 +29,14 @@ Nlb1  g1  x1     vdd  vdd  pmos_lvt   nfin=16   l=42n  asej=1.469e-14  adej=1.46
 Np1   s1  g1     vdd  vdd  pmos_slvt  nfin=128  l=84n  asej=1.175e-13  adej=1.175e-13  psej=3.524e-06  pdej=3.524e-06  $ pass device, wide so the OTA's output floor never binds up to vctrl = VDD
 R1  s1  vss  {3.6875k*rscale}  $ R_VI: 95 uA of the 160 uA at mid-window, I*R_VI = 0.59 V
 * Near vlim the clamp pair pulls g1 up, so the current stays bounded with vctrl
-* at the rail and never falls as vctrl rises. Its knee sits above the window: with
+* at the rail and never falls as vctrl rises. Its knee is kept high because, with
 * vlim at 0.8 VDD and a matched pair it took 4.5% of itail and 43% of the slope at
-* 0.7 VDD and 125 C, where the ring's gain then fell to 1/1.8 of its cold value (1/1.55
-* with this clamp, tt). The lvt input and vlim at 0.9 VDD leave 0.4% of itail and 7% of
-* the slope there (DC sweep with vco_bias as load, every corner, against the clamp
-* input grounded).
+* 0.7 VDD and 125 C, where the ring's gain then fell to 1/1.8 of its cold value. With
+* vlim at 0.95 VDD it takes 0.8% of itail and 12-13% of the slope there (DC sweep with
+* vco_bias as load, every corner, against the clamp input grounded). An lvt clamp input
+* did better (7%) but stopped the model bench's bias start-up deck at ff_cold.
 Nqt    tq   bd    vss  vss  nmos_lvt   nfin=48  l=84n  asej=4.406e-14  adej=4.406e-14  psej=1.364e-06  pdej=1.364e-06  $ clamp tail = 1.5x OTA tail: outweighs the OTA's sink with vctrl at VDD
-Nq1    yq   s1    tq   vss  nmos_lvt   nfin=32  l=42n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ clamp input, lvt: its threshold step over Nq2 moves the knee up
+Nq1    yq   s1    tq   vss  nmos_slvt  nfin=32  l=42n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ clamp input
 Nq2    vdd  vlim  tq   vss  nmos_slvt  nfin=32  l=42n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ clamp reference side
 Nqd    yq   yq    vdd  vdd  pmos_lvt   nfin=32  l=42n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ clamp mirror diode, sized for 96 uA
 Nqm    g1   yq    vdd  vdd  pmos_lvt   nfin=32  l=42n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ clamp mirror output into g1, 1:1

@@ -14,6 +14,7 @@ newest last within each block. A figure names the run that showed it.
 7. **Operating point at ff_cold −40 °C with en = 0** (ring and bank nodes held only by leakage) failed, and a 20 ps en edge stopped on "timestep too small". Fix in the benches (numerical): `.options rshunt=1e10 gmin=1e-10` and a 100 ps en edge.
 8. **Slow start of a noiseless ring at ss_hot 125 °C** (3.4 ns from a numerical seed) was cut off by a 3 ns first segment. Fix: a 5 ns segment with a fixed number of longer retries.
 9. **Too short a window before the control-path step at ff_cold 125 °C** (two whole periods). Fix: the step comes 2.5 ns after start-up, with a 1.5 ns window and a check that the ring had settled.
+10. **Clamp knee inside the control window.** At 125 °C the clamp pair (reference 0.80·VDD) took 4.5% of the V-to-I's current and 43% of its slope at 0.7·VDD, against a copy with the clamp input grounded (DC sweep with vco_bias as load, every corner). The ring's gain near the window top at tt was then 1.74–1.80 times lower hot than cold (N = 18 in band 8 and N = 20 in band 10, ±10 mV steps), against about 1.4 at mid-window. Cause: the V-to-I's OTA has too little gain to hold the forced node against a clamp that conducts a tenth of its tail, and the subthreshold pair at 125 °C still conducts that much 80 mV below its reference. Fix: reference at 0.95·VDD, which leaves 0.8% of the current and 12–13% of the slope at 0.7·VDD and 125 °C, and 1.59 times hot against cold at the same lock points. An lvt clamp input with the reference at 0.90·VDD left 7% of the slope, but the model bench's bias start-up deck then stopped at ff_cold on "timestep too small" at en.
 
 ## 2. Divider and buffers (d2s, div2, cnt, obuf)
 
