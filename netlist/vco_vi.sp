@@ -53,10 +53,22 @@ R0  s0  vss  {5.375k*rscale}  $ R_0: I_0 = 0.5 VDD/5.375 k = 65 uA = 0.24 V/R_VI
 Noff0  g0  en  vdd  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ pass gate to VDD when en = 0
 
 * ---- outputs ----
-Nc1a  itail     g1  vdd  vdd  pmos_slvt  nfin=320  l=84n  asej=2.938e-13  adej=2.938e-13  psej=8.708e-06  pdej=8.708e-06  $ 2.5x Np1: ring reference
-Nc0a  itail     g0  vdd  vdd  pmos_slvt  nfin=320  l=84n  asej=2.938e-13  adej=2.938e-13  psej=8.708e-06  pdej=8.708e-06  $ 2.5x Np0
-Nc1b  itail_cp  g1  vdd  vdd  pmos_slvt  nfin=32   l=84n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ Np1/4: pump reference, 40 uA in all at mid-window
-Nc0b  itail_cp  g0  vdd  vdd  pmos_slvt  nfin=32   l=84n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ Np0/4
+Nc1a  itail  g1  vdd  vdd  pmos_slvt  nfin=320  l=84n  asej=2.938e-13  adej=2.938e-13  psej=8.708e-06  pdej=8.708e-06  $ 2.5x Np1: ring reference
+Nc0a  itail  g0  vdd  vdd  pmos_slvt  nfin=320  l=84n  asej=2.938e-13  adej=2.938e-13  psej=8.708e-06  pdej=8.708e-06  $ 2.5x Np0
+* The pump's reference follows vctrl/R_VI, mostly, because the ring's K/f falls about as
+* 1/vctrl over the window: with this copy I_CP*K/f varies by 3-9% over the lock points
+* at one temperature, against 8-40% with the ring's own mix of I_0 and vctrl/R_VI.
+* K/f*vctrl falls by 1.55 from -40 to 125 C at every corner. The lvt and rvt copies run
+* deeper in weak inversion and rise with temperature as their thresholds fall, which
+* puts that factor back, so a part calibrated at one end holds f_c within 2% at the
+* other. The four ratios are fitted together to the lock points of both ends.
+* Note that the trim must then stay fixed (code 8 gives 8.9-10.9 MHz at tt, ss_hot and
+* ff_cold in the model bench): a trim set from the ring's measured gain puts the ring's
+* temperature back in, 1.6 times between the ends (13.3 MHz at ss_hot).
+Nc1b  itail_cp  g1  vdd  vdd  pmos_slvt  nfin=31   l=84n  asej=2.846e-14  adej=2.846e-14  psej=9.05e-07   pdej=9.05e-07   $ 23 uA at mid-window, flat in temperature (tt)
+Nc0b  itail_cp  g0  vdd  vdd  pmos_slvt  nfin=10   l=84n  asej=9.18e-15   adej=9.18e-15   psej=3.38e-07   pdej=3.38e-07   $ 5 uA: flattens I_CP*K/f across the window
+Nc2b  itail_cp  g1  vdd  vdd  pmos_lvt   nfin=31   l=84n  asej=2.846e-14  adej=2.846e-14  psej=9.05e-07   pdej=9.05e-07   $ 4.4 uA (-40 C) to 8.6 uA (125 C) at mid-window
+Nc3b  itail_cp  g1  vdd  vdd  pmos_rvt   nfin=294  l=84n  asej=2.699e-13  adej=2.699e-13  psej=8.006e-06  pdej=8.006e-06  $ 3.8 uA to 23 uA at mid-window: most of the rise
 Cw1   enb       vss  {cwire}
 Cw2   rb        vss  {cwire}
 Cw3   bd        vss  {cwire}
