@@ -199,11 +199,31 @@ module liftring_model (
     end
   endtask
 
+  // the next 'name value' line of a parameter file; got is 0 at its end
+  task automatic next_entry(input int fd, output string name, output real value, output bit got);
+    string line;
+    int n;
+    got = 1'b0;
+    while (!$feof(fd)) begin
+      line = "";
+      if ($fgets(line, fd) == 0) break;
+      name = "";
+      n = $sscanf(line, "%s %f", name, value);
+      if (n < 1 || name.len() == 0 || name[0] == "#") continue;
+      if (n != 2) begin
+        bad_param({"no value: ", line});
+        continue;
+      end
+      got = 1'b1;
+      return;
+    end
+  endtask
+
   task automatic load_params();
-    string fname, line, name;
+    string fname, name;
     real value;
-    int fd, got;
-    bit taken;
+    int fd;
+    bit got, taken;
 
     vdd = 0.0; f_ref = 0.0; t_rst = -1.0;
     cp_offset = 0.0; cp_offset_read = 1'b0;
@@ -218,16 +238,9 @@ module liftring_model (
     fd = $fopen(fname, "r");
     if (fd == 0) $fatal(1, "liftring_model: cannot open %s", fname);
     n_read = 0;
-    while (!$feof(fd)) begin
-      line = "";
-      if ($fgets(line, fd) == 0) break;
-      name = "";
-      got = $sscanf(line, "%s %f", name, value);
-      if (got < 1 || name.len() == 0 || name[0] == "#") continue;
-      if (got != 2) begin
-        bad_param({"no value: ", line});
-        continue;
-      end
+    forever begin
+      next_entry(fd, name, value, got);
+      if (!got) break;
       n_read++;
       if (name == "vdd")                    vdd = value;
       else if (name == "f_ref")             f_ref = value;
@@ -282,10 +295,10 @@ module liftring_model (
 
   // the other temperature end's band and pump tables (+model_drift=FILE), nothing else
   task automatic load_drift();
-    string fname, line, name;
+    string fname, name;
     real value;
-    int fd, got, count;
-    bit taken;
+    int fd, count;
+    bit got, taken;
     drift_loaded = 1'b0;
     drift_t0 = -1.0;
     drift_len = 0.0;
@@ -294,16 +307,9 @@ module liftring_model (
     fd = $fopen(fname, "r");
     if (fd == 0) $fatal(1, "liftring_model: cannot open %s", fname);
     count = 0;
-    while (!$feof(fd)) begin
-      line = "";
-      if ($fgets(line, fd) == 0) break;
-      name = "";
-      got = $sscanf(line, "%s %f", name, value);
-      if (got < 1 || name.len() == 0 || name[0] == "#") continue;
-      if (got != 2) begin
-        bad_param({"no value: ", line});
-        continue;
-      end
+    forever begin
+      next_entry(fd, name, value, got);
+      if (!got) break;
       count++;
       table_entry(1, name, value, taken);
       if (!taken) bad_param({"not a band or pump table entry: ", name});
