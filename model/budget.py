@@ -51,8 +51,9 @@ F_FLICKER    = 1e5          # offsets of the white and flicker fit
 F_WHITE      = 1e9
 F_CHECK      = 1e7          # the fit must hold here within FIT_TOL
 FIT_TOL      = 0.10
-PUMP_WHITE   = 1e8          # the pump's spectrum bends above 100 MHz: its white part is read here
 F_LO, F_HI   = 1e6, 1e8     # jitter band
+PUMP_DECADE  = 5            # the pump's .noise points a decade, each one fitted and checked
+PUMP_POLES   = np.logspace(7, 10, 61)   # poles tried on the pump's white part, 20 a decade
 GRID         = np.logspace(math.log10(F_LO), math.log10(F_HI), 201)
 
 # BSIM-CMG's flicker coefficients, which the kit's cards leave at these defaults; the
@@ -154,6 +155,51 @@ def white_flicker(freqs, psd, f_flicker=F_FLICKER, f_white=F_WHITE, f_check=F_CH
     if abs((white + k / f_check) / at(f_check) - 1) > tol:
         raise BudgetError(f"white plus 1/f misses the spectrum at {f_check:.3g} Hz by more than {tol:.0%}")
     return white, k
+
+
+def pump_fit(freqs, psd, f_lo=F_FLICKER, f_hi=F_HI, per_decade=PUMP_DECADE, tol=FIT_TOL, poles=PUMP_POLES):
+    """S(f) = k/f + a + b/(1 + (f/fp)^2), with k, a and b at least 0, fitted to every figure
+    from f_lo to f_hi by least squares of the relative error at each pole of `poles`; the
+    best fit must hold within tol at each figure. Returns the white level below the pole
+    (a + b), k, fp (infinite when no pole is needed) and the signed miss where it is largest."""
+    # The pump's replica loop rolls part of its white noise off at 0.2 to 0.9 GHz over the
+    # corners, so no single offset in the band reads the white level that the loop sees.
+    freqs = np.asarray(freqs, float)
+    psd = np.asarray(psd, float)
+    if freqs.shape != psd.shape or freqs.ndim != 1 or np.any(np.diff(freqs) <= 0):
+        raise BudgetError("noise spectrum: frequencies must rise, one figure each")
+    sel = (freqs >= f_lo * (1 - 1e-6)) & (freqs <= f_hi * (1 + 1e-6))
+    f, s = freqs[sel], psd[sel]
+    need = int(round(per_decade * math.log10(f_hi / f_lo))) + 1
+    if len(f) < need or not (math.isclose(f[0], f_lo, rel_tol=1e-6) and math.isclose(f[-1], f_hi, rel_tol=1e-6)):
+        raise BudgetError(f"{len(f)} noise figures from {f_lo:.3g} to {f_hi:.3g} Hz, {need} needed")
+    if not (np.all(np.isfinite(s)) and np.all(s > 0)):
+        raise BudgetError("noise spectrum not positive")
+
+    # every pole, and every subset of the three terms, so that none comes out negative
+    best = None
+    for pole in poles:
+        terms = np.column_stack([1 / f, np.ones(len(f)), 1 / (1 + (f / pole) ** 2)]) / s[:, None]
+        for use in ((0, 1, 2), (0, 1), (0, 2), (1, 2), (1,), (2,)):
+            x, *_ = np.linalg.lstsq(terms[:, use], np.ones(len(f)), rcond=None)
+            if np.any(x < 0):
+                continue
+            miss = terms[:, use] @ x - 1
+            cost = float(np.sum(miss ** 2))
+            if best is None or cost < best[0]:
+                coef = np.zeros(3)
+                coef[list(use)] = x
+                best = (cost, pole, coef, miss)
+    if best is None:
+        raise BudgetError(f"the spectrum from {f_lo:.3g} to {f_hi:.3g} Hz has no white part")
+    _, pole, (k, a, b), miss = best
+    if b == 0:
+        pole = math.inf
+    worst = int(np.argmax(np.abs(miss)))
+    if abs(miss[worst]) > tol:
+        raise BudgetError(f"white plus 1/f with a pole misses the spectrum at {f[worst]:.3g} Hz by "
+                          f"{miss[worst]:+.1%} (limit {tol:.0%} from {f_lo:.3g} to {f_hi:.3g} Hz)")
+    return float(a + b), float(k), float(pole), float(miss[worst])
 
 
 def sense_windows(t, tc, v_n, v_p, windows, settle):
@@ -497,7 +543,7 @@ def noise_runs(folder, bias, vctrl, trim, weights, flicker=1.0):
     for k in range(len(bias)):
         stage.append(white_flicker(*read_spectrum(Path(folder) / f"stage{k:02d}" / "noise.dat")))
     f_cp, s_cp = read_spectrum(Path(folder) / "pump" / "noise.dat")
-    cp = white_flicker(f_cp, s_cp, F_FLICKER, PUMP_WHITE)
+    cp = pump_fit(f_cp, s_cp)
     f_r, s_r = read_spectrum(Path(folder) / "lpf" / "noise.dat")
     f_b, s_b = read_spectrum(Path(folder) / "bias_noise" / "noise.dat")
     return stage, cp, (f_r, s_r), (f_b, s_b), bias_line.result()["sum_gain"]
@@ -548,7 +594,7 @@ def spectra(folder, ring, v_lock, trim, loop, t_rst, open_loop, flicker=1.0):
     folder.mkdir(parents=True, exist_ok=True)
     f_out = loop["n"] * sim.F_REF
     weights = bias_weights(ring["k_vbn"], ring["k_vbp"], loop["kvco"])
-    stage, (cp_white, cp_flicker), (f_r, s_r), (f_b, s_b), gain = noise_runs(
+    stage, (cp_white, cp_flicker, cp_pole, cp_miss), (f_r, s_r), (f_b, s_b), gain = noise_runs(
         folder, ring["bias"], v_lock, trim, weights, flicker)
     check_referral(gain)
     white = np.array([x[0] for x in stage])
@@ -566,7 +612,7 @@ def spectra(folder, ring, v_lock, trim, loop, t_rst, open_loop, flicker=1.0):
     s_free = s_ring + s_vb * np.abs(vco_gain(GRID, loop)) ** 2
     return {"parts": parts, "rj": jitter_by_source(GRID, parts, f_out), "s_ring": s_ring, "s_vb": s_vb,
             "s_free": s_free, "white": white, "flicker": flick, "cp_white": cp_white,
-            "cp_flicker": cp_flicker, "duty": d, "gain": gain,
+            "cp_flicker": cp_flicker, "cp_pole": cp_pole, "cp_miss": cp_miss, "duty": d, "gain": gain,
             "f_b": f_b, "s_b": s_b}
 
 
@@ -600,7 +646,7 @@ def run(folder, band, v_lock, trim, loop, t_rst, t_start, open_loop):
         "bias_100mhz_v2hz": float(r["s_vb"][-1]),
         "white_mean": float(np.mean(white)), "flicker_mean": float(np.mean(flick)),
         "corner_hz": float(np.mean(flick) / np.mean(white)),
-        "cp_white": r["cp_white"], "cp_flicker": r["cp_flicker"], "duty": d,
+        "cp_white": r["cp_white"], "cp_flicker": r["cp_flicker"], "cp_pole": r["cp_pole"], "cp_miss": r["cp_miss"], "duty": d,
         "l_1mhz_free": float(dbc(r["s_ring"])[0]),
         "vco_pn_hz": float(s_free[-1] / 2 * GRID[-1] ** 2),
         "cp_in_a2hz": float(d * r["cp_white"]),
@@ -674,6 +720,9 @@ def report(c, folder, band, v_lock, trim, loop, params, open_loop, prefix=""):
     emit("stage_white_a2hz", r["white_mean"])
     emit("stage_flicker_corner_mhz", r["corner_hz"] * 1e-6)
     emit("pump_white_a2hz", r["cp_white"])
+    note(f"pump noise: white plus 1/f with a pole on the white part, fitted from {F_FLICKER:.3g} to "
+         f"{F_HI:.3g} Hz: pole {r['cp_pole'] * 1e-6:.4g} MHz, largest miss {r['cp_miss'] * 100:+.2f}% "
+         f"(limit {FIT_TOL:.0%}); the white level below the pole is used")
     emit("pump_duty", r["duty"])
     emit("l_ring_free_1mhz_dbc", r["l_1mhz_free"])
     emit("vco_bias_vn_1mhz_nv", math.sqrt(r["bias_1mhz_v2hz"]) * 1e9)

@@ -123,6 +123,77 @@ def test_white_flicker_garbled():
         budget.white_flicker(FREQS, 2e-23 - 1e-19 / FREQS)
 
 
+# ---- the pump's white and flicker over the band ----
+
+PUMP_FREQS = np.logspace(5, 9, 21)
+
+
+def pump_spectrum(pole=math.inf):
+    """1/f plus white, half the white rolled off by the pole."""
+    return 1.3e-17 / PUMP_FREQS + 1e-22 + 1e-22 / (1 + (PUMP_FREQS / pole) ** 2)
+
+
+def test_pump_fit_known_white_and_flicker():
+    white, k, pole, miss = budget.pump_fit(PUMP_FREQS, pump_spectrum())
+    assert white == pytest.approx(2e-22, rel=1e-6, abs=0)
+    assert k == pytest.approx(1.3e-17, rel=1e-6, abs=0)
+    assert pole == math.inf
+    assert abs(miss) < 1e-6
+
+
+def test_pump_fit_known_pole():
+    on_grid = 10 ** 8.25
+    white, k, pole, miss = budget.pump_fit(PUMP_FREQS, pump_spectrum(on_grid))
+    assert white == pytest.approx(2e-22, rel=1e-6, abs=0)
+    assert k == pytest.approx(1.3e-17, rel=1e-6, abs=0)
+    assert pole == pytest.approx(on_grid, rel=1e-9)
+    assert abs(miss) < 1e-6
+
+
+def test_pump_fit_pole_between_the_grid_points():
+    white, k, pole, miss = budget.pump_fit(PUMP_FREQS, pump_spectrum(186e6))
+    assert white == pytest.approx(2e-22, rel=0.02, abs=0)
+    assert 160e6 < pole < 220e6
+    assert abs(miss) < 0.02
+
+
+def test_pump_fit_non_conforming_spectra_fail():
+    resonance = pump_spectrum() * (1 + 0.5 * np.exp(-np.log(PUMP_FREQS / 1e7) ** 2 / 0.1))
+    rising = pump_spectrum() + 2e-22 * (PUMP_FREQS / 3e7) ** 2
+    for s in (resonance, rising):
+        with pytest.raises(BudgetError, match="misses"):
+            budget.pump_fit(PUMP_FREQS, s)
+    with pytest.raises(BudgetError):
+        budget.pump_fit(PUMP_FREQS, 2e-22 - 1.5e-17 / PUMP_FREQS)
+
+
+def test_pump_fit_checks_every_offset_both_signs():
+    for factor in (1.3, 0.7):
+        for at in (3, 8, 11, 15):
+            bent = pump_spectrum()
+            bent[at] *= factor
+            with pytest.raises(BudgetError, match="misses"):
+                budget.pump_fit(PUMP_FREQS, bent)
+
+
+def test_pump_fit_garbled():
+    s = pump_spectrum()
+    with pytest.raises(BudgetError):
+        budget.pump_fit(np.delete(PUMP_FREQS, 8), np.delete(s, 8))
+    with pytest.raises(BudgetError):
+        budget.pump_fit(PUMP_FREQS[:15], s[:15])
+    with pytest.raises(BudgetError):
+        budget.pump_fit(PUMP_FREQS[::-1], s[::-1])
+    with pytest.raises(BudgetError):
+        budget.pump_fit(PUMP_FREQS, s[:-1])
+    broken = s.copy()
+    broken[5] = np.nan
+    with pytest.raises(BudgetError):
+        budget.pump_fit(PUMP_FREQS, broken)
+    with pytest.raises(BudgetError):
+        budget.pump_fit(PUMP_FREQS, -s)
+
+
 def test_read_spectrum(tmp_path):
     p = tmp_path / "noise.dat"
     p.write_text("1e5 2e-11\n1e6 1e-11\n1e7 1e-11\n")

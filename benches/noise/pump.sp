@@ -41,7 +41,7 @@ Hsense iout   0      Vmeter 1
 set filetype=ascii
 op
 print i(Vmeter)
-noise v(iout) Vout dec 1 1e5 1e9
+noise v(iout) Vout dec 5 1e5 1e9
 setplot noise1
 wrdata noise.dat onoise_spectrum
 .endc

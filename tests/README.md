@@ -118,6 +118,10 @@ tests/test_budget.py failed on every one of them.
 | flicker_lines: the scale left off | test_flicker_lines_scale_every_coefficient |
 | models_used: nested subcircuits not followed | test_models_used_follows_the_subcircuits |
 | fom_db without the power | test_fom_hand_worked |
+| pump_fit: the worst miss by sign, not magnitude | test_pump_fit_checks_every_offset_both_signs, test_pump_fit_non_conforming_spectra_fail |
+| pump_fit: the white level above the pole in place of below it | test_pump_fit_known_pole |
+| pump_fit: the miss checked at 10 MHz alone | test_pump_fit_checks_every_offset_both_signs |
+| pump_fit: the count of figures a decade not checked | test_pump_fit_garbled |
 
 ### Loop bench and its wave measurements
 
