@@ -7,7 +7,9 @@ Nenp  enb  en  vdd  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  
 Nenn  enb  en  vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ logic inverter, static
 * Every branch runs at eight times its first design's current, with resistors at an
 * eighth, because the chain's noise referred to vctrl falls with the current (its thermal
-* part as one over the square root). The pump copy keeps its absolute current.
+* part as one over the square root). The pass devices and R_VI, R_0 run at four times
+* that again, and the output mirrors take a quarter of their current, so itail and the
+* pump copy keep their values.
 
 * OTA bias, about 32 uA
 Rb  vdd  rb  {12.5k*rscale}  $ OTA bias: (VDD - VGS)/12.5 k, about 32 uA
@@ -26,8 +28,8 @@ Na1   x1  s1     t1   vss  nmos_slvt  nfin=32   l=42n  asej=2.938e-14  adej=2.93
 Nb1   g1  vctrl  t1   vss  nmos_slvt  nfin=32   l=42n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ matched to Na1
 Nla1  x1  x1     vdd  vdd  pmos_lvt   nfin=16   l=42n  asej=1.469e-14  adej=1.469e-14  psej=5e-07      pdej=5e-07      $ mirror load, diode side
 Nlb1  g1  x1     vdd  vdd  pmos_lvt   nfin=16   l=42n  asej=1.469e-14  adej=1.469e-14  psej=5e-07      pdej=5e-07      $ mirror load, output side
-Np1   s1  g1     vdd  vdd  pmos_slvt  nfin=128  l=84n  asej=1.175e-13  adej=1.175e-13  psej=3.524e-06  pdej=3.524e-06  $ pass device, wide so the OTA's output floor never binds up to vctrl = VDD
-R1  s1  vss  {3.6875k*rscale}  $ R_VI: 95 uA of the 160 uA at mid-window, I*R_VI = 0.59 V
+Np1   s1  g1     vdd  vdd  pmos_slvt  nfin=512  l=84n  asej=4.7e-13    adej=4.7e-13    psej=1.389e-05  pdej=1.389e-05  $ pass device, wide so the OTA's output floor never binds up to vctrl = VDD
+R1  s1  vss  {0.921875k*rscale}  $ R_VI: 380 uA at mid-window, I*R_VI = 0.35 V
 * Near vlim the clamp pair pulls g1 up, so the current stays bounded with vctrl
 * at the rail and never falls as vctrl rises. Note that it already conducts inside the
 * window: at 125 C it lowers itail by 1.2% (tt) to 1.3% (ss) at 0.6 VDD and by 4.5% to
@@ -46,31 +48,37 @@ Na0   x0  s0  t0   vss  nmos_slvt  nfin=32   l=42n  asej=2.938e-14  adej=2.938e-
 Nb0   g0  dh  t0   vss  nmos_slvt  nfin=32   l=42n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ as Nb1
 Nla0  x0  x0  vdd  vdd  pmos_lvt   nfin=16   l=42n  asej=1.469e-14  adej=1.469e-14  psej=5e-07      pdej=5e-07      $ as Nla1
 Nlb0  g0  x0  vdd  vdd  pmos_lvt   nfin=16   l=42n  asej=1.469e-14  adej=1.469e-14  psej=5e-07      pdej=5e-07      $ as Nlb1
-Np0   s0  g0  vdd  vdd  pmos_slvt  nfin=128  l=84n  asej=1.175e-13  adej=1.175e-13  psej=3.524e-06  pdej=3.524e-06  $ as Np1, same current density for the mirror ratio
-R0  s0  vss  {5.375k*rscale}  $ R_0: I_0 = 0.5 VDD/5.375 k = 65 uA = 0.24 V/R_VI
+Np0   s0  g0  sp0  vdd  pmos_slvt  nfin=512  l=84n  asej=4.7e-13    adej=4.7e-13    psej=1.389e-05  pdej=1.389e-05  $ as Np1, same current density for the mirror ratio
+Rsp0  vdd  sp0  {187.5*rscale}     $ 49 mV: degenerates the offset mirror, a third of its noise
+R0    s0   vss  {1.34375k*rscale}  $ R_0: I_0 = 0.5 VDD/1.34375 k = 260 uA = 0.24 V/R_VI
 Noff0  g0  en  vdd  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ pass gate to VDD when en = 0
 
 * ---- outputs ----
-Nc1a  itail     g1  vdd  vdd  pmos_slvt  nfin=320  l=84n  asej=2.938e-13  adej=2.938e-13  psej=8.708e-06  pdej=8.708e-06  $ 2.5x Np1: ring reference
-Nc0a  itail     g0  vdd  vdd  pmos_slvt  nfin=320  l=84n  asej=2.938e-13  adej=2.938e-13  psej=8.708e-06  pdej=8.708e-06  $ 2.5x Np0
-Nc1b  itail_cp  g1  vdd  vdd  pmos_slvt  nfin=32   l=84n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ Np1/4: pump reference, 40 uA in all at mid-window
-Nc0b  itail_cp  g0  vdd  vdd  pmos_slvt  nfin=32   l=84n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ Np0/4
-Cw1   enb       vss  {cwire}
-Cw2   rb        vss  {cwire}
-Cw3   bd        vss  {cwire}
-Cw4   dh        vss  {cwire}
-Cw16  vlim      vss  {cwire}
-Cw17  tq        vss  {cwire}
-Cw18  yq        vss  {cwire}
-Cw5   dl        vss  {cwire}
-Cw6   t1        vss  {cwire}
-Cw7   x1        vss  {cwire}
-Cw8   g1        vss  {cwire}
-Cw9   s1        vss  {cwire}
-Cw10  t0        vss  {cwire}
-Cw11  x0        vss  {cwire}
-Cw12  g0        vss  {cwire}
-Cw13  s0        vss  {cwire}
-Cw14  itail     vss  {cwire}
-Cw15  itail_cp  vss  {cwire}
+Nc1a  itail     g1  vdd   vdd  pmos_slvt  nfin=320  l=84n  asej=2.938e-13  adej=2.938e-13  psej=8.708e-06  pdej=8.708e-06  $ 0.625x Np1: ring reference
+Nc0a  itail     g0  sc0a  vdd  pmos_slvt  nfin=320  l=84n  asej=2.938e-13  adej=2.938e-13  psej=8.708e-06  pdej=8.708e-06  $ 0.625x Np0
+Nc1b  itail_cp  g1  vdd   vdd  pmos_slvt  nfin=32   l=84n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ Np1/16: pump reference, 40 uA in all at mid-window
+Nc0b  itail_cp  g0  sc0b  vdd  pmos_slvt  nfin=32   l=84n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07   pdej=9.32e-07   $ Np0/16
+Rsc0a  vdd       sc0a  {300*rscale}  $ Rsp0 x 512/320
+Rsc0b  vdd       sc0b  {3k*rscale}   $ Rsp0 x 512/32
+Cw1    enb       vss   {cwire}
+Cw2    rb        vss   {cwire}
+Cw3    bd        vss   {cwire}
+Cw4    dh        vss   {cwire}
+Cw16   vlim      vss   {cwire}
+Cw17   tq        vss   {cwire}
+Cw18   yq        vss   {cwire}
+Cw5    dl        vss   {cwire}
+Cw6    t1        vss   {cwire}
+Cw7    x1        vss   {cwire}
+Cw8    g1        vss   {cwire}
+Cw9    s1        vss   {cwire}
+Cw10   t0        vss   {cwire}
+Cw11   x0        vss   {cwire}
+Cw12   g0        vss   {cwire}
+Cw13   s0        vss   {cwire}
+Cw14   itail     vss   {cwire}
+Cw15   itail_cp  vss   {cwire}
+Cw19   sp0       vss   {cwire}
+Cw20   sc0a      vss   {cwire}
+Cw21   sc0b      vss   {cwire}
 .ends vco_vi
