@@ -114,6 +114,7 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 3. **The ring's bias noise.** The first budget, without the V-to-I's and the replica bias's noise, gave 1.87 ps at tt. With them it gave 6.02 ps, against 4 ps. Cause: the pass devices, the ring reference mirrors, the reference diode and the resistors of the bias chain, 88 nV/√Hz referred to vctrl at a K_VCO of 3.7 GHz/V. Fix: the chain at eight times its current with its resistors at an eighth and the pump's copy unchanged, 33 nV/√Hz and 2.82 ps at tt (doc/attempts/random_jitter.md).
 4. **The model bench's bias run stopped at ff_cold with the scaled chain** ("timestep too small" at en, 0.975 ns). The run is close to a convergence failure with either chain: it passes or fails with the fin count of single devices, and passes with the models' gate tunnelling turned off. Fix (bench, numerical): the enable ramps over 5 ns, and the settle is taken from the ramp's middle. A first mend that reran the deck after a solver stop printed ngspice's message, and signoff voided the whole bench on it, as it must.
 5. **The control step's fit at the fast edge.** With the scaled chain the control path is almost a pure delay, and the single-load vco bench at ss_hot 125 °C fitted its pole at the 1 ps end of the range and stopped. Fix: a pole at the fast end stands (its lag at 12 MHz is 0.004°), one at the slow end still fails.
+6. **The pump's noise fit at ss_hot.** The budget read the pump's white level at 100 MHz and checked the white-plus-1/f fit at 10 MHz alone. At ss_hot it missed by −10.04% there with the ring stage of commit 4afd633 (−9.87% with the committed stage), and the model bench stopped. Cause: the pump's replica loop rolls off the replica leg's noise, about half the white level, with a pole near 0.2–0.3 GHz at ss_hot (above 1 GHz at tt and ff_cold), so at 100 MHz the spectrum already lies 10% under its level at 10 MHz. Fix: the pump's .noise runs at five points a decade and is fitted from 100 kHz to 100 MHz as 1/f plus white with a pole on part of the white, every point within 10%, and the white level below the pole is used. The fit misses by at most 0.81% at tt and 0.23% at ss_hot, with a pole at 282 MHz there (model bench at commit 4c8f8fc).
 
 ## 11. Plain decks, the PFD's enable and the logic's flow
 
