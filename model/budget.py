@@ -60,7 +60,7 @@ GRID         = np.logspace(math.log10(F_LO), math.log10(F_HI), 201)
 # flicker power of every device scales exactly with the three together
 FLICKER_DEFAULTS = {"noia": 6.25e39, "noib": 3.125e24, "noic": 8.75e7}
 FIN_WIDTH        = 70.5e-9  # a fin's gate width on the cards' triple gate: 2 HFIN + TFIN
-DIODE_FINS       = 64       # the replica bias's diode, the flicker figure's reference device
+DIODE_FINS       = 72       # the replica bias's diode, the flicker figure's reference device
 DIODE_L          = 42e-9
 
 

@@ -6,7 +6,7 @@
 Vg     g      0      dc {vbn_v} ac 1
 Vd     d      0      {vbn_v}
 Vmeter d      dm     0
-Ndio   dm  g  0  0  nmos_lvt  nfin=64  l=42n   $ as the replica bias's diode
+Ndio   dm  g  0  0  nmos_lvt  nfin=72  l=42n   $ as the replica bias's diode
 Hsense iout   0      Vmeter 1
 
 .control
