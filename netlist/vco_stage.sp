@@ -3,10 +3,10 @@
 * ============================================================================
 .subckt vco_stage inp inn outp outn vbp vbn vdd vss
 * tail
-Ntail  tail  vbn  vss  vss  nmos_lvt  nfin=96  l=42n  asej=8.813e-14  adej=8.813e-14  psej=2.66e-06  pdej=2.66e-06  $ 1.5x the bias diode (64 fins), 0.6 mA
+Ntail  tail  vbn  vss  vss  nmos_lvt  nfin=96  l=42n  asej=8.813e-14  adej=8.813e-14  psej=2.66e-06  pdej=2.66e-06  $ 4/3 of the bias diode (72 fins), 0.6 mA
 * input pair, slvt for headroom at 0.665 V
-Nin1  outn  inp  tail  vss  nmos_slvt  nfin=32  l=42n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07  pdej=9.32e-07  $ full tail current at VGS about 0.45 V
-Nin2  outp  inn  tail  vss  nmos_slvt  nfin=32  l=42n  asej=2.938e-14  adej=2.938e-14  psej=9.32e-07  pdej=9.32e-07  $ matched to Nin1
+Nin1  outn  inp  tail  vss  nmos_slvt  nfin=40  l=42n  asej=3.672e-14  adej=3.672e-14  psej=1.148e-06  pdej=1.148e-06  $ wide for a low VGS at full current, which leaves the tail its drain voltage
+Nin2  outp  inn  tail  vss  nmos_slvt  nfin=40  l=42n  asej=3.672e-14  adej=3.672e-14  psej=1.148e-06  pdej=1.148e-06  $ matched to Nin1
 * symmetric loads
 Nd1  outn  outn  vdd  vdd  pmos_slvt  nfin=40  l=42n  asej=3.672e-14  adej=3.672e-14  psej=1.148e-06  pdej=1.148e-06  $ diode half of the load: swing 0.33 V at tt (0.21-0.37 V over corners)
 Nb1  outn  vbp   vdd  vdd  pmos_slvt  nfin=40  l=42n  asej=3.672e-14  adej=3.672e-14  psej=1.148e-06  pdej=1.148e-06  $ biased half, equal to the diode (symmetric I-V)
