@@ -52,12 +52,14 @@ corners. The table lists what was tried, the figures and the runs.
 | 1 | the V-to-I's clamp knee above the window (vlim 0.90 VDD, lvt clamp input), because at 125 °C the clamp took 43% of the current's slope at 0.7 VDD, where a band's gain then fell to 1/1.8 of its cold value | the clamp takes 7% of the slope there, and the gain at the window's top falls to 1/1.55 of its cold value. The model bench at ff_cold stopped in its bias start-up deck ("timestep too small" at en). Below 0.6 VDD, where every drift case locks, nothing moves | vco bench at tt, model bench at ss_hot and ff_cold, commit ee2045a |
 | 2 | vlim 0.95 VDD with the matched slvt clamp pair | the clamp takes 0.8% of the current and 12–13% of the slope at 0.7 VDD and 125 °C. Every model row met at every corner (tt 9.23–10.04 MHz, 63.5°, 2.89 µs, 2.85 ps; ss_hot 9.25–9.71 MHz, 62.6°, 2.84 µs, 3.25 ps; ff_cold 9.29–9.49 MHz, 61.7°, 2.48 µs, 2.47 ps), the vco bench at tt (divider_at_rail 113.0%) and the pfdcp bench at tt and ss_hot (static phase error 83.7 ps). The drift at the lock points is unchanged, so the rows stay unmet. Not adopted on its own | vco bench at tt, model bench at every corner, pfdcp bench at tt and ss_hot, commit 333dc42 |
 | 3 | a pump reference that follows the ring's gain (attempt 2 plus copies of g1 in slvt, 31 fins, lvt, 31 fins, and rvt, 294 fins, the last two in weak inversion, and of g0, 10 fins), so that I_CP·K/f varies 3–9% over the lock points at one temperature and is flat from −40 to 125 °C | with the trim set from the measured gain, as today, the model bench at ss_hot misses loop_bandwidth_max (12.92–13.32 MHz), because the gain count then carries the ring's temperature into the trim (ln(f(0.7 VDD)/f(0.4 VDD)) is 1.64–1.67 times larger cold than hot). With the trim held at code 8 (the rule's output replaced by a constant in the copy): tt 9.98–10.35 MHz, 63.2°, 2.89 µs, 2.78 ps; ss_hot 8.87–9.15 MHz, 63.3°, 2.87 µs, 3.27 ps; ff_cold 10.47–10.91 MHz, 61.7°, 2.48 µs, 2.34 ps; pfdcp rows met at tt and ss_hot (spur −55.3 dBc, static phase error 58.9 ps); vco rows met at tt. By the scratch decks the drift then stays within 0.993–1.015 of the calibrated f_c in both directions at every corner, with 61.7–63.6° of margin. The model bench's drift check was not run on it, nor the loop and logic benches. Not adopted: it needs the trim fixed, which gives up the measured trim of the review of the first loop (RL-5), and the rvt copy's current rests on the difference of two flavours' thresholds in weak inversion, which the kit's corners move together, so an independent shift of one flavour would move f_c directly | model bench at every corner, pfdcp bench at tt and ss_hot, vco bench at tt, commit e2441f6, in copies with the trim held |
+| 4 | the pump's temperature factor from matched devices of one flavour each: the vctrl/R_VI copy times a weak-inversion Widlar current over a fraction of I_0, through a translinear loop of four rvt devices, with the trim held at code 8 (a scratch copy of the V-to-I and the logic) | the factor rises 1.50–1.56 times from −40 to 125 °C at every corner, and a shift of one whole flavour moves the pump by 2.7% at most, against 6–21% for attempt 3's rvt copy at ±20 mV. Model bench at tt: 10.21–10.41 MHz, 63.2°, 2.78 ps, and after the moves 10.26–10.57 MHz, 63.05°, no failure; at ff_cold every row met, 10.91–11.30 MHz after the moves, no failure. At ss_hot the bench stopped on the jitter budget's two-point pump-noise fit (the reference's noise is 17 times today's at 10 MHz), so no row was read. A single device shifted by 20 mV moves the pump by −60% to +136%, its start-up takes 53 ns at tt against 34 ns, and the vco, pfdcp and loop benches were not run. Not adopted | model bench at tt, ff_cold and ss_hot in copies of commit e671ff7 with explore/pump_tempco/vco_vi_sameflavour.sp and the trim held (tag attempts/drift-pump-same-flavour) |
 
 ## 4. Status
 
 The rows stay unmet with the figures of section 1. Attempt 3 shows that a pump which
 follows the ring's gain through temperature holds the bandwidth, once the trim is fixed.
-What is still open is a temperature factor built from matched devices of one flavour (a
-current proportional to absolute temperature, blended with a resistor-defined one and
-multiplied into the pump's copy), and the logic's trim held at a register value with the
-gain count kept as a check.
+Attempt 4 removes the dependence on two flavours' thresholds but puts every device of
+the factor in weak inversion, where a single device's mismatch moves the pump by tens of
+percent, and its noise is too high at ss_hot. What is still open is a factor with devices
+large enough for its mismatch and noise, and the logic's trim held at a register value with
+the gain count kept as a check.
