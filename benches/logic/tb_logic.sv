@@ -1099,11 +1099,11 @@ module tb_logic;
   task automatic scale_ring(input real factor);
     if (!ring_saved) begin
       for (int c = 0; c < 16; c++)
-        for (int i = 0; i < `PLL_MODEL.vco_nv[c]; i++) ring_table[c][i] = `PLL_MODEL.vco_f[c][i];
+        for (int i = 0; i < `PLL_MODEL.vco_nv[0][c]; i++) ring_table[c][i] = `PLL_MODEL.vco_f[0][c][i];
       ring_saved = 1;
     end
     for (int c = 0; c < 16; c++)
-      for (int i = 0; i < `PLL_MODEL.vco_nv[c]; i++) `PLL_MODEL.vco_f[c][i] = ring_table[c][i] * factor;
+      for (int i = 0; i < `PLL_MODEL.vco_nv[0][c]; i++) `PLL_MODEL.vco_f[0][c][i] = ring_table[c][i] * factor;
   endtask
 
   // every band at its frequency at control v times factor, whatever vctrl does
@@ -1112,7 +1112,7 @@ module tb_logic;
     scale_ring(1.0);
     for (int c = 0; c < 16; c++) f[c] = `PLL_MODEL.vco_freq(c, v) * factor;
     for (int c = 0; c < 16; c++)
-      for (int i = 0; i < `PLL_MODEL.vco_nv[c]; i++) `PLL_MODEL.vco_f[c][i] = f[c];
+      for (int i = 0; i < `PLL_MODEL.vco_nv[0][c]; i++) `PLL_MODEL.vco_f[0][c][i] = f[c];
   endtask
 
   // the ring at ratio times N f_ref in the band in use, with the control held at v
