@@ -406,11 +406,14 @@ against the model and the logic.
      - The ring's tails leave saturation at high current (ss, 125 °C, R ×0.8), which sets
        the first crossing's 0.87% overlap.
      - high
-     - Not fixed yet. The tail's drain sits at VDD less the input device's V_GS, so only
-       a lower V_GS on the input pair with a lower mirror ratio gives it headroom. The best
-       attempt meets every row at the crossing but lifts tt's gain and its jitter (3.15
-       against 2.80 ps), so a quieter V-to-I must come first.
-     - Pending (signoff/pending, crossings; doc/attempts/crossings.md, attempts 3–6).
+     - The tail's drain sits at VDD less the input device's V_GS, so the input pair is
+       widened to 40 fins and the tails set at 4/3 of a 72-fin diode. That lifts tt's gain,
+       so the V-to-I runs at four times its current to lower its noise (jitter at tt 2.96
+       ps). The pump's noise is fitted over the band, since its replica loop rolls part of
+       it off at ss_hot.
+     - vco and model benches at the crossing (``make crossings``: overlap 5.80%, 9.58–11.36
+       MHz); the crossing's reference-loss droop stays pending (signoff/pending,
+       crossings; doc/attempts/crossings.md, attempt 7).
    * - RB-13
      - ``make loop-full`` stopped at the loop bench's 90 minutes; the README gave two CPU
        figures for one CI; the counter's ratio check passed a counter that loads M

@@ -273,6 +273,8 @@ Attempts 1 to 6 predate the yardstick, and their vco folders were not kept.
 | CI of commit ff5839c, 26 minutes | another machine, at the review of the repairs | 109.5 | 3.5 | 31.3 |
 | CI of commit 87ecbae, 32 minutes | the machine of this build, after the review's repairs (RR-1 to RR-4) | 139.1 | 4.5 | 30.9 |
 | CI of commit 5f6d18e, 30 minutes | the same machine, the logic bench's hold task merged | 131.8 | 4.4 | 30.0 |
+| CI of commit 2a35934, 28 minutes | the same machine | 123.9 | 4.2 | 29.5 |
+| CI of commit 8d2698e, 36 minutes | the same machine, the model bench's drift check and the ring's tails | 144.0 | 4.1 | 35.1 |
 
 The same commit's benches read 2.5 to 3 times their CPU on the slower machine, and the
 ratio moved by less than a fifth between the two. The run of 87ecbae adds the lock detector's
@@ -281,3 +283,20 @@ the run of 246e68b, from a yardstick of 10.5; the command log of that run gives 
 runs are within 50 yardsticks, so the row leaves the pending list. The architecture's 200
 CPU-minutes on a machine of the stated speed still stands, and no bench is lengthened
 because the ratio has room.
+
+## 10. The drift check
+
+The model bench's drift check (datasheet, section 4.1) measures every code at the search's
+two levels, the picked bands at three more levels, the pump's table and the ring's gain at
+each lock point at the temperature ends, then runs eight 1 ms drifts of the model at a
+coarse step (250 ps, fine near each count's end). In CI's run of commit 8d2698e the model
+bench took 9.2, 7.7 and 6.9 CPU-minutes at tt, ss_hot and ff_cold, against 4.2, 4.2 and 3.8
+in CI's run of commit 87ecbae, and the fault lpf_half_r, which runs the same bench, 22.5
+against 11.9. tt costs most because its own temperature is neither end, so both ends are
+measured. The whole run grew from 123.9 to 144.0 CPU-minutes (29.5 to 35.1 yardsticks).
+The aim of about one CPU-minute a corner is not met, and no saving has yet been found that
+pays for it. Measured but not adopted: the coarser ring sweep of the first version (levels at
+0.20 and 0.55 VDD only) saved about 10 s a temperature end but read a lock point 8 mV high
+at tt, which hid a window failure. Measuring only the preset level of the codes that are
+not swept would save about 27 s for each end measured, with a model that flags a band read
+away from its one level; it is not built yet.

@@ -110,10 +110,12 @@ source time to settle but adds mismatch charge at ss_hot, where the row holds 88
 
 ## Status
 
-No attempt has mended the slow_passives crossing while keeping every corner row
-readable and met. Attempt 6 meets every row at the crossing and every vco row at every
-corner; it waits for a quieter V-to-I, so that tt's jitter keeps its margin, and for a
-pump-noise fit that holds at ss_hot. The best figures stand as measured with today's design: overlap 0.87%,
+Attempt 7 is adopted. At slow_passives every vco and model row is now met (overlap
+5.80%, 9.58–11.36 MHz, lock 2.633 µs), and every row of the specification at the three
+corners stays met (CI's runs of commits 895f140 and 8d2698e; random jitter at tt 2.96 ps).
+The crossing still misses the reference-loss droop (37.6 mV against 30 mV), a row added
+after the first crossings' runs: C1 is at 0.8 there and the pump's current high. The best figures stand as measured with today's design: overlap 0.87%,
 least bandwidth 6.11 MHz and lock time 4.16 µs (runs vco_slow_passives and
-model_slow_passives). The slow_cold static phase error stands at 113.1 ps (run
-pfdcp_slow_cold), with no attempt yet.
+model_slow_passives). The slow_cold static phase error stood at 113.1 ps (run pfdcp_slow_cold), with no attempt
+yet; the pfdcp bench now stops there on "timestep too small" in its holdover deck, so no
+row is read at that crossing.
