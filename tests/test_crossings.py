@@ -69,3 +69,11 @@ def test_cases_cross_the_corners():
 def test_missing_earlier_run_fails(tmp_path):
     with pytest.raises(crossings.CrossingError):
         crossings.run_case("vco", crossings.CASES[0], tmp_path, crossings.CONFIG, rerun=False)
+
+
+def test_paths_from_the_project_root():
+    text = ("row ref_spur, not measured: pfdcp: error: holdover (/x/proj/build/crossings/a/run.log): "
+            "ngspice exited 1; see build/crossings/a/command.log\n")
+    rows = crossings.parse_output(text, root="/x/proj")
+    assert rows[0]["text"].startswith("pfdcp: error: holdover (build/crossings/a/run.log)")
+    assert "/x/proj" not in rows[0]["text"]

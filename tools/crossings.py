@@ -35,14 +35,15 @@ class CrossingError(Exception):
 
 # ---- reading signoff sim's output ----
 
-def parse_output(text):
-    """Row verdicts of one signoff sim run."""
+def parse_output(text, root=ROOT):
+    """Row verdicts of one signoff sim run, paths in the project written from its root."""
     rows = []
     for line in text.splitlines():
         match = VERDICT.match(line.strip())
         if match:
             rows.append({"row": match["row"], "verdict": match["verdict"].strip(),
-                         "met": match["verdict"].strip() == "met", "text": match["text"]})
+                         "met": match["verdict"].strip() == "met",
+                         "text": match["text"].replace(f"{Path(root)}/", "")})
     if not rows:
         raise CrossingError("no row verdict in the output")
     return rows

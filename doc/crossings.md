@@ -109,14 +109,14 @@ The table gives every row that each bench judged, with signoff's verdict.
 | model | fast_passives | bandwidth_after_drift_max | met | 11.2451 MHz (at most 12) at ff_cold cscale=1.2 rscale=1.2 temp=-40.0 |
 | model | fast_passives | phase_margin_after_drift | met | 60.6412 deg (at least 55) at ff_cold cscale=1.2 rscale=1.2 temp=-40.0 |
 | model | fast_passives | lock_through_drift | missed | 205403 (at most 0) at ff_cold cscale=1.2 rscale=1.2 temp=-40.0 |
-| pfdcp | slow_cold | ref_spur | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (/work/main/build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
-| pfdcp | slow_cold | static_phase_error | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (/work/main/build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
-| pfdcp | slow_cold | pump_window | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (/work/main/build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
-| pfdcp | slow_cold | vmon_lo_trip | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (/work/main/build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
-| pfdcp | slow_cold | vmon_hi_trip | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (/work/main/build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
-| pfdcp | slow_cold | pfd_start_error | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (/work/main/build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
-| pfdcp | slow_cold | ref_loss_droop | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (/work/main/build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
-| pfdcp | slow_cold | holdover_drift | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (/work/main/build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
+| pfdcp | slow_cold | ref_spur | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
+| pfdcp | slow_cold | static_phase_error | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
+| pfdcp | slow_cold | pump_window | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
+| pfdcp | slow_cold | vmon_lo_trip | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
+| pfdcp | slow_cold | vmon_hi_trip | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
+| pfdcp | slow_cold | pfd_start_error | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
+| pfdcp | slow_cold | ref_loss_droop | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
+| pfdcp | slow_cold | holdover_drift | not measured | 1 of 1 runs gave no value: at ss_hot temp=-40.0, the command of bench pfdcp exited with 1: pfdcp: error: holdover (build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/holdover/run.log): ngspice exited 1: Timestep too small; time = 8.30084e-09, timestep = 1.25e-19: trouble with node "rst_n"; see build/crossings/pfdcp_slow_cold/spec/pfdcp/ss_hot_temp_-40.0/command.log |
 | pfdcp | fast_hot_low | ref_spur | not measured | 1 of 1 runs gave no value: at ff_cold temp=125.0 vdd=0.665, the command of bench pfdcp exited with 1: pfdcp: error: model_ff_cold.params is for 0.735 V, the corner runs at 0.665 V; see build/crossings/pfdcp_fast_hot_low/spec/pfdcp/ff_cold_temp_125.0_vdd_0.665/command.log |
 | pfdcp | fast_hot_low | static_phase_error | not measured | 1 of 1 runs gave no value: at ff_cold temp=125.0 vdd=0.665, the command of bench pfdcp exited with 1: pfdcp: error: model_ff_cold.params is for 0.735 V, the corner runs at 0.665 V; see build/crossings/pfdcp_fast_hot_low/spec/pfdcp/ff_cold_temp_125.0_vdd_0.665/command.log |
 | pfdcp | fast_hot_low | pump_window | not measured | 1 of 1 runs gave no value: at ff_cold temp=125.0 vdd=0.665, the command of bench pfdcp exited with 1: pfdcp: error: model_ff_cold.params is for 0.735 V, the corner runs at 0.665 V; see build/crossings/pfdcp_fast_hot_low/spec/pfdcp/ff_cold_temp_125.0_vdd_0.665/command.log |
