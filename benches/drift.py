@@ -16,7 +16,8 @@ SWEEP_SHARES = (0.55, 0.30, 0.20)   # and the picked bands, whose lock points mo
                                     # warmed, with the window's lower end among them
 DRIFT_TIME = 1.0e-3             # the move, in model time
 DRIFT_STEP = 250e-12            # the model's step during it, a tenth of R C2
-COUNT_STEP = 2.0 / 64           # two counts of the search's 64-cycle window
+SEARCH_FULL, SEARCH_KEEP = mb.search_rule()   # the logic's target count and threshold
+COUNT_STEP = 2.0 / SEARCH_FULL  # two counts of the search's window
 END_SLOW = 0.80                 # ring guesses at another temperature, from the corner's table
 END_FAST = 1.30
 
@@ -67,16 +68,17 @@ def linear_guess(table, code, share):
     return max(f, 0.5 * lo)
 
 
-def likely_picks(f_pre, n_list=None, near=COUNT_STEP):
+def likely_picks(f_pre, n_list=None, near=COUNT_STEP, threshold=SEARCH_KEEP / SEARCH_FULL):
     """The bands the search picks for every N from the frequencies at the preset, and the
-    band above where its frequency lies within near of the target: the logic counts
-    64 reference cycles, so it may keep that bit too."""
+    band above where its frequency lies within near of the threshold (both as shares of
+    the target): a count reads either integer next to its mean, so the logic may keep
+    that bit too."""
     out = set()
     for n in n_list or mb.N_LIST:
         target = n * mb.F_REF
-        code = mb.sar_band(f_pre, target)
+        code = mb.sar_band(f_pre, target, threshold)
         out.add(code)
-        if code < 15 and f_pre[code + 1] < target * (1.0 + near):
+        if code < 15 and f_pre[code + 1] < target * (threshold + near):
             out.add(code + 1)
     return out
 

@@ -228,13 +228,35 @@ def reset_pulse(t, up, dn, vdd, edges):
     return result
 
 
-def sar_band(f_pre, target):
+def search_rule(text=None):
+    """(target count, threshold) of the band search from rtl/band_sar.sv: both fb edges
+    over WINDOW cycles make the target 2 WINDOW, and a bit is kept while the count is
+    below 2 WINDOW - MARGIN."""
+    if text is None:
+        text = (ROOT / "rtl" / "band_sar.sv").read_text()
+    found = {}
+    for name in ("WINDOW", "MARGIN"):
+        m = re.search(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)", text, re.M)
+        if not m:
+            raise BenchError(f"band_sar: no parameter {name}")
+        found[name] = int(m.group(1))
+    full = 2 * found["WINDOW"]
+    if not 0 <= found["MARGIN"] < full:
+        raise BenchError(f"band_sar: a margin of {found['MARGIN']} counts in {full}")
+    return full, full - found["MARGIN"]
+
+
+def sar_band(f_pre, target, threshold=None):
     """The band search's pick: successive approximation over four bits at the preset,
-    keeping a bit while the trial code's frequency is below target."""
+    keeping a bit while the trial code's mean count lies below the threshold (threshold
+    as a share of the target count, the logic's own by default)."""
+    if threshold is None:
+        full, count = search_rule()
+        threshold = count / full
     code = 0
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        if f_pre[trial] < target:
+        if f_pre[trial] < threshold * target:
             code = trial
     return code
 

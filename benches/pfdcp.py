@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 import modelbench  # noqa: E402
-from modelbench import BenchError, ring_levels, sar_band, worst, PRIOR_F40  # noqa: E402
+from modelbench import BenchError, ring_levels, sar_band, search_rule, worst, PRIOR_F40  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "pfdcp"
 F_REF = sim.F_REF
@@ -281,13 +281,17 @@ def estimate_codes(at_preset):
     return {code: float(1.0 / p) for code, p in enumerate(periods)}
 
 
-def band_confirmed(at_preset, band, f_target):
-    """The search keeps band when it is below the target and the next code is not, both
-    measured (frequencies rise with the code)."""
+def band_confirmed(at_preset, band, f_target, threshold=None):
+    """The search keeps band when its count lies below the threshold and the next code's
+    does not, both measured (frequencies rise with the code; threshold as a share of the
+    target, the logic's own by default)."""
+    if threshold is None:
+        full, count = search_rule()
+        threshold = count / full
     if band not in at_preset or (band < 15 and band + 1 not in at_preset):
         return False
-    below = at_preset[band] < f_target or band == 0
-    return below and (band == 15 or at_preset[band + 1] >= f_target)
+    below = at_preset[band] < threshold * f_target or band == 0
+    return below and (band == 15 or at_preset[band + 1] >= threshold * f_target)
 
 
 def lock_point(points, f_target):

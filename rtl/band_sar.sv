@@ -3,7 +3,8 @@
 // ============================================================================
 module band_sar #(
   parameter int SETTLE = 6,   // 4 cycles for the ring plus the sampler's 2
-  parameter int WINDOW = 32
+  parameter int WINDOW = 32,
+  parameter int MARGIN = 3    // counts below the target that a kept band must read
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -18,15 +19,21 @@ module band_sar #(
   localparam int TIMER_BITS = $clog2(WINDOW + SETTLE + 1);
   localparam int SUM_BITS   = $clog2(4 * WINDOW + 1) + 1;
 
-  // Both fb edges are counted, so a period is two counts and the threshold is
+  // Both fb edges are counted, so a period is two counts and the target is
   // twice the window: half-period resolution keeps the window short.
   //
+  // A band is kept only while it reads MARGIN counts (1.6% each) below the
+  // target at the 0.40 VDD preset, so the lock point lies 0.05 to 0.20 VDD
+  // above it. Warming moves a cold lock point down by up to 0.14 VDD, and the
+  // margin keeps it above the window's lower end.
+  //
   // A count reads either integer next to its mean, set by fb's phase at the
-  // window start. A trial band less than one count (1.6%) below the target can
-  // therefore be kept by one search and dropped by the next, which then ends one
-  // band lower. Both bands reach the target, because the band below then needs
-  // at most one band step (under 10%) and one count above the held point.
-  localparam logic [SUM_BITS-1:0] THRESHOLD = SUM_BITS'(2 * WINDOW);
+  // window start. A trial band less than one count below the threshold can
+  // therefore be kept by one search and dropped by the next, which then ends
+  // one band lower. Both bands reach the target, because the band below then
+  // needs at most one band step (under 10%) and MARGIN + 1 counts above the
+  // held point.
+  localparam logic [SUM_BITS-1:0] THRESHOLD = SUM_BITS'(2 * WINDOW - MARGIN);
 
   typedef enum logic [1:0] {IDLE, SETTLING, COUNTING} state_t;
 

@@ -183,12 +183,25 @@ def test_model_refuses_a_garbled_table(pll):
 
 def test_likely_picks_adds_the_band_within_a_count():
     f_pre = {code: 3.0e9 * 1.06 ** code for code in range(16)}
-    # 4 GHz: the search keeps code 4 (3.79 GHz); code 5 (4.01 GHz) lies within 3% above
-    assert drift.likely_picks(f_pre, [16]) == {4, 5}
+    # threshold at the target, 4 GHz: the search keeps code 4 (3.79 GHz); code 5 (4.01 GHz)
+    # lies within 3% above
+    assert drift.likely_picks(f_pre, [16], threshold=1.0) == {4, 5}
     # 3.5 GHz: code 2 (3.37 GHz) kept; code 3 (3.57 GHz) is 2.1% above, within two counts
-    assert drift.likely_picks(f_pre, [14]) == {2, 3}
-    assert drift.likely_picks(f_pre, [14], near=0.01) == {2}
-    assert drift.likely_picks(f_pre, [14, 16], near=0.01) == {2, 4, 5}
+    assert drift.likely_picks(f_pre, [14], threshold=1.0) == {2, 3}
+    assert drift.likely_picks(f_pre, [14], near=0.01, threshold=1.0) == {2}
+    assert drift.likely_picks(f_pre, [14, 16], near=0.01, threshold=1.0) == {2, 4, 5}
+    # three counts of 64 under the target at 3.5 GHz: code 2 is 3.7% below, dropped; code 1
+    # (3.18 GHz) kept, and code 2 lies within two counts above the threshold
+    assert drift.likely_picks(f_pre, [14], threshold=61 / 64) == {1, 2}
+    assert drift.likely_picks(f_pre, [14], near=0.005, threshold=61 / 64) == {1}
+
+
+def test_likely_picks_follow_the_logic():
+    full, count = mb.search_rule()
+    assert drift.COUNT_STEP == pytest.approx(2.0 / full)
+    f_pre = {code: 3.0e9 * 1.06 ** code for code in range(16)}
+    assert drift.likely_picks(f_pre, [14, 16]) == drift.likely_picks(f_pre, [14, 16],
+                                                                      threshold=count / full)
 
 
 def test_step_lock_point():

@@ -148,12 +148,36 @@ def test_reset_pulse_missing():
 
 def test_sar_band():
     f = {k: 3e9 * 1.06 ** k for k in range(16)}
-    # the highest code below target
+    # the highest code below the threshold's share of the target
     target = 4.0e9
     want = max(k for k in range(16) if f[k] < target)
-    assert mb.sar_band(f, target) == want
-    assert mb.sar_band(f, 1e9) == 0
-    assert mb.sar_band(f, 1e12) == 15
+    assert mb.sar_band(f, target, 1.0) == want
+    assert mb.sar_band(f, 1e9, 1.0) == 0
+    assert mb.sar_band(f, 1e12, 1.0) == 15
+    # code 4 (3.787 GHz) is 5.3% below 4 GHz: kept 3 counts of 64 under, dropped 4 under
+    assert mb.sar_band(f, target, 61 / 64) == 4
+    assert mb.sar_band(f, target, 60 / 64) == 3
+    # the logic's own threshold by default
+    full, count = mb.search_rule()
+    assert mb.sar_band(f, target) == mb.sar_band(f, target, count / full)
+
+
+def test_search_rule_reads_the_logic():
+    text = "module band_sar #(\n  parameter int SETTLE = 6,\n  parameter int WINDOW = 32,\n" \
+           "  parameter int MARGIN = 3    // counts\n) ();\n"
+    assert mb.search_rule(text) == (64, 61)
+    assert mb.search_rule(text.replace("= 32", "= 40").replace("= 3 ", "= 0 ")) == (80, 80)
+    full, count = mb.search_rule()
+    assert full == 64 and 0 < count <= full
+
+
+def test_search_rule_refuses_a_garbled_logic():
+    with pytest.raises(mb.BenchError):
+        mb.search_rule("parameter int WINDOW = 32,\n")
+    with pytest.raises(mb.BenchError):
+        mb.search_rule("parameter int WINDOW = thirty,\n parameter int MARGIN = 3\n")
+    with pytest.raises(mb.BenchError):
+        mb.search_rule("parameter int WINDOW = 32,\n parameter int MARGIN = 64\n")
 
 
 def test_control_for():

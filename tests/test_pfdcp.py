@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import modelbench as mb  # noqa: E402
 import pfdcp  # noqa: E402
 
 BenchError = pfdcp.BenchError
@@ -312,13 +313,22 @@ def test_estimate_codes_needs_both_ends():
 
 
 def test_band_confirmed():
-    assert pfdcp.band_confirmed({0: 2e9, 8: 3.9e9, 9: 4.05e9, 15: 6e9}, 8, 4e9)
-    assert not pfdcp.band_confirmed({0: 2e9, 8: 3.9e9, 9: 3.98e9, 15: 6e9}, 8, 4e9)   # 9 is below too
-    assert not pfdcp.band_confirmed({0: 2e9, 8: 4.01e9, 9: 4.2e9, 15: 6e9}, 8, 4e9)   # 8 is above
-    assert not pfdcp.band_confirmed({0: 2e9, 8: 3.9e9, 15: 6e9}, 8, 4e9)              # 9 unmeasured
-    assert pfdcp.band_confirmed({0: 2e9, 15: 3.9e9}, 15, 4e9)
-    assert pfdcp.band_confirmed({0: 4.2e9, 1: 4.3e9, 15: 9e9}, 0, 4e9)
+    assert pfdcp.band_confirmed({0: 2e9, 8: 3.9e9, 9: 4.05e9, 15: 6e9}, 8, 4e9, 1.0)
+    assert not pfdcp.band_confirmed({0: 2e9, 8: 3.9e9, 9: 3.98e9, 15: 6e9}, 8, 4e9, 1.0)   # 9 is below too
+    assert not pfdcp.band_confirmed({0: 2e9, 8: 4.01e9, 9: 4.2e9, 15: 6e9}, 8, 4e9, 1.0)   # 8 is above
+    assert not pfdcp.band_confirmed({0: 2e9, 8: 3.9e9, 15: 6e9}, 8, 4e9, 1.0)              # 9 unmeasured
+    assert pfdcp.band_confirmed({0: 2e9, 15: 3.9e9}, 15, 4e9, 1.0)
+    assert pfdcp.band_confirmed({0: 4.2e9, 1: 4.3e9, 15: 9e9}, 0, 4e9, 1.0)
 
+
+def test_band_confirmed_under_a_margin():
+    # three counts of 64 under 4 GHz is 3.8125 GHz: 8 at 3.9 GHz is no longer kept
+    at_preset = {0: 2e9, 7: 3.7e9, 8: 3.9e9, 9: 4.05e9, 15: 6e9}
+    assert not pfdcp.band_confirmed(at_preset, 8, 4e9, 61 / 64)
+    assert pfdcp.band_confirmed(at_preset, 7, 4e9, 61 / 64)
+    assert not pfdcp.band_confirmed(at_preset, 7, 4e9, 1.0)
+    full, count = mb.search_rule()
+    assert pfdcp.band_confirmed(at_preset, 8, 4e9) == pfdcp.band_confirmed(at_preset, 8, 4e9, count / full)
 
 
 # ---- the start and ripple runs ----
