@@ -752,7 +752,8 @@ module tb_logic;
     worst = 0.0;
     worst_band = -1;
     for (int k = 0; k < 15; k++) begin
-      target = `PLL_MODEL.vco_freq(k + 1, `PLL_MODEL.pre_lo_v) * threshold / (threshold - 1);
+      target = `PLL_MODEL.vco_freq(k + 1, `PLL_MODEL.pre_lo_v) * (2 * `PLL_CTRL.u_band_sar.WINDOW)
+               / (threshold - 1);
       low  = 0.0;
       high = `PLL_MODEL.vdd;
       if (`PLL_MODEL.vco_freq(k, high) < target) low = high;
