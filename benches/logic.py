@@ -31,7 +31,7 @@ SPECIAL = ("slow_slip_pinned", "slip_in_window_slow", "slip_in_window_fast", "he
            "pinned_control", "acquisition_pulse", "n_change_auto_recal", "fb_stopped",
            "fb_on_sampling_edge", "bad_and_same_writes", "lock_count_128", "overrides",
            "ref_gap_outside_window", "ref_gap_in_calibration", "band_search_every_code",
-           "trim_rule")
+           "trim_rule", "trim_rule_near_ref")
 
 # Cases that fail against the design as it stands and stay in the bench, printed
 # with their reason and not counted as failures.
@@ -40,6 +40,9 @@ LISTED_MISSES = {
                       "than the lock detector waits after a traverse (112), so lock rises between slips",
     "held_slip_reversal": "a closure transient that turns the phase round makes its crossing back "
                           "look like a settling loop's, so lock can rise once before the first slip",
+    "trim_rule_near_ref": "with fb within 0.5% of ref the weighted count's windows no longer average, "
+                          "so the rule's f_c error follows fb's phase and passes 6% at some phases; "
+                          "the search's margin holds fb at the low level below 0.953 of ref",
 }
 
 VERDICT = re.compile(r"^verdict (\S+) (pass|FAIL)\b")

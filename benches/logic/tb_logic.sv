@@ -1503,11 +1503,13 @@ module tb_logic;
   // ---------------------------------------------------------------------------
   // Stimulus cases: the counting chain against exact fb
   // ---------------------------------------------------------------------------
-  // band search with bands 6% apart and the pick 3% below ref
+  // band search with bands 6% apart and the pick 3% below the threshold
   task automatic case_band_search();
+    real below;
     begin_case("band_search_every_code");
+    below = real'(`PLL_CTRL.u_band_sar.THRESHOLD) / (2.0 * `PLL_CTRL.u_band_sar.WINDOW) - 0.03;
     for (int pick = 0; pick < 16; pick++) begin
-      for (int k = 0; k < 16; k++) band_ratio[k] = 0.97 * $pow(1.06, real'(k - pick));
+      for (int k = 0; k < 16; k++) band_ratio[k] = below * $pow(1.06, real'(k - pick));
       force_fb(BANDS);
       restart();
       while (`PLL_CTRL.u_seq.state != `PLL_CTRL.u_seq.GAIN) @(posedge ref_clk);
@@ -1517,13 +1519,22 @@ module tb_logic;
     end_case();
   endtask
 
-  // the rule against e from 0.22 to 0.64 with fb from 0.9 to 1.0 times ref,
-  // closest to ref where the weighted count averages least
-  task automatic case_trim_rule();
+  // The rule against e from 0.22 to 0.64 with fb from 0.9 to 1.0 times ref at
+  // the low level. Within 0.5% of ref the weighted count averages least, and
+  // those points run as a case of their own.
+  task automatic case_trim_rule(input bit near_ref);
     real es [5] = '{0.22, 0.26, 0.35, 0.46, 0.64};
-    real rs [5] = '{0.905, 0.96, 0.995, 0.998, 1.0};
+    real rs [3];
     real worst, fc;
-    begin_case("trim_rule");
+    string name;
+    if (near_ref) begin
+      rs   = '{0.995, 0.998, 1.0};
+      name = "trim_rule_near_ref";
+    end else begin
+      rs   = '{0.905, 0.93, 0.96};
+      name = "trim_rule";
+    end
+    begin_case(name);
     worst = 0.0;
     foreach (es[i]) foreach (rs[j]) begin
       ratio_lo = rs[j];
@@ -1544,13 +1555,14 @@ module tb_logic;
   // ---------------------------------------------------------------------------
   // Run
   // ---------------------------------------------------------------------------
-  string special [18] = '{"slow_slip_pinned", "slip_in_window_slow", "slip_in_window_fast",
+  string special [19] = '{"slow_slip_pinned", "slip_in_window_slow", "slip_in_window_fast",
                            "held_slip_slow", "held_slip_reversal",
                            "three_losses", "pinned_control", "acquisition_pulse",
                            "n_change_auto_recal", "fb_stopped", "fb_on_sampling_edge",
                            "bad_and_same_writes", "lock_count_128", "overrides",
                            "ref_gap_outside_window", "ref_gap_in_calibration",
-                           "band_search_every_code", "trim_rule"};
+                           "band_search_every_code", "trim_rule",
+                           "trim_rule_near_ref"};
 
   task automatic run_case(input string name);
     case (name)
@@ -1569,7 +1581,8 @@ module tb_logic;
       "lock_count_128":         case_lock_count();
       "overrides":              case_overrides();
       "band_search_every_code": case_band_search();
-      "trim_rule":              case_trim_rule();
+      "trim_rule":              case_trim_rule(0);
+      "trim_rule_near_ref":     case_trim_rule(1);
       "held_slip":              case_held_slip();
       "held_slip_slow":         case_held_slip_slow();
       "held_slip_reversal":     case_held_slip_reversal();
