@@ -23,8 +23,8 @@ module band_sar #(
   // twice the window: half-period resolution keeps the window short.
   //
   // A band is kept only while it reads MARGIN counts (1.6% each) below the
-  // target at the 0.40 VDD preset, so the lock point lies 0.05 to 0.20 VDD
-  // above it. Warming moves a cold lock point down by up to 0.14 VDD, and the
+  // target at the 0.40 VDD preset, so the lock point lies 0.06 to 0.20 VDD
+  // above it. Warming moves a cold lock point down by about 0.1 VDD, and the
   // margin keeps it above the window's lower end.
   //
   // A count reads either integer next to its mean, set by fb's phase at the
