@@ -65,7 +65,12 @@ Xsl3   vdd    vbp    slp3   sln3   vbp    vbn    vdd  0  vco_stage
 * tmax once the filter has shared its charge (R1 C2 under 4 ns). 100 ns holds the
 * 10 us holdover to about 130 steps; at ss_hot a run at 5 ns (2000 steps) gave C1's
 * settled level within 1 uV and the drift within 0.02 mV of 27.4 mV.
-.options method=trap rshunt=1e10 gmin=1e-10
+* A deep droop can leave vctrl below the monitor's lo trip, and the comparator then
+* flips within the first nanosecond. chgtol as in the lock and droop decks cuts the step
+* there: with the default, at ss and -40 C, trap rang on lo and the run stopped at 8.3 ns
+* on "timestep too small" (node rst_n). At the three corners it moves C1's settled level
+* by under 1 uV and the drift by under 0.03 mV.
+.options method=trap rshunt=1e10 gmin=1e-10 chgtol=1e-16
 .tran 1p {tsettle+thold} 0 {tmax}
 .control
 set filetype=ascii
