@@ -155,13 +155,25 @@ loop-model-gain: build
 # signoff sim exits 1 while a row of the bench is unmet or unprinted (the jitter estimate is
 # not built), so the copy goes by the parameter file, which the bench writes only once
 # every block has been measured, and which signoff removes before each run.
-MODEL_CORNERS := tt ss_hot ff_cold
+# The crossings get sets of their own, which the PFD and pump bench's pick reads there:
+# each is a corner and its --at settings, written sorted by name and with values as %g
+# prints them, because the bench finds its set by that name.
+MODEL_CORNERS   ?= tt ss_hot ff_cold
+MODEL_CROSSINGS ?= ss_hot/temp=-40 ff_cold/temp=125/vdd=0.665 \
+                   ss_hot/cscale=0.8/rscale=0.8/temp=125 ff_cold/cscale=1.2/rscale=1.2/temp=-40
 .PHONY: model-params
 model-params: build
 	for c in $(MODEL_CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) model --corner $$c; \
 	  $(PY) benches/modelbench.py copy-params $$c \
 	    build/signoff/liftring-w$(WIRES).sim.model/spec/model/$$c/model.params tests/cases/model_$$c.params || exit 1; \
+	done
+	for x in $(MODEL_CROSSINGS); do \
+	  c=$${x%%/*}; s=$${x#*/}; name=$${c}_$$(echo $$s | tr '/=' '__'); out=build/model-params/$$name; \
+	  rm -rf $$out; \
+	  $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) model --corner $$c --out $$out $$(echo $$s | sed 's#^#--at #; s#/# --at #g'); \
+	  set -- $$out/spec/model/*/model.params; test $$# -eq 1 || { echo "$$name: $$# parameter files"; exit 1; }; \
+	  $(PY) benches/modelbench.py copy-params "$$c $$(echo $$s | tr '/' ' ')" $$1 tests/cases/model_$$name.params || exit 1; \
 	done
 
 # The single-load view beside the doubled one that CI judges: every row at wires = 1, then

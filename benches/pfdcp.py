@@ -5,6 +5,7 @@
 import math
 import re
 import sys
+import tomllib
 import zlib
 from pathlib import Path
 
@@ -38,10 +39,12 @@ EDGE       = 20e-12
 TAIL       = 20e-12         # run on after the last counted window
 
 # ---- the logic's pick ----
-# The logic's own rule, RTL closed around the loop model on the corner's committed
-# parameter set, gives the band, the trim and the lock point that the spur and the
-# droop are judged at.
-PICK_PARAMS = sim.ROOT / "tests" / "cases" / "model_{corner}.params"
+# The logic's own rule, RTL closed around the loop model on the committed parameter set
+# of the run's own conditions, gives the band, the trim and the lock point that the spur
+# and the droop are judged at. A run away from its corner's own conditions (--at) takes
+# the set named by the settings that differ, which make model-params writes.
+PICK_PARAMS = sim.ROOT / "tests" / "cases"
+LIMITS      = sim.ROOT / "signoff" / "liftring.limits.toml"
 PICK_N      = 16
 PICK_CYCLES = 2500          # reference cycles allowed for the cold start to lock
 
@@ -49,7 +52,8 @@ PICK_CYCLES = 2500          # reference cycles allowed for the cold start to loc
 DETECT      = 3             # fb edges after the last reference edge, the third of which stops the pump
 # pump_en falls this long after the last reference edge. While DN is on the ring slows, so
 # the logic bench with the model measured 13.24-13.60 ns over the three parameter sets,
-# not 3 x 4 ns. The deck's fb runs at the reference period and stops the pump here.
+# not 3 x 4 ns. The deck's fb edges after the first lost comparison are spread evenly up
+# to here, which places the second, where the PFD stops DN, later than the chip's.
 T_STOP      = 14e-9
 TMAX_DROOP  = 200e-12
 SETTLE_HOLD = 30e-9         # C1 and C2 share their charge (R1 C2 under 4 ns)
@@ -305,6 +309,24 @@ def lock_point(points, f_target):
 # ==========================================================================
 #  Row figures (tested in tests/test_pfdcp.py)
 # ==========================================================================
+
+def params_name(corners, c):
+    """File name of the model parameter set for run c: model_CORNER.params at the corner's
+    own conditions, else with '_NAME_VALUE' for each setting that differs, by name."""
+    own = {x.get("name"): x for x in corners}.get(c["name"])
+    if own is None:
+        raise BenchError(f"corner {c['name']!r} is not in the limits")
+    nominal = {"vdd": own.get("vdd"), "temp": own.get("temp"), **own.get("params", {})}
+    if any(not isinstance(v, (int, float)) for v in nominal.values()):
+        raise BenchError(f"corner {c['name']}: a setting is not a number: {nominal}")
+    moved = []
+    for name in sorted(nominal):
+        if name not in c or not math.isfinite(c[name]):
+            raise BenchError(f"run has no value for {name}")
+        if not math.isclose(c[name], nominal[name], rel_tol=1e-9, abs_tol=1e-12):
+            moved.append(f"_{name}_{c[name]:g}")
+    return f"model_{c['name']}{''.join(moved)}.params"
+
 
 def newton(offset, rest):
     """Each seed's offset after a Newton step: the offset less the charge left there,
@@ -697,10 +719,13 @@ def lock_runs(c, folder, netlist, v_lock, trim):
 
 def pick_run(c, folder):
     """The logic's band, trim and lock point at this corner: the RTL and the loop model,
-    built as the model bench builds them, on the corner's committed parameter set."""
-    params = Path(str(PICK_PARAMS).format(corner=c["name"]))
+    built as the model bench builds them, on the committed parameter set of the run's
+    conditions."""
+    corners = tomllib.loads(LIMITS.read_text()).get("corner", [])
+    params = PICK_PARAMS / params_name(corners, c)
     if not params.exists():
-        raise BenchError(f"no model parameter set for corner {c['name']} ({params.name})")
+        raise BenchError(f"no model parameter set for these conditions ({params.name}): "
+                         f"make model-params writes one")
     origin = params.read_text().splitlines()[0].lstrip("# ")
     set_vdd = modelbench.read_params(params).get("vdd")
     if set_vdd is None or abs(set_vdd - c["vdd"]) > 1e-6:
@@ -713,9 +738,10 @@ def pick_run(c, folder):
 
 
 def reference_loss(c, folder, trim, v_lock):
-    """Locked at v_lock, the reference stops; DN drains the filter until pump_en falls
-    T_STOP after the last reference edge, after DETECT fb edges. Then the holdover deck goes on from
-    the droop deck's end state. Returns (droop of C1, its sign, vctrl's droop, holdover
+    """Locked at v_lock, the reference stops; DN drains the filter from the next fb edge
+    until the PFD's slip stop ends it at the one after, and pump_en falls T_STOP after the
+    last reference edge, on the DETECT-th fb edge. Then the holdover deck goes on from the
+    droop deck's end state. Returns (droop of C1, its sign, vctrl's droop, holdover
     drift of vctrl, its sign), in volts."""
     values = {"tref": T_REF, "detect": DETECT, "tstop": T_STOP, "trim": trim, "vlock": v_lock}
     run_lock(lambda tmax: (with_header(set_params(deck("droop.sp"), dict(values, tmax=tmax))), None),
@@ -735,11 +761,12 @@ def reference_loss(c, folder, trim, v_lock):
                          f"reference edge")
     if abs(w["v(vctrl)"][0] - v_lock) > 1e-3 or max(w["v(up)"][0], w["v(dn)"][0]) > 0.1 * c["vdd"]:
         raise BenchError("droop: the run does not start at the lock point with the PFD reset")
-    # DN must be on from the first lost comparison to the drop, and off at the end
-    dn_on = samples_above(t, w["v(dn)"], half, [0.5 * (fbs[1] + t_drop)])
+    # DN must be on from the first lost comparison to the next fb edge, where the PFD's
+    # slip stop ends it, and off at the end
+    dn_on = samples_above(t, w["v(dn)"], half, [0.5 * (fbs[1] + fbs[2])])
     dn_end = samples_above(t, w["v(dn)"], half, [t[-1]])
     if dn_on != 1 or dn_end != 0:
-        raise BenchError("droop: DN is not on from the first lost comparison to the pump's stop")
+        raise BenchError("droop: DN is not on from the first lost comparison to the next fb edge")
     c1_before = level_at(t, w["v(xlpf.n1)"], t_last)
     vctrl_before = level_at(t, w["v(vctrl)"], t_last)
 

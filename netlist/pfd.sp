@@ -115,28 +115,36 @@ Ndn4  rb   rd3  vss  vss  nmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-1
 * ---- up and upb drivers ----
 * upb passes an always-on transmission gate and one inverter, so its edges line up
 * with those of up's two inverters.
-Nouop1  ouo1  qu    vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ first stage, light load on q
-Nouon1  ouo1  qu    vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ first stage
-Nouop2  up    ouo1  vdd  vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
-Nouon2  up    ouo1  vss  vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
-Noutn   ouo2  vdd   qu   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ always-on gate, delay equal to the first inverter
-Noutp   ouo2  vss   qu   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ always-on gate, passes the high level
-Nouop3  upb   ouo2  vdd  vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
-Nouon3  upb   ouo2  vss  vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
+Nouop1  ouo1  qu    vdd   vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ first stage, light load on q
+Nouon1  ouo1  qu    ouc1  vss  nmos_lvt  nfin=2  l=21n  asej=9.18e-16   adej=1.836e-15  psej=3.4e-08   pdej=1.22e-07  $ first stage, NAND with ucb: two fins a side keep the single inverter's drive
+Nouonc  ouc1  ucb   vss   vss  nmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=9.18e-16   psej=1.22e-07  pdej=3.4e-08   $ opens when the slip stop is set
+Nouopc  ouo1  ucb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ holds up low while the slip stop is set
+Nouop2  up    ouo1  vdd   vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
+Nouon2  up    ouo1  vss   vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
+Noutn   ouo2  ucb   qu    vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ on but for a slip stop, delay equal to the first stage
+Noutp   ouo2  uc    qu    vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ on but for a slip stop, passes the high level
+Nouoc   ouo2  uc    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ holds upb high while the slip stop is set
+Nouop3  upb   ouo2  vdd   vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
+Nouon3  upb   ouo2  vss   vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
 Cwou1  ouo1  vss  {wires*cwire}
 Cwou2  ouo2  vss  {wires*cwire}
+Cwou3  ouc1  vss  {wires*cwire}
 
 * ---- dn and dnb drivers ----
-Nodop1  odo1  qd    vdd  vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ first stage, light load on q
-Nodon1  odo1  qd    vss  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ first stage
-Nodop2  dn    odo1  vdd  vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
-Nodon2  dn    odo1  vss  vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
-Nodtn   odo2  vdd   qd   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ always-on gate, delay equal to the first inverter
-Nodtp   odo2  vss   qd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ always-on gate, passes the high level
-Nodop3  dnb   odo2  vdd  vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
-Nodon3  dnb   odo2  vss  vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
+Nodop1  odo1  qd    vdd   vdd  pmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=1.836e-15  psej=1.22e-07  pdej=1.22e-07  $ first stage, light load on q
+Nodon1  odo1  qd    odc1  vss  nmos_lvt  nfin=2  l=21n  asej=9.18e-16   adej=1.836e-15  psej=3.4e-08   pdej=1.22e-07  $ first stage, NAND with dcb
+Nodonc  odc1  dcb   vss   vss  nmos_lvt  nfin=2  l=21n  asej=1.836e-15  adej=9.18e-16   psej=1.22e-07  pdej=3.4e-08   $ opens when the slip stop is set
+Nodopc  odo1  dcb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ holds dn low while the slip stop is set
+Nodop2  dn    odo1  vdd   vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
+Nodon2  dn    odo1  vss   vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
+Nodtn   odo2  dcb   qd    vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ on but for a slip stop
+Nodtp   odo2  dc    qd    vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ on but for a slip stop
+Nodoc   odo2  dc    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16   adej=9.18e-16   psej=9.5e-08   pdej=9.5e-08   $ holds dnb high while the slip stop is set
+Nodop3  dnb   odo2  vdd   vdd  pmos_lvt  nfin=4  l=21n  asej=3.672e-15  adej=3.672e-15  psej=1.76e-07  pdej=1.76e-07  $ drives the pump's switch gates and dummies
+Nodon3  dnb   odo2  vss   vss  nmos_lvt  nfin=3  l=21n  asej=2.754e-15  adej=2.754e-15  psej=1.49e-07  pdej=1.49e-07  $ drives the pump's switch gates and dummies
 Cwod1  odo1  vss  {wires*cwire}
 Cwod2  odo2  vss  {wires*cwire}
+Cwod3  odc1  vss  {wires*cwire}
 Cw1    rst   vss  {wires*cwire}
 Cw2    rs1   vss  {wires*cwire}
 Cw3    rd1   vss  {wires*cwire}
@@ -151,6 +159,102 @@ Cw9    up    vss  {wires*cwire}
 Cw10   upb   vss  {wires*cwire}
 Cw11   dn    vss  {wires*cwire}
 Cw12   dnb   vss  {wires*cwire}
+
+* ---- slip stops ----
+* A live reference resets dn within one reference period of its rise, so dn still high
+* at the next fb edge means a cycle slip or a lost reference. A flip-flop clocked by fb,
+* armed while qd is high and cleared while it is low, then holds the DN drivers off
+* until the next reset, so a lost reference drains C1 for one fb period rather than
+* until the logic stops the pump. In a slip the stop lasts only until the late reference
+* edge. The ref side mirrors it for up and keeps the two inputs' loads equal. Clearing
+* from q rather than rb leaves the reset path's timing as it was, and q low at the
+* operating point leaves the stops clear.
+* ref side (uc)
+Nsubp1  ukqb   qu     vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ buffer: qu sees one small gate
+Nsubn1  ukqb   qu     vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsubp2  ukq    ukqb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsubn2  ukq    ukqb   vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsukp1  uksb   uckb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ NAND(clkb, q): the master sets while the clock is low and q high
+Nsukp2  uksb   ukq    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsukn1  uksb   uckb   uks1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
+Nsukn2  uks1   ukq    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Nsulp1  ukm    uksb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ master latch, cleared while q is low
+Nsulp2  ukm    ukmb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuln1  ukm    uksb   ukl1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
+Nsuln2  ukl1   ukmb   vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Nsump1  ukmb   ukm    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsump2  ukmb   ukq    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsumn1  ukmb   ukm    ukl2  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
+Nsumn2  ukl2   ukq    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Nsunp1  ukssb  ref    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ NAND(clk, master): the slave sets on the next clock edge
+Nsunp2  ukssb  ukm    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsunn1  ukssb  ref    ukt1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
+Nsunn2  ukt1   ukm    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Nsuop1  uc     ukssb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ slave latch, cleared while q is low: uc is the stop, ucb its complement
+Nsuop2  uc     ucb    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuon1  uc     ukssb  uko1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
+Nsuon2  uko1   ucb    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Nsuqp1  ucb    uc     vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuqp2  ucb    ukq    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuqn1  ucb    uc     uko2  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
+Nsuqn2  uko2   ukq    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Cwuk1   ukqb   vss  {wires*cwire}
+Cwuk2   ukq    vss  {wires*cwire}
+Cwuk3   uksb   vss  {wires*cwire}
+Cwuk4   uks1   vss  {wires*cwire}
+Cwuk5   ukm    vss  {wires*cwire}
+Cwuk6   ukl1   vss  {wires*cwire}
+Cwuk7   ukmb   vss  {wires*cwire}
+Cwuk8   ukl2   vss  {wires*cwire}
+Cwuk9   ukssb  vss  {wires*cwire}
+Cwuk10  ukt1   vss  {wires*cwire}
+Cwuk11  uc     vss  {wires*cwire}
+Cwuk12  uko1   vss  {wires*cwire}
+Cwuk13  ucb    vss  {wires*cwire}
+Cwuk14  uko2   vss  {wires*cwire}
+* fb side (dc)
+Nsdbp1  dkqb   qd     vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ buffer: qd sees one small gate
+Nsdbn1  dkqb   qd     vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdbp2  dkq    dkqb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdbn2  dkq    dkqb   vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdkp1  dksb   dckb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ NAND(clkb, q): the master sets while the clock is low and q high
+Nsdkp2  dksb   dkq    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdkn1  dksb   dckb   dks1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
+Nsdkn2  dks1   dkq    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Nsdlp1  dkm    dksb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ master latch, cleared while q is low
+Nsdlp2  dkm    dkmb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdln1  dkm    dksb   dkl1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
+Nsdln2  dkl1   dkmb   vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Nsdmp1  dkmb   dkm    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdmp2  dkmb   dkq    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdmn1  dkmb   dkm    dkl2  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
+Nsdmn2  dkl2   dkq    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Nsdnp1  dkssb  fb     vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ NAND(clk, master): the slave sets on the next clock edge
+Nsdnp2  dkssb  dkm    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdnn1  dkssb  fb     dkt1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
+Nsdnn2  dkt1   dkm    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Nsdop1  dc     dkssb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ slave latch, cleared while q is low: dc is the stop, dcb its complement
+Nsdop2  dc     dcb    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdon1  dc     dkssb  dko1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
+Nsdon2  dko1   dcb    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Nsdqp1  dcb    dc     vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdqp2  dcb    dkq    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdqn1  dcb    dc     dko2  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
+Nsdqn2  dko2   dkq    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Cwdk1   dkqb   vss  {wires*cwire}
+Cwdk2   dkq    vss  {wires*cwire}
+Cwdk3   dksb   vss  {wires*cwire}
+Cwdk4   dks1   vss  {wires*cwire}
+Cwdk5   dkm    vss  {wires*cwire}
+Cwdk6   dkl1   vss  {wires*cwire}
+Cwdk7   dkmb   vss  {wires*cwire}
+Cwdk8   dkl2   vss  {wires*cwire}
+Cwdk9   dkssb  vss  {wires*cwire}
+Cwdk10  dkt1   vss  {wires*cwire}
+Cwdk11  dc     vss  {wires*cwire}
+Cwdk12  dko1   vss  {wires*cwire}
+Cwdk13  dcb    vss  {wires*cwire}
+Cwdk14  dko2   vss  {wires*cwire}
 
 * ---- enable ----
 * The reset chain's last stage is a NOR of rd3 and enb, so en = 0 holds rb low and both

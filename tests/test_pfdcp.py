@@ -618,3 +618,50 @@ def test_start_error_both_signs():
     assert pfdcp.start_error(250.0e-12, 400e-12) == pytest.approx(150.0e-12, abs=0.01e-12)
     with pytest.raises(BenchError):
         pfdcp.start_error(float("nan"), 400e-12)
+
+
+# ---- the parameter set of a run's conditions ----
+
+CORNERS = [
+    {"name": "tt", "vdd": 0.70, "temp": 25, "params": {"rscale": 1.0, "cscale": 1.0}},
+    {"name": "ss_hot", "vdd": 0.665, "temp": 125, "params": {"rscale": 1.2, "cscale": 1.2}},
+]
+
+
+def run_at(name, **moved):
+    own = {x["name"]: x for x in CORNERS}[name]
+    return {"name": name, "vdd": own["vdd"], "temp": float(own["temp"]), **own["params"], **moved}
+
+
+def test_params_name_at_the_corner_itself():
+    assert pfdcp.params_name(CORNERS, run_at("ss_hot")) == "model_ss_hot.params"
+
+
+def test_params_name_names_each_moved_setting_by_name():
+    assert pfdcp.params_name(CORNERS, run_at("ss_hot", temp=-40.0)) == "model_ss_hot_temp_-40.params"
+    # rscale and cscale given in either order come out sorted by name
+    one = pfdcp.params_name(CORNERS, run_at("ss_hot", rscale=0.8, cscale=0.8, temp=125.0))
+    two = pfdcp.params_name(CORNERS, run_at("ss_hot", cscale=0.8, rscale=0.8))
+    assert one == two == "model_ss_hot_cscale_0.8_rscale_0.8.params"
+    assert pfdcp.params_name(CORNERS, run_at("tt", vdd=0.665, temp=125.0)) == "model_tt_temp_125_vdd_0.665.params"
+
+
+def test_params_name_refuses_an_unknown_corner_or_a_missing_setting():
+    with pytest.raises(BenchError):
+        pfdcp.params_name(CORNERS, dict(run_at("tt"), name="nocorner"))
+    run = run_at("tt")
+    del run["cscale"]
+    with pytest.raises(BenchError):
+        pfdcp.params_name(CORNERS, run)
+    with pytest.raises(BenchError):
+        pfdcp.params_name(CORNERS, run_at("tt", temp=float("nan")))
+
+
+def test_every_corner_of_the_limits_has_its_committed_set():
+    import tomllib
+    corners = tomllib.loads(pfdcp.LIMITS.read_text())["corner"]
+    for own in corners:
+        run = {"name": own["name"], "vdd": own["vdd"], "temp": float(own["temp"]), **own["params"]}
+        name = pfdcp.params_name(corners, run)
+        assert name == f"model_{own['name']}.params"
+        assert (pfdcp.PICK_PARAMS / name).is_file()

@@ -22,10 +22,13 @@
 * tlast. The logic's fb-domain detector drops pump_en on the `detect`-th fb edge after
 * that edge, the latest the architecture allows with a synchroniser. DN slows the ring in
 * the chip, so the drop is placed at tstop, the logic's latest measured time rounded up,
-* not at detect reference periods. The run ends tend after the drop, with the pump's legs
-* off; the holdover deck goes on from there.
+* not at detect reference periods. The first fb edge after tlast comes one reference
+* period later, before DN has acted, and the later ones are spread evenly up to the drop
+* (tslow apart), since the PFD's slip stop acts on the second. The run ends tend after
+* the drop, with the pump's legs off; the holdover deck goes on from there.
 .param tlast   = {tfirst+(locked-1)*tref}
 .param tdrop   = {tlast+tstop}
+.param tslow   = {(tstop-tref)/(detect-1)}
 
 * ---- supplies and controls ----
 vdd    vdd    0      {vdd}
@@ -51,7 +54,8 @@ Rt0    t0x    trim0  {rsrc}
 * ---- clocks ----
 vref   refx   0  pulse(0 {vdd} {tfirst-edge/2} {edge} {edge} {tref/2-edge} {tref} {locked})
 Rref   refx   ref  {rclk}
-vfb    fbx    0  pulse(0 {vdd} {tfirst+toff-edge/2} {edge} {edge} {tref/2-edge} {tref} {locked+detect})
+vfb    fbx    fby  pulse(0 {vdd} {tfirst+toff-edge/2} {edge} {edge} {tref/2-edge} {tref} {locked+1})
+vfbs   fby    0    pulse(0 {vdd} {tlast+tref+tslow+toff-edge/2} {edge} {edge} {tslow/2-edge} {tslow} {detect-1})
 Rfb    fbx    fb   {rclk}
 
 * ---- loop control, wired as in loopctl ----
