@@ -156,11 +156,11 @@ loop-model-gain: build
 # not built), so the copy goes by the parameter file, which the bench writes only once
 # every block has been measured, and which signoff removes before each run.
 # The crossings get sets of their own, which the PFD and pump bench's pick reads there:
-# each is a corner and its --at settings, written sorted by name and with values as %g
-# prints them, because the bench finds its set by that name.
+# each is a corner and the --at settings that differ from the corner's own, written sorted
+# by name and with values as %g prints them, because the bench finds its set by that name.
 MODEL_CORNERS   ?= tt ss_hot ff_cold
 MODEL_CROSSINGS ?= ss_hot/temp=-40 ff_cold/temp=125/vdd=0.665 \
-                   ss_hot/cscale=0.8/rscale=0.8/temp=125 ff_cold/cscale=1.2/rscale=1.2/temp=-40
+                   ss_hot/cscale=0.8/rscale=0.8 ff_cold/cscale=1.2/rscale=1.2
 .PHONY: model-params
 model-params: build
 	for c in $(MODEL_CORNERS); do \

@@ -166,9 +166,14 @@ Cw12   dnb   vss  {wires*cwire}
 * armed while qd is high and cleared while it is low, then holds the DN drivers off
 * until the next reset, so a lost reference drains C1 for one fb period rather than
 * until the logic stops the pump. In a slip the stop lasts only until the late reference
-* edge. The ref side mirrors it for up and keeps the two inputs' loads equal. Clearing
-* from q rather than rb leaves the reset path's timing as it was, and q low at the
-* operating point leaves the stops clear.
+* edge. A reference that stops low is caught sooner: dn still high when fb falls, with
+* ref low both then and at fb's rise, means no reference edge in fb's high half, which a
+* live reference at 50% duty always gives. The stop then sets at fb's fall, half an fb
+* period after the lost comparison. With fb's duty under 50% a live reference can
+* set it for at most the difference, until its late rising edge. The ref side mirrors
+* both for up and keeps the two inputs' loads equal. Clearing from q rather than rb
+* leaves the reset path's timing as it was, and q low at the operating point leaves the
+* stops clear.
 * ref side (uc)
 Nsubp1  ukqb   qu     vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ buffer: qu sees one small gate
 Nsubn1  ukqb   qu     vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
@@ -192,8 +197,10 @@ Nsunn1  ukssb  ref    ukt1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.
 Nsunn2  ukt1   ukm    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
 Nsuop1  uc     ukssb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ slave latch, cleared while q is low: uc is the stop, ucb its complement
 Nsuop2  uc     ucb    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuop3  uc     uhsb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ set by the half-period stop
 Nsuon1  uc     ukssb  uko1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
-Nsuon2  uko1   ucb    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Nsuon2  uko1   ucb    uko3  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=4.59e-16  psej=3.4e-08  pdej=3.4e-08
+Nsuon3  uko3   uhsb   vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
 Nsuqp1  ucb    uc     vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
 Nsuqp2  ucb    ukq    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
 Nsuqn1  ucb    uc     uko2  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
@@ -212,6 +219,42 @@ Cwuk11  uc     vss  {wires*cwire}
 Cwuk12  uko1   vss  {wires*cwire}
 Cwuk13  ucb    vss  {wires*cwire}
 Cwuk14  uko2   vss  {wires*cwire}
+* ref side, half-period stop
+Nsuh1n  uhm   uckb  fb    vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ fb sampled on ref's rise: master pass gate, open while ref is low
+Nsuh1p  uhm   ref   fb    vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuh2p  uhmb  uhm   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuh2n  uhmb  uhm   vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuh3p  uhmf  uhmb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuh3n  uhmf  uhmb  vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuh4n  uhm   ref   uhmf  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ master keeper
+Nsuh4p  uhm   uckb  uhmf  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuh5n  uhs   ref   uhmb  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ slave pass gate: uhs is high when fb was low at the rise
+Nsuh5p  uhs   uckb  uhmb  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuh6p  uhsi  uhs   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuh6n  uhsi  uhs   vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuh7p  uhsf  uhsi  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuh7n  uhsf  uhsi  vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsuh8n  uhs   uckb  uhsf  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ slave keeper
+Nsuh8p  uhs   ref   uhsf  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsug1p  uhsb  uckb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ NAND4: ref low, q high, fb low at the rise and low now
+Nsug2p  uhsb  ukq   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsug3p  uhsb  uhs   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsug4p  uhsb  dckb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsug1n  uhsb  uckb  uhg1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
+Nsug2n  uhg1  ukq   uhg2  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=4.59e-16  psej=3.4e-08  pdej=3.4e-08
+Nsug3n  uhg2  uhs   uhg3  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=4.59e-16  psej=3.4e-08  pdej=3.4e-08
+Nsug4n  uhg3  dckb  vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Cwuh1   uhm   vss  {wires*cwire}
+Cwuh2   uhmb  vss  {wires*cwire}
+Cwuh3   uhmf  vss  {wires*cwire}
+Cwuh4   uhs   vss  {wires*cwire}
+Cwuh5   uhsi  vss  {wires*cwire}
+Cwuh6   uhsf  vss  {wires*cwire}
+Cwuh7   uhsb  vss  {wires*cwire}
+Cwuh8   uhg1  vss  {wires*cwire}
+Cwuh9   uhg2  vss  {wires*cwire}
+Cwuh10  uhg3  vss  {wires*cwire}
+Cwuh11  uko3  vss  {wires*cwire}
 * fb side (dc)
 Nsdbp1  dkqb   qd     vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ buffer: qd sees one small gate
 Nsdbn1  dkqb   qd     vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
@@ -235,8 +278,10 @@ Nsdnn1  dkssb  fb     dkt1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.
 Nsdnn2  dkt1   dkm    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
 Nsdop1  dc     dkssb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ slave latch, cleared while q is low: dc is the stop, dcb its complement
 Nsdop2  dc     dcb    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdop3  dc     dhsb   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ set by the half-period stop
 Nsdon1  dc     dkssb  dko1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
-Nsdon2  dko1   dcb    vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Nsdon2  dko1   dcb    dko3  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=4.59e-16  psej=3.4e-08  pdej=3.4e-08
+Nsdon3  dko3   dhsb   vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
 Nsdqp1  dcb    dc     vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
 Nsdqp2  dcb    dkq    vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
 Nsdqn1  dcb    dc     dko2  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
@@ -255,6 +300,42 @@ Cwdk11  dc     vss  {wires*cwire}
 Cwdk12  dko1   vss  {wires*cwire}
 Cwdk13  dcb    vss  {wires*cwire}
 Cwdk14  dko2   vss  {wires*cwire}
+* fb side, half-period stop
+Nsdh1n  dhm   dckb  ref   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ ref sampled on fb's rise: master pass gate, open while fb is low
+Nsdh1p  dhm   fb    ref   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdh2p  dhmb  dhm   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdh2n  dhmb  dhm   vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdh3p  dhmf  dhmb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdh3n  dhmf  dhmb  vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdh4n  dhm   fb    dhmf  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ master keeper
+Nsdh4p  dhm   dckb  dhmf  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdh5n  dhs   fb    dhmb  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ slave pass gate: dhs is high when ref was low at the rise
+Nsdh5p  dhs   dckb  dhmb  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdh6p  dhsi  dhs   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdh6n  dhsi  dhs   vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdh7p  dhsf  dhsi  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdh7n  dhsf  dhsi  vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdh8n  dhs   dckb  dhsf  vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ slave keeper
+Nsdh8p  dhs   fb    dhsf  vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdg1p  dhsb  dckb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08  $ NAND4: fb low, q high, ref low at the rise and low now
+Nsdg2p  dhsb  dkq   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdg3p  dhsb  dhs   vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdg4p  dhsb  uckb  vdd   vdd  pmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=9.18e-16  psej=9.5e-08  pdej=9.5e-08
+Nsdg1n  dhsb  dckb  dhg1  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=9.18e-16  psej=3.4e-08  pdej=9.5e-08
+Nsdg2n  dhg1  dkq   dhg2  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=4.59e-16  psej=3.4e-08  pdej=3.4e-08
+Nsdg3n  dhg2  dhs   dhg3  vss  nmos_lvt  nfin=1  l=21n  asej=4.59e-16  adej=4.59e-16  psej=3.4e-08  pdej=3.4e-08
+Nsdg4n  dhg3  uckb  vss   vss  nmos_lvt  nfin=1  l=21n  asej=9.18e-16  adej=4.59e-16  psej=9.5e-08  pdej=3.4e-08
+Cwdh1   dhm   vss  {wires*cwire}
+Cwdh2   dhmb  vss  {wires*cwire}
+Cwdh3   dhmf  vss  {wires*cwire}
+Cwdh4   dhs   vss  {wires*cwire}
+Cwdh5   dhsi  vss  {wires*cwire}
+Cwdh6   dhsf  vss  {wires*cwire}
+Cwdh7   dhsb  vss  {wires*cwire}
+Cwdh8   dhg1  vss  {wires*cwire}
+Cwdh9   dhg2  vss  {wires*cwire}
+Cwdh10  dhg3  vss  {wires*cwire}
+Cwdh11  dko3  vss  {wires*cwire}
 
 * ---- enable ----
 * The reset chain's last stage is a NOR of rd3 and enb, so en = 0 holds rb low and both
