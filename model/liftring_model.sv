@@ -85,6 +85,8 @@ module liftring_model (
   real phase;                          // ring cycles since the counter's terminal count
   int  n_div;                          // the counter's ratio in use
   bit  up, dn;                         // PFD outputs
+  bit  up_stop, dn_stop;               // the PFD's slip and half-period stops
+  bit  fb_at_ref_rise, ref_at_fb_rise;
   bit  ring_on, bias_on;
   real t_release;                      // rst_n rise, s
   real t_ref_last, t_fb_last;
@@ -497,8 +499,8 @@ module liftring_model (
     i_up = 0.0;
     i_dn = 0.0;
     if (pump_en && bias_on) begin
-      if (up) i_up = pump_current(1, trim, vctrl);
-      if (dn) i_dn = pump_current(0, trim, vctrl);
+      if (up && !up_stop) i_up = pump_current(1, trim, vctrl);
+      if (dn && !dn_stop) i_dn = pump_current(0, trim, vctrl);
     end
     i_net = i_up - i_dn;
 
@@ -649,6 +651,9 @@ module liftring_model (
     t = now();
     advance(t);
     add_noise();
+    // up still high from the last reference edge: a slip or a lost fb
+    if (up && !resetting) up_stop = 1'b1;
+    fb_at_ref_rise = fb_clk;
     if (!resetting && pump_en) up = 1'b1;
     if (up && dn && !resetting) begin
       resetting = 1'b1;
@@ -667,12 +672,21 @@ module liftring_model (
     t_ref_last = t;
   end
 
+  // no fb edge in the reference's high half while up is on
+  always @(negedge ref_clk)
+    if (up && !up_stop && !resetting && !fb_clk && !fb_at_ref_rise) begin
+      advance(now());
+      up_stop = 1'b1;
+    end
+
   // pump_en = 0 holds both flip-flops reset, as in the transistor PFD, so the first
   // comparison after the loop closes pairs the first edges that follow the enable.
   always @(negedge pump_en) begin
     advance(now());
     up = 1'b0;
     dn = 1'b0;
+    up_stop = 1'b0;
+    dn_stop = 1'b0;
   end
 
   // The pump's timing offset: the source that must gain charge is released |cp_offset|
@@ -691,6 +705,8 @@ module liftring_model (
     end
     up = 1'b0;
     dn = 1'b0;
+    up_stop = 1'b0;
+    dn_stop = 1'b0;
     resetting = 1'b0;
   end
 
@@ -702,6 +718,8 @@ module liftring_model (
     advance(t);
     fb_clk = 1'b1;
     t_fb_last = t;
+    if (dn && !resetting) dn_stop = 1'b1;
+    ref_at_fb_rise = ref_clk;
     if (!resetting && pump_en) dn = 1'b1;
     if (up && dn && !resetting) begin
       resetting = 1'b1;
@@ -717,6 +735,11 @@ module liftring_model (
     fb_fall_due = t + (f_vco > 0.0 ? 0.5 * n_div / f_vco : 0.5 / f_ref);
     #((fb_fall_due - now()) / PS);
     fb_clk = 1'b0;
+    // no reference edge in fb's high half while dn is on
+    if (dn && !dn_stop && !resetting && !ref_clk && !ref_at_fb_rise) begin
+      advance(fb_fall_due);
+      dn_stop = 1'b1;
+    end
   end
 
 endmodule
