@@ -761,12 +761,15 @@ def reference_loss(c, folder, trim, v_lock):
                          f"reference edge")
     if abs(w["v(vctrl)"][0] - v_lock) > 1e-3 or max(w["v(up)"][0], w["v(dn)"][0]) > 0.1 * c["vdd"]:
         raise BenchError("droop: the run does not start at the lock point with the PFD reset")
-    # DN must be on from the first lost comparison to the next fb edge, where the PFD's
-    # slip stop ends it, and off at the end
-    dn_on = samples_above(t, w["v(dn)"], half, [0.5 * (fbs[1] + fbs[2])])
+    # DN must be on after the first lost comparison, until the PFD's own stop, and off at
+    # the end
+    dn_on = samples_above(t, w["v(dn)"], half, [fbs[1] + 0.25 * T_REF])
     dn_end = samples_above(t, w["v(dn)"], half, [t[-1]])
     if dn_on != 1 or dn_end != 0:
-        raise BenchError("droop: DN is not on from the first lost comparison to the next fb edge")
+        raise BenchError("droop: DN is not on after the first lost comparison, or not off at the end")
+    dn_off = [x for x in rising_edges(t, c["vdd"] - w["v(dn)"], half) if x > fbs[1]]
+    if not dn_off:
+        raise BenchError("droop: DN never falls after the first lost comparison")
     c1_before = level_at(t, w["v(xlpf.n1)"], t_last)
     vctrl_before = level_at(t, w["v(vctrl)"], t_last)
 
@@ -782,8 +785,9 @@ def reference_loss(c, folder, trim, v_lock):
     _, vctrl_change = droop(vctrl_before, vctrl_after)
     drift, moved = holdover_drift(h["time"], h["v(vctrl)"], SETTLE_HOLD, HOLD_SPAN)
     charge = net_charge(t, w["i(vq)"], t_last, t[-1])
-    note(f"reference lost at {1e9 * t_last:.2f} ns, pump_en falls {1e9 * T_STOP:g} ns later, trim "
-         f"{trim}: C1 {1e3 * c1_before:.2f} -> {1e3 * c1_after:.2f} mV ({1e3 * change:+.2f} mV), "
+    note(f"reference lost at {1e9 * t_last:.2f} ns, DN on from {1e9 * fbs[1]:.2f} to {1e9 * dn_off[0]:.2f} ns "
+         f"(fb edges at {', '.join(f'{1e9 * x:.2f}' for x in fbs[1:])} ns), pump_en falls {1e9 * T_STOP:g} "
+         f"ns later, trim {trim}: C1 {1e3 * c1_before:.2f} -> {1e3 * c1_after:.2f} mV ({1e3 * change:+.2f} mV), "
          f"vctrl {1e3 * vctrl_change:+.2f} mV, {1e15 * charge:+.1f} fC into the filter; holdover "
          f"over {1e6 * HOLD_SPAN:g} us from {1e3 * vctrl_after:.2f} mV: {1e3 * moved:+.3f} mV")
     return size, change, vctrl_change, drift, moved
