@@ -23,9 +23,10 @@
 * that edge, the latest the architecture allows with a synchroniser. DN slows the ring in
 * the chip, so the drop is placed at tstop, the logic's latest measured time rounded up,
 * not at detect reference periods. The first fb edge after tlast comes one reference
-* period later, before DN has acted, and the later ones are spread evenly up to the drop
-* (tslow apart), since the PFD's slip stop acts on the second. The run ends tend after
-* the drop, with the pump's legs off; the holdover deck goes on from there.
+* period later, before DN has acted, and from there the fb periods are spread evenly up
+* to the drop (tslow each, high for half of it), since the PFD's own stop acts on fb's
+* first fall after that edge. The run ends tend after the drop, with the pump's legs
+* off; the holdover deck goes on from there.
 .param tlast   = {tfirst+(locked-1)*tref}
 .param tdrop   = {tlast+tstop}
 .param tslow   = {(tstop-tref)/(detect-1)}
@@ -54,8 +55,8 @@ Rt0    t0x    trim0  {rsrc}
 * ---- clocks ----
 vref   refx   0  pulse(0 {vdd} {tfirst-edge/2} {edge} {edge} {tref/2-edge} {tref} {locked})
 Rref   refx   ref  {rclk}
-vfb    fbx    fby  pulse(0 {vdd} {tfirst+toff-edge/2} {edge} {edge} {tref/2-edge} {tref} {locked+1})
-vfbs   fby    0    pulse(0 {vdd} {tlast+tref+tslow+toff-edge/2} {edge} {edge} {tslow/2-edge} {tslow} {detect-1})
+vfb    fbx    fby  pulse(0 {vdd} {tfirst+toff-edge/2} {edge} {edge} {tref/2-edge} {tref} {locked})
+vfbs   fby    0    pulse(0 {vdd} {tlast+tref+toff-edge/2} {edge} {edge} {tslow/2-edge} {tslow} {detect})
 Rfb    fbx    fb   {rclk}
 
 * ---- loop control, wired as in loopctl ----
