@@ -52,8 +52,9 @@ PICK_CYCLES = 2500          # reference cycles allowed for the cold start to loc
 DETECT      = 3             # fb edges after the last reference edge, the third of which stops the pump
 # pump_en falls this long after the last reference edge. While DN is on the ring slows, so
 # the logic bench with the model measured 13.24-13.60 ns over the three parameter sets,
-# not 3 x 4 ns. The deck's fb edges after the first lost comparison are spread evenly up
-# to here, which places the second, where the PFD stops DN, later than the chip's.
+# not 3 x 4 ns. The deck's fb periods after the first lost comparison are spread evenly
+# up to here, which places fb's fall and next rise, where the PFD stops DN, later than
+# the chip's.
 T_STOP      = 14e-9
 TMAX_DROOP  = 200e-12
 SETTLE_HOLD = 30e-9         # C1 and C2 share their charge (R1 C2 under 4 ns)
@@ -738,8 +739,8 @@ def pick_run(c, folder):
 
 
 def reference_loss(c, folder, trim, v_lock):
-    """Locked at v_lock, the reference stops; DN drains the filter from the next fb edge
-    until the PFD's slip stop ends it at the one after, and pump_en falls T_STOP after the
+    """Locked at v_lock, the reference stops low; DN drains the filter from the next fb
+    edge until the PFD's own stop ends it at fb's fall, and pump_en falls T_STOP after the
     last reference edge, on the DETECT-th fb edge. Then the holdover deck goes on from the
     droop deck's end state. Returns (droop of C1, its sign, vctrl's droop, holdover
     drift of vctrl, its sign), in volts."""
