@@ -618,19 +618,38 @@ def lock_deck(c, subckts, v_lock, schedule, cycles, tmax=TMAX_LOCK, trim=TRIM_LO
     return with_header(copies(text, tuple(schedule), fill)), t_first
 
 
+SOURCE_ONLY = " gminsteps=0 noopiter"
+
+
+def with_gmin_steps(text):
+    """The deck with gmin stepping back ahead of source stepping in its operating point."""
+    if text.count(SOURCE_ONLY) != 1:
+        raise BenchError("deck: no single source-stepping option to take out")
+    return text.replace(SOURCE_ONLY, "")
+
+
 def run_lock(make, name, folder, retries=1, tmax=TMAX_LOCK):
     """Run the lock deck that make(tmax) writes. On "timestep too small" the deck runs again
     at half the step, at most `retries` times, because at ss and -40 C one seed stopped on
     it at an edge with 20 ps (before the decks' chgtol was set). The droop deck at ff_cold
-    stopped at 20 and at 10 ps (node rst_n at a clock edge), so it takes two retries. Each
-    retry is printed."""
+    stopped at 20 and at 10 ps (node rst_n at a clock edge), so it takes two retries. A
+    deck whose operating point source stepping alone cannot find (one seed at ss and
+    -40 C) runs once more with gmin stepping first. Each retry is printed."""
+    source_only = True
     while True:
         text, t_first = make(tmax)
+        if not source_only:
+            text = with_gmin_steps(text)
         try:
             sim.run(text, name, folder)
             return t_first
         except sim.SimError as err:
-            if "timestep too small" not in str(err).lower() or retries == 0:
+            why = str(err).lower()
+            if source_only and SOURCE_ONLY in text and ("op failed" in why or "initial timepoint" in why):
+                note(f"{name}: no operating point by source stepping, run again with gmin stepping first")
+                source_only = False
+                continue
+            if "timestep too small" not in why or retries == 0:
                 raise
         note(f"{name}: timestep too small at a {1e12 * tmax:.0f} ps step, run again at "
              f"{0.5e12 * tmax:.0f} ps")

@@ -409,6 +409,39 @@ def test_run_lock_other_errors_and_a_second_stop_fail(monkeypatch, tmp_path):
         pfdcp.run_lock(lambda tmax: ("deck", 1e-9), "lock_a0", tmp_path)
 
 
+def test_run_lock_operating_point_failure_reruns_with_gmin_steps(monkeypatch, tmp_path):
+    calls = []
+    deck = ".options method=trap gmin=1e-10 gminsteps=0 noopiter\n.tran 1p 1n"
+
+    def fake_run(text, name, folder):
+        calls.append(text)
+        if len(calls) == 1:
+            raise pfdcp.sim.SimError(f"{name}: ngspice exited 1: Error: Transient op failed, timestep too small")
+        return {}
+
+    monkeypatch.setattr(pfdcp.sim, "run", fake_run)
+    pfdcp.run_lock(lambda tmax: (deck, 1e-9), "lock_a2", tmp_path)
+    assert calls == [deck, ".options method=trap gmin=1e-10\n.tran 1p 1n"]
+
+    def always(text, name, folder):
+        raise pfdcp.sim.SimError("Error: Transient op failed, timestep too small")
+
+    # a second failure of the operating point, now with gmin stepping, falls to the step
+    # retry once and then fails
+    monkeypatch.setattr(pfdcp.sim, "run", always)
+    with pytest.raises(pfdcp.sim.SimError):
+        pfdcp.run_lock(lambda tmax: (deck, 1e-9), "lock_a2", tmp_path)
+    # a deck without the option is never rewritten
+    calls.clear()
+    monkeypatch.setattr(pfdcp.sim, "run", lambda text, name, folder: calls.append(text) or
+                        (_ for _ in ()).throw(pfdcp.sim.SimError("Transient op failed")))
+    with pytest.raises(pfdcp.sim.SimError):
+        pfdcp.run_lock(lambda tmax: ("no options", None), "droop", tmp_path, retries=0)
+    assert calls == ["no options"]
+    with pytest.raises(BenchError):
+        pfdcp.with_gmin_steps("no options")
+
+
 def test_run_lock_droop_starts_at_its_own_step_and_halves_twice(monkeypatch, tmp_path):
     calls = []
 
