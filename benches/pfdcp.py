@@ -633,8 +633,9 @@ def run_lock(make, name, folder, retries=1, tmax=TMAX_LOCK):
     at half the step, at most `retries` times, because at ss and -40 C one seed stopped on
     it at an edge with 20 ps (before the decks' chgtol was set). The droop deck at ff_cold
     stopped at 20 and at 10 ps (node rst_n at a clock edge), so it takes two retries. A
-    deck whose operating point source stepping alone cannot find (one seed at ss and
-    -40 C) runs once more with gmin stepping first. Each retry is printed."""
+    deck whose operating point source stepping alone cannot find (about half of them at ss
+    and -40 C with the PFD's stops) runs once more with gmin stepping first. Each retry is
+    printed."""
     source_only = True
     while True:
         text, t_first = make(tmax)

@@ -66,8 +66,8 @@ Xbias@  itail@   vbp@     vbn@    vdd   0  vco_bias@
 * cross the PFD's edges, which moved a zero-charge offset by up to 5 ps. With it the
 * step follows the edges and grows to tmax between them. Gmin stepping failed here
 * every time and cost 2 s a run, so the operating point goes to source stepping. With
-* the PFD's stops one seed at ss and -40 C found none that way, so the bench then runs
-* the deck again with gmin stepping first.
+* the PFD's stops about half the decks at ss and -40 C found none that way, so the bench
+* then runs such a deck again with gmin stepping first.
 .options method=trap rshunt=1e10 gmin=1e-10 chgtol=1e-16 gminsteps=0 noopiter
 .tran 1p {tstop} 0 {tmax}
 .control
