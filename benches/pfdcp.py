@@ -758,16 +758,20 @@ def pick_run(c, folder):
     return band, trim, v
 
 
-def reference_loss(c, folder, trim, v_lock):
-    """Locked at v_lock, the reference stops low; DN drains the filter from the next fb
-    edge until the PFD's own stop ends it at fb's fall, and pump_en falls T_STOP after the
-    last reference edge, on the DETECT-th fb edge. Then the holdover deck goes on from the
+def reference_loss(c, folder, trim, v_lock, high=False):
+    """Locked at v_lock, the reference stops low (high with `high`); DN drains the filter
+    from the next fb edge until the PFD's own stop ends it, at fb's fall when ref stopped
+    low and at fb's next rise when it stopped high, and pump_en falls T_STOP after the last
+    reference edge, on the DETECT-th fb edge. Then the holdover deck goes on from the
     droop deck's end state. Returns (droop of C1, its sign, vctrl's droop, holdover
     drift of vctrl, its sign), in volts."""
-    values = {"tref": T_REF, "detect": DETECT, "tstop": T_STOP, "trim": trim, "vlock": v_lock}
+    level = "high" if high else "low"
+    droop_name, hold_name = ("droop_high", "holdover_high") if high else ("droop", "holdover")
+    values = {"tref": T_REF, "detect": DETECT, "tstop": T_STOP, "trim": trim, "vlock": v_lock,
+              "refhigh": int(high)}
     run_lock(lambda tmax: (with_header(set_params(deck("droop.sp"), dict(values, tmax=tmax))), None),
-             "droop", folder, retries=2, tmax=TMAX_DROOP)
-    w = sim.read_raw_ascii(Path(folder) / "droop" / "droop.raw")
+             droop_name, folder, retries=2, tmax=TMAX_DROOP)
+    w = sim.read_raw_ascii(Path(folder) / droop_name / "droop.raw")
     t = w["time"]
     half = 0.5 * c["vdd"]
     refs = rising_edges(t, w["v(ref)"], half)
@@ -796,8 +800,8 @@ def reference_loss(c, folder, trim, v_lock):
 
     values = {"trim": trim, "vc1": float(w["v(xlpf.n1)"][-1]), "vctl": float(w["v(vctrl)"][-1]),
               "tsettle": SETTLE_HOLD, "thold": HOLD_SPAN}
-    sim.run(with_header(set_params(deck("holdover.sp"), values)), "holdover", folder)
-    h = sim.read_raw_ascii(Path(folder) / "holdover" / "holdover.raw")
+    sim.run(with_header(set_params(deck("holdover.sp"), values)), hold_name, folder)
+    h = sim.read_raw_ascii(Path(folder) / hold_name / "holdover.raw")
     if abs(h["v(xlpf.n1)"][0] - values["vc1"]) > 1e-4 or abs(h["v(vctrl)"][0] - values["vctl"]) > 1e-4:
         raise BenchError("holdover: the run does not start from the droop run's end state")
     c1_after = level_at(h["time"], h["v(xlpf.n1)"], SETTLE_HOLD)
@@ -806,7 +810,7 @@ def reference_loss(c, folder, trim, v_lock):
     _, vctrl_change = droop(vctrl_before, vctrl_after)
     drift, moved = holdover_drift(h["time"], h["v(vctrl)"], SETTLE_HOLD, HOLD_SPAN)
     charge = net_charge(t, w["i(vq)"], t_last, t[-1])
-    note(f"reference lost at {1e9 * t_last:.2f} ns, DN on from {1e9 * fbs[1]:.2f} to {1e9 * dn_off[0]:.2f} ns "
+    note(f"reference lost {level} at {1e9 * t_last:.2f} ns, DN on from {1e9 * fbs[1]:.2f} to {1e9 * dn_off[0]:.2f} ns "
          f"(fb edges at {', '.join(f'{1e9 * x:.2f}' for x in fbs[1:])} ns), pump_en falls {1e9 * T_STOP:g} "
          f"ns later, trim {trim}: C1 {1e3 * c1_before:.2f} -> {1e3 * c1_after:.2f} mV ({1e3 * change:+.2f} mV), "
          f"vctrl {1e3 * vctrl_change:+.2f} mV, {1e15 * charge:+.1f} fC into the filter; holdover "
@@ -827,7 +831,7 @@ def main():
 
         def loss():
             _, trim, v = pick_run(c, folder)
-            return trim, reference_loss(c, folder, trim, v)
+            return trim, [reference_loss(c, folder, trim, v, high) for high in (False, True)]
 
         tasks = [lambda: window_run(c, folder), lambda: vmon_run(c, folder, netlist),
                  lambda: start_run(c, folder), loss]
@@ -839,9 +843,12 @@ def main():
         sim.emit("vmon_lo_pct", results[1][0], "{:.3f}")
         sim.emit("vmon_hi_pct", results[1][1], "{:.3f}")
         sim.emit("start_err_ps", 1e12 * results[2], "{:.3f}")
-        trim, (size, _, _, drift, _) = results[3]
-        sim.emit("droop_mv", 1e3 * size, "{:.3f}")
-        sim.emit("holdover_mv", 1e3 * drift, "{:.3f}")
+        trim, losses = results[3]
+        for level, (size, _, _, drift, _) in zip(("low", "high"), losses):
+            sim.emit(f"droop_stopped_{level}_mv", 1e3 * size, "{:.3f}")
+            sim.emit(f"holdover_stopped_{level}_mv", 1e3 * drift, "{:.3f}")
+        sim.emit("droop_mv", 1e3 * max(loss[0] for loss in losses), "{:.3f}")
+        sim.emit("holdover_mv", 1e3 * max(loss[3] for loss in losses), "{:.3f}")
         if not judged:
             note(f"static phase error and spur: the seeded lock runs run at {JUDGED} only, "
                  f"where their rows are judged")

@@ -9,6 +9,7 @@
 .param tstop   = 14n
 .param tend    = 1n
 .param toff    = 0
+.param refhigh = 0
 .param edge    = 20p
 .param rclk    = 200
 .param rsrc    = 1k
@@ -19,14 +20,16 @@
 
 * ---- edges ----
 * ref and fb run together for `locked` comparisons, then ref stops after its edge at
-* tlast. The logic's fb-domain detector drops pump_en on the `detect`-th fb edge after
-* that edge, the latest the architecture allows with a synchroniser. DN slows the ring in
-* the chip, so the drop is placed at tstop, the logic's latest measured time rounded up,
-* not at detect reference periods. The first fb edge after tlast comes one reference
-* period later, before DN has acted, and from there the fb periods are spread evenly up
-* to the drop (tslow each, high for half of it), since the PFD's own stop acts on fb's
-* first fall after that edge. The run ends tend after the drop, with the pump's legs
-* off; the holdover deck goes on from there.
+* tlast, low, or high with refhigh = 1 (its last fall cancelled by vrefh). The logic's
+* fb-domain detector drops pump_en on the `detect`-th fb edge after that edge, the
+* latest the architecture allows with a synchroniser. DN slows the ring in the chip, so
+* the drop is placed at tstop, the logic's latest measured time rounded up, not at
+* detect reference periods. The first fb edge after tlast comes one reference period
+* later, before DN has acted, and from there the fb periods are spread evenly up to the
+* drop (tslow each, high for half of it). The PFD's own stop ends DN at fb's first fall
+* after that edge when ref stopped low, and at fb's next rise when it stopped high. The
+* run ends tend after the drop, with the pump's legs off, and the holdover deck goes on
+* from there.
 .param tlast   = {tfirst+(locked-1)*tref}
 .param tdrop   = {tlast+tstop}
 .param tslow   = {(tstop-tref)/(detect-1)}
@@ -53,7 +56,8 @@ Rt1    t1x    trim1  {rsrc}
 Rt0    t0x    trim0  {rsrc}
 
 * ---- clocks ----
-vref   refx   0  pulse(0 {vdd} {tfirst-edge/2} {edge} {edge} {tref/2-edge} {tref} {locked})
+vref   refx   refy  pulse(0 {vdd} {tfirst-edge/2} {edge} {edge} {tref/2-edge} {tref} {locked})
+vrefh  refy   0     pwl(0 0 {tlast+tref/2-edge/2} 0 {tlast+tref/2+edge/2} {refhigh*vdd})
 Rref   refx   ref  {rclk}
 vfb    fbx    fby  pulse(0 {vdd} {tfirst+toff-edge/2} {edge} {edge} {tref/2-edge} {tref} {locked})
 vfbs   fby    0    pulse(0 {vdd} {tlast+tref+toff-edge/2} {edge} {edge} {tslow/2-edge} {tslow} {detect})
