@@ -5,6 +5,7 @@
 import math
 import re
 import sys
+import tomllib
 import zlib
 from pathlib import Path
 
@@ -38,10 +39,12 @@ EDGE       = 20e-12
 TAIL       = 20e-12         # run on after the last counted window
 
 # ---- the logic's pick ----
-# The logic's own rule, RTL closed around the loop model on the corner's committed
-# parameter set, gives the band, the trim and the lock point that the spur and the
-# droop are judged at.
-PICK_PARAMS = sim.ROOT / "tests" / "cases" / "model_{corner}.params"
+# The logic's own rule, RTL closed around the loop model on the committed parameter set
+# of the run's own conditions, gives the band, the trim and the lock point that the spur
+# and the droop are judged at. A run away from its corner's own conditions (--at) takes
+# the set named by the settings that differ, which make model-params writes.
+PICK_PARAMS = sim.ROOT / "tests" / "cases"
+LIMITS      = sim.ROOT / "signoff" / "liftring.limits.toml"
 PICK_N      = 16
 PICK_CYCLES = 2500          # reference cycles allowed for the cold start to lock
 
@@ -49,7 +52,9 @@ PICK_CYCLES = 2500          # reference cycles allowed for the cold start to loc
 DETECT      = 3             # fb edges after the last reference edge, the third of which stops the pump
 # pump_en falls this long after the last reference edge. While DN is on the ring slows, so
 # the logic bench with the model measured 13.24-13.60 ns over the three parameter sets,
-# not 3 x 4 ns. The deck's fb runs at the reference period and stops the pump here.
+# not 3 x 4 ns. The deck's fb periods after the first lost comparison are spread evenly
+# up to here, which places fb's fall and next rise, where the PFD stops DN, later than
+# the chip's.
 T_STOP      = 14e-9
 TMAX_DROOP  = 200e-12
 SETTLE_HOLD = 30e-9         # C1 and C2 share their charge (R1 C2 under 4 ns)
@@ -309,6 +314,24 @@ def lock_point(points, f_target):
 # ==========================================================================
 #  Row figures (tested in tests/test_pfdcp.py)
 # ==========================================================================
+
+def params_name(corners, c):
+    """File name of the model parameter set for run c: model_CORNER.params at the corner's
+    own conditions, else with '_NAME_VALUE' for each setting that differs, by name."""
+    own = {x.get("name"): x for x in corners}.get(c["name"])
+    if own is None:
+        raise BenchError(f"corner {c['name']!r} is not in the limits")
+    nominal = {"vdd": own.get("vdd"), "temp": own.get("temp"), **own.get("params", {})}
+    if any(not isinstance(v, (int, float)) for v in nominal.values()):
+        raise BenchError(f"corner {c['name']}: a setting is not a number: {nominal}")
+    moved = []
+    for name in sorted(nominal):
+        if name not in c or not math.isfinite(c[name]):
+            raise BenchError(f"run has no value for {name}")
+        if not math.isclose(c[name], nominal[name], rel_tol=1e-9, abs_tol=1e-12):
+            moved.append(f"_{name}_{c[name]:g}")
+    return f"model_{c['name']}{''.join(moved)}.params"
+
 
 def newton(offset, rest):
     """Each seed's offset after a Newton step: the offset less the charge left there,
@@ -599,19 +622,39 @@ def lock_deck(c, subckts, v_lock, schedule, cycles, tmax=TMAX_LOCK, trim=TRIM_LO
     return with_header(copies(text, tuple(schedule), fill)), t_first
 
 
+SOURCE_ONLY = " gminsteps=0 noopiter"
+
+
+def with_gmin_steps(text):
+    """The deck with gmin stepping back ahead of source stepping in its operating point."""
+    if text.count(SOURCE_ONLY) != 1:
+        raise BenchError("deck: no single source-stepping option to take out")
+    return text.replace(SOURCE_ONLY, "")
+
+
 def run_lock(make, name, folder, retries=1, tmax=TMAX_LOCK):
     """Run the lock deck that make(tmax) writes. On "timestep too small" the deck runs again
     at half the step, at most `retries` times, because at ss and -40 C one seed stopped on
     it at an edge with 20 ps (before the decks' chgtol was set). The droop deck at ff_cold
-    stopped at 20 and at 10 ps (node rst_n at a clock edge), so it takes two retries. Each
-    retry is printed."""
+    stopped at 20 and at 10 ps (node rst_n at a clock edge), so it takes two retries. A
+    deck whose operating point source stepping alone cannot find (about half of them at ss
+    and -40 C with the PFD's stops) runs once more with gmin stepping first. Each retry is
+    printed."""
+    source_only = True
     while True:
         text, t_first = make(tmax)
+        if not source_only:
+            text = with_gmin_steps(text)
         try:
             sim.run(text, name, folder)
             return t_first
         except sim.SimError as err:
-            if "timestep too small" not in str(err).lower() or retries == 0:
+            why = str(err).lower()
+            if source_only and SOURCE_ONLY in text and ("op failed" in why or "initial timepoint" in why):
+                note(f"{name}: no operating point by source stepping, run again with gmin stepping first")
+                source_only = False
+                continue
+            if "timestep too small" not in why or retries == 0:
                 raise
         note(f"{name}: timestep too small at a {1e12 * tmax:.0f} ps step, run again at "
              f"{0.5e12 * tmax:.0f} ps")
@@ -701,10 +744,13 @@ def lock_runs(c, folder, netlist, v_lock, trim):
 
 def pick_run(c, folder):
     """The logic's band, trim and lock point at this corner: the RTL and the loop model,
-    built as the model bench builds them, on the corner's committed parameter set."""
-    params = Path(str(PICK_PARAMS).format(corner=c["name"]))
+    built as the model bench builds them, on the committed parameter set of the run's
+    conditions."""
+    corners = tomllib.loads(LIMITS.read_text()).get("corner", [])
+    params = PICK_PARAMS / params_name(corners, c)
     if not params.exists():
-        raise BenchError(f"no model parameter set for corner {c['name']} ({params.name})")
+        raise BenchError(f"no model parameter set for these conditions ({params.name}): "
+                         f"make model-params writes one")
     origin = params.read_text().splitlines()[0].lstrip("# ")
     set_vdd = modelbench.read_params(params).get("vdd")
     if set_vdd is None or abs(set_vdd - c["vdd"]) > 1e-6:
@@ -716,15 +762,20 @@ def pick_run(c, folder):
     return band, trim, v
 
 
-def reference_loss(c, folder, trim, v_lock):
-    """Locked at v_lock, the reference stops; DN drains the filter until pump_en falls
-    T_STOP after the last reference edge, after DETECT fb edges. Then the holdover deck goes on from
-    the droop deck's end state. Returns (droop of C1, its sign, vctrl's droop, holdover
+def reference_loss(c, folder, trim, v_lock, high=False):
+    """Locked at v_lock, the reference stops low (high with `high`); DN drains the filter
+    from the next fb edge until the PFD's own stop ends it, at fb's fall when ref stopped
+    low and at fb's next rise when it stopped high, and pump_en falls T_STOP after the last
+    reference edge, on the DETECT-th fb edge. Then the holdover deck goes on from the
+    droop deck's end state. Returns (droop of C1, its sign, vctrl's droop, holdover
     drift of vctrl, its sign), in volts."""
-    values = {"tref": T_REF, "detect": DETECT, "tstop": T_STOP, "trim": trim, "vlock": v_lock}
+    level = "high" if high else "low"
+    droop_name, hold_name = ("droop_high", "holdover_high") if high else ("droop", "holdover")
+    values = {"tref": T_REF, "detect": DETECT, "tstop": T_STOP, "trim": trim, "vlock": v_lock,
+              "refhigh": int(high)}
     run_lock(lambda tmax: (with_header(set_params(deck("droop.sp"), dict(values, tmax=tmax))), None),
-             "droop", folder, retries=2, tmax=TMAX_DROOP)
-    w = sim.read_raw_ascii(Path(folder) / "droop" / "droop.raw")
+             droop_name, folder, retries=2, tmax=TMAX_DROOP)
+    w = sim.read_raw_ascii(Path(folder) / droop_name / "droop.raw")
     t = w["time"]
     half = 0.5 * c["vdd"]
     refs = rising_edges(t, w["v(ref)"], half)
@@ -739,18 +790,22 @@ def reference_loss(c, folder, trim, v_lock):
                          f"reference edge")
     if abs(w["v(vctrl)"][0] - v_lock) > 1e-3 or max(w["v(up)"][0], w["v(dn)"][0]) > 0.1 * c["vdd"]:
         raise BenchError("droop: the run does not start at the lock point with the PFD reset")
-    # DN must be on from the first lost comparison to the drop, and off at the end
-    dn_on = samples_above(t, w["v(dn)"], half, [0.5 * (fbs[1] + t_drop)])
+    # DN must be on after the first lost comparison, until the PFD's own stop, and off at
+    # the end
+    dn_on = samples_above(t, w["v(dn)"], half, [fbs[1] + 0.25 * T_REF])
     dn_end = samples_above(t, w["v(dn)"], half, [t[-1]])
     if dn_on != 1 or dn_end != 0:
-        raise BenchError("droop: DN is not on from the first lost comparison to the pump's stop")
+        raise BenchError("droop: DN is not on after the first lost comparison, or not off at the end")
+    dn_off = [x for x in rising_edges(t, c["vdd"] - w["v(dn)"], half) if x > fbs[1]]
+    if not dn_off:
+        raise BenchError("droop: DN never falls after the first lost comparison")
     c1_before = level_at(t, w["v(xlpf.n1)"], t_last)
     vctrl_before = level_at(t, w["v(vctrl)"], t_last)
 
     values = {"trim": trim, "vc1": float(w["v(xlpf.n1)"][-1]), "vctl": float(w["v(vctrl)"][-1]),
               "tsettle": SETTLE_HOLD, "thold": HOLD_SPAN}
-    sim.run(with_header(set_params(deck("holdover.sp"), values)), "holdover", folder)
-    h = sim.read_raw_ascii(Path(folder) / "holdover" / "holdover.raw")
+    sim.run(with_header(set_params(deck("holdover.sp"), values)), hold_name, folder)
+    h = sim.read_raw_ascii(Path(folder) / hold_name / "holdover.raw")
     if abs(h["v(xlpf.n1)"][0] - values["vc1"]) > 1e-4 or abs(h["v(vctrl)"][0] - values["vctl"]) > 1e-4:
         raise BenchError("holdover: the run does not start from the droop run's end state")
     c1_after = level_at(h["time"], h["v(xlpf.n1)"], SETTLE_HOLD)
@@ -759,8 +814,9 @@ def reference_loss(c, folder, trim, v_lock):
     _, vctrl_change = droop(vctrl_before, vctrl_after)
     drift, moved = holdover_drift(h["time"], h["v(vctrl)"], SETTLE_HOLD, HOLD_SPAN)
     charge = net_charge(t, w["i(vq)"], t_last, t[-1])
-    note(f"reference lost at {1e9 * t_last:.2f} ns, pump_en falls {1e9 * T_STOP:g} ns later, trim "
-         f"{trim}: C1 {1e3 * c1_before:.2f} -> {1e3 * c1_after:.2f} mV ({1e3 * change:+.2f} mV), "
+    note(f"reference lost {level} at {1e9 * t_last:.2f} ns, DN on from {1e9 * fbs[1]:.2f} to {1e9 * dn_off[0]:.2f} ns "
+         f"(fb edges at {', '.join(f'{1e9 * x:.2f}' for x in fbs[1:])} ns), pump_en falls {1e9 * T_STOP:g} "
+         f"ns later, trim {trim}: C1 {1e3 * c1_before:.2f} -> {1e3 * c1_after:.2f} mV ({1e3 * change:+.2f} mV), "
          f"vctrl {1e3 * vctrl_change:+.2f} mV, {1e15 * charge:+.1f} fC into the filter; holdover "
          f"over {1e6 * HOLD_SPAN:g} us from {1e3 * vctrl_after:.2f} mV: {1e3 * moved:+.3f} mV")
     return size, change, vctrl_change, drift, moved
@@ -779,7 +835,7 @@ def main():
 
         def loss():
             _, trim, v = pick_run(c, folder)
-            return trim, reference_loss(c, folder, trim, v)
+            return trim, [reference_loss(c, folder, trim, v, high) for high in (False, True)]
 
         tasks = [lambda: window_run(c, folder), lambda: vmon_run(c, folder, netlist),
                  lambda: start_run(c, folder), loss]
@@ -791,9 +847,12 @@ def main():
         sim.emit("vmon_lo_pct", results[1][0], "{:.3f}")
         sim.emit("vmon_hi_pct", results[1][1], "{:.3f}")
         sim.emit("start_err_ps", 1e12 * results[2], "{:.3f}")
-        trim, (size, _, _, drift, _) = results[3]
-        sim.emit("droop_mv", 1e3 * size, "{:.3f}")
-        sim.emit("holdover_mv", 1e3 * drift, "{:.3f}")
+        trim, losses = results[3]
+        for level, (size, _, _, drift, _) in zip(("low", "high"), losses):
+            sim.emit(f"droop_stopped_{level}_mv", 1e3 * size, "{:.3f}")
+            sim.emit(f"holdover_stopped_{level}_mv", 1e3 * drift, "{:.3f}")
+        sim.emit("droop_mv", 1e3 * max(loss[0] for loss in losses), "{:.3f}")
+        sim.emit("holdover_mv", 1e3 * max(loss[3] for loss in losses), "{:.3f}")
         if not judged:
             note(f"static phase error and spur: the seeded lock runs run at {JUDGED} only, "
                  f"where their rows are judged")
