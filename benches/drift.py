@@ -11,9 +11,9 @@ import sim
 
 ENDS = (-40.0, 125.0)
 END_NAMES = {-40.0: "cold", 125.0: "hot"}
-PRE_SHARES = (0.40, 0.70)       # every code: the search's level and the gain count's upper one
-SWEEP_SHARES = (0.55, 0.30, 0.20)   # and the picked bands, whose lock points move down when
-                                    # warmed, with the window's lower end among them
+PRE_SHARES = (0.40, 0.70)       # the search's level (every code) and the gain count's upper one
+SWEEP_SHARES = (0.55, 0.30, 0.20)   # and the picked bands at both, whose lock points move down
+                                    # when warmed, with the window's lower end among them
 DRIFT_TIME = 1.0e-3             # the move, in model time
 DRIFT_STEP = 250e-12            # the model's step during it, a tenth of R C2
 COUNT_STEP = 2.0 / 64           # two counts of the search's 64-cycle window
@@ -65,6 +65,35 @@ def linear_guess(table, code, share):
     lo, hi = (table[(code, s)] for s in PRE_SHARES)
     f = lo + (share - PRE_SHARES[0]) * (hi - lo) / (PRE_SHARES[1] - PRE_SHARES[0])
     return max(f, 0.5 * lo)
+
+
+def upper_guess(table, own, code):
+    """Frequency guess at the gain count's upper level from the code's search level at this
+    end, in the ratio that the corner's own table gives between the two."""
+    lo, hi = PRE_SHARES
+    if (code, hi) in table:
+        return table[(code, hi)]
+    if not own[(code, lo)] > 0 or not table[(code, lo)] > 0:
+        raise mb.BenchError(f"code {code}: no frequency at the search's level")
+    return table[(code, lo)] * own[(code, hi)] / own[(code, lo)]
+
+
+def off_level(text):
+    """The band of a model run that stopped on a band measured at one level and used away
+    from it (its 'run offlevel' line), or None when the run printed no such line. A
+    garbled line raises."""
+    lines = [l for l in text.splitlines() if l.startswith("run offlevel")]
+    if not lines:
+        return None
+    m = mb.LOG_LINE.match(lines[0])
+    fields = dict(item.partition(":")[::2] for item in m.group(2).split()) if m else {}
+    try:
+        band = int(fields["band"])
+    except (KeyError, ValueError):
+        raise mb.BenchError(f"unreadable line {lines[0]!r}")
+    if not 0 <= band <= 15:
+        raise mb.BenchError(f"band {band} in {lines[0]!r}")
+    return band
 
 
 def likely_picks(f_pre, n_list=None, near=COUNT_STEP):
@@ -139,14 +168,19 @@ def ring_runs(end, levels, kind, slow, fast, pool):
 
 
 def measure_pre(end, guess, pool):
-    """Every code at PRE_SHARES, guessed from the corner's own table."""
-    levels = [(code, s, guess[(code, s)]) for code in range(16) for s in PRE_SHARES]
+    """Every code at the search's level, guessed from the corner's own table."""
+    levels = [(code, PRE_SHARES[0], guess[(code, PRE_SHARES[0])]) for code in range(16)]
     ring_runs(end, levels, "ring_pre", END_SLOW, END_FAST, pool)
 
 
-def measure_sweep(end, codes, pool):
-    """The codes at SWEEP_SHARES; the gains at their lock points are measured on their own."""
-    levels = [(code, s, linear_guess(end.table, code, s)) for code in sorted(codes) for s in SWEEP_SHARES]
+def measure_sweep(end, codes, own, pool):
+    """The codes at the gain count's upper level and at SWEEP_SHARES; the gains at their
+    lock points are measured on their own."""
+    known = dict(end.table)
+    for code in codes:
+        known[(code, PRE_SHARES[1])] = upper_guess(end.table, own, code)
+    levels = [(code, s, linear_guess(known, code, s)) for code in sorted(codes)
+              for s in PRE_SHARES[1:] + SWEEP_SHARES]
     ring_runs(end, levels, "ring_sweep", END_SLOW, END_FAST, pool)
 
 
@@ -236,11 +270,20 @@ def loop_at(end, code, n, trim, base):
 
 
 def model_case(binary, folder, params_file, table_file, n, name):
+    """One drift run: its fields, or {"offlevel": {"band": code}} for a run that stopped on
+    a band measured at one level only."""
     log = Path(folder) / f"{name}.log"
-    text = mb.run_cmd([binary, f"+model_params={params_file}", f"+model_drift={table_file}",
+    command = [binary, f"+model_params={params_file}", f"+model_drift={table_file}",
                        f"+n={n}", f"+n_next={mb.N_CHANGE[n]}", f"+lock_cycles={mb.LOCK_CYCLES_MAX}",
                        f"+locked_cycles={mb.LOCKED_CYCLES}", f"+drift_time={DRIFT_TIME:.6e}",
-                       f"+drift_step={DRIFT_STEP:.6e}"], log, folder)
+                       f"+drift_step={DRIFT_STEP:.6e}"]
+    try:
+        text = mb.run_cmd(command, log, folder)
+    except mb.BenchError:
+        band = off_level(log.read_text()) if log.exists() else None
+        if band is None:
+            raise
+        return {"offlevel": {"band": band}}, log
     return mb.parse_run_log(text), log
 
 
@@ -272,7 +315,7 @@ def check(c, folder, base, extra, binary):
         for e in ends.values():
             codes |= likely_picks({code: e.table[(code, 0.40)] for code in range(16)})
         for e in ends.values():
-            measure_sweep(e, codes, pool)
+            measure_sweep(e, codes, own_table, pool)
 
         # the model runs, again once with the bands the logic picked against the prediction
         cases = {}
@@ -291,19 +334,26 @@ def check(c, folder, base, extra, binary):
                                    f"{END_NAMES[k[0]]}_to_{END_NAMES[k[1]]}_n{k[2]}") for k in todo}
             for k, j in jobs.items():
                 cases[k] = j.result()
-            unswept = set()
+            unswept, stopped = set(), []
             for (a, b, n), (fields, log) in cases.items():
+                if "offlevel" in fields:
+                    unswept.add(fields["offlevel"]["band"])
+                    stopped.append(log.name)
+                    continue
                 cold = fields.get("cold", {})
                 if cold.get("locked", 0) == 1 and (int(cold["band"]), SWEEP_SHARES[0]) not in ends[a].table:
                     unswept.add(int(cold["band"]))
             if not unswept:
                 break
             if attempt == 1:
-                raise mb.BenchError(f"drift: bands {sorted(unswept)} picked again outside the sweep")
-            mb.note(f"drift: the logic picked bands {sorted(unswept)}; swept and run again")
+                raise mb.BenchError(f"drift: bands {sorted(unswept)} used again outside the sweep"
+                                    + (f" (runs {', '.join(stopped)} stopped on a band measured at "
+                                       f"one level)" if stopped else ""))
+            mb.note(f"drift: the logic used bands {sorted(unswept)}; swept and run again")
             for e in ends.values():
-                measure_sweep(e, unswept, pool)
-            cases = {k: v for k, v in cases.items() if int(v[0].get("cold", {}).get("band", -1)) not in unswept}
+                measure_sweep(e, unswept, own_table, pool)
+            cases = {k: v for k, v in cases.items() if "offlevel" not in v[0]
+                     and int(v[0].get("cold", {}).get("band", -1)) not in unswept}
 
         # gains where the logic's bands lock at either end
         wanted = {t: [] for t in ENDS}

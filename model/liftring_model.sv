@@ -192,7 +192,7 @@ module liftring_model (
     for (int k = 1; k < cp_nv[set] && k < NP_MAX; k++)
       if (cp_v[set][k] <= cp_v[set][k - 1]) bad_param("pump voltages not rising");
     for (int c = 0; c < 16; c++) begin
-      if (vco_nv[set][c] < 2 || vco_nv[set][c] > NV_MAX) bad_param($sformatf("band %0d table size", c));
+      if (vco_nv[set][c] < 1 || vco_nv[set][c] > NV_MAX) bad_param($sformatf("band %0d table size", c));
       else
         for (int k = 1; k < vco_nv[set][c]; k++)
           if (vco_v[set][c][k] <= vco_v[set][c][k - 1]) bad_param($sformatf("band %0d voltages not rising", c));
@@ -386,6 +386,22 @@ module liftring_model (
     return pump_row(set, dir, k, v) + x * (pump_row(set, dir, k + 1, v) - pump_row(set, dir, k, v));
   endfunction
 
+  // A band measured at one level only (the search's) serves only the search, while the
+  // preset holds that level. Used with the loop closed or in the gain count, it would
+  // be read flat away from its level, so the run stops there.
+  function automatic bit one_level(input int code);
+    return vco_nv[0][code] == 1 || (drift_share(t_last) > 0.0 && vco_nv[1][code] == 1);
+  endfunction
+
+  task automatic check_level();
+    int set;
+    set = vco_nv[0][band] == 1 ? 0 : 1;
+    $display("run offlevel band:%0d set:%0d hold:%0d hsel:%0d vctrl:%.6e level:%.6e", band, set,
+             hold === 1'b1, hsel === 1'b1, v_eff, vco_v[set][band][0]);
+    $fatal(1, "liftring_model: band %0d, measured at %.4f V only, used at %.4f V", band,
+           vco_v[set][band][0], v_eff);
+  endtask
+
   // the tables as the temperature has moved them by time t_last
   function automatic real vco_freq(input int code, input real v);
     real w;
@@ -446,12 +462,18 @@ module liftring_model (
   // the band's gain across the preset's two levels, as the sequencer measures it
   task automatic band_estimate(input int code, input int n);
     real kv, vm;
+    fc_band = code;
+    fc_n = n;
+    // no gain in a band of one level: the widest range, so that no cal_fail there is excused
+    if (one_level(code)) begin
+      fc_trim_min = 0.0;
+      fc_trim_max = 1.0e12;
+      return;
+    end
     kv = (vco_freq(code, pre_hi_v) - vco_freq(code, pre_lo_v)) / (pre_hi_v - pre_lo_v);
     vm = 0.5 * vdd;
     fc_trim_min = unity_gain(0.5 * (pump_current(1, 0, vm) + pump_current(0, 0, vm)), kv, n);
     fc_trim_max = unity_gain(0.5 * (pump_current(1, 31, vm) + pump_current(0, 31, vm)), kv, n);
-    fc_band = code;
-    fc_n = n;
   endtask
 
   // ==========================================================================
@@ -528,6 +550,7 @@ module liftring_model (
     v_eff = v_eff + (delayed_v(t_last + h) - v_eff) * (1.0 - $exp(-h / tp));
 
     // ring and counter: the count ends where the integrated phase reaches N
+    if (ring_on && (hold !== 1'b1 || hsel === 1'b1) && one_level(band)) check_level();
     f_new = ring_on ? vco_freq(band, v_eff) : 0.0;
     ph_new = phase + 0.5 * (f_vco + f_new) * h;
     if (rst_n && ph_new >= n_div) begin

@@ -181,6 +181,88 @@ def test_model_refuses_a_garbled_table(pll):
         run(pll, path, table, "other_trims", drift.DRIFT_STEP)
 
 
+def one_level(table, bands, vdd=0.7):
+    """The table with each of bands cut to its level at 0.40 VDD, as the drift check
+    measures a band that it does not sweep."""
+    out = dict(table)
+    for band in bands:
+        out[f"vco_f_{band}_0"] = band_freq(table, band, drift.PRE_SHARES[0] * vdd)
+        out[f"vco_v_{band}_0"] = drift.PRE_SHARES[0] * vdd
+        for j in range(1, int(table[f"vco_nv_{band}"])):
+            del out[f"vco_v_{band}_{j}"], out[f"vco_f_{band}_{j}"]
+        out[f"vco_nv_{band}"] = 1
+    return out
+
+
+def drift_case(pll, params, table, name):
+    binary, folder = pll
+    params_file, table_file = folder / f"{name}.params", folder / f"{name}.table"
+    mb.write_params(params_file, params, ["test parameters"])
+    mb.write_params(table_file, drift.table_only(table), ["test table"])
+    return drift.model_case(binary, folder, params_file, table_file, 16, name)[0]
+
+
+@pytest.fixture(scope="module")
+def tt_pick(pll):
+    """The tt parameters, a table 2% slower and the run over both whole."""
+    params, path = tt_params(pll[1])
+    table = drift.table_only(params)
+    for k in [k for k in table if k.startswith("vco_f_")]:
+        table[k] *= 0.98
+    return params, path, table, run(pll, path, table, "whole_levels", drift.DRIFT_STEP)
+
+
+def test_model_stops_on_a_band_of_one_level_in_the_gain_count(pll, tt_pick):
+    params, _, table, whole = tt_pick
+    band = int(whole["cold"]["band"])
+    assert drift_case(pll, one_level(params, [band]), table, "one_level_pick") == {"offlevel": {"band": band}}
+
+
+def test_model_stops_on_a_band_of_one_level_in_the_move(pll, tt_pick):
+    params, _, table, whole = tt_pick
+    band = int(whole["cold"]["band"])
+    assert drift_case(pll, params, one_level(table, [band]), "one_level_move") == {"offlevel": {"band": band}}
+
+
+def test_model_searches_over_bands_of_one_level(pll, tt_pick):
+    # every band but the pick and its neighbours at one level: the search and the move
+    # run as over the whole table
+    params, path, table, whole = tt_pick
+    band = int(whole["cold"]["band"])
+    cut = [b for b in range(16) if abs(b - band) > 1]
+    cut_path = path.with_name("cut.params")
+    mb.write_params(cut_path, one_level(params, cut), ["tt parameters, bands cut to one level"])
+    part = run(pll, cut_path, one_level(table, cut), "cut_levels", drift.DRIFT_STEP)
+    for f in (whole, part):
+        assert drift.drift_failures(f) == 0
+    assert (part["cold"]["band"], part["cold"]["trim"]) == (whole["cold"]["band"], whole["cold"]["trim"])
+    assert part["drift"]["vctrl"] == pytest.approx(whole["drift"]["vctrl"], abs=1e-4)
+
+
+def test_off_level_reads_the_band():
+    line = "run offlevel band:12 set:1 hold:0 hsel:0 vctrl:3.1e-01 level:2.8e-01"
+    assert drift.off_level("liftring_model: 258 parameters\n" + line + "\n") == 12
+    assert drift.off_level("run cold locked:1 band:9\nend of runs\n") is None
+    assert drift.off_level("") is None
+
+
+@pytest.mark.parametrize("bad", ["run offlevel set:1 vctrl:0.3", "run offlevel band:x",
+                                 "run offlevel band:16", "run offlevel"])
+def test_off_level_garbled(bad):
+    with pytest.raises(mb.BenchError):
+        drift.off_level(bad + "\n")
+
+
+def test_upper_guess_in_the_own_ratio():
+    own = {(5, 0.40): 3.0e9, (5, 0.70): 3.6e9}
+    assert drift.upper_guess({(5, 0.40): 2.5e9}, own, 5) == pytest.approx(3.0e9)
+    assert drift.upper_guess({(5, 0.40): 2.5e9, (5, 0.70): 2.9e9}, own, 5) == 2.9e9
+    with pytest.raises(KeyError):
+        drift.upper_guess({(4, 0.40): 2.5e9}, own, 5)
+    with pytest.raises(mb.BenchError):
+        drift.upper_guess({(5, 0.40): 0.0}, own, 5)
+
+
 def test_likely_picks_adds_the_band_within_a_count():
     f_pre = {code: 3.0e9 * 1.06 ** code for code in range(16)}
     # 4 GHz: the search keeps code 4 (3.79 GHz); code 5 (4.01 GHz) lies within 3% above
