@@ -153,16 +153,26 @@ def drift_rows(cases):
 #  Measurements at one end
 # ==========================================================================
 
+def run_order(levels, parts):
+    """levels [(code, share, f_guess)] split by guess into parts, slowest first, each
+    part in rising share and then rising guess."""
+    rest = sorted(levels, key=lambda x: x[2])
+    size = math.ceil(len(rest) / parts)
+    return [sorted(rest[k * size:(k + 1) * size], key=lambda x: (x[1], x[2]))
+            for k in range(parts) if rest[k * size:(k + 1) * size]]
+
+
 def ring_runs(end, levels, kind, slow, fast, pool):
     """levels [(code, share, f_guess)] not yet in the end's table, PARALLEL runs."""
-    rest = sorted((x for x in levels if (x[0], x[1]) not in end.table), key=lambda x: x[2])
+    rest = [x for x in levels if (x[0], x[1]) not in end.table]
     if not rest:
         return
     end.folder.mkdir(parents=True, exist_ok=True)
-    size = math.ceil(len(rest) / mb.PARALLEL)
-    jobs = [pool.submit(mb.ring_levels, end.c, end.run_name(kind), rest[k * size:(k + 1) * size],
-                        end.folder, slow, fast, mb.START, mb.SETTLE, True)
-            for k in range(mb.PARALLEL) if rest[k * size:(k + 1) * size]]
+    # A run climbs the control range once. A level reached by a fall of the control
+    # settled too slowly at 0.20 VDD (ss, -40 C), and each such level took a run again.
+    jobs = [pool.submit(mb.ring_levels, end.c, end.run_name(kind), part, end.folder, slow, fast,
+                        mb.START, mb.SETTLE, True)
+            for part in run_order(rest, mb.PARALLEL)]
     for j in jobs:
         end.table.update(j.result()[0])
 

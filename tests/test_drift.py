@@ -263,6 +263,19 @@ def test_upper_guess_in_the_own_ratio():
         drift.upper_guess({(5, 0.40): 0.0}, own, 5)
 
 
+def test_run_order_climbs_the_control_once_a_run():
+    levels = [(code, share, 1e9 * (1 + 0.1 * code) * (1 + share)) for code in (3, 5, 7, 9)
+              for share in (0.55, 0.20, 0.70, 0.30)]
+    slow, fast = drift.run_order(levels[::-1], 2)
+    assert [(c, s) for c, s, _ in slow] == [(3, 0.2), (5, 0.2), (7, 0.2), (3, 0.3), (5, 0.3), (7, 0.3),
+                                            (3, 0.55), (3, 0.7)]
+    assert [(c, s) for c, s, _ in fast] == [(9, 0.2), (9, 0.3), (5, 0.55), (7, 0.55), (9, 0.55),
+                                            (5, 0.7), (7, 0.7), (9, 0.7)]
+    assert max(x[2] for x in slow) < min(x[2] for x in fast)
+    assert drift.run_order(levels[:1], 2) == [levels[:1]]
+    assert drift.run_order([], 2) == []
+
+
 def test_likely_picks_adds_the_band_within_a_count():
     f_pre = {code: 3.0e9 * 1.06 ** code for code in range(16)}
     # 4 GHz: the search keeps code 4 (3.79 GHz); code 5 (4.01 GHz) lies within 3% above
