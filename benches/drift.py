@@ -287,9 +287,9 @@ def model_case(binary, folder, params_file, table_file, n, name):
     a band measured at one level only."""
     log = Path(folder) / f"{name}.log"
     command = [binary, f"+model_params={params_file}", f"+model_drift={table_file}",
-                       f"+n={n}", f"+n_next={mb.N_CHANGE[n]}", f"+lock_cycles={mb.LOCK_CYCLES_MAX}",
-                       f"+locked_cycles={mb.LOCKED_CYCLES}", f"+drift_time={DRIFT_TIME:.6e}",
-                       f"+drift_step={DRIFT_STEP:.6e}"]
+               f"+n={n}", f"+n_next={mb.N_CHANGE[n]}", f"+lock_cycles={mb.LOCK_CYCLES_MAX}",
+               f"+locked_cycles={mb.LOCKED_CYCLES}", f"+drift_time={DRIFT_TIME:.6e}",
+               f"+drift_step={DRIFT_STEP:.6e}"]
     try:
         text = mb.run_cmd(command, log, folder)
     except mb.BenchError:
