@@ -19,8 +19,6 @@ DRIFT_STEP = 250e-12            # the model's step during it, a tenth of R C2
 COUNT_STEP = 2.0 / 64           # two counts of the search's 64-cycle window
 END_SLOW = 0.80                 # ring guesses at another temperature, from the corner's table
 END_FAST = 1.30
-RUN_LEVELS = 8                  # fewest levels a ring run is split for: each run starts its ring
-                                # over 6 ns, as long as about five levels take
 
 
 class End:
@@ -155,12 +153,11 @@ def drift_rows(cases):
 #  Measurements at one end
 # ==========================================================================
 
-def run_order(levels, parts, least=RUN_LEVELS):
-    """levels [(code, share, f_guess)] split by guess into at most parts of at least least
-    levels (one part if fewer), slowest first, each part in rising share and then rising
-    guess."""
+def run_order(levels, parts):
+    """levels [(code, share, f_guess)] split by guess into parts, slowest first, each
+    part in rising share and then rising guess."""
     rest = sorted(levels, key=lambda x: x[2])
-    size = math.ceil(len(rest) / max(1, min(parts, len(rest) // least)))
+    size = math.ceil(len(rest) / parts)
     return [sorted(rest[k * size:(k + 1) * size], key=lambda x: (x[1], x[2]))
             for k in range(parts) if rest[k * size:(k + 1) * size]]
 

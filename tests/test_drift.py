@@ -266,7 +266,7 @@ def test_upper_guess_in_the_own_ratio():
 def test_run_order_climbs_the_control_once_a_run():
     levels = [(code, share, 1e9 * (1 + 0.1 * code) * (1 + share)) for code in (3, 5, 7, 9)
               for share in (0.55, 0.20, 0.70, 0.30)]
-    slow, fast = drift.run_order(levels[::-1], 2, least=8)
+    slow, fast = drift.run_order(levels[::-1], 2)
     assert [(c, s) for c, s, _ in slow] == [(3, 0.2), (5, 0.2), (7, 0.2), (3, 0.3), (5, 0.3), (7, 0.3),
                                             (3, 0.55), (3, 0.7)]
     assert [(c, s) for c, s, _ in fast] == [(9, 0.2), (9, 0.3), (5, 0.55), (7, 0.55), (9, 0.55),
@@ -274,14 +274,6 @@ def test_run_order_climbs_the_control_once_a_run():
     assert max(x[2] for x in slow) < min(x[2] for x in fast)
     assert drift.run_order(levels[:1], 2) == [levels[:1]]
     assert drift.run_order([], 2) == []
-
-
-def test_run_order_keeps_a_few_levels_in_one_run():
-    levels = [(code, 0.40, 1e9 * (1 + 0.1 * code)) for code in range(16)]
-    assert [len(p) for p in drift.run_order(levels[:9], 2, least=4)] == [5, 4]
-    assert [len(p) for p in drift.run_order(levels[:7], 2, least=8)] == [7]
-    assert [len(p) for p in drift.run_order(levels, 2, least=8)] == [8, 8]
-    assert [len(p) for p in drift.run_order(levels, 3, least=8)] == [8, 8]
 
 
 def test_likely_picks_adds_the_band_within_a_count():
