@@ -359,7 +359,9 @@ def check(c, folder, base, extra, binary):
                 raise mb.BenchError(f"drift: bands {sorted(unswept)} used again outside the sweep"
                                     + (f" (runs {', '.join(stopped)} stopped on a band measured at "
                                        f"one level)" if stopped else ""))
-            mb.note(f"drift: the logic used bands {sorted(unswept)}; swept and run again")
+            mb.note(f"drift: the logic used bands {sorted(unswept)}"
+                    + (f" (runs {', '.join(stopped)} stopped on a band measured at one level)" if stopped else "")
+                    + "; swept and run again")
             for e in ends.values():
                 measure_sweep(e, unswept, own_table, pool)
             cases = {k: v for k, v in cases.items() if "offlevel" not in v[0]
