@@ -11,9 +11,9 @@ import sim
 
 ENDS = (-40.0, 125.0)
 END_NAMES = {-40.0: "cold", 125.0: "hot"}
-PRE_SHARES = (0.40, 0.70)       # the search's level (every code) and the gain count's upper one
-SWEEP_SHARES = (0.55, 0.30, 0.20)   # and the picked bands at both, whose lock points move down
-                                    # when warmed, with the window's lower end among them
+PRE_SHARES = (0.40, 0.70)       # every code: the search's level and the gain count's upper one
+SWEEP_SHARES = (0.55, 0.30, 0.20)   # and the picked bands, whose lock points move down when
+                                    # warmed, with the window's lower end among them
 DRIFT_TIME = 1.0e-3             # the move, in model time
 DRIFT_STEP = 250e-12            # the model's step during it, a tenth of R C2
 COUNT_STEP = 2.0 / 64           # two counts of the search's 64-cycle window
