@@ -59,14 +59,6 @@ def nested(table):
     return out
 
 
-def linear_guess(table, code, share):
-    """Frequency guess at a share from the code's two PRE_SHARES levels, linear in the
-    share and never below half the lower one."""
-    lo, hi = (table[(code, s)] for s in PRE_SHARES)
-    f = lo + (share - PRE_SHARES[0]) * (hi - lo) / (PRE_SHARES[1] - PRE_SHARES[0])
-    return max(f, 0.5 * lo)
-
-
 def upper_guess(table, own, code):
     """Frequency guess at the gain count's upper level from the code's search level at this
     end, in the ratio that the corner's own table gives between the two."""
@@ -94,6 +86,14 @@ def off_level(text):
     if not 0 <= band <= 15:
         raise mb.BenchError(f"band {band} in {lines[0]!r}")
     return band
+
+
+def linear_guess(table, code, share):
+    """Frequency guess at a share from the code's two PRE_SHARES levels, linear in the
+    share and never below half the lower one."""
+    lo, hi = (table[(code, s)] for s in PRE_SHARES)
+    f = lo + (share - PRE_SHARES[0]) * (hi - lo) / (PRE_SHARES[1] - PRE_SHARES[0])
+    return max(f, 0.5 * lo)
 
 
 def likely_picks(f_pre, n_list=None, near=COUNT_STEP):
