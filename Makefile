@@ -107,16 +107,19 @@ loop-full: build
 	LIFTRING_LOOP=full $(SIGNOFF) sim build/loop-full.toml -D wires=$(WIRES) loop --corner $(CORNER) 2>&1 | tee build/loop-full-$(CORNER).log
 
 # The reversed pump trim bus (tests/faults/reversed_trim.patch) on a copy of the project, loop
-# bench at tt (about 20 min: outside CI). Passes only when the bench rejects the copy.
+# bench at one corner (about 20 min: outside CI). Passes only when the bench rejects the copy.
+# The corner must be one whose trim reads differently reversed: tt and ss_hot pick 4 and 10,
+# which read the same, and ff_cold picks 2, which reads as 8.
+REVERSED_CORNER ?= ff_cold
 .PHONY: loop-reversed-trim
 loop-reversed-trim: build
 	rm -rf build/reversed-trim && mkdir -p build/reversed-trim
 	git ls-files -z | xargs -0 cp --parents -t build/reversed-trim
 	cd build/reversed-trim && patch -p1 < tests/faults/reversed_trim.patch
-	-cd build/reversed-trim && $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) loop --corner tt 2>&1 | tee ../reversed-trim-tt.log
-	@grep -E '^(charge_ratio|charge_ok|correction_ok|locked_settle|locked) = ' \
-	  build/reversed-trim/build/signoff/liftring-w$(WIRES).sim.loop/spec/loop/tt/command.log
-	@grep -q '^locked = 0' build/reversed-trim/build/signoff/liftring-w$(WIRES).sim.loop/spec/loop/tt/command.log \
+	-cd build/reversed-trim && $(SIGNOFF) sim $(CONFIG) -D wires=$(WIRES) loop --corner $(REVERSED_CORNER) 2>&1 | tee ../reversed-trim-$(REVERSED_CORNER).log
+	@grep -E '^(band|trim|charge_ratio|charge_ok|correction_ok|locked_settle|locked) = ' \
+	  build/reversed-trim/build/signoff/liftring-w$(WIRES).sim.loop/spec/loop/$(REVERSED_CORNER)/command.log
+	@grep -q '^locked = 0' build/reversed-trim/build/signoff/liftring-w$(WIRES).sim.loop/spec/loop/$(REVERSED_CORNER)/command.log \
 	  && echo "reversed trim: rejected by the loop bench (locked = 0)" \
 	  || { echo "reversed trim: not rejected, or the bench did not run to its verdict"; exit 1; }
 
