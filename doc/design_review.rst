@@ -174,6 +174,8 @@ first closed loop.
      - Both runs take every transistor block from the same netlist text. Run (ii) judges the
        charge against I_CP times the summed error, with the free-running drift taken out.
      - Loop bench at every corner; the reversed-trim run, recorded in doc/loop-full.md.
+       Since the trim at tt and ss_hot became 4 and 10, which read the same reversed,
+       ``make loop-reversed-trim`` runs at ff_cold, where 2 reads as 8.
    * - RL-2
      - The whole deck has no operating point at ss_hot and ff_cold (singular matrix inside
        capbank's MOS capacitors).
@@ -366,18 +368,27 @@ against the model and the logic.
      - A detector in the fb domain drops lock, raises a status bit and drops pump_en
        without a reference edge, so the PFD is held in reset and vctrl holds. With en
        low the pump takes every leg's source to the far rail, so its off legs are
-       reverse-biased (holdover drift 27.4 mV at ss_hot before, 1.5 mV after).
-     - Logic bench reference-gap cases; rows ref_loss_droop and holdover_drift (pfdcp bench).
+       reverse-biased (holdover drift 27.4 mV at ss_hot before, 1.5 mV after). The PFD
+       itself stops DN once it has stayed high to fb's next rise, or to fb's fall with ref
+       low at both of fb's edges, and the same for UP, so a lost reference drains C1 for
+       half an fb period (stopped low) or one (stopped high) rather than until pump_en
+       falls.
+     - Logic bench reference-gap cases; rows ref_loss_droop (the larger of a reference
+       stopped low and one stopped high) and holdover_drift (pfdcp bench, every corner
+       and the crossings).
    * - RB-8
      - The bandwidth leaves 8–12 MHz when the temperature moves after calibration.
      - high
      - The model bench measures the ring's gain and the pump's current at both
        temperature ends and moves a calibrated model between them, both directions at
-       every N. The circuit that holds the bandwidth is not built yet.
+       every N. The circuit that holds the bandwidth is not built yet. The band search
+       keeps a band only three counts under the target, so the lock point moves inside
+       the control window both ways.
      - Rows bandwidth_after_drift_min, bandwidth_after_drift_max,
-       phase_margin_after_drift and lock_through_drift (model bench, every corner),
-       unmet and pending (6.8–7.7 MHz after warming, 14.2–15.0 MHz after cooling;
-       doc/attempts/bandwidth_after_drift.md).
+       phase_margin_after_drift and lock_through_drift (model bench, every corner). The
+       two bandwidth rows are unmet and pending (record of the bandwidth after a
+       temperature move); lock_through_drift is met (record of the lock held through a
+       temperature move).
    * - RB-9
      - The flicker noise rests on the models' default coefficients, one to two orders
        below published FinFET figures.
@@ -460,6 +471,8 @@ between the corners and for spread spectrum and fractional-N.
      - A lost reference detected after 16 fb periods leaves vctrl at 0.17–0.27 VDD.
      - high
      - Detection within two fb periods (three with a synchroniser), masked while hold = 1.
+       The PFD's slip and half-period stops end DN before the detector acts (RB-7), which
+       brought the droop at ss, 0.665 V, 125 °C with R and C ×0.8 from 37.6 to 28.0 mV.
      - Row ref_loss_droop (pfdcp bench); logic bench reference-gap cases.
    * - SS-5
      - A pump copy proportional to absolute temperature holds the bandwidth only for
@@ -526,8 +539,10 @@ The seventh table holds the findings of the review of the complete build's repai
      - low
      - No change to the logic. The two searches part at one trial whose mean count lies
        less than one count below the threshold (63.79 for band 9 at ff_cold, N = 16, and
-       63.20 for band 12 at tt, N = 20), and fb's phase at the window start decides between
-       63 and 64. The preset had settled within 0.4 mV. Either band locks inside the
+       63.20 for band 12 at tt, N = 20, when the threshold was 64), and fb's phase at the
+       window start decides between the two counts next to the mean. The threshold is now
+       61, three counts under the target, and its boundaries are in the register
+       description, section 3. The preset had settled within 0.4 mV. Either band locks inside the
        control window within 2.484 µs of the release or the write, so the rule is stated in
        the register description and in band_sar.
      - Logic bench cases restart_n20_at_37, restart_n20_at_333 and reset_in_search_n16 at

@@ -197,8 +197,14 @@ point, 1.773 mW at tt) are replaced by these.
 `tests/faults/reversed_trim.patch` reverses the trim bus on the pump's instance (in
 `netlist/loopctl.sp`, part of the top). Trim code 8 (01000) then reaches the pump as code 2
 (00010), so I_CP is 10/16 of I(ibias) in place of 16/16. `make loop-reversed-trim` applies it
-to a copy of the project and runs the loop bench at tt; it passes only when the bench
-reports locked = 0.
+to a copy of the project and runs the loop bench at one corner (ff_cold by default); it
+passes only when the bench reports locked = 0. The corner must pick a trim that reads
+differently reversed: since the band search's margin and the merged PFD, tt and ss_hot pick
+trims 4 (00100) and 10 (01010), which the patch leaves as they are, and ff_cold picks 2,
+which arrives as 8. On commit ec98409 (with the corner's change) the run at ff_cold took band
+8 and trim 2, the pump's current rose to 1.601 times what trim 2 asks for (16/10 is 1.6), the
+charge check failed and the bench reported locked = 0, while the correction's sign and turn
+and run (i) passed. The figures below are the earlier run at tt.
 
 It was rerun on commit 096d649, with both transistor runs at the logic's band and trim
 (8 and 8 at tt) and the model compared with run (ii) as well as run (i). The table gives

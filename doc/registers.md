@@ -280,16 +280,17 @@ The declared loss acts without a reference edge:
 - STATUS.ref_loss is set through an asynchronous clear of its flop.
 
 The table below gives the logic bench's gaps in the model with the loop at N = 16. DN is
-on from the first fb edge that finds no reference edge until pump_en falls. Its kick through
-the filter resistor slows the ring, so at tt the fb periods of the gap stretch to about 4.6 and
-5.0 ns. The figures are the worst of three gaps (20 ns, 1 µs and 10 µs) at each of the
-model's parameter sets, from the logic bench at commit 62ec567.
+on from the first fb edge that finds no reference edge until the PFD's own stop ends it, at
+fb's fall when the reference stopped low and at fb's next rise when it stopped high, so the
+droop no longer waits for pump_en. The figures are the worst of three gaps at each of the
+model's parameter sets (20 ns and 10 µs with the reference stopped high, 1 µs stopped low),
+from the logic bench at commit 3d9a371.
 
-| parameter set | pump_en off after the last rising edge | C1 droop |
-|---|---|---|
-| tt | 13.55 ns | 18.7 mV |
-| ss_hot | 13.24 ns | 17.5 mV |
-| ff_cold | 13.60 ns | 25.5 mV |
+| parameter set | pump_en off after the last rising edge | C1 droop, stopped high | C1 droop, stopped low |
+|---|---|---|---|
+| tt | 12.42 ns | 8.1 mV | 4.0 mV |
+| ss_hot | 12.85 ns | 8.4 mV | 4.2 mV |
+| ff_cold | 12.43 ns | 12.0 mV | 5.7 mV |
 
 When the reference returns, the detector sees its edges within two fb periods and releases
 the clears. Two reference cycles later the sequencer takes the window monitor's state. With

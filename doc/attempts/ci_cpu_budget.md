@@ -299,4 +299,42 @@ pays for it. Measured but not adopted: the coarser ring sweep of the first versi
 0.20 and 0.55 VDD only) saved about 10 s a temperature end but read a lock point 8 mV high
 at tt, which hid a window failure. Measuring only the preset level of the codes that are
 not swept would save about 27 s for each end measured, with a model that flags a band read
-away from its one level; it is not built yet.
+away from its one level.
+
+That change is now built, with a second one (commit 3ad5a86). A code outside the sweep is
+measured at 0.40 VDD only at each end that the main measurement does not cover, and the
+model stops when a band of one level is used with the loop closed or in the gain count. The
+bench then sweeps that band at both ends and runs the case again, and a second stop fails
+the bench. Each ring run at a temperature end also climbs the control range once, because a
+level at 0.20 VDD reached by a fall of the control settled with a tail of 1 to 2 ns at ss
+and −40 °C and had to be run again.
+
+The cost was first measured at tt in a model bench run of commit 6e0d572 (9.6 CPU-minutes
+in all, other benches beside it). Its drift check's ngspice runs took 279 s: every code at
+0.40 and 0.70 VDD at both ends 97 s and one level run again 7 s, the picked bands at 0.55,
+0.30 and 0.20 VDD 98 s (18 s of it for a band picked against the prediction), the gain
+steps at the 16 lock points 66 s and the pump's tables 11 s. The twelve model runs of 1 ms
+took about 50 s. No level is measured twice, in the drift check or beside it. The table
+gives the drift check's ngspice CPU seconds and time points before (commit 6e0d572) and
+after (commit 6f82b5f, the same code as 3ad5a86), with the bench's CPU-minutes in all.
+The same decks read up to 23% apart between runs on the shared machine, so the time points
+are the firmer figure.
+
+| corner | CPU before (s) | CPU after (s) | time points before | time points after | bench before (min) | bench after (min) |
+|---|---|---|---|---|---|---|
+| tt | 278.9 | 269.8 | 100368 | 89495 | 9.6 | 9.5 |
+| ss_hot | 246.4 | 183.4 and 225.9 | not counted | 65305 | 8.9 | 8.0 and 8.7 |
+| ff_cold | 176.7 | 161.6 and 184.0 | 61583 | 57878 | 7.6 | 7.5 and 8.2 |
+
+The saving is about 1 to 1.5 CPU-minutes over the three corners, and twice that with the
+fault lpf_half_r, so the aim of about one CPU-minute a corner is still not met. What
+remains is what the rows need: the gain steps at every lock point and the picked bands at
+both ends. Measured and dropped: merging small ring runs saved nothing measurable, and
+Verilator at -O1 and -O2 runs a drift 1.5 and 2 times faster but builds 11 and 29 s longer.
+The fault lpf_half_r cannot be aimed at one corner through its own entry; a project row at
+tt alone, made its target, would save about 15 CPU-minutes but would duplicate a locked row
+and no longer show that row catching the fault at ss_hot and ff_cold, so it was not made.
+
+The PFD's slip and half-period stops (88 → 202 devices) make every transistor deck that
+holds the PFD longer. The loop bench at tt took 23.0 CPU-minutes on the merged design beside
+other benches (commit 59a2822), against 15.7 in CI's run of commit a04bd9a.

@@ -108,14 +108,52 @@ larger offset to cancel. Seed 12 was one of the decks that ran at 20 ps. Rerun a
 about 7 ps of this figure. No mend was tried. A longer reset pulse would give the UP
 source time to settle but adds mismatch charge at ss_hot, where the row holds 88.6 ps.
 
+## Reference loss and the pfdcp bench at the crossings
+
+### 1. Causes
+
+Three pfdcp items stood open after attempt 7 (make crossings at commit 895f140).
+
+- At slow_cold the holdover deck stopped on "timestep too small" at 8.3 ns. At ss and
+  −40 °C DN's current across R pulls vctrl down to 0.121 V while C1 holds 0.296 V, under
+  the monitor's low trip, and vctrl comes back through the trip within 0.9 ns. The deck
+  had the default charge tolerance (1e-14 C), so the step was not cut for the
+  comparator's flip, and the trapezoidal integrator rang on its output until the step
+  collapsed. ngspice named rst_n only as the last node it tried.
+- At fast_hot_low the bench refused the loop model's parameter set, which was made for
+  0.735 V. The pick read the corner's own set at every crossing and checked only the
+  supply, so slow_cold and slow_passives had silently used ss_hot's set (125 °C, R and C
+  ×1.2). The droop of 37.6 mV at slow_passives was judged at trim 18 and 0.311 V, where the
+  logic's own pick there is band 4, trim 26 and 0.367 V.
+- At slow_passives DN ran from the first fb edge after the last reference edge until
+  pump_en fell on the third fb edge (14 ns), with vctrl near ground for about 10 ns at
+  R ×0.8, about 400 fC into the filter.
+
+### 2. Attempts
+
+The table lists what was tried, the figures and the runs. The droop is the larger of a
+reference stopped low and one stopped high from commit 95bf451 on.
+
+| attempt | what was tried | figure | run |
+|---|---|---|---|
+| 8 | the holdover deck at a charge tolerance of 1e-16 C, as the lock and droop decks | slow_cold runs. At the three corners C1's settled level moves by at most 0.6 µV and the drift by at most 0.02 mV (tt −1.826 to −1.828 mV) | holdover decks of CI's run of commit 8d2698e, with and without the tolerance |
+| 9 | a parameter set measured at each crossing's own conditions (make model-params), read by the pick, and a slip stop in the PFD: DN still high at fb's next rise turns the DN drivers off until the next reset, mirrored for UP | slow_passives 28.0 mV on its own set (reference stopped low) | pfdcp bench at slow_passives, commit 2dee2bd |
+| 10 | a half-period stop beside the slip stop: DN still high when fb falls, with ref low at both of fb's edges, turns DN off at that fall, mirrored for UP | slow_passives 17.6 mV for a reference stopped low and 28.0 mV for one stopped high (the slip stop then acts at fb's next rise). At ff_cold 6.7 mV stopped low and 12.2 mV stopped high; stopped low 4.8 mV at tt, 5.1 mV at ss_hot, 3.3 mV at slow_cold and 9.2 mV at fast_hot_low | pfdcp bench at commits a9e0f88 and 95bf451 |
+
+With the stops a lock deck at ss and −40 °C finds no operating point by source stepping
+in about half of its runs, and the bench runs such a deck once more with gmin stepping
+first (commit 6cc0f4b). The stops lengthen the PFD's reset pulse from 112.2 to 117.1 ps at
+tt, 157.3 to 164.3 ps at ss_hot and 83.3 to 86.6 ps at ff_cold, and the model carries both
+stops (commit b58ee6f). With the crossing's own set slow_cold's static phase error is
+105.8 ps for seed 12 against the row's 100 ps (pfdcp bench at commit a9e0f88), with no
+attempt at it yet.
+
 ## Status
 
-Attempt 7 is adopted. At slow_passives every vco and model row is now met (overlap
-5.80%, 9.58–11.36 MHz, lock 2.633 µs), and every row of the specification at the three
-corners stays met (CI's runs of commits 895f140 and 8d2698e; random jitter at tt 2.96 ps).
-The crossing still misses the reference-loss droop (37.6 mV against 30 mV), a row added
-after the first crossings' runs: C1 is at 0.8 there and the pump's current high. The best figures stand as measured with today's design: overlap 0.87%,
-least bandwidth 6.11 MHz and lock time 4.16 µs (runs vco_slow_passives and
-model_slow_passives). The slow_cold static phase error stood at 113.1 ps (run pfdcp_slow_cold), with no attempt
-yet; the pfdcp bench now stops there on "timestep too small" in its holdover deck, so no
-row is read at that crossing.
+Attempt 7 is adopted for the bands and attempts 8 to 10 for the reference loss. At
+slow_passives every vco and model row of the specification is met (overlap 5.80%,
+9.58–11.36 MHz, lock 2.633 µs, make crossings at commit 895f140) and the droop is 28.0 mV
+against 30 mV (pfdcp bench at commit 95bf451). slow_cold and fast_hot_low now read every
+pfdcp row. slow_cold misses static_phase_error at 105.8 ps. The crossings as a whole were
+not run again on the merged design, and the drift rows miss at every crossing as at the
+corners (record of the bandwidth after a temperature move).
