@@ -4,7 +4,7 @@
 module band_sar #(
   parameter int SETTLE = 6,   // 4 cycles for the ring plus the sampler's 2
   parameter int WINDOW = 32,
-  parameter int MARGIN = 3    // counts below the target that a kept band must read
+  parameter int MARGIN = 0    // counts below the target that a kept band must read
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -23,9 +23,9 @@ module band_sar #(
   // twice the window: half-period resolution keeps the window short.
   //
   // A band is kept only while it reads MARGIN counts (1.6% each) below the
-  // target at the 0.40 VDD preset, so the lock point lies 0.06 to 0.20 VDD
-  // above it. Warming moves a cold lock point down by about 0.1 VDD, and the
-  // margin keeps it above the window's lower end.
+  // target at the 0.40 VDD preset. Three counts kept a warmed lock point inside
+  // the window, but placed ss_hot's lock points where the gain is low, and the
+  // transistor loop there missed its hold bound, so no margin is used.
   //
   // A count reads either integer next to its mean, set by fb's phase at the
   // window start. A trial band less than one count below the threshold can
