@@ -381,13 +381,14 @@ against the model and the logic.
      - high
      - The model bench measures the ring's gain and the pump's current at both
        temperature ends and moves a calibrated model between them, both directions at
-       every N. The circuit that holds the bandwidth is not built yet. The band search
-       keeps a band only three counts under the target, so the lock point moves inside
-       the control window both ways.
+       every N. The circuit that holds the bandwidth is not built yet. A band search
+       that keeps a band only three counts under the target kept the lock point inside
+       the window both ways, but cost the transistor loop its hold at ss_hot and was
+       withdrawn.
      - Rows bandwidth_after_drift_min, bandwidth_after_drift_max,
        phase_margin_after_drift and lock_through_drift (model bench, every corner). The
        two bandwidth rows are unmet and pending (record of the bandwidth after a
-       temperature move); lock_through_drift is met (record of the lock held through a
+       temperature move), and so is lock_through_drift (record of the lock held through a
        temperature move).
    * - RB-9
      - The flicker noise rests on the models' default coefficients, one to two orders
@@ -539,10 +540,8 @@ The seventh table holds the findings of the review of the complete build's repai
      - low
      - No change to the logic. The two searches part at one trial whose mean count lies
        less than one count below the threshold (63.79 for band 9 at ff_cold, N = 16, and
-       63.20 for band 12 at tt, N = 20, when the threshold was 64), and fb's phase at the
-       window start decides between the two counts next to the mean. The threshold is now
-       61, three counts under the target, and its boundaries are in the register
-       description, section 3. The preset had settled within 0.4 mV. Either band locks inside the
+       63.20 for band 12 at tt, N = 20), and fb's phase at the window start decides
+       between 63 and 64. The preset had settled within 0.4 mV. Either band locks inside the
        control window within 2.484 µs of the release or the write, so the rule is stated in
        the register description and in band_sar.
      - Logic bench cases restart_n20_at_37, restart_n20_at_333 and reset_in_search_n16 at

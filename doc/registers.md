@@ -60,50 +60,38 @@ The loop is closed about 490 cycles (1.96 µs) after the release of reset. The h
 level is counted first, so the loop closes from the 0.40 VDD preset with C1 settled back
 there.
 
-The band search keeps a bit while the count stays below 61. The target is 64, twice the
-window because both fb edges are counted, and one count is 1.6% of the frequency, against a
-smallest band step of 3.7%. Code 0 is never counted in the search, so a correct band 0 is
-never failed.
-
-The three counts of margin place the lock point 0.06–0.20 VDD above the 0.40 VDD preset
-(0.46–0.60 VDD in the model bench's cold starts at tt, ss_hot and ff_cold). The ring runs
-8–14% faster at 125 °C than at −40 °C at 0.40 VDD and 1–6% faster at 0.70 VDD, so a part
-calibrated cold moves its lock point down by about 0.1 VDD when it warms, and one
-calibrated hot moves it up by about as much when it cools. With the margin every such move
-in the model bench ends inside the control window, at 0.326–0.698 VDD over both directions,
-every N and the three corners. The highest of them, 0.698 VDD at tt (N = 20, calibrated
-hot in band 10 and cooled), lies only 1.7 mV inside. Without the margin (a threshold of 64)
-a part calibrated cold at N = 14 settled below 0.30 VDD at each corner.
+The band search keeps a bit while the count stays below 64, which is twice the window
+because both fb edges are counted. One count is 1.6% of the frequency, against a smallest
+band step of 3.7%. Code 0 is never counted in the search, so a correct band 0 is never
+failed.
 
 A count reads one of the two integers next to its mean, 64 · f_trial / (N · f_ref), and
 fb's phase at the start of the window decides which. A trial band whose frequency at
-0.40 VDD lies less than one count below the threshold can therefore be kept by one search
-and dropped by another, and the second search then ends one band lower. Every other trial is
+0.40 VDD lies less than one count below the target can therefore be kept by one search and
+dropped by another, and the second search then ends one band lower. Every other trial is
 decided alike by every search, because a band step is larger than one count. The phase at
 the window start follows from the whole history since the ring started (the phase of the
 reset release against ref, the filter's charge at the release, and a new calibration that
 leaves the ring running), so neither pick is the wrong one, and the two picks are accepted
-as equal. The band below needs at most one step and four counts above the held point to
-reach the target. In the model's parameter sets that takes at most 0.626 VDD at tt, 0.700
-VDD at ss_hot and 0.600 VDD at ff_cold (band 14 in each), inside the control window.
+as equal. The band below needs at most one step and one count above the held point to
+reach the target. In the model's parameter sets that takes at most 0.597 VDD at tt, 0.681
+VDD at ss_hot and 0.564 VDD at ff_cold (band 14 in each), inside the control window.
 
-The model's parameter sets hold three such boundaries, listed in the table below. The
-picks come from the logic bench at commit 10ab163 (cases restart_n20_at_37_tt and
-reset_in_search_n16_ff_cold, and the cold starts) and from the model bench's cold starts
-at the same sets. A lock point that no run picked is read from the set's band table.
+The model's parameter sets hold two such boundaries, listed in the table below from the
+logic bench at commit 6295e2d (cases restart_n20_at_37_tt and reset_in_search_n16_ff_cold,
+and the cold starts).
 
-| set | N | trial band | mean count | below 61 | picks | lock point | lock |
+| set | N | trial band | mean count | below 64 | picks | lock point | lock |
 |---|---|---|---|---|---|---|---|
-| tt | 20 | 12 | 60.86 | 0.14 (0.22%) | 12 or 11 | 0.465 or 0.558 VDD | 2.909 µs (model bench, band 12), and 2.504 µs after the write (band 11) |
-| ss_hot | 18 | 10 | 60.78 | 0.22 (0.34%) | 10 or 9 | 0.490 (table) or 0.599 VDD | 2.481 µs (model bench, band 9) |
-| ff_cold | 16 | 9 | 60.39 | 0.61 (0.95%) | 9 or 8 | 0.461 or 0.532 VDD | 2.479 µs for both |
+| tt | 20 | 12 | 63.20 | 0.80 (1.25%) | 12 or 11 | 0.419 or 0.531 VDD | 2.483 µs, and 2.484 µs after the write |
+| ff_cold | 16 | 9 | 63.79 | 0.21 (0.33%) | 9 or 8 | 0.403 or 0.475 VDD | 2.479 µs for both |
 
-Every pick that ran locks within the 3 µs of the lock-time row, with the trim that the gain
-rule gives for the band picked. The nearest trial to a fourth boundary is band 8 at tt for
-N = 16, 0.07 count below 60, which every search keeps. The settling of the preset after a
-restart moves a count by much less than one (0.03 count in a traced logic-bench run at
-commit ff5839c, with N written 333 cycles after the release as the preset stepped back from
-0.70 VDD).
+Both picks lock within the 3 µs of the lock-time row, with the trim that the gain rule
+gives for the band picked. The nearest trial to a third boundary is band 6 at tt for
+N = 14, 0.10 count above 64, which every search drops. The settling of the preset after a
+restart moves a count by much less than one. With N written 333 cycles after the release,
+as the preset steps back from 0.70 VDD, vctrl sat 0.4 mV above its settled level at the
+second trial, 0.03 count (a traced logic-bench run at commit ff5839c).
 
 While the loop is closed, vmon is synchronised to ref and acted on only after 32
 consecutive cycles at one window end. In a middle band the band then moves one code toward
@@ -146,14 +134,14 @@ and 0.70 VDD give the current ratio (0.70 + a)/(0.40 + a) = 1.404 at every corne
 
     e = ln(c_hi/c_lo) / ln 1.404
 
-This is the gain averaged over the preset span. The lock point lies in the lower half of
-that span (0.48–0.60 VDD in the logic bench's twelve cold starts, every N at the model's tt,
-ss_hot and ff_cold parameter sets), because the band search keeps the highest band that
-reads three counts below the target at 0.40 VDD. The gain falls as the current rises, since
-the symmetric load's swing grows with it, so the gain at the lock point lies within 0.95 to
-1.10 of the span average over those cold starts. The rule sets the span-average loop to
-8.5 MHz, (8 + trim) · e = 7.10, which places f_c at 8.4–9.5 MHz there, inside the 8–12 MHz
-rows.
+This is the gain averaged over the preset span. The lock point lies low in that span
+(0.40–0.50 VDD in the model's tt, ss_hot and ff_cold parameter sets), because the band
+search keeps the highest band whose frequency at 0.40 VDD is below the target. The gain
+falls as the current rises, since the symmetric load's swing grows with it, so the gain at
+the lock point is higher than the span average, by a factor of 1.06 to 1.26 over the
+twelve cold starts of the logic bench (every N at each set). The rule therefore sets the
+span-average loop to 8.5 MHz, (8 + trim) · e = 7.10, which places f_c near 10 MHz, in the
+middle of the 8–12 MHz rows.
 
 With ln x ≈ 2(x − 1)/(x + 1), which reads under 0.6% low for e up to 0.8, the rule is
 
@@ -167,13 +155,9 @@ Each L is a triangular-weighted count of both fb edges. The running edge count i
 subtracted over the first 64 cycles of a 128-cycle window and added over the second 64,
 which averages 64 overlapping windows of 64 cycles. A single window's quantisation of one
 edge is 7% of e at e = 0.26. The weighted count brings the error of the rule, trim
-rounding included, to at most 2.7% of f_c for e from 0.22 to 0.64 with fb at 0.905 to
-0.96 of ref at the low level, against exact stimulus (logic bench, case trim_rule). Within
-0.5% of ref the overlapping windows no longer average, and the error follows fb's phase at
-the window start. It reached 7.0% at e = 0.22 with fb at 0.998 of ref (case
-trim_rule_near_ref, a listed miss of the logic bench at commit 10ab163), where the same
-points gave at most 3.7% at other phases. The search's margin holds fb at the low level
-below 0.953 of ref, but at the high level fb can still lie near ref when e is small.
+rounding included, to at most 4.5% of f_c for e from 0.22 to 0.64 against exact
+stimulus (logic bench, case trim_rule). The worst cases are fb within 0.5% of ref, where
+the overlapping windows no longer average.
 
 With trim_override = 1 the measured trim is replaced by TRIM_OVR. The measurement still
 runs and GAIN, COUNT_LO and COUNT_HI still report it.
@@ -284,13 +268,13 @@ on from the first fb edge that finds no reference edge until the PFD's own stop 
 fb's fall when the reference stopped low and at fb's next rise when it stopped high, so the
 droop no longer waits for pump_en. The figures are the worst of three gaps at each of the
 model's parameter sets (20 ns and 10 µs with the reference stopped high, 1 µs stopped low),
-from the logic bench at commit 3d9a371.
+from the logic bench at commit d70c3da.
 
 | parameter set | pump_en off after the last rising edge | C1 droop, stopped high | C1 droop, stopped low |
 |---|---|---|---|
-| tt | 12.42 ns | 8.1 mV | 4.0 mV |
-| ss_hot | 12.85 ns | 8.4 mV | 4.2 mV |
-| ff_cold | 12.43 ns | 12.0 mV | 5.7 mV |
+| tt | 12.44 ns | 7.4 mV | 3.6 mV |
+| ss_hot | 12.93 ns | 7.5 mV | 3.8 mV |
+| ff_cold | 12.43 ns | 10.9 mV | 5.2 mV |
 
 When the reference returns, the detector sees its edges within two fb periods and releases
 the clears. Two reference cycles later the sequencer takes the window monitor's state. With
