@@ -28,28 +28,28 @@ synthesisable SystemVerilog logic and a real-number SystemVerilog model of the l
 
 The table gives each row of the specification with its worst figure over the corners that
 judge it. Every figure is from the schematic with junction areas, in the doubled-wire view
-that stands in for layout, from CI's run of commit 8d2698e on a clean clone (section 2).
-Every row of the specification is met. The project's own drift rows (a part calibrated at
-one temperature end and moved to the other) are not, and stand in signoff/pending, so that
-run ended SIGNOFF OPEN.
+that stands in for layout, from CI's run of commit d70c3da on a clean clone (section 2).
+Every row of the specification is met. Three of the project's own drift rows (a part
+calibrated at one temperature end and moved to the other) are not, and stand in
+signoff/pending, so that run ended SIGNOFF OPEN.
 
 | row | limit | worst figure | source |
 |---|---|---|---|
 | vco_range_low, vco_range_high | ≤ 3.5 GHz, ≥ 5.0 GHz | 2.62 GHz, 6.59 GHz | vco bench, every corner at −40 and 125 °C |
 | vco_band_overlap, vco_band_order | ≥ 3%, ≥ 1% | 14.99%, 3.58% | vco bench |
 | divider_margin | ≥ 10% | 86.3% | vco bench |
-| ref_spur, static_phase_error | ≤ −35 dBc, ≤ 100 ps | −46.0 dBc at the logic's trim, 81.8 ps before trim | pfdcp bench, ss_hot, worst of 16 mismatch seeds |
+| ref_spur, static_phase_error | ≤ −35 dBc, ≤ 100 ps | −51.5 dBc at the logic's trim, 84.4 ps before trim | pfdcp bench, ss_hot, worst of 16 mismatch seeds |
 | pump_window | ≤ 10% | 4.59% | pfdcp bench, bias held at its mid-window copy |
-| loop_bandwidth_min, loop_bandwidth_max | 8–12 MHz | 8.79–10.13 MHz | model bench, every N after the logic's trim |
+| loop_bandwidth_min, loop_bandwidth_max | 8–12 MHz | 8.78–10.14 MHz | model bench, every N after the logic's trim |
 | phase_margin | ≥ 55° | 61.5° | model bench |
-| lock_time | ≤ 3 µs | 2.925 µs | model bench, noiseless cold start with band search and trim |
+| lock_time | ≤ 3 µs | 2.481 µs | model bench, noiseless cold start with band search and trim |
 | model_assertions | 0 | 0 | model bench |
-| random_jitter | ≤ 4 ps | 2.96 ps at tt (3.28 ps at ss_hot) | estimate from device noise: the jitter budget in the model bench |
+| random_jitter | ≤ 4 ps | 2.97 ps at tt (3.29 ps at ss_hot) | estimate from device noise: the jitter budget in the model bench |
 | lock_transistors_typical, lock_transistors_every_corner | locked | locked at tt, ss_hot, ff_cold | loop bench (two-run form) |
 | power | ≤ 20 mW | 2.54 mW | loop bench, every block on transistors, tt |
-| model_agreement | ≤ 20% | 4.4% | loop bench, model against both transistor runs, the worse one (at ss_hot) |
+| model_agreement | ≤ 20% | 4.3% | loop bench, model against both transistor runs, the worse one (at ss_hot) |
 | jitter_fom (stretch) | ≤ −218 dB | −226.5 dB | estimate: budget's jitter with the loop run's power |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 8, 0 | 0 failures in 62 cases, 0 unknown outputs | logic bench (Verilator around the model; Icarus reset test) |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 8, 0 | 0 failures in 63 cases, 0 unknown outputs | logic bench (Verilator around the model; Icarus reset test) |
 | logic_setup_slack, logic_hold_slack | ≥ 0 ns | 0.851 ns, 0.019 ns | flow bench, slow and fast Liberty corners, 5% derate, routed |
 | logic_route_violations, logic_derate, logic_ref_period | 0, ≥ 5%, ≤ 4 ns | 0, 5%, 4.0 ns | flow bench |
 
@@ -80,11 +80,11 @@ CI's CPU budget is read against a yardstick from the same run, the vco bench at 
 at most 50 yardsticks, which is the architecture's 200 CPU-minutes where the yardstick
 takes 4. CI fails when the yardstick's CPU line is missing or cannot be read.
 
-CI's run of commit 8d2698e on a clean clone (8 cores, empty HOME, 2026-12-23, nothing else
-running) passed 533 tests and ended SIGNOFF OPEN: 38 of 41 spec items passed, every row of
+CI's run of commit d70c3da on a clean clone (8 cores, empty HOME, 2026-12-23, nothing else
+running) passed 553 tests and ended SIGNOFF OPEN: 38 of 41 spec items passed, every row of
 the specification among them, and the five faults were caught. The three items left are the
-project's drift rows, which the pending list holds. It took 36 minutes and 144.0
-CPU-minutes, with a yardstick of 4.1, so 35.1 yardsticks. CI's run of commit 246e68b, on a
+project's drift rows, which the pending list holds. It took 39 minutes and 157.1
+CPU-minutes, with a yardstick of 4.3, so 36.5 yardsticks. CI's run of commit 246e68b, on a
 slower machine, took 62 minutes and 268.3 CPU-minutes, with a yardstick of 10.2, so 26.3
 yardsticks. doc/attempts/ci_cpu_budget.md keeps the earlier figures as they were read.
 signoff/pending lists the bandwidth and the lock point after a temperature move (the
@@ -103,7 +103,7 @@ the repository's root.
 
 | command | what it does | time |
 |---|---|---|
-| `bash .ci/run` | installs what the tests use and runs `make test`: the tests of the measuring functions (`make unit`), the pending list and the whole sign-off, with each bench run's CPU-minutes | 36 min and 144.0 CPU-minutes on 8 cores, 35.1 yardsticks (section 2) |
+| `bash .ci/run` | installs what the tests use and runs `make test`: the tests of the measuring functions (`make unit`), the pending list and the whole sign-off, with each bench run's CPU-minutes | 39 min and 157.1 CPU-minutes on 8 cores, 36.5 yardsticks (section 2) |
 | `make sim` | the main job: the model bench, then the closed loop on transistors at the typical corner, its rows and figures printed | about 18 CPU-minutes (the loop bench at tt in CI's run of commit 87ecbae) |
 
 `make sim` exits 0 when every row of the loop bench is met at that corner. It prints the

@@ -338,3 +338,9 @@ and no longer show that row catching the fault at ss_hot and ff_cold, so it was 
 The PFD's slip and half-period stops (88 → 202 devices) make every transistor deck that
 holds the PFD longer. The loop bench at tt took 23.0 CPU-minutes on the merged design beside
 other benches (commit 59a2822), against 15.7 in CI's run of commit a04bd9a.
+
+CI's run of commit d70c3da, with the drift check's savings and the PFD's stops, took 39
+minutes and 157.1 CPU-minutes with nothing else running, with a yardstick of 4.3, so 36.5
+yardsticks (against 144.0 and 35.1 for commit 8d2698e). The loop bench took 17.5, 16.0
+and 16.3 CPU-minutes at tt, ss_hot and ff_cold (15.7, 14.8 and 14.9 before), the model
+bench 9.0, 7.7 and 7.0, and the fault lpf_half_r 22.2 (three model runs).
