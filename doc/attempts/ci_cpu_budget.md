@@ -343,4 +343,4 @@ CI's run of commit d70c3da, with the drift check's savings and the PFD's stops, 
 minutes and 157.1 CPU-minutes with nothing else running, with a yardstick of 4.3, so 36.5
 yardsticks (against 144.0 and 35.1 for commit 8d2698e). The loop bench took 17.5, 16.0
 and 16.3 CPU-minutes at tt, ss_hot and ff_cold (15.7, 14.8 and 14.9 before), the model
-bench 9.0, 7.7 and 7.0, and the fault lpf_half_r 22.2 (three model runs).
+bench 9.0, 7.7 and 7.0, and the fault lpf_half_r 22.5 (three model runs).
