@@ -88,8 +88,8 @@ CPU-minutes, with a yardstick of 4.3, so 36.5 yardsticks. CI's run of commit 246
 slower machine, took 62 minutes and 268.3 CPU-minutes, with a yardstick of 10.2, so 26.3
 yardsticks. doc/attempts/ci_cpu_budget.md keeps the earlier figures as they were read.
 signoff/pending lists the bandwidth and the lock point after a temperature move (the
-model bench's drift rows), three crossings run outside CI that miss rows or read none
-(doc/crossings.md), lock on a loop that slips more slowly than 0.45% (the lock detector
+model bench's drift rows), the crossings run outside CI, where the drift rows and one
+static phase error miss (doc/crossings.md), lock on a loop that slips more slowly than 0.45% (the lock detector
 sees only the sign of the phase error), the published flicker case, and the next steps'
 parts.
 
