@@ -40,9 +40,6 @@ LISTED_MISSES = {
                       "than the lock detector waits after a traverse (112), so lock rises between slips",
     "held_slip_reversal": "a closure transient that turns the phase round makes its crossing back "
                           "look like a settling loop's, so lock can rise once before the first slip",
-    "trim_rule_near_ref": "with fb within 0.5% of ref the weighted count's windows no longer average, "
-                          "so the rule's f_c error follows fb's phase and passes 6% at some phases; "
-                          "the search's margin holds fb at the low level below 0.953 of ref",
 }
 
 VERDICT = re.compile(r"^verdict (\S+) (pass|FAIL)\b")
