@@ -424,8 +424,8 @@ against the model and the logic.
        ps). The pump's noise is fitted over the band, since its replica loop rolls part of
        it off at ss_hot.
      - vco and model benches at the crossing (``make crossings``: overlap 5.80%, 9.58–11.36
-       MHz); the crossing's reference-loss droop stays pending (signoff/pending,
-       crossings; doc/attempts/crossings.md, attempt 7).
+       MHz); the crossing's reference-loss droop, 28.0 mV with the PFD's stops, is met
+       (SS-4; doc/attempts/crossings.md, attempts 7 to 10).
    * - RB-13
      - ``make loop-full`` stopped at the loop bench's 90 minutes; the README gave two CPU
        figures for one CI; the counter's ratio check passed a counter that loads M
@@ -561,3 +561,9 @@ The seventh table holds the findings of the review of the complete build's repai
      - Logic bench, case held_slip at the three parameter sets (control held at 0.70, 0.75
        and 0.80 VDD, 0.5% slow and fast); listed misses held_slip_slow and
        held_slip_reversal; row lock_time (model bench).
+   * - RR-5
+     - The datasheet gave the slow, cold crossing's static phase error as unread and the
+       slow-passives droop as missed.
+     - low
+     - Both as last measured: 105.8 ps against 100, missed; 28.0 mV, met.
+     - Pending list, crossings; the datasheet, section 9.

@@ -89,7 +89,8 @@ slower machine, took 62 minutes and 268.3 CPU-minutes, with a yardstick of 10.2,
 yardsticks. doc/attempts/ci_cpu_budget.md keeps the earlier figures as they were read.
 signoff/pending lists the bandwidth and the lock point after a temperature move (the
 model bench's drift rows), the crossings run outside CI, where the drift rows and one
-static phase error miss (doc/crossings.md), lock on a loop that slips more slowly than 0.45% (the lock detector
+static phase error miss (the datasheet, section 9; the crossings record predates that
+figure), lock on a loop that slips more slowly than 0.45% (the lock detector
 sees only the sign of the phase error), the published flicker case, and the next steps'
 parts.
 

@@ -20,7 +20,7 @@ The generated tables are from CI's run of commit 8d2698e (`bash .ci/run` on a cl
 SIGNOFF OPEN: every row of the specification is met and the five faults are caught, and
 three of the project's four drift rows (section 4.1) are not met and stand on the pending
 list. A figure in the text names its run, or else is from CI's run of commit e76f45e. The
-pending list also holds three crossings run outside CI, lock on a loop that slips more
+pending list also holds the crossings run outside CI, lock on a loop that slips more
 slowly than 0.45%, the published flicker case and spread spectrum.
 
 ## 1. Operating conditions
@@ -517,17 +517,19 @@ headroom and the V-to-I's current raised, and have not been run again since.
 
 Each block's shortest bench was also run once at the crossings that the ranges allow
 (doc/crossings.md, `make crossings` at commit 895f140). At slow transistors, 0.665 V and
-125 °C with every R and C ×0.8, the bands overlap by 5.80% and every vco and model row is
-met (9.58–11.36 MHz, lock 2.633 µs), since the ring's tails have headroom. Before that
-change the tails ran in triode there, and the overlap was 0.87%. The same crossing misses
-the reference-loss droop (37.6 mV against 30 mV), because C1 is at 0.8 and the pump's
-current high. At the fast crossings every vco and model row is met. The pfdcp bench reads
-no row at slow transistors and −40 °C with R and C ×1.2, where its holdover deck stops on
-"timestep too small", nor at fast transistors, 0.665 V and 125 °C, where its reference-loss
-run has no loop-model parameter set for that supply. These stay open (signoff/pending,
-crossings). The model bench's drift rows at the crossings miss as they do at the corners.
-The pfdcp bench's seeded rows (static phase error and spur) run at the slow corner alone,
-so they are not measured at the fast crossings.
+125 °C with every R and C ×0.8, the bands overlap by 5.80% and every vco and model row but
+the drift rows is met (9.58–11.36 MHz, lock 2.633 µs), since the ring's tails have
+headroom. Before that change the tails ran in triode there, and the overlap was 0.87%. The
+reference-loss droop there is 28.0 mV against 30 mV, met with the PFD's stops (section 7;
+pfdcp bench at commit 95bf451). At the fast crossings every vco and model row but the
+drift rows is met. At slow transistors, 0.665 V and −40 °C with R and C ×1.2 the static
+phase error misses, 105.8 ps for seed 12 against the specification's 100 ps (pfdcp bench
+at commit a9e0f88), and stays on the pending list (crossings). The model bench's drift
+rows at the crossings miss as they do at the corners. The pfdcp bench's seeded rows
+(static phase error and spur) run at the slow corner alone, so they are not measured at
+the fast crossings. The crossings record predates the PFD's stops and the crossings' own
+parameter sets: it gives the pfdcp rows at slow transistors and −40 °C, and at fast
+transistors, 0.665 V and 125 °C, as not measured, and the slow-passives droop as 37.6 mV.
 
 ## 10. Control logic
 

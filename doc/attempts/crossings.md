@@ -1,10 +1,11 @@
 # Crossings: missed rows
 
-Two crossings miss rows (the crossings record, sections 2 and 5). At ss, 0.665 V and
-125 °C with every R and C ×0.8 (slow_passives), the vco bench misses vco_band_overlap and
-the model bench misses loop_bandwidth_min and lock_time. At ss, 0.665 V and −40 °C with
-every R and C ×1.2 (slow_cold), the pfdcp bench misses static_phase_error. Both cases
-stay in the pending list with their best figures.
+Two crossings missed rows (the crossings record, sections 2 and 5). At ss, 0.665 V and
+125 °C with every R and C ×0.8 (slow_passives), the vco bench missed vco_band_overlap, the
+model bench loop_bandwidth_min and lock_time, and the pfdcp bench ref_loss_droop; attempt 7
+mended the first three and attempts 9 and 10 the droop (Status). At ss, 0.665 V and
+−40 °C with every R and C ×1.2 (slow_cold), the pfdcp bench misses static_phase_error,
+105.8 ps for seed 12 (pfdcp bench at commit a9e0f88), which stays in the pending list.
 
 ## Slow transistors against small passives
 
@@ -91,11 +92,13 @@ table lists what was tried, the figures and the runs (slow_passives is `--corner
 
 ### 1. Figures
 
-The pfdcp bench at slow_cold (run pfdcp_slow_cold) gives a static phase error of
-+113.1 ps for seed 12 against the row's 100 ps. The other fifteen seeds lie between
-−75.2 and +50.5 ps, and the spur (−53.8 dBc), pump window (3.86%) and monitor trips are
-met. At this crossing ten of the sixteen run A decks and six of the run B decks stopped
-on "timestep too small" at a 20 ps step and ran again at 10 ps.
+The pfdcp bench at slow_cold (run pfdcp_slow_cold, before the PFD's stops and on ss_hot's
+parameter set) gave a static phase error of +113.1 ps for seed 12 against the row's 100 ps;
+with the stops and the crossing's own set it is 105.8 ps (section "Reference loss and the
+pfdcp bench at the crossings"). In that run the other fifteen seeds lay between −75.2 and
++50.5 ps, and the spur (−53.8 dBc), pump window (3.86%) and monitor trips were met. At
+this crossing ten of the sixteen run A decks and six of the run B decks stopped on
+"timestep too small" at a 20 ps step and ran again at 10 ps.
 
 ### 2. Cause
 
