@@ -51,6 +51,7 @@ F_FLICKER    = 1e5          # offsets of the white and flicker fit
 F_WHITE      = 1e9
 F_CHECK      = 1e7          # the fit must hold here within FIT_TOL
 FIT_TOL      = 0.10
+POLE_FLOOR   = 1e-9         # share of the white under which the pump's rolled-off part is rounding
 F_LO, F_HI   = 1e6, 1e8     # jitter band
 PUMP_DECADE  = 5            # the pump's .noise points a decade, each one fitted and checked
 PUMP_POLES   = np.logspace(7, 10, 61)   # poles tried on the pump's white part, 20 a decade
@@ -193,7 +194,10 @@ def pump_fit(freqs, psd, f_lo=F_FLICKER, f_hi=F_HI, per_decade=PUMP_DECADE, tol=
     if best is None:
         raise BudgetError(f"the spectrum from {f_lo:.3g} to {f_hi:.3g} Hz has no white part")
     _, pole, (k, a, b), miss = best
-    if b == 0:
+    # On a spectrum with no roll-off every pole fits to rounding, with b some 1e-15 of the
+    # white, and which pole wins then depends on the machine's arithmetic: such a b is no
+    # roll-off, so no pole is named.
+    if b <= POLE_FLOOR * (a + b):
         pole = math.inf
     worst = int(np.argmax(np.abs(miss)))
     if abs(miss[worst]) > tol:

@@ -116,6 +116,8 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 5. **The control step's fit at the fast edge.** With the scaled chain the control path is almost a pure delay, and the single-load vco bench at ss_hot 125 °C fitted its pole at the 1 ps end of the range and stopped. Fix: a pole at the fast end stands (its lag at 12 MHz is 0.004°), one at the slow end still fails.
 6. **The pump's noise fit at ss_hot.** The budget read the pump's white level at 100 MHz and checked the white-plus-1/f fit at 10 MHz alone. At ss_hot it missed by −10.04% there with the ring stage of commit 4afd633 (−9.87% with the committed stage), and the model bench stopped. Cause: the pump's replica loop rolls off the replica leg's noise, about half the white level, with a pole near 0.2–0.3 GHz at ss_hot (above 1 GHz at tt and ff_cold), so at 100 MHz the spectrum already lies 10% under its level at 10 MHz. Fix: the pump's .noise runs at five points a decade and is fitted from 100 kHz to 100 MHz as 1/f plus white with a pole on part of the white, every point within 10%, and the white level below the pole is used. The fit misses by at most 0.81% at tt and 0.23% at ss_hot, with a pole at 282 MHz there (model bench at commit 4c8f8fc).
 
+7. **The pump fit named a pole on a spectrum without one.** On a clean white-plus-1/f spectrum every pole of the search fits to rounding, with the pole term some 1e-15 of the white, and which pole won depended on the machine's arithmetic: the unit test test_pump_fit_known_white_and_flicker read 15.8 MHz in place of no pole on the clean clone of commit 62844bd (this machine), and passed in CI's run of commit d70c3da. Fix: a pole term under 1e-9 of the white level names no pole. The white level and k were right either way.
+
 ## 11. Plain decks, the PFD's enable and the logic's flow
 
 1. **A number moved by its written form.** The model bench's first plain decks passed the .tran step and the PWL times as .param values, and at tt kvco_n14 moved from 3.08865 to 3.08864 GHz/V and bw_n14 from 9.79551 to 9.79549 MHz. The vco bench at tt −40 °C moved its start-up from 1.085 to 1.188 ns and the fitted control pole from 120731 to 7977 MHz. Cause: ngspice reads a parameter put back as `2.800000000000000e-01` one unit in the last binary digit away from a typed `0.28`, and the ring starts from a balanced operating point whose microvolt imbalance (−1.24 against −0.62 µV) sets how long it takes to start. Fix: the model bench writes its .tran numbers and PWL points as text in their former format, and every model run is bit-identical to CI's run of commit f16c9f5. The vco bench keeps its parameters, and the moved figures stand with this cause (vco_startup 1.19 ns against 64 ns; vi_lag_deg, the judged figure, 0.086° against 3°). The start-up at −40 °C rests on that imbalance, so a defined small kick would make it repeatable.
