@@ -194,9 +194,9 @@ def pump_fit(freqs, psd, f_lo=F_FLICKER, f_hi=F_HI, per_decade=PUMP_DECADE, tol=
     if best is None:
         raise BudgetError(f"the spectrum from {f_lo:.3g} to {f_hi:.3g} Hz has no white part")
     _, pole, (k, a, b), miss = best
-    # On a spectrum with no roll-off every pole fits to rounding, with b some 1e-15 of the
-    # white, and which pole wins then depends on the machine's arithmetic: such a b is no
-    # roll-off, so no pole is named.
+    # On a spectrum with no roll-off every pole fits to rounding, with b at most about 1e-11
+    # of the white, and which pole wins then depends on the machine's arithmetic: such a b
+    # is no roll-off, so no pole is named.
     if b <= POLE_FLOOR * (a + b):
         pole = math.inf
     worst = int(np.argmax(np.abs(miss)))

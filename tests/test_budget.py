@@ -150,6 +150,20 @@ def test_pump_fit_known_pole():
     assert abs(miss) < 1e-6
 
 
+def test_pump_fit_pole_floor_both_sides():
+    """A rolled-off part of 1e-4 of the white is a pole; one of 1e-12 is rounding."""
+    on_grid = 10 ** 8.25
+    for share, named in ((1e-4, True), (1e-12, False)):
+        s = 1.3e-17 / PUMP_FREQS + 2e-22 * (1 - share) + 2e-22 * share / (1 + (PUMP_FREQS / on_grid) ** 2)
+        white, k, pole, miss = budget.pump_fit(PUMP_FREQS, s)
+        assert white == pytest.approx(2e-22, rel=1e-6, abs=0)
+        assert k == pytest.approx(1.3e-17, rel=1e-6, abs=0)
+        if named:
+            assert pole == pytest.approx(on_grid, rel=1e-9)
+        else:
+            assert pole == math.inf
+
+
 def test_pump_fit_pole_between_the_grid_points():
     white, k, pole, miss = budget.pump_fit(PUMP_FREQS, pump_spectrum(186e6))
     assert white == pytest.approx(2e-22, rel=0.02, abs=0)

@@ -116,7 +116,7 @@ The loop was closed on behavioural blocks first (a B-source phase-integrator rin
 5. **The control step's fit at the fast edge.** With the scaled chain the control path is almost a pure delay, and the single-load vco bench at ss_hot 125 °C fitted its pole at the 1 ps end of the range and stopped. Fix: a pole at the fast end stands (its lag at 12 MHz is 0.004°), one at the slow end still fails.
 6. **The pump's noise fit at ss_hot.** The budget read the pump's white level at 100 MHz and checked the white-plus-1/f fit at 10 MHz alone. At ss_hot it missed by −10.04% there with the ring stage of commit 4afd633 (−9.87% with the committed stage), and the model bench stopped. Cause: the pump's replica loop rolls off the replica leg's noise, about half the white level, with a pole near 0.2–0.3 GHz at ss_hot (above 1 GHz at tt and ff_cold), so at 100 MHz the spectrum already lies 10% under its level at 10 MHz. Fix: the pump's .noise runs at five points a decade and is fitted from 100 kHz to 100 MHz as 1/f plus white with a pole on part of the white, every point within 10%, and the white level below the pole is used. The fit misses by at most 0.81% at tt and 0.23% at ss_hot, with a pole at 282 MHz there (model bench at commit 4c8f8fc).
 
-7. **The pump fit named a pole on a spectrum without one.** On a clean white-plus-1/f spectrum every pole of the search fits to rounding, with the pole term some 1e-15 of the white, and which pole won depended on the machine's arithmetic: the unit test test_pump_fit_known_white_and_flicker read 15.8 MHz in place of no pole on the clean clone of commit 62844bd (this machine), and passed in CI's run of commit d70c3da. Fix: a pole term under 1e-9 of the white level names no pole. The white level and k were right either way.
+7. **The pump fit named a pole on a spectrum without one.** On a clean white-plus-1/f spectrum every pole of the search fits to rounding, with the pole term at most about 1e-11 of the white, and which pole won depended on the machine's arithmetic: the unit test test_pump_fit_known_white_and_flicker read 15.8 MHz in place of no pole on the clean clone of commit 62844bd on this session's machine, and passed in CI's run of commit d70c3da. Fix: a pole term under 1e-9 of the white level names no pole. The white level and k were right either way. The test test_pump_fit_pole_floor_both_sides checks a part of 1e-4 of the white (pole named) and one of 1e-12 (none).
 
 ## 11. Plain decks, the PFD's enable and the logic's flow
 
